@@ -1,0 +1,175 @@
+use std::collections::BTreeSet;
+
+use crate::circuit::Circuit;
+use crate::device::{Device, Nfet01v8};
+use crate::error::Result;
+
+pub const NAME: &str = "cdn";
+pub const PORTS: [&str; 11] = ["in", "o1", "o2", "c2", "c1", "c0", "cb2", "cb1", "cb0", "vdd", "vss"];
+pub const BITS: usize = 3;
+
+/// Instance of the series unit between the input node and the next node down.
+pub const INPUT_SERIES: &str = "series2";
+
+/// The ladder of Bult and Geelen from one unit device. Node 2 is the input;
+/// each node feeds a leg of two units and, below node 0, the termination.
+pub fn circuit(unit: Nfet01v8) -> Circuit {
+    let device = Device::Nfet01v8(unit);
+    let mut cdn = Circuit::new(NAME, &PORTS);
+    let node = |bit: usize| {
+        if bit == BITS - 1 {
+            "in".to_string()
+        } else {
+            format!("node{bit}")
+        }
+    };
+
+    for bit in (0..BITS).rev() {
+        let top = node(bit);
+        let leg = format!("leg{bit}");
+        let code = format!("c{bit}");
+        let complement = format!("cb{bit}");
+        if bit > 0 {
+            cdn.add_device(&format!("series{bit}"), device, &[&top, "vdd", &node(bit - 1), "vss"]);
+        }
+        cdn.add_device(&format!("leg{bit}_upper"), device, &[&top, "vdd", &leg, "vss"]);
+        cdn.add_device(&format!("leg{bit}_o1"), device, &["o1", &code, &leg, "vss"]);
+        cdn.add_device(&format!("leg{bit}_o2"), device, &["o2", &complement, &leg, "vss"]);
+    }
+    cdn.add_device("term_upper", device, &[&node(0), "vdd", "term", "vss"]);
+    cdn.add_device("term_lower", device, &["o2", "vdd", "term", "vss"]);
+    cdn
+}
+
+/// Gate nets that conduct at a code: vdd and, per bit, c or cb.
+pub fn on_nets(code: u8) -> BTreeSet<String> {
+    let mut on: BTreeSet<String> = ["vdd".to_string()].into();
+    for bit in 0..BITS {
+        if code >> bit & 1 == 1 {
+            on.insert(format!("c{bit}"));
+        } else {
+            on.insert(format!("cb{bit}"));
+        }
+    }
+    on
+}
+
+/// alpha of the ladder with every conducting unit an ideal conductance.
+pub fn ideal_alpha(circuit: &Circuit, code: u8) -> Result<f64> {
+    let currents = crate::circuit::divide_current(circuit, "in", &["o1", "o2"], &on_nets(code))?;
+    Ok(currents["o1"])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::circuit::Part;
+
+    fn unit() -> Nfet01v8 {
+        Nfet01v8::new(19.0, 1.0, 2, 1).unwrap()
+    }
+
+    #[test]
+    fn thirteen_units_and_every_port_used() {
+        let cdn = circuit(unit());
+        assert_eq!(cdn.instances.len(), 13);
+        cdn.check().unwrap();
+    }
+
+    #[test]
+    fn ideal_ladder_divides_by_eight() {
+        let cdn = circuit(unit());
+        for code in 0..8u8 {
+            let alpha = ideal_alpha(&cdn, code).unwrap();
+            assert!(
+                (alpha - code as f64 / 8.0).abs() < 1e-12,
+                "code {code:03b}: alpha {alpha}"
+            );
+        }
+    }
+
+    #[test]
+    fn input_resistance_is_one_unit() {
+        // With o1 and o2 at ground and unit conductance W/L = 19, the input sits at 1/19 V per ampere.
+        let cdn = circuit(unit());
+        let mut with_probe = cdn.clone();
+        with_probe.add_device("probe", Device::Nfet01v8(unit()), &["in", "vdd", "probe_node", "vss"]);
+        let currents =
+            crate::circuit::divide_current(&with_probe, "in", &["o1", "o2", "probe_node"], &on_nets(7)).unwrap();
+        // the probe unit takes as much current as the ladder it parallels
+        assert!((currents["probe_node"] - 0.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn doubled_input_series_unit_gives_three_sevenths() {
+        let mut cdn = circuit(unit());
+        let series = cdn.instance_mut(INPUT_SERIES).unwrap();
+        let Part::Device(Device::Nfet01v8(Nfet01v8(mos))) = &mut series.part else {
+            panic!()
+        };
+        mos.w *= 2.0;
+        let alpha = ideal_alpha(&cdn, 0b100).unwrap();
+        assert!((alpha - 3.0 / 7.0).abs() < 1e-12, "alpha {alpha}");
+    }
+}
+
+// TRANSISTOR-LEVEL DIVISION
+/// Current into the input for the transistor-level division run.
+pub const TEST_CURRENT: f64 = 10e-6;
+/// Potential of both outputs, the signal common mode of the plan.
+pub const OUTPUT_LEVEL: f64 = 0.30;
+
+/// I(o1)/I(in) at every code, with `in` fed by a current source and both
+/// outputs held at the common mode, from one ngspice run.
+pub fn transistor_alpha(
+    circuit: &Circuit,
+    folder: &std::path::Path,
+    corner: &str,
+    temp: f64,
+    vdd: f64,
+) -> Result<Vec<f64>> {
+    use std::fmt::Write;
+
+    let number = crate::device::number;
+    let mut deck = crate::ngspice::header(&format!("{} division at {corner}", circuit.name), corner)?;
+    write!(deck, ".temp {}\n{}", number(temp), crate::netlist::subcircuit(circuit)?).unwrap();
+    writeln!(deck, "Xdut in o1 o2 c2 c1 c0 cb2 cb1 cb0 vdd 0 {}", circuit.name).unwrap();
+    writeln!(deck, "Vdd vdd 0 {}", number(vdd)).unwrap();
+    writeln!(deck, "Iin 0 in {}", TEST_CURRENT).unwrap();
+    writeln!(
+        deck,
+        "Vo1 o1 0 {}\nVo2 o2 0 {}",
+        number(OUTPUT_LEVEL),
+        number(OUTPUT_LEVEL)
+    )
+    .unwrap();
+    for bit in 0..BITS {
+        writeln!(deck, "Vc{bit} c{bit} 0 0\nVcb{bit} cb{bit} 0 0").unwrap();
+    }
+    deck.push_str(".control\n");
+    for code in 0..8u8 {
+        for bit in 0..BITS {
+            let high = code >> bit & 1 == 1;
+            let level = |on: bool| if on { number(vdd) } else { "0".into() };
+            writeln!(
+                deck,
+                "alter vc{bit} dc = {}\nalter vcb{bit} dc = {}",
+                level(high),
+                level(!high)
+            )
+            .unwrap();
+        }
+        writeln!(
+            deck,
+            "op\nlet alpha_{code} = i(vo1) / {TEST_CURRENT}\nprint alpha_{code}"
+        )
+        .unwrap();
+    }
+    deck.push_str(".endc\n.end\n");
+
+    let text = crate::ngspice::run(folder, &format!("{}_division", circuit.name), &deck)?;
+    let values = crate::ngspice::values(&text)?;
+    (0..8)
+        .map(|code| crate::ngspice::figure(&values, &format!("alpha_{code}")))
+        .collect()
+}

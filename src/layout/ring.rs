@@ -1,0 +1,101 @@
+use super::{spread, Cell, Rect};
+use crate::pdk::{self, rule};
+
+/// Width of the tap band: a contact with the tap's enclosure on both sides.
+pub const TAP_BAND: i32 = rule::CONTACT + 2 * rule::TAP_ENCLOSE_LICON;
+/// Width of the metal 1 band, wide enough to take a via across it.
+pub const METAL_BAND: i32 = rule::VIA + 2 * rule::MET1_ENCLOSE_VIA + 30;
+
+/// The four bands of a ring, each with its length along the side.
+pub struct Ring {
+    pub outer: Rect,
+    /// Metal 1 of the left, right, bottom and top sides.
+    pub metal: [Rect; 4],
+}
+
+/// A p-tap guard ring whose tap band encloses `inner`, contacted up to metal 1.
+pub fn draw_ptap(cell: &mut Cell, inner: Rect) -> Ring {
+    let band = TAP_BAND;
+    let outer = inner.grow(band);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
+        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+    ];
+    let mut metal = [Rect::new(0, 0, 0, 0); 4];
+    for (index, side) in sides.iter().enumerate() {
+        cell.add(pdk::TAP, *side);
+        cell.add(pdk::PSDM, side.grow(rule::IMPLANT_ENCLOSE_DIFF));
+        let vertical = index < 2;
+        let (centre, start, end) = if vertical {
+            (
+                side.centre_x(),
+                side.y0 + band + rule::LICON_SPACE,
+                side.y1 - band - rule::LICON_SPACE,
+            )
+        } else {
+            (
+                side.centre_y(),
+                side.x0 + rule::LICON_SPACE,
+                side.x1 - rule::LICON_SPACE,
+            )
+        };
+        let place = |along: i32| {
+            if vertical {
+                Rect::new(
+                    centre - rule::CONTACT / 2,
+                    along,
+                    centre - rule::CONTACT / 2 + rule::CONTACT,
+                    along + rule::CONTACT,
+                )
+            } else {
+                Rect::new(
+                    along,
+                    centre - rule::CONTACT / 2,
+                    along + rule::CONTACT,
+                    centre - rule::CONTACT / 2 + rule::CONTACT,
+                )
+            }
+        };
+        for along in spread(start, end, rule::CONTACT, rule::LICON_SPACE) {
+            cell.add(pdk::LICON, place(along));
+        }
+        let local = if vertical {
+            Rect::new(
+                centre - rule::LI_WIDTH / 2,
+                side.y0,
+                centre - rule::LI_WIDTH / 2 + rule::LI_WIDTH,
+                side.y1,
+            )
+        } else {
+            Rect::new(
+                side.x0,
+                centre - rule::LI_WIDTH / 2,
+                side.x1,
+                centre - rule::LI_WIDTH / 2 + rule::LI_WIDTH,
+            )
+        };
+        cell.add(pdk::LI, local);
+        for along in spread(start, end, rule::CONTACT, rule::MCON_SPACE) {
+            cell.add(pdk::MCON, place(along));
+        }
+        metal[index] = if vertical {
+            Rect::new(
+                centre - METAL_BAND / 2,
+                side.y0,
+                centre - METAL_BAND / 2 + METAL_BAND,
+                side.y1,
+            )
+        } else {
+            Rect::new(
+                side.x0,
+                centre - METAL_BAND / 2,
+                side.x1,
+                centre - METAL_BAND / 2 + METAL_BAND,
+            )
+        };
+        cell.add(pdk::MET1, metal[index]);
+    }
+    Ring { outer, metal }
+}

@@ -1,0 +1,137 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::Path;
+use std::process::Command;
+
+use crate::error::{Error, Result};
+use crate::pdk;
+
+/// Header that loads the kit's models at a process corner.
+pub fn header(title: &str, corner: &str) -> Result<String> {
+    if !pdk::PROCESS_CORNERS.contains(&corner) {
+        return Err(Error::Pdk(format!("unknown process corner '{corner}'")));
+    }
+    Ok(format!(
+        "* {title}\n.lib {} {corner}\n",
+        pdk::model_library()?.display()
+    ))
+}
+
+/// Runs one deck in batch mode on one thread in `folder`, which holds this
+/// run alone, and returns what ngspice printed.
+pub fn run(folder: &Path, name: &str, deck: &str) -> Result<String> {
+    fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
+    let deck_path = folder.join(format!("{name}.sp"));
+    fs::write(&deck_path, deck).map_err(|e| Error::io(&deck_path, e))?;
+    fs::write(folder.join(".spiceinit"), "set num_threads=1\n").map_err(|e| Error::io(folder, e))?;
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(format!("{name}.sp"))
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| Error::io(&deck_path, format!("ngspice did not start: {e}")))?;
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let log = folder.join(format!("{name}.out"));
+    fs::write(&log, &text).map_err(|e| Error::io(&log, e))?;
+    let failed = text.lines().find(|line| failure(line));
+    if !output.status.success() || failed.is_some() {
+        return Err(Error::io(
+            &deck_path,
+            format!("ngspice failed: {}", failed.unwrap_or("non-zero exit")),
+        ));
+    }
+    Ok(text)
+}
+
+/// A line where ngspice reports a fault; printed figures never are.
+fn failure(line: &str) -> bool {
+    if figure_line(line).is_some() {
+        return false;
+    }
+    let lower = line.trim().to_lowercase();
+    if lower.starts_with("circuit:") {
+        return false;
+    }
+    lower.starts_with("error")
+        || lower.starts_with("fatal")
+        || ["failed", "could not find", "aborted", "unknown subckt", "singular"]
+            .iter()
+            .any(|word| lower.contains(word))
+}
+
+fn figure_line(line: &str) -> Option<(&str, &str)> {
+    let (name, value) = line.split_once(" = ")?;
+    let name = name.trim();
+    (!name.is_empty() && !name.contains(' ')).then_some((name, value))
+}
+
+/// Every `name = number` line of a run, in SI units. A line that looks like
+/// one but has no number is an error, as is a name given twice.
+pub fn values(text: &str) -> Result<BTreeMap<String, f64>> {
+    let mut values = BTreeMap::new();
+    for line in text.lines() {
+        let Some((name, value)) = figure_line(line) else {
+            continue;
+        };
+        let value: f64 = value
+            .trim()
+            .parse()
+            .map_err(|_| Error::Design(format!("unread figure line '{line}'")))?;
+        if values.insert(name.to_string(), value).is_some() {
+            return Err(Error::Design(format!("figure {name} printed twice")));
+        }
+    }
+    Ok(values)
+}
+
+pub fn figure(values: &BTreeMap<String, f64>, name: &str) -> Result<f64> {
+    values
+        .get(name)
+        .copied()
+        .ok_or_else(|| Error::Design(format!("no figure {name} in the run")))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_figures() {
+        let values = values("Circuit: x\nalpha_3 = 3.750000e-01\nnoise\n").unwrap();
+        assert_eq!(values["alpha_3"], 0.375);
+    }
+
+    #[test]
+    fn garbled_figure_fails() {
+        assert!(values("alpha_3 = 3.75e-0x1\n").is_err());
+    }
+
+    #[test]
+    fn repeated_figure_fails() {
+        assert!(values("a = 1\na = 2\n").is_err());
+    }
+
+    #[test]
+    fn missing_figure_fails() {
+        assert!(figure(&BTreeMap::new(), "alpha_0").is_err());
+    }
+
+    #[test]
+    fn fault_lines_are_told_from_figures() {
+        assert!(!failure("error = 0.004"));
+        assert!(failure("Error: RHS \"x\" invalid"));
+        assert!(failure("doAnalyses: iteration limit reached, simulation(s) aborted"));
+        assert!(!failure("Note: Simulation executed from .control section"));
+        assert!(!failure("Circuit: * cdn signed division error at one code"));
+    }
+
+    #[test]
+    fn unknown_corner_fails() {
+        assert!(header("x", "xx").is_err());
+    }
+}

@@ -1,0 +1,158 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn run_folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn tool(arguments: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_captune_sizer"));
+    command.args(arguments);
+    command
+}
+
+fn fails_with(output: Output, words: &str) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "exit 0; stderr: {stderr}");
+    assert!(stderr.contains(words), "stderr lacks '{words}': {stderr}");
+}
+
+fn files_under(folder: &Path) -> Vec<PathBuf> {
+    let mut files = Vec::new();
+    if let Ok(entries) = fs::read_dir(folder) {
+        for entry in entries.flatten() {
+            let path = entry.path();
+            if path.is_dir() {
+                files.extend(files_under(&path));
+            } else {
+                files.push(path);
+            }
+        }
+    }
+    files.sort();
+    files
+}
+
+#[test]
+fn default_build_writes_every_view() {
+    let out = run_folder("cli_default");
+    let output = tool(&["build", "--out", out.to_str().unwrap()]).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for view in ["netlist/cdn.spice", "gds/cdn.gds", "lef/cdn.lef"] {
+        assert!(out.join(view).is_file(), "{view} missing");
+    }
+}
+
+#[test]
+fn unknown_cell_is_refused() {
+    let out = run_folder("cli_unknown_cell");
+    fails_with(
+        tool(&["build", "--out", out.to_str().unwrap(), "nocell"])
+            .output()
+            .unwrap(),
+        "unknown cell 'nocell'",
+    );
+    assert!(files_under(&out).is_empty());
+}
+
+#[test]
+fn unset_kit_root_is_refused() {
+    let out = run_folder("cli_no_pdk_root");
+    let output = tool(&["build", "--out", out.to_str().unwrap()])
+        .env_remove("PDK_ROOT")
+        .output()
+        .unwrap();
+    fails_with(output, "PDK_ROOT is not set");
+    assert!(files_under(&out).is_empty());
+}
+
+#[test]
+fn device_below_kit_minimum_is_refused() {
+    let out = run_folder("cli_below_minimum");
+    let design = "tests/cases/unit_below_minimum.toml";
+    fails_with(
+        tool(&["build", "--design", design, "--out", out.to_str().unwrap()])
+            .output()
+            .unwrap(),
+        "finger width 0.4 um is below the kit minimum of 0.42 um",
+    );
+    assert!(files_under(&out).is_empty());
+}
+
+#[test]
+fn unknown_design_key_is_named() {
+    let out = run_folder("cli_unknown_key");
+    let design = "tests/cases/unknown_key.toml";
+    fails_with(
+        tool(&["build", "--design", design, "--out", out.to_str().unwrap()])
+            .output()
+            .unwrap(),
+        "unit_spacing",
+    );
+}
+
+#[test]
+fn missing_design_file_is_named() {
+    let out = run_folder("cli_missing_design");
+    let design = "tests/cases/no_such_design.toml";
+    fails_with(
+        tool(&["build", "--design", design, "--out", out.to_str().unwrap()])
+            .output()
+            .unwrap(),
+        design,
+    );
+}
+
+#[test]
+fn unwritable_output_folder_is_refused() {
+    let out = run_folder("cli_unwritable");
+    // a folder under a plain file can't be made, even by root
+    let blocker = out.join("plain_file");
+    fs::write(&blocker, "not a folder").unwrap();
+    let target = blocker.join("views");
+    fails_with(
+        tool(&["build", "--out", target.to_str().unwrap()]).output().unwrap(),
+        "plain_file",
+    );
+}
+
+#[test]
+fn failed_build_leaves_earlier_views_whole() {
+    let out = run_folder("cli_keep_finished");
+    let out_text = out.to_str().unwrap();
+    assert!(tool(&["build", "--out", out_text]).output().unwrap().status.success());
+    let before: Vec<(PathBuf, Vec<u8>)> = files_under(&out)
+        .into_iter()
+        .map(|p| (p.clone(), fs::read(&p).unwrap()))
+        .collect();
+
+    // bad design: nothing is written
+    let design = "tests/cases/unit_below_minimum.toml";
+    assert!(!tool(&["build", "--design", design, "--out", out_text])
+        .output()
+        .unwrap()
+        .status
+        .success());
+
+    // the LEF folder turned into a file: the GDS is written first and must not replace the old one
+    fs::remove_dir_all(out.join("lef")).unwrap();
+    fs::write(out.join("lef"), "in the way").unwrap();
+    let output = tool(&["build", "--out", out_text]).output().unwrap();
+    fails_with(output, "lef");
+    fs::remove_file(out.join("lef")).unwrap();
+    for (path, bytes) in &before {
+        if path.starts_with(out.join("lef")) {
+            continue;
+        }
+        assert_eq!(&fs::read(path).unwrap(), bytes, "{} changed", path.display());
+    }
+    let leftovers: Vec<PathBuf> = files_under(&out)
+        .into_iter()
+        .filter(|p| p.to_string_lossy().contains("partial"))
+        .collect();
+    assert!(leftovers.is_empty(), "{leftovers:?}");
+}
