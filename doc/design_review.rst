@@ -124,7 +124,9 @@ that shows each one where a part to run exists. Both runs are decks in
        sink and a PMOS source at 30 uA each has r_out of 65, 87 and 93 kOhm
        at L of 0.5, 1 and 2 um (``studies/copy_error.sp``), so the copy
        errs by 5.4, 4.0 and 3.8%, which is 0.033 to 0.047 of alpha at code
-       111, past the 0.03 limit before any mismatch.
+       111, past the 0.03 limit before any mismatch. The devices sit at
+       gm/ID of 7.6 to 7.9. At L = 1 um the chord over +-50 mV agrees with
+       1/(gds_n + gds_p) at the operating point, 95 kOhm, within 9%.
      - high
      - The alpha bench must also drive Y to +-100 mV differential and print
        Z current over ``rx`` current under alpha.error. The sizer must carry

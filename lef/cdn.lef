@@ -1,3 +1,4 @@
+# Written by captune_sizer build from designs/dpccii.toml. Do not edit; rebuild with make.
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 

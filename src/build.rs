@@ -70,6 +70,7 @@ pub fn views(design: &Design, source: &str, cell: &str) -> Result<Views> {
     let lef = lef::abstract_of(&layout, cell, &port_kinds(cell))?
         .to_string()
         .map_err(|e| Error::Layout(format!("{cell}: LEF not written: {e:?}")))?;
+    let lef = format!("# Written by captune_sizer build from {source}. Do not edit; rebuild with make.\n{lef}");
     Ok(Views {
         cell: cell.into(),
         circuit,

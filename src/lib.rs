@@ -1,5 +1,3 @@
-//! Sizer and layout generator for the DPCCII channel filter on sky130A.
-
 pub mod build;
 pub mod cdn;
 pub mod circuit;

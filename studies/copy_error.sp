@@ -27,6 +27,9 @@ let gm_id_n = @m.xunit.xmn.msky130_fd_pr__nfet_01v8[gm] / @m.xunit.xmn.msky130_f
 let gm_id_p = @m.xunit.xmp.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xunit.xmp.msky130_fd_pr__pfet_01v8[id])
 echo "gm_id_n_unit = $&gm_id_n"
 echo "gm_id_p_unit = $&gm_id_p"
+* the same output resistance from the operating point's gds, as a second reading
+let r_out_gds = 1 / (@m.xunit.xmn.msky130_fd_pr__nfet_01v8[gds] + @m.xunit.xmp.msky130_fd_pr__pfet_01v8[gds])
+echo "r_out_unit_gds = $&r_out_gds"
 * X moves 50 mV each way at 200 mVpp; Z stays at the ladder input
 dc vx05 0.25 0.35 0.05
 let r_out = 0.1 / abs(i(vx05)[2] - i(vx05)[0])

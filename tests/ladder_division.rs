@@ -18,7 +18,12 @@ fn ladder_divides_by_eight_at_tt() {
     println!("|---|---|---|---|");
     for (code, value) in alpha.iter().enumerate() {
         let ideal = code as f64 / 8.0;
-        println!("| {code:03b} | {value:.6} | {ideal:.3} | {:+.2e} |", value - ideal);
+        let shown = if code == 0 {
+            format!("{value:.2e}")
+        } else {
+            format!("{value:.6}")
+        };
+        println!("| {code:03b} | {shown} | {ideal:.3} | {:+.2e} |", value - ideal);
     }
 
     for (code, value) in alpha.iter().enumerate().skip(1) {
