@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 
 use gds21::{
-    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsProperty, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
-    GdsUnits,
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsProperty, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
 };
 
 use crate::error::{Error, Result};
@@ -228,45 +228,30 @@ impl Library {
     }
 
     pub fn to_gds(&self) -> GdsLibrary {
+        // Dates at the Unix epoch keep the GDS the same from one build to the next.
+        let epoch = chrono::DateTime::UNIX_EPOCH.naive_utc();
+        let dates = GdsDateTimes {
+            modified: epoch,
+            accessed: epoch,
+        };
         let mut library = GdsLibrary::new("captune_sizer");
         library.units = GdsUnits::new(1e-3, 1e-9);
+        library.dates = dates.clone();
         for cell in &self.cells {
             let mut structure = GdsStruct::new(cell.name.clone());
+            structure.dates = dates.clone();
             let mut merged: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
             for (layer, rect) in &cell.shapes {
                 merged.entry(*layer).or_default().push(*rect);
             }
             for (layer, rects) in merged {
                 for rect in rects {
-                    structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-                        layer: layer.number,
-                        datatype: layer.datatype,
-                        xy: GdsPoint::vec(&[
-                            (rect.x0, rect.y0),
-                            (rect.x1, rect.y0),
-                            (rect.x1, rect.y1),
-                            (rect.x0, rect.y1),
-                            (rect.x0, rect.y0),
-                        ]),
-                        ..Default::default()
-                    }));
+                    structure.elems.push(boundary(layer, &rect));
                 }
             }
             for pin in &cell.pins {
                 let layer = pdk::pin_layer(pin.layer).expect("pins are on routing layers");
-                let rect = pin.rect;
-                structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-                    layer: layer.number,
-                    datatype: layer.datatype,
-                    xy: GdsPoint::vec(&[
-                        (rect.x0, rect.y0),
-                        (rect.x1, rect.y0),
-                        (rect.x1, rect.y1),
-                        (rect.x0, rect.y1),
-                        (rect.x0, rect.y0),
-                    ]),
-                    ..Default::default()
-                }));
+                structure.elems.push(boundary(layer, &pin.rect));
             }
             for label in &cell.labels {
                 let layer = pdk::pin_layer(label.layer).expect("labels are on routing layers");
@@ -297,6 +282,21 @@ impl Library {
         }
         library
     }
+}
+
+fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: GdsPoint::vec(&[
+            (rect.x0, rect.y0),
+            (rect.x1, rect.y0),
+            (rect.x1, rect.y1),
+            (rect.x0, rect.y1),
+            (rect.x0, rect.y0),
+        ]),
+        ..Default::default()
+    })
 }
 
 #[cfg(test)]

@@ -25,8 +25,8 @@ pub const STRIP_TRACK: i32 = 800;
 const TRACK_SPACE: i32 = 200;
 const CHANNEL_CLEARANCE: i32 = 500;
 
-/// Lower edges of the vias that join a vertical metal 1 to a track.
-fn via_column(track_y: i32, track_width: i32) -> Vec<i32> {
+/// The vias that join a vertical metal 1 at `x` to a track.
+fn via_column(x: i32, track_y: i32, track_width: i32) -> Vec<Rect> {
     let bottom = track_y - track_width / 2 + rule::MET2_ENCLOSE_VIA;
     spread(
         bottom,
@@ -34,6 +34,9 @@ fn via_column(track_y: i32, track_width: i32) -> Vec<i32> {
         rule::VIA,
         rule::VIA_SPACE,
     )
+    .into_iter()
+    .map(|y| Rect::new(x - rule::VIA / 2, y, x - rule::VIA / 2 + rule::VIA, y + rule::VIA))
+    .collect()
 }
 
 /// A placed row: its cell with the routing channels, and the metal 2 track of each net.
@@ -140,39 +143,21 @@ pub fn draw(prefix: &str, name: &str, devices: &[RowDevice], dummy_net: &str) ->
         for (k, strip) in terminals.strips.iter().enumerate() {
             let net = if k % 2 == 0 { &device.source } else { &device.drain };
             let strip = strip.moved(*x, 0);
-            let vias = via_column(lower_y[net], STRIP_TRACK);
-            cell.add(
-                pdk::MET1,
-                Rect::new(strip.x0, vias[0] - rule::MET1_ENCLOSE_VIA_END, strip.x1, strip.y1),
-            );
-            for y in vias {
-                cell.add(
-                    pdk::VIA,
-                    Rect::new(
-                        strip.centre_x() - rule::VIA / 2,
-                        y,
-                        strip.centre_x() - rule::VIA / 2 + rule::VIA,
-                        y + rule::VIA,
-                    ),
-                );
+            let vias = via_column(strip.centre_x(), lower_y[net], STRIP_TRACK);
+            let bottom = vias[0].y0 - rule::MET1_ENCLOSE_VIA_END;
+            cell.add(pdk::MET1, Rect::new(strip.x0, bottom, strip.x1, strip.y1));
+            for via in vias {
+                cell.add(pdk::VIA, via);
             }
             note(&mut lower_x, net, strip.centre_x());
         }
         let gate = terminals.gate.moved(*x, 0);
-        let vias = via_column(upper_y[&device.gate], GATE_TRACK);
-        let top = vias[vias.len() - 1] + rule::VIA + rule::MET1_ENCLOSE_VIA_END;
+        let vias = via_column(gate.centre_x(), upper_y[&device.gate], GATE_TRACK);
+        let top = vias[vias.len() - 1].y1 + rule::MET1_ENCLOSE_VIA_END;
         let left = gate.centre_x() - STRIP_METAL / 2;
         cell.add(pdk::MET1, Rect::new(left, gate.y0, left + STRIP_METAL, top));
-        for y in vias {
-            cell.add(
-                pdk::VIA,
-                Rect::new(
-                    gate.centre_x() - rule::VIA / 2,
-                    y,
-                    gate.centre_x() - rule::VIA / 2 + rule::VIA,
-                    y + rule::VIA,
-                ),
-            );
+        for via in vias {
+            cell.add(pdk::VIA, via);
         }
         note(&mut upper_x, &device.gate, gate.centre_x());
     }
