@@ -50,14 +50,6 @@ impl Circuit {
         self.instances.iter_mut().find(|i| i.name == name)
     }
 
-    pub fn nets(&self) -> BTreeSet<String> {
-        let mut nets: BTreeSet<String> = self.ports.iter().cloned().collect();
-        for instance in &self.instances {
-            nets.extend(instance.nets.iter().cloned());
-        }
-        nets
-    }
-
     /// Checks names, net counts and that every port is used.
     pub fn check(&self) -> Result<()> {
         let mut names = BTreeSet::new();

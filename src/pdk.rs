@@ -64,21 +64,12 @@ pub const PSDM: Layer = layer(94, 20);
 pub const NPC: Layer = layer(95, 20);
 pub const BOUNDARY: Layer = layer(235, 4);
 
-/// Pin and label purposes of a routing layer.
+/// Pin purpose of a routing layer, which also takes its labels.
 pub fn pin_layer(metal: Layer) -> Option<Layer> {
     match metal {
         LI => Some(layer(67, 16)),
         MET1 => Some(layer(68, 16)),
         MET2 => Some(layer(69, 16)),
-        _ => None,
-    }
-}
-
-pub fn label_layer(metal: Layer) -> Option<Layer> {
-    match metal {
-        LI => Some(layer(67, 5)),
-        MET1 => Some(layer(68, 5)),
-        MET2 => Some(layer(69, 5)),
         _ => None,
     }
 }

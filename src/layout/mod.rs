@@ -200,10 +200,6 @@ impl Library {
         self.cells.iter().find(|c| c.name == name)
     }
 
-    pub fn top(&self) -> Result<&Cell> {
-        self.cells.last().ok_or_else(|| Error::Layout("empty layout".into()))
-    }
-
     /// Every shape of a cell and its subcells in the cell's own coordinates.
     pub fn flatten(&self, name: &str) -> Result<Vec<(Layer, Rect)>> {
         let cell = self

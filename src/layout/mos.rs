@@ -1,7 +1,7 @@
 use super::{spread, Cell, Rect};
 use crate::device::Mos;
 use crate::error::{Error, Result};
-use crate::pdk::{self, rule, Layer};
+use crate::pdk::{self, rule};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Polarity {
@@ -157,13 +157,6 @@ pub fn draw(name: &str, mos: &Mos, polarity: Polarity) -> Result<(Cell, MosTermi
             diffusion,
         },
     ))
-}
-
-pub fn implant_layer(polarity: Polarity) -> Layer {
-    match polarity {
-        Polarity::N => pdk::NSDM,
-        Polarity::P => pdk::PSDM,
-    }
 }
 
 #[cfg(test)]
