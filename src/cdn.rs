@@ -114,13 +114,11 @@ mod tests {
 }
 
 // TRANSISTOR-LEVEL DIVISION
-/// Current into the input for the transistor-level division run.
-pub const TEST_CURRENT: f64 = 10e-6;
-/// Potential of both outputs, the signal common mode of the plan.
-pub const OUTPUT_LEVEL: f64 = 0.30;
+/// The bench that signoff runs on the extracted cell, run here on the schematic.
+const DIVISION_BENCH: &str = include_str!("../benches/cdn_division.sp");
 
 /// I(o1)/I(in) at every code, with `in` fed by a current source and both
-/// outputs held at the common mode, from one ngspice run.
+/// outputs held at the common mode, from one ngspice run of the division bench.
 pub fn transistor_alpha(
     circuit: &Circuit,
     folder: &std::path::Path,
@@ -128,45 +126,15 @@ pub fn transistor_alpha(
     temp: f64,
     vdd: f64,
 ) -> Result<Vec<f64>> {
-    use std::fmt::Write;
-
     let number = crate::device::number;
-    let mut deck = crate::ngspice::header(&format!("{} division at {corner}", circuit.name), corner)?;
-    write!(deck, ".temp {}\n{}", number(temp), crate::netlist::subcircuit(circuit)?).unwrap();
-    writeln!(deck, "Xdut in o1 o2 c2 c1 c0 cb2 cb1 cb0 vdd 0 {}", circuit.name).unwrap();
-    writeln!(deck, "Vdd vdd 0 {}", number(vdd)).unwrap();
-    writeln!(deck, "Iin 0 in {}", TEST_CURRENT).unwrap();
-    writeln!(
-        deck,
-        "Vo1 o1 0 {}\nVo2 o2 0 {}",
-        number(OUTPUT_LEVEL),
-        number(OUTPUT_LEVEL)
-    )
-    .unwrap();
-    for bit in 0..BITS {
-        writeln!(deck, "Vc{bit} c{bit} 0 0\nVcb{bit} cb{bit} 0 0").unwrap();
-    }
-    deck.push_str(".control\n");
-    for code in 0..8u8 {
-        for bit in 0..BITS {
-            let high = code >> bit & 1 == 1;
-            let level = |on: bool| if on { number(vdd) } else { "0".into() };
-            writeln!(
-                deck,
-                "alter vc{bit} dc = {}\nalter vcb{bit} dc = {}",
-                level(high),
-                level(!high)
-            )
-            .unwrap();
-        }
-        writeln!(
-            deck,
-            "op\nlet alpha_{code} = i(vo1) / {TEST_CURRENT}\nprint alpha_{code}"
-        )
-        .unwrap();
-    }
-    deck.push_str(".endc\n.end\n");
-
+    let setup = format!(
+        "{}.temp {}\n.param vdd={}\n{}",
+        crate::ngspice::models(corner)?,
+        number(temp),
+        number(vdd),
+        crate::netlist::subcircuit(circuit)?
+    );
+    let deck = crate::ngspice::with_setup(DIVISION_BENCH, &setup);
     let text = crate::ngspice::run(folder, &format!("{}_division", circuit.name), &deck)?;
     let values = crate::ngspice::values(&text)?;
     (0..8)

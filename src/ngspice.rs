@@ -6,15 +6,24 @@ use std::process::Command;
 use crate::error::{Error, Result};
 use crate::pdk;
 
-/// Header that loads the kit's models at a process corner.
-pub fn header(title: &str, corner: &str) -> Result<String> {
+/// The line that loads the kit's models at a process corner.
+pub fn models(corner: &str) -> Result<String> {
     if !pdk::PROCESS_CORNERS.contains(&corner) {
         return Err(Error::Pdk(format!("unknown process corner '{corner}'")));
     }
-    Ok(format!(
-        "* {title}\n.lib {} {corner}\n",
-        pdk::model_library()?.display()
-    ))
+    Ok(format!(".lib {} {corner}\n", pdk::model_library()?.display()))
+}
+
+/// A title line and the kit's models at a process corner.
+pub fn header(title: &str, corner: &str) -> Result<String> {
+    Ok(format!("* {title}\n{}", models(corner)?))
+}
+
+/// A bench deck with `setup` (models, parameters, cells) after its title
+/// line, as signoff supplies them.
+pub fn with_setup(deck: &str, setup: &str) -> String {
+    let (title, body) = deck.split_once('\n').unwrap_or((deck, ""));
+    format!("{title}\n{setup}{body}")
 }
 
 /// Runs one deck in batch mode on one thread in `folder`, which holds this
@@ -128,6 +137,14 @@ mod tests {
         assert!(failure("doAnalyses: iteration limit reached, simulation(s) aborted"));
         assert!(!failure("Note: Simulation executed from .control section"));
         assert!(!failure("Circuit: * cdn signed division error at one code"));
+    }
+
+    #[test]
+    fn setup_follows_the_title() {
+        assert_eq!(
+            with_setup("* title\nV1 a 0 1\n", ".param vdd=1.8\n"),
+            "* title\n.param vdd=1.8\nV1 a 0 1\n"
+        );
     }
 
     #[test]

@@ -14,16 +14,14 @@ fn run_on_standin(
     parameters: &[(&str, f64)],
 ) -> captune_sizer::error::Result<BTreeMap<String, f64>> {
     let deck = fs::read_to_string(format!("benches/{bench}.sp")).unwrap();
-    let (title, body) = deck.split_once('\n').unwrap();
-    let standin = fs::read_to_string(format!("tests/cases/{standin}.sp")).unwrap();
-    let mut text = format!("{title}\n.param vdd=1.8\n");
+    let mut setup = String::from(".param vdd=1.8\n");
     for (name, value) in parameters {
-        text.push_str(&format!(".param {name}={value}\n"));
+        setup.push_str(&format!(".param {name}={value}\n"));
     }
-    text.push_str(&standin);
+    setup.push_str(&fs::read_to_string(format!("tests/cases/{standin}.sp")).unwrap());
     let overrides: Vec<String> = errors.iter().map(|(name, value)| format!("{name}={value}")).collect();
-    let body = body.replace("vdd 0 cdn\n", &format!("vdd 0 cdn {}\n", overrides.join(" ")));
-    text.push_str(&body);
+    let deck = deck.replace("vdd 0 cdn\n", &format!("vdd 0 cdn {}\n", overrides.join(" ")));
+    let text = ngspice::with_setup(&deck, &setup);
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("calibration").join(run);
     let output = ngspice::run(&folder, bench, &text)?;
     ngspice::values(&output)
