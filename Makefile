@@ -3,9 +3,9 @@ DESIGN ?= designs/dpccii.toml
 TOOL := target/release/captune_sizer
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views test unit-test signoff clean
+.PHONY: all views window test unit-test misses signoff fixtures table-report table-speed clean
 
-all: build/.views
+all: build/gmid/.done window build/.views
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -14,13 +14,37 @@ build/.views: $(TOOL) $(DESIGN)
 	$(TOOL) build --design $(DESIGN) --out build
 	touch $@
 
+build/gmid/.done: $(TOOL)
+	$(TOOL) tables --out build/gmid --runs build/runs/gmid
+	touch $@
+
+# The window fails the build when vcm falls outside it at any corner.
+window: build/gmid/.done $(DESIGN)
+	$(TOOL) window --design $(DESIGN) --tables build/gmid > build/window.txt; \
+	status=$$?; cat build/window.txt; exit $$status
+
 # refresh the committed netlists and LEF from a fresh build
 views: build/.views
 	cp build/netlist/*.spice netlist/
 	cp build/lef/*.lef lef/
 
-unit-test:
+unit-test: build/gmid/.done
 	$(CARGO) test --release --locked -- --nocapture
+
+# Listed misses are ignored tests: they print their figures and fail no build.
+misses: build/gmid/.done
+	$(CARGO) test --release --locked -- --ignored --nocapture
+
+# The small tt table that unit tests read in place of the full sweep
+fixtures: $(TOOL)
+	$(TOOL) tables --corners tt --temps 27 --lengths 0.5,1 --out tests/fixtures/gmid --runs build/runs/fixture
+
+table-report: build/gmid/.done
+	$(TOOL) table-report --tables build/gmid --out reports \
+		--run "commit $$(git rev-parse --short HEAD) of $$(git log -1 --format=%cs)"
+
+table-speed: $(TOOL)
+	$(CARGO) run --release --locked --example table_speed
 
 signoff: build/.views
 	signoff run signoff/dpccii.toml

@@ -97,8 +97,13 @@ Findings of the first review
      - low
      - The window is taken with the swing at both ends, with the pair at no
        more than 0.1 uA/um and L = 0.5 um, and margins printed per corner.
-     - Not built yet. The window report of the gm/ID tables and the sizer
-       will bring it.
+     - Covered by ``captune_sizer window``, which ``make`` runs and which
+       fails when ``vcm`` leaves the window at any of the 7 locked corners or
+       the 20 corners of the operating range. In the run of 2026-12-22 on
+       the tables of that day, sf_cold leaves 0.172 to 0.364 V, a margin of
+       64 mV above ``vcm``, and ss_cold 0.173 to 0.398 V.
+       ``tests/gmid_tables.rs`` holds both ends at sf_cold against a hand
+       calculation from ngspice operating points, within 0.1 mV.
 
 Cases of the second review
 --------------------------

@@ -156,3 +156,109 @@ fn failed_build_leaves_earlier_views_whole() {
         .collect();
     assert!(leftovers.is_empty(), "{leftovers:?}");
 }
+
+// LOOKUP AND WINDOW
+fn stdout_values(output: &Output) -> Vec<(String, f64)> {
+    String::from_utf8_lossy(&output.stdout)
+        .lines()
+        .map(|line| {
+            let (name, value) = line.split_once(" = ").expect("name = value");
+            (name.to_string(), value.parse().expect("a number"))
+        })
+        .collect()
+}
+
+#[test]
+fn lookup_prints_every_quantity() {
+    let output = tool(&[
+        "lookup",
+        "--tables",
+        "tests/fixtures/gmid",
+        "--device",
+        "nfet_01v8",
+        "--corner",
+        "tt",
+        "--temp",
+        "27",
+        "--l",
+        "1",
+        "--vds",
+        "0.3",
+        "--vsb",
+        "0",
+        "--gmid",
+        "15",
+    ])
+    .output()
+    .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let values = stdout_values(&output);
+    let names: Vec<&str> = values.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(names, ["vgs", "id_w", "gm_id", "gds_id", "vth", "vdsat", "cgg_w"]);
+    assert!((values[2].1 - 15.0).abs() < 1e-4);
+}
+
+#[test]
+fn lookup_past_the_table_fails() {
+    let output = tool(&[
+        "lookup",
+        "--tables",
+        "tests/fixtures/gmid",
+        "--device",
+        "pfet_01v8",
+        "--corner",
+        "tt",
+        "--temp",
+        "27",
+        "--l",
+        "1",
+        "--vds",
+        "0.3",
+        "--vsb",
+        "0.7",
+        "--vgs",
+        "0.9",
+    ])
+    .output()
+    .unwrap();
+    fails_with(output, "Vsb = 0.7 V lies outside the table");
+}
+
+#[test]
+fn lookup_without_a_gate_quantity_is_refused() {
+    let output = tool(&[
+        "lookup",
+        "--tables",
+        "tests/fixtures/gmid",
+        "--device",
+        "nfet_01v8",
+        "--corner",
+        "tt",
+        "--temp",
+        "27",
+        "--l",
+        "1",
+        "--vds",
+        "0.3",
+        "--vsb",
+        "0",
+    ])
+    .output()
+    .unwrap();
+    assert!(!output.status.success());
+}
+
+#[test]
+fn window_holds_just_inside_and_fails_just_past() {
+    let inside = tool(&["window", "--design", "tests/cases/window_tail_inside.toml"])
+        .output()
+        .unwrap();
+    assert!(inside.status.success(), "{}", String::from_utf8_lossy(&inside.stderr));
+    let text = String::from_utf8_lossy(&inside.stdout);
+    assert!(text.contains("least margin_high = 0.0015 V at sf_cold"), "{text}");
+
+    let past = tool(&["window", "--design", "tests/cases/window_tail_past.toml"])
+        .output()
+        .unwrap();
+    fails_with(past, "vcm = 0.3 V falls outside the window at sf_cold, sf_1.62_-40");
+}

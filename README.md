@@ -30,6 +30,27 @@ The layout places the 13 units in one row at one pitch, all in the same orientat
 
 In the `make` run of this commit the cell measures 1461 um2 and holds 13 devices. On the extracted netlist with wire resistance, the `signoff run` of 2026-12-22 measured a largest division error of 0.0021 (at ff_cold) over the seven corners, a largest code-000 leakage of 1.8e-5 (at fs_hot), and a mismatch spread at codes 100 and 111 between -0.0021 and 0.0001 (mean plus and minus 3 sigma of 40 samples). The test `tests/ladder_division.rs` prints the schematic's division at tt for every code.
 
+## The gm/ID tables
+
+Sizing reads gm/ID tables that the tool builds itself. `captune_sizer tables` sweeps one nfet_01v8 and one pfet_01v8 of W = 5 um in ngspice at the five process corners and at -40, 27 and 125 C, over six lengths, Vgs in 10 mV steps, two drain voltages and three body voltages. It runs one ngspice process per corner and temperature, as many at once as there are cores, and writes the tables to `build/gmid/`. They are never committed. `reports/gmid_tables.md` describes the grid and gives Vth, gm/ID and Vdsat at 1 uA/um at every corner, with plots at tt.
+
+A lookup takes the device, corner, temperature, L, Vds and Vsb, and one of Vgs, gm/ID or current density. It prints every quantity in SI units.
+
+```
+captune_sizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --vds 0.3 --vsb 0 --gmid 15
+```
+
+A bias past the table's edge is an error. In `tests/gmid_tables.rs`, run on 2026-12-22, lookups by gm/ID off the grid in Vgs, Vds and Vsb agreed with fresh ngspice operating points at ss and 125 C as follows.
+
+| Device | L (um) | Vds (V) | Vsb (V) | gm/ID (1/V) | ID/W error | gm/ID error |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 1 | 0.60 | 0.15 | 15 | +1.3% | -0.6% |
+| pfet_01v8 | 0.5 | 0.75 | 0.45 | 12 | +0.6% | -0.3% |
+
+`captune_sizer window` prints the window of the signal common mode at every locked corner and at the corners of the operating range. The top of the window is VDD less the tail, the input pair's Vsg at its density and the swing. The bottom is the output sink's Vdsat plus the swing. `make` fails when `vcm` falls outside any window. On the tables of 2026-12-22 the least margins were 57 mV below `vcm` (ss_hot) and 64 mV above it (sf_cold).
+
+The table build took 46.6 s of wall time on 2 cores and 13.6 s on 8 cores of this machine (`make table-speed`, runs of 2026-12-22). The same benchmark ran 50 points of one corner and length as one ngspice process per point, at 5.5 s of CPU time each, mostly spent reading the kit's models. Extrapolated to the 214920 points of the full grid at the same number of workers, that way would take about 12600 times as long as the build on 2 cores and 10900 times as long on 8 cores.
+
 ## Set-up
 
 The project needs Rust with cargo, ngspice 45, Magic, Netgen, KLayout and sky130A under `PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` is the project's sign-off: the last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
@@ -37,21 +58,34 @@ The project needs Rust with cargo, ngspice 45, Magic, Netgen, KLayout and sky130
 Two commands cover normal work.
 
 ```
-make          # netlist, GDS and LEF of every cell of the default design, under build/
+make          # gm/ID tables, the vcm window, and the netlist, GDS and LEF of every cell, under build/
 make test     # unit, ngspice and calibration tests, then signoff run signoff/dpccii.toml
 ```
 
-`make test` fails when either part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build.
+`make test` fails when either part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, the ladder in `cdn` |
+| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, `gmid`, `window`, the ladder in `cdn` |
+| `reports/` | notes written by the tool, with their images |
+| `examples/` | the table build benchmark |
 | `designs/` | our own design choices |
 | `netlist/`, `lef/` | views written by the tool and committed |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `studies/` | short ngspice decks of the design study, run with `studies/run DECK` |
-| `tests/` | tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `tests/` | tests, with their inputs in `tests/cases/`, a small tt table made by the tool in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table |
+
+## Listed misses
+
+A listed miss is a test case that fails and stays in. It is an ignored test, which `make misses` and CI run and print without failing the build.
+
+| Test | Case | Figure, run of 2026-12-22 |
+|---|---|---|
+| `lookup_between_table_lengths_agrees` | lookup at L = 0.7 and 0.35 um, between the table's lengths, against ngspice | ID/W off by -3.6% (nfet) and +13.7% (pfet), since the kit's models are binned in L |
+| `drain_conductance_between_the_drain_grid_agrees` | gds/ID at Vds between the table's two drain voltages | off by +19.9% (nfet) and +9.8% (pfet) |
+
+The sizer, not built yet, is therefore to take its lengths from the table and read gds at a table drain voltage.
