@@ -168,29 +168,17 @@ fn stdout_values(output: &Output) -> Vec<(String, f64)> {
         .collect()
 }
 
+/// A lookup on the fixture at tt, 27 C and L = 1 um.
+fn lookup(device: &str, bias: &[&str]) -> Output {
+    let mut arguments = vec!["lookup", "--tables", "tests/fixtures/gmid", "--device", device];
+    arguments.extend(["--corner", "tt", "--temp", "27", "--l", "1"]);
+    arguments.extend(bias);
+    tool(&arguments).output().unwrap()
+}
+
 #[test]
 fn lookup_prints_every_quantity() {
-    let output = tool(&[
-        "lookup",
-        "--tables",
-        "tests/fixtures/gmid",
-        "--device",
-        "nfet_01v8",
-        "--corner",
-        "tt",
-        "--temp",
-        "27",
-        "--l",
-        "1",
-        "--vds",
-        "0.3",
-        "--vsb",
-        "0",
-        "--gmid",
-        "15",
-    ])
-    .output()
-    .unwrap();
+    let output = lookup("nfet_01v8", &["--vds", "0.3", "--vsb", "0", "--gmid", "15"]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let values = stdout_values(&output);
     let names: Vec<&str> = values.iter().map(|(n, _)| n.as_str()).collect();
@@ -200,52 +188,13 @@ fn lookup_prints_every_quantity() {
 
 #[test]
 fn lookup_past_the_table_fails() {
-    let output = tool(&[
-        "lookup",
-        "--tables",
-        "tests/fixtures/gmid",
-        "--device",
-        "pfet_01v8",
-        "--corner",
-        "tt",
-        "--temp",
-        "27",
-        "--l",
-        "1",
-        "--vds",
-        "0.3",
-        "--vsb",
-        "0.7",
-        "--vgs",
-        "0.9",
-    ])
-    .output()
-    .unwrap();
+    let output = lookup("pfet_01v8", &["--vds", "0.3", "--vsb", "0.7", "--vgs", "0.9"]);
     fails_with(output, "Vsb = 0.7 V lies outside the table");
 }
 
 #[test]
 fn lookup_without_a_gate_quantity_is_refused() {
-    let output = tool(&[
-        "lookup",
-        "--tables",
-        "tests/fixtures/gmid",
-        "--device",
-        "nfet_01v8",
-        "--corner",
-        "tt",
-        "--temp",
-        "27",
-        "--l",
-        "1",
-        "--vds",
-        "0.3",
-        "--vsb",
-        "0",
-    ])
-    .output()
-    .unwrap();
-    assert!(!output.status.success());
+    assert!(!lookup("nfet_01v8", &["--vds", "0.3", "--vsb", "0"]).status.success());
 }
 
 #[test]
