@@ -3,18 +3,25 @@ DESIGN ?= designs/dpccii.toml
 TOOL := target/release/captune_sizer
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views window test unit-test misses signoff fixtures table-report table-speed clean
+LIMITS := signoff/dpccii.limits.toml
 
-all: build/gmid/.done window build/.views
+.PHONY: all views window predictions test unit-test misses signoff fixtures table-report sizing-report table-speed clean
+
+all: build/gmid/.done window build/.sized build/.views
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 
-build/.views: $(TOOL) $(DESIGN)
+build/.sized: $(TOOL) $(DESIGN) $(LIMITS) build/gmid/.done
+	$(TOOL) size --design $(DESIGN) --out build
+	touch $@
+
+build/.views: $(TOOL) $(DESIGN) build/.sized
 	$(TOOL) build --design $(DESIGN) --out build
 	touch $@
 
-build/gmid/.done: $(TOOL)
+# Only the sweep's own sources remake the tables.
+build/gmid/.done: $(shell find src/gmid -name '*.rs') src/ngspice.rs src/device.rs | $(TOOL)
 	$(TOOL) tables --out build/gmid --runs build/runs/gmid
 	touch $@
 
@@ -23,24 +30,32 @@ window: build/gmid/.done $(DESIGN)
 	$(TOOL) window --design $(DESIGN) --tables build/gmid > build/window.txt; \
 	status=$$?; cat build/window.txt; exit $$status
 
+predictions: build/.sized
+	$(TOOL) predictions --design $(DESIGN)
+
 # refresh the committed netlists and LEF from a fresh build
-views: build/.views
+views: build/.views build/.sized
 	cp build/netlist/*.spice netlist/
 	cp build/lef/*.lef lef/
 
-unit-test: build/gmid/.done
+unit-test: build/gmid/.done build/.sized
 	$(CARGO) test --release --locked -- --nocapture
 
 # Listed misses are ignored tests: they print their figures and fail no build.
 misses: build/gmid/.done
-	$(CARGO) test --release --locked -- --ignored --nocapture
+	$(CARGO) test --release --locked --no-fail-fast -- --ignored --nocapture
 
 # The small tt table that unit tests read in place of the full sweep
 fixtures: $(TOOL)
 	$(TOOL) tables --corners tt --temps 27 --lengths 0.5,1 --out tests/fixtures/gmid --runs build/runs/fixture
+	rm -f tests/fixtures/gmid/passives.tsv
 
 table-report: build/gmid/.done
 	$(TOOL) table-report --tables build/gmid --out reports \
+		--run "commit $$(git rev-parse --short HEAD) of $$(git log -1 --format=%cs)"
+
+sizing-report: build/.sized
+	$(TOOL) size --design $(DESIGN) --out build --report reports \
 		--run "commit $$(git rev-parse --short HEAD) of $$(git log -1 --format=%cs)"
 
 table-speed: $(TOOL)

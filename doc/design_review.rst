@@ -28,27 +28,33 @@ Findings of the first review
      - A folded-cascode first stage with gain above 1000, a ladder unit of
        0.5 kOhm at the worst corner and ``rx`` of 8 kOhm. The sizer prints
        every budget term at every corner.
-     - Partly covered. The ladder unit of W/L = 19 gives 478 Ohm at ss,
-       125 C, 1.62 V (``studies/ladder_offset.sp``, run of 2026-12-22). The
-       alpha bench (spec row alpha_error) and the sizer's budget report are
-       not built yet. The benches and the sizer will bring them.
+     - Partly covered. The plan has since moved to R_u(tt) of 2 kOhm and a
+       series ``rs`` (second review). The sizer prints every systematic term
+       at every corner in ``reports/dpccii_sizing.md``. Its sizing run of
+       2026-12-22 gives at most 0.0085 at ss_hot, mostly the Z copy after
+       ``rs``. The alpha bench (spec row alpha_error) is not built yet.
    * - 2
      - The X-to-Z copy mismatch was left out of the budget. It gives sigma
        of alpha near 0.008 at code 111.
      - high
      - Output and copy devices at gm/ID near 6 with large area, traded by
        the sizer against bandwidth, and alpha held over mismatch.
-     - Not built yet. The alpha_mc bench (spec row alpha_mismatch) and the
-       sizer will bring it. The ladder's own share is held now by our row
-       cdn_mismatch over 40 samples.
+     - Partly covered. The sizer's mismatch budget at tt gives 0.0111 in
+       RSS at code 111, with 0.0075 and 0.0081 from the copies of
+       ``ccii_in`` and ``ccii_out`` (sizing run of 2026-12-22). The ladder's
+       own share is held by our row cdn_mismatch over 40 samples. The
+       alpha_mc bench (spec row alpha_mismatch) is not built yet.
    * - 3
      - The Miller rule gives 19 MHz against 40 MHz for the follower at
        ss_hot, because each X sees only ``rx``/2.
      - high
      - Size from the closed-loop two-pole model with the real loads and
        check it once against an ngspice AC run.
-     - Not built yet. The sizer's model test and the follower bench (spec
-       row follower_bw) will bring it.
+     - Partly covered. ``tests/sizing.rs`` holds the model's -3 dB
+       frequency against an ngspice AC run of the block, which agreed within
+       +4.4% at tt and +11.1% at ss_hot (run of 2026-12-22). The model gives
+       28.3 MHz at ss_hot, so the row is not met yet. The follower bench is
+       not built yet.
    * - 4
      - HD3 at code 000 has no carrier, so the ratio is residue over residue.
      - high
@@ -61,8 +67,9 @@ Findings of the first review
      - medium
      - ``rx`` of 8 kOhm halves the signal current and ``ccii_out`` runs at
        least 1.5 times its peak current.
-     - Not built yet. The sizer and the hd3_lowf bench (stretch row
-       hd3_lowf) will bring it.
+     - Partly covered. ``ccii_out`` runs 22 uA per output device against
+       1.5 times the 12.9 uA peak. The hd3_lowf bench (stretch row hd3_lowf)
+       is not built yet.
    * - 6
      - The planted ladder fault can escape, because the bench reports the
        mean of both polarities.
@@ -81,8 +88,11 @@ Findings of the first review
      - medium
      - gm and ID are compared above 1 uA, ladder units by on-resistance,
        and inverters are listed as sized by W/L only.
-     - Not built yet. The sizer's operating-point prediction test will
-       bring it.
+     - Covered by ``tests/sizing.rs``, which holds 204 quantities of an
+       operating point of the whole block at tt within 25%. The largest
+       error in the run of 2026-12-22 was -18.1%. The planted patch
+       ``tests/faults/predicted_gm_doubled.patch`` fails the check on a
+       patched copy of the tree.
    * - 8
      - HD3 at a 2 ns step over 49 runs needs about 85 CPU minutes, more than
        a 2-core hour.
@@ -176,3 +186,67 @@ that shows each one where a part to run exists. Both runs are decks in
        the extracted block at every corner.
      - Not built yet. The CMFB and its bench will bring it. Listed under
        ``dpccii:spec:*``.
+
+Findings on the amended plan
+----------------------------
+
+The amended plan was reviewed once more. We took its five findings along
+with the sizer. The figures below come from the sizing run of 2026-12-22 in
+``reports/dpccii_sizing.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The Z offset budget took ``ccii_out`` below its own class-A current
+       and left the pairs of ``ccii_in`` sized for the X offset alone, which
+       gave 16 to 19 mV against 15 mV.
+     - high
+     - The sizer prints the budget per code at the real quiescent current
+       of ``ccii_out``.
+     - Not met. The budget gives 147.5 mV at code 001, 10 times the row.
+       The X offset of ``ccii_out`` dominates, about 3.2 mV sigma per half
+       against the plan's 0.45 mV, from its fold sinks and mirror loads.
+       The sizer does not yet size those devices against the row. The
+       z_offset bench is not built yet.
+   * - A2
+     - Output devices of 300 um2 in ``ccii_in`` load its first stage with
+       about 4 pF, so the 40 MHz follower needs an 80 uA tail per half.
+     - high
+     - ``ccii_in`` output devices near 100 um2, the pair's gm/ID taken at
+       ss_hot, peaking within 2 dB.
+     - Not met. The first-stage load is 1.85 pF and the pair runs at gm/ID
+       14.6 at ss_hot. The model reaches 28.3 MHz there, and no tail up to
+       200 uA reaches 40 MHz with 2 dB of peaking, because the X node and
+       the output stage set the limit. The model agrees with ngspice AC
+       (finding 3 above).
+   * - A3
+     - A Miller Cc cannot hold ``ccii_out`` with the open X of code 000.
+     - high
+     - A nulling resistor in series with Cc, the loop held at every code,
+       and the X impedance at 1 MHz below 2% of 2.2 R_u.
+     - Partly met. The sizer chooses Cc with a nulling resistor of 1/gm_out
+       so that the model's peaking stays within 2 dB at every code and
+       corner, open X included. The X impedance at 1 MHz is 3.7 to 5.4
+       times its limit. The loop bench is not built yet.
+   * - A4
+     - The step bench cannot see code 000.
+     - medium
+     - The step row covers codes 001 to 111, and the loop row holds code
+       000.
+     - Not built yet. The step and loop benches come with the benches.
+   * - A5
+     - The Z copy error after ``rs`` is twice its budget line.
+     - medium
+     - ``rs`` centred on the residue span over the locked corners, and the
+       line taken from drain conductance over the real swing at peak
+       current.
+     - Covered in the sizer. The residue spans -0.41 to +0.41 R_u(tt) and
+       the line gives at most 0.0080 at ss_hot. The comparison with the
+       alpha bench waits for that bench.

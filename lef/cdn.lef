@@ -9,13 +9,13 @@ MACRO cdn ;
     CLASS BLOCK  ;
     FOREIGN cdn  ;
     ORIGIN 0 0 ;
-    SIZE 54.17 BY 26.97 ;
+    SIZE 49.82 BY 22.45 ;
     PIN in 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0 2.235 54.17 3.035 ; 
+                RECT 0 2.235 49.82 3.035 ; 
         END 
     END in 
     PIN o1 
@@ -23,7 +23,7 @@ MACRO cdn ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0 5.235 54.17 6.035 ; 
+                RECT 0 5.235 49.82 6.035 ; 
         END 
     END o1 
     PIN o2 
@@ -31,7 +31,7 @@ MACRO cdn ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0 8.235 54.17 9.035 ; 
+                RECT 0 8.235 49.82 9.035 ; 
         END 
     END o2 
     PIN c2 
@@ -39,7 +39,7 @@ MACRO cdn ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 24.985 54.17 25.245 ; 
+                RECT 0 20.465 49.82 20.725 ; 
         END 
     END c2 
     PIN c1 
@@ -47,7 +47,7 @@ MACRO cdn ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 24.065 54.17 24.325 ; 
+                RECT 0 19.545 49.82 19.805 ; 
         END 
     END c1 
     PIN c0 
@@ -55,7 +55,7 @@ MACRO cdn ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 23.145 54.17 23.405 ; 
+                RECT 0 18.625 49.82 18.885 ; 
         END 
     END c0 
     PIN cb2 
@@ -63,7 +63,7 @@ MACRO cdn ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 25.445 54.17 25.705 ; 
+                RECT 0 20.925 49.82 21.185 ; 
         END 
     END cb2 
     PIN cb1 
@@ -71,7 +71,7 @@ MACRO cdn ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 24.525 54.17 24.785 ; 
+                RECT 0 20.005 49.82 20.265 ; 
         END 
     END cb1 
     PIN cb0 
@@ -79,7 +79,7 @@ MACRO cdn ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0 23.605 54.17 23.865 ; 
+                RECT 0 19.085 49.82 19.345 ; 
         END 
     END cb0 
     PIN vdd 
@@ -87,7 +87,7 @@ MACRO cdn ;
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 0 22.685 54.17 22.945 ; 
+                RECT 0 18.165 49.82 18.425 ; 
         END 
     END vdd 
     PIN vss 
@@ -95,22 +95,22 @@ MACRO cdn ;
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 0 10.235 54.17 11.035 ; 
-                RECT 0 22.225 54.17 22.485 ; 
+                RECT 0 10.235 49.82 11.035 ; 
+                RECT 0 17.705 49.82 17.965 ; 
         END 
     END vss 
     OBS 
         LAYER li1 ;
-            RECT 0 0 54.17 26.97 ; 
+            RECT 0 0 49.82 22.45 ; 
         LAYER met1 ;
-            RECT 0 0 54.17 26.97 ; 
+            RECT 0 0 49.82 22.45 ; 
         LAYER met2 ;
-            RECT 11.67 6.235 21.68 7.035 ; 
-            RECT 25.55 3.235 35.56 4.035 ; 
-            RECT 39.43 1.235 49.44 2.035 ; 
-            RECT 9.49 7.235 25.15 8.035 ; 
-            RECT 23.37 4.235 39.03 5.035 ; 
-            RECT 4.73 9.235 11.27 10.035 ; 
+            RECT 10.8 6.235 17.65 7.035 ; 
+            RECT 23.52 3.235 30.37 4.035 ; 
+            RECT 36.24 1.235 43.09 2.035 ; 
+            RECT 9.91 7.235 20.83 8.035 ; 
+            RECT 22.63 4.235 33.55 5.035 ; 
+            RECT 4.44 9.235 8.11 10.035 ; 
     END 
 END cdn 
 END LIBRARY 

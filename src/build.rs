@@ -3,15 +3,33 @@ use std::path::{Path, PathBuf};
 
 use crate::cdn;
 use crate::circuit::Circuit;
-use crate::design::Design;
-use crate::device::Nfet01v8;
+use crate::dpccii;
 use crate::error::{Error, Result};
 use crate::layout::{self, Library};
 use crate::lef::{self, PortKind};
 use crate::netlist;
 use crate::pdk;
+use crate::sizing::Sizing;
 
 pub const CELLS: [&str; 1] = [cdn::NAME];
+
+/// Cells that have a netlist and no layout yet, with the subcircuits that
+/// each netlist file holds, the cell itself last.
+pub const SCHEMATICS: [(&str, &[&str]); 2] = [
+    ("ccii", &["ccii_in", "ccii_out"]),
+    (
+        dpccii::NAME,
+        &[
+            cdn::NAME,
+            "ccii_in",
+            "ccii_out",
+            "bias",
+            "cmfb",
+            "inverter",
+            dpccii::NAME,
+        ],
+    ),
+];
 
 /// Everything the tool writes for one cell, held in memory until all of it is made.
 pub struct Views {
@@ -23,17 +41,34 @@ pub struct Views {
     pub lef: String,
 }
 
-pub fn circuit(design: &Design, cell: &str) -> Result<Circuit> {
-    match cell {
-        cdn::NAME => {
-            let unit = Nfet01v8::new(design.cdn.unit_w, design.cdn.unit_l, design.cdn.unit_fingers, 1)?;
-            Ok(cdn::circuit(unit))
-        }
-        _ => Err(Error::Design(format!(
+/// Refuses a cell that the build does not draw.
+pub fn circuit_known(cell: &str) -> Result<()> {
+    if CELLS.contains(&cell) {
+        Ok(())
+    } else {
+        Err(Error::Design(format!(
             "unknown cell '{cell}'; the cells are {}",
             CELLS.join(", ")
-        ))),
+        )))
     }
+}
+
+pub fn circuit(sizing: &Sizing, cell: &str) -> Result<Circuit> {
+    circuit_known(cell)?;
+    sizing.circuit(cell).cloned()
+}
+
+/// The netlist file of a cell without a layout.
+pub fn schematic(sizing: &Sizing, source: &str, cell: &str) -> Result<String> {
+    let (_, parts) = SCHEMATICS
+        .iter()
+        .find(|(name, _)| *name == cell)
+        .ok_or_else(|| Error::Design(format!("no schematic cell '{cell}'")))?;
+    let circuits = parts
+        .iter()
+        .map(|part| sizing.circuit(part))
+        .collect::<Result<Vec<_>>>()?;
+    netlist::file(&circuits, source)
 }
 
 fn port_kinds(cell: &str) -> Vec<(&'static str, PortKind)> {
@@ -54,9 +89,9 @@ fn port_kinds(cell: &str) -> Vec<(&'static str, PortKind)> {
     }
 }
 
-pub fn views(design: &Design, source: &str, cell: &str) -> Result<Views> {
+pub fn views(sizing: &Sizing, source: &str, cell: &str) -> Result<Views> {
     pdk::model_library()?;
-    let circuit = circuit(design, cell)?;
+    let circuit = circuit(sizing, cell)?;
     let netlist = netlist::file(&[&circuit], source)?;
     let layout = match cell {
         cdn::NAME => layout::cdn::draw(&circuit)?,
@@ -84,22 +119,25 @@ pub fn views(design: &Design, source: &str, cell: &str) -> Result<Views> {
 /// Writes every view under `out` (netlist/, gds/, lef/). Each file goes to a
 /// temporary name first and all are renamed only once all are written, so a
 /// failed run leaves the finished files of an earlier run in place.
-pub fn write(out: &Path, all: &[Views]) -> Result<Vec<PathBuf>> {
+pub fn write(out: &Path, all: &[Views], schematics: &[(String, String)]) -> Result<Vec<PathBuf>> {
+    let mut files: Vec<(&str, String, &[u8])> = Vec::new();
+    for views in all {
+        files.push(("netlist", format!("{}.spice", views.cell), views.netlist.as_bytes()));
+        files.push(("gds", format!("{}.gds", views.cell), views.gds.as_slice()));
+        files.push(("lef", format!("{}.lef", views.cell), views.lef.as_bytes()));
+    }
+    for (cell, text) in schematics {
+        files.push(("netlist", format!("{cell}.spice"), text.as_bytes()));
+    }
     let mut pending: Vec<(PathBuf, PathBuf)> = Vec::new();
     let result = (|| {
-        for views in all {
-            for (folder, extension, bytes) in [
-                ("netlist", "spice", views.netlist.as_bytes()),
-                ("gds", "gds", views.gds.as_slice()),
-                ("lef", "lef", views.lef.as_bytes()),
-            ] {
-                let folder = out.join(folder);
-                fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
-                let target = folder.join(format!("{}.{extension}", views.cell));
-                let temporary = folder.join(format!(".{}.{extension}.partial", views.cell));
-                pending.push((temporary.clone(), target));
-                fs::write(&temporary, bytes).map_err(|e| Error::io(&temporary, e))?;
-            }
+        for (folder, name, bytes) in &files {
+            let folder = out.join(folder);
+            fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
+            let target = folder.join(name);
+            let temporary = folder.join(format!(".{name}.partial"));
+            pending.push((temporary.clone(), target));
+            fs::write(&temporary, bytes).map_err(|e| Error::io(&temporary, e))?;
         }
         for (temporary, target) in &pending {
             fs::rename(temporary, target).map_err(|e| Error::io(target, e))?;

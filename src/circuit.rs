@@ -92,66 +92,94 @@ pub fn divide_current(
     held: &[&str],
     on: &BTreeSet<String>,
 ) -> Result<BTreeMap<String, f64>> {
-    let mut conductors = Vec::new();
-    for instance in &circuit.instances {
-        let Part::Device(device) = &instance.part else {
-            return Err(Error::Design(format!(
-                "{}: {} is not a kit device",
-                circuit.name, instance.name
-            )));
-        };
-        let Some(mos) = device.mos() else { continue };
-        if on.contains(&instance.nets[1]) {
-            let conductance = mos.w / mos.l * mos.multiplier as f64;
-            conductors.push((instance.nets[0].clone(), instance.nets[2].clone(), conductance));
-        }
-    }
-
-    let mut free: Vec<String> = Vec::new();
-    for (a, b, _) in &conductors {
-        for net in [a, b] {
-            if !held.contains(&net.as_str()) && !free.contains(net) {
-                free.push(net.clone());
-            }
-        }
-    }
-    if !free.iter().any(|n| n == input) {
-        return Err(Error::Design(format!(
-            "{}: input {input} has no conducting device",
-            circuit.name
-        )));
-    }
-
-    let size = free.len();
-    let index = |net: &str| free.iter().position(|n| n == net);
-    let mut matrix = vec![vec![0.0; size + 1]; size];
-    for (a, b, g) in &conductors {
-        let (ia, ib) = (index(a), index(b));
-        if let Some(i) = ia {
-            matrix[i][i] += g;
-        }
-        if let Some(j) = ib {
-            matrix[j][j] += g;
-        }
-        if let (Some(i), Some(j)) = (ia, ib) {
-            matrix[i][j] -= g;
-            matrix[j][i] -= g;
-        }
-    }
-    matrix[index(input).unwrap()][size] = 1.0;
-    let voltages = solve(matrix)
-        .ok_or_else(|| Error::Design(format!("{}: the conductance network has a floating part", circuit.name)))?;
-
+    let network = Network::solve(circuit, input, held, on)?
+        .ok_or_else(|| Error::Design(format!("{}: input {input} has no conducting device", circuit.name)))?;
     let mut currents: BTreeMap<String, f64> = held.iter().map(|n| (n.to_string(), 0.0)).collect();
-    for (a, b, g) in &conductors {
-        let voltage = |net: &str| index(net).map_or(0.0, |i| voltages[i]);
+    for (a, b, g) in &network.conductors {
         for (from, to) in [(a, b), (b, a)] {
             if let Some(current) = currents.get_mut(to.as_str()) {
-                *current += g * (voltage(from) - voltage(to));
+                *current += g * (network.voltage(from) - network.voltage(to));
             }
         }
     }
     Ok(currents)
+}
+
+/// Resistance into `input` of the same network, in units of L/W, with the
+/// `held` nets at 0 V; None where no conducting device reaches `input`.
+pub fn input_resistance(circuit: &Circuit, input: &str, held: &[&str], on: &BTreeSet<String>) -> Result<Option<f64>> {
+    Ok(Network::solve(circuit, input, held, on)?.map(|network| network.voltage(input)))
+}
+
+/// Node voltages of the conducting devices with one unit of current into
+/// `input`.
+struct Network {
+    conductors: Vec<(String, String, f64)>,
+    free: Vec<String>,
+    voltages: Vec<f64>,
+}
+
+impl Network {
+    fn solve(circuit: &Circuit, input: &str, held: &[&str], on: &BTreeSet<String>) -> Result<Option<Network>> {
+        let mut conductors = Vec::new();
+        for instance in &circuit.instances {
+            let Part::Device(device) = &instance.part else {
+                return Err(Error::Design(format!(
+                    "{}: {} is not a kit device",
+                    circuit.name, instance.name
+                )));
+            };
+            let Some(mos) = device.mos() else { continue };
+            if on.contains(&instance.nets[1]) {
+                let conductance = mos.w / mos.l * mos.multiplier as f64;
+                conductors.push((instance.nets[0].clone(), instance.nets[2].clone(), conductance));
+            }
+        }
+
+        let mut free: Vec<String> = Vec::new();
+        for (a, b, _) in &conductors {
+            for net in [a, b] {
+                if !held.contains(&net.as_str()) && !free.contains(net) {
+                    free.push(net.clone());
+                }
+            }
+        }
+        let Some(input_index) = free.iter().position(|n| n == input) else {
+            return Ok(None);
+        };
+
+        let size = free.len();
+        let index = |net: &str| free.iter().position(|n| n == net);
+        let mut matrix = vec![vec![0.0; size + 1]; size];
+        for (a, b, g) in &conductors {
+            let (ia, ib) = (index(a), index(b));
+            if let Some(i) = ia {
+                matrix[i][i] += g;
+            }
+            if let Some(j) = ib {
+                matrix[j][j] += g;
+            }
+            if let (Some(i), Some(j)) = (ia, ib) {
+                matrix[i][j] -= g;
+                matrix[j][i] -= g;
+            }
+        }
+        matrix[input_index][size] = 1.0;
+        let voltages = solve(matrix)
+            .ok_or_else(|| Error::Design(format!("{}: the conductance network has a floating part", circuit.name)))?;
+        Ok(Some(Network {
+            conductors,
+            free,
+            voltages,
+        }))
+    }
+
+    fn voltage(&self, net: &str) -> f64 {
+        self.free
+            .iter()
+            .position(|n| n == net)
+            .map_or(0.0, |i| self.voltages[i])
+    }
 }
 
 /// Gaussian elimination with partial pivoting on an augmented matrix.

@@ -12,8 +12,13 @@ pub struct Design {
     pub kit: String,
     pub signal: Signal,
     pub operating_range: OperatingRange,
+    pub block: Block,
     pub input_pair: InputPair,
-    pub output_sink: OutputSink,
+    pub roles: Roles,
+    pub ccii_in: CciiChoice,
+    pub ccii_out: CciiChoice,
+    pub cmfb: CmfbChoice,
+    pub inverter: InverterChoice,
     pub cdn: LadderChoice,
 }
 
@@ -35,6 +40,23 @@ pub struct OperatingRange {
     pub temperature: [i32; 2],
 }
 
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Block {
+    /// X resistor between xp and xn, Ohm.
+    pub rx: f64,
+    /// Width of rx and of the ladder series resistors rs, um.
+    pub resistor_width: f64,
+    /// Reference current sunk at the ibias port, A.
+    pub ibias: f64,
+    /// Current of each bias branch, A.
+    pub bias_branch: f64,
+    /// Follower bandwidth that the sizer aims at, Hz.
+    pub bandwidth: f64,
+    /// Largest peaking of the follower, dB.
+    pub peaking: f64,
+}
+
 /// PMOS input pair of both CCIIs and its tail.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -46,20 +68,76 @@ pub struct InputPair {
     pub tail_vsd: f64,
 }
 
-/// Uncascoded NMOS sink of the output stages.
+/// gm/ID at tt and 27 C, which fixes the current density, and L in um.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Role {
+    pub gm_id: f64,
+    pub l: f64,
+}
+
+/// Device roles that both CCIIs and the bias share.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
-pub struct OutputSink {
-    /// gm/ID at tt and 27 C, which fixes its current density.
-    pub gm_id: f64,
+pub struct Roles {
+    /// NMOS current sources on the ibias mirror line.
+    pub source_n: Role,
+    /// PMOS current sources, the tails among them.
+    pub source_p: Role,
+    pub cascode_n: Role,
+    pub cascode_p: Role,
+    /// PMOS mirror load of the folded cascode.
+    pub load_p: Role,
+    /// Voltage of the folding nodes, V.
+    pub fold: f64,
+    /// Headroom left above Vdsat of every cascoded PMOS, V.
+    pub cascode_margin: f64,
+}
+
+/// Currents and output devices of one CCII; the roles give the rest.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CciiChoice {
+    /// Tail current of each half, A.
+    pub tail: f64,
+    /// Current of each folded branch, A.
+    pub branch: f64,
+    /// Quiescent current of each output and copy device, A.
+    pub quiescent: f64,
+    /// Output source over its replica, in current.
+    pub replica_ratio: u32,
+    pub sink: Role,
+    pub source: Role,
+    /// Coupling capacitor to the PMOS source gate, F.
+    pub coupling: f64,
+    /// Bias resistor of the PMOS source gate, Ohm.
+    pub bias_resistor: f64,
+    /// Nulling resistor in series with Cc, in units of 1/gm_out.
+    pub nulling: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CmfbChoice {
+    /// Tail current of each sensing pair, A.
+    pub tail: f64,
+    /// Standing correction current at each Z, A.
+    pub correction: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct InverterChoice {
+    pub wn: f64,
+    pub wp: f64,
     pub l: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct LadderChoice {
-    /// Unit nfet_01v8 of the ladder: total width and length in um.
-    pub unit_w: f64,
+    /// On-resistance of one unit at tt, the input resistance of the ladder, Ohm.
+    pub resistance: f64,
     pub unit_l: f64,
     pub unit_fingers: u32,
 }
@@ -73,14 +151,55 @@ impl Design {
     }
 
     fn check(&self) -> std::result::Result<(), String> {
-        let positive = [
+        let mut positive = vec![
             ("signal.vcm", self.signal.vcm),
+            ("block.rx", self.block.rx),
+            ("block.resistor_width", self.block.resistor_width),
+            ("block.ibias", self.block.ibias),
+            ("block.bias_branch", self.block.bias_branch),
+            ("block.bandwidth", self.block.bandwidth),
+            ("block.peaking", self.block.peaking),
             ("input_pair.density", self.input_pair.density),
             ("input_pair.l", self.input_pair.l),
             ("input_pair.tail_vsd", self.input_pair.tail_vsd),
-            ("output_sink.gm_id", self.output_sink.gm_id),
-            ("output_sink.l", self.output_sink.l),
+            ("roles.fold", self.roles.fold),
+            ("roles.cascode_margin", self.roles.cascode_margin),
+            ("cmfb.tail", self.cmfb.tail),
+            ("cmfb.correction", self.cmfb.correction),
+            ("cdn.resistance", self.cdn.resistance),
         ];
+        let roles = [
+            ("roles.source_n", self.roles.source_n),
+            ("roles.source_p", self.roles.source_p),
+            ("roles.cascode_n", self.roles.cascode_n),
+            ("roles.cascode_p", self.roles.cascode_p),
+            ("roles.load_p", self.roles.load_p),
+            ("ccii_in.sink", self.ccii_in.sink),
+            ("ccii_in.source", self.ccii_in.source),
+            ("ccii_out.sink", self.ccii_out.sink),
+            ("ccii_out.source", self.ccii_out.source),
+        ];
+        for (name, role) in roles {
+            positive.push((name, role.gm_id));
+            positive.push((name, role.l));
+        }
+        for (name, ccii) in [("ccii_in", &self.ccii_in), ("ccii_out", &self.ccii_out)] {
+            for value in [
+                ccii.tail,
+                ccii.branch,
+                ccii.quiescent,
+                ccii.coupling,
+                ccii.bias_resistor,
+            ] {
+                positive.push((name, value));
+            }
+            if ccii.replica_ratio == 0 {
+                return Err(format!("{name}.replica_ratio must be at least 1"));
+            }
+            if !(ccii.nulling >= 0.0) {
+                return Err(format!("{name}.nulling must not be negative, not {}", ccii.nulling));
+            }
+        }
         for (name, value) in positive {
             if !(value > 0.0) {
                 return Err(format!("{name} must be above 0, not {value}"));
@@ -117,12 +236,13 @@ mod tests {
     #[test]
     fn reads_the_ladder_unit() {
         let design = Design::parse(GOOD, "test").unwrap();
-        assert_eq!(design.cdn.unit_fingers, 2);
+        assert_eq!(design.cdn.resistance, 2000.0);
     }
 
     #[test]
     fn unknown_key_is_named() {
         let text = GOOD.replace("unit_fingers", "unit_fingerz");
+        assert_ne!(text, GOOD);
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("unit_fingerz"), "{error}");
     }
@@ -137,9 +257,10 @@ mod tests {
 
     #[test]
     fn zero_sink_gm_id_fails() {
-        let text = GOOD.replace("gm_id = 11.0", "gm_id = 0.0");
+        let text = GOOD.replace("sink = { gm_id = 11.0", "sink = { gm_id = 0.0");
         assert_ne!(text, GOOD);
-        assert!(Design::parse(&text, "test").is_err());
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("ccii_in.sink"), "{error}");
     }
 
     #[test]

@@ -1,13 +1,15 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use captune_sizer::build;
 use captune_sizer::design::Design;
 use captune_sizer::error::Error;
+use captune_sizer::gmid::passives::Passives;
 use captune_sizer::gmid::{self, sweep, Bias, Given, Tables};
 use captune_sizer::limits::Limits;
+use captune_sizer::sizing::{self, Sizing};
 use captune_sizer::window;
 
 #[derive(Parser)]
@@ -20,12 +22,45 @@ struct Arguments {
     command: Command,
 }
 
+/// The design file, the locked limits and the tables that sizing reads.
+#[derive(Args)]
+struct Sources {
+    #[arg(long, default_value = "designs/dpccii.toml")]
+    design: PathBuf,
+    #[arg(long, default_value = "signoff/dpccii.limits.toml")]
+    limits: PathBuf,
+    #[arg(long, default_value = "build/gmid")]
+    tables: PathBuf,
+}
+
 #[derive(Subcommand)]
 enum Command {
-    /// Write the netlist, GDS and LEF of cells (all of them by default)
+    /// Size the block and write the netlists of its cells without a layout
+    Size {
+        #[command(flatten)]
+        sources: Sources,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// Folder for the sizing report; none is written without it
+        #[arg(long, requires = "run")]
+        report: Option<PathBuf>,
+        /// The run that the report names, as "commit abc1234 of 2026-12-22"
+        #[arg(long)]
+        run: Option<String>,
+    },
+    /// Hold an ngspice operating point of the sized block against the predictions
+    Predictions {
+        #[command(flatten)]
+        sources: Sources,
+        #[arg(long, default_value = "build/netlist/dpccii.spice")]
+        netlist: PathBuf,
+        #[arg(long, default_value = "build/runs/predictions")]
+        runs: PathBuf,
+    },
+    /// Write the netlist, GDS and LEF of drawn cells (all of them by default)
     Build {
-        #[arg(long, default_value = "designs/dpccii.toml")]
-        design: PathBuf,
+        #[command(flatten)]
+        sources: Sources,
         #[arg(long, default_value = "build")]
         out: PathBuf,
         cells: Vec<String>,
@@ -85,30 +120,84 @@ enum Command {
     },
     /// Print the window of the signal common mode at every corner
     Window {
-        #[arg(long, default_value = "designs/dpccii.toml")]
-        design: PathBuf,
-        #[arg(long, default_value = "signoff/dpccii.limits.toml")]
-        limits: PathBuf,
-        #[arg(long, default_value = "build/gmid")]
-        tables: PathBuf,
+        #[command(flatten)]
+        sources: Sources,
     },
+}
+
+/// The sized design with the limits and passives that it was sized from.
+fn size(sources: &Sources) -> captune_sizer::error::Result<(Sizing, Limits, Passives)> {
+    let design = Design::load(&sources.design)?;
+    let limits = Limits::load(&sources.limits)?;
+    let passives = Passives::load(&gmid::passives::path(&sources.tables))?;
+    let sizing = sizing::size(&design, &limits, &mut Tables::new(&sources.tables), &passives)?;
+    Ok((sizing, limits, passives))
 }
 
 fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
     match arguments.command {
-        Command::Build { design, out, cells } => {
-            let choices = Design::load(&design)?;
+        Command::Size {
+            sources,
+            out,
+            report,
+            run,
+        } => {
+            let (sizing, limits, passives) = size(&sources)?;
+            let source = sources.design.display().to_string();
+            let schematics = build::SCHEMATICS
+                .iter()
+                .map(|(cell, _)| Ok((cell.to_string(), build::schematic(&sizing, &source, cell)?)))
+                .collect::<captune_sizer::error::Result<Vec<_>>>()?;
+            let report_text = match (&report, &run) {
+                (Some(_), Some(run)) => {
+                    let mut tables = Tables::new(&sources.tables);
+                    Some(sizing::report::text(&mut tables, &passives, &sizing, &limits, run)?)
+                }
+                _ => None,
+            };
+            for path in build::write(&out, &[], &schematics)? {
+                println!("wrote {}", path.display());
+            }
+            if let (Some(folder), Some(text)) = (report, report_text) {
+                for path in sizing::report::write(&folder, &text)? {
+                    println!("wrote {}", path.display());
+                }
+            }
+            Ok(())
+        }
+        Command::Predictions { sources, netlist, runs } => {
+            let (sizing, _, _) = size(&sources)?;
+            let netlist = std::fs::canonicalize(&netlist).map_err(|e| Error::io(&netlist, e))?;
+            let lines = sizing::check::run(&sizing, &netlist, &runs)?;
+            print!("{}", sizing::check::table(&lines));
+            let misses = lines.iter().filter(|l| !l.holds()).count();
+            let worst = lines.iter().map(|l| l.error().abs()).fold(0.0, f64::max);
+            println!("{} quantities, largest error {:.1}%", lines.len(), 100.0 * worst);
+            if misses == 0 {
+                Ok(())
+            } else {
+                Err(Error::Design(format!(
+                    "{misses} predictions miss the operating point by more than {:.0}%",
+                    100.0 * sizing::check::BOUND
+                )))
+            }
+        }
+        Command::Build { sources, out, cells } => {
             let cells: Vec<String> = if cells.is_empty() {
                 build::CELLS.iter().map(|c| c.to_string()).collect()
             } else {
                 cells
             };
-            let source = design.display().to_string();
+            for cell in &cells {
+                build::circuit_known(cell)?;
+            }
+            let (sizing, _, _) = size(&sources)?;
+            let source = sources.design.display().to_string();
             let views = cells
                 .iter()
-                .map(|cell| build::views(&choices, &source, cell))
+                .map(|cell| build::views(&sizing, &source, cell))
                 .collect::<Result<Vec<_>, _>>()?;
-            for path in build::write(&out, &views)? {
+            for path in build::write(&out, &views, &[])? {
                 println!("wrote {}", path.display());
             }
             for view in &views {
@@ -149,6 +238,8 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
                 out.display(),
                 start.elapsed().as_secs_f64()
             );
+            let passives = gmid::passives::build(&out, &runs, workers, &|line| println!("{line}"))?;
+            println!("tables: passives in {}", passives.display());
             Ok(())
         }
         Command::Lookup {
@@ -182,14 +273,14 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
             }
             Ok(())
         }
-        Command::Window { design, limits, tables } => {
-            let design = Design::load(&design)?;
-            let limits = Limits::load(&limits)?;
-            let mut tables = Tables::new(&tables);
-            let density = window::sink_density(&mut tables, &design)?;
+        Command::Window { sources } => {
+            let design = Design::load(&sources.design)?;
+            let limits = Limits::load(&sources.limits)?;
+            let mut tables = Tables::new(&sources.tables);
+            let sinks = window::sinks(&mut tables, &design)?;
             let windows = window::windows(&mut tables, &design, &limits)?;
             let vcm = design.signal.vcm;
-            print!("{}", window::report(&windows, vcm, density));
+            print!("{}", window::report(&windows, vcm, &sinks));
             let outside: Vec<&str> = windows
                 .iter()
                 .filter(|w| !w.holds(vcm))

@@ -31,7 +31,7 @@ pub fn subcircuit(circuit: &Circuit) -> Result<String> {
 
 /// A netlist file that says what wrote it.
 pub fn file(circuits: &[&Circuit], source: &str) -> Result<String> {
-    let mut text = format!("* Written by captune_sizer build from {source}. Do not edit; rebuild with make.\n");
+    let mut text = format!("* Written by captune_sizer from {source}. Do not edit; rebuild with make.\n");
     for circuit in circuits {
         text.push('\n');
         text.push_str(&subcircuit(circuit)?);

@@ -14,6 +14,41 @@ pub fn models(corner: &str) -> Result<String> {
     Ok(format!(".lib {} {corner}\n", pdk::model_library()?.display()))
 }
 
+/// The kit's models at a process corner with resistors and capacitors at
+/// their own corners ("high", "low" or nominal), as the combined library's
+/// sections assemble them.
+pub fn corner_models(process: &str, res: Option<&str>, cap: Option<&str>) -> Result<String> {
+    if !pdk::PROCESS_CORNERS.contains(&process) {
+        return Err(Error::Pdk(format!("unknown process corner '{process}'")));
+    }
+    let level = |value: Option<&str>, what: &str| match value {
+        None => Ok(("nom", "typical")),
+        Some("high") => Ok(("high", "high")),
+        Some("low") => Ok(("low", "low")),
+        Some(other) => Err(Error::Pdk(format!("unknown {what} corner '{other}'"))),
+    };
+    let (res_file, res_name) = level(res, "resistor")?;
+    let (cap_file, cap_name) = level(cap, "capacitor")?;
+    let root = pdk::model_library()?;
+    let root = root.parent().unwrap_or(Path::new("."));
+    let mut text = String::from(
+        ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n\
+         .param process_mc_factor=1\n.param mismatch_factor=1\n",
+    );
+    let mut include = |file: String| text.push_str(&format!(".include {}\n", root.join(file).display()));
+    include(format!("continuous/parameters_fet_{process}.spice"));
+    include(format!("continuous/parameters_res_{res_file}.spice"));
+    include(format!("continuous/parameters_cap_{cap_file}.spice"));
+    for models in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"] {
+        include(format!("continuous/models_{models}.spice"));
+    }
+    include(format!("corners/{process}.spice"));
+    include(format!("corners/{process}/specialized_cells.spice"));
+    include(format!("rescap/res_{res_name}__cap_{cap_name}.spice"));
+    include(format!("rescap/res_{res_name}__cap_{cap_name}__lin.spice"));
+    Ok(text)
+}
+
 /// A title line and the kit's models at a process corner.
 pub fn header(title: &str, corner: &str) -> Result<String> {
     Ok(format!("* {title}\n{}", models(corner)?))

@@ -139,6 +139,10 @@ pub const PFET_01V8: MosLimits = MosLimits {
     min_l: 0.15,
 };
 
+/// Vt mismatch per square root of gate area, V um.
+pub const NFET_01V8_AVT: f64 = 3.356e-3;
+pub const PFET_01V8_AVT: f64 = 5.856e-3;
+
 /// Body widths of the kit's poly resistors, in um.
 pub const POLY_RESISTOR_WIDTHS: [f64; 5] = [0.35, 0.69, 1.41, 2.85, 5.73];
 pub const POLY_RESISTOR_MIN_L: f64 = 0.5;

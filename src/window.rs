@@ -67,22 +67,41 @@ pub fn corners(limits: &Limits, design: &Design) -> Vec<Corner> {
     corners
 }
 
-/// Current density of the output sink, fixed by its gm/ID at tt and 27 C.
-pub fn sink_density(tables: &mut Tables, design: &Design) -> Result<f64> {
-    let sink = &design.output_sink;
-    let bias = Bias {
-        l: sink.l * 1e-6,
-        vds: design.signal.vcm,
-        vsb: 0.0,
-    };
-    Ok(tables
-        .lookup(Device::Nfet, "tt", 27, &bias, Given::GmId(sink.gm_id))?
-        .id_w)
+/// An uncascoded NMOS output sink at its current density, fixed by its
+/// gm/ID at tt and 27 C.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sink {
+    pub l: f64,
+    pub gm_id: f64,
+    /// A/m, which is uA/um.
+    pub density: f64,
 }
 
-/// The window at one corner. The pair is looked up at the table's larger
-/// Vds, below its real Vsd near 1.2 V, which errs towards a higher Vsg.
-pub fn window(tables: &mut Tables, design: &Design, sink_density: f64, corner: &Corner) -> Result<Window> {
+/// The sinks of ccii_in and ccii_out.
+pub fn sinks(tables: &mut Tables, design: &Design) -> Result<Vec<Sink>> {
+    let mut list = Vec::new();
+    for role in [design.ccii_in.sink, design.ccii_out.sink] {
+        let bias = Bias {
+            l: role.l * 1e-6,
+            vds: design.signal.vcm,
+            vsb: 0.0,
+        };
+        let density = tables
+            .lookup(Device::Nfet, "tt", 27, &bias, Given::GmId(role.gm_id))?
+            .id_w;
+        list.push(Sink {
+            l: role.l,
+            gm_id: role.gm_id,
+            density,
+        });
+    }
+    Ok(list)
+}
+
+/// The window at one corner, with the larger Vdsat of the sinks. The pair
+/// is looked up at the table's larger Vds, below its real Vsd near 1.2 V,
+/// which errs towards a higher Vsg.
+pub fn window(tables: &mut Tables, design: &Design, sinks: &[Sink], corner: &Corner) -> Result<Window> {
     let pair = &design.input_pair;
     let pair_bias = Bias {
         l: pair.l * 1e-6,
@@ -98,20 +117,22 @@ pub fn window(tables: &mut Tables, design: &Design, sink_density: f64, corner: &
             Given::Density(pair.density),
         )?
         .vgs;
-    let sink_bias = Bias {
-        l: design.output_sink.l * 1e-6,
-        vds: design.signal.vcm,
-        vsb: 0.0,
-    };
-    let sink_vdsat = tables
-        .lookup(
+    let mut sink_vdsat: f64 = 0.0;
+    for sink in sinks {
+        let bias = Bias {
+            l: sink.l * 1e-6,
+            vds: design.signal.vcm,
+            vsb: 0.0,
+        };
+        let point = tables.lookup(
             Device::Nfet,
             &corner.process,
             corner.temp,
-            &sink_bias,
-            Given::Density(sink_density),
-        )?
-        .vdsat;
+            &bias,
+            Given::Density(sink.density),
+        )?;
+        sink_vdsat = sink_vdsat.max(point.vdsat);
+    }
     let swing = design.signal.swing;
     Ok(Window {
         corner: corner.clone(),
@@ -123,10 +144,10 @@ pub fn window(tables: &mut Tables, design: &Design, sink_density: f64, corner: &
 }
 
 pub fn windows(tables: &mut Tables, design: &Design, limits: &Limits) -> Result<Vec<Window>> {
-    let density = sink_density(tables, design)?;
+    let sinks = sinks(tables, design)?;
     corners(limits, design)
         .iter()
-        .map(|corner| window(tables, design, density, corner))
+        .map(|corner| window(tables, design, &sinks, corner))
         .collect()
 }
 
@@ -142,8 +163,16 @@ pub fn tightest(windows: &[Window], vcm: f64) -> Option<(&Window, &Window)> {
     Some((least(&|w| w.margin_low(vcm))?, least(&|w| w.margin_high(vcm))?))
 }
 
-pub fn report(windows: &[Window], vcm: f64, sink_density: f64) -> String {
-    let mut text = format!("vcm = {vcm:.3} V, output sink at {sink_density:.3} uA/um\n");
+pub fn report(windows: &[Window], vcm: f64, sinks: &[Sink]) -> String {
+    let mut text = format!("vcm = {vcm:.3} V\n");
+    for sink in sinks {
+        writeln!(
+            text,
+            "output sink at gm/ID {} and L = {} um: {:.3} uA/um",
+            sink.gm_id, sink.l, sink.density
+        )
+        .unwrap();
+    }
     writeln!(
         text,
         "{:<14} {:<7} {:>5} {:>5} {:>9} {:>11} {:>8} {:>8} {:>11} {:>12}",

@@ -73,12 +73,12 @@ fn unset_kit_root_is_refused() {
 #[test]
 fn device_below_kit_minimum_is_refused() {
     let out = run_folder("cli_below_minimum");
-    let design = "tests/cases/unit_below_minimum.toml";
+    let design = "tests/cases/inverter_below_minimum.toml";
     fails_with(
         tool(&["build", "--design", design, "--out", out.to_str().unwrap()])
             .output()
             .unwrap(),
-        "finger width 0.4 um is below the kit minimum of 0.42 um",
+        "sky130_fd_pr__nfet_01v8: finger width 0.4 um is below the kit minimum of 0.42 um",
     );
     assert!(files_under(&out).is_empty());
 }
@@ -131,7 +131,7 @@ fn failed_build_leaves_earlier_views_whole() {
         .collect();
 
     // bad design: nothing is written
-    let design = "tests/cases/unit_below_minimum.toml";
+    let design = "tests/cases/inverter_below_minimum.toml";
     assert!(!tool(&["build", "--design", design, "--out", out_text])
         .output()
         .unwrap()
@@ -210,4 +210,84 @@ fn window_holds_just_inside_and_fails_just_past() {
         .output()
         .unwrap();
     fails_with(past, "vcm = 0.3 V falls outside the window at sf_cold, sf_1.62_-40");
+}
+
+// SIZING
+/// A bad design file or a missing table writes neither netlist nor report.
+fn size_fails_writing_nothing(name: &str, arguments: &[&str], words: &str) {
+    let out = run_folder(name);
+    let report = out.join("reports");
+    let mut all = vec![
+        "size",
+        "--out",
+        out.to_str().unwrap(),
+        "--report",
+        report.to_str().unwrap(),
+        "--run",
+        "test",
+    ];
+    all.extend(arguments);
+    fails_with(tool(&all).output().unwrap(), words);
+    assert!(files_under(&out).is_empty(), "{:?}", files_under(&out));
+}
+
+#[test]
+fn size_names_an_unknown_key() {
+    size_fails_writing_nothing(
+        "size_unknown_key",
+        &["--design", "tests/cases/unknown_key.toml"],
+        "unit_spacing",
+    );
+}
+
+#[test]
+fn size_refuses_a_target_outside_the_tables() {
+    size_fails_writing_nothing(
+        "size_outside",
+        &["--design", "tests/cases/target_outside_tables.toml"],
+        "gm/ID of 40 1/V lies above the table",
+    );
+}
+
+#[test]
+fn size_names_a_missing_table() {
+    let empty = run_folder("size_no_tables_folder");
+    size_fails_writing_nothing("size_no_tables", &["--tables", empty.to_str().unwrap()], "passives.tsv");
+}
+
+#[test]
+fn size_names_a_missing_gm_id_table() {
+    let tables = run_folder("size_passives_only");
+    fs::copy("build/gmid/passives.tsv", tables.join("passives.tsv")).unwrap();
+    size_fails_writing_nothing(
+        "size_no_gm_id",
+        &["--tables", tables.to_str().unwrap()],
+        "nfet_01v8/tt_27.tsv",
+    );
+}
+
+#[test]
+fn size_writes_both_netlists_and_the_report() {
+    let out = run_folder("size_default");
+    let report = out.join("reports");
+    let output = tool(&[
+        "size",
+        "--out",
+        out.to_str().unwrap(),
+        "--report",
+        report.to_str().unwrap(),
+        "--run",
+        "test",
+    ])
+    .output()
+    .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for file in ["netlist/ccii.spice", "netlist/dpccii.spice", "reports/dpccii_sizing.md"] {
+        assert!(out.join(file).is_file(), "{file} missing");
+    }
+    let block = fs::read_to_string(out.join("netlist/dpccii.spice")).unwrap();
+    assert!(block.starts_with("* Written by captune_sizer"));
+    assert!(!block
+        .lines()
+        .any(|l| l.starts_with('X') && l.ends_with(" m=1") && !l.contains("sky130_fd_pr__")));
 }

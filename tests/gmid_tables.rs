@@ -283,21 +283,21 @@ fn table_of_another_corner_is_refused() {
 }
 
 // WINDOW AGAINST A HAND CALCULATION
-/// Vsg of the pair at its density, and Vdsat of the sink at its density,
+/// Vsg of the pair at its density, and Vdsat of each sink at its density,
 /// each from one ngspice operating point at sf and -40 C, give the window
 /// with the tail and the swing.
 #[test]
 fn window_agrees_with_a_hand_calculation_at_sf_cold() {
     let design = Design::load(Path::new("designs/dpccii.toml")).unwrap();
     let mut tables = built_tables();
-    let density = window::sink_density(&mut tables, &design).unwrap();
+    let sinks = window::sinks(&mut tables, &design).unwrap();
     let corner = Corner {
         name: "sf_cold".into(),
         process: "sf".into(),
         vdd: 1.62,
         temp: -40,
     };
-    let printed = window::window(&mut tables, &design, density, &corner).unwrap();
+    let printed = window::window(&mut tables, &design, &sinks, &corner).unwrap();
 
     // pair: current into the source, drain held 0.9 V below it, body on the source
     let pair = &design.input_pair;
@@ -314,43 +314,81 @@ fn window_agrees_with_a_hand_calculation_at_sf_cold() {
     let high = 1.62 - pair.tail_vsd - vsg - swing;
 
     // sink: the gate servoed so that the drain sits at vcm with the sink's current
-    let sink_vdsat = |corner: &str, temp: i32| {
+    let sink_point = |sink: &window::Sink, corner: &str, temp: i32| {
         let mut deck = ngspice::header("sink Vdsat", corner).unwrap();
         deck.push_str(&format!(
             ".temp {temp}\nidrain 0 d {}\nvref r 0 {}\negate g 0 d r 1000\n",
-            density * WIDTH * 1e-6,
+            sink.density * WIDTH * 1e-6,
             design.signal.vcm
         ));
-        deck.push_str(&device_line(
-            Device::Nfet,
-            design.output_sink.l,
-            nets(["d", "g", "0", "0"]),
-        ));
+        deck.push_str(&device_line(Device::Nfet, sink.l, nets(["d", "g", "0", "0"])));
         deck.push_str("\n.control\nop\n");
         deck.push_str(&print_parameters(Device::Nfet, &["vdsat", "gm", "id"]));
         deck.push_str(".endc\n.end\n");
-        let folder = run_folder(&format!("window_sink_{corner}"));
+        let folder = run_folder(&format!("window_sink_{corner}_{}_{}", sink.l, sink.gm_id));
         let values = ngspice::values(&ngspice::run(&folder, "sink", &deck).unwrap()).unwrap();
         let read = |name: &str| read_parameter(&values, Device::Nfet, name);
         (read("vdsat"), read("gm") / read("id"))
     };
-    let (vdsat, _) = sink_vdsat("sf", -40);
+    let mut vdsat: f64 = 0.0;
+    for sink in &sinks {
+        vdsat = vdsat.max(sink_point(sink, "sf", -40).0);
+        let (_, gm_id_tt) = sink_point(sink, "tt", 27);
+        println!(
+            "sink at L = {} um: gm/ID at tt {gm_id_tt:.3} against {}",
+            sink.l, sink.gm_id
+        );
+        assert!(
+            (gm_id_tt / sink.gm_id - 1.0).abs() < 0.02,
+            "sink gm/ID {gm_id_tt} at tt"
+        );
+    }
     let low = vdsat + swing;
-    let (_, gm_id_tt) = sink_vdsat("tt", 27);
 
     println!(
         "sf_cold: hand Vsg {vsg:.4} V, window {:.4} to {:.4} V",
         printed.low, printed.high
     );
-    println!("hand window {low:.4} to {high:.4} V; sink gm/ID at tt {gm_id_tt:.3}");
+    println!("hand window {low:.4} to {high:.4} V");
     assert!(
         (printed.high - high).abs() < 0.005,
         "high {} against {high}",
         printed.high
     );
     assert!((printed.low - low).abs() < 0.005, "low {} against {low}", printed.low);
-    assert!(
-        (gm_id_tt / design.output_sink.gm_id - 1.0).abs() < 0.02,
-        "sink gm/ID {gm_id_tt} at tt"
-    );
+}
+
+/// The window takes the larger Vdsat of the two sinks, in either order.
+#[test]
+fn window_takes_the_larger_sink_vdsat_in_either_order() {
+    let design = Design::load(Path::new("designs/dpccii.toml")).unwrap();
+    let mut tables = Tables::new(Path::new(FIXTURE));
+    let corner = Corner {
+        name: "tt".into(),
+        process: "tt".into(),
+        vdd: 1.8,
+        temp: 27,
+    };
+    let sink = |gm_id: f64, l: f64, tables: &mut Tables| {
+        let bias = Bias {
+            l: l * 1e-6,
+            vds: 0.3,
+            vsb: 0.0,
+        };
+        let density = tables
+            .lookup(Device::Nfet, "tt", 27, &bias, Given::GmId(gm_id))
+            .unwrap()
+            .id_w;
+        window::Sink { l, gm_id, density }
+    };
+    let strong = sink(8.0, 1.0, &mut tables);
+    let weak = sink(16.0, 0.5, &mut tables);
+    let alone =
+        |s: window::Sink, tables: &mut Tables| window::window(tables, &design, &[s], &corner).unwrap().sink_vdsat;
+    let (vdsat_strong, vdsat_weak) = (alone(strong, &mut tables), alone(weak, &mut tables));
+    assert!(vdsat_strong > vdsat_weak + 0.02, "{vdsat_strong} {vdsat_weak}");
+    for pair in [[strong, weak], [weak, strong]] {
+        let both = window::window(&mut tables, &design, &pair, &corner).unwrap().sink_vdsat;
+        assert_eq!(both, vdsat_strong);
+    }
 }

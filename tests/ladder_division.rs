@@ -1,7 +1,8 @@
 use std::path::PathBuf;
 
 use captune_sizer::cdn;
-use captune_sizer::design::Design;
+
+mod common;
 
 fn run_folder(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name)
@@ -9,8 +10,8 @@ fn run_folder(name: &str) -> PathBuf {
 
 #[test]
 fn ladder_divides_by_eight_at_tt() {
-    let design = Design::load("designs/dpccii.toml".as_ref()).unwrap();
-    let circuit = captune_sizer::build::circuit(&design, cdn::NAME).unwrap();
+    let (sizing, _) = common::sized();
+    let circuit = captune_sizer::build::circuit(&sizing, cdn::NAME).unwrap();
     let alpha = cdn::transistor_alpha(&circuit, &run_folder("ladder_tt"), "tt", 27.0, 1.8).unwrap();
 
     println!("cdn at tt, 27 C, 1.8 V; 10 uA into in; o1 and o2 at 0.30 V");

@@ -2,9 +2,10 @@ use std::fs;
 use std::path::PathBuf;
 
 use captune_sizer::build;
-use captune_sizer::design::Design;
 use captune_sizer::layout::inspect;
 use captune_sizer::netlist;
+
+mod common;
 
 fn run_folder(name: &str) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
@@ -14,11 +15,11 @@ fn run_folder(name: &str) -> PathBuf {
 
 #[test]
 fn netlist_and_gds_hold_the_same_devices() {
-    let design = Design::load("designs/dpccii.toml".as_ref()).unwrap();
+    let (sizing, _) = common::sized();
     let out = run_folder("views_agree");
     for cell in build::CELLS {
-        let views = build::views(&design, "designs/dpccii.toml", cell).unwrap();
-        build::write(&out, std::slice::from_ref(&views)).unwrap();
+        let views = build::views(&sizing, "designs/dpccii.toml", cell).unwrap();
+        build::write(&out, std::slice::from_ref(&views), &[]).unwrap();
         let text = fs::read_to_string(out.join(format!("netlist/{cell}.spice"))).unwrap();
         let listed = netlist::read_devices(&text, cell).unwrap();
         let laid = inspect::devices(&out.join(format!("gds/{cell}.gds")), cell).unwrap();
@@ -30,8 +31,8 @@ fn netlist_and_gds_hold_the_same_devices() {
 
 #[test]
 fn truncated_gds_fails() {
-    let design = Design::load("designs/dpccii.toml".as_ref()).unwrap();
-    let views = build::views(&design, "designs/dpccii.toml", "cdn").unwrap();
+    let (sizing, _) = common::sized();
+    let views = build::views(&sizing, "designs/dpccii.toml", "cdn").unwrap();
     let out = run_folder("views_truncated");
     fs::create_dir_all(&out).unwrap();
     let path = out.join("cdn.gds");

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use crate::device::{Nfet01v8, Pfet01v8};
 use crate::error::{Error, Result};
 
+pub mod passives;
 pub mod report;
 pub mod sweep;
 

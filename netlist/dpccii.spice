@@ -1,0 +1,157 @@
+* Written by captune_sizer from designs/dpccii.toml. Do not edit; rebuild with make.
+
+.subckt cdn in o1 o2 c2 c1 c0 cb2 cb1 cb0 vdd vss
+Xseries2 in vdd node1 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg2_upper in vdd leg2 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg2_o1 o1 c2 leg2 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg2_o2 o2 cb2 leg2 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xseries1 node1 vdd node0 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg1_upper node1 vdd leg1 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg1_o1 o1 c1 leg1 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg1_o2 o2 cb1 leg1 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg0_upper node0 vdd leg0 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg0_o1 o1 c0 leg0 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xleg0_o2 o2 cb0 leg0 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xterm_upper node0 vdd term vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+Xterm_lower o2 vdd term vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
+.ends cdn
+
+.subckt ccii_in yp yn xp xn zp zn vbn vbnc vbp vbpc vdd vss
+Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_p fold_x_p xp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_p mirror_p vbnc fold_x_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
+Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=21.758955 L=21.758955 mult=1 m=1
+Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=3.397354 mult=1 m=1
+Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_n fold_x_n xn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_n mirror_n vbnc fold_x_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
+Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=21.758955 L=21.758955 mult=1 m=1
+Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=3.397354 mult=1 m=1
+Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8.221 nf=2 ad=1.192045 as=2.38409 pd=8.801 ps=17.602 nrd=0.035276 nrs=0.035276 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=9.239 nf=2 ad=1.339655 as=2.67931 pd=9.819 ps=19.638 nrd=0.031389 nrs=0.031389 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.644 nf=1 ad=0.76676 as=0.76676 pd=5.868 ps=5.868 nrd=0.109682 nrs=0.109682 sa=0 sb=0 sd=0 mult=1 m=1
+.ends ccii_in
+
+.subckt ccii_out yp yn xp xn zp zn vbn vbnc vbp vbpc vdd vss
+Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_p fold_x_p xp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_p mirror_p vbnc fold_x_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
+Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=26.683049 L=26.683049 mult=1 m=1
+Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
+Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_n fold_x_n xn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_n mirror_n vbnc fold_x_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
+Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=26.683049 L=26.683049 mult=1 m=1
+Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
+Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20.042 nf=5 ad=3.487308 as=3.487308 pd=25.7904 ps=25.7904 nrd=0.01447 nrs=0.01447 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6.776 nf=2 ad=0.98252 as=1.96504 pd=7.356 ps=14.712 nrd=0.042798 nrs=0.042798 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.939 nf=1 ad=0.56231 as=0.56231 pd=4.458 ps=4.458 nrd=0.149562 nrs=0.149562 sa=0 sb=0 sd=0 mult=1 m=1
+.ends ccii_out
+
+.subckt bias ibias vbnc vbp vbpc vdd vss
+Xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
+Xfeed_vbp vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.354 nf=7 ad=5.030091 as=5.030091 pd=37.010286 ps=37.010286 nrd=0.009554 nrs=0.009554 sa=0 sb=0 sd=0 mult=1 m=1
+Xfeed_vbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.354 nf=7 ad=5.030091 as=5.030091 pd=37.010286 ps=37.010286 nrd=0.009554 nrs=0.009554 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.037 nf=1 ad=0.30073 as=0.30073 pd=2.654 ps=2.654 nrd=0.279653 nrs=0.279653 sa=0 sb=0 sd=0 mult=1 m=1
+Xfeed_vbpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.005 nf=1 ad=0.58145 as=0.58145 pd=4.59 ps=4.59 nrd=0.144638 nrs=0.144638 sa=0 sb=0 sd=0 mult=1 m=1
+.ends bias
+
+.subckt cmfb zp zn vcm vbp vdd vss
+Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=15.177 nf=4 ad=2.200665 as=3.300997 pd=16.337 ps=24.5055 nrd=0.019108 nrs=0.019108 sa=0 sb=0 sd=0 mult=1 m=1
+Xsense_p vss zp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
+Xreference_p sum vcm tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
+Xcorrection_p zp sum vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.695 nf=1 ad=0.20155 as=0.20155 pd=1.97 ps=1.97 nrd=0.417266 nrs=0.417266 sa=0 sb=0 sd=0 mult=1 m=1
+Xstanding_p zp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=65.939 nf=14 ad=9.561155 as=10.927034 pd=69.999 ps=79.998857 nrd=0.004398 nrs=0.004398 sa=0 sb=0 sd=0 mult=1 m=1
+Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=15.177 nf=4 ad=2.200665 as=3.300997 pd=16.337 ps=24.5055 nrd=0.019108 nrs=0.019108 sa=0 sb=0 sd=0 mult=1 m=1
+Xsense_n vss zn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
+Xreference_n sum vcm tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
+Xcorrection_n zn sum vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.695 nf=1 ad=0.20155 as=0.20155 pd=1.97 ps=1.97 nrd=0.417266 nrs=0.417266 sa=0 sb=0 sd=0 mult=1 m=1
+Xstanding_n zn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=65.939 nf=14 ad=9.561155 as=10.927034 pd=69.999 ps=79.998857 nrd=0.004398 nrs=0.004398 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode sum sum vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.738 nf=1 ad=0.50402 as=0.50402 pd=4.056 ps=4.056 nrd=0.166858 nrs=0.166858 sa=0 sb=0 sd=0 mult=1 m=1
+.ends cmfb
+
+.subckt inverter a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends inverter
+
+.subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss
+Xbias ibias vbnc vbp vbpc vdd vss bias
+Xccii_in yp yn xp xn zin_p zin_n ibias vbnc vbp vbpc vdd vss ccii_in
+Xrx xp xn vss sky130_fd_pr__res_high_po W=1.41 L=33.529628 mult=1 m=1
+Xrs_p zin_p ladder_p vss sky130_fd_pr__res_high_po W=1.41 L=6.316195 mult=1 m=1
+Xcdn_p ladder_p o1p vcm c2 c1 c0 cb2 cb1 cb0 vdd vss cdn
+Xrs_n zin_n ladder_n vss sky130_fd_pr__res_high_po W=1.41 L=6.316195 mult=1 m=1
+Xcdn_n ladder_n o1n vcm c2 c1 c0 cb2 cb1 cb0 vdd vss cdn
+Xccii_out vcm vcm o1p o1n zp zn ibias vbnc vbp vbpc vdd vss ccii_out
+Xcmfb zp zn vcm vbp vdd vss cmfb
+Xinverter0 c0 cb0 vdd vss inverter
+Xinverter1 c1 cb1 vdd vss inverter
+Xinverter2 c2 cb2 vdd vss inverter
+.ends dpccii

@@ -1,0 +1,740 @@
+use crate::cdn;
+use crate::circuit::Circuit;
+use crate::design::{CciiChoice, Design, Role};
+use crate::device::{CapMimM3, Device, Nfet01v8, Pfet01v8, ResHighPo, ResXhighPo};
+use crate::dpccii::{self, BiasDevices, CciiDevices, CmfbDevices};
+use crate::error::{Error, Result};
+use crate::gmid::passives::{PassiveCorner, Passives, Resistor};
+use crate::gmid::{self, Bias, Given, Point, Tables, DRAIN_VOLTAGES};
+use crate::limits::{Corner, Limits};
+
+pub mod budget;
+pub mod check;
+pub mod model;
+pub mod report;
+
+pub const NOMINAL_VDD: f64 = 1.8;
+const TYPICAL: (&str, i32) = ("tt", 27);
+/// Capacitance at each X of the follower bench, F.
+pub const X_LOAD: f64 = 1e-12;
+/// Width of every finger, um, as in the tables.
+const FINGER: f64 = gmid::WIDTH;
+/// Width of the xhigh_po bias resistors, um.
+const BIAS_RESISTOR_WIDTH: f64 = 0.35;
+/// Width of the nulling resistors, um; the narrowest width's heads alone
+/// come to almost 1 kOhm.
+const NULLING_WIDTH: f64 = 0.69;
+/// Length of the CMFB standing sources, um.
+const STANDING_LENGTH: f64 = 2.0;
+
+// PREDICTIONS
+/// How the operating-point check holds a device.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Held {
+    /// gm and ID against the prediction.
+    Current,
+    /// On-resistance against the unit's R_u.
+    Ladder,
+    /// Sized by W/L only.
+    Inverter,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Prediction {
+    pub cell: String,
+    pub instance: String,
+    pub held: Held,
+    pub device: Device,
+    pub id: f64,
+    pub gm: f64,
+    pub gm_id: f64,
+    pub vdsat: f64,
+}
+
+/// A sized MOS: its kit device and its operating point at tt.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sized {
+    pub device: Device,
+    pub current: f64,
+    pub point: Point,
+    pub l: f64,
+    pub width: f64,
+    /// Bias of the tt prediction.
+    pub vds: f64,
+    pub vsb: f64,
+}
+
+/// The two matched halves of one CCII, with what its model needs.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ccii {
+    pub name: String,
+    pub choice: CciiChoice,
+    pub tail: Sized,
+    pub pair: Sized,
+    pub fold: Sized,
+    pub cascode_n: Sized,
+    pub load: Sized,
+    pub cascode_p: Sized,
+    pub sink: Sized,
+    pub source: Sized,
+    pub source_cascode: Sized,
+    pub replica: Sized,
+    pub replica_cascode: Sized,
+    pub replica_feed: Sized,
+    pub coupling: f64,
+    pub coupling_side: f64,
+    pub bias_length: f64,
+    pub compensation: f64,
+    pub nulling: f64,
+    pub devices: CciiDevices,
+}
+
+/// The ladder unit and its input resistance at every corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ladder {
+    pub unit: Nfet01v8,
+    /// R_u times W at tt, Ohm m.
+    pub resistance_width: f64,
+    pub resistance: Vec<(String, f64)>,
+}
+
+/// Everything the sizer decides, and the circuits it gives.
+#[derive(Clone, Debug)]
+pub struct Sizing {
+    pub design: Design,
+    pub corners: Vec<Corner>,
+    pub ladder: Ladder,
+    pub rx: ResHighPo,
+    pub rs: ResHighPo,
+    /// rs at tt, Ohm.
+    pub rs_resistance: f64,
+    /// Factor of res_high_po at each corner against tt.
+    pub resistor_factor: Vec<(String, f64)>,
+    pub ccii_in: Ccii,
+    pub ccii_out: Ccii,
+    pub bias: Vec<(String, Sized)>,
+    pub cmfb: Vec<(String, Sized)>,
+    pub inverter: (Nfet01v8, Pfet01v8),
+    pub circuits: Vec<Circuit>,
+    pub predictions: Vec<Prediction>,
+}
+
+impl Sizing {
+    pub fn circuit(&self, name: &str) -> Result<&Circuit> {
+        self.circuits
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| Error::Design(format!("no cell {name} in the sized design")))
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners
+            .iter()
+            .find(|c| c.name == name)
+            .ok_or_else(|| Error::Design(format!("no corner {name} in the limits")))
+    }
+
+    pub fn resistor_factor(&self, corner: &str) -> f64 {
+        self.resistor_factor
+            .iter()
+            .find(|(n, _)| n == corner)
+            .map_or(1.0, |(_, f)| *f)
+    }
+
+    pub fn unit_resistance(&self, corner: &str) -> f64 {
+        self.ladder
+            .resistance
+            .iter()
+            .find(|(n, _)| n == corner)
+            .map_or(f64::NAN, |(_, r)| *r)
+    }
+}
+
+// SIZER
+struct Sizer<'a> {
+    tables: &'a mut Tables,
+    design: &'a Design,
+}
+
+fn kit_mos(device: gmid::Device, width: f64, l: f64) -> Result<Device> {
+    let fingers = (width / FINGER).ceil().max(1.0) as u32;
+    let width = (width * 1000.0).round() / 1000.0;
+    Ok(match device {
+        gmid::Device::Nfet => Device::Nfet01v8(Nfet01v8::new(width, l, fingers, 1)?),
+        gmid::Device::Pfet => Device::Pfet01v8(Pfet01v8::new(width, l, fingers, 1)?),
+    })
+}
+
+fn clamp_drain(vds: f64) -> f64 {
+    vds.clamp(DRAIN_VOLTAGES[0], DRAIN_VOLTAGES[DRAIN_VOLTAGES.len() - 1])
+}
+
+impl Sizer<'_> {
+    fn lookup(&mut self, device: gmid::Device, l: f64, vds: f64, vsb: f64, given: Given) -> Result<Point> {
+        let bias = Bias {
+            l: l * 1e-6,
+            vds: clamp_drain(vds),
+            vsb,
+        };
+        self.tables.lookup(device, TYPICAL.0, TYPICAL.1, &bias, given)
+    }
+
+    /// A device of a role at a current: its density comes from gm/ID at tt.
+    fn by_role(&mut self, device: gmid::Device, role: Role, current: f64, vds: f64, vsb: f64) -> Result<Sized> {
+        let point = self.lookup(device, role.l, vds, vsb, Given::GmId(role.gm_id))?;
+        self.at_density(device, role.l, point.id_w, current, vds, vsb)
+    }
+
+    fn at_density(
+        &mut self,
+        device: gmid::Device,
+        l: f64,
+        density: f64,
+        current: f64,
+        vds: f64,
+        vsb: f64,
+    ) -> Result<Sized> {
+        let width = current / density * 1e6;
+        let kit = kit_mos(device, width, l)?;
+        let drawn = kit.mos().map_or(width, |m| m.w);
+        let point = self.lookup(device, l, vds, vsb, Given::Density(current / drawn * 1e6))?;
+        Ok(Sized {
+            device: kit,
+            current,
+            point,
+            l,
+            width: drawn,
+            vds: clamp_drain(vds),
+            vsb,
+        })
+    }
+
+    /// A diode whose gate voltage is `vgs` at `current`, at the first table
+    /// length from `l` up that makes it at least 1 um wide.
+    fn diode(&mut self, device: gmid::Device, l: f64, vgs: f64, current: f64) -> Result<Sized> {
+        for length in gmid::LENGTHS.iter().copied().filter(|&length| length >= l) {
+            let point = self.lookup(device, length, vgs, 0.0, Given::Vgs(vgs))?;
+            if current / point.id_w * 1e6 >= 1.0 {
+                return self.at_density(device, length, point.id_w, current, vgs, 0.0);
+            }
+        }
+        Err(Error::Design(format!(
+            "a {} diode at {vgs:.3} V and {current:e} A stays narrower than 1 um up to L = {} um",
+            device.name(),
+            gmid::LENGTHS[gmid::LENGTHS.len() - 1]
+        )))
+    }
+
+    /// A device on the gate line of `reference` at another length, sized by
+    /// the density that the reference's gate voltage gives at that length.
+    fn mirrored(&mut self, device: gmid::Device, reference: &Sized, l: f64, current: f64, vds: f64) -> Result<Sized> {
+        let point = self.lookup(device, l, reference.vds, 0.0, Given::Vgs(reference.point.vgs))?;
+        self.at_density(device, l, point.id_w, current, vds, 0.0)
+    }
+
+    /// A device scaled from another at the same density and length.
+    fn scaled(&mut self, device: gmid::Device, from: &Sized, current: f64, vds: f64, vsb: f64) -> Result<Sized> {
+        self.at_density(device, from.l, from.point.id_w, current, vds, vsb)
+    }
+
+    fn ccii(
+        &mut self,
+        name: &str,
+        choice: &CciiChoice,
+        passives: &Passives,
+        compensation: f64,
+        rz: f64,
+    ) -> Result<Ccii> {
+        use gmid::Device::{Nfet, Pfet};
+        let design = self.design;
+        let roles = &design.roles;
+        let vcm = design.signal.vcm;
+        let half_tail = choice.tail / 2.0;
+
+        let tail = self.by_role(Pfet, roles.source_p, choice.tail, design.input_pair.tail_vsd, 0.0)?;
+        let pair = self.at_density(
+            Pfet,
+            design.input_pair.l,
+            design.input_pair.density,
+            half_tail,
+            1.0,
+            0.0,
+        )?;
+        let fold = self.by_role(Nfet, roles.source_n, half_tail + choice.branch, roles.fold, 0.0)?;
+        let cascode_n = self.by_role(Nfet, roles.cascode_n, choice.branch, 0.4, roles.fold)?;
+        let load = self.by_role(Pfet, roles.load_p, choice.branch, 0.3, 0.0)?;
+        let cascode_p = self.by_role(Pfet, roles.cascode_p, choice.branch, 0.6, 0.2)?;
+        let sink = self.by_role(Nfet, choice.sink, choice.quiescent, vcm, 0.0)?;
+        let source = self.by_role(Pfet, choice.source, choice.quiescent, 0.3, 0.0)?;
+        let source_cascode = self.by_role(Pfet, roles.cascode_p, choice.quiescent, 1.0, 0.3)?;
+        let replica_current = choice.quiescent / choice.replica_ratio as f64;
+        let replica = self.scaled(Pfet, &source, replica_current, 0.3, 0.0)?;
+        let replica_cascode = self.scaled(Pfet, &source_cascode, replica_current, 0.9, 0.3)?;
+        let replica_feed = self.by_role(Nfet, roles.source_n, replica_current, 0.5, 0.0)?;
+
+        let nominal = PassiveCorner::Nominal;
+        let coupling_side = passives.side_for(nominal, TYPICAL.1, choice.coupling)?;
+        let bias_length = passives.length_for(
+            Resistor::XhighPo,
+            nominal,
+            TYPICAL.1,
+            BIAS_RESISTOR_WIDTH,
+            choice.bias_resistor,
+        )?;
+        let compensation_side = passives.side_for(nominal, TYPICAL.1, compensation)?;
+        let nulling_length = passives.length_for(Resistor::HighPo, nominal, TYPICAL.1, NULLING_WIDTH, rz)?;
+        let devices = CciiDevices {
+            tail: tail.device,
+            pair: pair.device,
+            fold: fold.device,
+            cascode_n: cascode_n.device,
+            load: load.device,
+            cascode_p: cascode_p.device,
+            sink: sink.device,
+            source: source.device,
+            source_cascode: source_cascode.device,
+            replica: replica.device,
+            replica_cascode: replica_cascode.device,
+            replica_feed: replica_feed.device,
+            coupling: Device::CapMimM3(CapMimM3::new(coupling_side, coupling_side, 1)?),
+            bias_resistor: Device::ResXhighPo(ResXhighPo::new(BIAS_RESISTOR_WIDTH, bias_length, 1)?),
+            compensation: Device::CapMimM3(CapMimM3::new(compensation_side, compensation_side, 1)?),
+            nulling: Device::ResHighPo(ResHighPo::new(NULLING_WIDTH, nulling_length, 1)?),
+        };
+        Ok(Ccii {
+            name: name.to_string(),
+            choice: choice.clone(),
+            tail,
+            pair,
+            fold,
+            cascode_n,
+            load,
+            cascode_p,
+            sink,
+            source,
+            source_cascode,
+            replica,
+            replica_cascode,
+            replica_feed,
+            coupling: choice.coupling,
+            coupling_side,
+            bias_length,
+            compensation,
+            nulling: rz,
+            devices,
+        })
+    }
+}
+
+// LADDER
+/// On-resistance times width of a ladder unit in triode, Ohm m, from the
+/// table at Vds = 0.3 V with the square law: ID and gds there give beta and
+/// the overdrive, and R_on at zero Vds is 1/(beta Vov).
+pub fn unit_resistance_width(tables: &mut Tables, process: &str, temp: i32, l: f64, vdd: f64, vcm: f64) -> Result<f64> {
+    let vds = DRAIN_VOLTAGES[0];
+    let bias = Bias {
+        l: l * 1e-6,
+        vds,
+        vsb: vcm,
+    };
+    let point = tables.lookup(gmid::Device::Nfet, process, temp, &bias, Given::Vgs(vdd - vcm))?;
+    let ratio = 1.0 / point.gds_id;
+    // ID/gds = (Vov Vds - Vds^2/2) / (Vov - Vds)
+    let overdrive = (ratio * vds - vds * vds / 2.0) / (ratio - vds);
+    let gds = point.gds_id * point.id_w;
+    let beta = gds / (overdrive - vds);
+    if !(overdrive > vds && beta > 0.0) {
+        return Err(Error::Design(format!(
+            "ladder unit at {process}, {temp} C is not in triode at Vgs = {:.2} V",
+            vdd - vcm
+        )));
+    }
+    Ok(1.0 / (beta * overdrive))
+}
+
+fn ladder(tables: &mut Tables, design: &Design, corners: &[Corner]) -> Result<Ladder> {
+    let vcm = design.signal.vcm;
+    let l = design.cdn.unit_l;
+    let resistance_width = unit_resistance_width(tables, TYPICAL.0, TYPICAL.1, l, NOMINAL_VDD, vcm)?;
+    let width = (resistance_width / design.cdn.resistance * 1e6 * 100.0).round() / 100.0;
+    let unit = Nfet01v8::new(width, l, design.cdn.unit_fingers, 1)?;
+    let mut resistance = Vec::new();
+    for corner in corners {
+        let rw = unit_resistance_width(tables, &corner.process, corner.temp, l, corner.vdd, vcm)?;
+        resistance.push((corner.name.clone(), rw / (width * 1e-6)));
+    }
+    Ok(Ladder {
+        unit,
+        resistance_width,
+        resistance,
+    })
+}
+
+/// rx/2 - rs centred so that the residue rx/2 - rs - R_u spans equal
+/// amounts either side of zero over the corners.
+fn centred_share(factors: &[f64], units: &[f64], half_rx: f64) -> f64 {
+    let edge = |share: f64| {
+        let residues: Vec<f64> = factors.iter().zip(units).map(|(k, r)| share * k - r).collect();
+        let high = residues.iter().cloned().fold(f64::MIN, f64::max);
+        let low = residues.iter().cloned().fold(f64::MAX, f64::min);
+        high + low
+    };
+    let (mut low, mut high) = (0.0, half_rx);
+    for _ in 0..60 {
+        let middle = (low + high) / 2.0;
+        if edge(middle) > 0.0 {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    (low + high) / 2.0
+}
+
+pub fn passive_corner(corner: &Corner) -> Result<PassiveCorner> {
+    PassiveCorner::parse(corner.res.as_deref())
+}
+
+// WHOLE BLOCK
+pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Sizing> {
+    use gmid::Device::{Nfet, Pfet};
+    let corners = limits.corners.clone();
+    let ladder = ladder(tables, design, &corners)?;
+
+    // X AND SERIES RESISTORS
+    let width = design.block.resistor_width;
+    let rx_length = passives.length_for(
+        Resistor::HighPo,
+        PassiveCorner::Nominal,
+        TYPICAL.1,
+        width,
+        design.block.rx,
+    )?;
+    let rx = ResHighPo::new(width, rx_length, 1)?;
+    let mut resistor_factor = Vec::new();
+    for corner in &corners {
+        let value = passives.resistance(Resistor::HighPo, passive_corner(corner)?, corner.temp, width, rx_length)?;
+        resistor_factor.push((corner.name.clone(), value / design.block.rx));
+    }
+    let factors: Vec<f64> = resistor_factor.iter().map(|(_, f)| *f).collect();
+    let units: Vec<f64> = ladder.resistance.iter().map(|(_, r)| *r).collect();
+    let share = centred_share(&factors, &units, design.block.rx / 2.0);
+    let rs_resistance = design.block.rx / 2.0 - share;
+    let rs_length = passives.length_for(
+        Resistor::HighPo,
+        PassiveCorner::Nominal,
+        TYPICAL.1,
+        width,
+        rs_resistance,
+    )?;
+    let rs = ResHighPo::new(width, rs_length, 1)?;
+
+    // CCIIS
+    let mut sizer = Sizer { tables, design };
+    let placeholder = model::Compensation::default();
+    let first_in = sizer.ccii(
+        "ccii_in",
+        &design.ccii_in,
+        passives,
+        placeholder.capacitance,
+        placeholder.nulling,
+    )?;
+    let first_out = sizer.ccii(
+        "ccii_out",
+        &design.ccii_out,
+        passives,
+        placeholder.capacitance,
+        placeholder.nulling,
+    )?;
+    let draft = Draft {
+        design,
+        corners: &corners,
+        ladder: &ladder,
+        factors: &resistor_factor,
+    };
+    let compensation_in = model::choose(sizer.tables, &draft, &first_in, model::Load::Follower)?;
+    let compensation_out = model::choose(sizer.tables, &draft, &first_out, model::Load::Ladder)?;
+    let ccii_in = sizer.ccii(
+        "ccii_in",
+        &design.ccii_in,
+        passives,
+        compensation_in.capacitance,
+        compensation_in.nulling,
+    )?;
+    let ccii_out = sizer.ccii(
+        "ccii_out",
+        &design.ccii_out,
+        passives,
+        compensation_out.capacitance,
+        compensation_out.nulling,
+    )?;
+
+    // BIAS
+    let roles = &design.roles;
+    let branch = design.block.bias_branch;
+    let reference = sizer.by_role(Nfet, roles.source_n, design.block.ibias, 0.7, 0.0)?;
+    let feed_n = sizer.scaled(Nfet, &reference, branch, 0.7, 0.0)?;
+    let tail = &ccii_in.tail;
+    let diode_p = sizer.scaled(Pfet, tail, branch, 0.9, 0.0)?;
+    let feed_p = sizer.scaled(Pfet, tail, branch, 0.9, 0.0)?;
+    let vbnc = roles.fold + ccii_in.cascode_n.point.vgs;
+    let diode_cascode_n = sizer.diode(Nfet, roles.cascode_n.l, vbnc, branch)?;
+    let top_vdsat = [&ccii_in.load, &ccii_in.source, &ccii_out.load, &ccii_out.source]
+        .iter()
+        .map(|s| s.point.vdsat)
+        .fold(0.0, f64::max);
+    let vsg_cascode = ccii_in.cascode_p.point.vgs.max(ccii_out.source_cascode.point.vgs);
+    let diode_cascode_p = sizer.diode(
+        Pfet,
+        roles.cascode_p.l,
+        vsg_cascode + top_vdsat + roles.cascode_margin,
+        branch,
+    )?;
+    let bias_devices = BiasDevices {
+        reference: reference.device,
+        feed_n: feed_n.device,
+        diode_p: diode_p.device,
+        feed_p: feed_p.device,
+        diode_cascode_n: diode_cascode_n.device,
+        diode_cascode_p: diode_cascode_p.device,
+    };
+    let bias = vec![
+        ("reference".to_string(), reference),
+        ("feed_vbp".to_string(), feed_n),
+        ("diode_vbp".to_string(), diode_p),
+        ("feed_vbnc".to_string(), feed_p),
+        ("diode_vbnc".to_string(), diode_cascode_n),
+        ("feed_vbpc".to_string(), feed_n),
+        ("diode_vbpc".to_string(), diode_cascode_p),
+    ];
+
+    // CMFB
+    let choice = &design.cmfb;
+    let cm_tail = sizer.scaled(Pfet, tail, choice.tail, 0.3, 0.0)?;
+    let cm_pair = sizer.at_density(
+        Pfet,
+        design.input_pair.l,
+        design.input_pair.density,
+        choice.tail / 2.0,
+        1.0,
+        0.0,
+    )?;
+    let cm_diode = sizer.by_role(Nfet, roles.source_n, choice.tail, 0.7, 0.0)?;
+    let correction = sizer.scaled(Nfet, &cm_diode, choice.correction, design.signal.vcm, 0.0)?;
+    // Z sits 1.5 V below vdd, so a long device keeps the standing current near its mirror ratio
+    let standing = sizer.mirrored(Pfet, &diode_p, STANDING_LENGTH, choice.correction, 1.0)?;
+    let cmfb_devices = CmfbDevices {
+        tail: cm_tail.device,
+        pair: cm_pair.device,
+        diode: cm_diode.device,
+        correction: correction.device,
+        standing: standing.device,
+    };
+    let cmfb = vec![
+        ("tail".to_string(), cm_tail),
+        ("sense".to_string(), cm_pair),
+        ("reference".to_string(), cm_pair),
+        ("diode".to_string(), cm_diode),
+        ("correction".to_string(), correction),
+        ("standing".to_string(), standing),
+    ];
+
+    // INVERTERS
+    let choice = &design.inverter;
+    let inverter = (
+        Nfet01v8::new(choice.wn, choice.l, 1, 1)?,
+        Pfet01v8::new(choice.wp, choice.l, 1, 1)?,
+    );
+
+    let circuits = vec![
+        cdn::circuit(ladder.unit),
+        dpccii::ccii("ccii_in", &ccii_in.devices),
+        dpccii::ccii("ccii_out", &ccii_out.devices),
+        dpccii::bias(&bias_devices),
+        dpccii::cmfb(&cmfb_devices),
+        dpccii::inverter(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),
+        dpccii::block(Device::ResHighPo(rx), Device::ResHighPo(rs)),
+    ];
+    for circuit in &circuits {
+        circuit.check()?;
+    }
+    let mut sizing = Sizing {
+        design: design.clone(),
+        corners,
+        ladder,
+        rx,
+        rs,
+        rs_resistance,
+        resistor_factor,
+        ccii_in,
+        ccii_out,
+        bias,
+        cmfb,
+        inverter,
+        circuits,
+        predictions: Vec::new(),
+    };
+    sizing.predictions = predictions(&sizing);
+    Ok(sizing)
+}
+
+/// The least tail current of ccii_in, in steps of 5 uA up to 200 uA, whose
+/// follower reaches `target` at `corner` with its own Cc and the pair at
+/// its density; None when none does.
+pub fn tail_for_bandwidth(
+    tables: &mut Tables,
+    passives: &Passives,
+    sizing: &Sizing,
+    corner: &str,
+    target: f64,
+) -> Result<Option<f64>> {
+    let design = &sizing.design;
+    let draft = Draft {
+        design,
+        corners: &sizing.corners,
+        ladder: &sizing.ladder,
+        factors: &sizing.resistor_factor,
+    };
+    let at = sizing.corner(corner)?.clone();
+    let mut sizer = Sizer { tables, design };
+    for step in 2..=40 {
+        let mut choice = design.ccii_in.clone();
+        choice.tail = step as f64 * 5e-6;
+        let placeholder = model::Compensation::default();
+        let ccii = sizer.ccii(
+            "ccii_in",
+            &choice,
+            passives,
+            placeholder.capacitance,
+            placeholder.nulling,
+        )?;
+        let Ok(compensation) = model::choose(sizer.tables, &draft, &ccii, model::Load::Follower) else {
+            continue;
+        };
+        let (_, resistance, capacitance) = model::loads(&draft, &at, model::Load::Follower)?[0].clone();
+        let stage = model::stage(sizer.tables, &ccii, &at, resistance, capacitance)?;
+        if model::response(&stage, &compensation).bandwidth >= target {
+            return Ok(Some(choice.tail));
+        }
+    }
+    Ok(None)
+}
+
+/// What the model needs before the compensation is chosen.
+pub struct Draft<'a> {
+    pub design: &'a Design,
+    pub corners: &'a [Corner],
+    pub ladder: &'a Ladder,
+    pub factors: &'a [(String, f64)],
+}
+
+fn prediction(cell: &str, instance: &str, held: Held, sized: &Sized) -> Prediction {
+    Prediction {
+        cell: cell.into(),
+        instance: instance.into(),
+        held,
+        device: sized.device,
+        id: sized.current,
+        gm: sized.point.gm_id * sized.current,
+        gm_id: sized.point.gm_id,
+        vdsat: sized.point.vdsat,
+    }
+}
+
+fn predictions(sizing: &Sizing) -> Vec<Prediction> {
+    let mut list = Vec::new();
+    for ccii in [&sizing.ccii_in, &sizing.ccii_out] {
+        let cell = ccii.name.as_str();
+        for half in dpccii::HALVES {
+            let pairs: [(&str, &Sized); 17] = [
+                ("tail", &ccii.tail),
+                ("pair_y", &ccii.pair),
+                ("pair_x", &ccii.pair),
+                ("fold_y", &ccii.fold),
+                ("fold_x", &ccii.fold),
+                ("cascode_y", &ccii.cascode_n),
+                ("cascode_x", &ccii.cascode_n),
+                ("load_y", &ccii.load),
+                ("load_x", &ccii.load),
+                ("load_cascode_y", &ccii.cascode_p),
+                ("load_cascode_x", &ccii.cascode_p),
+                ("sink_x", &ccii.sink),
+                ("sink_z", &ccii.sink),
+                ("source_x", &ccii.source),
+                ("source_z", &ccii.source),
+                ("source_cascode_x", &ccii.source_cascode),
+                ("source_cascode_z", &ccii.source_cascode),
+            ];
+            for (name, sized) in pairs {
+                list.push(prediction(cell, &format!("{name}_{half}"), Held::Current, sized));
+            }
+        }
+        list.push(prediction(cell, "replica", Held::Current, &ccii.replica));
+        list.push(prediction(
+            cell,
+            "replica_cascode",
+            Held::Current,
+            &ccii.replica_cascode,
+        ));
+        list.push(prediction(cell, "replica_feed", Held::Current, &ccii.replica_feed));
+    }
+    for (name, sized) in &sizing.bias {
+        list.push(prediction("bias", name, Held::Current, sized));
+    }
+    for (name, sized) in &sizing.cmfb {
+        if name == "diode" {
+            list.push(prediction("cmfb", name, Held::Current, sized));
+            continue;
+        }
+        for half in dpccii::HALVES {
+            list.push(prediction("cmfb", &format!("{name}_{half}"), Held::Current, sized));
+        }
+    }
+    if let Ok(ladder) = sizing.circuit(cdn::NAME) {
+        for instance in &ladder.instances {
+            if let crate::circuit::Part::Device(device) = &instance.part {
+                list.push(Prediction {
+                    cell: cdn::NAME.into(),
+                    instance: instance.name.clone(),
+                    held: Held::Ladder,
+                    device: *device,
+                    id: 0.0,
+                    gm: 0.0,
+                    gm_id: 0.0,
+                    vdsat: 0.0,
+                });
+            }
+        }
+    }
+    for (name, device) in [
+        ("n", Device::Nfet01v8(sizing.inverter.0)),
+        ("p", Device::Pfet01v8(sizing.inverter.1)),
+    ] {
+        list.push(Prediction {
+            cell: "inverter".into(),
+            instance: name.into(),
+            held: Held::Inverter,
+            device,
+            id: 0.0,
+            gm: 0.0,
+            gm_id: 0.0,
+            vdsat: 0.0,
+        });
+    }
+    list
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn centred_share_balances_the_residue() {
+        // factors 0.9 and 1.1, unit resistances 1000 and 3000 Ohm
+        let share = centred_share(&[0.9, 1.1], &[1000.0, 3000.0], 4000.0);
+        let residues = [share * 0.9 - 1000.0, share * 1.1 - 3000.0];
+        assert!((residues[0] + residues[1]).abs() < 1e-6, "{residues:?}");
+        let swapped = centred_share(&[1.1, 0.9], &[3000.0, 1000.0], 4000.0);
+        assert!((share - swapped).abs() < 1e-9);
+    }
+}

@@ -1,0 +1,916 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use super::budget::{self, AlphaLine, FollowerLine, LadderLine, MismatchBudget, OffsetLine};
+use super::{Held, Prediction, Sizing};
+use crate::device::{Device, ResHighPo, ResXhighPo};
+use crate::error::{Error, Result};
+use crate::gmid::passives::{Passives, Resistor};
+use crate::gmid::Tables;
+use crate::limits::{Corner, Limits};
+use crate::window::{self, Window};
+
+pub const REPORT: &str = "dpccii_sizing.md";
+
+/// Lower bound of the follower_bw row of the locked limits, Hz.
+const FOLLOWER_ROW: f64 = 40e6;
+/// Half of the 0.03 of the alpha_error and alpha_mismatch rows. The plan
+/// keeps the other half for layout parasitics.
+const ALPHA_SHARE: f64 = 0.015;
+/// Bound of the z_offset row, V.
+const Z_OFFSET_ROW: f64 = 15e-3;
+/// Bound of the iq row, A.
+const IQ_ROW: f64 = 600e-6;
+/// X impedance of ccii_out at 1 MHz, at most this share of this many R_u (finding A3).
+const X_IMPEDANCE_SHARE: f64 = 0.02;
+const X_IMPEDANCE_UNITS: f64 = 2.2;
+const CELLS: [&str; 6] = ["ccii_in", "ccii_out", "bias", "cmfb", "inverter", "cdn"];
+
+// FORMATTING
+/// Three significant digits in plain notation.
+fn significant(value: f64) -> String {
+    if !value.is_finite() {
+        return "-".into();
+    }
+    if value == 0.0 {
+        return "0".into();
+    }
+    let decimals = |v: f64| (2 - v.abs().log10().floor() as i32).clamp(0, 9) as usize;
+
+    // Rounding may carry into the next decade, as 0.99995 to 1.000.
+    let rounded: f64 = fixed(value, decimals(value)).parse().unwrap_or(value);
+    fixed(value, decimals(rounded))
+}
+
+/// Up to three significant digits, without trailing zeros, for figures in prose.
+fn plain(value: f64) -> String {
+    let text = significant(value);
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
+}
+
+/// A fixed number of decimals, with no negative zero.
+fn fixed(value: f64, decimals: usize) -> String {
+    let text = format!("{value:.decimals$}");
+    if text.starts_with('-') && text[1..].chars().all(|c| c == '0' || c == '.') {
+        text[1..].to_string()
+    } else {
+        text
+    }
+}
+
+/// A drawn size in um, to the nanometre and without trailing zeros.
+fn drawn(value: f64) -> String {
+    let text = format!("{value:.3}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+fn ohms(value: f64) -> String {
+    if value >= 0.9995e6 {
+        format!("{} MOhm", significant(value * 1e-6))
+    } else if value >= 0.9995e3 {
+        format!("{} kOhm", significant(value * 1e-3))
+    } else {
+        format!("{} Ohm", significant(value))
+    }
+}
+
+fn farads(value: f64) -> String {
+    if value >= 0.9995e-12 {
+        format!("{} pF", significant(value * 1e12))
+    } else {
+        format!("{} fF", significant(value * 1e15))
+    }
+}
+
+/// Names joined as a sentence lists them.
+fn listing(names: &[String]) -> String {
+    match names {
+        [] => String::new(),
+        [one] => one.clone(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+fn yes(holds: bool) -> String {
+    if holds { "yes" } else { "no" }.into()
+}
+
+fn kit_name(device: &Device) -> String {
+    device.model().trim_start_matches("sky130_fd_pr__").to_string()
+}
+
+struct Note(String);
+
+impl Note {
+    fn heading(&mut self, title: &str) {
+        self.0 += &format!("## {title}\n\n");
+    }
+
+    fn subheading(&mut self, title: &str) {
+        self.0 += &format!("### {title}\n\n");
+    }
+
+    fn paragraph(&mut self, text: &str) {
+        self.0 += text;
+        self.0 += "\n\n";
+    }
+
+    fn table(&mut self, header: &[&str], rows: &[Vec<String>]) {
+        self.0 += &format!("| {} |\n|{}\n", header.join(" | "), "---|".repeat(header.len()));
+        for row in rows {
+            self.0 += &format!("| {} |\n", row.join(" | "));
+        }
+        self.0 += "\n";
+    }
+}
+
+// DEVICES
+/// The predictions of one cell, with the `_n` half left out where its `_p` twin is listed.
+fn listed<'a>(sizing: &'a Sizing, cell: &str) -> Vec<&'a Prediction> {
+    let all: Vec<&Prediction> = sizing.predictions.iter().filter(|p| p.cell == cell).collect();
+    all.iter()
+        .copied()
+        .filter(|p| match p.instance.strip_suffix("_n") {
+            Some(stem) => !all.iter().any(|q| q.instance == format!("{stem}_p")),
+            None => true,
+        })
+        .collect()
+}
+
+fn mos_columns(prediction: &Prediction) -> Vec<String> {
+    let mut row = vec![prediction.instance.clone(), kit_name(&prediction.device)];
+    match prediction.device.mos() {
+        Some(mos) => row.extend([
+            drawn(mos.w),
+            drawn(mos.l),
+            mos.fingers.to_string(),
+            mos.multiplier.to_string(),
+        ]),
+        None => row.extend(vec!["-".to_string(); 4]),
+    }
+    row
+}
+
+/// W, L and value at tt of a resistor or capacitor.
+fn passive(passives: &Passives, typical: &Corner, device: &Device) -> Result<(f64, f64, String)> {
+    let corner = super::passive_corner(typical)?;
+    Ok(match device {
+        Device::ResHighPo(ResHighPo(r)) => (
+            r.w,
+            r.l,
+            ohms(passives.resistance(Resistor::HighPo, corner, typical.temp, r.w, r.l)?),
+        ),
+        Device::ResXhighPo(ResXhighPo(r)) => (
+            r.w,
+            r.l,
+            ohms(passives.resistance(Resistor::XhighPo, corner, typical.temp, r.w, r.l)?),
+        ),
+        Device::CapMimM3(c) => (c.w, c.l, farads(passives.capacitance(corner, typical.temp, c.w, c.l)?)),
+        other => return Err(Error::Design(format!("{} is not a passive", other.model()))),
+    })
+}
+
+fn devices(note: &mut Note, passives: &Passives, sizing: &Sizing) -> Result<()> {
+    note.heading("Devices");
+    note.paragraph(
+        "Each table gives the drawn size of every MOS of one cell and its operating point at tt as the sizer \
+         predicts it. W is the total over all fingers. The CCIIs and the cmfb cell hold two matched halves, so \
+         we list the `_p` instance of each pair and the `_n` half is the same.",
+    );
+    let unit_tt = sizing.unit_resistance("tt");
+    for cell in CELLS {
+        note.subheading(cell);
+        let list = listed(sizing, cell);
+        if list.iter().all(|p| p.held == Held::Current) {
+            let rows: Vec<Vec<String>> = list
+                .iter()
+                .map(|p| {
+                    let mut row = mos_columns(p);
+                    row.extend([
+                        significant(p.id * 1e6),
+                        significant(p.gm * 1e6),
+                        fixed(p.gm_id, 1),
+                        fixed(p.vdsat * 1e3, 0),
+                    ]);
+                    row
+                })
+                .collect();
+            note.table(
+                &[
+                    "Instance",
+                    "Device",
+                    "W (um)",
+                    "L (um)",
+                    "Fingers",
+                    "Multiplier",
+                    "ID (uA)",
+                    "gm (uS)",
+                    "gm/ID (1/V)",
+                    "Vdsat (mV)",
+                ],
+                &rows,
+            );
+            continue;
+        }
+        if list.iter().any(|p| p.held == Held::Ladder) {
+            note.paragraph(&format!(
+                "Every ladder device is one unit. The units carry almost no DC current, so the operating-point \
+                 check holds them by their on-resistance against R_u(tt) of {}, not by gm and ID.",
+                ohms(unit_tt)
+            ));
+        } else {
+            note.paragraph("The code inverters are sized by W/L only and carry no predicted operating point.");
+        }
+        let rows: Vec<Vec<String>> = list.iter().map(|p| mos_columns(p)).collect();
+        note.table(
+            &["Instance", "Device", "W (um)", "L (um)", "Fingers", "Multiplier"],
+            &rows,
+        );
+    }
+
+    note.subheading("Passives");
+    note.paragraph(
+        "The resistors and capacitors take their lengths and sides from the passive tables at tt. Each CCII \
+         half has its own coupling capacitor, bias resistor, Cc and nulling resistor, and each ladder its own rs.",
+    );
+    let typical = sizing.corner("tt")?;
+    let mut parts: Vec<(String, String, Device)> = vec![
+        ("rx".into(), "dpccii".into(), Device::ResHighPo(sizing.rx)),
+        ("rs".into(), "dpccii".into(), Device::ResHighPo(sizing.rs)),
+    ];
+    for ccii in [&sizing.ccii_in, &sizing.ccii_out] {
+        let devices = &ccii.devices;
+        for (part, device) in [
+            ("coupling", devices.coupling),
+            ("bias resistor", devices.bias_resistor),
+            ("Cc", devices.compensation),
+            ("nulling resistor", devices.nulling),
+        ] {
+            parts.push((part.into(), ccii.name.clone(), device));
+        }
+    }
+    let mut rows = Vec::new();
+    for (part, cell, device) in &parts {
+        let (w, l, value) = passive(passives, typical, device)?;
+        rows.push(vec![
+            part.clone(),
+            cell.clone(),
+            kit_name(device),
+            drawn(w),
+            drawn(l),
+            value,
+        ]);
+    }
+    note.table(&["Part", "Cell", "Device", "W (um)", "L (um)", "Value at tt"], &rows);
+    Ok(())
+}
+
+// LADDER
+fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) {
+    let unit = sizing.ladder.unit.0;
+    let unit_tt = sizing.unit_resistance("tt");
+    note.heading("Ladder unit and rs");
+    note.paragraph(&format!(
+        "The ladder unit is an nfet_01v8 of W = {} um and L = {} um, which gives R_u(tt) = {}. The table gives \
+         R_u at each corner, the factor of res_high_po against tt, and the residue rx/2 - rs - R_u in units of \
+         R_u(tt) that the Z copy of ccii_in sees.",
+        drawn(unit.w),
+        drawn(unit.l),
+        ohms(unit_tt)
+    ));
+    let rows: Vec<Vec<String>> = sizing
+        .corners
+        .iter()
+        .map(|corner| {
+            let resistance = sizing.unit_resistance(&corner.name);
+            let residue = alpha
+                .iter()
+                .find(|a| a.corner == corner.name)
+                .map_or(f64::NAN, |a| a.residue);
+            vec![
+                corner.name.clone(),
+                fixed(resistance, 0),
+                fixed(resistance / unit_tt, 2),
+                fixed(sizing.resistor_factor(&corner.name), 3),
+                fixed(residue, 2),
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "Corner",
+            "R_u (Ohm)",
+            "R_u / R_u(tt)",
+            "res_high_po factor",
+            "Residue (R_u(tt))",
+        ],
+        &rows,
+    );
+
+    let rs = sizing.rs.0;
+    let least = alpha.iter().min_by(|a, b| a.residue.total_cmp(&b.residue));
+    let most = alpha.iter().max_by(|a, b| a.residue.total_cmp(&b.residue));
+    let mut text = format!(
+        "rs is {} of res_high_po at W = {} um and L = {} um, against rx/2 = {} at tt.",
+        ohms(sizing.rs_resistance),
+        drawn(rs.w),
+        drawn(rs.l),
+        ohms(sizing.design.block.rx / 2.0)
+    );
+    if let (Some(least), Some(most)) = (least, most) {
+        text += &format!(
+            " The residue spans {} R_u(tt) at {} to {} R_u(tt) at {}.",
+            fixed(least.residue, 2),
+            least.corner,
+            fixed(most.residue, 2),
+            most.corner
+        );
+    }
+    text += " rs is centred on the residue span over the locked corners (finding A5).";
+    note.paragraph(&text);
+}
+
+// WINDOW
+fn common_mode(note: &mut Note, sizing: &Sizing, windows: &[Window]) {
+    let design = &sizing.design;
+    let vcm = design.signal.vcm;
+    note.heading("Common-mode window");
+    note.paragraph(&format!(
+        "The common mode must keep the tail of the input pair and the output sinks saturated with the swing of \
+         {} mV at both ends. The window runs from the sink's Vdsat plus the swing up to vdd less the tail's {} mV, \
+         the pair's Vsg and the swing. We take it at the locked corners and at the corners of the operating range, \
+         with vcm = {} mV.",
+        fixed(design.signal.swing * 1e3, 0),
+        fixed(design.input_pair.tail_vsd * 1e3, 0),
+        fixed(vcm * 1e3, 0)
+    ));
+    let rows: Vec<Vec<String>> = windows
+        .iter()
+        .map(|w| {
+            vec![
+                w.corner.name.clone(),
+                w.corner.process.clone(),
+                fixed(w.corner.vdd, 2),
+                w.corner.temp.to_string(),
+                fixed(w.pair_vsg * 1e3, 0),
+                fixed(w.sink_vdsat * 1e3, 0),
+                fixed(w.low * 1e3, 0),
+                fixed(w.high * 1e3, 0),
+                fixed(w.margin_low(vcm) * 1e3, 1),
+                fixed(w.margin_high(vcm) * 1e3, 1),
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "Corner",
+            "Process",
+            "VDD (V)",
+            "Temp (C)",
+            "Pair Vsg (mV)",
+            "Sink Vdsat (mV)",
+            "Low (mV)",
+            "High (mV)",
+            "Lower margin (mV)",
+            "Upper margin (mV)",
+        ],
+        &rows,
+    );
+    let mut text = String::new();
+    if let Some((low, high)) = window::tightest(windows, vcm) {
+        text += &format!(
+            "The least lower margin is {} mV at {}, and the least upper margin is {} mV at {}.",
+            fixed(low.margin_low(vcm) * 1e3, 1),
+            low.corner.name,
+            fixed(high.margin_high(vcm) * 1e3, 1),
+            high.corner.name
+        );
+    }
+    let outside: Vec<String> = windows
+        .iter()
+        .filter(|w| !w.holds(vcm))
+        .map(|w| w.corner.name.clone())
+        .collect();
+    if outside.is_empty() {
+        text += " vcm lies inside the window at every corner.";
+    } else {
+        text += &format!(" vcm lies outside the window at {}.", listing(&outside));
+    }
+    note.paragraph(text.trim_start());
+}
+
+// FOLLOWER
+fn follower(
+    note: &mut Note,
+    tables: &mut Tables,
+    passives: &Passives,
+    sizing: &Sizing,
+    lines: &[FollowerLine],
+) -> Result<()> {
+    let block = &sizing.design.block;
+    let ccii = &sizing.ccii_in;
+    note.heading("Follower of ccii_in");
+    note.paragraph(&format!(
+        "Each half of ccii_in follows Y at X into rx/2 and the bench's {} pF from X to vss. The two-pole model \
+         gives these figures at each corner with Cc = {} and a nulling resistor of {}, against the aim of {} MHz \
+         with at most {} dB of peaking.",
+        plain(super::X_LOAD * 1e12),
+        farads(ccii.compensation),
+        ohms(ccii.nulling),
+        plain(block.bandwidth * 1e-6),
+        plain(block.peaking)
+    ));
+    let rows: Vec<Vec<String>> = lines
+        .iter()
+        .map(|line| {
+            let stage = &line.stage;
+            vec![
+                line.corner.clone(),
+                significant(stage.gm1 * 1e6),
+                significant(stage.gm_out * 1e6),
+                fixed(stage.c1 * 1e12, 3),
+                fixed(stage.c_x * 1e12, 3),
+                fixed(1e-3 / stage.g_x, 2),
+                fixed(line.response.bandwidth * 1e-6, 1),
+                fixed(line.response.peaking_db, 2),
+                significant(line.x_resistance),
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "Corner",
+            "gm1 (uS)",
+            "gm_out (uS)",
+            "C1 (pF)",
+            "C_X (pF)",
+            "R_X (kOhm)",
+            "-3 dB (MHz)",
+            "Peaking (dB)",
+            "X resistance at 1 kHz (Ohm)",
+        ],
+        &rows,
+    );
+
+    let slow: Vec<String> = lines
+        .iter()
+        .filter(|l| l.response.bandwidth < block.bandwidth)
+        .map(|l| format!("{} ({} MHz)", l.corner, fixed(l.response.bandwidth * 1e-6, 1)))
+        .collect();
+    let peaking: Vec<String> = lines
+        .iter()
+        .filter(|l| l.response.peaking_db > block.peaking)
+        .map(|l| format!("{} ({} dB)", l.corner, fixed(l.response.peaking_db, 2)))
+        .collect();
+    let mut text = if slow.is_empty() {
+        format!(
+            "The follower reaches the {} MHz aim at every corner.",
+            plain(block.bandwidth * 1e-6)
+        )
+    } else {
+        format!(
+            "The follower misses the {} MHz aim at {}.",
+            plain(block.bandwidth * 1e-6),
+            listing(&slow)
+        )
+    };
+    if peaking.is_empty() {
+        text += &format!(" The peaking stays within {} dB at every corner.", plain(block.peaking));
+    } else {
+        text += &format!(
+            " The peaking exceeds {} dB at {}.",
+            plain(block.peaking),
+            listing(&peaking)
+        );
+    }
+    note.paragraph(&text);
+
+    // AMENDMENT A2 AT SS_HOT
+    let corner = "ss_hot";
+    let line = lines
+        .iter()
+        .find(|l| l.corner == corner)
+        .ok_or_else(|| Error::Design(format!("no follower line at {corner}")))?;
+    let pair_gm_id = line.stage.gm1 / ccii.pair.current;
+    let tail = super::tail_for_bandwidth(tables, passives, sizing, corner, FOLLOWER_ROW)?;
+    let mut text = format!(
+        "Finding A2 takes the first stage at {corner}. There the first-stage load C1 is {} pF, the pair runs \
+         at gm/ID of {} with {} uA per device, and the follower reaches {} MHz with {} dB of peaking.",
+        fixed(line.stage.c1 * 1e12, 3),
+        fixed(pair_gm_id, 1),
+        plain(ccii.pair.current * 1e6),
+        fixed(line.response.bandwidth * 1e-6, 1),
+        fixed(line.response.peaking_db, 2)
+    );
+    let row = plain(FOLLOWER_ROW * 1e-6);
+    let design_tail = plain(sizing.design.ccii_in.tail * 1e6);
+    text += &match tail {
+        Some(needed) => format!(
+            " A {row} MHz follower at {corner} needs a tail of {} uA per half in the model, against the \
+             {design_tail} uA of the design.",
+            plain(needed * 1e6)
+        ),
+        None => format!(
+            " No tail current in the sizer's search gives a {row} MHz follower at {corner} in the model. The \
+             design runs {design_tail} uA per half."
+        ),
+    };
+    note.paragraph(&text);
+    Ok(())
+}
+
+// CCII_OUT
+fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) {
+    let ccii = &sizing.ccii_out;
+    let limit = |corner: &str| X_IMPEDANCE_SHARE * X_IMPEDANCE_UNITS * sizing.unit_resistance(corner);
+    let mut codes: Vec<String> = Vec::new();
+    for line in lines {
+        if !codes.contains(&line.code) {
+            codes.push(line.code.clone());
+        }
+    }
+    let labels: Vec<String> = codes
+        .iter()
+        .map(|c| c.trim_start_matches("code ").to_string())
+        .collect();
+    let at = |corner: &str, code: &str| lines.iter().find(|l| l.corner == corner && l.code == code);
+
+    note.heading("ccii_out at every code");
+    note.paragraph(&format!(
+        "The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc \
+         of {} with a nulling resistor of {} must hold the peaking within {} dB at every load, and the X impedance \
+         at 1 MHz must stay below {}% of {} R_u at each corner (finding A3).",
+        farads(ccii.compensation),
+        ohms(ccii.nulling),
+        plain(sizing.design.block.peaking),
+        plain(X_IMPEDANCE_SHARE * 100.0),
+        plain(X_IMPEDANCE_UNITS)
+    ));
+
+    let grid = |cell: &dyn Fn(&LadderLine) -> String| -> Vec<Vec<String>> {
+        sizing
+            .corners
+            .iter()
+            .map(|corner| {
+                let mut row = vec![corner.name.clone()];
+                row.extend(codes.iter().map(|code| at(&corner.name, code).map_or("-".into(), cell)));
+                row
+            })
+            .collect()
+    };
+    let mut header = vec!["Corner"];
+    header.extend(labels.iter().map(String::as_str));
+
+    note.subheading("X load (kOhm)");
+    let rows = grid(&|l: &LadderLine| {
+        if l.load.is_finite() {
+            fixed(l.load * 1e-3, 2)
+        } else {
+            "open".into()
+        }
+    });
+    note.table(&header, &rows);
+
+    note.subheading("Peaking (dB)");
+    note.table(&header, &grid(&|l: &LadderLine| fixed(l.response.peaking_db, 2)));
+
+    note.subheading("X impedance at 1 MHz (Ohm)");
+    let mut rows = grid(&|l: &LadderLine| significant(l.x_impedance));
+    let mut failing = Vec::new();
+    for (row, corner) in rows.iter_mut().zip(&sizing.corners) {
+        let bound = limit(&corner.name);
+        let above: Vec<String> = codes
+            .iter()
+            .zip(&labels)
+            .filter(|(code, _)| at(&corner.name, code).is_some_and(|l| l.x_impedance >= bound))
+            .map(|(_, label)| label.clone())
+            .collect();
+        row.push(significant(bound));
+        row.push(if above.is_empty() {
+            yes(true)
+        } else if above.len() == codes.len() {
+            "no, at every code".into()
+        } else {
+            format!("no, at {}", listing(&above))
+        });
+        if !above.is_empty() {
+            failing.push(corner.name.clone());
+        }
+    }
+    let mut header = header.clone();
+    header.extend(["Limit (Ohm)", "Holds"]);
+    note.table(&header, &rows);
+
+    let peaked: Vec<String> = sizing
+        .corners
+        .iter()
+        .filter(|c| {
+            lines
+                .iter()
+                .any(|l| l.corner == c.name && l.response.peaking_db > sizing.design.block.peaking)
+        })
+        .map(|c| c.name.clone())
+        .collect();
+    let mut text = if failing.is_empty() {
+        "The X impedance at 1 MHz stays below its limit at every corner and code.".to_string()
+    } else {
+        format!("The X impedance at 1 MHz exceeds its limit at {}.", listing(&failing))
+    };
+    if peaked.is_empty() {
+        text += " The peaking stays within its limit at every corner and code.";
+    } else {
+        text += &format!(" The peaking exceeds its limit at {}.", listing(&peaked));
+    }
+    note.paragraph(&text);
+}
+
+// ALPHA
+fn alpha(note: &mut Note, lines: &[AlphaLine], mismatch: &MismatchBudget) {
+    let share = plain(ALPHA_SHARE);
+    note.heading("Alpha budget");
+    note.paragraph(&format!(
+        "We plan for half of the bound of each alpha row, {share}, and leave the rest to layout parasitics. The \
+         systematic lines are taken at code 111 with Y driven, at every corner. The Z copy line is signed and \
+         enters the total by its magnitude."
+    ));
+    let rows: Vec<Vec<String>> = lines
+        .iter()
+        .map(|line| {
+            vec![
+                line.corner.clone(),
+                fixed(line.residue, 2),
+                significant(line.copy),
+                significant(line.x_out),
+                significant(line.x_in),
+                significant(line.total),
+                yes(line.total <= ALPHA_SHARE),
+            ]
+        })
+        .collect();
+    let within = format!("Within {share}");
+    note.table(
+        &[
+            "Corner",
+            "Residue (R_u(tt))",
+            "Z copy after rs",
+            "ccii_out X resistance",
+            "rx through ccii_in X",
+            "Total",
+            &within,
+        ],
+        &rows,
+    );
+    let over: Vec<String> = lines
+        .iter()
+        .filter(|l| l.total > ALPHA_SHARE)
+        .map(|l| format!("{} ({})", l.corner, significant(l.total)))
+        .collect();
+    if over.is_empty() {
+        note.paragraph(&format!("The systematic total stays within {share} at every corner."));
+    } else {
+        note.paragraph(&format!("The systematic total exceeds {share} at {}.", listing(&over)));
+    }
+
+    note.paragraph("The mismatch lines are three sigma at code 111 and tt, and add in RSS.");
+    let rows = vec![
+        vec!["Ladder units".to_string(), significant(mismatch.ladder)],
+        vec!["X-to-Z copy in ccii_in".to_string(), significant(mismatch.copy_in)],
+        vec!["X-to-Z copy in ccii_out".to_string(), significant(mismatch.copy_out)],
+        vec!["RSS".to_string(), significant(mismatch.total)],
+    ];
+    note.table(&["Source", "3 sigma"], &rows);
+    if mismatch.total <= ALPHA_SHARE {
+        note.paragraph(&format!(
+            "The RSS of {} stays within {share}.",
+            significant(mismatch.total)
+        ));
+    } else {
+        note.paragraph(&format!("The RSS of {} exceeds {share}.", significant(mismatch.total)));
+    }
+}
+
+// Z OFFSET
+fn z_offset(note: &mut Note, lines: &[OffsetLine]) {
+    let row = plain(Z_OFFSET_ROW * 1e3);
+    note.heading("Z offset budget");
+    note.paragraph(&format!(
+        "The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 111. Its four terms add in \
+         RSS against the {row} mV of the z_offset row."
+    ));
+    let millivolts = |value: f64| fixed(value * 1e3, 1);
+    let rows: Vec<Vec<String>> = lines
+        .iter()
+        .map(|line| {
+            vec![
+                format!("{:03b}", line.code),
+                millivolts(line.x_offset_out),
+                millivolts(line.quiescent_out),
+                millivolts(line.copy_in),
+                millivolts(line.x_offset_in),
+                millivolts(line.total),
+                yes(line.total <= Z_OFFSET_ROW),
+            ]
+        })
+        .collect();
+    let within = format!("Within {row} mV");
+    note.table(
+        &[
+            "Code",
+            "X offset of ccii_out (mV)",
+            "Quiescent copy of ccii_out (mV)",
+            "Z copy of ccii_in (mV)",
+            "X offset of ccii_in (mV)",
+            "RSS (mV)",
+            &within,
+        ],
+        &rows,
+    );
+    let mut text = String::new();
+    if let Some(worst) = lines.iter().max_by(|a, b| a.total.total_cmp(&b.total)) {
+        text += &format!(
+            "Code {:03b} is the worst, with {} mV (finding A1).",
+            worst.code,
+            millivolts(worst.total)
+        );
+    }
+    let over: Vec<String> = lines
+        .iter()
+        .filter(|l| l.total > Z_OFFSET_ROW)
+        .map(|l| format!("{:03b}", l.code))
+        .collect();
+    if over.is_empty() {
+        text += &format!(" The RSS stays within {row} mV at every code.");
+    } else {
+        text += &format!(" The RSS exceeds {row} mV at code {}.", listing(&over));
+    }
+    note.paragraph(text.trim_start());
+}
+
+// CURRENT
+fn current(note: &mut Note, lines: &[(String, f64)]) {
+    let row = plain(IQ_ROW * 1e6);
+    note.heading("Current budget");
+    note.paragraph(&format!(
+        "The current from vdd at tt, with ibias, is summed by part against the {row} uA of the iq row."
+    ));
+    let rows: Vec<Vec<String>> = lines
+        .iter()
+        .map(|(part, value)| vec![part.clone(), significant(value * 1e6)])
+        .collect();
+    note.table(&["Part", "Current (uA)"], &rows);
+    if let Some((_, total)) = lines.iter().find(|(part, _)| part == "total") {
+        if *total <= IQ_ROW {
+            note.paragraph(&format!(
+                "The total of {} uA leaves {} uA of the {row} uA.",
+                significant(total * 1e6),
+                significant((IQ_ROW - total) * 1e6)
+            ));
+        } else {
+            note.paragraph(&format!(
+                "The total of {} uA exceeds the {row} uA by {} uA.",
+                significant(total * 1e6),
+                significant((total - IQ_ROW) * 1e6)
+            ));
+        }
+    }
+}
+
+// REPORT
+pub fn text(tables: &mut Tables, passives: &Passives, sizing: &Sizing, limits: &Limits, run: &str) -> Result<String> {
+    let windows = window::windows(tables, &sizing.design, limits)?;
+    let follower_lines = budget::follower(tables, sizing)?;
+    let ladder_lines = budget::ladder_loads(tables, sizing)?;
+    let alpha_lines = budget::alpha(tables, sizing)?;
+    let mismatch = budget::mismatch(tables, sizing)?;
+    let offset_lines = budget::z_offset(sizing)?;
+    let current_lines = budget::current(sizing);
+
+    let corners: Vec<String> = sizing.corners.iter().map(|c| c.name.clone()).collect();
+    let mut note = Note("# DPCCII sizing\n\n".into());
+    note.paragraph(&format!(
+        "We sized the DPCCII block from the design file and the locked limits. Every MOS takes its current \
+         density from the gm/ID tables at tt and 27 C, and the resistors and capacitors take their lengths and \
+         sides from the passive tables. The models and budgets below are taken at the locked corners {}.",
+        listing(&corners)
+    ));
+    devices(&mut note, passives, sizing)?;
+    ladder(&mut note, sizing, &alpha_lines);
+    common_mode(&mut note, sizing, &windows);
+    follower(&mut note, tables, passives, sizing, &follower_lines)?;
+    ccii_out(&mut note, sizing, &ladder_lines);
+    alpha(&mut note, &alpha_lines, &mismatch);
+    z_offset(&mut note, &offset_lines);
+    current(&mut note, &current_lines);
+    note.0 += &format!("This note was generated by `captune_sizer size` in the run of {run}.\n");
+    Ok(note.0)
+}
+
+pub fn write(folder: &Path, text: &str) -> Result<Vec<PathBuf>> {
+    fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
+    let path = folder.join(REPORT);
+    fs::write(&path, text).map_err(|e| Error::io(&path, e))?;
+    Ok(vec![path])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::design::Design;
+    use crate::gmid;
+
+    #[test]
+    fn significant_keeps_three_digits() {
+        assert_eq!(significant(12.345), "12.3");
+        assert_eq!(significant(0.0012345), "0.00123");
+        assert_eq!(significant(-4.567), "-4.57");
+        assert_eq!(significant(1234.6), "1235");
+        assert_eq!(significant(0.0), "0");
+        assert_eq!(significant(f64::INFINITY), "-");
+    }
+
+    #[test]
+    fn fixed_drops_negative_zero() {
+        assert_eq!(fixed(-0.0004, 2), "0.00");
+        assert_eq!(fixed(-0.006, 2), "-0.01");
+        assert_eq!(fixed(1.5, 1), "1.5");
+    }
+
+    #[test]
+    fn units_follow_the_magnitude() {
+        assert_eq!(ohms(8000.0), "8.00 kOhm");
+        assert_eq!(ohms(2.5e6), "2.50 MOhm");
+        assert_eq!(ohms(275.4), "275 Ohm");
+        assert_eq!(farads(0.5e-12), "500 fF");
+        assert_eq!(farads(1.2e-12), "1.20 pF");
+        assert_eq!(farads(0.99995e-12), "1.00 pF");
+        assert_eq!(plain(60.0), "60");
+        assert_eq!(plain(2.2), "2.2");
+        assert_eq!(plain(0.015), "0.015");
+        assert_eq!(drawn(5.2), "5.2");
+        assert_eq!(drawn(4.0), "4");
+        assert_eq!(drawn(12.3456), "12.346");
+    }
+
+    #[test]
+    fn listing_reads_as_a_sentence() {
+        let names = |list: &[&str]| list.iter().map(|n| n.to_string()).collect::<Vec<_>>();
+        assert_eq!(listing(&names(&["tt"])), "tt");
+        assert_eq!(listing(&names(&["tt", "ss_hot"])), "tt and ss_hot");
+        assert_eq!(listing(&names(&["a", "b", "c"])), "a, b and c");
+    }
+
+    #[test]
+    fn write_creates_the_report() {
+        let folder = std::env::temp_dir().join(format!("captune_report_{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        let paths = write(&folder.join("nested"), "# DPCCII sizing\n").unwrap();
+        assert_eq!(paths, vec![folder.join("nested").join(REPORT)]);
+        assert_eq!(fs::read_to_string(&paths[0]).unwrap(), "# DPCCII sizing\n");
+        fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// Needs the tables under build/gmid and fails without them.
+    #[test]
+    fn text_names_every_section_corner_and_the_run() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let folder = root.join("build/gmid");
+        let design = Design::load(&root.join("designs/dpccii.toml")).unwrap();
+        let limits = Limits::load(&root.join("signoff/dpccii.limits.toml")).unwrap();
+        let passives = Passives::load(&gmid::passives::path(&folder)).unwrap();
+        let mut tables = Tables::new(&folder);
+        let sizing = crate::sizing::size(&design, &limits, &mut tables, &passives).unwrap();
+        let text = text(&mut tables, &passives, &sizing, &limits, "test run 42").unwrap();
+
+        assert!(text.starts_with("# DPCCII sizing\n"));
+        for heading in [
+            "## Devices",
+            "## Ladder unit and rs",
+            "## Common-mode window",
+            "## Follower of ccii_in",
+            "## ccii_out at every code",
+            "## Alpha budget",
+            "## Z offset budget",
+            "## Current budget",
+        ] {
+            assert!(text.contains(&format!("\n{heading}\n")), "{heading} missing");
+        }
+        for cell in CELLS {
+            assert!(text.contains(&format!("\n### {cell}\n")), "{cell} missing");
+        }
+        for corner in &limits.corners {
+            assert!(
+                text.contains(&format!("| {} |", corner.name)),
+                "{} missing",
+                corner.name
+            );
+        }
+        assert!(text.trim_end().ends_with("in the run of test run 42."));
+        for bad in ["NaN", "| inf", "| -inf"] {
+            assert!(!text.contains(bad), "{bad} in {text}");
+        }
+    }
+}

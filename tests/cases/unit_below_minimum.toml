@@ -1,27 +1,0 @@
-kit = "sky130A"
-
-# Each side swings by half of 200 mVpp differential
-[signal]
-vcm = 0.30
-swing = 0.05
-
-[operating_range]
-supply = [1.62, 1.98]
-temperature = [-40, 125]
-
-# PMOS input pair of both CCIIs, density in uA/um
-[input_pair]
-density = 0.1
-l = 0.5
-tail_vsd = 0.10
-
-# Uncascoded NMOS sink of the output stages
-[output_sink]
-gm_id = 11.0
-l = 1.0
-
-# finger width of 0.4 um, just under the kit's 0.42 um
-[cdn]
-unit_w = 0.8
-unit_l = 1.0
-unit_fingers = 2

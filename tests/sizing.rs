@@ -1,0 +1,163 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use captune_sizer::build;
+use captune_sizer::ngspice;
+use captune_sizer::sizing::{self, budget, check, Sizing};
+
+mod common;
+use common::{sized, tables_folder, ROOT};
+
+fn run_folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn block_netlist(sizing: &Sizing, folder: &Path) -> PathBuf {
+    let path = folder.join("dpccii.spice");
+    fs::write(
+        &path,
+        build::schematic(sizing, "designs/dpccii.toml", "dpccii").unwrap(),
+    )
+    .unwrap();
+    path
+}
+
+// OPERATING POINT
+#[test]
+fn operating_point_holds_every_prediction() {
+    let (sizing, _) = sized();
+    let folder = run_folder("predictions");
+    let netlist = block_netlist(&sizing, &folder);
+    let lines = check::run(&sizing, &netlist, &folder).unwrap();
+    print!("{}", check::table(&lines));
+    let worst = lines
+        .iter()
+        .max_by(|a, b| a.error().abs().total_cmp(&b.error().abs()))
+        .unwrap();
+    println!(
+        "{} quantities; largest error {:+.1}% ({} {})",
+        lines.len(),
+        100.0 * worst.error(),
+        worst.device,
+        worst.quantity
+    );
+    let misses: Vec<&check::Line> = lines.iter().filter(|l| !l.holds()).collect();
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
+/// The planted patch doubles one predicted gm in a copy of the tree, whose
+/// own tool must then fail the operating-point check.
+#[test]
+fn doubled_gm_prediction_fails_the_check() {
+    let copy = run_folder("doubled_gm");
+    for item in [
+        "src",
+        "Cargo.toml",
+        "Cargo.lock",
+        "designs",
+        "signoff",
+        "benches",
+        "rustfmt.toml",
+    ] {
+        let status = Command::new("cp")
+            .args(["-r", item, copy.to_str().unwrap()])
+            .current_dir(ROOT)
+            .status()
+            .unwrap();
+        assert!(status.success(), "copy of {item}");
+    }
+    let patch = fs::read(Path::new(ROOT).join("tests/faults/predicted_gm_doubled.patch")).unwrap();
+    let mut child = Command::new("patch")
+        .args(["-p1", "--quiet"])
+        .current_dir(&copy)
+        .stdin(std::process::Stdio::piped())
+        .spawn()
+        .unwrap();
+    std::io::Write::write_all(child.stdin.as_mut().unwrap(), &patch).unwrap();
+    assert!(child.wait().unwrap().success(), "patch did not apply");
+
+    // a target folder of its own outlives the copy, so later runs reuse the compiled crates
+    let target = Path::new(ROOT).join("target/doubled_gm");
+    let built = Command::new(env!("CARGO"))
+        .args(["build", "--release", "--locked", "--offline"])
+        .env("CARGO_TARGET_DIR", &target)
+        .current_dir(&copy)
+        .status()
+        .unwrap();
+    assert!(built.success(), "patched copy does not build");
+
+    let tool = target.join("release/captune_sizer");
+    let tables = tables_folder();
+    let sized = Command::new(&tool)
+        .args(["size", "--tables", tables.to_str().unwrap(), "--out", "build"])
+        .current_dir(&copy)
+        .output()
+        .unwrap();
+    assert!(sized.status.success(), "{}", String::from_utf8_lossy(&sized.stderr));
+    let checked = Command::new(&tool)
+        .args(["predictions", "--tables", tables.to_str().unwrap()])
+        .current_dir(&copy)
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&checked.stdout);
+    let stderr = String::from_utf8_lossy(&checked.stderr);
+    assert!(!checked.status.success(), "the doubled gm passed:\n{stdout}");
+    assert!(stderr.contains("1 predictions miss"), "{stderr}");
+    let miss: Vec<&str> = stdout.lines().filter(|l| l.ends_with("miss")).collect();
+    println!("{}", miss.join("\n"));
+    assert!(miss.len() == 1 && miss[0].contains("xccii_in.xsink_x_p") && miss[0].contains("| gm |"));
+}
+
+// FOLLOWER MODEL AGAINST AC
+/// -3 dB of X over Y of the whole block in ngspice AC at a corner, with
+/// 1 pF from each X to vss and Z into vcm.
+fn simulated_bandwidth(sizing: &Sizing, netlist: &Path, corner: &str) -> f64 {
+    let corner = sizing.corner(corner).unwrap().clone();
+    let vcm = sizing.design.signal.vcm;
+    let mut deck = format!("* follower bandwidth at {}\n", corner.name);
+    deck.push_str(&ngspice::corner_models(&corner.process, corner.res.as_deref(), corner.cap.as_deref()).unwrap());
+    deck.push_str(&format!(".include {}\n.temp {}\n", netlist.display(), corner.temp));
+    deck.push_str(&format!("vdd vdd 0 {}\nvcm vcm 0 {vcm}\n", corner.vdd));
+    deck.push_str(&format!(
+        "vyp yp 0 {vcm} ac 0.5\nvyn yn 0 {vcm} ac -0.5\nvzp zp 0 {vcm}\nvzn zn 0 {vcm}\n"
+    ));
+    deck.push_str(&format!("vc2 c2 0 {0}\nvc1 c1 0 {0}\nvc0 c0 0 {0}\n", corner.vdd));
+    deck.push_str(&format!("ibias vdd ibias {}\n", sizing.design.block.ibias));
+    deck.push_str(&format!("cxp xp 0 {0}\ncxn xn 0 {0}\n", sizing::X_LOAD));
+    deck.push_str("xdut yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd 0 dpccii\n");
+    deck.push_str(
+        ".control\nac dec 100 1e3 1e9\nlet gain = abs(v(xp) - v(xn))\nlet edge = gain[0] / sqrt(2)\n\
+         meas ac bandwidth when gain = edge fall = 1\n.endc\n.end\n",
+    );
+    let folder = run_folder(&format!("follower_{}", corner.name));
+    let text = ngspice::run(&folder, "follower", &deck).unwrap();
+    ngspice::figure(&ngspice::values(&text).unwrap(), "bandwidth").unwrap()
+}
+
+#[test]
+fn follower_model_agrees_with_ac_at_tt_and_ss_hot() {
+    let (sizing, mut tables) = sized();
+    let netlist = block_netlist(&sizing, &run_folder("follower_netlist"));
+    let lines = budget::follower(&mut tables, &sizing).unwrap();
+    println!("| corner | model (MHz) | ngspice AC (MHz) | error |\n|---|---|---|---|");
+    let mut misses = Vec::new();
+    for corner in ["tt", "ss_hot"] {
+        let model = lines.iter().find(|l| l.corner == corner).unwrap().response.bandwidth;
+        let simulated = simulated_bandwidth(&sizing, &netlist, corner);
+        let error = model / simulated - 1.0;
+        println!(
+            "| {corner} | {:.2} | {:.2} | {:+.1}% |",
+            model * 1e-6,
+            simulated * 1e-6,
+            100.0 * error
+        );
+        if error.abs() > 0.20 {
+            misses.push(format!("{corner}: {:+.1}%", 100.0 * error));
+        }
+    }
+    assert!(misses.is_empty(), "{misses:?}");
+}

@@ -2,11 +2,31 @@
 
 captune_sizer is our generator for a tunable channel filter on sky130A. Its central block is the fully differential digitally programmable current conveyor (DPCCII) of "New CCII-based Field Programmable Analog Array and its Application to a Sixth-Order Butterworth LPF" (Radioengineering, 2013), sections 3.2 and 4. The tool writes the ngspice netlist, the GDS and the LEF of each cell from one circuit tree. The plan of the whole block and its open items are in `signoff/pending`.
 
+## The DPCCII block
+
+The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes its netlist, `netlist/dpccii.spice`, and that of both CCIIs, `netlist/ccii.spice`. The block has no layout yet.
+
+| Port | Direction | Function |
+|---|---|---|
+| yp, yn | in | Y, differential voltage input at `vcm` |
+| xp, xn | inout | X of `ccii_in`, with `rx` between them |
+| zp, zn | out | Z of `ccii_out`, differential current output |
+| c2, c1, c0 | in | code, CMOS levels, c2 is the MSB |
+| vcm | in | signal common mode, 0.30 V, which also takes the ladders' o2 current |
+| ibias | in | 10 uA reference current sunk by the block |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink at each Z.
+
+`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, the locked limits and the gm/ID and passive tables, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, `ccii_out` at every code, the alpha, Z offset and current budgets, and each figure that misses its target. In the sizing run of 2026-12-22 the predicted current is 475 uA against the 600 uA row. The follower model gives 32.8 MHz at tt and 28.3 MHz at ss_hot, below the 40 MHz row, the X impedance of `ccii_out` at 1 MHz is 3.7 to 5.4 times its limit, and the Z offset budget reaches 147.5 mV at code 001 against 15 mV. These rows stay open under `dpccii:spec:*` in `signoff/pending`.
+
+Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. In the run of 2026-12-22 the largest of 204 errors was -18.1%, the ID of a CMFB correction sink. The follower model's -3 dB frequency agreed with an ngspice AC run of the block within +4.4% at tt and +11.1% at ss_hot. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree.
+
 ## The ladder cell
 
 The first cell is `cdn`, the 3-bit MOS current-division ladder of Bult and Geelen ("An inherently linear and compact MOST-only current division technique", IEEE JSSC 1992). A current entering `in` leaves through `o1` as alpha = code/8 of it, and the rest leaves through `o2`. Both outputs must sit at the same potential, which in the DPCCII is the common mode of 0.30 V. One cell serves both signal polarities.
 
-Every device is one unit nfet_01v8 of W = 19 um in two fingers and L = 1 um, with its body on `vss`. The design file `designs/dpccii.toml` sets the unit until the sizer takes it over.
+Every device is one unit nfet_01v8 of W = 4.98 um in one finger and L = 2 um, with its body on `vss`. The sizer sets W from the unit's on-resistance at tt, 2 kOhm in the design file, which is also the ladder's input resistance.
 
 | Part | Units | Gate |
 |---|---|---|
@@ -28,11 +48,11 @@ Every device is one unit nfet_01v8 of W = 19 um in two fingers and L = 1 um, wit
 
 The layout places the 13 units in one row at one pitch, all in the same orientation, with a dummy unit at each end whose gate, source and drain sit on `vss`. Sources and drains run down on metal 1 to 0.8 um metal 2 tracks below the row, each joined by two vias. Gates run up to tracks above the row. A p-tap guard ring encloses the row and both channels. Every port is a metal 2 track that reaches both side edges, labelled and drawn as a pin in the top cell.
 
-In the `make` run of this commit the cell measures 1461 um2 and holds 13 devices. On the extracted netlist with wire resistance, the `signoff run` of 2026-12-22 measured a largest division error of 0.0021 (at ff_cold) over the seven corners, a largest code-000 leakage of 1.8e-5 (at fs_hot), and a mismatch spread at codes 100 and 111 between -0.0021 and 0.0001 (mean plus and minus 3 sigma of 40 samples). The test `tests/ladder_division.rs` prints the schematic's division at tt for every code.
+In the `make` run of 2026-12-22 the cell measures 1118.5 um2 and holds 13 devices. On the extracted netlist with wire resistance, the `signoff run` of 2026-12-22 measured a largest division error of 0.0005 (at ff_cold) over the seven corners, a largest code-000 leakage of 1.7e-5 (at fs_hot), and a mismatch spread at codes 100 and 111 between -0.0014 and 0.0006 (mean plus and minus 3 sigma of 40 samples). The test `tests/ladder_division.rs` prints the schematic's division at tt for every code.
 
 ## The gm/ID tables
 
-Sizing reads gm/ID tables that the tool builds itself. `captune_sizer tables` sweeps one nfet_01v8 and one pfet_01v8 of W = 5 um in ngspice at the five process corners and at -40, 27 and 125 C, over six lengths, Vgs in 10 mV steps, two drain voltages and three body voltages. It runs one ngspice process per corner and temperature, as many at once as there are cores, and writes the tables to `build/gmid/`. They are never committed. `reports/gmid_tables.md` describes the grid and gives Vth, gm/ID and Vdsat at 1 uA/um at every corner, with plots at tt.
+Sizing reads gm/ID tables that the tool builds itself. `captune_sizer tables` sweeps one nfet_01v8 and one pfet_01v8 of W = 5 um in ngspice at the five process corners and at -40, 27 and 125 C, over six lengths, Vgs in 10 mV steps, two drain voltages and three body voltages. It runs one ngspice process per corner and temperature, as many at once as there are cores, and writes the tables to `build/gmid/`. They are never committed. The same command measures res_high_po, res_xhigh_po and cap_mim_m3_1 at the nominal, high and low passive corners and the three temperatures into `build/gmid/passives.tsv`, from which the sizer takes resistor lengths and capacitor sides. `tests/passives.rs` holds three points of it against fresh ngspice operating points, which agreed within 0.003% in the run of 2026-12-22. `reports/gmid_tables.md` describes the grid and gives Vth, gm/ID and Vdsat at 1 uA/um at every corner, with plots at tt.
 
 A lookup takes the device, corner, temperature, L, Vds and Vsb, and one of Vgs, gm/ID or current density. It prints every quantity in SI units.
 
@@ -49,7 +69,7 @@ A bias past the table's edge is an error. In `tests/gmid_tables.rs`, run on 2026
 
 `captune_sizer window` prints the window of the signal common mode at every locked corner and at the corners of the operating range. The top of the window is VDD less the tail, the input pair's Vsg at its density and the swing. The bottom is the output sink's Vdsat plus the swing. `make` fails when `vcm` falls outside any window. On the tables of 2026-12-22 the least margins were 57 mV below `vcm` (ss_hot) and 64 mV above it (sf_cold).
 
-The table build took 46.6 s of wall time on 2 cores and 13.6 s on 8 cores of this machine (`make table-speed`, runs of 2026-12-22). The same benchmark ran 50 points of one corner and length as one ngspice process per point, at 5.5 s of CPU time each, mostly spent reading the kit's models. Extrapolated to the 214920 points of the full grid at the same number of workers, that way would take about 12600 times as long as the build on 2 cores and 10900 times as long on 8 cores.
+The gm/ID table build took 46.6 s of wall time on 2 cores and 13.6 s on 8 cores of this machine (`make table-speed`, runs of 2026-12-22). The same benchmark ran 50 points of one corner and length as one ngspice process per point, at 5.5 s of CPU time each, mostly spent reading the kit's models. Extrapolated to the 214920 points of the full grid at the same number of workers, that way would take about 12600 times as long as the build on 2 cores and 10900 times as long on 8 cores.
 
 ## Set-up
 
@@ -58,17 +78,17 @@ The project needs Rust with cargo, ngspice 45, Magic, Netgen, KLayout and sky130
 Two commands cover normal work.
 
 ```
-make          # gm/ID tables, the vcm window, and the netlist, GDS and LEF of every cell, under build/
+make          # gm/ID and passive tables, the vcm window, the sized netlists, and the GDS and LEF of cdn, under build/
 make test     # unit, ngspice and calibration tests, then signoff run signoff/dpccii.toml
 ```
 
-`make test` fails when either part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build.
+`make test` fails when either part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build. `make predictions` runs the operating-point check on its own.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, `gmid`, `window`, the ladder in `cdn` |
+| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, `gmid`, `window`, `sizing`, the ladder in `cdn` and the block's circuits in `dpccii` |
 | `reports/` | notes written by the tool, with their images |
 | `examples/` | the table build benchmark |
 | `designs/` | our own design choices |
