@@ -55,14 +55,16 @@ table-report: build/gmid/.done
 		--run "commit $$(git rev-parse --short HEAD) of $$(git log -1 --format=%cs)"
 
 sizing-report: build/.sized
-	$(TOOL) size --design $(DESIGN) --out build --report reports \
+	$(TOOL) size --design $(DESIGN) --out build --report reports --record designs/dpccii_runs.md \
 		--run "commit $$(git rev-parse --short HEAD) of $$(git log -1 --format=%cs)"
 
 table-speed: $(TOOL)
 	$(CARGO) run --release --locked --example table_speed
 
+# The verdict goes to build/signoff.txt too, whose group times the CI table shows.
 signoff: build/.views
-	signoff run signoff/dpccii.toml
+	signoff run signoff/dpccii.toml > build/signoff.txt 2>&1; \
+	status=$$?; cat build/signoff.txt; exit $$status
 
 # Both run even when the first fails, so that one CI run shows both.
 # Each step's wall time goes to build/stage_times for the CI table.

@@ -32,7 +32,9 @@ Findings of the first review
        series ``rs`` (second review). The sizer prints every systematic term
        at every corner in ``reports/dpccii_sizing.md``. Its sizing run of
        2026-12-22 gives at most 0.0085 at ss_hot, mostly the Z copy after
-       ``rs``. The alpha bench (spec row alpha_error) is not built yet.
+       ``rs``. The alpha bench with Y driven measured at most 0.0084, at
+       ss_hot and code 111, on the schematic (``signoff run`` of
+       2026-12-22).
    * - 2
      - The X-to-Z copy mismatch was left out of the budget. It gives sigma
        of alpha near 0.008 at code 111.
@@ -43,7 +45,8 @@ Findings of the first review
        RSS at code 111, with 0.0075 and 0.0081 from the copies of
        ``ccii_in`` and ``ccii_out`` (sizing run of 2026-12-22). The ladder's
        own share is held by our row cdn_mismatch over 40 samples. The
-       alpha_mc bench (spec row alpha_mismatch) is not built yet.
+       alpha_mc bench measured -0.0036 to 0.0075 (mean and 3 sigma of 40
+       samples at codes 100 and 111) on the schematic.
    * - 3
      - The Miller rule gives 19 MHz against 40 MHz for the follower at
        ss_hot, because each X sees only ``rx``/2.
@@ -53,23 +56,26 @@ Findings of the first review
      - Partly covered. ``tests/sizing.rs`` holds the model's -3 dB
        frequency against an ngspice AC run of the block, which agreed within
        +4.4% at tt and +11.1% at ss_hot (run of 2026-12-22). The model gives
-       28.3 MHz at ss_hot, so the row is not met yet. The follower bench is
-       not built yet.
+       28.3 MHz at ss_hot, and the follower bench measured 24.8 to 38.8 MHz
+       over the seven corners on the schematic, so the row is missed. Our
+       attempt is recorded in ``designs/dpccii_runs.md``.
    * - 4
      - HD3 at code 000 has no carrier, so the ratio is residue over residue.
      - high
      - At code 000 the bench refers the third harmonic to the code-111
        fundamental of the same run.
-     - Not built yet. The hd3 bench (spec row hd3_off) will bring it.
+     - Covered by the hd3 bench, which measured at most -115 dBc at code
+       000 on the schematic. Its calibration test holds the figure to a
+       hand calculation on the stand-in.
    * - 5
      - ``ccii_out`` clips below the class-AB coupling corner, about -20 dBc
        HD3 in band, and no 1 MHz row sees it.
      - medium
      - ``rx`` of 8 kOhm halves the signal current and ``ccii_out`` runs at
        least 1.5 times its peak current.
-     - Partly covered. ``ccii_out`` runs 22 uA per output device against
-       1.5 times the 12.9 uA peak. The hd3_lowf bench (stretch row hd3_lowf)
-       is not built yet.
+     - Covered. ``ccii_out`` runs 22 uA per output device against 1.5
+       times the 12.9 uA peak, and the hd3_lowf bench measured at most
+       -57.5 dBc on the schematic.
    * - 6
      - The planted ladder fault can escape, because the bench reports the
        mean of both polarities.
@@ -79,9 +85,10 @@ Findings of the first review
        bench prints each side's alpha under the same figure.
      - Partly covered. The unit test on the ideal-conductance ladder pins
        3/7 (``src/cdn.rs``). The patch ``tests/faults/ladder_series_doubled.patch``
-       is caught by our row cdn_division at 0.0705 (``signoff run`` of
-       2026-12-22). The entry against spec:alpha_error waits for the alpha
-       bench.
+       is caught by our row cdn_division (``signoff run`` of 2026-12-22).
+       The alpha bench prints each side's alpha under ``error``, and its
+       calibration test swaps the sides. The entry against
+       spec:alpha_error waits for the block's layout.
    * - 7
      - The gm and ID prediction check is ill-posed for the ladder units and
        the inverters, which carry no DC current.
@@ -99,8 +106,10 @@ Findings of the first review
      - medium
      - A fixed step of T/128 with two settling and four measured periods,
        checked once against T/512, and a time table in every CI run.
-     - Partly covered. ``.ci/run`` prints the wall time of each stage. The
-       hd3 bench and its step check will bring the rest.
+     - Covered. The hd3 bench runs at T/128, and one run at T/512 on the
+       schematic at tt and code 111 differed by 0.01 dB (noted in the
+       deck). ``.ci/run`` prints the wall time of each stage and of each
+       check group of the ``signoff run``.
    * - 9
      - The top of the ``vcm`` window left out the +50 mV Y swing, so the
        tail of ``ccii_in`` lost 9 to 21% of its current at sf_cold.
@@ -147,8 +156,9 @@ that shows each one where a part to run exists. Both runs are decks in
        Z current over ``rx`` current under alpha.error. The sizer must carry
        the term in its budget and size against it. One way is a res_high_po
        of ``rx``/2 - R_u in front of each ladder input, so that Z swings with X.
-     - Not built yet. The alpha bench and the sizer will bring it. Listed
-       under ``dpccii:spec:*`` and ``captune_sizer:sizer``.
+     - Covered. The alpha bench drives Y to +-100 mV differential, and
+       ``rs`` in front of each ladder keeps the Z of ``ccii_in`` moving
+       with X. The bench measured at most 0.0084 on the schematic.
    * - S2
      - The ``o1`` nodes sit at ``vcm`` plus the X offset of ``ccii_out``
        while ``o2`` sits at ``vcm``, so the offset drives a DC current
@@ -161,8 +171,9 @@ that shows each one where a part to run exists. Both runs are decks in
        Y (Iz_os x ``rx`` / alpha) within +-15 mV over 40 mismatch samples at
        codes 001 to 111, the bound of the X offset row. The sizer sets the
        X offset of ``ccii_out`` and the size of its pairs from it.
-     - Not built yet. The z_offset bench and the sizer will bring it.
-       Listed under ``dpccii:spec:*`` and ``captune_sizer:sizer``.
+     - Missed. The z_offset bench measured -108 to 102 mV (mean and 3
+       sigma of 40 samples, worst at code 001) on the schematic. Listed
+       under ``dpccii:spec:*``.
    * - S3
      - At code 000 every o1 switch is off, so X of ``ccii_out`` loses its
        resistive load and its output pole falls about 70 times. The loop
@@ -173,8 +184,10 @@ that shows each one where a part to run exists. Both runs are decks in
      - The sizer chooses Cc of ``ccii_out`` with its real X load at every
        code, the open case included. Our row settling holds the ringing of
        the Z current after a fast Y step at every code.
-     - Not built yet. The step bench and the sizer will bring it. Listed
-       under ``dpccii:spec:*`` and ``captune_sizer:sizer``.
+     - Partly covered. The sizer chooses Cc of ``ccii_out`` with its X
+       load at every code, open X included. The step bench measured a
+       ringing of at most 2.7e-4 of the code 111 step on the schematic.
+       The loop row of the amendment (A3) is not built yet.
    * - S4
      - Every bench ties Z to sources at ``vcm``, which absorb the
        correction current, so a common-mode loop at Z with a reversed sense
@@ -184,8 +197,10 @@ that shows each one where a part to run exists. Both runs are decks in
      - Our row cmfb_settle loads each Z with 2 pF alone, starts Z at vss
        and at vdd, and holds the Z common mode within 1 mV of ``vcm`` on
        the extracted block at every corner.
-     - Not built yet. The CMFB and its bench will bring it. Listed under
-       ``dpccii:spec:*``.
+     - Covered on the schematic. The cmfb bench measured at most 0.53 mV
+       over the seven corners after the loop became an error amplifier
+       (``designs/dpccii_runs.md``). The row stays under
+       ``dpccii:spec:*`` until the layout exists.
 
 Findings on the amended plan
 ----------------------------
@@ -214,7 +229,7 @@ with the sizer. The figures below come from the sizing run of 2026-12-22 in
        The X offset of ``ccii_out`` dominates, about 3.2 mV sigma per half
        against the plan's 0.45 mV, from its fold sinks and mirror loads.
        The sizer does not yet size those devices against the row. The
-       z_offset bench is not built yet.
+       z_offset bench measured 108 mV at code 001 on the schematic.
    * - A2
      - Output devices of 300 um2 in ``ccii_in`` load its first stage with
        about 4 pF, so the 40 MHz follower needs an 80 uA tail per half.
@@ -240,7 +255,9 @@ with the sizer. The figures below come from the sizing run of 2026-12-22 in
      - medium
      - The step row covers codes 001 to 111, and the loop row holds code
        000.
-     - Not built yet. The step and loop benches come with the benches.
+     - Partly covered. The step bench runs at every code of our settling
+       row, code 000 included, until the loop row exists. The loop bench is
+       not built yet.
    * - A5
      - The Z copy error after ``rs`` is twice its budget line.
      - medium
@@ -248,5 +265,6 @@ with the sizer. The figures below come from the sizing run of 2026-12-22 in
        line taken from drain conductance over the real swing at peak
        current.
      - Covered in the sizer. The residue spans -0.41 to +0.41 R_u(tt) and
-       the line gives at most 0.0080 at ss_hot. The comparison with the
-       alpha bench waits for that bench.
+       the line gives at most 0.0080 at ss_hot. The alpha bench with Y
+       driven measured 0.0084 there, against 0.0085 for the sizer's whole
+       systematic total at ss_hot (``signoff run`` of 2026-12-22).

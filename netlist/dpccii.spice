@@ -123,17 +123,20 @@ Xdiode_vbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.005 nf=1 ad=0.5814
 .ends bias
 
 .subckt cmfb zp zn vcm vbp vdd vss
-Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=15.177 nf=4 ad=2.200665 as=3.300997 pd=16.337 ps=24.5055 nrd=0.019108 nrs=0.019108 sa=0 sb=0 sd=0 mult=1 m=1
-Xsense_p vss zp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
-Xreference_p sum vcm tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
-Xcorrection_p zp sum vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.695 nf=1 ad=0.20155 as=0.20155 pd=1.97 ps=1.97 nrd=0.417266 nrs=0.417266 sa=0 sb=0 sd=0 mult=1 m=1
-Xstanding_p zp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=65.939 nf=14 ad=9.561155 as=10.927034 pd=69.999 ps=79.998857 nrd=0.004398 nrs=0.004398 sa=0 sb=0 sd=0 mult=1 m=1
-Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=15.177 nf=4 ad=2.200665 as=3.300997 pd=16.337 ps=24.5055 nrd=0.019108 nrs=0.019108 sa=0 sb=0 sd=0 mult=1 m=1
-Xsense_n vss zn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
-Xreference_n sum vcm tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
-Xcorrection_n zn sum vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.695 nf=1 ad=0.20155 as=0.20155 pd=1.97 ps=1.97 nrd=0.417266 nrs=0.417266 sa=0 sb=0 sd=0 mult=1 m=1
-Xstanding_n zn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=65.939 nf=14 ad=9.561155 as=10.927034 pd=69.999 ps=79.998857 nrd=0.004398 nrs=0.004398 sa=0 sb=0 sd=0 mult=1 m=1
-Xdiode sum sum vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.738 nf=1 ad=0.50402 as=0.50402 pd=4.056 ps=4.056 nrd=0.166858 nrs=0.166858 sa=0 sb=0 sd=0 mult=1 m=1
+Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.142 nf=3 ad=2.347453 as=2.347453 pd=17.349333 ps=17.349333 nrd=0.023884 nrs=0.023884 sa=0 sb=0 sd=0 mult=1 m=1
+Xsense_p sense zp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Xreference_p control vcm tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Xcorrection_p zp control vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.478 nf=1 ad=1.00862 as=1.00862 pd=7.536 ps=7.536 nrd=0.083381 nrs=0.083381 sa=0 sb=0 sd=0 mult=1 m=1
+Xstanding_p zp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=329.694 nf=66 ad=47.80563 as=49.254285 pd=348.834 ps=359.404727 nrd=0.00088 nrs=0.00088 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_p control zp sky130_fd_pr__cap_mim_m3_1 W=31.473215 L=31.473215 mult=1 m=1
+Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.142 nf=3 ad=2.347453 as=2.347453 pd=17.349333 ps=17.349333 nrd=0.023884 nrs=0.023884 sa=0 sb=0 sd=0 mult=1 m=1
+Xsense_n sense zn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Xreference_n control vcm tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Xcorrection_n zn control vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.478 nf=1 ad=1.00862 as=1.00862 pd=7.536 ps=7.536 nrd=0.083381 nrs=0.083381 sa=0 sb=0 sd=0 mult=1 m=1
+Xstanding_n zn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=329.694 nf=66 ad=47.80563 as=49.254285 pd=348.834 ps=359.404727 nrd=0.00088 nrs=0.00088 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_n control zn sky130_fd_pr__cap_mim_m3_1 W=31.473215 L=31.473215 mult=1 m=1
+Xdiode sense sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.391 nf=1 ad=0.40339 as=0.40339 pd=3.362 ps=3.362 nrd=0.208483 nrs=0.208483 sa=0 sb=0 sd=0 mult=1 m=1
+Xmirror control sense vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.391 nf=1 ad=0.40339 as=0.40339 pd=3.362 ps=3.362 nrd=0.208483 nrs=0.208483 sa=0 sb=0 sd=0 mult=1 m=1
 .ends cmfb
 
 .subckt inverter a y vdd vss

@@ -123,6 +123,8 @@ pub struct CmfbChoice {
     pub tail: f64,
     /// Standing correction current at each Z, A.
     pub correction: f64,
+    /// Miller capacitor across each correction sink, F.
+    pub compensation: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -166,6 +168,7 @@ impl Design {
             ("roles.cascode_margin", self.roles.cascode_margin),
             ("cmfb.tail", self.cmfb.tail),
             ("cmfb.correction", self.cmfb.correction),
+            ("cmfb.compensation", self.cmfb.compensation),
             ("cdn.resistance", self.cdn.resistance),
         ];
         let roles = [

@@ -128,37 +128,42 @@ pub fn bias(devices: &BiasDevices) -> Circuit {
 pub struct CmfbDevices {
     pub tail: Device,
     pub pair: Device,
-    pub diode: Device,
+    pub load: Device,
     pub correction: Device,
     pub standing: Device,
+    pub compensation: Device,
 }
 
-/// Two PMOS pairs compare zp and zn with vcm. The vcm sides sum into one
-/// NMOS diode that sets an equal correction sink at each Z against a
-/// standing PMOS source, so a rising Z common mode pulls both Z down.
+/// An error amplifier at Z: two PMOS pairs compare zp and zn with vcm, the
+/// Z sides into an NMOS diode and the vcm sides into its mirror. The
+/// mirror's node drives an equal correction sink at each Z against a
+/// standing PMOS source, so a rising Z common mode pulls both Z down, and
+/// a Miller capacitor across each sink sets the loop's bandwidth.
 pub fn cmfb(devices: &CmfbDevices) -> Circuit {
     let mut circuit = Circuit::new("cmfb", &CMFB_PORTS);
     for half in HALVES {
         let (z, tail) = (format!("z{half}"), format!("tail_{half}"));
         circuit.add_device(&format!("tail_{half}"), devices.tail, &[&tail, "vbp", "vdd", "vdd"]);
-        circuit.add_device(&format!("sense_{half}"), devices.pair, &["vss", &z, &tail, &tail]);
+        circuit.add_device(&format!("sense_{half}"), devices.pair, &["sense", &z, &tail, &tail]);
         circuit.add_device(
             &format!("reference_{half}"),
             devices.pair,
-            &["sum", "vcm", &tail, &tail],
+            &["control", "vcm", &tail, &tail],
         );
         circuit.add_device(
             &format!("correction_{half}"),
             devices.correction,
-            &[&z, "sum", "vss", "vss"],
+            &[&z, "control", "vss", "vss"],
         );
         circuit.add_device(
             &format!("standing_{half}"),
             devices.standing,
             &[&z, "vbp", "vdd", "vdd"],
         );
+        circuit.add_device(&format!("compensation_{half}"), devices.compensation, &["control", &z]);
     }
-    circuit.add_device("diode", devices.diode, &["sum", "sum", "vss", "vss"]);
+    circuit.add_device("diode", devices.load, &["sense", "sense", "vss", "vss"]);
+    circuit.add_device("mirror", devices.load, &["control", "sense", "vss", "vss"]);
     circuit
 }
 

@@ -47,6 +47,9 @@ enum Command {
         /// The run that the report names, as "commit abc1234 of 2026-12-22"
         #[arg(long)]
         run: Option<String>,
+        /// Record of bench runs and design attempts that the report copies
+        #[arg(long)]
+        record: Option<PathBuf>,
     },
     /// Hold an ngspice operating point of the sized block against the predictions
     Predictions {
@@ -141,6 +144,7 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
             out,
             report,
             run,
+            record,
         } => {
             let (sizing, limits, passives) = size(&sources)?;
             let source = sources.design.display().to_string();
@@ -151,7 +155,14 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
             let report_text = match (&report, &run) {
                 (Some(_), Some(run)) => {
                     let mut tables = Tables::new(&sources.tables);
-                    Some(sizing::report::text(&mut tables, &passives, &sizing, &limits, run)?)
+                    let mut text = sizing::report::text(&mut tables, &passives, &sizing, &limits, run)?;
+                    if let Some(path) = &record {
+                        let record = std::fs::read_to_string(path).map_err(|e| Error::io(path, e))?;
+                        let section = format!("## Bench runs and attempts\n\n{}\n\n", record.trim());
+                        let end = text.rfind("This note was generated").unwrap_or(text.len());
+                        text.insert_str(end, &section);
+                    }
+                    Some(text)
                 }
                 _ => None,
             };

@@ -115,9 +115,21 @@ fn figure_line(line: &str) -> Option<(&str, &str)> {
 }
 
 /// Every `name = number` line of a run, in SI units. A line that looks like
-/// one but has no number is an error, as is a name given twice.
+/// one but has no finite number is an error, as is a name given twice.
 pub fn values(text: &str) -> Result<BTreeMap<String, f64>> {
-    let mut values = BTreeMap::new();
+    all_values(text)?
+        .into_iter()
+        .map(|(name, list)| match list[..] {
+            [value] => Ok((name, value)),
+            _ => Err(Error::Design(format!("figure {name} printed twice"))),
+        })
+        .collect()
+}
+
+/// Every `name = number` line of a run, keeping each value of a name that
+/// is printed more than once, in order.
+pub fn all_values(text: &str) -> Result<BTreeMap<String, Vec<f64>>> {
+    let mut values: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     for line in text.lines() {
         let Some((name, value)) = figure_line(line) else {
             continue;
@@ -125,10 +137,10 @@ pub fn values(text: &str) -> Result<BTreeMap<String, f64>> {
         let value: f64 = value
             .trim()
             .parse()
-            .map_err(|_| Error::Design(format!("unread figure line '{line}'")))?;
-        if values.insert(name.to_string(), value).is_some() {
-            return Err(Error::Design(format!("figure {name} printed twice")));
-        }
+            .ok()
+            .filter(|v: &f64| v.is_finite())
+            .ok_or_else(|| Error::Design(format!("unread figure line '{line}'")))?;
+        values.entry(name.to_string()).or_default().push(value);
     }
     Ok(values)
 }
@@ -153,6 +165,15 @@ mod tests {
     #[test]
     fn garbled_figure_fails() {
         assert!(values("alpha_3 = 3.75e-0x1\n").is_err());
+    }
+
+    #[test]
+    fn all_values_keeps_repeats_in_order() {
+        let values = all_values("error = 2\nerror = 1\nleakage = 3\n").unwrap();
+        assert_eq!(values["error"], [2.0, 1.0]);
+        assert!(all_values("error = 1x\n").is_err());
+        assert!(all_values("error = nan\n").is_err());
+        assert!(super::values("error = inf\n").is_err());
     }
 
     #[test]

@@ -291,3 +291,12 @@ fn size_writes_both_netlists_and_the_report() {
         .lines()
         .any(|l| l.starts_with('X') && l.ends_with(" m=1") && !l.contains("sky130_fd_pr__")));
 }
+
+#[test]
+fn size_names_a_missing_record() {
+    size_fails_writing_nothing(
+        "size_no_record",
+        &["--record", "tests/cases/no_such_record.md"],
+        "tests/cases/no_such_record.md",
+    );
+}

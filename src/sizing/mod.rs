@@ -519,22 +519,25 @@ pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pa
         1.0,
         0.0,
     )?;
-    let cm_diode = sizer.by_role(Nfet, roles.source_n, choice.tail, 0.7, 0.0)?;
-    let correction = sizer.scaled(Nfet, &cm_diode, choice.correction, design.signal.vcm, 0.0)?;
+    let cm_load = sizer.by_role(Nfet, roles.source_n, choice.tail, 0.7, 0.0)?;
+    let correction = sizer.scaled(Nfet, &cm_load, choice.correction, design.signal.vcm, 0.0)?;
     // Z sits 1.5 V below vdd, so a long device keeps the standing current near its mirror ratio
     let standing = sizer.mirrored(Pfet, &diode_p, STANDING_LENGTH, choice.correction, 1.0)?;
+    let compensation_side = passives.side_for(PassiveCorner::Nominal, TYPICAL.1, choice.compensation)?;
     let cmfb_devices = CmfbDevices {
         tail: cm_tail.device,
         pair: cm_pair.device,
-        diode: cm_diode.device,
+        load: cm_load.device,
         correction: correction.device,
         standing: standing.device,
+        compensation: Device::CapMimM3(CapMimM3::new(compensation_side, compensation_side, 1)?),
     };
     let cmfb = vec![
         ("tail".to_string(), cm_tail),
         ("sense".to_string(), cm_pair),
         ("reference".to_string(), cm_pair),
-        ("diode".to_string(), cm_diode),
+        ("diode".to_string(), cm_load),
+        ("mirror".to_string(), cm_load),
         ("correction".to_string(), correction),
         ("standing".to_string(), standing),
     ];
@@ -682,7 +685,7 @@ fn predictions(sizing: &Sizing) -> Vec<Prediction> {
         list.push(prediction("bias", name, Held::Current, sized));
     }
     for (name, sized) in &sizing.cmfb {
-        if name == "diode" {
+        if name == "diode" || name == "mirror" {
             list.push(prediction("cmfb", name, Held::Current, sized));
             continue;
         }

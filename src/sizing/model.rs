@@ -107,7 +107,7 @@ impl Default for Compensation {
 /// What X of the CCII drives.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Load {
-    /// rx/2 of the block and the follower bench's capacitor.
+    /// rx/2 of the block, with and without the follower bench's capacitor.
     Follower,
     /// The ladder's o1 at every code, the open X of code 000 included.
     Ladder,
@@ -289,7 +289,12 @@ pub fn loads(draft: &Draft, corner: &Corner, load: Load) -> Result<Vec<(String, 
                 .iter()
                 .find(|(n, _)| *n == corner.name)
                 .map_or(1.0, |(_, f)| *f);
-            Ok(vec![("follower".into(), draft.design.block.rx / 2.0 * factor, X_LOAD)])
+            // the follower bench's load first, then X with rx alone as the other benches leave it
+            let half_rx = draft.design.block.rx / 2.0 * factor;
+            Ok(vec![
+                ("follower".into(), half_rx, X_LOAD),
+                ("rx alone".into(), half_rx, 0.0),
+            ])
         }
         Load::Ladder => {
             let unit = draft

@@ -58,8 +58,9 @@ bias_resistor = 2e6
 nulling = 1.0
 
 [cmfb]
-tail = 5e-6
-correction = 2e-6
+tail = 4e-6
+correction = 10e-6
+compensation = 2e-12
 
 [inverter]
 wn = 1.0

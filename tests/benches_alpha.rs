@@ -1,0 +1,174 @@
+mod common;
+use common::run_bench;
+
+fn one(values: &std::collections::BTreeMap<String, Vec<f64>>, name: &str) -> f64 {
+    let list = values
+        .get(name)
+        .unwrap_or_else(|| panic!("no figure {name} in {values:?}"));
+    assert_eq!(list.len(), 1, "{name}: {list:?}");
+    list[0]
+}
+
+// ALPHA
+/// alpha = code/8 + ep on zp and + en on zn: the differential alpha errs by
+/// the mean of the two, and each side by its own.
+#[test]
+fn alpha_prints_the_differential_and_each_side() {
+    let values = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_5",
+        &[("ep", 0.004), ("en", -0.002)],
+        &[("code", 5.0)],
+    )
+    .unwrap();
+    let errors = &values["error"];
+    assert_eq!(errors.len(), 3, "{errors:?}");
+    assert!((errors[0] - 0.001).abs() < 1e-5, "differential {}", errors[0]);
+    assert!((errors[1] - 0.004).abs() < 1e-5, "p side {}", errors[1]);
+    assert!((errors[2] - 0.002).abs() < 1e-5, "n side {}", errors[2]);
+    assert!(!values.contains_key("leakage"));
+}
+
+/// Swapping the sides' errors swaps the side figures and keeps the
+/// differential one.
+#[test]
+fn alpha_sides_follow_their_own_z() {
+    let values = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_5_swapped",
+        &[("ep", -0.002), ("en", 0.004)],
+        &[("code", 5.0)],
+    )
+    .unwrap();
+    let errors = &values["error"];
+    assert!((errors[0] - 0.001).abs() < 1e-5);
+    assert!((errors[1] - 0.002).abs() < 1e-5);
+    assert!((errors[2] - 0.004).abs() < 1e-5);
+}
+
+/// A Z copy of the wrong sign reads as alpha = -code/8, an error of twice
+/// code/8.
+#[test]
+fn alpha_of_the_wrong_sign_is_a_full_miss() {
+    let values = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_sign",
+        &[("ep", -0.25), ("en", -0.25)],
+        &[("code", 1.0)],
+    )
+    .unwrap();
+    assert!((values["error"][0] - 0.25).abs() < 1e-5);
+}
+
+#[test]
+fn leakage_is_printed_at_code_zero_alone() {
+    let values = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_0",
+        &[("leak", -3e-4)],
+        &[("code", 0.0)],
+    )
+    .unwrap();
+    assert!((one(&values, "leakage") - 3e-4).abs() < 1e-8);
+    assert!(!values.contains_key("error"));
+}
+
+#[test]
+fn alpha_mc_keeps_the_sign_of_the_deviation() {
+    let above = run_bench(
+        "alpha_mc",
+        "dpccii_standin",
+        "alpha_mc_4",
+        &[("ep", 0.003), ("en", 0.001)],
+        &[("code", 4.0)],
+    )
+    .unwrap();
+    assert!((one(&above, "deviation") - 0.002).abs() < 1e-5);
+    let below = run_bench(
+        "alpha_mc",
+        "dpccii_standin",
+        "alpha_mc_7",
+        &[("ep", -0.003), ("en", -0.001)],
+        &[("code", 7.0)],
+    )
+    .unwrap();
+    assert!((one(&below, "deviation") + 0.002).abs() < 1e-5);
+}
+
+/// The stand-in's rx carries no current when rx is huge, so alpha is a
+/// division by almost nothing: the run must not pass quietly.
+#[test]
+fn alpha_without_rx_current_fails() {
+    let result = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_open_rx",
+        &[("rx", 1e30)],
+        &[("code", 3.0)],
+    );
+    match result {
+        Err(_) => {}
+        Ok(values) => {
+            let error = values["error"][0];
+            assert!(!error.is_finite() || error > 0.1, "open rx read as {error}");
+        }
+    }
+}
+
+// CMFB
+/// The stand-in's loop settles the Z common mode to vcm + cmerr from either
+/// start, just inside and just past the 1 mV bound.
+#[test]
+fn cmfb_error_reads_the_settled_common_mode() {
+    for cmerr in [0.9e-3, 1.1e-3, -1.1e-3] {
+        let values = run_bench(
+            "cmfb",
+            "dpccii_standin",
+            &format!("cmfb_{cmerr}"),
+            &[("cmerr", cmerr)],
+            &[],
+        )
+        .unwrap();
+        let error = one(&values, "vcm_error");
+        assert!((error - cmerr.abs()).abs() < 2e-5, "cmerr {cmerr}: {error}");
+    }
+}
+
+/// A slow loop leaves part of the start's error. Each Z moves towards
+/// vcm + cmerr with a time constant of 2 pF / gcm for the 20 us less the
+/// 10 ns hold, and the worse start is the one printed, whichever runs first.
+#[test]
+fn cmfb_prints_the_worse_start() {
+    let remaining = |gcm: f64| (-(20e-6 - 10.5e-9) / (2e-12 / gcm)).exp();
+
+    // slow: from vdd the error stays near 1.5 V, the later run
+    let keep = remaining(1e-9);
+    let values = run_bench("cmfb", "dpccii_standin", "cmfb_slow", &[("gcm", 1e-9)], &[]).unwrap();
+    let error = one(&values, "vcm_error");
+    assert!((error - 1.5 * keep).abs() < 0.005, "{error} against {}", 1.5 * keep);
+
+    // target at -0.7 V: the start from 0 V, the first run, ends further away
+    let keep = remaining(1e-7);
+    let from_zero = (-0.7 * (1.0 - keep) - 0.3).abs();
+    let from_vdd = (1.8 * keep - 0.7 * (1.0 - keep) - 0.3).abs();
+    assert!(from_zero > from_vdd);
+    let values = run_bench(
+        "cmfb",
+        "dpccii_standin",
+        "cmfb_first",
+        &[("gcm", 1e-7), ("cmerr", -1.0)],
+        &[],
+    )
+    .unwrap();
+    let error = one(&values, "vcm_error");
+    assert!((error / from_zero - 1.0).abs() < 0.01, "{error} against {from_zero}");
+}
+
+#[test]
+fn garbled_figure_fails() {
+    assert!(captune_sizer::ngspice::all_values("vcm_error = 1.0e-0x3\n").is_err());
+}

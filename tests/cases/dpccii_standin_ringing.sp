@@ -1,0 +1,47 @@
+* Behavioural stand-in of the DPCCII with a ringing follower, of controlled sources with known figures.
+* Each X follows its Y through a series R and L into 1 pF, of natural frequency fn and damping zeta, and an offset of half of vos, behind rxo.
+* rx sits between the X ports inside a subcircuit named as the block's, so a bench reads its current the same way.
+* Each Z sinks alpha times the rx current plus a cubic term; alpha is code/8 + ep or en (leak at code 000) + tc (T - 27) + tq (T - 27)^2.
+* Z also carries izos/2 and -izos/2. A common-mode loop of gcm pulls the Z mean to vcm + cmerr.
+* The supply draws iq<code> from vdd; ibias goes to vss through a resistor.
+.subckt standin_resistor r0 r1 b params: r=8000
+rbody r0 r1 {r}
+.ends standin_resistor
+
+.subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss
++ params: rx=8000 rxo=1 fn=20e6 zeta=0.01 vos=0 ep=0 en=0 leak=0 k3=0 tc=0 tq=0 izos=0
++ gcm=1e-4 cmerr=0 iq0=400e-6 iq1=400e-6 iq2=400e-6 iq3=400e-6 iq4=400e-6 iq5=400e-6 iq6=400e-6 iq7=400e-6
+
+* CODE
+Bcode code vss V = 4 * u(v(c2) - v(vdd) / 2) + 2 * u(v(c1) - v(vdd) / 2) + u(v(c0) - v(vdd) / 2)
+Rcode code vss 1meg
+
+* FOLLOWER
+Eyp yfp vss yp vss 1
+Rfp yfp yl_p {zeta / (3.141592653589793 * fn * 1p)}
+Lfp yl_p ypole_p {1 / (4 * 3.141592653589793 * 3.141592653589793 * fn * fn * 1p)}
+Cfp ypole_p vss 1p
+Eyn yfn vss yn vss 1
+Rfn yfn yl_n {zeta / (3.141592653589793 * fn * 1p)}
+Lfn yl_n ypole_n {1 / (4 * 3.141592653589793 * 3.141592653589793 * fn * fn * 1p)}
+Cfn ypole_n vss 1p
+Bxp xdrive_p vss V = v(ypole_p) + vos / 2
+Bxn xdrive_n vss V = v(ypole_n) - vos / 2
+Rxop xdrive_p xp {rxo}
+Rxon xdrive_n xn {rxo}
+Xrx xp xn vss standin_resistor r={rx}
+
+* Z COPY
+Bix ix vss V = (v(xp) - v(xn)) / rx
+Rix ix vss 1meg
+Balpha_p alpha_p vss V = (v(code) < 0.5 ? leak : v(code) / 8 + ep) + tc * (temper - 27) + tq * (temper - 27) * (temper - 27)
+Ralpha_p alpha_p vss 1meg
+Balpha_n alpha_n vss V = (v(code) < 0.5 ? leak : v(code) / 8 + en) + tc * (temper - 27) + tq * (temper - 27) * (temper - 27)
+Ralpha_n alpha_n vss 1meg
+Bzp zp vss I = v(alpha_p) * (v(ix) + k3 * v(ix) * v(ix) * v(ix)) + izos / 2 - gcm * (v(vcm) + cmerr - (v(zp) + v(zn)) / 2)
+Bzn zn vss I = -v(alpha_n) * (v(ix) + k3 * v(ix) * v(ix) * v(ix)) - izos / 2 - gcm * (v(vcm) + cmerr - (v(zp) + v(zn)) / 2)
+
+* SUPPLY
+Biq vdd vss I = v(code) < 0.5 ? iq0 : v(code) < 1.5 ? iq1 : v(code) < 2.5 ? iq2 : v(code) < 3.5 ? iq3 : v(code) < 4.5 ? iq4 : v(code) < 5.5 ? iq5 : v(code) < 6.5 ? iq6 : iq7
+Rbias ibias vss 10k
+.ends dpccii

@@ -18,9 +18,50 @@ The block `dpccii` is two CCIIs around two ladders, one ladder for each signal p
 
 Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink at each Z.
 
-`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, the locked limits and the gm/ID and passive tables, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, `ccii_out` at every code, the alpha, Z offset and current budgets, and each figure that misses its target. In the sizing run of 2026-12-22 the predicted current is 475 uA against the 600 uA row. The follower model gives 32.8 MHz at tt and 28.3 MHz at ss_hot, below the 40 MHz row, the X impedance of `ccii_out` at 1 MHz is 3.7 to 5.4 times its limit, and the Z offset budget reaches 147.5 mV at code 001 against 15 mV. These rows stay open under `dpccii:spec:*` in `signoff/pending`.
+`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, the locked limits and the gm/ID and passive tables, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
 
-Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. In the run of 2026-12-22 the largest of 204 errors was -18.1%, the ID of a CMFB correction sink. The follower model's -3 dB frequency agreed with an ngspice AC run of the block within +4.4% at tt and +11.1% at ss_hot. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree.
+Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20% at tt and ss_hot.
+
+### Benches
+
+Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block at the seven locked corners, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`). The decks hold no limits.
+
+| Bench | Prints | Row |
+|---|---|---|
+| alpha | error of the differential and each side's alpha, leakage at code 000 | alpha_error, leakage |
+| alpha_mc | signed deviation of the differential alpha | alpha_mismatch |
+| follower | bw_hz | follower_bw |
+| hd3 | hd3_dbc, and hd3_off_dbc at code 000 | hd3, hd3_off |
+| hd3_lowf | hd3_dbc at 20 kHz | hd3_lowf |
+| quiescent | iq_max, spread | iq, iq_spread |
+| offset | vos | x_offset |
+| xres | rx | x_resistance |
+| drift | drift | alpha_drift |
+| z_offset | vos_y | z_offset, ours |
+| step | ringing | settling, ours |
+| cmfb | vcm_error | cmfb_settle, ours |
+
+The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-22 on the schematic gave these worst figures over the seven corners.
+
+| Row | Worst figure | Where | Bound |
+|---|---|---|---|
+| alpha_error | 0.0084 | ss_hot, code 111 | 0.03 |
+| alpha_mismatch | -0.0036 to 0.0075 | tt, code 111 | +-0.03 |
+| leakage | 8.6e-10 | ff_hot_low | 1e-3 |
+| follower_bw | 24.8 MHz, missed at every corner | ss_hot | 40 MHz |
+| hd3 | -47.6 dBc | fs_hot, code 111 | -45 dBc |
+| hd3_off | -115 dBc | ss_hot | -45 dBc |
+| iq | 480 uA | fs_hot | 600 uA |
+| iq_spread | 0.0006 | ff_hot_low | 0.05 |
+| x_offset | -7.5 to 7.6 mV | tt | +-15 mV |
+| z_offset | -108 to 102 mV, missed | tt, code 001 | +-15 mV |
+| settling | 2.7e-4 | fs_hot, code 100 | 0.01 |
+| cmfb_settle | 0.53 mV | fs_hot | 1 mV |
+| x_resistance, stretch | 2.5 Ohm | ff_hot_low | 100 Ohm |
+| alpha_drift, stretch | 0.0166, missed | ss_cold | 0.01 |
+| hd3_lowf, stretch | -57.5 dBc | fs_hot | -45 dBc |
+
+The follower misses because the X node, with 1 pF, the pair's gate and `rx`/2, and the output stage's gm set its bandwidth. The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. Both rows stay open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried.
 
 ## The ladder cell
 
@@ -91,7 +132,7 @@ make test     # unit, ngspice and calibration tests, then signoff run signoff/dp
 | `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, `gmid`, `window`, `sizing`, the ladder in `cdn` and the block's circuits in `dpccii` |
 | `reports/` | notes written by the tool, with their images |
 | `examples/` | the table build benchmark |
-| `designs/` | our own design choices |
+| `designs/` | our own design choices, and the record of bench runs and design attempts |
 | `netlist/`, `lef/` | views written by the tool and committed |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -1,0 +1,17 @@
+We compare the sizer's figures with the benches on the schematic here, and we mend a row that the schematic misses in the design file and record each attempt, with the runs that measured it. `captune_sizer size` copies this record into the sizing note.
+
+### The alpha line at ss_hot
+
+The sizer's systematic alpha budget at ss_hot and code 111 sums to 0.0085, of which the Z copy after `rs` gives 0.0080 (finding A5). The alpha bench with Y driven measured an error of 0.0084 there on the schematic, in the `signoff run` of 2026-12-22, so the two differ by 0.0001.
+
+### cmfb_settle, attempt 1
+
+The first common-mode loop compared zp and zn with `vcm` in two PMOS pairs, summed the `vcm` sides into an NMOS diode and mirrored that current into a 2 uA correction sink at each Z, against a 2 uA standing PMOS source. The `signoff run --only spec` of 2026-12-22 on the schematic measured a Z common-mode error of 2.7 to 59.5 mV over the seven corners (worst at ss_cold) against 1 mV. The loop's gain was that of the sense pairs alone, so a mismatch of a few percent between the standing source and the mirrored sink, whose drains sit at different voltages, left tens of millivolts.
+
+We replaced it by an error amplifier. The `vcm` sides now load the mirror of the Z sides' diode, the mirror's node drives the correction sinks, and a Miller capacitor across each sink compensates the loop. With 0.5 pF, 5 uA tails and 2 uA sinks the loop oscillated at tt. With 4 uA tails, 10 uA sinks and 2 pF the cmfb bench on the schematic settled within 0.02 mV at tt and at ss_cold (runs of 2026-12-22), and the design file now holds these values.
+
+### follower_bw, attempt 1
+
+With a nulling resistor of 1/gm_out in series with the Miller capacitor of `ccii_in`, the follower bench on the schematic measured 25.4 MHz at ss_hot and 27.6 MHz at fs_hot against 40 MHz (runs of 2026-12-22). In the sizer's model neither a larger tail (up to 200 uA) nor a larger output current (up to 60 uA) reached 40 MHz at ss_hot, because the X node with 1 pF, the pair's gate and `rx`/2 and the output stage's gm set the limit. A larger nulling resistor moves the zero of the Miller path into the left half plane and lets a smaller Cc hold the peaking. At 8/gm_out the sizer chose 0.56 pF, and the follower bench measured 43.5 MHz at tt, 36.6 MHz at ss_hot, 33.4 MHz at fs_hot and 37.4 MHz at ff_hot_low (runs of 2026-12-22).
+
+The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.25 to 0.43 of the code 111 step at code 111 on every corner, against 0.01, where the design with 1/gm_out had rung at 8e-6 at tt. Above the zero the compensation branch is a plain resistor, so the loop gain stops falling and the poles that the two-node model leaves out (the folding nodes, the mirror and the coupled source gate) take the phase. The sizer's model showed no peaking even with X unloaded. We went back to 1/gm_out, and the row stays missed. The model needs the first stage's inner poles before the nulling resistor can be used as a lever.
