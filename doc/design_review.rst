@@ -186,8 +186,8 @@ that shows each one where a part to run exists. Both runs are decks in
        the Z current after a fast Y step at every code.
      - Partly covered. The sizer chooses Cc of ``ccii_out`` with its X
        load at every code, open X included. The step bench measured a
-       ringing of at most 2.7e-4 of the code 111 step on the schematic.
-       The loop row of the amendment (A3) is not built yet.
+       ringing of at most 3.7e-4 of the code 111 step on the schematic,
+       and the loop row holds the open X of code 000 (A3 below).
    * - S4
      - Every bench ties Z to sources at ``vcm``, which absorb the
        correction current, so a common-mode loop at Z with a reversed sense
@@ -197,7 +197,7 @@ that shows each one where a part to run exists. Both runs are decks in
      - Our row cmfb_settle loads each Z with 2 pF alone, starts Z at vss
        and at vdd, and holds the Z common mode within 1 mV of ``vcm`` on
        the extracted block at every corner.
-     - Covered on the schematic. The cmfb bench measured at most 0.53 mV
+     - Covered on the schematic. The cmfb bench measured at most 0.72 mV
        over the seven corners after the loop became an error amplifier
        (``designs/dpccii_runs.md``). The row stays under
        ``dpccii:spec:*`` until the layout exists.
@@ -246,18 +246,22 @@ with the sizer. The figures below come from the sizing run of 2026-12-22 in
      - high
      - A nulling resistor in series with Cc, the loop held at every code,
        and the X impedance at 1 MHz below 2% of 2.2 R_u.
-     - Partly met. The sizer chooses Cc with a nulling resistor of 1/gm_out
-       so that the model's peaking stays within 2 dB at every code and
-       corner, open X included. The X impedance at 1 MHz is 3.7 to 5.4
-       times its limit. The loop bench is not built yet.
+     - Partly met. The loop bench breaks the follower loop of ``ccii_out``
+       at its X sense input and prints the phase margin with X loaded by
+       the ladder at each code, and our row loop holds it at 45 degrees
+       at every code and corner. Its calibration test runs it on a
+       two-pole stand-in against a hand calculation. The sizer now also
+       holds its model's phase margin at 62 degrees (Cc of 3.00 pF), since
+       the model read up to 14 degrees high at code 000. The loop row
+       measured at least 50.9 degrees, at fs_hot and code 000, on the
+       schematic. The X impedance at 1 MHz stays 4 to 7 times its limit.
    * - A4
      - The step bench cannot see code 000.
      - medium
      - The step row covers codes 001 to 111, and the loop row holds code
        000.
-     - Partly covered. The step bench runs at every code of our settling
-       row, code 000 included, until the loop row exists. The loop bench is
-       not built yet.
+     - Covered. Our settling row now takes codes 001 to 111, and its
+       description says that the loop row holds code 000.
    * - A5
      - The Z copy error after ``rs`` is twice its budget line.
      - medium

@@ -16,10 +16,10 @@ Xterm_upper node0 vdd term vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442
 Xterm_lower o2 vdd term vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
 .ends cdn
 
-.subckt ccii_in yp yn xp xn zp zn vbn vbnc vbp vbpc vdd vss
+.subckt ccii_in yp yn xp xn xsp xsn zp zn vbn vbnc vbp vbpc vdd vss
 Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_x_p fold_x_p xp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_p fold_x_p xsp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
 Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
@@ -40,7 +40,7 @@ Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=21.758955 L=21.758955 
 Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=3.397354 mult=1 m=1
 Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_x_n fold_x_n xn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
 Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
@@ -64,10 +64,10 @@ Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W
 Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.644 nf=1 ad=0.76676 as=0.76676 pd=5.868 ps=5.868 nrd=0.109682 nrs=0.109682 sa=0 sb=0 sd=0 mult=1 m=1
 .ends ccii_in
 
-.subckt ccii_out yp yn xp xn zp zn vbn vbnc vbp vbpc vdd vss
+.subckt ccii_out yp yn xp xn xsp xsn zp zn vbn vbnc vbp vbpc vdd vss
 Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_x_p fold_x_p xp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_p fold_x_p xsp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
 Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
@@ -84,11 +84,11 @@ Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.10
 Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
 Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=26.683049 L=26.683049 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=38.580605 L=38.580605 mult=1 m=1
 Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
 Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_x_n fold_x_n xn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
 Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=7.153 nf=2 ad=1.037185 as=2.07437 pd=7.733 ps=15.466 nrd=0.040542 nrs=0.040542 sa=0 sb=0 sd=0 mult=1 m=1
 Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
@@ -105,7 +105,7 @@ Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.10
 Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
 Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=26.683049 L=26.683049 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=38.580605 L=38.580605 mult=1 m=1
 Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
 Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20.042 nf=5 ad=3.487308 as=3.487308 pd=25.7904 ps=25.7904 nrd=0.01447 nrs=0.01447 sa=0 sb=0 sd=0 mult=1 m=1
 Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6.776 nf=2 ad=0.98252 as=1.96504 pd=7.356 ps=14.712 nrd=0.042798 nrs=0.042798 sa=0 sb=0 sd=0 mult=1 m=1
@@ -146,13 +146,13 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 
 .subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss
 Xbias ibias vbnc vbp vbpc vdd vss bias
-Xccii_in yp yn xp xn zin_p zin_n ibias vbnc vbp vbpc vdd vss ccii_in
+Xccii_in yp yn xp xn xp xn zin_p zin_n ibias vbnc vbp vbpc vdd vss ccii_in
 Xrx xp xn vss sky130_fd_pr__res_high_po W=1.41 L=33.529628 mult=1 m=1
 Xrs_p zin_p ladder_p vss sky130_fd_pr__res_high_po W=1.41 L=6.316195 mult=1 m=1
 Xcdn_p ladder_p o1p vcm c2 c1 c0 cb2 cb1 cb0 vdd vss cdn
 Xrs_n zin_n ladder_n vss sky130_fd_pr__res_high_po W=1.41 L=6.316195 mult=1 m=1
 Xcdn_n ladder_n o1n vcm c2 c1 c0 cb2 cb1 cb0 vdd vss cdn
-Xccii_out vcm vcm o1p o1n zp zn ibias vbnc vbp vbpc vdd vss ccii_out
+Xccii_out vcm vcm o1p o1n o1p o1n zp zn ibias vbnc vbp vbpc vdd vss ccii_out
 Xcmfb zp zn vcm vbp vdd vss cmfb
 Xinverter0 c0 cb0 vdd vss inverter
 Xinverter1 c1 cb1 vdd vss inverter

@@ -15,8 +15,11 @@ pub const CELLS: [&str; 1] = [cdn::NAME];
 
 /// Cells that have a netlist and no layout yet, with the subcircuits that
 /// each netlist file holds, the cell itself last.
-pub const SCHEMATICS: [(&str, &[&str]); 2] = [
+pub const SCHEMATICS: [(&str, &[&str]); 4] = [
     ("ccii", &["ccii_in", "ccii_out"]),
+    // ccii_out and the bias on their own, for the loop bench
+    ("ccii_out", &["ccii_out"]),
+    ("bias", &["bias"]),
     (
         dpccii::NAME,
         &[

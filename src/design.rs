@@ -114,6 +114,8 @@ pub struct CciiChoice {
     pub bias_resistor: f64,
     /// Nulling resistor in series with Cc, in units of 1/gm_out.
     pub nulling: f64,
+    /// Phase margin that the sizer's model must keep, degrees.
+    pub phase_margin: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -198,6 +200,12 @@ impl Design {
             }
             if ccii.replica_ratio == 0 {
                 return Err(format!("{name}.replica_ratio must be at least 1"));
+            }
+            if !(ccii.phase_margin > 0.0 && ccii.phase_margin < 90.0) {
+                return Err(format!(
+                    "{name}.phase_margin must lie between 0 and 90, not {}",
+                    ccii.phase_margin
+                ));
             }
             if !(ccii.nulling >= 0.0) {
                 return Err(format!("{name}.nulling must not be negative, not {}", ccii.nulling));

@@ -6,8 +6,10 @@ pub const NAME: &str = "dpccii";
 pub const PORTS: [&str; 13] = [
     "yp", "yn", "xp", "xn", "zp", "zn", "c2", "c1", "c0", "vcm", "ibias", "vdd", "vss",
 ];
-pub const CCII_PORTS: [&str; 12] = [
-    "yp", "yn", "xp", "xn", "zp", "zn", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss",
+/// xsp and xsn are the X sense inputs, which the block ties to X; a loop
+/// bench breaks the follower loop there.
+pub const CCII_PORTS: [&str; 14] = [
+    "yp", "yn", "xp", "xn", "xsp", "xsn", "zp", "zn", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss",
 ];
 pub const BIAS_PORTS: [&str; 6] = ["ibias", "vbnc", "vbp", "vbpc", "vdd", "vss"];
 pub const CMFB_PORTS: [&str; 6] = ["zp", "zn", "vcm", "vbp", "vdd", "vss"];
@@ -43,6 +45,7 @@ pub fn ccii(name: &str, devices: &CciiDevices) -> Circuit {
     let mut circuit = Circuit::new(name, &CCII_PORTS);
     for half in HALVES {
         let (y, x, z) = (format!("y{half}"), format!("x{half}"), format!("z{half}"));
+        let sense = format!("xs{half}");
         let net = |name: &str| format!("{name}_{half}");
         let (tail, fold_y, fold_x) = (net("tail"), net("fold_y"), net("fold_x"));
         let (out, mirror, load_y, load_x) = (net("out"), net("mirror"), net("load_y"), net("load_x"));
@@ -54,7 +57,7 @@ pub fn ccii(name: &str, devices: &CciiDevices) -> Circuit {
         // FIRST STAGE
         add("tail", devices.tail, [&tail, "vbp", "vdd", "vdd"]);
         add("pair_y", devices.pair, [&fold_y, &y, &tail, &tail]);
-        add("pair_x", devices.pair, [&fold_x, &x, &tail, &tail]);
+        add("pair_x", devices.pair, [&fold_x, &sense, &tail, &tail]);
         add("fold_y", devices.fold, [&fold_y, "vbn", "vss", "vss"]);
         add("fold_x", devices.fold, [&fold_x, "vbn", "vss", "vss"]);
         add("cascode_y", devices.cascode_n, [&out, "vbnc", &fold_y, "vss"]);
@@ -189,7 +192,7 @@ pub fn block(rx: Device, rs: Device) -> Circuit {
     let mut circuit = Circuit::new(NAME, &PORTS);
     let lines = ["ibias", "vbnc", "vbp", "vbpc", "vdd", "vss"];
     place(&mut circuit, "bias", "bias", &lines);
-    let mut ccii_in = vec!["yp", "yn", "xp", "xn", "zin_p", "zin_n"];
+    let mut ccii_in = vec!["yp", "yn", "xp", "xn", "xp", "xn", "zin_p", "zin_n"];
     ccii_in.extend(lines);
     place(&mut circuit, "ccii_in", "ccii_in", &ccii_in);
     circuit.add_device("rx", rx, &["xp", "xn", "vss"]);
@@ -199,7 +202,7 @@ pub fn block(rx: Device, rs: Device) -> Circuit {
         let nets = [&ladder, &o1, "vcm", "c2", "c1", "c0", "cb2", "cb1", "cb0", "vdd", "vss"];
         place(&mut circuit, &format!("cdn_{half}"), cdn::NAME, &nets);
     }
-    let mut ccii_out = vec!["vcm", "vcm", "o1p", "o1n", "zp", "zn"];
+    let mut ccii_out = vec!["vcm", "vcm", "o1p", "o1n", "o1p", "o1n", "zp", "zn"];
     ccii_out.extend(lines);
     place(&mut circuit, "ccii_out", "ccii_out", &ccii_out);
     place(&mut circuit, "cmfb", "cmfb", &["zp", "zn", "vcm", "vbp", "vdd", "vss"]);

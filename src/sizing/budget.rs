@@ -74,6 +74,9 @@ pub struct LadderLine {
     pub code: String,
     pub load: f64,
     pub response: model::Response,
+    /// Phase margin of the model's loop, degrees; None where the loop gain
+    /// never reaches 1.
+    pub phase_margin: Option<f64>,
     /// X impedance at 1 MHz, Ohm.
     pub x_impedance: f64,
 }
@@ -89,6 +92,7 @@ pub fn ladder_loads(tables: &mut Tables, sizing: &Sizing) -> Result<Vec<LadderLi
                 code,
                 load: resistance,
                 response: model::response(&stage, &compensation),
+                phase_margin: model::phase_margin(&stage, &compensation),
                 x_impedance: model::x_impedance(&stage, &compensation, X_IMPEDANCE_FREQUENCY),
             });
         }

@@ -203,6 +203,54 @@ fn solve(stage: &Stage, compensation: &Compensation, frequency: f64, y: f64, inj
     (a * right2 - c * right1) / determinant
 }
 
+/// Loop gain of the follower broken at the pair's X input: the X voltage
+/// that a unit signal there returns, with the sign that negative feedback
+/// makes positive.
+pub fn loop_gain(stage: &Stage, compensation: &Compensation, frequency: f64) -> Complex {
+    let s = Complex::new(0.0, 2.0 * std::f64::consts::PI * frequency);
+    let yc = if compensation.capacitance > 0.0 {
+        let sc = s * real(compensation.capacitance);
+        sc / (real(1.0) + sc * real(compensation.nulling))
+    } else {
+        real(0.0)
+    };
+    // out: gm1 v_sense = V1 (G1 + s C1 + Yc) - V2 Yc; X: (gm_out - Yc) V1 + V2 (G_X + s C_X + Yc) = 0
+    let a = real(stage.g1) + s * real(stage.c1) + yc;
+    let b = -yc;
+    let c = real(stage.gm_out) - yc;
+    let d = real(stage.g_x) + s * real(stage.c_x) + yc;
+    let v2 = -(c * real(stage.gm1)) / (a * d - b * c);
+    -v2
+}
+
+/// Phase margin in degrees at the first crossing of unit loop gain; None
+/// when the loop gain never falls through 1 in the swept range.
+pub fn phase_margin(stage: &Stage, compensation: &Compensation) -> Option<f64> {
+    let steps = ((HIGH / LOW).log10() * PER_DECADE as f64) as usize;
+    let mut previous = loop_gain(stage, compensation, LOW);
+    if previous.abs() <= 1.0 {
+        return None;
+    }
+    let mut unwrapped = previous.arg();
+    for step in 1..=steps {
+        let frequency = LOW * 10f64.powf(step as f64 / PER_DECADE as f64);
+        let gain = loop_gain(stage, compensation, frequency);
+        let mut change = gain.arg() - previous.arg();
+        while change > std::f64::consts::PI {
+            change -= 2.0 * std::f64::consts::PI;
+        }
+        while change < -std::f64::consts::PI {
+            change += 2.0 * std::f64::consts::PI;
+        }
+        unwrapped += change;
+        if gain.abs() <= 1.0 {
+            return Some(180.0 + unwrapped.to_degrees());
+        }
+        previous = gain;
+    }
+    None
+}
+
 pub fn follower(stage: &Stage, compensation: &Compensation, frequency: f64) -> Complex {
     solve(stage, compensation, frequency, 1.0, 0.0)
 }
@@ -316,7 +364,8 @@ pub fn loads(draft: &Draft, corner: &Corner, load: Load) -> Result<Vec<(String, 
 }
 
 /// The least Cc, with its nulling resistor of `nulling`/gm_out at tt, that
-/// holds the peaking at every corner and load.
+/// holds the peaking and the CCII's phase-margin aim at every corner and
+/// load. A loop gain that never reaches 1 has no margin to hold.
 pub fn choose(tables: &mut Tables, draft: &Draft, ccii: &Ccii, load: Load) -> Result<Compensation> {
     let typical = draft
         .corners
@@ -335,19 +384,21 @@ pub fn choose(tables: &mut Tables, draft: &Draft, ccii: &Ccii, load: Load) -> Re
     let mut capacitance = CC_STEP;
     while capacitance <= CC_MAX {
         let compensation = Compensation { capacitance, nulling };
-        if stages
-            .iter()
-            .all(|s| response(s, &compensation).peaking_db <= draft.design.block.peaking)
-        {
+        let holds = |stage: &Stage| {
+            response(stage, &compensation).peaking_db <= draft.design.block.peaking
+                && phase_margin(stage, &compensation).is_none_or(|margin| margin >= ccii.choice.phase_margin)
+        };
+        if stages.iter().all(holds) {
             return Ok(compensation);
         }
         capacitance += CC_STEP;
     }
     Err(Error::Design(format!(
-        "{}: no Cc up to {} pF keeps the peaking within {} dB",
+        "{}: no Cc up to {} pF keeps the peaking within {} dB and the phase margin at {} degrees",
         ccii.name,
         CC_MAX * 1e12,
-        draft.design.block.peaking
+        draft.design.block.peaking,
+        ccii.choice.phase_margin
     )))
 }
 
@@ -385,6 +436,31 @@ mod tests {
             response.bandwidth
         );
         assert!(response.peaking_db < 0.01);
+    }
+
+    #[test]
+    fn two_pole_loop_has_its_hand_phase_margin() {
+        // loop gain gm1/(s C1) times gm_out/(g_x + s C_x): crossing where the product is 1
+        let stage = Stage {
+            gm1: 1e-3,
+            g1: 1e-12,
+            c1: 1e-12,
+            gm_out: 1e-3,
+            g_x: 1e-3,
+            c_x: 1e-12,
+            sink_share: 1.0,
+        };
+        let none = Compensation {
+            capacitance: 0.0,
+            nulling: 0.0,
+        };
+        // |T| = (gm1/(w C1)) / sqrt(1 + (w C_x/g_x)^2) = 1 with w0 = 1e9: (1e9/w)^2 = 1 + (w/1e9)^2
+        let w = 1e9 * ((5f64.sqrt() - 1.0) / 2.0).sqrt();
+        let expected = 180.0 - 90.0 - (w / 1e9).atan().to_degrees();
+        let margin = phase_margin(&stage, &none).unwrap();
+        assert!((margin - expected).abs() < 0.2, "{margin} against {expected}");
+        // a wrong sign in the loop would put it near -expected
+        assert!(margin > 0.0);
     }
 
     #[test]

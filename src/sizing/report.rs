@@ -542,11 +542,13 @@ fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) {
     note.heading("ccii_out at every code");
     note.paragraph(&format!(
         "The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc \
-         of {} with a nulling resistor of {} must hold the peaking within {} dB at every load, and the X impedance \
-         at 1 MHz must stay below {}% of {} R_u at each corner (finding A3).",
+         of {} with a nulling resistor of {} must hold the peaking within {} dB and the model's phase margin at {} \
+         degrees at every load, and the X impedance at 1 MHz must stay below {}% of {} R_u at each corner \
+         (finding A3). The loop bench measures the margin on the schematic.",
         farads(ccii.compensation),
         ohms(ccii.nulling),
         plain(sizing.design.block.peaking),
+        plain(ccii.choice.phase_margin),
         plain(X_IMPEDANCE_SHARE * 100.0),
         plain(X_IMPEDANCE_UNITS)
     ));
@@ -577,6 +579,12 @@ fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) {
 
     note.subheading("Peaking (dB)");
     note.table(&header, &grid(&|l: &LadderLine| fixed(l.response.peaking_db, 2)));
+
+    note.subheading("Phase margin of the model (degrees)");
+    note.table(
+        &header,
+        &grid(&|l: &LadderLine| l.phase_margin.map_or("no crossing".into(), |m| fixed(m, 1))),
+    );
 
     note.subheading("X impedance at 1 MHz (Ohm)");
     let mut rows = grid(&|l: &LadderLine| significant(l.x_impedance));

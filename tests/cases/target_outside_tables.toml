@@ -43,6 +43,7 @@ source = { gm_id = 8.0, l = 2.0 }
 coupling = 1e-12
 bias_resistor = 2e6
 nulling = 1.0
+phase_margin = 45.0
 
 # Class A up to 1.5 times the peak current of 12.9 uA
 [ccii_out]
@@ -56,6 +57,7 @@ source = { gm_id = 10.0, l = 4.0 }
 coupling = 1e-12
 bias_resistor = 2e6
 nulling = 1.0
+phase_margin = 45.0
 
 [cmfb]
 tail = 4e-6

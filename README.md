@@ -4,7 +4,7 @@ captune_sizer is our generator for a tunable channel filter on sky130A. Its cent
 
 ## The DPCCII block
 
-The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes its netlist, `netlist/dpccii.spice`, and that of both CCIIs, `netlist/ccii.spice`. The block has no layout yet.
+The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes its netlist, `netlist/dpccii.spice`, that of both CCIIs, `netlist/ccii.spice`, and those of `ccii_out` and the bias alone for the loop bench. The block has no layout yet.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,7 +16,7 @@ The block `dpccii` is two CCIIs around two ladders, one ladder for each signal p
 | ibias | in | 10 uA reference current sunk by the block |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink at each Z.
+Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The pair's X input is a port of its own, `xsp` or `xsn`, which the block ties to X and the loop bench breaks. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink at each Z.
 
 `captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, the locked limits and the gm/ID and passive tables, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
 
@@ -24,7 +24,7 @@ Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating poi
 
 ### Benches
 
-Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block at the seven locked corners, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`). The decks hold no limits.
+Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and the bias alone) at the seven locked corners, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
 
 | Bench | Prints | Row |
 |---|---|---|
@@ -40,6 +40,7 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | z_offset | vos_y | z_offset, ours |
 | step | ringing | settling, ours |
 | cmfb | vcm_error | cmfb_settle, ours |
+| loop | phase_margin of `ccii_out` alone, X loaded by the ladder at each code | loop, ours |
 
 The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-22 on the schematic gave these worst figures over the seven corners.
 
@@ -48,15 +49,16 @@ The block has no layout yet, so `signoff` holds the schematic to each row. Its r
 | alpha_error | 0.0084 | ss_hot, code 111 | 0.03 |
 | alpha_mismatch | -0.0036 to 0.0075 | tt, code 111 | +-0.03 |
 | leakage | 8.6e-10 | ff_hot_low | 1e-3 |
-| follower_bw | 24.8 MHz, missed at every corner | ss_hot | 40 MHz |
-| hd3 | -47.6 dBc | fs_hot, code 111 | -45 dBc |
-| hd3_off | -115 dBc | ss_hot | -45 dBc |
+| follower_bw | 24.9 MHz, missed at every corner | ss_hot | 40 MHz |
+| hd3 | -46.4 dBc | fs_hot, code 111 | -45 dBc |
+| hd3_off | -114 dBc | ss_hot | -45 dBc |
 | iq | 480 uA | fs_hot | 600 uA |
 | iq_spread | 0.0006 | ff_hot_low | 0.05 |
 | x_offset | -7.5 to 7.6 mV | tt | +-15 mV |
 | z_offset | -108 to 102 mV, missed | tt, code 001 | +-15 mV |
-| settling | 2.7e-4 | fs_hot, code 100 | 0.01 |
-| cmfb_settle | 0.53 mV | fs_hot | 1 mV |
+| settling | 3.7e-4 | fs_hot, code 100 | 0.01 |
+| loop | 50.9 degrees | fs_hot, code 000 | 45 degrees |
+| cmfb_settle | 0.72 mV | fs_hot | 1 mV |
 | x_resistance, stretch | 2.5 Ohm | ff_hot_low | 100 Ohm |
 | alpha_drift, stretch | 0.0166, missed | ss_cold | 0.01 |
 | hd3_lowf, stretch | -57.5 dBc | fs_hot | -45 dBc |
