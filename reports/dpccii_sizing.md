@@ -123,7 +123,7 @@ The resistors and capacitors take their lengths and sides from the passive table
 | nulling resistor | ccii_in | res_high_po | 0.69 | 3.397 | 2.13 kOhm |
 | coupling | ccii_out | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_out | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_out | cap_mim_m3_1 | 26.683 | 26.683 | 1.44 pF |
+| Cc | ccii_out | cap_mim_m3_1 | 38.581 | 38.581 | 3.00 pF |
 | nulling resistor | ccii_out | res_high_po | 0.69 | 4.78 | 2.78 kOhm |
 
 ## Ladder unit and rs
@@ -198,7 +198,7 @@ Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 1.8
 
 ## ccii_out at every code
 
-The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc of 1.44 pF with a nulling resistor of 2.78 kOhm must hold the peaking within 2 dB at every load, and the X impedance at 1 MHz must stay below 2% of 2.2 R_u at each corner (finding A3).
+The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc of 3.00 pF with a nulling resistor of 2.78 kOhm must hold the peaking within 2 dB and the model's phase margin at 62 degrees at every load, and the X impedance at 1 MHz must stay below 2% of 2.2 R_u at each corner (finding A3). The loop bench measures the margin on the schematic.
 
 ### X load (kOhm)
 
@@ -216,25 +216,37 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.47 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_hot | 1.98 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ff_cold | 1.35 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| sf_cold | 1.38 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| fs_hot | 1.95 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_cold | 1.43 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ff_hot_low | 1.91 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| tt | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_hot | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ff_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| sf_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| fs_hot | 0.04 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ff_hot_low | 0.03 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+
+### Phase margin of the model (degrees)
+
+| Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 66.3 | 79.3 | 78.9 | 81.3 | 77.4 | 81.3 | 78.9 | 79.3 |
+| ss_hot | 62.1 | 74.2 | 73.7 | 76.7 | 72.2 | 76.7 | 73.7 | 74.2 |
+| ff_cold | 68.8 | 82.4 | 82.2 | 84.1 | 80.9 | 84.1 | 82.2 | 82.4 |
+| sf_cold | 68.5 | 80.5 | 80.1 | 82.2 | 78.8 | 82.2 | 80.1 | 80.5 |
+| fs_hot | 62.0 | 76.6 | 76.2 | 79.1 | 74.5 | 79.1 | 76.2 | 76.6 |
+| ss_cold | 68.2 | 79.7 | 79.5 | 81.6 | 78.1 | 81.6 | 79.5 | 79.7 |
+| ff_hot_low | 62.3 | 74.9 | 74.5 | 77.3 | 72.9 | 77.3 | 74.5 | 74.9 |
 
 ### X impedance at 1 MHz (Ohm)
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Limit (Ohm) | Holds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 412 | 410 | 410 | 408 | 410 | 408 | 410 | 410 | 88.0 | no, at every code |
-| ss_hot | 582 | 580 | 580 | 579 | 581 | 579 | 580 | 580 | 157 | no, at every code |
-| ff_cold | 284 | 282 | 283 | 281 | 283 | 281 | 283 | 282 | 52.6 | no, at every code |
-| sf_cold | 285 | 284 | 284 | 284 | 285 | 284 | 284 | 284 | 74.0 | no, at every code |
-| fs_hot | 579 | 575 | 575 | 573 | 576 | 573 | 575 | 575 | 115 | no, at every code |
-| ss_cold | 287 | 286 | 286 | 285 | 286 | 285 | 286 | 286 | 80.8 | no, at every code |
-| ff_hot_low | 575 | 572 | 573 | 571 | 573 | 571 | 573 | 572 | 146 | no, at every code |
+| tt | 569 | 562 | 562 | 558 | 564 | 558 | 562 | 562 | 88.0 | no, at every code |
+| ss_hot | 807 | 799 | 800 | 795 | 801 | 795 | 800 | 799 | 157 | no, at every code |
+| ff_cold | 391 | 386 | 387 | 383 | 388 | 383 | 387 | 386 | 52.6 | no, at every code |
+| sf_cold | 393 | 390 | 390 | 388 | 391 | 388 | 390 | 390 | 74.0 | no, at every code |
+| fs_hot | 802 | 790 | 791 | 784 | 794 | 784 | 791 | 790 | 115 | no, at every code |
+| ss_cold | 395 | 392 | 392 | 390 | 393 | 390 | 392 | 392 | 80.8 | no, at every code |
+| ff_hot_low | 797 | 788 | 789 | 784 | 791 | 784 | 789 | 788 | 146 | no, at every code |
 
 The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold and ff_hot_low. The peaking stays within its limit at every corner and code.
 
@@ -244,13 +256,13 @@ We plan for half of the bound of each alpha row, 0.015, and leave the rest to la
 
 | Corner | Residue (R_u(tt)) | Z copy after rs | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
 |---|---|---|---|---|---|---|
-| tt | 0.13 | 0.00141 | 0.000222 | 0.000190 | 0.00182 | yes |
-| ss_hot | -0.41 | -0.00795 | 0.000246 | 0.000309 | 0.00851 | yes |
-| ff_cold | 0.34 | 0.00291 | 0.000225 | 0.000140 | 0.00328 | yes |
-| sf_cold | 0.41 | 0.00313 | 0.000156 | 0.000102 | 0.00338 | yes |
-| fs_hot | -0.28 | -0.00649 | 0.000338 | 0.000413 | 0.00724 | yes |
-| ss_cold | 0.02 | 0.000188 | 0.000140 | 0.000133 | 0.000461 | yes |
-| ff_hot_low | -0.29 | -0.00536 | 0.000266 | 0.000310 | 0.00594 | yes |
+| tt | 0.13 | 0.00141 | 0.000229 | 0.000190 | 0.00183 | yes |
+| ss_hot | -0.41 | -0.00795 | 0.000251 | 0.000309 | 0.00851 | yes |
+| ff_cold | 0.34 | 0.00291 | 0.000235 | 0.000140 | 0.00329 | yes |
+| sf_cold | 0.41 | 0.00313 | 0.000163 | 0.000102 | 0.00339 | yes |
+| fs_hot | -0.28 | -0.00649 | 0.000343 | 0.000413 | 0.00724 | yes |
+| ss_cold | 0.02 | 0.000188 | 0.000146 | 0.000133 | 0.000467 | yes |
+| ff_hot_low | -0.29 | -0.00536 | 0.000270 | 0.000310 | 0.00594 | yes |
 
 The systematic total stays within 0.015 at every corner.
 
@@ -317,4 +329,12 @@ With a nulling resistor of 1/gm_out in series with the Miller capacitor of `ccii
 
 The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.25 to 0.43 of the code 111 step at code 111 on every corner, against 0.01, where the design with 1/gm_out had rung at 8e-6 at tt. Above the zero the compensation branch is a plain resistor, so the loop gain stops falling and the poles that the two-node model leaves out (the folding nodes, the mirror and the coupled source gate) take the phase. The sizer's model showed no peaking even with X unloaded. We went back to 1/gm_out, and the row stays missed. The model needs the first stage's inner poles before the nulling resistor can be used as a lever.
 
-This note was generated by `captune_sizer size` in the run of commit aafba58 of 2026-12-23.
+### loop, attempt 1
+
+The loop bench breaks the follower loop of `ccii_out` at the p half's X sense input and takes the loop gain from a voltage and a current injection. With the Cc that the sizer chose for 2 dB of peaking alone (1.44 pF), the bench measured 40.8 degrees at code 000 and 66 to 70 degrees at the other codes at tt (runs of 2026-12-22). The sizer's two-node model read 49.9 degrees at code 000, 9 degrees too high. The sizer now also holds the model's phase margin at every corner and code to an aim in the design file. At an aim of 55 degrees it chose 2.12 pF, and the bench measured 53.2 degrees at tt, 55.1 at ss_hot and 57.7 at ff_hot_low at code 000 (runs of 2026-12-22). The larger Cc raises the X impedance of `ccii_out` at 1 MHz from 412 to 481 Ohm at tt, which was already above its limit of 88 Ohm.
+
+### loop, attempt 2
+
+The `signoff run` of 2026-12-22 with the 55 degree aim, on the extracted ladders, measured 41.1 degrees at fs_hot, 44.2 at ss_cold and 45.4 at ff_cold, at code 000. The model read those corners 10 to 14 degrees high. At an aim of 62 degrees the sizer chose 3.00 pF, and the loop bench on the schematic measured 51.6 degrees at fs_hot, 55.6 at ss_cold and 57.6 at ff_cold at code 000 (runs of 2026-12-22). The X impedance of `ccii_out` at 1 MHz rose to 569 Ohm at tt. The design file now holds the 62 degree aim.
+
+This note was generated by `captune_sizer size` in the run of commit f20fe73 of 2026-12-23.
