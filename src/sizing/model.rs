@@ -95,6 +95,18 @@ pub struct Compensation {
     pub nulling: f64,
 }
 
+impl Compensation {
+    /// Admittance of Cc in series with the nulling resistor at `s`.
+    fn admittance(&self, s: Complex) -> Complex {
+        if self.capacitance > 0.0 {
+            let sc = s * real(self.capacitance);
+            sc / (real(1.0) + sc * real(self.nulling))
+        } else {
+            real(0.0)
+        }
+    }
+}
+
 impl Default for Compensation {
     fn default() -> Self {
         Compensation {
@@ -187,12 +199,7 @@ pub fn stage(
 /// from the two node equations of the half at one frequency.
 fn solve(stage: &Stage, compensation: &Compensation, frequency: f64, y: f64, injected: f64) -> Complex {
     let s = Complex::new(0.0, 2.0 * std::f64::consts::PI * frequency);
-    let yc = if compensation.capacitance > 0.0 {
-        let sc = s * real(compensation.capacitance);
-        sc / (real(1.0) + sc * real(compensation.nulling))
-    } else {
-        real(0.0)
-    };
+    let yc = compensation.admittance(s);
     let a = real(stage.g1) + s * real(stage.c1) + yc;
     let b = -(real(stage.gm1) + yc);
     let c = real(stage.gm_out) - yc;
@@ -208,12 +215,7 @@ fn solve(stage: &Stage, compensation: &Compensation, frequency: f64, y: f64, inj
 /// makes positive.
 pub fn loop_gain(stage: &Stage, compensation: &Compensation, frequency: f64) -> Complex {
     let s = Complex::new(0.0, 2.0 * std::f64::consts::PI * frequency);
-    let yc = if compensation.capacitance > 0.0 {
-        let sc = s * real(compensation.capacitance);
-        sc / (real(1.0) + sc * real(compensation.nulling))
-    } else {
-        real(0.0)
-    };
+    let yc = compensation.admittance(s);
     // out: gm1 v_sense = V1 (G1 + s C1 + Yc) - V2 Yc; X: (gm_out - Yc) V1 + V2 (G_X + s C_X + Yc) = 0
     let a = real(stage.g1) + s * real(stage.c1) + yc;
     let b = -yc;
