@@ -5,7 +5,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 LIMITS := signoff/dpccii.limits.toml
 
-.PHONY: all views window predictions test unit-test misses signoff fixtures table-report sizing-report table-speed clean
+.PHONY: all views window predictions test unit-test misses signoff fixtures table-report sizing-report characterisation table-speed clean
 
 all: build/gmid/.done window build/.sized build/.views
 
@@ -57,6 +57,16 @@ table-report: build/gmid/.done
 sizing-report: build/.sized
 	$(TOOL) size --design $(DESIGN) --out build --report reports --record designs/dpccii_runs.md \
 		--run "commit $$(git rev-parse --short HEAD) of $$(git log -1 --format=%cs)"
+
+# The grid of signoff/characterisation.toml, outside CI: every bench at every
+# corner of the operating range on the schematic, then the note.
+characterisation: build/.views build/.sized
+	start=$$(date +%s); \
+	signoff run signoff/characterisation.toml --only spec > build/characterisation.txt 2>&1; \
+	wall=$$(( $$(date +%s) - start )); tail -n 3 build/characterisation.txt; \
+	$(TOOL) characterisation --cores $$(nproc) --wall $$wall --out reports \
+		--not-measured "area=the block has no layout yet" \
+		--run "signoff run of $$(date +%F) on the design of commit $$(git rev-parse --short HEAD)"
 
 table-speed: $(TOOL)
 	$(CARGO) run --release --locked --example table_speed

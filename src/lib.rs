@@ -1,5 +1,6 @@
 pub mod build;
 pub mod cdn;
+pub mod characterisation;
 pub mod circuit;
 pub mod design;
 pub mod device;

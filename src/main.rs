@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::{Args, Parser, Subcommand};
 
 use captune_sizer::build;
+use captune_sizer::characterisation;
 use captune_sizer::design::Design;
 use captune_sizer::error::Error;
 use captune_sizer::gmid::passives::Passives;
@@ -120,6 +121,30 @@ enum Command {
         /// The run that the note names, as "commit abc1234 of 2026-12-22"
         #[arg(long)]
         run: String,
+    },
+    /// Write the characterisation note from a signoff run over the grid
+    Characterisation {
+        /// The run's spec folder, with values.csv and a folder per bench
+        #[arg(long, default_value = "build/signoff/characterisation/spec")]
+        spec: PathBuf,
+        /// Files whose [[spec]] rows the note reports
+        #[arg(long, default_values = ["signoff/dpccii.limits.toml", "signoff/dpccii.toml"])]
+        rows: Vec<PathBuf>,
+        /// A row that the run cannot measure, as ROW=reason
+        #[arg(long)]
+        not_measured: Vec<String>,
+        /// The extracted ladder's division run at tt
+        #[arg(long, default_value = "build/signoff/characterisation/spec/cdn_division/tt/run.log")]
+        ladder: PathBuf,
+        #[arg(long)]
+        cores: usize,
+        /// Wall time of the run, s
+        #[arg(long)]
+        wall: f64,
+        #[arg(long)]
+        run: String,
+        #[arg(long, default_value = "reports")]
+        out: PathBuf,
     },
     /// Print the window of the signal common mode at every corner
     Window {
@@ -275,6 +300,44 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
             let point = Tables::new(&tables).lookup(gmid::Device::parse(&device)?, &corner, temp, &bias, given)?;
             for (name, value) in point.named() {
                 println!("{name} = {value:.6e}");
+            }
+            Ok(())
+        }
+        Command::Characterisation {
+            spec,
+            rows,
+            not_measured,
+            ladder,
+            cores,
+            wall,
+            run,
+            out,
+        } => {
+            let values = characterisation::load_values(&spec.join("values.csv"))?;
+            let rows = characterisation::load_rows(&rows)?;
+            let not_measured = not_measured
+                .iter()
+                .map(|entry| {
+                    entry
+                        .split_once('=')
+                        .map(|(row, reason)| (row.to_string(), reason.to_string()))
+                        .ok_or_else(|| Error::Design(format!("--not-measured '{entry}' is not ROW=reason")))
+                })
+                .collect::<captune_sizer::error::Result<Vec<_>>>()?;
+            let ladder = characterisation::ladder_alpha(&ladder)?;
+            let times = characterisation::bench_times(&spec)?;
+            let inputs = characterisation::Inputs {
+                values: &values,
+                rows: &rows,
+                not_measured: &not_measured,
+                ladder: &ladder,
+                times: &times,
+                cores,
+                wall,
+                run: &run,
+            };
+            for path in characterisation::write(&inputs, &out)? {
+                println!("wrote {}", path.display());
             }
             Ok(())
         }

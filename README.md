@@ -65,6 +65,32 @@ The block has no layout yet, so `signoff` holds the schematic to each row. Its r
 
 The follower misses because the X node, with 1 pF, the pair's gate and `rx`/2, and the output stage's gm set its bandwidth. The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. Both rows stay open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried.
 
+### Characterisation
+
+`make characterisation` runs every bench on the schematic at the 51 corners of `signoff/characterisation.toml`, the locked ones and our own, 59 in all: the five processes at 1.62, 1.80 and 1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, and the locked corners with their passives at the other extreme. `captune_sizer characterisation` then writes `reports/characterisation.md` from the run's `spec/values.csv`, with each row's worst figure, where it falls and its margin, a histogram of each row over the grid, alpha against code at tt, ss_hot and ff_cold, the comparison with the paper, and the time of each bench. The grid is not part of CI.
+
+The run of 2026-12-22 took 781 s of wall time on 8 cores, while a CI run held two of them. Its benches summed to these times.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| step | 413 | 1411 |
+| loop | 472 | 1212 |
+| hd3 | 472 | 1172 |
+| drift | 59 | 631 |
+| alpha | 472 | 562 |
+| z_offset | 280 | 370 |
+| cmfb | 59 | 217 |
+| quiescent | 59 | 138 |
+| alpha_mc | 80 | 113 |
+| hd3_lowf | 59 | 105 |
+| follower | 59 | 54 |
+| xres | 59 | 45 |
+| offset | 40 | 35 |
+| cdn_deviation | 80 | 26 |
+| cdn_division | 59 | 23 |
+
+Over the grid the follower and z_offset rows stay missed, as on the locked corners. HD3 also misses at ss_hot with low resistors and capacitors (-44.5 dBc at code 111), where rx is lowest, so the X current is largest, and alpha errs by 0.020 there. That case is now a corner of `signoff/dpccii.toml`. The crossings, slow and cold and fast and hot at 1.62 V with nominal and with opposed passives, show no other miss. Against the paper's Table 2, our block's alpha error at tt lies between 0.0002 and 0.0013 over the codes, where the paper gives 0.004 to 0.049.
+
 ## The ladder cell
 
 The first cell is `cdn`, the 3-bit MOS current-division ladder of Bult and Geelen ("An inherently linear and compact MOST-only current division technique", IEEE JSSC 1992). A current entering `in` leaves through `o1` as alpha = code/8 of it, and the rest leaves through `o2`. Both outputs must sit at the same potential, which in the DPCCII is the common mode of 0.30 V. One cell serves both signal polarities.
@@ -132,12 +158,12 @@ make test     # unit, ngspice and calibration tests, then signoff run signoff/dp
 | Folder | Contents |
 |---|---|
 | `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, `gmid`, `window`, `sizing`, the ladder in `cdn` and the block's circuits in `dpccii` |
-| `reports/` | notes written by the tool, with their images |
+| `reports/` | notes written by the tool, with their images: the gm/ID tables, the sizing and the characterisation |
 | `examples/` | the table build benchmark |
 | `designs/` | our own design choices, and the record of bench runs and design attempts |
 | `netlist/`, `lef/` | views written by the tool and committed |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the characterisation grid, the locked limits and the pending list |
 | `studies/` | short ngspice decks of the design study, run with `studies/run DECK` |
 | `tests/` | tests, with their inputs in `tests/cases/`, a small tt table made by the tool in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table |
