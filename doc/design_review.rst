@@ -229,7 +229,9 @@ with the sizer. The figures below come from the sizing run of 2026-12-22 in
        The X offset of ``ccii_out`` dominates, about 3.2 mV sigma per half
        against the plan's 0.45 mV, from its fold sinks and mirror loads.
        The sizer does not yet size those devices against the row. The
-       z_offset bench measured 108 mV at code 001 on the schematic.
+       z_offset bench measured 108 mV at code 001 on the schematic. Three
+       recorded attempts on ``ccii_out`` reached 61.8 mV but cost the loop
+       its margin at fs_hot (``designs/dpccii_runs.md``).
    * - A2
      - Output devices of 300 um2 in ``ccii_in`` load its first stage with
        about 4 pF, so the 40 MHz follower needs an 80 uA tail per half.

@@ -116,6 +116,15 @@ pub struct CciiChoice {
     pub nulling: f64,
     /// Phase margin that the sizer's model must keep, degrees.
     pub phase_margin: f64,
+    /// Pair density of this CCII where it differs from the input pair's, uA/um.
+    #[serde(default)]
+    pub pair_density: Option<f64>,
+    /// Length of the fold sinks where it differs from the NMOS sources', um.
+    #[serde(default)]
+    pub fold_l: Option<f64>,
+    /// Mirror load role where it differs from the shared one.
+    #[serde(default)]
+    pub load: Option<Role>,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -201,6 +210,11 @@ impl Design {
             if ccii.replica_ratio == 0 {
                 return Err(format!("{name}.replica_ratio must be at least 1"));
             }
+            for (key, value) in [("pair_density", ccii.pair_density), ("fold_l", ccii.fold_l)] {
+                if let Some(value) = value.filter(|v| !(*v > 0.0)) {
+                    return Err(format!("{name}.{key} must be above 0, not {value}"));
+                }
+            }
             if !(ccii.phase_margin > 0.0 && ccii.phase_margin < 90.0) {
                 return Err(format!(
                     "{name}.phase_margin must lie between 0 and 90, not {}",
@@ -272,6 +286,15 @@ mod tests {
         assert_ne!(text, GOOD);
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("ccii_in.sink"), "{error}");
+    }
+
+    #[test]
+    fn own_pair_density_must_be_positive() {
+        let text = GOOD.replace("[cmfb]", "pair_density = 0.0\n\n[cmfb]");
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("ccii_out.pair_density"), "{error}");
+        let text = GOOD.replace("[cmfb]", "pair_density = 0.03\n\n[cmfb]");
+        assert_eq!(Design::parse(&text, "test").unwrap().ccii_out.pair_density, Some(0.03));
     }
 
     #[test]

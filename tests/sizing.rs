@@ -161,3 +161,38 @@ fn follower_model_agrees_with_ac_at_tt_and_ss_hot() {
     }
     assert!(misses.is_empty(), "{misses:?}");
 }
+
+/// A CCII may take its own pair density, fold length and mirror load; the
+/// fold sinks stay on the shared gate line, so their current holds.
+#[test]
+fn ccii_out_takes_its_own_pair_fold_and_load() {
+    use captune_sizer::design::Design;
+    use captune_sizer::gmid::passives::{self, Passives};
+    use captune_sizer::gmid::Tables;
+    use captune_sizer::limits::Limits;
+
+    let design = Design::load(&Path::new(ROOT).join("tests/cases/ccii_out_overrides.toml")).unwrap();
+    let limits = Limits::load(&Path::new(ROOT).join("signoff/dpccii.limits.toml")).unwrap();
+    let passives = Passives::load(&passives::path(&tables_folder())).unwrap();
+    let sizing = sizing::size(&design, &limits, &mut Tables::new(&tables_folder()), &passives).unwrap();
+    let out = &sizing.ccii_out;
+    assert_eq!(out.fold.l, 4.0);
+    assert_eq!(out.load.l, 4.0);
+    assert!((out.load.point.gm_id - 6.0).abs() < 0.01);
+    assert!((out.pair.current / out.pair.width * 1e6 - 0.03).abs() < 0.001);
+    assert_eq!(sizing.ccii_in.fold.l, 1.0);
+
+    // the longer fold sink conducts its design current on the shared line
+    let folder = run_folder("overrides");
+    let netlist = block_netlist(&sizing, &folder);
+    let lines = check::run(&sizing, &netlist, &folder).unwrap();
+    let fold = lines
+        .iter()
+        .find(|l| l.device.contains("xccii_out.xfold_y_p") && l.quantity == "ID")
+        .unwrap();
+    println!(
+        "ccii_out fold sink: predicted {:.3e} A, simulated {:.3e} A",
+        fold.predicted, fold.simulated
+    );
+    assert!(fold.holds(), "{fold:?}");
+}

@@ -252,17 +252,20 @@ impl Sizer<'_> {
         let half_tail = choice.tail / 2.0;
 
         let tail = self.by_role(Pfet, roles.source_p, choice.tail, design.input_pair.tail_vsd, 0.0)?;
-        let pair = self.at_density(
-            Pfet,
-            design.input_pair.l,
-            design.input_pair.density,
-            half_tail,
-            1.0,
-            0.0,
-        )?;
-        let fold = self.by_role(Nfet, roles.source_n, half_tail + choice.branch, roles.fold, 0.0)?;
+        let density = choice.pair_density.unwrap_or(design.input_pair.density);
+        let pair = self.at_density(Pfet, design.input_pair.l, density, half_tail, 1.0, 0.0)?;
+        let fold_current = half_tail + choice.branch;
+        let fold = match choice.fold_l {
+            None => self.by_role(Nfet, roles.source_n, fold_current, roles.fold, 0.0)?,
+            Some(l) => {
+                // a longer fold sink sits on the same gate line, so its width comes from the line's voltage
+                let line = self.lookup(Nfet, roles.source_n.l, 0.7, 0.0, Given::GmId(roles.source_n.gm_id))?;
+                let point = self.lookup(Nfet, l, roles.fold, 0.0, Given::Vgs(line.vgs))?;
+                self.at_density(Nfet, l, point.id_w, fold_current, roles.fold, 0.0)?
+            }
+        };
         let cascode_n = self.by_role(Nfet, roles.cascode_n, choice.branch, 0.4, roles.fold)?;
-        let load = self.by_role(Pfet, roles.load_p, choice.branch, 0.3, 0.0)?;
+        let load = self.by_role(Pfet, choice.load.unwrap_or(roles.load_p), choice.branch, 0.3, 0.0)?;
         let cascode_p = self.by_role(Pfet, roles.cascode_p, choice.branch, 0.6, 0.2)?;
         let sink = self.by_role(Nfet, choice.sink, choice.quiescent, vcm, 0.0)?;
         let source = self.by_role(Pfet, choice.source, choice.quiescent, 0.3, 0.0)?;

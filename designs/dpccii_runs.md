@@ -24,3 +24,15 @@ The loop bench breaks the follower loop of `ccii_out` at the p half's X sense in
 
 The `signoff run` of 2026-12-22 with the 55 degree aim, on the extracted ladders, measured 41.1 degrees at fs_hot, 44.2 at ss_cold and 45.4 at ff_cold, at code 000. The model read those corners 10 to 14 degrees high. At an aim of 62 degrees the sizer chose 3.00 pF, and the loop bench on the schematic measured 51.6 degrees at fs_hot, 55.6 at ss_cold and 57.6 at ff_cold at code 000 (runs of 2026-12-22). The X impedance of `ccii_out` at 1 MHz rose to 569 Ohm at tt. The design file now holds the 62 degree aim.
 
+
+### z_offset, attempts 1 to 3
+
+The Z offset at code 001 comes from two terms of `ccii_out` of similar size. Its X offset drives a current through the ladder, 10.5 times its own referred to Y, and the quiescent mismatch between its X and Z copies is referred through rx over alpha. With the first sizing the z_offset bench measured -108 to 102 mV (mean and 3 sigma of 40 samples at tt, `signoff run` of 2026-12-22). Each attempt below changed `ccii_out` alone and was measured by `signoff sim` of the z_offset bench at tt on the schematic, on 2026-12-22.
+
+| Attempt | Change | Sizer's budget at code 001 | Bench, worst of codes 001 to 111 |
+|---|---|---|---|
+| 1 | pair density 0.03 uA/um, three times the pair's area | 139.4 mV | 103.1 mV |
+| 2 | and fold sinks at L = 4 um, mirror loads at gm/ID 6 and L = 4 um | 61.7 mV | 62.7 mV |
+| 3 | and 5 uA folded branches | 58.6 mV | 61.8 mV |
+
+The longer fold sinks of attempts 2 and 3 cost the loop its margin. The loop bench measured 41.5 degrees (attempt 2) and 39.8 degrees (attempt 3, whose Cc reached 4.06 pF) at fs_hot and code 000, against 51.0 degrees for attempt 1. The sizer's model, which leaves out the folding nodes, did not see it, and no Cc up to 5 pF held a higher aim. The design file therefore keeps the first sizing, and the row stays missed at 108 mV. What is left after attempt 3 is the quiescent copy term of `ccii_out` (41 mV in the budget) and its X offset (40 mV). In strong inversion a copy's mismatch current grows with the square root of its current and falls only with L, and the output devices already sit at L = 4 um, the longest length of the tables. The class-A rule keeps their current at 19.3 uA or more. So neither term falls below about 38 mV at code 001 without longer devices than the tables cover or another way to hold the Z offset, and the best figure, 61.8 mV, came with a loop that the row loop does not accept.
