@@ -24,7 +24,7 @@ Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating poi
 
 ### Benches
 
-Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and the bias alone) at the seven locked corners, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
+Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and the bias alone) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
 
 | Bench | Prints | Row |
 |---|---|---|
@@ -42,7 +42,7 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | cmfb | vcm_error | cmfb_settle, ours |
 | loop | phase_margin of `ccii_out` alone, X loaded by the ladder at each code | loop, ours |
 
-The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-22 on the schematic gave these worst figures over the seven corners.
+The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-22 on the schematic gave these worst figures over the seven locked corners, before we added our own corner.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
