@@ -205,8 +205,8 @@ that shows each one where a part to run exists. Both runs are decks in
 Findings on the amended plan
 ----------------------------
 
-The amended plan was reviewed once more. We took its five findings along
-with the sizer. The figures below come from the sizing run of 2026-12-22 in
+The plan's review document records a further review of the amended plan,
+with five findings. We took them along with the sizer. The figures below come from the sizing run of 2026-12-22 in
 ``reports/dpccii_sizing.md``.
 
 .. list-table::

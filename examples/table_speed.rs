@@ -2,8 +2,6 @@ use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 use std::process::ExitCode;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 use std::time::{Duration, Instant};
 
 use captune_sizer::device::{self, Device, Nfet01v8};
@@ -71,38 +69,30 @@ fn sweep_deck() -> Result<String> {
 /// Drain current at each point, the wall time and the summed time of the
 /// ngspice processes.
 fn per_point(folder: &Path, workers: usize) -> Result<(Vec<f64>, Duration, Duration)> {
-    let next = AtomicUsize::new(0);
-    let results = Mutex::new(Vec::new());
+    let points: Vec<usize> = (0..POINTS).collect();
     let start = Instant::now();
-    std::thread::scope(|scope| {
-        for _ in 0..workers.clamp(1, POINTS) {
-            scope.spawn(|| loop {
-                let point = next.fetch_add(1, Ordering::SeqCst);
-                if point >= POINTS {
-                    break;
-                }
-                let vgs = gate(point);
-                let run_folder = folder.join(format!("vgs_{}mv", (vgs * 1000.0).round()));
-                let begun = Instant::now();
-                let result = point_deck(vgs)
-                    .and_then(|deck| ngspice::run(&run_folder, "point", &deck))
-                    .and_then(|text| {
-                        let values = ngspice::values(&text)?;
-                        for quantity in QUANTITIES {
-                            ngspice::figure(&values, quantity)?;
-                        }
-                        ngspice::figure(&values, "id")
-                    });
-                results.lock().unwrap().push((point, begun.elapsed(), result));
-            });
-        }
-    });
+    let results = ngspice::in_parallel(
+        &points,
+        workers,
+        |&point| {
+            let vgs = gate(point);
+            let run_folder = folder.join(format!("vgs_{}mv", (vgs * 1000.0).round()));
+            point_deck(vgs)
+                .and_then(|deck| ngspice::run(&run_folder, "point", &deck))
+                .and_then(|text| {
+                    let values = ngspice::values(&text)?;
+                    for quantity in QUANTITIES {
+                        ngspice::figure(&values, quantity)?;
+                    }
+                    ngspice::figure(&values, "id")
+                })
+        },
+        |_, _, _, _| {},
+    );
     let wall = start.elapsed();
 
-    let mut results = results.into_inner().unwrap();
-    results.sort_by_key(|(point, _, _)| *point);
-    let summed = results.iter().map(|(_, time, _)| *time).sum();
-    let currents = results.into_iter().map(|(_, _, id)| id).collect::<Result<Vec<_>>>()?;
+    let summed = results.iter().map(|(_, time)| *time).sum();
+    let currents = results.into_iter().map(|(id, _)| id).collect::<Result<Vec<_>>>()?;
     Ok((currents, wall, summed))
 }
 

@@ -2,6 +2,9 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::time::{Duration, Instant};
 
 use crate::error::{Error, Result};
 use crate::pdk;
@@ -90,6 +93,38 @@ pub fn run(folder: &Path, name: &str, deck: &str) -> Result<String> {
         ));
     }
     Ok(text)
+}
+
+/// Runs `work` on every job, `workers` at once, and returns each result with
+/// its wall time in the jobs' order. `finished` hears of each job as it
+/// ends, with the count of jobs ended so far.
+pub fn in_parallel<J: Sync, T: Send>(
+    jobs: &[J],
+    workers: usize,
+    work: impl Fn(&J) -> T + Sync,
+    finished: impl Fn(&J, &T, Duration, usize) + Sync,
+) -> Vec<(T, Duration)> {
+    let next = AtomicUsize::new(0);
+    let count = AtomicUsize::new(0);
+    let results = Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.clamp(1, jobs.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else {
+                    break;
+                };
+                let start = Instant::now();
+                let result = work(job);
+                let time = start.elapsed();
+                finished(job, &result, time, count.fetch_add(1, Ordering::SeqCst) + 1);
+                results.lock().unwrap().push((index, result, time));
+            });
+        }
+    });
+    let mut results = results.into_inner().unwrap();
+    results.sort_by_key(|(index, _, _)| *index);
+    results.into_iter().map(|(_, result, time)| (result, time)).collect()
 }
 
 /// A line where ngspice reports a fault; printed figures never are.
@@ -193,6 +228,26 @@ mod tests {
         assert!(failure("doAnalyses: iteration limit reached, simulation(s) aborted"));
         assert!(!failure("Note: Simulation executed from .control section"));
         assert!(!failure("Circuit: * cdn signed division error at one code"));
+    }
+
+    #[test]
+    fn parallel_results_keep_the_jobs_order() {
+        let jobs: Vec<u64> = (0..20).collect();
+        let heard = Mutex::new(Vec::new());
+        let results = in_parallel(
+            &jobs,
+            4,
+            |&job| {
+                std::thread::sleep(Duration::from_millis(20 - job));
+                job * 2
+            },
+            |_, _, _, count| heard.lock().unwrap().push(count),
+        );
+        let values: Vec<u64> = results.iter().map(|(value, _)| *value).collect();
+        assert_eq!(values, jobs.iter().map(|j| j * 2).collect::<Vec<_>>());
+        let mut heard = heard.into_inner().unwrap();
+        heard.sort();
+        assert_eq!(heard, (1..=20).collect::<Vec<_>>());
     }
 
     #[test]

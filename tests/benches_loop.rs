@@ -26,7 +26,7 @@ fn phase_margin(run: &str, figures: &[(&str, &str)]) -> captune_sizer::error::Re
     ngspice::figure(&ngspice::values(&text)?, "phase_margin")
 }
 
-/// By hand: T = a0 k / ((1 + j f/f1) (1 + j f/f2)) with k = ri / (ri + ro),
+/// The closed form: T = a0 k / ((1 + j f/f1) (1 + j f/f2)) with k = ri / (ri + ro),
 /// crossing 1 where a0 k = sqrt((1 + (f/f1)^2)(1 + (f/f2)^2)), found here by
 /// bisection, and PM = 180 - atan(fc/f1) - atan(fc/f2) in degrees.
 fn hand(a0: f64, f1: f64, f2: f64, ro: f64, ri: f64) -> f64 {

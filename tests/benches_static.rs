@@ -19,7 +19,7 @@ fn figure(values: &BTreeMap<String, Vec<f64>>, name: &str) -> f64 {
 fn assert_near(run: &str, printed: f64, hand: f64) {
     assert!(
         printed.is_finite() && (printed - hand).abs() <= 1e-3 * hand.abs(),
-        "{run}: printed {printed}, by hand {hand}"
+        "{run}: printed {printed}, hand calculation {hand}"
     );
 }
 

@@ -2,9 +2,6 @@ use std::collections::BTreeMap;
 use std::fmt::{self, Write};
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
-use std::time::Instant;
 
 use super::TEMPERATURES;
 use crate::device::{self, CapMimM3, ResHighPo, ResXhighPo};
@@ -518,34 +515,21 @@ fn run(corner: PassiveCorner, runs: &Path) -> Result<Vec<(Key, [f64; 2])>> {
 /// writes the table to `out`.
 pub fn build(out: &Path, runs: &Path, workers: usize, progress: &(dyn Fn(&str) + Sync)) -> Result<PathBuf> {
     let corners = PassiveCorner::ALL;
-    let next = AtomicUsize::new(0);
-    let finished = AtomicUsize::new(0);
-    let results = Mutex::new(Vec::new());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.clamp(1, corners.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&corner) = corners.get(index) else {
-                    break;
-                };
-                let start = Instant::now();
-                let result = run(corner, runs);
-                let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                let state = if result.is_ok() { "done" } else { "failed" };
-                progress(&format!(
-                    "passives: {corner} {state} in {:.1} s ({count} of {})",
-                    start.elapsed().as_secs_f64(),
-                    corners.len()
-                ));
-                results.lock().unwrap().push((index, result));
-            });
-        }
-    });
-
-    let mut results = results.into_inner().unwrap();
-    results.sort_by_key(|(index, _)| *index);
+    let results = ngspice::in_parallel(
+        &corners,
+        workers,
+        |&corner| run(corner, runs),
+        |corner, result, time, count| {
+            let state = if result.is_ok() { "done" } else { "failed" };
+            progress(&format!(
+                "passives: {corner} {state} in {:.1} s ({count} of {})",
+                time.as_secs_f64(),
+                corners.len()
+            ))
+        },
+    );
     let mut rows = BTreeMap::new();
-    for (_, result) in results {
+    for (result, _) in results {
         rows.extend(result?);
     }
     let path = path(out);

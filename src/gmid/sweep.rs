@@ -1,9 +1,6 @@
 use std::fmt::Write;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
-use std::time::Instant;
 
 use super::{gate_voltage, table_path, Device, Table, BULK_VOLTAGES, DRAIN_VOLTAGES, GATE_POINTS, GATE_STEP, WIDTH};
 use crate::device::{self, Nfet01v8, Pfet01v8};
@@ -230,33 +227,21 @@ pub fn build(
         .iter()
         .flat_map(|corner| grid.temps.iter().map(move |&temp| (corner.clone(), temp)))
         .collect();
-    let next = AtomicUsize::new(0);
-    let finished = AtomicUsize::new(0);
-    let results = Mutex::new(Vec::new());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.clamp(1, jobs.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some((corner, temp)) = jobs.get(index) else {
-                    break;
-                };
-                let start = Instant::now();
-                let result = run(corner, *temp, &grid.lengths, out, runs);
-                let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                let state = if result.is_ok() { "done" } else { "failed" };
-                progress(&format!(
-                    "tables: {corner} {temp} C {state} in {:.1} s ({count} of {})",
-                    start.elapsed().as_secs_f64(),
-                    jobs.len()
-                ));
-                results.lock().unwrap().push((index, result));
-            });
-        }
-    });
-    let mut results = results.into_inner().unwrap();
-    results.sort_by_key(|(index, _)| *index);
+    let results = ngspice::in_parallel(
+        &jobs,
+        workers,
+        |(corner, temp)| run(corner, *temp, &grid.lengths, out, runs),
+        |(corner, temp), result, time, count| {
+            let state = if result.is_ok() { "done" } else { "failed" };
+            progress(&format!(
+                "tables: {corner} {temp} C {state} in {:.1} s ({count} of {})",
+                time.as_secs_f64(),
+                jobs.len()
+            ))
+        },
+    );
     let mut written = Vec::new();
-    for (_, result) in results {
+    for (result, _) in results {
         written.extend(result?);
     }
     Ok(written)

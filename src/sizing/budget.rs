@@ -120,13 +120,13 @@ pub fn alpha(tables: &mut Tables, sizing: &Sizing) -> Result<Vec<AlphaLine>> {
     let ladder = cdn::circuit(sizing.ladder.unit);
     let o1 =
         model::ladder_resistance(&ladder, FULL_CODE)?.ok_or_else(|| Error::Design("code 111 leaves o1 open".into()))?;
-    let unit_tt = sizing.unit_resistance("tt");
+    let unit_tt = sizing.unit_resistance("tt")?;
     let in_compensation = compensation(&sizing.ccii_in);
     let out_compensation = compensation(&sizing.ccii_out);
     let mut lines = Vec::new();
     for corner in &sizing.corners {
-        let factor = sizing.resistor_factor(&corner.name);
-        let unit = sizing.unit_resistance(&corner.name);
+        let factor = sizing.resistor_factor(&corner.name)?;
+        let unit = sizing.unit_resistance(&corner.name)?;
         let half_rx = sizing.design.block.rx / 2.0 * factor;
         let rs = sizing.rs_resistance * factor;
         let residue = half_rx - rs - unit;
@@ -228,7 +228,7 @@ pub fn mismatch(tables: &mut Tables, sizing: &Sizing) -> Result<MismatchBudget> 
         tables,
         &sizing.ccii_out,
         &typical,
-        o1 * sizing.unit_resistance("tt"),
+        o1 * sizing.unit_resistance("tt")?,
         0.0,
     )?;
     let copy_in = alpha * copy_sigma(&in_stage, &sizing.ccii_in) / 2f64.sqrt();
@@ -276,7 +276,7 @@ fn quiescent_sigma(ccii: &Ccii) -> f64 {
 /// the halves' times sqrt(2).
 pub fn z_offset(sizing: &Sizing) -> Result<Vec<OffsetLine>> {
     let ladder = cdn::circuit(sizing.ladder.unit);
-    let unit = sizing.unit_resistance("tt");
+    let unit = sizing.unit_resistance("tt")?;
     let rx = sizing.design.block.rx;
     let differential = 2f64.sqrt();
     let mut lines = Vec::new();

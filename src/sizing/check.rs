@@ -156,7 +156,7 @@ pub fn run(sizing: &Sizing, netlist: &Path, folder: &Path) -> Result<Vec<Line>> 
     let deck = deck(sizing, netlist)?;
     let text = ngspice::run(folder, "predictions", &deck)?;
     let values = ngspice::values(&text)?;
-    compare(&held(sizing)?, &values, sizing.unit_resistance("tt"))
+    compare(&held(sizing)?, &values, sizing.unit_resistance("tt")?)
 }
 
 pub fn table(lines: &[Line]) -> String {

@@ -134,20 +134,21 @@ impl Sizing {
             .ok_or_else(|| Error::Design(format!("no corner {name} in the limits")))
     }
 
-    pub fn resistor_factor(&self, corner: &str) -> f64 {
-        self.resistor_factor
-            .iter()
-            .find(|(n, _)| n == corner)
-            .map_or(1.0, |(_, f)| *f)
+    pub fn resistor_factor(&self, corner: &str) -> Result<f64> {
+        at_corner(&self.resistor_factor, corner, "res_high_po factor")
     }
 
-    pub fn unit_resistance(&self, corner: &str) -> f64 {
-        self.ladder
-            .resistance
-            .iter()
-            .find(|(n, _)| n == corner)
-            .map_or(f64::NAN, |(_, r)| *r)
+    pub fn unit_resistance(&self, corner: &str) -> Result<f64> {
+        at_corner(&self.ladder.resistance, corner, "ladder unit resistance")
     }
+}
+
+/// A figure that the sizer keeps per corner; a corner it lacks is an error.
+pub fn at_corner(list: &[(String, f64)], corner: &str, what: &str) -> Result<f64> {
+    list.iter()
+        .find(|(name, _)| name == corner)
+        .map(|(_, value)| *value)
+        .ok_or_else(|| Error::Design(format!("no {what} at corner {corner}")))
 }
 
 // SIZER

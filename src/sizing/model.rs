@@ -334,11 +334,7 @@ const CC_MAX: f64 = 5e-12;
 pub fn loads(draft: &Draft, corner: &Corner, load: Load) -> Result<Vec<(String, f64, f64)>> {
     match load {
         Load::Follower => {
-            let factor = draft
-                .factors
-                .iter()
-                .find(|(n, _)| *n == corner.name)
-                .map_or(1.0, |(_, f)| *f);
+            let factor = super::at_corner(draft.factors, &corner.name, "res_high_po factor")?;
             // the follower bench's load first, then X with rx alone as the other benches leave it
             let half_rx = draft.design.block.rx / 2.0 * factor;
             Ok(vec![
@@ -347,13 +343,7 @@ pub fn loads(draft: &Draft, corner: &Corner, load: Load) -> Result<Vec<(String, 
             ])
         }
         Load::Ladder => {
-            let unit = draft
-                .ladder
-                .resistance
-                .iter()
-                .find(|(n, _)| *n == corner.name)
-                .map(|(_, r)| *r)
-                .ok_or_else(|| Error::Design(format!("no ladder resistance at {}", corner.name)))?;
+            let unit = super::at_corner(&draft.ladder.resistance, &corner.name, "ladder unit resistance")?;
             let circuit = cdn::circuit(draft.ladder.unit);
             let mut list = Vec::new();
             for code in 0..8u8 {

@@ -181,7 +181,7 @@ fn devices(note: &mut Note, passives: &Passives, sizing: &Sizing) -> Result<()> 
          predicts it. W is the total over all fingers. The CCIIs and the cmfb cell hold two matched halves, so \
          we list the `_p` instance of each pair and the `_n` half is the same.",
     );
-    let unit_tt = sizing.unit_resistance("tt");
+    let unit_tt = sizing.unit_resistance("tt")?;
     for cell in CELLS {
         note.subheading(cell);
         let list = listed(sizing, cell);
@@ -270,9 +270,9 @@ fn devices(note: &mut Note, passives: &Passives, sizing: &Sizing) -> Result<()> 
 }
 
 // LADDER
-fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) {
+fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) -> Result<()> {
     let unit = sizing.ladder.unit.0;
-    let unit_tt = sizing.unit_resistance("tt");
+    let unit_tt = sizing.unit_resistance("tt")?;
     note.heading("Ladder unit and rs");
     note.paragraph(&format!(
         "The ladder unit is an nfet_01v8 of W = {} um and L = {} um, which gives R_u(tt) = {}. The table gives \
@@ -286,20 +286,20 @@ fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) {
         .corners
         .iter()
         .map(|corner| {
-            let resistance = sizing.unit_resistance(&corner.name);
+            let resistance = sizing.unit_resistance(&corner.name)?;
             let residue = alpha
                 .iter()
                 .find(|a| a.corner == corner.name)
                 .map_or(f64::NAN, |a| a.residue);
-            vec![
+            Ok(vec![
                 corner.name.clone(),
                 fixed(resistance, 0),
                 fixed(resistance / unit_tt, 2),
-                fixed(sizing.resistor_factor(&corner.name), 3),
+                fixed(sizing.resistor_factor(&corner.name)?, 3),
                 fixed(residue, 2),
-            ]
+            ])
         })
-        .collect();
+        .collect::<Result<_>>()?;
     note.table(
         &[
             "Corner",
@@ -332,6 +332,7 @@ fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) {
     }
     text += " rs is centred on the residue span over the locked corners (finding A5).";
     note.paragraph(&text);
+    Ok(())
 }
 
 // WINDOW
@@ -524,9 +525,8 @@ fn follower(
 }
 
 // CCII_OUT
-fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) {
+fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) -> Result<()> {
     let ccii = &sizing.ccii_out;
-    let limit = |corner: &str| X_IMPEDANCE_SHARE * X_IMPEDANCE_UNITS * sizing.unit_resistance(corner);
     let mut codes: Vec<String> = Vec::new();
     for line in lines {
         if !codes.contains(&line.code) {
@@ -590,7 +590,7 @@ fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) {
     let mut rows = grid(&|l: &LadderLine| significant(l.x_impedance));
     let mut failing = Vec::new();
     for (row, corner) in rows.iter_mut().zip(&sizing.corners) {
-        let bound = limit(&corner.name);
+        let bound = X_IMPEDANCE_SHARE * X_IMPEDANCE_UNITS * sizing.unit_resistance(&corner.name)?;
         let above: Vec<String> = codes
             .iter()
             .zip(&labels)
@@ -634,6 +634,7 @@ fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) {
         text += &format!(" The peaking exceeds its limit at {}.", listing(&peaked));
     }
     note.paragraph(&text);
+    Ok(())
 }
 
 // ALPHA
@@ -806,10 +807,10 @@ pub fn text(tables: &mut Tables, passives: &Passives, sizing: &Sizing, limits: &
         listing(&corners)
     ));
     devices(&mut note, passives, sizing)?;
-    ladder(&mut note, sizing, &alpha_lines);
+    ladder(&mut note, sizing, &alpha_lines)?;
     common_mode(&mut note, sizing, &windows);
     follower(&mut note, tables, passives, sizing, &follower_lines)?;
-    ccii_out(&mut note, sizing, &ladder_lines);
+    ccii_out(&mut note, sizing, &ladder_lines)?;
     alpha(&mut note, &alpha_lines, &mismatch);
     z_offset(&mut note, &offset_lines);
     current(&mut note, &current_lines);

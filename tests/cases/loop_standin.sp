@@ -1,4 +1,4 @@
-* Behavioural stand-in of the cells that the loop bench uses, with a loop gain known by hand.
+* Behavioural stand-in of the cells that the loop bench uses, with a loop gain known in closed form.
 * Each X is driven through ro by -a0 times its sense voltage behind two poles f1 and f2; each sense input is ri to vss.
 * The loop gain at the probe is a0 ri / (ri + ro) / ((1 + j f / f1) (1 + j f / f2)).
 .subckt ccii_out yp yn xp xn xsp xsn zp zn vbn vbnc vbp vbpc vdd vss
