@@ -3,7 +3,7 @@ DESIGN ?= designs/dpccii.toml
 TOOL := target/release/captune_sizer
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-LIMITS := signoff/dpccii.limits.toml
+CONFIGURATION := signoff/dpccii.toml signoff/dpccii.limits.toml
 
 .PHONY: all views window predictions test unit-test misses signoff fixtures table-report sizing-report characterisation table-speed clean
 
@@ -12,7 +12,7 @@ all: build/gmid/.done window build/.sized build/.views
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 
-build/.sized: $(TOOL) $(DESIGN) $(LIMITS) build/gmid/.done
+build/.sized: $(TOOL) $(DESIGN) $(CONFIGURATION) build/gmid/.done
 	$(TOOL) size --design $(DESIGN) --out build
 	touch $@
 

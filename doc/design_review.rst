@@ -274,3 +274,70 @@ with five findings. We took them along with the sizer. The figures below come fr
        the line gives at most 0.0080 at ss_hot. The alpha bench with Y
        driven measured 0.0084 there, against 0.0085 for the sizer's whole
        systematic total at ss_hot (``signoff run`` of 2026-12-22).
+
+Findings of the third review
+----------------------------
+
+The plan's review document records a third review, of the amendment on the
+speed of ``ccii_in`` and the Z offset. The reviewer worked from the plan and
+ran no simulation. The figures below come from the sizing run and the
+``signoff run`` of 2026-12-23 on the schematic of the chosen sizing, with
+sinks of ``ccii_in`` at L = 2 um, sources at L = 1 um, 30 uA and Cc of
+0.70 pF (``designs/dpccii_runs.md``, follower_bw attempt 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The Z offset figures seemed to come from the first ladder unit of
+       275 Ohm.
+     - wrong
+     - None needed. The measured design uses the 2 kOhm unit (W = 4.98 um,
+       L = 2 um), as ``reports/dpccii_sizing.md`` lists.
+     - None needed. The z_offset bench ran on that unit.
+   * - T2
+     - Output devices of ``ccii_out`` near 300 um2 load its first-stage
+       output, so its loop gain at 1 MHz falls to 20 or less, and longer
+       NMOS sinks would cut it to about 5. No bench measures it.
+     - serious
+     - Z offset attempt 4 puts length into the fold sinks, loads and PMOS
+       sources of ``ccii_out`` and keeps its NMOS sinks short.
+     - Not covered yet. The X impedance bench of ``ccii_out`` comes with
+       Z offset attempt 4, which is a later issue. This change leaves
+       ``ccii_out`` as it was.
+   * - T3
+     - Short output devices of ``ccii_in`` add a Z offset that is the same
+       at every code, near 5 mV sigma, so z_offset would stay near 18 mV at
+       code 111 with a perfect ``ccii_out``.
+     - serious
+     - The sizer holds the code-independent Z offset terms of ``ccii_in``
+       at 10.6 mV (half of the row's variance) while it searches, and prints
+       its budget against the z_offset bench at codes 001 and 111.
+     - Partly met. No candidate that meets the follower aim meets the
+       hold, and the note says so. At the chosen sizing the budget gives
+       20.8 mV for ``ccii_in``. The z_offset bench measured 3 sigma of
+       105.3 mV at code 001 and 19.7 mV at code 111, against 105.0 and
+       18.2 mV at the first sizing (``signoff sim`` runs of 2026-12-23).
+       Fitted to the two codes, the floor of ``ccii_in`` is 12.8 mV at the
+       chosen sizing against 10.4 mV at the first.
+   * - T4
+     - The short devices of the plan's run break the half of each alpha
+       bound (0.025 and 0.0164 against 0.015), and centring ``rs`` over the
+       eight corners widens the residue to about +-0.65 R_u(tt).
+     - serious
+     - The sizer centres ``rs`` over every corner of our configuration,
+       holds both halves while it searches, and takes the point with the
+       most alpha margin that meets every binding row where none meets
+       both. Its mismatch line is fitted to two alpha_mc runs.
+     - Partly met. The residue spans -0.60 to +0.60 R_u(tt). No candidate
+       that meets the follower aim keeps the alpha error within 0.015 at
+       ss_hot_passives_low. The alpha bench measured 0.0186 there (the
+       sizer 0.0197), and at most 0.0055 at the seven other corners. The
+       alpha_mc bench measured 0.0137 against the half of 0.015 (the
+       fitted line 0.0157).

@@ -28,16 +28,16 @@ Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=
 Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
 Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
 Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=15.528 nf=4 ad=2.25156 as=3.37734 pd=16.688 ps=25.032 nrd=0.018676 nrs=0.018676 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=15.528 nf=4 ad=2.25156 as=3.37734 pd=16.688 ps=25.032 nrd=0.018676 nrs=0.018676 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16.459 nf=4 ad=2.386555 as=3.579832 pd=17.619 ps=26.4285 nrd=0.01762 nrs=0.01762 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16.459 nf=4 ad=2.386555 as=3.579832 pd=17.619 ps=26.4285 nrd=0.01762 nrs=0.01762 sa=0 sb=0 sd=0 mult=1 m=1
 Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
 Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
 Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=21.758955 L=21.758955 mult=1 m=1
-Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=3.397354 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=18.55825 L=18.55825 mult=1 m=1
+Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=2.860763 mult=1 m=1
 Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -49,17 +49,17 @@ Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=
 Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9.069 nf=2 ad=1.315005 as=2.63001 pd=9.649 ps=19.298 nrd=0.031977 nrs=0.031977 sa=0 sb=0 sd=0 mult=1 m=1
 Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
 Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.429 nf=7 ad=5.373949 as=5.373949 pd=39.381714 ps=39.381714 nrd=0.008943 nrs=0.008943 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32.883 nf=7 ad=5.449183 as=5.449183 pd=39.900571 ps=39.900571 nrd=0.008819 nrs=0.008819 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=15.528 nf=4 ad=2.25156 as=3.37734 pd=16.688 ps=25.032 nrd=0.018676 nrs=0.018676 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=15.528 nf=4 ad=2.25156 as=3.37734 pd=16.688 ps=25.032 nrd=0.018676 nrs=0.018676 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16.459 nf=4 ad=2.386555 as=3.579832 pd=17.619 ps=26.4285 nrd=0.01762 nrs=0.01762 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16.459 nf=4 ad=2.386555 as=3.579832 pd=17.619 ps=26.4285 nrd=0.01762 nrs=0.01762 sa=0 sb=0 sd=0 mult=1 m=1
 Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
 Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=36.957 nf=8 ad=5.358765 as=6.698456 pd=39.277 ps=49.09625 nrd=0.007847 nrs=0.007847 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
 Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=21.758955 L=21.758955 mult=1 m=1
-Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=3.397354 mult=1 m=1
-Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8.221 nf=2 ad=1.192045 as=2.38409 pd=8.801 ps=17.602 nrd=0.035276 nrs=0.035276 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=18.55825 L=18.55825 mult=1 m=1
+Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=2.860763 mult=1 m=1
+Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4.115 nf=1 ad=1.19335 as=1.19335 pd=8.81 ps=8.81 nrd=0.070474 nrs=0.070474 sa=0 sb=0 sd=0 mult=1 m=1
 Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=9.239 nf=2 ad=1.339655 as=2.67931 pd=9.819 ps=19.638 nrd=0.031389 nrs=0.031389 sa=0 sb=0 sd=0 mult=1 m=1
 Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.644 nf=1 ad=0.76676 as=0.76676 pd=5.868 ps=5.868 nrd=0.109682 nrs=0.109682 sa=0 sb=0 sd=0 mult=1 m=1
 .ends ccii_in
@@ -119,7 +119,7 @@ Xdiode_vbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.354 nf=7 ad=5.0300
 Xfeed_vbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.354 nf=7 ad=5.030091 as=5.030091 pd=37.010286 ps=37.010286 nrd=0.009554 nrs=0.009554 sa=0 sb=0 sd=0 mult=1 m=1
 Xdiode_vbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.037 nf=1 ad=0.30073 as=0.30073 pd=2.654 ps=2.654 nrd=0.279653 nrs=0.279653 sa=0 sb=0 sd=0 mult=1 m=1
 Xfeed_vbpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
-Xdiode_vbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.005 nf=1 ad=0.58145 as=0.58145 pd=4.59 ps=4.59 nrd=0.144638 nrs=0.144638 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.932 nf=1 ad=0.56028 as=0.56028 pd=4.444 ps=4.444 nrd=0.150104 nrs=0.150104 sa=0 sb=0 sd=0 mult=1 m=1
 .ends bias
 
 .subckt cmfb zp zn vcm vbp vdd vss
@@ -148,9 +148,9 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 Xbias ibias vbnc vbp vbpc vdd vss bias
 Xccii_in yp yn xp xn xp xn zin_p zin_n ibias vbnc vbp vbpc vdd vss ccii_in
 Xrx xp xn vss sky130_fd_pr__res_high_po W=1.41 L=33.529628 mult=1 m=1
-Xrs_p zin_p ladder_p vss sky130_fd_pr__res_high_po W=1.41 L=6.316195 mult=1 m=1
+Xrs_p zin_p ladder_p vss sky130_fd_pr__res_high_po W=1.41 L=4.83598 mult=1 m=1
 Xcdn_p ladder_p o1p vcm c2 c1 c0 cb2 cb1 cb0 vdd vss cdn
-Xrs_n zin_n ladder_n vss sky130_fd_pr__res_high_po W=1.41 L=6.316195 mult=1 m=1
+Xrs_n zin_n ladder_n vss sky130_fd_pr__res_high_po W=1.41 L=4.83598 mult=1 m=1
 Xcdn_n ladder_n o1n vcm c2 c1 c0 cb2 cb1 cb0 vdd vss cdn
 Xccii_out vcm vcm o1p o1n o1p o1n zp zn ibias vbnc vbp vbpc vdd vss ccii_out
 Xcmfb zp zn vcm vbp vdd vss cmfb

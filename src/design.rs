@@ -3,6 +3,7 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::error::{Error, Result};
+use crate::gmid;
 use crate::pdk;
 
 /// Our own choices for the design, as `designs/*.toml` gives them.
@@ -20,6 +21,53 @@ pub struct Design {
     pub cmfb: CmfbChoice,
     pub inverter: InverterChoice,
     pub cdn: LadderChoice,
+    #[serde(default)]
+    pub alpha_mismatch_run: Vec<MismatchRun>,
+    #[serde(default)]
+    pub z_offset_run: Vec<OffsetRun>,
+}
+
+/// A z_offset bench run on the schematic at one output sizing of ccii_in,
+/// against which the sizer holds its Z offset budget.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct OffsetRun {
+    pub sink_l: f64,
+    pub source_l: f64,
+    pub quiescent: f64,
+    /// Sigma of vos_y over the samples at code 001, V, as the bench printed it.
+    pub sigma_001: f64,
+    /// The same at code 111.
+    pub sigma_111: f64,
+    pub run: String,
+}
+
+impl OffsetRun {
+    pub fn output(&self, choice: &CciiChoice) -> OutputPoint {
+        choice.output_at(self.sink_l, self.source_l, self.quiescent)
+    }
+}
+
+/// An alpha_mc bench run on the schematic at one output sizing of ccii_in,
+/// to which the sizer fits its alpha mismatch line.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct MismatchRun {
+    pub sink_l: f64,
+    pub source_l: f64,
+    pub quiescent: f64,
+    /// Sigma of alpha over the samples at code 111, as the bench printed it.
+    pub sigma: f64,
+    /// Whether the line is fitted to this run, or only held against it.
+    pub fit: bool,
+    /// The run that measured it.
+    pub run: String,
+}
+
+impl MismatchRun {
+    pub fn output(&self, choice: &CciiChoice) -> OutputPoint {
+        choice.output_at(self.sink_l, self.source_l, self.quiescent)
+    }
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -94,6 +142,40 @@ pub struct Roles {
     pub cascode_margin: f64,
 }
 
+/// An output device of a CCII: gm/ID at tt, and L in um where the design
+/// file fixes it rather than the search.
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Output {
+    pub gm_id: f64,
+    #[serde(default)]
+    pub l: Option<f64>,
+}
+
+/// The lengths and currents among which the sizer chooses the output
+/// devices of a CCII.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct OutputSearch {
+    /// Sink lengths, um, each a table length.
+    pub sink_l: Vec<f64>,
+    /// Source lengths, um, each a table length.
+    pub source_l: Vec<f64>,
+    /// Quiescent currents of each output and copy device, A.
+    pub quiescent: Vec<f64>,
+    /// Largest three sigma of the code-independent Z offset terms of this
+    /// CCII, referred to Y, V.
+    pub z_offset: f64,
+}
+
+/// One sizing of the output devices: both roles and the quiescent current.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OutputPoint {
+    pub sink: Role,
+    pub source: Role,
+    pub quiescent: f64,
+}
+
 /// Currents and output devices of one CCII; the roles give the rest.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -102,12 +184,16 @@ pub struct CciiChoice {
     pub tail: f64,
     /// Current of each folded branch, A.
     pub branch: f64,
-    /// Quiescent current of each output and copy device, A.
-    pub quiescent: f64,
+    /// Quiescent current of each output and copy device, A, where the
+    /// design file fixes it.
+    #[serde(default)]
+    pub quiescent: Option<f64>,
     /// Output source over its replica, in current.
     pub replica_ratio: u32,
-    pub sink: Role,
-    pub source: Role,
+    pub sink: Output,
+    pub source: Output,
+    #[serde(default)]
+    pub search: Option<OutputSearch>,
     /// Coupling capacitor to the PMOS source gate, F.
     pub coupling: f64,
     /// Bias resistor of the PMOS source gate, Ohm.
@@ -125,6 +211,109 @@ pub struct CciiChoice {
     /// Mirror load role where it differs from the shared one.
     #[serde(default)]
     pub load: Option<Role>,
+}
+
+impl CciiChoice {
+    /// The output sizing that the design file fixes, or None under a search.
+    pub fn fixed_output(&self) -> Option<OutputPoint> {
+        Some(OutputPoint {
+            sink: Role {
+                gm_id: self.sink.gm_id,
+                l: self.sink.l?,
+            },
+            source: Role {
+                gm_id: self.source.gm_id,
+                l: self.source.l?,
+            },
+            quiescent: self.quiescent?,
+        })
+    }
+
+    /// Every output sizing that the sizer may take, in the order of the
+    /// search lists.
+    pub fn outputs(&self) -> Vec<OutputPoint> {
+        let Some(search) = &self.search else {
+            return self.fixed_output().into_iter().collect();
+        };
+        let mut points = Vec::new();
+        for &sink_l in &search.sink_l {
+            for &source_l in &search.source_l {
+                for &quiescent in &search.quiescent {
+                    points.push(self.output_at(sink_l, source_l, quiescent));
+                }
+            }
+        }
+        points
+    }
+
+    /// The output devices at the given lengths, um, and current, A, with
+    /// this CCII's gm/ID.
+    pub fn output_at(&self, sink_l: f64, source_l: f64, quiescent: f64) -> OutputPoint {
+        OutputPoint {
+            sink: Role {
+                gm_id: self.sink.gm_id,
+                l: sink_l,
+            },
+            source: Role {
+                gm_id: self.source.gm_id,
+                l: source_l,
+            },
+            quiescent,
+        }
+    }
+
+    /// Either the design file fixes every output figure or a search gives
+    /// them all.
+    fn check_output(&self, name: &str) -> std::result::Result<(), String> {
+        let fixed = [
+            ("sink.l", self.sink.l),
+            ("source.l", self.source.l),
+            ("quiescent", self.quiescent),
+        ];
+        for (key, value) in fixed {
+            if let Some(value) = value.filter(|v| !(*v > 0.0)) {
+                return Err(format!("{name}.{key} must be above 0, not {value}"));
+            }
+        }
+        let Some(search) = &self.search else {
+            if let Some((key, _)) = fixed.iter().find(|(_, value)| value.is_none()) {
+                return Err(format!("{name}.{key} is missing and {name}.search is not given"));
+            }
+            return Ok(());
+        };
+        if let Some((key, _)) = fixed.iter().find(|(_, value)| value.is_some()) {
+            return Err(format!(
+                "{name}.{key} is chosen by {name}.search, so it may not be given"
+            ));
+        }
+        for (key, lengths) in [("sink_l", &search.sink_l), ("source_l", &search.source_l)] {
+            if lengths.is_empty() {
+                return Err(format!("{name}.search.{key} is empty"));
+            }
+            if let Some(length) = lengths
+                .iter()
+                .find(|l| !gmid::LENGTHS.iter().any(|table| (*table - **l).abs() < 1e-9))
+            {
+                return Err(format!(
+                    "{name}.search.{key} holds {length} um, which is not a table length ({:?})",
+                    gmid::LENGTHS
+                ));
+            }
+        }
+        if search.quiescent.is_empty() {
+            return Err(format!("{name}.search.quiescent is empty"));
+        }
+        if let Some(current) = search.quiescent.iter().find(|c| !(**c > 0.0)) {
+            return Err(format!("{name}.search.quiescent must be above 0, not {current}"));
+        }
+        if !(search.z_offset > 0.0) {
+            return Err(format!(
+                "{name}.search.z_offset must be above 0, not {}",
+                search.z_offset
+            ));
+        }
+        Ok(())
+    }
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -188,23 +377,23 @@ impl Design {
             ("roles.cascode_n", self.roles.cascode_n),
             ("roles.cascode_p", self.roles.cascode_p),
             ("roles.load_p", self.roles.load_p),
-            ("ccii_in.sink", self.ccii_in.sink),
-            ("ccii_in.source", self.ccii_in.source),
-            ("ccii_out.sink", self.ccii_out.sink),
-            ("ccii_out.source", self.ccii_out.source),
         ];
         for (name, role) in roles {
             positive.push((name, role.gm_id));
             positive.push((name, role.l));
         }
+        positive.push(("ccii_in.sink", self.ccii_in.sink.gm_id));
+        positive.push(("ccii_in.source", self.ccii_in.source.gm_id));
+        positive.push(("ccii_out.sink", self.ccii_out.sink.gm_id));
+        positive.push(("ccii_out.source", self.ccii_out.source.gm_id));
+        if self.ccii_out.search.is_some() {
+            return Err(
+                "ccii_out takes its output devices from the design file, so ccii_out.search may not be given".into(),
+            );
+        }
         for (name, ccii) in [("ccii_in", &self.ccii_in), ("ccii_out", &self.ccii_out)] {
-            for value in [
-                ccii.tail,
-                ccii.branch,
-                ccii.quiescent,
-                ccii.coupling,
-                ccii.bias_resistor,
-            ] {
+            ccii.check_output(name)?;
+            for value in [ccii.tail, ccii.branch, ccii.coupling, ccii.bias_resistor] {
                 positive.push((name, value));
             }
             if ccii.replica_ratio == 0 {
@@ -223,6 +412,16 @@ impl Design {
             }
             if !(ccii.nulling >= 0.0) {
                 return Err(format!("{name}.nulling must not be negative, not {}", ccii.nulling));
+            }
+        }
+        for run in &self.z_offset_run {
+            for value in [run.sink_l, run.source_l, run.quiescent, run.sigma_001, run.sigma_111] {
+                positive.push(("z_offset_run", value));
+            }
+        }
+        for run in &self.alpha_mismatch_run {
+            for value in [run.sink_l, run.source_l, run.quiescent, run.sigma] {
+                positive.push(("alpha_mismatch_run", value));
             }
         }
         for (name, value) in positive {
@@ -295,6 +494,68 @@ mod tests {
         assert!(error.contains("ccii_out.pair_density"), "{error}");
         let text = GOOD.replace("[cmfb]", "pair_density = 0.03\n\n[cmfb]");
         assert_eq!(Design::parse(&text, "test").unwrap().ccii_out.pair_density, Some(0.03));
+    }
+
+    #[test]
+    fn search_lists_every_candidate() {
+        let design = Design::parse(GOOD, "test").unwrap();
+        let search = design.ccii_in.search.as_ref().unwrap();
+        let outputs = design.ccii_in.outputs();
+        assert_eq!(
+            outputs.len(),
+            search.sink_l.len() * search.source_l.len() * search.quiescent.len()
+        );
+        assert_eq!(outputs[0].sink.l, search.sink_l[0]);
+        assert_eq!(outputs[1].quiescent, search.quiescent[1]);
+        assert_eq!(design.ccii_in.fixed_output(), None);
+        assert!(design.ccii_out.fixed_output().is_some());
+    }
+
+    #[test]
+    fn searched_figure_given_as_well_fails() {
+        let text = GOOD.replace("sink = { gm_id = 11.0 }", "sink = { gm_id = 11.0, l = 2.0 }");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("ccii_in.sink.l is chosen by ccii_in.search"), "{error}");
+    }
+
+    #[test]
+    fn search_length_off_the_table_fails() {
+        let text = GOOD.replace("sink_l = [0.5, 1.0, 2.0, 4.0]", "sink_l = [0.5, 1.5]");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("holds 1.5 um, which is not a table length"), "{error}");
+        let text = GOOD.replace("sink_l = [0.5, 1.0, 2.0, 4.0]", "sink_l = []");
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("ccii_in.search.sink_l is empty"), "{error}");
+    }
+
+    #[test]
+    fn fixed_output_missing_a_figure_fails() {
+        let text = GOOD.replace("quiescent = 22e-6\n", "");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("ccii_out.quiescent is missing"), "{error}");
+    }
+
+    #[test]
+    fn search_on_ccii_out_fails() {
+        let text = GOOD.replace(
+            "[cmfb]",
+            "[ccii_out.search]\nsink_l = [4.0]\nsource_l = [4.0]\nquiescent = [22e-6]\nz_offset = 0.01\n\n[cmfb]",
+        );
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("ccii_out.search may not be given"), "{error}");
+    }
+
+    #[test]
+    fn garbled_run_fails() {
+        let text = GOOD.replace("sigma = 0.00191", "sigma = \"0.00191x\"");
+        assert_ne!(text, GOOD);
+        assert!(Design::parse(&text, "test").is_err());
+        let text = GOOD.replace("sigma_111 = 0.00606", "sigma_111 = -0.00606");
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("z_offset_run"), "{error}");
     }
 
     #[test]

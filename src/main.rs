@@ -23,13 +23,15 @@ struct Arguments {
     command: Command,
 }
 
-/// The design file, the locked limits and the tables that sizing reads.
+/// The design file, the sign-off configuration with the locked limits that
+/// it includes, and the tables that sizing reads.
 #[derive(Args)]
 struct Sources {
     #[arg(long, default_value = "designs/dpccii.toml")]
     design: PathBuf,
-    #[arg(long, default_value = "signoff/dpccii.limits.toml")]
-    limits: PathBuf,
+    /// Its includes are paths from the working folder, as in signoff
+    #[arg(long, default_value = "signoff/dpccii.toml")]
+    configuration: PathBuf,
     #[arg(long, default_value = "build/gmid")]
     tables: PathBuf,
 }
@@ -51,6 +53,10 @@ enum Command {
         /// Record of bench runs and design attempts that the report copies
         #[arg(long)]
         record: Option<PathBuf>,
+        /// Output devices of ccii_in as SINK_L,SOURCE_L,QUIESCENT (um, um, A),
+        /// for a study of one point in place of the search
+        #[arg(long, value_delimiter = ',')]
+        output: Option<Vec<f64>>,
     },
     /// Hold an ngspice operating point of the sized block against the predictions
     Predictions {
@@ -155,10 +161,27 @@ enum Command {
 
 /// The sized design with the limits and passives that it was sized from.
 fn size(sources: &Sources) -> captune_sizer::error::Result<(Sizing, Limits, Passives)> {
+    size_output(sources, None)
+}
+
+/// The same with the output devices of ccii_in at a given sizing.
+fn size_output(sources: &Sources, output: Option<&[f64]>) -> captune_sizer::error::Result<(Sizing, Limits, Passives)> {
     let design = Design::load(&sources.design)?;
-    let limits = Limits::load(&sources.limits)?;
+    let limits = Limits::load(&sources.configuration)?;
     let passives = Passives::load(&gmid::passives::path(&sources.tables))?;
-    let sizing = sizing::size(&design, &limits, &mut Tables::new(&sources.tables), &passives)?;
+    let mut tables = Tables::new(&sources.tables);
+    let sizing = match output {
+        None => sizing::size(&design, &limits, &mut tables, &passives)?,
+        Some(&[sink_l, source_l, quiescent]) => {
+            let output = design.ccii_in.output_at(sink_l, source_l, quiescent);
+            sizing::size_at(&design, &limits, &mut tables, &passives, &output)?
+        }
+        Some(values) => {
+            return Err(Error::Design(format!(
+                "--output takes SINK_L,SOURCE_L,QUIESCENT, not {values:?}"
+            )))
+        }
+    };
     Ok((sizing, limits, passives))
 }
 
@@ -170,8 +193,9 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
             report,
             run,
             record,
+            output,
         } => {
-            let (sizing, limits, passives) = size(&sources)?;
+            let (sizing, limits, passives) = size_output(&sources, output.as_deref())?;
             let source = sources.design.display().to_string();
             let schematics = build::SCHEMATICS
                 .iter()
@@ -349,7 +373,7 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
         }
         Command::Window { sources } => {
             let design = Design::load(&sources.design)?;
-            let limits = Limits::load(&sources.limits)?;
+            let limits = Limits::load(&sources.configuration)?;
             let mut tables = Tables::new(&sources.tables);
             let sinks = window::sinks(&mut tables, &design)?;
             let windows = window::windows(&mut tables, &design, &limits)?;

@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::design::Design;
+use crate::design::{Design, Role};
 use crate::error::Result;
 use crate::gmid::{Bias, Device, Given, Tables, DRAIN_VOLTAGES};
 use crate::limits::Limits;
@@ -77,10 +77,19 @@ pub struct Sink {
     pub density: f64,
 }
 
-/// The sinks of ccii_in and ccii_out.
+/// The sinks of ccii_in and ccii_out, every length that a search may take
+/// among them.
 pub fn sinks(tables: &mut Tables, design: &Design) -> Result<Vec<Sink>> {
+    let mut roles: Vec<Role> = Vec::new();
+    for ccii in [&design.ccii_in, &design.ccii_out] {
+        for output in ccii.outputs() {
+            if !roles.contains(&output.sink) {
+                roles.push(output.sink);
+            }
+        }
+    }
     let mut list = Vec::new();
-    for role in [design.ccii_in.sink, design.ccii_out.sink] {
+    for role in roles {
         let bias = Bias {
             l: role.l * 1e-6,
             vds: design.signal.vcm,

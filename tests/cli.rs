@@ -300,3 +300,41 @@ fn size_names_a_missing_record() {
         "tests/cases/no_such_record.md",
     );
 }
+
+#[test]
+fn size_refuses_an_output_of_two_figures() {
+    size_fails_writing_nothing(
+        "size_output_garbled",
+        &["--output", "2,1"],
+        "--output takes SINK_L,SOURCE_L,QUIESCENT",
+    );
+}
+
+#[test]
+fn size_refuses_a_configuration_without_its_include() {
+    size_fails_writing_nothing(
+        "size_no_include",
+        &["--configuration", "tests/cases/configuration_no_include.toml"],
+        "signoff/nofile.toml",
+    );
+}
+
+/// A study point takes the given lengths and current in place of the search.
+#[test]
+fn size_at_a_given_output_writes_those_devices() {
+    let out = run_folder("size_output");
+    let output = tool(&["size", "--output", "1,4,33e-6", "--out", out.to_str().unwrap()])
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let ccii = fs::read_to_string(out.join("netlist/ccii.spice")).unwrap();
+    let body: Vec<&str> = ccii.split(".subckt ccii_out").next().unwrap().lines().collect();
+    let line = |name: &str| {
+        body.iter()
+            .find(|l| l.starts_with(name))
+            .copied()
+            .unwrap_or_else(|| panic!("{name}"))
+    };
+    assert!(line("Xsink_x_p ").contains(" L=1 "), "{}", line("Xsink_x_p "));
+    assert!(line("Xsource_z_n ").contains(" L=4 "), "{}", line("Xsource_z_n "));
+}

@@ -172,7 +172,7 @@ fn ccii_out_takes_its_own_pair_fold_and_load() {
     use captune_sizer::limits::Limits;
 
     let design = Design::load(&Path::new(ROOT).join("tests/cases/ccii_out_overrides.toml")).unwrap();
-    let limits = Limits::load(&Path::new(ROOT).join("signoff/dpccii.limits.toml")).unwrap();
+    let limits = Limits::load(&Path::new(ROOT).join("signoff/dpccii.toml")).unwrap();
     let passives = Passives::load(&passives::path(&tables_folder())).unwrap();
     let sizing = sizing::size(&design, &limits, &mut Tables::new(&tables_folder()), &passives).unwrap();
     let out = &sizing.ccii_out;

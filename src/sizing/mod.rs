@@ -1,6 +1,6 @@
 use crate::cdn;
 use crate::circuit::Circuit;
-use crate::design::{CciiChoice, Design, Role};
+use crate::design::{CciiChoice, Design, OutputPoint, Role};
 use crate::device::{CapMimM3, Device, Nfet01v8, Pfet01v8, ResHighPo, ResXhighPo};
 use crate::dpccii::{self, BiasDevices, CciiDevices, CmfbDevices};
 use crate::error::{Error, Result};
@@ -12,6 +12,7 @@ pub mod budget;
 pub mod check;
 pub mod model;
 pub mod report;
+pub mod search;
 
 pub const NOMINAL_VDD: f64 = 1.8;
 const TYPICAL: (&str, i32) = ("tt", 27);
@@ -69,6 +70,7 @@ pub struct Sized {
 pub struct Ccii {
     pub name: String,
     pub choice: CciiChoice,
+    pub output: OutputPoint,
     pub tail: Sized,
     pub pair: Sized,
     pub fold: Sized,
@@ -103,6 +105,7 @@ pub struct Ladder {
 pub struct Sizing {
     pub design: Design,
     pub corners: Vec<Corner>,
+    pub rows: Rows,
     pub ladder: Ladder,
     pub rx: ResHighPo,
     pub rs: ResHighPo,
@@ -117,6 +120,14 @@ pub struct Sizing {
     pub inverter: (Nfet01v8, Pfet01v8),
     pub circuits: Vec<Circuit>,
     pub predictions: Vec<Prediction>,
+    /// The candidates for the output devices of ccii_in, where the design
+    /// file asks for a search.
+    pub search: Option<search::Search>,
+    /// The alpha mismatch line fitted to the bench, where the design file
+    /// gives its runs.
+    pub mismatch_fit: Option<search::MismatchFit>,
+    /// The Z offset budget against each z_offset run of the design file.
+    pub offset_runs: Vec<search::OffsetComparison>,
 }
 
 impl Sizing {
@@ -242,6 +253,7 @@ impl Sizer<'_> {
         &mut self,
         name: &str,
         choice: &CciiChoice,
+        output: &OutputPoint,
         passives: &Passives,
         compensation: f64,
         rz: f64,
@@ -268,10 +280,10 @@ impl Sizer<'_> {
         let cascode_n = self.by_role(Nfet, roles.cascode_n, choice.branch, 0.4, roles.fold)?;
         let load = self.by_role(Pfet, choice.load.unwrap_or(roles.load_p), choice.branch, 0.3, 0.0)?;
         let cascode_p = self.by_role(Pfet, roles.cascode_p, choice.branch, 0.6, 0.2)?;
-        let sink = self.by_role(Nfet, choice.sink, choice.quiescent, vcm, 0.0)?;
-        let source = self.by_role(Pfet, choice.source, choice.quiescent, 0.3, 0.0)?;
-        let source_cascode = self.by_role(Pfet, roles.cascode_p, choice.quiescent, 1.0, 0.3)?;
-        let replica_current = choice.quiescent / choice.replica_ratio as f64;
+        let sink = self.by_role(Nfet, output.sink, output.quiescent, vcm, 0.0)?;
+        let source = self.by_role(Pfet, output.source, output.quiescent, 0.3, 0.0)?;
+        let source_cascode = self.by_role(Pfet, roles.cascode_p, output.quiescent, 1.0, 0.3)?;
+        let replica_current = output.quiescent / choice.replica_ratio as f64;
         let replica = self.scaled(Pfet, &source, replica_current, 0.3, 0.0)?;
         let replica_cascode = self.scaled(Pfet, &source_cascode, replica_current, 0.9, 0.3)?;
         let replica_feed = self.by_role(Nfet, roles.source_n, replica_current, 0.5, 0.0)?;
@@ -308,6 +320,7 @@ impl Sizer<'_> {
         Ok(Ccii {
             name: name.to_string(),
             choice: choice.clone(),
+            output: *output,
             tail,
             pair,
             fold,
@@ -400,8 +413,46 @@ pub fn passive_corner(corner: &Corner) -> Result<PassiveCorner> {
 }
 
 // WHOLE BLOCK
-pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Sizing> {
-    use gmid::Device::{Nfet, Pfet};
+/// The bounds of the rows that the sizer holds, from the limits.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Rows {
+    pub follower_bw: f64,
+    pub alpha_error: f64,
+    /// Largest magnitude of either bound.
+    pub alpha_mismatch: f64,
+    pub iq: f64,
+    pub z_offset: f64,
+}
+
+impl Rows {
+    pub fn read(limits: &Limits) -> Result<Rows> {
+        let both = |row: &str| -> Result<f64> { Ok(limits.bound(row, true)?.max(-limits.bound(row, false)?)) };
+        Ok(Rows {
+            follower_bw: limits.bound("follower_bw", false)?,
+            alpha_error: limits.bound("alpha_error", true)?,
+            alpha_mismatch: both("alpha_mismatch")?,
+            iq: limits.bound("iq", true)?,
+            z_offset: both("z_offset")?,
+        })
+    }
+}
+
+/// Share of each alpha bound that the schematic may take; the plan keeps
+/// the rest for layout parasitics.
+pub const ALPHA_SHARE: f64 = 0.5;
+
+/// What the output sizing of ccii_in leaves alone.
+struct Common {
+    corners: Vec<Corner>,
+    ladder: Ladder,
+    rx: ResHighPo,
+    rs: ResHighPo,
+    rs_resistance: f64,
+    resistor_factor: Vec<(String, f64)>,
+    ccii_out: Ccii,
+}
+
+fn common(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Common> {
     let corners = limits.corners.clone();
     let ladder = ladder(tables, design, &corners)?;
 
@@ -433,45 +484,168 @@ pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pa
     )?;
     let rs = ResHighPo::new(width, rs_length, 1)?;
 
-    // CCIIS
-    let mut sizer = Sizer { tables, design };
-    let placeholder = model::Compensation::default();
-    let first_in = sizer.ccii(
-        "ccii_in",
-        &design.ccii_in,
-        passives,
-        placeholder.capacitance,
-        placeholder.nulling,
-    )?;
-    let first_out = sizer.ccii(
-        "ccii_out",
-        &design.ccii_out,
-        passives,
-        placeholder.capacitance,
-        placeholder.nulling,
-    )?;
+    // CCII_OUT
+    let output = design
+        .ccii_out
+        .fixed_output()
+        .ok_or_else(|| Error::Design("ccii_out takes its output devices from the design file, not a search".into()))?;
     let draft = Draft {
         design,
         corners: &corners,
         ladder: &ladder,
         factors: &resistor_factor,
     };
-    let compensation_in = model::choose(sizer.tables, &draft, &first_in, model::Load::Follower)?;
-    let compensation_out = model::choose(sizer.tables, &draft, &first_out, model::Load::Ladder)?;
-    let ccii_in = sizer.ccii(
-        "ccii_in",
-        &design.ccii_in,
+    let ccii_out = compensated(
+        tables,
+        design,
         passives,
-        compensation_in.capacitance,
-        compensation_in.nulling,
-    )?;
-    let ccii_out = sizer.ccii(
+        &draft,
         "ccii_out",
-        &design.ccii_out,
-        passives,
-        compensation_out.capacitance,
-        compensation_out.nulling,
+        &output,
+        model::Load::Ladder,
     )?;
+    Ok(Common {
+        corners,
+        ladder,
+        rx,
+        rs,
+        rs_resistance,
+        resistor_factor,
+        ccii_out,
+    })
+}
+
+/// A CCII at one output sizing with the least Cc that holds its load.
+fn compensated(
+    tables: &mut Tables,
+    design: &Design,
+    passives: &Passives,
+    draft: &Draft,
+    name: &str,
+    output: &OutputPoint,
+    load: model::Load,
+) -> Result<Ccii> {
+    let choice = if name == "ccii_in" {
+        &design.ccii_in
+    } else {
+        &design.ccii_out
+    };
+    let mut sizer = Sizer { tables, design };
+    let placeholder = model::Compensation::default();
+    let first = sizer.ccii(
+        name,
+        choice,
+        output,
+        passives,
+        placeholder.capacitance,
+        placeholder.nulling,
+    )?;
+    let compensation = model::choose(sizer.tables, draft, &first, load)?;
+    sizer.ccii(
+        name,
+        choice,
+        output,
+        passives,
+        compensation.capacitance,
+        compensation.nulling,
+    )
+}
+
+/// The block sized from the design file: the output devices of ccii_in as
+/// the design file fixes them, or as its search chooses them.
+pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Sizing> {
+    let common = common(design, limits, tables, passives)?;
+    let parts = common_parts(&common);
+    let rows = Rows::read(limits)?;
+    let fit = search::mismatch_fit(tables, design, passives, &parts, &rows)?;
+    let offset_runs = search::offset_comparisons(tables, design, passives, &parts, &rows)?;
+    let mut sizing = match (&design.ccii_in.search, design.ccii_in.fixed_output()) {
+        (Some(_), _) => search::run(tables, design, passives, &parts, rows, fit)?,
+        (None, Some(output)) => {
+            let mut sizing = at_output(tables, design, passives, &parts, rows, &output)?;
+            sizing.mismatch_fit = fit;
+            sizing
+        }
+        (None, None) => {
+            return Err(Error::Design(
+                "ccii_in has neither fixed output devices nor a search".into(),
+            ))
+        }
+    };
+    sizing.offset_runs = offset_runs;
+    Ok(sizing)
+}
+
+/// The block with the output devices of ccii_in at one given sizing, for a
+/// study of that point; the search is not run.
+pub fn size_at(
+    design: &Design,
+    limits: &Limits,
+    tables: &mut Tables,
+    passives: &Passives,
+    output: &OutputPoint,
+) -> Result<Sizing> {
+    let common = common(design, limits, tables, passives)?;
+    let parts = common_parts(&common);
+    let rows = Rows::read(limits)?;
+    let fit = search::mismatch_fit(tables, design, passives, &parts, &rows)?;
+    let offset_runs = search::offset_comparisons(tables, design, passives, &parts, &rows)?;
+    let mut sizing = at_output(tables, design, passives, &parts, rows, output)?;
+    sizing.mismatch_fit = fit;
+    sizing.offset_runs = offset_runs;
+    Ok(sizing)
+}
+
+/// The parts of the common sizing that a candidate copies.
+pub struct Parts<'a> {
+    corners: &'a [Corner],
+    ladder: &'a Ladder,
+    rx: ResHighPo,
+    rs: ResHighPo,
+    rs_resistance: f64,
+    resistor_factor: &'a [(String, f64)],
+    ccii_out: &'a Ccii,
+}
+
+fn common_parts(common: &Common) -> Parts<'_> {
+    Parts {
+        corners: &common.corners,
+        ladder: &common.ladder,
+        rx: common.rx,
+        rs: common.rs,
+        rs_resistance: common.rs_resistance,
+        resistor_factor: &common.resistor_factor,
+        ccii_out: &common.ccii_out,
+    }
+}
+
+/// The whole block with the output devices of ccii_in at `output`.
+pub(crate) fn at_output(
+    tables: &mut Tables,
+    design: &Design,
+    passives: &Passives,
+    parts: &Parts,
+    rows: Rows,
+    output: &OutputPoint,
+) -> Result<Sizing> {
+    use gmid::Device::{Nfet, Pfet};
+    let draft = Draft {
+        design,
+        corners: parts.corners,
+        ladder: parts.ladder,
+        factors: parts.resistor_factor,
+    };
+    let ccii_in = compensated(
+        tables,
+        design,
+        passives,
+        &draft,
+        "ccii_in",
+        output,
+        model::Load::Follower,
+    )?;
+    let ccii_out = parts.ccii_out.clone();
+    let mut sizer = Sizer { tables, design };
 
     // BIAS
     let roles = &design.roles;
@@ -554,25 +728,26 @@ pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pa
     );
 
     let circuits = vec![
-        cdn::circuit(ladder.unit),
+        cdn::circuit(parts.ladder.unit),
         dpccii::ccii("ccii_in", &ccii_in.devices),
         dpccii::ccii("ccii_out", &ccii_out.devices),
         dpccii::bias(&bias_devices),
         dpccii::cmfb(&cmfb_devices),
         dpccii::inverter(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),
-        dpccii::block(Device::ResHighPo(rx), Device::ResHighPo(rs)),
+        dpccii::block(Device::ResHighPo(parts.rx), Device::ResHighPo(parts.rs)),
     ];
     for circuit in &circuits {
         circuit.check()?;
     }
     let mut sizing = Sizing {
         design: design.clone(),
-        corners,
-        ladder,
-        rx,
-        rs,
-        rs_resistance,
-        resistor_factor,
+        corners: parts.corners.to_vec(),
+        rows,
+        ladder: parts.ladder.clone(),
+        rx: parts.rx,
+        rs: parts.rs,
+        rs_resistance: parts.rs_resistance,
+        resistor_factor: parts.resistor_factor.to_vec(),
         ccii_in,
         ccii_out,
         bias,
@@ -580,6 +755,9 @@ pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pa
         inverter,
         circuits,
         predictions: Vec::new(),
+        search: None,
+        mismatch_fit: None,
+        offset_runs: Vec::new(),
     };
     sizing.predictions = predictions(&sizing);
     Ok(sizing)
@@ -611,6 +789,7 @@ pub fn tail_for_bandwidth(
         let ccii = sizer.ccii(
             "ccii_in",
             &choice,
+            &sizing.ccii_in.output,
             passives,
             placeholder.capacitance,
             placeholder.nulling,

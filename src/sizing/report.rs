@@ -12,15 +12,6 @@ use crate::window::{self, Window};
 
 pub const REPORT: &str = "dpccii_sizing.md";
 
-/// Lower bound of the follower_bw row of the locked limits, Hz.
-const FOLLOWER_ROW: f64 = 40e6;
-/// Half of the 0.03 of the alpha_error and alpha_mismatch rows. The plan
-/// keeps the other half for layout parasitics.
-const ALPHA_SHARE: f64 = 0.015;
-/// Bound of the z_offset row, V.
-const Z_OFFSET_ROW: f64 = 15e-3;
-/// Bound of the iq row, A.
-const IQ_ROW: f64 = 600e-6;
 /// X impedance of ccii_out at 1 MHz, at most this share of this many R_u (finding A3).
 const X_IMPEDANCE_SHARE: f64 = 0.02;
 const X_IMPEDANCE_UNITS: f64 = 2.2;
@@ -330,7 +321,7 @@ fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) -> Result<()> {
             most.corner
         );
     }
-    text += " rs is centred on the residue span over the locked corners (finding A5).";
+    text += " rs is centred on the residue span over every corner of our configuration, ours included (finding A5).";
     note.paragraph(&text);
     Ok(())
 }
@@ -497,7 +488,7 @@ fn follower(
         .find(|l| l.corner == corner)
         .ok_or_else(|| Error::Design(format!("no follower line at {corner}")))?;
     let pair_gm_id = line.stage.gm1 / ccii.pair.current;
-    let tail = super::tail_for_bandwidth(tables, passives, sizing, corner, FOLLOWER_ROW)?;
+    let tail = super::tail_for_bandwidth(tables, passives, sizing, corner, sizing.rows.follower_bw)?;
     let mut text = format!(
         "Finding A2 takes the first stage at {corner}. There the first-stage load C1 is {} pF, the pair runs \
          at gm/ID of {} with {} uA per device, and the follower reaches {} MHz with {} dB of peaking.",
@@ -507,7 +498,7 @@ fn follower(
         fixed(line.response.bandwidth * 1e-6, 1),
         fixed(line.response.peaking_db, 2)
     );
-    let row = plain(FOLLOWER_ROW * 1e-6);
+    let row = plain(sizing.rows.follower_bw * 1e-6);
     let design_tail = plain(sizing.design.ccii_in.tail * 1e6);
     text += &match tail {
         Some(needed) => format!(
@@ -522,6 +513,118 @@ fn follower(
     };
     note.paragraph(&text);
     Ok(())
+}
+
+// SEARCH
+fn search(note: &mut Note, sizing: &Sizing) {
+    let Some(search) = &sizing.search else {
+        return;
+    };
+    let rows = &sizing.rows;
+    let ccii = &sizing.ccii_in;
+    note.heading("Output devices of ccii_in");
+    note.paragraph(&format!(
+        "The sinks and sources of ccii_in load its first-stage output, the sinks directly and the sources through \
+         the coupling capacitor, so their lengths and current set the follower's speed. The sizer sizes the whole \
+         block at every candidate below, each with the least Cc that holds its peaking and phase margin, and takes \
+         the figures of its models at every corner. It aims at {} MHz with at most {} dB of peaking, and holds \
+         half of each alpha bound ({} and {}), the code-independent Z offset terms of ccii_in at {} mV and the {} \
+         uA of the iq row. The sinks run at gm/ID of {} and the sources at {}, at tt.",
+        plain(search.aim.0 * 1e-6),
+        plain(search.aim.1),
+        plain(super::ALPHA_SHARE * rows.alpha_error),
+        plain(super::ALPHA_SHARE * rows.alpha_mismatch),
+        plain(search.z_offset_hold * 1e3),
+        plain(rows.iq * 1e6),
+        plain(ccii.output.sink.gm_id),
+        plain(ccii.output.source.gm_id),
+    ));
+    let chosen = &search.candidates[search.chosen];
+    let point = format!(
+        "sinks at L = {} um, sources at L = {} um and {} uA, with Cc = {}",
+        plain(ccii.output.sink.l),
+        plain(ccii.output.source.l),
+        plain(ccii.output.quiescent * 1e6),
+        farads(ccii.compensation)
+    );
+    if search.meets_every_aim {
+        note.paragraph(&format!(
+            "The sizer took {point}. Of the candidates that meet every aim it has the most alpha margin."
+        ));
+    } else {
+        note.paragraph(&format!(
+            "No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took \
+             {point}, which has the most alpha margin of the candidates that meet the binding rows in the models. \
+             It misses {}.",
+            listing(&chosen.misses)
+        ));
+    }
+    let margin = chosen
+        .figures
+        .as_ref()
+        .map(|f| f.alpha_margin(rows))
+        .unwrap_or(f64::NAN);
+    let table: Vec<Vec<String>> = search
+        .candidates
+        .iter()
+        .enumerate()
+        .map(|(index, candidate)| {
+            let mut row = vec![
+                plain(candidate.output.sink.l),
+                plain(candidate.output.source.l),
+                plain(candidate.output.quiescent * 1e6),
+            ];
+            match &candidate.figures {
+                Err(error) => {
+                    row.extend(std::iter::repeat_n(String::new(), 7));
+                    row.push(format!("dropped: {error}"));
+                }
+                Ok(figures) => {
+                    row.extend([
+                        fixed(figures.compensation * 1e12, 2),
+                        format!("{} ({})", fixed(figures.bandwidth.0 * 1e-6, 1), figures.bandwidth.1),
+                        fixed(figures.peaking.0, 2),
+                        format!("{} ({})", fixed(figures.alpha_error.0, 4), figures.alpha_error.1),
+                        fixed(figures.alpha_mismatch, 4),
+                        fixed(figures.z_offset * 1e3, 1),
+                        significant(figures.current * 1e6),
+                    ]);
+                    let outcome = if index == search.chosen {
+                        "chosen".to_string()
+                    } else {
+                        let mut reasons = candidate.binding.clone();
+                        reasons.extend(candidate.misses.iter().cloned());
+                        if reasons.is_empty() || (!search.meets_every_aim && candidate.binding.is_empty()) {
+                            reasons.push(format!(
+                                "alpha margin {} against the chosen {}",
+                                fixed(figures.alpha_margin(rows), 4),
+                                fixed(margin, 4)
+                            ));
+                        }
+                        format!("dropped: {}", reasons.join("; "))
+                    };
+                    row.push(outcome);
+                }
+            }
+            row
+        })
+        .collect();
+    note.table(
+        &[
+            "Sink L (um)",
+            "Source L (um)",
+            "Current (uA)",
+            "Cc (pF)",
+            "Follower, worst (MHz)",
+            "Peaking, worst (dB)",
+            "Alpha error, worst",
+            "Alpha mismatch",
+            "Z offset of ccii_in (mV)",
+            "Current at tt (uA)",
+            "Outcome",
+        ],
+        &table,
+    );
 }
 
 // CCII_OUT
@@ -638,8 +741,9 @@ fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) -> Result<()
 }
 
 // ALPHA
-fn alpha(note: &mut Note, lines: &[AlphaLine], mismatch: &MismatchBudget) {
-    let share = plain(ALPHA_SHARE);
+fn alpha(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &MismatchBudget) {
+    let limit = super::ALPHA_SHARE * sizing.rows.alpha_error;
+    let share = plain(limit);
     note.heading("Alpha budget");
     note.paragraph(&format!(
         "We plan for half of the bound of each alpha row, {share}, and leave the rest to layout parasitics. The \
@@ -656,7 +760,7 @@ fn alpha(note: &mut Note, lines: &[AlphaLine], mismatch: &MismatchBudget) {
                 significant(line.x_out),
                 significant(line.x_in),
                 significant(line.total),
-                yes(line.total <= ALPHA_SHARE),
+                yes(line.total <= limit),
             ]
         })
         .collect();
@@ -675,7 +779,7 @@ fn alpha(note: &mut Note, lines: &[AlphaLine], mismatch: &MismatchBudget) {
     );
     let over: Vec<String> = lines
         .iter()
-        .filter(|l| l.total > ALPHA_SHARE)
+        .filter(|l| l.total > limit)
         .map(|l| format!("{} ({})", l.corner, significant(l.total)))
         .collect();
     if over.is_empty() {
@@ -684,6 +788,8 @@ fn alpha(note: &mut Note, lines: &[AlphaLine], mismatch: &MismatchBudget) {
         note.paragraph(&format!("The systematic total exceeds {share} at {}.", listing(&over)));
     }
 
+    let limit = super::ALPHA_SHARE * sizing.rows.alpha_mismatch;
+    let share = plain(limit);
     note.paragraph("The mismatch lines are three sigma at code 111 and tt, and add in RSS.");
     let rows = vec![
         vec!["Ladder units".to_string(), significant(mismatch.ladder)],
@@ -692,19 +798,76 @@ fn alpha(note: &mut Note, lines: &[AlphaLine], mismatch: &MismatchBudget) {
         vec!["RSS".to_string(), significant(mismatch.total)],
     ];
     note.table(&["Source", "3 sigma"], &rows);
-    if mismatch.total <= ALPHA_SHARE {
+    let typical = lines.iter().find(|l| l.corner == "tt").map_or(0.0, |l| l.total);
+    let Some(fit) = &sizing.mismatch_fit else {
+        let figure = typical + mismatch.total;
         note.paragraph(&format!(
-            "The RSS of {} stays within {share}.",
-            significant(mismatch.total)
+            "With the systematic error of {} at tt, which the alpha_mismatch row also carries, the row's figure \
+             comes to {}, {} {share}. The lines are not fitted to a bench, since the design file gives no \
+             alpha_mc runs.",
+            significant(typical),
+            significant(figure),
+            if figure <= limit { "within" } else { "above" }
         ));
-    } else {
-        note.paragraph(&format!("The RSS of {} exceeds {share}.", significant(mismatch.total)));
-    }
+        return;
+    };
+    note.paragraph(
+        "The lines follow the area law, but their constants come from the kit's Vt mismatch alone. We fit them to \
+         two alpha_mc runs on the schematic at two output sizings of ccii_in, and hold the fitted line against any \
+         further run. Three sigma squared is taken as a fixed part for the ladder and ccii_out plus the copy line \
+         of ccii_in squared times a factor.",
+    );
+    let rows: Vec<Vec<String>> = fit
+        .runs
+        .iter()
+        .map(|(run, copy, total)| {
+            vec![
+                plain(run.sink_l),
+                plain(run.source_l),
+                plain(run.quiescent * 1e6),
+                significant(*copy),
+                significant(*total),
+                significant(3.0 * run.sigma),
+                significant(fit.line(*copy)),
+                if run.fit { "fit" } else { "held" }.to_string(),
+                run.run.clone(),
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "Sink L (um)",
+            "Source L (um)",
+            "Current (uA)",
+            "Copy line of ccii_in",
+            "RSS of the lines",
+            "Bench, 3 sigma",
+            "Fitted, 3 sigma",
+            "Use",
+            "Run",
+        ],
+        &rows,
+    );
+    let fitted = fit.line(mismatch.copy_in);
+    let figure = typical + fitted;
+    note.paragraph(&format!(
+        "The fit gives a fixed part of {} and a factor of {} on the copy line of ccii_in, so the copy term of this \
+         sizing is {} against the line's {}. With the systematic error of {} at tt, which the \
+         alpha_mismatch row also carries, the fitted row figure is {}, {} {share}.",
+        significant(fit.others),
+        significant(fit.scale),
+        significant(fit.scale * mismatch.copy_in),
+        significant(mismatch.copy_in),
+        significant(typical),
+        significant(figure),
+        if figure <= limit { "within" } else { "above" }
+    ));
 }
 
 // Z OFFSET
-fn z_offset(note: &mut Note, lines: &[OffsetLine]) {
-    let row = plain(Z_OFFSET_ROW * 1e3);
+fn z_offset(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
+    let bound = sizing.rows.z_offset;
+    let row = plain(bound * 1e3);
     note.heading("Z offset budget");
     note.paragraph(&format!(
         "The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 111. Its four terms add in \
@@ -721,7 +884,7 @@ fn z_offset(note: &mut Note, lines: &[OffsetLine]) {
                 millivolts(line.copy_in),
                 millivolts(line.x_offset_in),
                 millivolts(line.total),
-                yes(line.total <= Z_OFFSET_ROW),
+                yes(line.total <= bound),
             ]
         })
         .collect();
@@ -748,7 +911,7 @@ fn z_offset(note: &mut Note, lines: &[OffsetLine]) {
     }
     let over: Vec<String> = lines
         .iter()
-        .filter(|l| l.total > Z_OFFSET_ROW)
+        .filter(|l| l.total > bound)
         .map(|l| format!("{:03b}", l.code))
         .collect();
     if over.is_empty() {
@@ -757,11 +920,77 @@ fn z_offset(note: &mut Note, lines: &[OffsetLine]) {
         text += &format!(" The RSS exceeds {row} mV at code {}.", listing(&over));
     }
     note.paragraph(text.trim_start());
+    offset_runs(note, sizing);
+}
+
+fn offset_runs(note: &mut Note, sizing: &Sizing) {
+    if sizing.offset_runs.is_empty() {
+        return;
+    }
+    note.subheading("Against the bench");
+    note.paragraph(
+        "The z_offset bench ran on the schematic at these output sizings of ccii_in. We set the budget at each \
+         sizing against three times the sigma that the bench printed at codes 001 and 111.",
+    );
+    let millivolts = |value: f64| fixed(value * 1e3, 1);
+    let mut rows = Vec::new();
+    for comparison in &sizing.offset_runs {
+        let run = &comparison.run;
+        for (line, sigma) in comparison.lines.iter().zip([run.sigma_001, run.sigma_111]) {
+            rows.push(vec![
+                plain(run.sink_l),
+                plain(run.source_l),
+                plain(run.quiescent * 1e6),
+                format!("{:03b}", line.code),
+                millivolts(line.total),
+                millivolts(3.0 * sigma),
+                run.run.clone(),
+            ]);
+        }
+    }
+    note.table(
+        &[
+            "Sink L (um)",
+            "Source L (um)",
+            "Current (uA)",
+            "Code",
+            "Budget (mV)",
+            "Bench, 3 sigma (mV)",
+            "Run",
+        ],
+        &rows,
+    );
+    for comparison in &sizing.offset_runs {
+        let run = &comparison.run;
+        let inner = super::search::OffsetComparison::inner(&comparison.lines[0]);
+        let at = format!(
+            "At sinks of {} um, sources of {} um and {} uA",
+            plain(run.sink_l),
+            plain(run.source_l),
+            plain(run.quiescent * 1e6)
+        );
+        note.paragraph(&match comparison.factors {
+            Some((outer, factor)) => format!(
+                "{at} the two codes put the terms of ccii_out at {} times the budget and those of ccii_in at {} \
+                 times. The code-independent floor of ccii_in is then {} mV against the budget's {} mV.",
+                fixed(outer, 2),
+                fixed(factor, 2),
+                millivolts(factor * inner),
+                millivolts(inner)
+            ),
+            None => format!(
+                "{at} the two codes do not resolve the terms of ccii_out from those of ccii_in, since their \
+                 squares would differ in sign. The budget gives {} mV for ccii_in.",
+                millivolts(inner)
+            ),
+        });
+    }
 }
 
 // CURRENT
-fn current(note: &mut Note, lines: &[(String, f64)]) {
-    let row = plain(IQ_ROW * 1e6);
+fn current(note: &mut Note, sizing: &Sizing, lines: &[(String, f64)]) {
+    let bound = sizing.rows.iq;
+    let row = plain(bound * 1e6);
     note.heading("Current budget");
     note.paragraph(&format!(
         "The current from vdd at tt, with ibias, is summed by part against the {row} uA of the iq row."
@@ -772,17 +1001,17 @@ fn current(note: &mut Note, lines: &[(String, f64)]) {
         .collect();
     note.table(&["Part", "Current (uA)"], &rows);
     if let Some((_, total)) = lines.iter().find(|(part, _)| part == "total") {
-        if *total <= IQ_ROW {
+        if *total <= bound {
             note.paragraph(&format!(
                 "The total of {} uA leaves {} uA of the {row} uA.",
                 significant(total * 1e6),
-                significant((IQ_ROW - total) * 1e6)
+                significant((bound - total) * 1e6)
             ));
         } else {
             note.paragraph(&format!(
                 "The total of {} uA exceeds the {row} uA by {} uA.",
                 significant(total * 1e6),
-                significant((total - IQ_ROW) * 1e6)
+                significant((total - bound) * 1e6)
             ));
         }
     }
@@ -803,17 +1032,19 @@ pub fn text(tables: &mut Tables, passives: &Passives, sizing: &Sizing, limits: &
     note.paragraph(&format!(
         "We sized the DPCCII block from the design file and the locked limits. Every MOS takes its current \
          density from the gm/ID tables at tt and 27 C, and the resistors and capacitors take their lengths and \
-         sides from the passive tables. The models and budgets below are taken at the locked corners {}.",
+         sides from the passive tables. The models and budgets below are taken at the corners of our sign-off \
+         configuration, the locked ones and our own, {}.",
         listing(&corners)
     ));
     devices(&mut note, passives, sizing)?;
     ladder(&mut note, sizing, &alpha_lines)?;
     common_mode(&mut note, sizing, &windows);
     follower(&mut note, tables, passives, sizing, &follower_lines)?;
+    search(&mut note, sizing);
     ccii_out(&mut note, sizing, &ladder_lines)?;
-    alpha(&mut note, &alpha_lines, &mismatch);
-    z_offset(&mut note, &offset_lines);
-    current(&mut note, &current_lines);
+    alpha(&mut note, sizing, &alpha_lines, &mismatch);
+    z_offset(&mut note, sizing, &offset_lines);
+    current(&mut note, sizing, &current_lines);
     note.0 += &format!("This note was generated by `captune_sizer size` in the run of {run}.\n");
     Ok(note.0)
 }
@@ -888,7 +1119,7 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let folder = root.join("build/gmid");
         let design = Design::load(&root.join("designs/dpccii.toml")).unwrap();
-        let limits = Limits::load(&root.join("signoff/dpccii.limits.toml")).unwrap();
+        let limits = Limits::load(&root.join("signoff/dpccii.toml")).unwrap();
         let passives = Passives::load(&gmid::passives::path(&folder)).unwrap();
         let mut tables = Tables::new(&folder);
         let sizing = crate::sizing::size(&design, &limits, &mut tables, &passives).unwrap();
@@ -900,6 +1131,7 @@ mod tests {
             "## Ladder unit and rs",
             "## Common-mode window",
             "## Follower of ccii_in",
+            "## Output devices of ccii_in",
             "## ccii_out at every code",
             "## Alpha budget",
             "## Z offset budget",
@@ -917,6 +1149,13 @@ mod tests {
                 corner.name
             );
         }
+        assert!(text.contains("### Against the bench"));
+        let search = sizing.search.as_ref().unwrap();
+        let outcomes = text
+            .lines()
+            .filter(|l| l.ends_with(" | chosen |") || l.contains("| dropped: "))
+            .count();
+        assert_eq!(outcomes, search.candidates.len());
         assert!(text.trim_end().ends_with("in the run of test run 42."));
         for bad in ["NaN", "| inf", "| -inf"] {
             assert!(!text.contains(bad), "{bad} in {text}");

@@ -19,7 +19,7 @@ pub fn tables_folder() -> PathBuf {
 /// The default design sized on the built tables.
 pub fn sized() -> (Sizing, Tables) {
     let design = Design::load(&Path::new(ROOT).join("designs/dpccii.toml")).unwrap();
-    let limits = Limits::load(&Path::new(ROOT).join("signoff/dpccii.limits.toml")).unwrap();
+    let limits = Limits::load(&Path::new(ROOT).join("signoff/dpccii.toml")).unwrap();
     let passives = Passives::load(&passives::path(&tables_folder())).unwrap();
     let mut tables = Tables::new(&tables_folder());
     let sizing = sizing::size(&design, &limits, &mut tables, &passives).unwrap();

@@ -18,9 +18,11 @@ The block `dpccii` is two CCIIs around two ladders, one ladder for each signal p
 
 Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The pair's X input is a port of its own, `xsp` or `xsn`, which the block ties to X and the loop bench breaks. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink at each Z.
 
-`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, the locked limits and the gm/ID and passive tables, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
+`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, our sign-off configuration `signoff/dpccii.toml` with the locked limits that it includes, and the gm/ID and passive tables. It takes every model and budget at the eight corners of that configuration, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, the search for the output devices of `ccii_in`, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
 
-Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20% at tt and ss_hot.
+The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and 45 degrees of phase margin in its model, and aims at 48 MHz at every corner. It also holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
+
+Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was +13.2%, on the ID of a folded cascode of `ccii_in`, in the test run of 2026-12-23. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20% at tt and ss_hot. In the same test run the model read +8.4% at tt (62.5 against 57.7 MHz) and +15.1% at ss_hot (53.7 against 46.6 MHz).
 
 ### Benches
 
@@ -42,28 +44,28 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | cmfb | vcm_error | cmfb_settle, ours |
 | loop | phase_margin of `ccii_out` alone, X loaded by the ladder at each code | loop, ours |
 
-The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-22 on the schematic gave these worst figures over the seven locked corners, before we added our own corner.
+The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-23 on the schematic gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
-| alpha_error | 0.0084 | ss_hot, code 111 | 0.03 |
-| alpha_mismatch | -0.0036 to 0.0075 | tt, code 111 | +-0.03 |
+| alpha_error | 0.0186 | ss_hot_passives_low, code 111 | 0.03 |
+| alpha_mismatch | -0.0028 to 0.0137 | tt, code 111 | +-0.03 |
 | leakage | 8.6e-10 | ff_hot_low | 1e-3 |
-| follower_bw | 24.9 MHz, missed at every corner | ss_hot | 40 MHz |
-| hd3 | -46.4 dBc | fs_hot, code 111 | -45 dBc |
-| hd3_off | -114 dBc | ss_hot | -45 dBc |
-| iq | 480 uA | fs_hot | 600 uA |
+| follower_bw | 46.1 MHz | ss_hot | 40 MHz |
+| hd3 | -47.0 dBc | ss_hot_passives_low, code 111 | -45 dBc |
+| hd3_off | -114 dBc | ss_hot_passives_low | -45 dBc |
+| iq | 482 uA | fs_hot | 600 uA |
 | iq_spread | 0.0006 | ff_hot_low | 0.05 |
 | x_offset | -7.5 to 7.6 mV | tt | +-15 mV |
-| z_offset | -108 to 102 mV, missed | tt, code 001 | +-15 mV |
-| settling | 3.7e-4 | fs_hot, code 100 | 0.01 |
+| z_offset | -108 to 103 mV, missed | tt, code 001 | +-15 mV |
+| settling | 5.9e-5 | fs_hot, code 001 | 0.01 |
 | loop | 50.9 degrees | fs_hot, code 000 | 45 degrees |
-| cmfb_settle | 0.72 mV | fs_hot | 1 mV |
-| x_resistance, stretch | 2.5 Ohm | ff_hot_low | 100 Ohm |
-| alpha_drift, stretch | 0.0166, missed | ss_cold | 0.01 |
-| hd3_lowf, stretch | -57.5 dBc | fs_hot | -45 dBc |
+| cmfb_settle | 0.51 mV | fs_hot | 1 mV |
+| x_resistance, stretch | 2.4 Ohm | ff_hot_low | 100 Ohm |
+| alpha_drift, stretch | 0.0162, missed | ss_cold | 0.01 |
+| hd3_lowf, stretch | -49.9 dBc | ss_hot_passives_low | -45 dBc |
 
-The follower misses because the X node, with 1 pF, the pair's gate and `rx`/2, and the output stage's gm set its bandwidth. The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. Both rows stay open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried.
+The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. The row stays open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried. The follower and hd3 rows are met since the sizer chose shorter output devices for `ccii_in` (follower_bw attempt 2 there). That costs alpha margin. The alpha error at ss_hot_passives_low is 0.0186, above the half of 0.03 that the plan keeps for layout, and alpha_mismatch nearly doubled to 0.0137.
 
 ### Characterisation
 

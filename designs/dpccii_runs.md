@@ -1,8 +1,23 @@
 We compare the sizer's figures with the benches on the schematic here, and we mend a row that the schematic misses in the design file and record each attempt, with the runs that measured it. `captune_sizer size` copies this record into the sizing note.
 
-### The alpha line at ss_hot
+### The alpha line at every corner
 
-The sizer's systematic alpha budget at ss_hot and code 111 sums to 0.0085, of which the Z copy after `rs` gives 0.0080 (finding A5). The alpha bench with Y driven measured an error of 0.0084 there on the schematic, in the `signoff run` of 2026-12-22, so the two differ by 0.0001.
+The sizer's systematic alpha budget at code 111 is held against the alpha bench with Y driven. At the first sizing, with `rs` centred on the seven locked corners, the budget summed to 0.0085 at ss_hot, of which the Z copy after `rs` gave 0.0080 (finding A5), and the bench measured 0.0084 there in the `signoff run` of 2026-12-22.
+
+At the sizing of follower_bw attempt 2 below, with `rs` centred on all eight corners of our configuration, the `signoff run` of 2026-12-23 measured these errors on the schematic.
+
+| Corner | Sizer | Bench |
+|---|---|---|
+| tt | 0.0051 | 0.0045 |
+| ss_hot | 0.0059 | 0.0047 |
+| ff_cold | 0.0066 | 0.0051 |
+| sf_cold | 0.0072 | 0.0055 |
+| fs_hot | 0.0046 | 0.0033 |
+| ss_cold | 0.0024 | 0.0014 |
+| ff_hot_low | 0.0027 | 0.0009 |
+| ss_hot_passives_low | 0.0197 | 0.0186 |
+
+The sizer reads 0.0006 to 0.0017 above the bench at every corner, so it does not hide an error.
 
 ### cmfb_settle, attempt 1
 
@@ -15,6 +30,28 @@ We replaced it by an error amplifier. The `vcm` sides now load the mirror of the
 With a nulling resistor of 1/gm_out in series with the Miller capacitor of `ccii_in`, the follower bench on the schematic measured 25.4 MHz at ss_hot and 27.6 MHz at fs_hot against 40 MHz (runs of 2026-12-22). In the sizer's model neither a larger tail (up to 200 uA) nor a larger output current (up to 60 uA) reached 40 MHz at ss_hot, because the X node with 1 pF, the pair's gate and `rx`/2 and the output stage's gm set the limit. A larger nulling resistor moves the zero of the Miller path into the left half plane and lets a smaller Cc hold the peaking. At 8/gm_out the sizer chose 0.56 pF, and the follower bench measured 43.5 MHz at tt, 36.6 MHz at ss_hot, 33.4 MHz at fs_hot and 37.4 MHz at ff_hot_low (runs of 2026-12-22).
 
 The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.25 to 0.43 of the code 111 step at code 111 on every corner, against 0.01, where the design with 1/gm_out had rung at 8e-6 at tt. Above the zero the compensation branch is a plain resistor, so the loop gain stops falling and the poles that the two-node model leaves out (the folding nodes, the mirror and the coupled source gate) take the phase. The sizer's model showed no peaking even with X unloaded. We went back to 1/gm_out, and the row stays missed. The model needs the first stage's inner poles before the nulling resistor can be used as a lever.
+
+### follower_bw, attempt 2
+
+The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and 45 degrees in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
+
+No candidate met the follower aim with both alpha halves. Every one that reached 48 MHz in the model kept an alpha error of 0.0175 or more at ss_hot_passives_low, and the Z offset hold as well. The sizer took the candidate with the most alpha margin among those that meet the binding rows in its models. That is sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF, whose model gives 49.5 MHz at worst, an alpha error of 0.0197 and a fitted alpha_mismatch of 0.0157. The sizing note lists all 96 candidates and why each was dropped.
+
+The `signoff run` of 2026-12-23 on the schematic of that sizing measured the following.
+
+| Row | First sizing (runs of 2026-12-22) | Attempt 2 | Bound |
+|---|---|---|---|
+| follower_bw, worst | 24.6 MHz at ss_hot_passives_low | 46.1 MHz at ss_hot | at least 40 MHz |
+| hd3 at ss_hot_passives_low, code 111 | -44.5 dBc | -47.0 dBc | at most -45 dBc |
+| alpha_error, worst | 0.020 at ss_hot_passives_low | 0.0186 at ss_hot_passives_low | 0.03 |
+| alpha_mismatch | 0.0075 | 0.0137 | 0.03 |
+| iq, worst | 486 uA | 482 uA at fs_hot | 600 uA |
+| settling, worst | 3.7e-4 | 5.9e-5 at fs_hot, code 001 | 0.01 |
+| loop, least | 50.9 degrees | 50.9 degrees at fs_hot, code 000 | 45 degrees |
+| cmfb_settle, worst | 0.72 mV | 0.51 mV at fs_hot | 1 mV |
+| z_offset at code 001 | 108 mV | 108 mV | 15 mV |
+
+The follower row and the hd3 row are met at every corner. The cost is in the alpha rows. The alpha error at ss_hot_passives_low stays above the half of 0.015 that the plan keeps for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch nearly doubled and stays within its half. The z_offset bench (`signoff sim` runs of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.1 mV at code 001 and 6.55 mV at code 111, against 35.0 and 6.06 mV at the first sizing, so the shorter devices added about 2.5 mV sigma that is the same at every code.
 
 ### loop, attempt 1
 
