@@ -51,7 +51,7 @@ The `signoff run` of 2026-12-23 on the schematic of that sizing measured the fol
 | cmfb_settle, worst | 0.72 mV | 0.51 mV at fs_hot | 1 mV |
 | z_offset at code 001 | 108 mV | 108 mV | 15 mV |
 
-The follower row and the hd3 row are met at every corner. The cost is in the alpha rows. The alpha error at ss_hot_passives_low stays above the half of 0.015 that the plan keeps for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch nearly doubled and stays within its half. The z_offset bench (`signoff sim` runs of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.1 mV at code 001 and 6.55 mV at code 111, against 35.0 and 6.06 mV at the first sizing, so the shorter devices added about 2.5 mV sigma that is the same at every code.
+The follower row and the hd3 row are met at every corner. The cost is in the alpha rows. The alpha error at ss_hot_passives_low stays above 0.015, the half of its bound that the plan keeps clear for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch nearly doubled and stays within its half. The z_offset bench (`signoff sim` runs of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.1 mV at code 001 and 6.55 mV at code 111, against 35.0 and 6.06 mV at the first sizing, so the shorter devices added about 2.5 mV sigma that is the same at every code.
 
 ### loop, attempt 1
 
