@@ -1,6 +1,6 @@
 # DPCCII sizing
 
-We sized the DPCCII block from the design file and the locked limits. Every MOS takes its current density from the gm/ID tables at tt and 27 C, and the resistors and capacitors take their lengths and sides from the passive tables. The models and budgets below are taken at the locked corners tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold and ff_hot_low.
+We sized the DPCCII block from the design file and the locked limits. Every MOS takes its current density from the gm/ID tables at tt and 27 C, and the resistors and capacitors take their lengths and sides from the passive tables. The models and budgets below are taken at the corners of our sign-off configuration, the locked ones and our own, tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low and ss_hot_passives_low.
 
 ## Devices
 
@@ -21,13 +21,13 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 | load_x_p | pfet_01v8 | 9.069 | 1 | 2 | 1 | 10.0 | 100 | 10.0 | 174 |
 | load_cascode_y_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
 | load_cascode_x_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| sink_x_p | nfet_01v8 | 32.429 | 4 | 7 | 1 | 30.0 | 330 | 11.0 | 160 |
-| sink_z_p | nfet_01v8 | 32.429 | 4 | 7 | 1 | 30.0 | 330 | 11.0 | 160 |
-| source_x_p | pfet_01v8 | 32.883 | 2 | 7 | 1 | 30.0 | 240 | 8.0 | 210 |
-| source_z_p | pfet_01v8 | 32.883 | 2 | 7 | 1 | 30.0 | 240 | 8.0 | 210 |
+| sink_x_p | nfet_01v8 | 15.528 | 2 | 4 | 1 | 30.0 | 330 | 11.0 | 166 |
+| sink_z_p | nfet_01v8 | 15.528 | 2 | 4 | 1 | 30.0 | 330 | 11.0 | 166 |
+| source_x_p | pfet_01v8 | 16.459 | 1 | 4 | 1 | 30.0 | 240 | 8.0 | 218 |
+| source_z_p | pfet_01v8 | 16.459 | 1 | 4 | 1 | 30.0 | 240 | 8.0 | 218 |
 | source_cascode_x_p | pfet_01v8 | 36.957 | 0.5 | 8 | 1 | 30.0 | 420 | 14.0 | 118 |
 | source_cascode_z_p | pfet_01v8 | 36.957 | 0.5 | 8 | 1 | 30.0 | 420 | 14.0 | 118 |
-| replica | pfet_01v8 | 8.221 | 2 | 2 | 1 | 7.50 | 60.0 | 8.0 | 210 |
+| replica | pfet_01v8 | 4.115 | 1 | 1 | 1 | 7.50 | 60.0 | 8.0 | 218 |
 | replica_cascode | pfet_01v8 | 9.239 | 0.5 | 2 | 1 | 7.50 | 105 | 14.0 | 118 |
 | replica_feed | nfet_01v8 | 2.644 | 1 | 1 | 1 | 7.50 | 90.0 | 12.0 | 139 |
 
@@ -66,7 +66,7 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 | feed_vbnc | pfet_01v8 | 30.354 | 0.5 | 7 | 1 | 10.0 | 161 | 16.1 | 84 |
 | diode_vbnc | nfet_01v8 | 1.037 | 2 | 1 | 1 | 10.0 | 46.7 | 4.7 | 335 |
 | feed_vbpc | nfet_01v8 | 3.476 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
-| diode_vbpc | pfet_01v8 | 2.005 | 1 | 1 | 1 | 10.0 | 50.6 | 5.1 | 338 |
+| diode_vbpc | pfet_01v8 | 1.932 | 1 | 1 | 1 | 10.0 | 49.6 | 5.0 | 344 |
 
 ### cmfb
 
@@ -116,11 +116,11 @@ The resistors and capacitors take their lengths and sides from the passive table
 | Part | Cell | Device | W (um) | L (um) | Value at tt |
 |---|---|---|---|---|---|
 | rx | dpccii | res_high_po | 1.41 | 33.53 | 8.00 kOhm |
-| rs | dpccii | res_high_po | 1.41 | 6.316 | 1.73 kOhm |
+| rs | dpccii | res_high_po | 1.41 | 4.836 | 1.39 kOhm |
 | coupling | ccii_in | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_in | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_in | cap_mim_m3_1 | 21.759 | 21.759 | 960 fF |
-| nulling resistor | ccii_in | res_high_po | 0.69 | 3.397 | 2.13 kOhm |
+| Cc | ccii_in | cap_mim_m3_1 | 18.558 | 18.558 | 700 fF |
+| nulling resistor | ccii_in | res_high_po | 0.69 | 2.861 | 1.87 kOhm |
 | coupling | ccii_out | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_out | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
 | Cc | ccii_out | cap_mim_m3_1 | 38.581 | 38.581 | 3.00 pF |
@@ -132,15 +132,16 @@ The ladder unit is an nfet_01v8 of W = 4.98 um and L = 2 um, which gives R_u(tt)
 
 | Corner | R_u (Ohm) | R_u / R_u(tt) | res_high_po factor | Residue (R_u(tt)) |
 |---|---|---|---|---|
-| tt | 2000 | 1.00 | 1.000 | 0.13 |
-| ss_hot | 3562 | 1.78 | 1.206 | -0.41 |
-| ff_cold | 1196 | 0.60 | 0.829 | 0.34 |
-| sf_cold | 1682 | 0.84 | 1.107 | 0.41 |
-| fs_hot | 2606 | 1.30 | 0.904 | -0.28 |
-| ss_cold | 1837 | 0.92 | 0.829 | 0.02 |
-| ff_hot_low | 3315 | 1.66 | 1.206 | -0.29 |
+| tt | 2000 | 1.00 | 1.000 | 0.30 |
+| ss_hot | 3562 | 1.78 | 1.206 | -0.21 |
+| ff_cold | 1196 | 0.60 | 0.829 | 0.48 |
+| sf_cold | 1682 | 0.84 | 1.107 | 0.60 |
+| fs_hot | 2606 | 1.30 | 0.904 | -0.12 |
+| ss_cold | 1837 | 0.92 | 0.829 | 0.16 |
+| ff_hot_low | 3315 | 1.66 | 1.206 | -0.08 |
+| ss_hot_passives_low | 3562 | 1.78 | 0.904 | -0.60 |
 
-rs is 1.73 kOhm of res_high_po at W = 1.41 um and L = 6.316 um, against rx/2 = 4.00 kOhm at tt. The residue spans -0.41 R_u(tt) at ss_hot to 0.41 R_u(tt) at sf_cold. rs is centred on the residue span over the locked corners (finding A5).
+rs is 1.39 kOhm of res_high_po at W = 1.41 um and L = 4.836 um, against rx/2 = 4.00 kOhm at tt. The residue spans -0.60 R_u(tt) at ss_hot_passives_low to 0.60 R_u(tt) at sf_cold. rs is centred on the residue span over every corner of our configuration, ours included (finding A5).
 
 ## Common-mode window
 
@@ -148,53 +149,160 @@ The common mode must keep the tail of the input pair and the output sinks satura
 
 | Corner | Process | VDD (V) | Temp (C) | Pair Vsg (mV) | Sink Vdsat (mV) | Low (mV) | High (mV) | Lower margin (mV) | Upper margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.80 | 27 | 917 | 160 | 210 | 733 | 89.5 | 433.1 |
-| ss_hot | ss | 1.62 | 125 | 737 | 208 | 258 | 733 | 42.2 | 433.2 |
-| ff_cold | ff | 1.98 | -40 | 1040 | 126 | 176 | 790 | 123.5 | 490.1 |
-| sf_cold | sf | 1.62 | -40 | 1106 | 127 | 177 | 364 | 123.0 | 63.5 |
-| fs_hot | fs | 1.98 | 125 | 669 | 207 | 257 | 1161 | 43.3 | 861.3 |
-| ss_cold | ss | 1.62 | -40 | 1072 | 128 | 178 | 398 | 121.9 | 98.4 |
-| ff_hot_low | ff | 1.62 | 125 | 702 | 205 | 255 | 768 | 44.7 | 468.1 |
-| tt_1.62_-40 | tt | 1.62 | -40 | 1056 | 127 | 177 | 414 | 122.8 | 114.2 |
-| tt_1.62_125 | tt | 1.62 | 125 | 719 | 206 | 256 | 751 | 43.5 | 450.6 |
-| tt_1.98_-40 | tt | 1.98 | -40 | 1056 | 127 | 177 | 774 | 122.8 | 474.2 |
-| tt_1.98_125 | tt | 1.98 | 125 | 719 | 206 | 256 | 1111 | 43.5 | 810.6 |
-| ss_1.62_-40 | ss | 1.62 | -40 | 1072 | 128 | 178 | 398 | 121.9 | 98.4 |
-| ss_1.62_125 | ss | 1.62 | 125 | 737 | 208 | 258 | 733 | 42.2 | 433.2 |
-| ss_1.98_-40 | ss | 1.98 | -40 | 1072 | 128 | 178 | 758 | 121.9 | 458.4 |
-| ss_1.98_125 | ss | 1.98 | 125 | 737 | 208 | 258 | 1093 | 42.2 | 793.2 |
-| ff_1.62_-40 | ff | 1.62 | -40 | 1040 | 126 | 176 | 430 | 123.5 | 130.1 |
-| ff_1.62_125 | ff | 1.62 | 125 | 702 | 205 | 255 | 768 | 44.7 | 468.1 |
-| ff_1.98_-40 | ff | 1.98 | -40 | 1040 | 126 | 176 | 790 | 123.5 | 490.1 |
-| ff_1.98_125 | ff | 1.98 | 125 | 702 | 205 | 255 | 1128 | 44.7 | 828.1 |
-| sf_1.62_-40 | sf | 1.62 | -40 | 1106 | 127 | 177 | 364 | 123.0 | 63.5 |
-| sf_1.62_125 | sf | 1.62 | 125 | 770 | 206 | 256 | 700 | 43.7 | 399.7 |
-| sf_1.98_-40 | sf | 1.98 | -40 | 1106 | 127 | 177 | 724 | 123.0 | 423.5 |
-| sf_1.98_125 | sf | 1.98 | 125 | 770 | 206 | 256 | 1060 | 43.7 | 759.7 |
-| fs_1.62_-40 | fs | 1.62 | -40 | 1005 | 128 | 178 | 465 | 122.5 | 164.7 |
-| fs_1.62_125 | fs | 1.62 | 125 | 669 | 207 | 257 | 801 | 43.3 | 501.3 |
-| fs_1.98_-40 | fs | 1.98 | -40 | 1005 | 128 | 178 | 825 | 122.5 | 524.7 |
-| fs_1.98_125 | fs | 1.98 | 125 | 669 | 207 | 257 | 1161 | 43.3 | 861.3 |
+| tt | tt | 1.80 | 27 | 917 | 166 | 216 | 733 | 84.1 | 433.1 |
+| ss_hot | ss | 1.62 | 125 | 737 | 214 | 264 | 733 | 36.1 | 433.2 |
+| ff_cold | ff | 1.98 | -40 | 1040 | 131 | 181 | 790 | 119.1 | 490.1 |
+| sf_cold | sf | 1.62 | -40 | 1106 | 132 | 182 | 364 | 118.4 | 63.5 |
+| fs_hot | fs | 1.98 | 125 | 669 | 213 | 263 | 1161 | 37.3 | 861.3 |
+| ss_cold | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.2 | 98.4 |
+| ff_hot_low | ff | 1.62 | 125 | 702 | 211 | 261 | 768 | 38.9 | 468.1 |
+| ss_hot_passives_low | ss | 1.62 | 125 | 737 | 214 | 264 | 733 | 36.1 | 433.2 |
+| tt_1.62_-40 | tt | 1.62 | -40 | 1056 | 132 | 182 | 414 | 118.2 | 114.2 |
+| tt_1.62_125 | tt | 1.62 | 125 | 719 | 213 | 263 | 751 | 37.5 | 450.6 |
+| tt_1.98_-40 | tt | 1.98 | -40 | 1056 | 132 | 182 | 774 | 118.2 | 474.2 |
+| tt_1.98_125 | tt | 1.98 | 125 | 719 | 213 | 263 | 1111 | 37.5 | 810.6 |
+| ss_1.62_-40 | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.2 | 98.4 |
+| ss_1.62_125 | ss | 1.62 | 125 | 737 | 214 | 264 | 733 | 36.1 | 433.2 |
+| ss_1.98_-40 | ss | 1.98 | -40 | 1072 | 133 | 183 | 758 | 117.2 | 458.4 |
+| ss_1.98_125 | ss | 1.98 | 125 | 737 | 214 | 264 | 1093 | 36.1 | 793.2 |
+| ff_1.62_-40 | ff | 1.62 | -40 | 1040 | 131 | 181 | 430 | 119.1 | 130.1 |
+| ff_1.62_125 | ff | 1.62 | 125 | 702 | 211 | 261 | 768 | 38.9 | 468.1 |
+| ff_1.98_-40 | ff | 1.98 | -40 | 1040 | 131 | 181 | 790 | 119.1 | 490.1 |
+| ff_1.98_125 | ff | 1.98 | 125 | 702 | 211 | 261 | 1128 | 38.9 | 828.1 |
+| sf_1.62_-40 | sf | 1.62 | -40 | 1106 | 132 | 182 | 364 | 118.4 | 63.5 |
+| sf_1.62_125 | sf | 1.62 | 125 | 770 | 212 | 262 | 700 | 37.6 | 399.7 |
+| sf_1.98_-40 | sf | 1.98 | -40 | 1106 | 132 | 182 | 724 | 118.4 | 423.5 |
+| sf_1.98_125 | sf | 1.98 | 125 | 770 | 212 | 262 | 1060 | 37.6 | 759.7 |
+| fs_1.62_-40 | fs | 1.62 | -40 | 1005 | 132 | 182 | 465 | 117.9 | 164.7 |
+| fs_1.62_125 | fs | 1.62 | 125 | 669 | 213 | 263 | 801 | 37.3 | 501.3 |
+| fs_1.98_-40 | fs | 1.98 | -40 | 1005 | 132 | 182 | 825 | 117.9 | 524.7 |
+| fs_1.98_125 | fs | 1.98 | 125 | 669 | 213 | 263 | 1161 | 37.3 | 861.3 |
 
-The least lower margin is 42.2 mV at ss_hot, and the least upper margin is 63.5 mV at sf_cold. vcm lies inside the window at every corner.
+The least lower margin is 36.1 mV at ss_hot, and the least upper margin is 63.5 mV at sf_cold. vcm lies inside the window at every corner.
 
 ## Follower of ccii_in
 
-Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 960 fF and a nulling resistor of 2.13 kOhm, against the aim of 60 MHz with at most 2 dB of peaking.
+Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 700 fF and a nulling resistor of 1.87 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
 
 | Corner | gm1 (uS) | gm_out (uS) | C1 (pF) | C_X (pF) | R_X (kOhm) | -3 dB (MHz) | Peaking (dB) | X resistance at 1 kHz (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 344 | 470 | 1.864 | 1.378 | 3.95 | 32.8 | 0.89 | 0.867 |
-| ss_hot | 292 | 388 | 1.848 | 1.350 | 4.70 | 28.3 | 1.08 | 1.70 |
-| ff_cold | 431 | 554 | 1.892 | 1.416 | 3.29 | 39.3 | 0.88 | 0.532 |
-| sf_cold | 432 | 550 | 1.893 | 1.416 | 4.37 | 42.6 | 1.98 | 0.516 |
-| fs_hot | 293 | 391 | 1.846 | 1.350 | 3.55 | 24.8 | 0.18 | 1.71 |
-| ss_cold | 433 | 546 | 1.894 | 1.417 | 3.29 | 39.1 | 0.91 | 0.503 |
-| ff_hot_low | 293 | 394 | 1.844 | 1.350 | 4.70 | 28.5 | 1.08 | 1.71 |
+| tt | 344 | 534 | 0.497 | 1.378 | 3.92 | 62.5 | 1.17 | 0.759 |
+| ss_hot | 292 | 435 | 0.492 | 1.350 | 4.65 | 53.7 | 1.53 | 1.51 |
+| ff_cold | 431 | 630 | 0.505 | 1.416 | 3.27 | 75.1 | 1.10 | 0.463 |
+| sf_cold | 432 | 624 | 0.505 | 1.416 | 4.34 | 79.0 | 1.94 | 0.451 |
+| fs_hot | 293 | 440 | 0.491 | 1.350 | 3.52 | 49.7 | 0.63 | 1.51 |
+| ss_cold | 433 | 619 | 0.506 | 1.417 | 3.27 | 74.7 | 1.16 | 0.439 |
+| ff_hot_low | 293 | 444 | 0.491 | 1.350 | 4.65 | 54.1 | 1.49 | 1.51 |
+| ss_hot_passives_low | 292 | 435 | 0.492 | 1.350 | 3.52 | 49.5 | 0.64 | 1.51 |
 
-The follower misses the 60 MHz aim at tt (32.8 MHz), ss_hot (28.3 MHz), ff_cold (39.3 MHz), sf_cold (42.6 MHz), fs_hot (24.8 MHz), ss_cold (39.1 MHz) and ff_hot_low (28.5 MHz). The peaking stays within 2 dB at every corner.
+The follower reaches the 48 MHz aim at every corner. The peaking stays within 2 dB at every corner.
 
-Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 1.848 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 28.3 MHz with 1.08 dB of peaking. No tail current in the sizer's search gives a 40 MHz follower at ss_hot in the model. The design runs 40 uA per half.
+Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.492 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 53.7 MHz with 1.53 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 15 uA per half in the model, against the 40 uA of the design.
+
+## Output devices of ccii_in
+
+The sinks and sources of ccii_in load its first-stage output, the sinks directly and the sources through the coupling capacitor, so their lengths and current set the follower's speed. The sizer sizes the whole block at every candidate below, each with the least Cc that holds its peaking and phase margin, and takes the figures of its models at every corner. It aims at 48 MHz with at most 2 dB of peaking, and holds half of each alpha bound (0.015 and 0.015), the code-independent Z offset terms of ccii_in at 10.6 mV and the 600 uA of the iq row. The sinks run at gm/ID of 11 and the sources at 8, at tt.
+
+No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 2 um, sources at L = 1 um and 30 uA, with Cc = 700 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015), alpha mismatch 0.0157, above half the row (0.015) and Z offset of ccii_in 20.8 mV, above the hold of 10.6 mV.
+
+| Sink L (um) | Source L (um) | Current (uA) | Cc (pF) | Follower, worst (MHz) | Peaking, worst (dB) | Alpha error, worst | Alpha mismatch | Z offset of ccii_in (mV) | Current at tt (uA) | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 0.5 | 30 | 0.44 | 88.4 (ss_hot_passives_low) | 1.90 | 0.0233 (ss_hot_passives_low) | 0.0369 | 48.4 | 489 | dropped: alpha mismatch 0.0369, above the row's 0.03; alpha error 0.0233 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.4 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 33 | 0.44 | 91.4 (ss_hot_passives_low) | 1.82 | 0.0242 (ss_hot_passives_low) | 0.0361 | 50.7 | 502 | dropped: alpha mismatch 0.0361, above the row's 0.03; alpha error 0.0242 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 50.7 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 36 | 0.42 | 97.1 (ss_hot_passives_low) | 1.93 | 0.0251 (ss_hot_passives_low) | 0.0354 | 52.9 | 514 | dropped: alpha mismatch 0.0354, above the row's 0.03; alpha error 0.0251 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 52.9 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 39 | 0.42 | 99.7 (ss_hot_passives_low) | 1.85 | 0.0261 (ss_hot_passives_low) | 0.0348 | 55.0 | 527 | dropped: alpha mismatch 0.0348, above the row's 0.03; alpha error 0.0261 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 55.0 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 42 | 0.40 | 105.5 (ss_hot_passives_low) | 1.97 | 0.0271 (ss_hot_passives_low) | 0.0344 | 57.0 | 540 | dropped: alpha mismatch 0.0344, above the row's 0.03; alpha error 0.0271 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 57.0 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 45 | 0.40 | 107.7 (ss_hot_passives_low) | 1.90 | 0.0282 (ss_hot_passives_low) | 0.0340 | 59.0 | 553 | dropped: alpha mismatch 0.0340, above the row's 0.03; alpha error 0.0282 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 59.0 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 30 | 0.52 | 71.5 (ss_hot_passives_low) | 1.98 | 0.0233 (ss_hot_passives_low) | 0.0347 | 39.7 | 489 | dropped: alpha mismatch 0.0347, above the row's 0.03; alpha error 0.0233 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 39.7 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 33 | 0.52 | 73.6 (ss_hot_passives_low) | 1.93 | 0.0242 (ss_hot_passives_low) | 0.0340 | 41.6 | 502 | dropped: alpha mismatch 0.0340, above the row's 0.03; alpha error 0.0242 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 41.6 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 36 | 0.52 | 75.4 (ss_hot_passives_low) | 1.88 | 0.0251 (ss_hot_passives_low) | 0.0335 | 43.4 | 514 | dropped: alpha mismatch 0.0335, above the row's 0.03; alpha error 0.0251 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.4 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 39 | 0.52 | 77.1 (ss_hot_passives_low) | 1.83 | 0.0261 (ss_hot_passives_low) | 0.0331 | 45.1 | 527 | dropped: alpha mismatch 0.0331, above the row's 0.03; alpha error 0.0261 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.1 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 42 | 0.50 | 80.6 (ss_hot_passives_low) | 1.95 | 0.0272 (ss_hot_passives_low) | 0.0328 | 46.7 | 540 | dropped: alpha mismatch 0.0328, above the row's 0.03; alpha error 0.0272 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 46.7 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 45 | 0.50 | 82.0 (ss_hot_passives_low) | 1.89 | 0.0282 (ss_hot_passives_low) | 0.0326 | 48.3 | 553 | dropped: alpha mismatch 0.0326, above the row's 0.03; alpha error 0.0282 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.3 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 30 | 0.70 | 48.0 (ss_hot_passives_low) | 1.88 | 0.0234 (ss_hot_passives_low) | 0.0372 | 37.0 | 489 | dropped: follower 48.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0372, above the row's 0.03; alpha error 0.0234 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 37.0 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 33 | 0.68 | 50.1 (ss_hot_passives_low) | 1.97 | 0.0243 (ss_hot_passives_low) | 0.0366 | 38.7 | 502 | dropped: alpha mismatch 0.0366, above the row's 0.03; alpha error 0.0243 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 38.7 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 36 | 0.68 | 51.3 (ss_hot_passives_low) | 1.92 | 0.0252 (ss_hot_passives_low) | 0.0361 | 40.4 | 514 | dropped: alpha mismatch 0.0361, above the row's 0.03; alpha error 0.0252 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.4 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 39 | 0.68 | 52.4 (ss_hot_passives_low) | 1.88 | 0.0262 (ss_hot_passives_low) | 0.0358 | 42.0 | 527 | dropped: alpha mismatch 0.0358, above the row's 0.03; alpha error 0.0262 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.0 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 42 | 0.66 | 54.4 (ss_hot_passives_low) | 1.95 | 0.0272 (ss_hot_passives_low) | 0.0355 | 43.5 | 540 | dropped: alpha mismatch 0.0355, above the row's 0.03; alpha error 0.0272 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.5 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 45 | 0.66 | 55.3 (ss_hot_passives_low) | 1.90 | 0.0282 (ss_hot_passives_low) | 0.0354 | 45.0 | 553 | dropped: alpha mismatch 0.0354, above the row's 0.03; alpha error 0.0282 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.0 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 30 | 0.82 | 34.2 (ss_hot_passives_low) | 1.94 | 0.0234 (ss_hot_passives_low) | 0.0426 | 36.3 | 489 | dropped: follower 34.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0426, above the row's 0.03; alpha error 0.0234 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 36.3 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 33 | 0.80 | 36.0 (ss_hot_passives_low) | 1.99 | 0.0243 (ss_hot_passives_low) | 0.0418 | 38.0 | 502 | dropped: follower 36.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0418, above the row's 0.03; alpha error 0.0243 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 38.0 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 36 | 0.80 | 37.1 (ss_hot_passives_low) | 1.94 | 0.0253 (ss_hot_passives_low) | 0.0412 | 39.6 | 514 | dropped: follower 37.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0412, above the row's 0.03; alpha error 0.0253 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 39.6 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 39 | 0.78 | 38.8 (ss_hot_passives_low) | 1.99 | 0.0262 (ss_hot_passives_low) | 0.0406 | 41.2 | 527 | dropped: follower 38.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0262 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 41.2 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 42 | 0.78 | 39.9 (ss_hot_passives_low) | 1.93 | 0.0273 (ss_hot_passives_low) | 0.0402 | 42.7 | 540 | dropped: follower 39.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0402, above the row's 0.03; alpha error 0.0273 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.7 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 45 | 0.76 | 41.5 (ss_hot_passives_low) | 1.98 | 0.0283 (ss_hot_passives_low) | 0.0398 | 44.1 | 553 | dropped: follower 41.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0398, above the row's 0.03; alpha error 0.0283 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 44.1 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 30 | 0.50 | 77.4 (ss_hot_passives_low) | 1.99 | 0.0175 (ss_hot_passives_low) | 0.0256 | 37.8 | 489 | dropped: alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0256, above half the row (0.015); Z offset of ccii_in 37.8 mV, above the hold of 10.6 mV; alpha margin -0.0106 against the chosen -0.0047 |
+| 1 | 0.5 | 33 | 0.50 | 79.7 (ss_hot_passives_low) | 1.94 | 0.0180 (ss_hot_passives_low) | 0.0249 | 39.6 | 502 | dropped: alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0249, above half the row (0.015); Z offset of ccii_in 39.6 mV, above the hold of 10.6 mV; alpha margin -0.0099 against the chosen -0.0047 |
+| 1 | 0.5 | 36 | 0.50 | 81.8 (ss_hot_passives_low) | 1.88 | 0.0186 (ss_hot_passives_low) | 0.0244 | 41.3 | 514 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0244, above half the row (0.015); Z offset of ccii_in 41.3 mV, above the hold of 10.6 mV; alpha margin -0.0094 against the chosen -0.0047 |
+| 1 | 0.5 | 39 | 0.48 | 86.0 (ss_hot_passives_low) | 2.00 | 0.0193 (ss_hot_passives_low) | 0.0240 | 42.9 | 527 | dropped: alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0240, above half the row (0.015); Z offset of ccii_in 42.9 mV, above the hold of 10.6 mV; alpha margin -0.0090 against the chosen -0.0047 |
+| 1 | 0.5 | 42 | 0.48 | 87.7 (ss_hot_passives_low) | 1.94 | 0.0199 (ss_hot_passives_low) | 0.0236 | 44.4 | 540 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0236, above half the row (0.015); Z offset of ccii_in 44.4 mV, above the hold of 10.6 mV; alpha margin -0.0086 against the chosen -0.0047 |
+| 1 | 0.5 | 45 | 0.48 | 89.3 (ss_hot_passives_low) | 1.89 | 0.0206 (ss_hot_passives_low) | 0.0233 | 46.0 | 553 | dropped: alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0233, above half the row (0.015); Z offset of ccii_in 46.0 mV, above the hold of 10.6 mV; alpha margin -0.0083 against the chosen -0.0047 |
+| 1 | 1 | 30 | 0.58 | 64.1 (ss_hot_passives_low) | 1.95 | 0.0175 (ss_hot_passives_low) | 0.0208 | 25.8 | 489 | dropped: alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV; alpha margin -0.0058 against the chosen -0.0047 |
+| 1 | 1 | 33 | 0.58 | 65.8 (ss_hot_passives_low) | 1.92 | 0.0181 (ss_hot_passives_low) | 0.0205 | 26.9 | 502 | dropped: alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 26.9 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0047 |
+| 1 | 1 | 36 | 0.58 | 67.3 (ss_hot_passives_low) | 1.88 | 0.0187 (ss_hot_passives_low) | 0.0202 | 28.0 | 514 | dropped: alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 28.0 mV, above the hold of 10.6 mV; alpha margin -0.0052 against the chosen -0.0047 |
+| 1 | 1 | 39 | 0.56 | 70.2 (ss_hot_passives_low) | 1.99 | 0.0193 (ss_hot_passives_low) | 0.0200 | 29.1 | 527 | dropped: alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 29.1 mV, above the hold of 10.6 mV; alpha margin -0.0050 against the chosen -0.0047 |
+| 1 | 1 | 42 | 0.56 | 71.4 (ss_hot_passives_low) | 1.95 | 0.0199 (ss_hot_passives_low) | 0.0198 | 30.1 | 540 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0198, above half the row (0.015); Z offset of ccii_in 30.1 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
+| 1 | 1 | 45 | 0.56 | 72.5 (ss_hot_passives_low) | 1.91 | 0.0206 (ss_hot_passives_low) | 0.0197 | 31.1 | 553 | dropped: alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0197, above half the row (0.015); Z offset of ccii_in 31.1 mV, above the hold of 10.6 mV; alpha margin -0.0056 against the chosen -0.0047 |
+| 1 | 2 | 30 | 0.74 | 45.2 (ss_hot_passives_low) | 1.90 | 0.0175 (ss_hot_passives_low) | 0.0209 | 21.4 | 489 | dropped: follower 45.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0209, above half the row (0.015); Z offset of ccii_in 21.4 mV, above the hold of 10.6 mV |
+| 1 | 2 | 33 | 0.72 | 47.1 (ss_hot_passives_low) | 1.99 | 0.0181 (ss_hot_passives_low) | 0.0207 | 22.3 | 502 | dropped: follower 47.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 22.3 mV, above the hold of 10.6 mV |
+| 1 | 2 | 36 | 0.72 | 48.2 (ss_hot_passives_low) | 1.95 | 0.0187 (ss_hot_passives_low) | 0.0205 | 23.2 | 514 | dropped: alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0047 |
+| 1 | 2 | 39 | 0.72 | 49.1 (ss_hot_passives_low) | 1.92 | 0.0193 (ss_hot_passives_low) | 0.0203 | 24.0 | 527 | dropped: alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV; alpha margin -0.0053 against the chosen -0.0047 |
+| 1 | 2 | 42 | 0.70 | 50.8 (ss_hot_passives_low) | 2.00 | 0.0200 (ss_hot_passives_low) | 0.0203 | 24.8 | 540 | dropped: alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 24.8 mV, above the hold of 10.6 mV; alpha margin -0.0053 against the chosen -0.0047 |
+| 1 | 2 | 45 | 0.70 | 51.7 (ss_hot_passives_low) | 1.96 | 0.0207 (ss_hot_passives_low) | 0.0202 | 25.6 | 553 | dropped: alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 25.6 mV, above the hold of 10.6 mV; alpha margin -0.0057 against the chosen -0.0047 |
+| 1 | 4 | 30 | 0.86 | 32.7 (ss_hot_passives_low) | 1.92 | 0.0176 (ss_hot_passives_low) | 0.0235 | 20.2 | 489 | dropped: follower 32.7 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0235, above half the row (0.015); Z offset of ccii_in 20.2 mV, above the hold of 10.6 mV |
+| 1 | 4 | 33 | 0.84 | 34.4 (ss_hot_passives_low) | 1.98 | 0.0182 (ss_hot_passives_low) | 0.0232 | 21.0 | 502 | dropped: follower 34.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0182 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0232, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
+| 1 | 4 | 36 | 0.84 | 35.4 (ss_hot_passives_low) | 1.94 | 0.0188 (ss_hot_passives_low) | 0.0229 | 21.8 | 514 | dropped: follower 35.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0188 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0229, above half the row (0.015); Z offset of ccii_in 21.8 mV, above the hold of 10.6 mV |
+| 1 | 4 | 39 | 0.82 | 37.0 (ss_hot_passives_low) | 1.99 | 0.0194 (ss_hot_passives_low) | 0.0227 | 22.5 | 527 | dropped: follower 37.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0194 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0227, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
+| 1 | 4 | 42 | 0.82 | 37.9 (ss_hot_passives_low) | 1.95 | 0.0200 (ss_hot_passives_low) | 0.0225 | 23.3 | 540 | dropped: follower 37.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0225, above half the row (0.015); Z offset of ccii_in 23.3 mV, above the hold of 10.6 mV |
+| 1 | 4 | 45 | 0.80 | 39.4 (ss_hot_passives_low) | 2.00 | 0.0207 (ss_hot_passives_low) | 0.0224 | 24.0 | 553 | dropped: follower 39.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 30 | 0.66 | 55.4 (ss_hot_passives_low) | 1.88 | 0.0197 (ss_hot_passives_low) | 0.0221 | 34.6 | 489 | dropped: alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 34.6 mV, above the hold of 10.6 mV; alpha margin -0.0071 against the chosen -0.0047 |
+| 2 | 0.5 | 33 | 0.64 | 57.7 (ss_hot_passives_low) | 1.99 | 0.0201 (ss_hot_passives_low) | 0.0215 | 36.2 | 502 | dropped: alpha error 0.0201 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0215, above half the row (0.015); Z offset of ccii_in 36.2 mV, above the hold of 10.6 mV; alpha margin -0.0065 against the chosen -0.0047 |
+| 2 | 0.5 | 36 | 0.64 | 58.8 (ss_hot_passives_low) | 1.96 | 0.0207 (ss_hot_passives_low) | 0.0210 | 37.7 | 514 | dropped: alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0210, above half the row (0.015); Z offset of ccii_in 37.7 mV, above the hold of 10.6 mV; alpha margin -0.0060 against the chosen -0.0047 |
+| 2 | 0.5 | 39 | 0.64 | 59.8 (ss_hot_passives_low) | 1.93 | 0.0212 (ss_hot_passives_low) | 0.0207 | 39.2 | 527 | dropped: alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 39.2 mV, above the hold of 10.6 mV; alpha margin -0.0062 against the chosen -0.0047 |
+| 2 | 0.5 | 42 | 0.64 | 60.6 (ss_hot_passives_low) | 1.91 | 0.0218 (ss_hot_passives_low) | 0.0204 | 40.6 | 540 | dropped: alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 40.6 mV, above the hold of 10.6 mV; alpha margin -0.0068 against the chosen -0.0047 |
+| 2 | 0.5 | 45 | 0.64 | 61.3 (ss_hot_passives_low) | 1.88 | 0.0225 (ss_hot_passives_low) | 0.0201 | 42.0 | 553 | dropped: alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 42.0 mV, above the hold of 10.6 mV; alpha margin -0.0075 against the chosen -0.0047 |
+| 2 | 1 | 30 | 0.70 | 49.5 (ss_hot_passives_low) | 1.94 | 0.0197 (ss_hot_passives_low) | 0.0157 | 20.8 | 489 | chosen |
+| 2 | 1 | 33 | 0.70 | 50.5 (ss_hot_passives_low) | 1.93 | 0.0202 (ss_hot_passives_low) | 0.0154 | 21.7 | 502 | dropped: alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0154, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV; alpha margin -0.0052 against the chosen -0.0047 |
+| 2 | 1 | 36 | 0.70 | 51.3 (ss_hot_passives_low) | 1.91 | 0.0207 (ss_hot_passives_low) | 0.0152 | 22.5 | 514 | dropped: alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0152, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV; alpha margin -0.0057 against the chosen -0.0047 |
+| 2 | 1 | 39 | 0.70 | 52.1 (ss_hot_passives_low) | 1.89 | 0.0212 (ss_hot_passives_low) | 0.0151 | 23.3 | 527 | dropped: alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 23.3 mV, above the hold of 10.6 mV; alpha margin -0.0062 against the chosen -0.0047 |
+| 2 | 1 | 42 | 0.68 | 53.6 (ss_hot_passives_low) | 1.99 | 0.0218 (ss_hot_passives_low) | 0.0150 | 24.1 | 540 | dropped: alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0150, above half the row (0.015); Z offset of ccii_in 24.1 mV, above the hold of 10.6 mV; alpha margin -0.0068 against the chosen -0.0047 |
+| 2 | 1 | 45 | 0.68 | 54.1 (ss_hot_passives_low) | 1.97 | 0.0225 (ss_hot_passives_low) | 0.0150 | 24.8 | 553 | dropped: alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.8 mV, above the hold of 10.6 mV; alpha margin -0.0075 against the chosen -0.0047 |
+| 2 | 2 | 30 | 0.80 | 38.3 (ss_hot_passives_low) | 2.00 | 0.0198 (ss_hot_passives_low) | 0.0140 | 15.0 | 489 | dropped: follower 38.3 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
+| 2 | 2 | 33 | 0.80 | 39.1 (ss_hot_passives_low) | 1.99 | 0.0202 (ss_hot_passives_low) | 0.0139 | 15.5 | 502 | dropped: follower 39.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.5 mV, above the hold of 10.6 mV |
+| 2 | 2 | 36 | 0.80 | 39.8 (ss_hot_passives_low) | 1.98 | 0.0207 (ss_hot_passives_low) | 0.0138 | 16.0 | 514 | dropped: follower 39.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.0 mV, above the hold of 10.6 mV |
+| 2 | 2 | 39 | 0.80 | 40.4 (ss_hot_passives_low) | 1.96 | 0.0213 (ss_hot_passives_low) | 0.0138 | 16.5 | 527 | dropped: follower 40.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.5 mV, above the hold of 10.6 mV |
+| 2 | 2 | 42 | 0.80 | 40.9 (ss_hot_passives_low) | 1.94 | 0.0219 (ss_hot_passives_low) | 0.0139 | 17.0 | 540 | dropped: follower 40.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.0 mV, above the hold of 10.6 mV |
+| 2 | 2 | 45 | 0.80 | 41.4 (ss_hot_passives_low) | 1.92 | 0.0225 (ss_hot_passives_low) | 0.0139 | 17.5 | 553 | dropped: follower 41.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV |
+| 2 | 4 | 30 | 0.90 | 28.7 (ss_hot_passives_low) | 1.96 | 0.0199 (ss_hot_passives_low) | 0.0150 | 13.2 | 489 | dropped: follower 28.7 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.2 mV, above the hold of 10.6 mV |
+| 2 | 4 | 33 | 0.90 | 29.6 (ss_hot_passives_low) | 1.95 | 0.0203 (ss_hot_passives_low) | 0.0149 | 13.6 | 502 | dropped: follower 29.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.6 mV, above the hold of 10.6 mV |
+| 2 | 4 | 36 | 0.90 | 30.4 (ss_hot_passives_low) | 1.93 | 0.0208 (ss_hot_passives_low) | 0.0148 | 14.0 | 514 | dropped: follower 30.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
+| 2 | 4 | 39 | 0.88 | 31.5 (ss_hot_passives_low) | 1.98 | 0.0213 (ss_hot_passives_low) | 0.0148 | 14.4 | 527 | dropped: follower 31.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
+| 2 | 4 | 42 | 0.88 | 32.1 (ss_hot_passives_low) | 1.96 | 0.0219 (ss_hot_passives_low) | 0.0148 | 14.7 | 540 | dropped: follower 32.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
+| 2 | 4 | 45 | 0.88 | 32.8 (ss_hot_passives_low) | 1.94 | 0.0226 (ss_hot_passives_low) | 0.0148 | 15.1 | 553 | dropped: follower 32.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.1 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 30 | 0.92 | 30.8 (ss_hot_passives_low) | 1.95 | 0.0149 (ss_hot_passives_low) | 0.0196 | 33.6 | 489 | dropped: follower 30.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 33.6 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 33 | 0.92 | 31.2 (ss_hot_passives_low) | 1.95 | 0.0151 (ss_hot_passives_low) | 0.0190 | 35.1 | 502 | dropped: follower 31.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0190, above half the row (0.015); Z offset of ccii_in 35.1 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 36 | 0.92 | 31.5 (ss_hot_passives_low) | 1.94 | 0.0155 (ss_hot_passives_low) | 0.0185 | 36.6 | 514 | dropped: follower 31.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0185, above half the row (0.015); Z offset of ccii_in 36.6 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 39 | 0.90 | 32.1 (ss_hot_passives_low) | 2.00 | 0.0158 (ss_hot_passives_low) | 0.0181 | 38.0 | 527 | dropped: follower 32.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0181, above half the row (0.015); Z offset of ccii_in 38.0 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 42 | 0.90 | 32.3 (ss_hot_passives_low) | 1.99 | 0.0162 (ss_hot_passives_low) | 0.0177 | 39.4 | 540 | dropped: follower 32.3 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0177, above half the row (0.015); Z offset of ccii_in 39.4 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 45 | 0.90 | 32.5 (ss_hot_passives_low) | 1.97 | 0.0167 (ss_hot_passives_low) | 0.0174 | 40.7 | 553 | dropped: follower 32.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0174, above half the row (0.015); Z offset of ccii_in 40.7 mV, above the hold of 10.6 mV |
+| 4 | 1 | 30 | 0.94 | 28.7 (ss_hot_passives_low) | 1.93 | 0.0149 (ss_hot_passives_low) | 0.0123 | 19.1 | 489 | dropped: follower 28.7 MHz at ss_hot_passives_low, below the 48 MHz aim; Z offset of ccii_in 19.1 mV, above the hold of 10.6 mV |
+| 4 | 1 | 33 | 0.94 | 29.0 (ss_hot_passives_low) | 1.93 | 0.0152 (ss_hot_passives_low) | 0.0121 | 19.8 | 502 | dropped: follower 29.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 19.8 mV, above the hold of 10.6 mV |
+| 4 | 1 | 36 | 0.92 | 29.6 (ss_hot_passives_low) | 2.00 | 0.0155 (ss_hot_passives_low) | 0.0118 | 20.6 | 514 | dropped: follower 29.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
+| 4 | 1 | 39 | 0.92 | 29.7 (ss_hot_passives_low) | 1.99 | 0.0158 (ss_hot_passives_low) | 0.0117 | 21.3 | 527 | dropped: follower 29.7 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.3 mV, above the hold of 10.6 mV |
+| 4 | 1 | 42 | 0.92 | 29.9 (ss_hot_passives_low) | 1.98 | 0.0162 (ss_hot_passives_low) | 0.0116 | 22.0 | 540 | dropped: follower 29.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.0 mV, above the hold of 10.6 mV |
+| 4 | 1 | 45 | 0.92 | 30.0 (ss_hot_passives_low) | 1.97 | 0.0167 (ss_hot_passives_low) | 0.0115 | 22.6 | 553 | dropped: follower 30.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.6 mV, above the hold of 10.6 mV |
+| 4 | 2 | 30 | 0.96 | 24.7 (ss_hot_passives_low) | 1.98 | 0.0149 (ss_hot_passives_low) | 0.0094 | 12.5 | 489 | dropped: follower 24.7 MHz at ss_hot_passives_low, below the 48 MHz aim; Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
+| 4 | 2 | 33 | 0.96 | 24.9 (ss_hot_passives_low) | 1.98 | 0.0152 (ss_hot_passives_low) | 0.0093 | 12.9 | 502 | dropped: follower 24.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.9 mV, above the hold of 10.6 mV |
+| 4 | 2 | 36 | 0.96 | 25.1 (ss_hot_passives_low) | 1.98 | 0.0155 (ss_hot_passives_low) | 0.0093 | 13.2 | 514 | dropped: follower 25.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.2 mV, above the hold of 10.6 mV |
+| 4 | 2 | 39 | 0.96 | 25.2 (ss_hot_passives_low) | 1.97 | 0.0159 (ss_hot_passives_low) | 0.0093 | 13.5 | 527 | dropped: follower 25.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.5 mV, above the hold of 10.6 mV |
+| 4 | 2 | 42 | 0.96 | 25.4 (ss_hot_passives_low) | 1.97 | 0.0163 (ss_hot_passives_low) | 0.0093 | 13.9 | 540 | dropped: follower 25.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.9 mV, above the hold of 10.6 mV |
+| 4 | 2 | 45 | 0.96 | 25.5 (ss_hot_passives_low) | 1.96 | 0.0167 (ss_hot_passives_low) | 0.0094 | 14.2 | 553 | dropped: follower 25.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.2 mV, above the hold of 10.6 mV |
+| 4 | 4 | 30 | 0.96 | 20.2 (ss_hot_passives_low) | 1.98 | 0.0150 (ss_hot_passives_low) | 0.0093 | 10.2 | 489 | dropped: follower 20.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0150 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 33 | 0.96 | 20.6 (ss_hot_passives_low) | 1.98 | 0.0153 (ss_hot_passives_low) | 0.0092 | 10.4 | 502 | dropped: follower 20.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0153 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 36 | 0.96 | 20.9 (ss_hot_passives_low) | 1.98 | 0.0156 (ss_hot_passives_low) | 0.0093 | 10.6 | 514 | dropped: follower 20.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 39 | 0.96 | 21.1 (ss_hot_passives_low) | 1.97 | 0.0160 (ss_hot_passives_low) | 0.0093 | 10.8 | 527 | dropped: follower 21.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0160 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 10.8 mV, above the hold of 10.6 mV |
+| 4 | 4 | 42 | 0.96 | 21.4 (ss_hot_passives_low) | 1.97 | 0.0163 (ss_hot_passives_low) | 0.0093 | 11.0 | 540 | dropped: follower 21.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.0 mV, above the hold of 10.6 mV |
+| 4 | 4 | 45 | 0.96 | 21.6 (ss_hot_passives_low) | 1.96 | 0.0168 (ss_hot_passives_low) | 0.0094 | 11.1 | 553 | dropped: follower 21.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0168 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
 
 ## ccii_out at every code
 
@@ -211,6 +319,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | fs_hot | open | 7.94 | 8.34 | 5.75 | 10.42 | 5.75 | 8.34 | 7.94 |
 | ss_cold | open | 5.60 | 5.88 | 4.05 | 7.35 | 4.05 | 5.88 | 5.60 |
 | ff_hot_low | open | 10.10 | 10.61 | 7.32 | 13.26 | 7.32 | 10.61 | 10.10 |
+| ss_hot_passives_low | open | 10.86 | 11.40 | 7.86 | 14.25 | 7.86 | 11.40 | 10.86 |
 
 ### Peaking (dB)
 
@@ -223,6 +332,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | fs_hot | 0.04 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | ss_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | ff_hot_low | 0.03 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_hot_passives_low | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 ### Phase margin of the model (degrees)
 
@@ -235,6 +345,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | fs_hot | 62.0 | 76.6 | 76.2 | 79.1 | 74.5 | 79.1 | 76.2 | 76.6 |
 | ss_cold | 68.2 | 79.7 | 79.5 | 81.6 | 78.1 | 81.6 | 79.5 | 79.7 |
 | ff_hot_low | 62.3 | 74.9 | 74.5 | 77.3 | 72.9 | 77.3 | 74.5 | 74.9 |
+| ss_hot_passives_low | 62.1 | 74.2 | 73.7 | 76.7 | 72.2 | 76.7 | 73.7 | 74.2 |
 
 ### X impedance at 1 MHz (Ohm)
 
@@ -247,8 +358,9 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | fs_hot | 802 | 790 | 791 | 784 | 794 | 784 | 791 | 790 | 115 | no, at every code |
 | ss_cold | 395 | 392 | 392 | 390 | 393 | 390 | 392 | 392 | 80.8 | no, at every code |
 | ff_hot_low | 797 | 788 | 789 | 784 | 791 | 784 | 789 | 788 | 146 | no, at every code |
+| ss_hot_passives_low | 807 | 799 | 800 | 795 | 801 | 795 | 800 | 799 | 157 | no, at every code |
 
-The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold and ff_hot_low. The peaking stays within its limit at every corner and code.
+The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low and ss_hot_passives_low. The peaking stays within its limit at every corner and code.
 
 ## Alpha budget
 
@@ -256,26 +368,35 @@ We plan for half of the bound of each alpha row, 0.015, and leave the rest to la
 
 | Corner | Residue (R_u(tt)) | Z copy after rs | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
 |---|---|---|---|---|---|---|
-| tt | 0.13 | 0.00141 | 0.000229 | 0.000190 | 0.00183 | yes |
-| ss_hot | -0.41 | -0.00795 | 0.000251 | 0.000309 | 0.00851 | yes |
-| ff_cold | 0.34 | 0.00291 | 0.000235 | 0.000140 | 0.00329 | yes |
-| sf_cold | 0.41 | 0.00313 | 0.000163 | 0.000102 | 0.00339 | yes |
-| fs_hot | -0.28 | -0.00649 | 0.000343 | 0.000413 | 0.00724 | yes |
-| ss_cold | 0.02 | 0.000188 | 0.000146 | 0.000133 | 0.000467 | yes |
-| ff_hot_low | -0.29 | -0.00536 | 0.000270 | 0.000310 | 0.00594 | yes |
+| tt | 0.30 | 0.00469 | 0.000229 | 0.000166 | 0.00508 | yes |
+| ss_hot | -0.21 | -0.00541 | 0.000251 | 0.000274 | 0.00593 | yes |
+| ff_cold | 0.48 | 0.00624 | 0.000235 | 0.000122 | 0.00660 | yes |
+| sf_cold | 0.60 | 0.00692 | 0.000163 | 0.0000892 | 0.00717 | yes |
+| fs_hot | -0.12 | -0.00387 | 0.000343 | 0.000366 | 0.00458 | yes |
+| ss_cold | 0.16 | 0.00212 | 0.000146 | 0.000116 | 0.00239 | yes |
+| ff_hot_low | -0.08 | -0.00212 | 0.000270 | 0.000275 | 0.00266 | yes |
+| ss_hot_passives_low | -0.60 | -0.0191 | 0.000251 | 0.000366 | 0.0197 | no |
 
-The systematic total stays within 0.015 at every corner.
+The systematic total exceeds 0.015 at ss_hot_passives_low (0.0197).
 
 The mismatch lines are three sigma at code 111 and tt, and add in RSS.
 
 | Source | 3 sigma |
 |---|---|
 | Ladder units | 0.000255 |
-| X-to-Z copy in ccii_in | 0.00749 |
+| X-to-Z copy in ccii_in | 0.0158 |
 | X-to-Z copy in ccii_out | 0.00814 |
-| RSS | 0.0111 |
+| RSS | 0.0178 |
 
-The RSS of 0.0111 stays within 0.015.
+The lines follow the area law, but their constants come from the kit's Vt mismatch alone. We fit them to two alpha_mc runs on the schematic at two output sizings of ccii_in, and hold the fitted line against any further run. Three sigma squared is taken as a fixed part for the ladder and ccii_out plus the copy line of ccii_in squared times a factor.
+
+| Sink L (um) | Source L (um) | Current (uA) | Copy line of ccii_in | RSS of the lines | Bench, 3 sigma | Fitted, 3 sigma | Use | Run |
+|---|---|---|---|---|---|---|---|---|
+| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00573 | 0.00573 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
+| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0135 | 0.0135 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 |
+| 2 | 1 | 30 | 0.0158 | 0.0178 | 0.00825 | 0.0106 | held | signoff run of 2026-12-23 on the sizing of commit 68aa50e, 40 samples at tt |
+
+The fit gives a fixed part of 0.00315 and a factor of 0.639 on the copy line of ccii_in, so the copy term of this sizing is 0.0101 against the line's 0.0158. With the systematic error of 0.00508 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0157, above 0.015.
 
 ## Z offset budget
 
@@ -283,15 +404,30 @@ The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 1
 
 | Code | X offset of ccii_out (mV) | Quiescent copy of ccii_out (mV) | Z copy of ccii_in (mV) | X offset of ccii_in (mV) | RSS (mV) | Within 15 mV |
 |---|---|---|---|---|---|---|
-| 001 | 141.1 | 41.0 | 9.5 | 8.1 | 147.5 | no |
-| 010 | 67.2 | 20.5 | 9.5 | 8.1 | 71.4 | no |
-| 011 | 65.0 | 13.7 | 9.5 | 8.1 | 67.5 | no |
-| 100 | 26.9 | 10.2 | 9.5 | 8.1 | 31.4 | no |
-| 101 | 39.0 | 8.2 | 9.5 | 8.1 | 41.7 | no |
-| 110 | 22.4 | 6.8 | 9.5 | 8.1 | 26.5 | no |
-| 111 | 20.2 | 5.9 | 9.5 | 8.1 | 24.4 | no |
+| 001 | 141.1 | 41.0 | 19.2 | 8.1 | 148.4 | no |
+| 010 | 67.2 | 20.5 | 19.2 | 8.1 | 73.3 | no |
+| 011 | 65.0 | 13.7 | 19.2 | 8.1 | 69.6 | no |
+| 100 | 26.9 | 10.2 | 19.2 | 8.1 | 35.5 | no |
+| 101 | 39.0 | 8.2 | 19.2 | 8.1 | 44.9 | no |
+| 110 | 22.4 | 6.8 | 19.2 | 8.1 | 31.3 | no |
+| 111 | 20.2 | 5.9 | 19.2 | 8.1 | 29.6 | no |
 
-Code 001 is the worst, with 147.5 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
+Code 001 is the worst, with 148.4 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
+
+### Against the bench
+
+The z_offset bench ran on the schematic at these output sizings of ccii_in. We set the budget at each sizing against three times the sigma that the bench printed at codes 001 and 111.
+
+| Sink L (um) | Source L (um) | Current (uA) | Code | Budget (mV) | Bench, 3 sigma (mV) | Run |
+|---|---|---|---|---|---|---|
+| 4 | 2 | 30 | 001 | 147.5 | 105.0 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
+| 4 | 2 | 30 | 111 | 24.4 | 18.2 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
+| 2 | 1 | 30 | 001 | 148.4 | 105.3 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 2,1,30e-6 |
+| 2 | 1 | 30 | 111 | 29.6 | 19.7 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 2,1,30e-6 |
+
+At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out at 0.71 times the budget and those of ccii_in at 0.83 times. The code-independent floor of ccii_in is then 10.4 mV against the budget's 12.5 mV.
+
+At sinks of 2 um, sources of 1 um and 30 uA the two codes put the terms of ccii_out at 0.71 times the budget and those of ccii_in at 0.61 times. The code-independent floor of ccii_in is then 12.8 mV against the budget's 20.8 mV.
 
 ## Current budget
 
@@ -313,9 +449,24 @@ The total of 489 uA leaves 111 uA of the 600 uA.
 
 We compare the sizer's figures with the benches on the schematic here, and we mend a row that the schematic misses in the design file and record each attempt, with the runs that measured it. `captune_sizer size` copies this record into the sizing note.
 
-### The alpha line at ss_hot
+### The alpha line at every corner
 
-The sizer's systematic alpha budget at ss_hot and code 111 sums to 0.0085, of which the Z copy after `rs` gives 0.0080 (finding A5). The alpha bench with Y driven measured an error of 0.0084 there on the schematic, in the `signoff run` of 2026-12-22, so the two differ by 0.0001.
+The sizer's systematic alpha budget at code 111 is held against the alpha bench with Y driven. At the first sizing, with `rs` centred on the seven locked corners, the budget summed to 0.0085 at ss_hot, of which the Z copy after `rs` gave 0.0080 (finding A5), and the bench measured 0.0084 there in the `signoff run` of 2026-12-22.
+
+At the sizing of follower_bw attempt 2 below, with `rs` centred on all eight corners of our configuration, the `signoff run` of 2026-12-23 measured these errors on the schematic.
+
+| Corner | Sizer | Bench |
+|---|---|---|
+| tt | 0.0051 | 0.0045 |
+| ss_hot | 0.0059 | 0.0047 |
+| ff_cold | 0.0066 | 0.0051 |
+| sf_cold | 0.0072 | 0.0055 |
+| fs_hot | 0.0046 | 0.0033 |
+| ss_cold | 0.0024 | 0.0014 |
+| ff_hot_low | 0.0027 | 0.0009 |
+| ss_hot_passives_low | 0.0197 | 0.0186 |
+
+The sizer reads 0.0006 to 0.0017 above the bench at every corner, so it does not hide an error.
 
 ### cmfb_settle, attempt 1
 
@@ -328,6 +479,28 @@ We replaced it by an error amplifier. The `vcm` sides now load the mirror of the
 With a nulling resistor of 1/gm_out in series with the Miller capacitor of `ccii_in`, the follower bench on the schematic measured 25.4 MHz at ss_hot and 27.6 MHz at fs_hot against 40 MHz (runs of 2026-12-22). In the sizer's model neither a larger tail (up to 200 uA) nor a larger output current (up to 60 uA) reached 40 MHz at ss_hot, because the X node with 1 pF, the pair's gate and `rx`/2 and the output stage's gm set the limit. A larger nulling resistor moves the zero of the Miller path into the left half plane and lets a smaller Cc hold the peaking. At 8/gm_out the sizer chose 0.56 pF, and the follower bench measured 43.5 MHz at tt, 36.6 MHz at ss_hot, 33.4 MHz at fs_hot and 37.4 MHz at ff_hot_low (runs of 2026-12-22).
 
 The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.25 to 0.43 of the code 111 step at code 111 on every corner, against 0.01, where the design with 1/gm_out had rung at 8e-6 at tt. Above the zero the compensation branch is a plain resistor, so the loop gain stops falling and the poles that the two-node model leaves out (the folding nodes, the mirror and the coupled source gate) take the phase. The sizer's model showed no peaking even with X unloaded. We went back to 1/gm_out, and the row stays missed. The model needs the first stage's inner poles before the nulling resistor can be used as a lever.
+
+### follower_bw, attempt 2
+
+The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and 45 degrees in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
+
+No candidate met the follower aim with both alpha halves. Every one that reached 48 MHz in the model kept an alpha error of 0.0175 or more at ss_hot_passives_low, and the Z offset hold as well. The sizer took the candidate with the most alpha margin among those that meet the binding rows in its models. That is sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF, whose model gives 49.5 MHz at worst, an alpha error of 0.0197 and a fitted alpha_mismatch of 0.0157. The sizing note lists all 96 candidates and why each was dropped.
+
+The `signoff run` of 2026-12-23 on the schematic of that sizing measured the following.
+
+| Row | First sizing (runs of 2026-12-22) | Attempt 2 | Bound |
+|---|---|---|---|
+| follower_bw, worst | 24.6 MHz at ss_hot_passives_low | 46.1 MHz at ss_hot | at least 40 MHz |
+| hd3 at ss_hot_passives_low, code 111 | -44.5 dBc | -47.0 dBc | at most -45 dBc |
+| alpha_error, worst | 0.020 at ss_hot_passives_low | 0.0186 at ss_hot_passives_low | 0.03 |
+| alpha_mismatch | 0.0075 | 0.0137 | 0.03 |
+| iq, worst | 486 uA | 482 uA at fs_hot | 600 uA |
+| settling, worst | 3.7e-4 | 5.9e-5 at fs_hot, code 001 | 0.01 |
+| loop, least | 50.9 degrees | 50.9 degrees at fs_hot, code 000 | 45 degrees |
+| cmfb_settle, worst | 0.72 mV | 0.51 mV at fs_hot | 1 mV |
+| z_offset at code 001 | 108 mV | 108 mV | 15 mV |
+
+The follower row and the hd3 row are met at every corner. The cost is in the alpha rows. The alpha error at ss_hot_passives_low stays above 0.015, the half of its bound that the plan keeps clear for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch nearly doubled and stays within its half. The z_offset bench (`signoff sim` runs of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.1 mV at code 001 and 6.55 mV at code 111, against 35.0 and 6.06 mV at the first sizing, so the shorter devices added about 2.5 mV sigma that is the same at every code.
 
 ### loop, attempt 1
 
@@ -350,4 +523,4 @@ The Z offset at code 001 comes from two terms of `ccii_out` of similar size. Its
 
 The longer fold sinks of attempts 2 and 3 cost the loop its margin. The loop bench measured 41.5 degrees (attempt 2) and 39.8 degrees (attempt 3, whose Cc reached 4.06 pF) at fs_hot and code 000, against 51.0 degrees for attempt 1. The sizer's model, which leaves out the folding nodes, did not see it, and no Cc up to 5 pF held a higher aim. The design file therefore keeps the first sizing, and the row stays missed at 108 mV. What is left after attempt 3 is the quiescent copy term of `ccii_out` (41 mV in the budget) and its X offset (40 mV). In strong inversion a copy's mismatch current grows with the square root of its current and falls only with L, and the output devices already sit at L = 4 um, the longest length of the tables. The class-A rule keeps their current at 19.3 uA or more. So neither term falls below about 38 mV at code 001 without longer devices than the tables cover or another way to hold the Z offset, and the best figure, 61.8 mV, came with a loop that the row loop does not accept.
 
-This note was generated by `captune_sizer size` in the run of commit aa8fcf0 of 2026-12-23.
+This note was generated by `captune_sizer size` in the run of commit e3341f5 of 2026-12-23.
