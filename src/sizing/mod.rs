@@ -442,7 +442,7 @@ impl Rows {
 pub const ALPHA_SHARE: f64 = 0.5;
 
 /// What the output sizing of ccii_in leaves alone.
-struct Common {
+pub struct Common {
     corners: Vec<Corner>,
     ladder: Ladder,
     rx: ResHighPo,
@@ -500,7 +500,7 @@ fn common(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pass
         design,
         passives,
         &draft,
-        "ccii_out",
+        ("ccii_out", &design.ccii_out),
         &output,
         model::Load::Ladder,
     )?;
@@ -521,15 +521,10 @@ fn compensated(
     design: &Design,
     passives: &Passives,
     draft: &Draft,
-    name: &str,
+    (name, choice): (&str, &CciiChoice),
     output: &OutputPoint,
     load: model::Load,
 ) -> Result<Ccii> {
-    let choice = if name == "ccii_in" {
-        &design.ccii_in
-    } else {
-        &design.ccii_out
-    };
     let mut sizer = Sizer { tables, design };
     let placeholder = model::Compensation::default();
     let first = sizer.ccii(
@@ -555,14 +550,13 @@ fn compensated(
 /// the design file fixes them, or as its search chooses them.
 pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Sizing> {
     let common = common(design, limits, tables, passives)?;
-    let parts = common_parts(&common);
     let rows = Rows::read(limits)?;
-    let fit = search::mismatch_fit(tables, design, passives, &parts, &rows)?;
-    let offset_runs = search::offset_comparisons(tables, design, passives, &parts, &rows)?;
+    let fit = search::mismatch_fit(tables, design, passives, &common, &rows)?;
+    let offset_runs = search::offset_comparisons(tables, design, passives, &common, &rows)?;
     let mut sizing = match (&design.ccii_in.search, design.ccii_in.fixed_output()) {
-        (Some(_), _) => search::run(tables, design, passives, &parts, rows, fit)?,
+        (Some(_), _) => search::run(tables, design, passives, &common, rows, fit)?,
         (None, Some(output)) => {
-            let mut sizing = at_output(tables, design, passives, &parts, rows, &output)?;
+            let mut sizing = at_output(tables, design, passives, &common, rows, &output)?;
             sizing.mismatch_fit = fit;
             sizing
         }
@@ -586,65 +580,41 @@ pub fn size_at(
     output: &OutputPoint,
 ) -> Result<Sizing> {
     let common = common(design, limits, tables, passives)?;
-    let parts = common_parts(&common);
     let rows = Rows::read(limits)?;
-    let fit = search::mismatch_fit(tables, design, passives, &parts, &rows)?;
-    let offset_runs = search::offset_comparisons(tables, design, passives, &parts, &rows)?;
-    let mut sizing = at_output(tables, design, passives, &parts, rows, output)?;
+    let fit = search::mismatch_fit(tables, design, passives, &common, &rows)?;
+    let offset_runs = search::offset_comparisons(tables, design, passives, &common, &rows)?;
+    let mut sizing = at_output(tables, design, passives, &common, rows, output)?;
     sizing.mismatch_fit = fit;
     sizing.offset_runs = offset_runs;
     Ok(sizing)
 }
 
-/// The parts of the common sizing that a candidate copies.
-pub struct Parts<'a> {
-    corners: &'a [Corner],
-    ladder: &'a Ladder,
-    rx: ResHighPo,
-    rs: ResHighPo,
-    rs_resistance: f64,
-    resistor_factor: &'a [(String, f64)],
-    ccii_out: &'a Ccii,
-}
-
-fn common_parts(common: &Common) -> Parts<'_> {
-    Parts {
-        corners: &common.corners,
-        ladder: &common.ladder,
-        rx: common.rx,
-        rs: common.rs,
-        rs_resistance: common.rs_resistance,
-        resistor_factor: &common.resistor_factor,
-        ccii_out: &common.ccii_out,
-    }
-}
-
 /// The whole block with the output devices of ccii_in at `output`.
-pub(crate) fn at_output(
+fn at_output(
     tables: &mut Tables,
     design: &Design,
     passives: &Passives,
-    parts: &Parts,
+    common: &Common,
     rows: Rows,
     output: &OutputPoint,
 ) -> Result<Sizing> {
     use gmid::Device::{Nfet, Pfet};
     let draft = Draft {
         design,
-        corners: parts.corners,
-        ladder: parts.ladder,
-        factors: parts.resistor_factor,
+        corners: &common.corners,
+        ladder: &common.ladder,
+        factors: &common.resistor_factor,
     };
     let ccii_in = compensated(
         tables,
         design,
         passives,
         &draft,
-        "ccii_in",
+        ("ccii_in", &design.ccii_in),
         output,
         model::Load::Follower,
     )?;
-    let ccii_out = parts.ccii_out.clone();
+    let ccii_out = common.ccii_out.clone();
     let mut sizer = Sizer { tables, design };
 
     // BIAS
@@ -728,26 +698,26 @@ pub(crate) fn at_output(
     );
 
     let circuits = vec![
-        cdn::circuit(parts.ladder.unit),
+        cdn::circuit(common.ladder.unit),
         dpccii::ccii("ccii_in", &ccii_in.devices),
         dpccii::ccii("ccii_out", &ccii_out.devices),
         dpccii::bias(&bias_devices),
         dpccii::cmfb(&cmfb_devices),
         dpccii::inverter(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),
-        dpccii::block(Device::ResHighPo(parts.rx), Device::ResHighPo(parts.rs)),
+        dpccii::block(Device::ResHighPo(common.rx), Device::ResHighPo(common.rs)),
     ];
     for circuit in &circuits {
         circuit.check()?;
     }
     let mut sizing = Sizing {
         design: design.clone(),
-        corners: parts.corners.to_vec(),
+        corners: common.corners.clone(),
         rows,
-        ladder: parts.ladder.clone(),
-        rx: parts.rx,
-        rs: parts.rs,
-        rs_resistance: parts.rs_resistance,
-        resistor_factor: parts.resistor_factor.to_vec(),
+        ladder: common.ladder.clone(),
+        rx: common.rx,
+        rs: common.rs,
+        rs_resistance: common.rs_resistance,
+        resistor_factor: common.resistor_factor.clone(),
         ccii_in,
         ccii_out,
         bias,

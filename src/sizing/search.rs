@@ -1,4 +1,4 @@
-use super::{at_output, budget, Parts, Rows, Sizing, ALPHA_SHARE};
+use super::{at_output, budget, Common, Rows, Sizing, ALPHA_SHARE};
 use crate::design::{Design, MismatchRun, OffsetRun, OutputPoint};
 use crate::error::{Error, Result};
 use crate::gmid::passives::Passives;
@@ -29,7 +29,7 @@ pub(super) fn mismatch_fit(
     tables: &mut Tables,
     design: &Design,
     passives: &Passives,
-    parts: &Parts,
+    common: &Common,
     rows: &Rows,
 ) -> Result<Option<MismatchFit>> {
     let runs = &design.alpha_mismatch_run;
@@ -42,7 +42,7 @@ pub(super) fn mismatch_fit(
             tables,
             design,
             passives,
-            parts,
+            common,
             rows.clone(),
             &run.output(&design.ccii_in),
         )?;
@@ -92,7 +92,7 @@ pub(super) fn offset_comparisons(
     tables: &mut Tables,
     design: &Design,
     passives: &Passives,
-    parts: &Parts,
+    common: &Common,
     rows: &Rows,
 ) -> Result<Vec<OffsetComparison>> {
     let mut list = Vec::new();
@@ -101,7 +101,7 @@ pub(super) fn offset_comparisons(
             tables,
             design,
             passives,
-            parts,
+            common,
             rows.clone(),
             &run.output(&design.ccii_in),
         )?;
@@ -381,7 +381,7 @@ pub(super) fn run(
     tables: &mut Tables,
     design: &Design,
     passives: &Passives,
-    parts: &Parts,
+    common: &Common,
     rows: Rows,
     fit: Option<MismatchFit>,
 ) -> Result<Sizing> {
@@ -399,7 +399,7 @@ pub(super) fn run(
     let mut candidates = Vec::new();
     let mut sizings = Vec::new();
     for output in design.ccii_in.outputs() {
-        let sized = at_output(tables, design, passives, parts, rows.clone(), &output)
+        let sized = at_output(tables, design, passives, common, rows.clone(), &output)
             .and_then(|sizing| Ok((figures(tables, &sizing, &fit)?, sizing)));
         match sized {
             Ok((figures, sizing)) => {
