@@ -20,7 +20,7 @@ Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.10
 Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
 Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=38.580605 L=38.580605 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=38.837961 L=38.837961 mult=1 m=1
 Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
 Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
@@ -41,7 +41,7 @@ Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.10
 Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
 Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=38.580605 L=38.580605 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=38.837961 L=38.837961 mult=1 m=1
 Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
 Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20.042 nf=5 ad=3.487308 as=3.487308 pd=25.7904 ps=25.7904 nrd=0.01447 nrs=0.01447 sa=0 sb=0 sd=0 mult=1 m=1
 Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6.776 nf=2 ad=0.98252 as=1.96504 pd=7.356 ps=14.712 nrd=0.042798 nrs=0.042798 sa=0 sb=0 sd=0 mult=1 m=1

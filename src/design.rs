@@ -550,10 +550,10 @@ mod tests {
 
     #[test]
     fn garbled_run_fails() {
-        let text = GOOD.replace("sigma = 0.00191", "sigma = \"0.00191x\"");
+        let text = GOOD.replace("sigma = 0.00194", "sigma = \"0.00194x\"");
         assert_ne!(text, GOOD);
         assert!(Design::parse(&text, "test").is_err());
-        let text = GOOD.replace("sigma_111 = 0.00606", "sigma_111 = -0.00606");
+        let text = GOOD.replace("sigma_111 = 0.00649", "sigma_111 = -0.00649");
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("z_offset_run"), "{error}");
     }

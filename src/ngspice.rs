@@ -64,13 +64,19 @@ pub fn with_setup(deck: &str, setup: &str) -> String {
     format!("{title}\n{setup}{body}")
 }
 
+/// The kit's models bin a device by its width per finger only in HSPICE
+/// compatibility, which the kit's own ngspice set-up selects and signoff
+/// runs with; without it some narrow fingers fall into a bin whose
+/// parameters are invalid.
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
 /// Runs one deck in batch mode on one thread in `folder`, which holds this
 /// run alone, and returns what ngspice printed.
 pub fn run(folder: &Path, name: &str, deck: &str) -> Result<String> {
     fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
     let deck_path = folder.join(format!("{name}.sp"));
     fs::write(&deck_path, deck).map_err(|e| Error::io(&deck_path, e))?;
-    fs::write(folder.join(".spiceinit"), "set num_threads=1\n").map_err(|e| Error::io(folder, e))?;
+    fs::write(folder.join(".spiceinit"), SPICEINIT).map_err(|e| Error::io(folder, e))?;
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(format!("{name}.sp"))

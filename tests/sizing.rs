@@ -113,9 +113,9 @@ fn doubled_gm_prediction_fails_the_check() {
 }
 
 // FOLLOWER MODEL AGAINST AC
-/// -3 dB of X over Y of the whole block in ngspice AC at a corner, with
-/// 1 pF from each X to vss and Z into vcm.
-fn simulated_bandwidth(sizing: &Sizing, netlist: &Path, corner: &str) -> f64 {
+/// -3 dB frequency and peaking in dB of X over Y of the whole block in
+/// ngspice AC at a corner, with 1 pF from each X to vss and Z into vcm.
+fn simulated_follower(sizing: &Sizing, netlist: &Path, corner: &str) -> (f64, f64) {
     let corner = sizing.corner(corner).unwrap().clone();
     let vcm = sizing.design.signal.vcm;
     let mut deck = format!("* follower bandwidth at {}\n", corner.name);
@@ -131,32 +131,49 @@ fn simulated_bandwidth(sizing: &Sizing, netlist: &Path, corner: &str) -> f64 {
     deck.push_str("xdut yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd 0 dpccii\n");
     deck.push_str(
         ".control\nac dec 100 1e3 1e9\nlet gain = abs(v(xp) - v(xn))\nlet edge = gain[0] / sqrt(2)\n\
-         meas ac bandwidth when gain = edge fall = 1\n.endc\n.end\n",
+         meas ac bandwidth when gain = edge fall = 1\nlet peaking = 20 * log10(maximum(gain) / gain[0])\n\
+         print peaking\n.endc\n.end\n",
     );
     let folder = run_folder(&format!("follower_{}", corner.name));
     let text = ngspice::run(&folder, "follower", &deck).unwrap();
-    ngspice::figure(&ngspice::values(&text).unwrap(), "bandwidth").unwrap()
+    let values = ngspice::values(&text).unwrap();
+    (
+        ngspice::figure(&values, "bandwidth").unwrap(),
+        ngspice::figure(&values, "peaking").unwrap(),
+    )
 }
 
 #[test]
-fn follower_model_agrees_with_ac_at_tt_and_ss_hot() {
+fn follower_model_agrees_with_ac_at_tt_ss_hot_and_ff_cold() {
     let (sizing, mut tables) = sized();
     let netlist = block_netlist(&sizing, &run_folder("follower_netlist"));
     let lines = budget::follower(&mut tables, &sizing).unwrap();
-    println!("| corner | model (MHz) | ngspice AC (MHz) | error |\n|---|---|---|---|");
+    println!(
+        "| corner | model (MHz) | ngspice AC (MHz) | error | model peaking (dB) | AC peaking (dB) |\n|---|---|---|---|---|---|"
+    );
     let mut misses = Vec::new();
-    for corner in ["tt", "ss_hot"] {
-        let model = lines.iter().find(|l| l.corner == corner).unwrap().response.bandwidth;
-        let simulated = simulated_bandwidth(&sizing, &netlist, corner);
+    // ff_cold peaks the most
+    for corner in ["tt", "ss_hot", "ff_cold"] {
+        let line = lines.iter().find(|l| l.corner == corner).unwrap();
+        let model = line.response.bandwidth;
+        let (simulated, peaking) = simulated_follower(&sizing, &netlist, corner);
         let error = model / simulated - 1.0;
         println!(
-            "| {corner} | {:.2} | {:.2} | {:+.1}% |",
+            "| {corner} | {:.2} | {:.2} | {:+.1}% | {:.2} | {:.2} |",
             model * 1e-6,
             simulated * 1e-6,
-            100.0 * error
+            100.0 * error,
+            line.response.peaking_db,
+            peaking
         );
         if error.abs() > 0.20 {
             misses.push(format!("{corner}: {:+.1}%", 100.0 * error));
+        }
+        if (line.response.peaking_db - peaking).abs() > 1.0 {
+            misses.push(format!(
+                "{corner}: peaking {:.2} dB against {peaking:.2} dB",
+                line.response.peaking_db
+            ));
         }
     }
     assert!(misses.is_empty(), "{misses:?}");

@@ -65,6 +65,14 @@ pub struct Sized {
     pub vsb: f64,
 }
 
+/// The passives of one CCII half at a corner over their values at tt.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PassiveFactors {
+    pub compensation: f64,
+    pub coupling: f64,
+    pub nulling: f64,
+}
+
 /// The two matched halves of one CCII, with what its model needs.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Ccii {
@@ -88,6 +96,8 @@ pub struct Ccii {
     pub bias_length: f64,
     pub compensation: f64,
     pub nulling: f64,
+    /// Cc, coupling capacitor and nulling resistor at each corner over tt.
+    pub passive_factors: Vec<(String, PassiveFactors)>,
     pub devices: CciiDevices,
 }
 
@@ -155,7 +165,7 @@ impl Sizing {
 }
 
 /// A figure that the sizer keeps per corner; a corner it lacks is an error.
-pub fn at_corner(list: &[(String, f64)], corner: &str, what: &str) -> Result<f64> {
+pub fn at_corner<T: Copy>(list: &[(String, T)], corner: &str, what: &str) -> Result<T> {
     list.iter()
         .find(|(name, _)| name == corner)
         .map(|(_, value)| *value)
@@ -255,6 +265,7 @@ impl Sizer<'_> {
         choice: &CciiChoice,
         output: &OutputPoint,
         passives: &Passives,
+        corners: &[Corner],
         compensation: f64,
         rz: f64,
     ) -> Result<Ccii> {
@@ -299,6 +310,24 @@ impl Sizer<'_> {
         )?;
         let compensation_side = passives.side_for(nominal, TYPICAL.1, compensation)?;
         let nulling_length = passives.length_for(Resistor::HighPo, nominal, TYPICAL.1, NULLING_WIDTH, rz)?;
+        let capacitor = |corner: PassiveCorner, temp: i32, side: f64| passives.capacitance(corner, temp, side, side);
+        let nulling = |corner: PassiveCorner, temp: i32| {
+            passives.resistance(Resistor::HighPo, corner, temp, NULLING_WIDTH, nulling_length)
+        };
+        let mut passive_factors = Vec::new();
+        for corner in corners {
+            let at = passive_corner(corner)?;
+            passive_factors.push((
+                corner.name.clone(),
+                PassiveFactors {
+                    compensation: capacitor(at, corner.temp, compensation_side)?
+                        / capacitor(nominal, TYPICAL.1, compensation_side)?,
+                    coupling: capacitor(at, corner.temp, coupling_side)?
+                        / capacitor(nominal, TYPICAL.1, coupling_side)?,
+                    nulling: nulling(at, corner.temp)? / nulling(nominal, TYPICAL.1)?,
+                },
+            ));
+        }
         let devices = CciiDevices {
             tail: tail.device,
             pair: pair.device,
@@ -338,6 +367,7 @@ impl Sizer<'_> {
             bias_length,
             compensation,
             nulling: rz,
+            passive_factors,
             devices,
         })
     }
@@ -532,6 +562,7 @@ fn compensated(
         choice,
         output,
         passives,
+        draft.corners,
         placeholder.capacitance,
         placeholder.nulling,
     )?;
@@ -541,6 +572,7 @@ fn compensated(
         choice,
         output,
         passives,
+        draft.corners,
         compensation.capacitance,
         compensation.nulling,
     )
@@ -761,6 +793,7 @@ pub fn tail_for_bandwidth(
             &choice,
             &sizing.ccii_in.output,
             passives,
+            &sizing.corners,
             placeholder.capacitance,
             placeholder.nulling,
         )?;

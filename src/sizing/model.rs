@@ -85,6 +85,23 @@ pub struct Stage {
     pub c_x: f64,
     /// Share of the output current that the sink carries.
     pub sink_share: f64,
+    /// Cc and its nulling resistor at the stage's corner over their values at tt.
+    pub compensation_factor: f64,
+    pub nulling_factor: f64,
+    /// Pole of the mirror load, rad/s, which the X input's current passes
+    /// and the Y input's does not.
+    pub mirror_pole: f64,
+}
+
+impl Stage {
+    /// Transconductance from the X input to the first-stage output at `s`.
+    fn feedback(&self, s: Complex) -> Complex {
+        if self.mirror_pole.is_finite() {
+            real(self.gm1) / (real(1.0) + s / real(self.mirror_pole))
+        } else {
+            real(self.gm1)
+        }
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -96,11 +113,12 @@ pub struct Compensation {
 }
 
 impl Compensation {
-    /// Admittance of Cc in series with the nulling resistor at `s`.
-    fn admittance(&self, s: Complex) -> Complex {
+    /// Admittance of Cc in series with the nulling resistor at `s`, with
+    /// both at the stage's corner.
+    fn admittance(&self, stage: &Stage, s: Complex) -> Complex {
         if self.capacitance > 0.0 {
-            let sc = s * real(self.capacitance);
-            sc / (real(1.0) + sc * real(self.nulling))
+            let sc = s * real(self.capacitance * stage.compensation_factor);
+            sc / (real(1.0) + sc * real(self.nulling * stage.nulling_factor))
         } else {
             real(0.0)
         }
@@ -176,13 +194,16 @@ pub fn stage(
     let up = gm(&cascode_p, &ccii.cascode_p) / gds(&cascode_p, &ccii.cascode_p) / gds(&load, &ccii.load);
     let g1 = 1.0 / down + 1.0 / up;
 
+    let factors = super::at_corner(&ccii.passive_factors, &corner.name, "passives of the CCII")?;
     let source_gates = 2.0 * cgg(&source, &ccii.source);
-    let coupling = ccii.coupling;
+    let coupling = ccii.coupling * factors.coupling;
     let divided = coupling / (coupling + source_gates);
     let gm_sink = gm(&sink, &ccii.sink);
     let gm_out = gm_sink + divided * gm(&source, &ccii.source);
     let c1 = 2.0 * cgg(&sink, &ccii.sink) + coupling * source_gates / (coupling + source_gates);
     let g_x = 1.0 / load_resistance + gds(&sink, &ccii.sink);
+    // the mirror node holds the gates of both loads
+    let mirror_pole = gm(&load, &ccii.load) / (2.0 * cgg(&load, &ccii.load));
     Ok(Stage {
         gm1: gm(&pair, &ccii.pair),
         g1,
@@ -191,6 +212,9 @@ pub fn stage(
         g_x,
         c_x: load_capacitance + cgg(&pair, &ccii.pair),
         sink_share: gm_sink / gm_out,
+        compensation_factor: factors.compensation,
+        nulling_factor: factors.nulling,
+        mirror_pole,
     })
 }
 
@@ -199,9 +223,9 @@ pub fn stage(
 /// from the two node equations of the half at one frequency.
 fn solve(stage: &Stage, compensation: &Compensation, frequency: f64, y: f64, injected: f64) -> Complex {
     let s = Complex::new(0.0, 2.0 * std::f64::consts::PI * frequency);
-    let yc = compensation.admittance(s);
+    let yc = compensation.admittance(stage, s);
     let a = real(stage.g1) + s * real(stage.c1) + yc;
-    let b = -(real(stage.gm1) + yc);
+    let b = -(stage.feedback(s) + yc);
     let c = real(stage.gm_out) - yc;
     let d = real(stage.g_x) + s * real(stage.c_x) + yc;
     let right1 = real(-stage.gm1 * y);
@@ -215,13 +239,13 @@ fn solve(stage: &Stage, compensation: &Compensation, frequency: f64, y: f64, inj
 /// makes positive.
 pub fn loop_gain(stage: &Stage, compensation: &Compensation, frequency: f64) -> Complex {
     let s = Complex::new(0.0, 2.0 * std::f64::consts::PI * frequency);
-    let yc = compensation.admittance(s);
+    let yc = compensation.admittance(stage, s);
     // out: gm1 v_sense = V1 (G1 + s C1 + Yc) - V2 Yc; X: (gm_out - Yc) V1 + V2 (G_X + s C_X + Yc) = 0
     let a = real(stage.g1) + s * real(stage.c1) + yc;
     let b = -yc;
     let c = real(stage.gm_out) - yc;
     let d = real(stage.g_x) + s * real(stage.c_x) + yc;
-    let v2 = -(c * real(stage.gm1)) / (a * d - b * c);
+    let v2 = -(c * stage.feedback(s)) / (a * d - b * c);
     -v2
 }
 
@@ -409,6 +433,9 @@ mod tests {
             g_x: 1e-3,
             c_x: 1e-18,
             sink_share: 1.0,
+            compensation_factor: 1.0,
+            nulling_factor: 1.0,
+            mirror_pole: f64::INFINITY,
         }
     }
 
@@ -441,6 +468,9 @@ mod tests {
             g_x: 1e-3,
             c_x: 1e-12,
             sink_share: 1.0,
+            compensation_factor: 1.0,
+            nulling_factor: 1.0,
+            mirror_pole: f64::INFINITY,
         };
         let none = Compensation {
             capacitance: 0.0,
@@ -456,6 +486,64 @@ mod tests {
     }
 
     #[test]
+    fn mirror_pole_takes_its_phase_at_the_crossover() {
+        // gm1/(s C1) with a unity output stage crosses at 1e9 rad/s; a mirror
+        // pole there as well takes 45 degrees and moves the crossover down
+        let stage = Stage {
+            mirror_pole: 1e9,
+            ..single_pole()
+        };
+        let none = Compensation {
+            capacitance: 0.0,
+            nulling: 0.0,
+        };
+        // |T| = (1e9/w) / sqrt(1 + (w/1e9)^2) = 1 at w = 1e9 sqrt((sqrt(5) - 1)/2)
+        let w = 1e9 * ((5f64.sqrt() - 1.0) / 2.0).sqrt();
+        let expected = 90.0 - (w / 1e9).atan().to_degrees();
+        let margin = phase_margin(&stage, &none).unwrap();
+        assert!((margin - expected).abs() < 0.3, "{margin} against {expected}");
+        let without = phase_margin(&single_pole(), &none).unwrap();
+        assert!((without - 90.0).abs() < 0.3, "{without}");
+    }
+
+    #[test]
+    fn corner_passives_scale_cc_and_its_resistor() {
+        let stage = Stage {
+            gm1: 1e-3,
+            g1: 1e-7,
+            c1: 0.5e-12,
+            gm_out: 5e-4,
+            g_x: 2.5e-4,
+            c_x: 1.4e-12,
+            sink_share: 1.0,
+            compensation_factor: 0.9,
+            nulling_factor: 1.2,
+            mirror_pole: f64::INFINITY,
+        };
+        let at_corner = Compensation {
+            capacitance: 1e-12,
+            nulling: 2000.0,
+        };
+        let nominal = Stage {
+            compensation_factor: 1.0,
+            nulling_factor: 1.0,
+            ..stage
+        };
+        let scaled = Compensation {
+            capacitance: 0.9e-12,
+            nulling: 2400.0,
+        };
+        for frequency in [1e6, 3e7, 1e8] {
+            let a = follower(&stage, &at_corner, frequency);
+            let b = follower(&nominal, &scaled, frequency);
+            assert!((a - b).abs() < 1e-12, "{frequency}: {a:?} against {b:?}");
+        }
+        // and the other way round differs
+        let c = follower(&nominal, &at_corner, 3e7);
+        assert!((follower(&stage, &at_corner, 3e7) - c).abs() > 1e-4);
+    }
+
+    #[test]
     fn two_poles_peak_as_their_q_says() {
         // Q = w0 Rx Cx with w0 = sqrt(gm1 gm_out / (C1 Cx)); Q = 2 peaks by 6.3 dB
         let stage = Stage {
@@ -466,6 +554,9 @@ mod tests {
             g_x: 1.0 / 2000.0,
             c_x: 0.25e-12,
             sink_share: 1.0,
+            compensation_factor: 1.0,
+            nulling_factor: 1.0,
+            mirror_pole: f64::INFINITY,
         };
         let w0 = (stage.gm1 * stage.gm_out / (stage.c1 * stage.c_x)).sqrt();
         let q = w0 * stage.c_x / stage.g_x;
@@ -493,6 +584,9 @@ mod tests {
             g_x: 1e-4,
             c_x: 1e-12,
             sink_share: 1.0,
+            compensation_factor: 1.0,
+            nulling_factor: 1.0,
+            mirror_pole: f64::INFINITY,
         };
         let none = Compensation {
             capacitance: 0.0,
