@@ -280,10 +280,10 @@ Findings of the third review
 
 The plan's review document records a third review, of the amendment on the
 speed of ``ccii_in`` and the Z offset. The reviewer worked from the plan and
-ran no simulation. The figures below come from the sizing run and the
-``signoff run`` of 2026-12-23 on the schematic of the chosen sizing, with
-sinks of ``ccii_in`` at L = 2 um, sources at L = 1 um, 30 uA and Cc of
-0.70 pF (``designs/dpccii_runs.md``, follower_bw attempt 2).
+ran no simulation. The figures below come from the sizing of commit 9a82ab8
+and the ``signoff run`` of 2026-12-23 on its schematic, with the sinks and
+sources of ``ccii_in`` at L = 1 um, 42 uA and Cc of 0.88 pF
+(``designs/dpccii_runs.md``, follower_bw attempt 2).
 
 .. list-table::
    :header-rows: 1
@@ -309,8 +309,9 @@ sinks of ``ccii_in`` at L = 2 um, sources at L = 1 um, 30 uA and Cc of
      - Z offset attempt 4 puts length into the fold sinks, loads and PMOS
        sources of ``ccii_out`` and keeps its NMOS sinks short.
      - Not covered yet. The X impedance bench of ``ccii_out`` comes with
-       Z offset attempt 4, which is a later issue. This change leaves
-       ``ccii_out`` as it was.
+       Z offset attempt 4, which is a later issue. This change left the
+       devices of ``ccii_out`` as they were, and its Cc moved from 3.00 to
+       3.04 pF.
    * - T3
      - Short output devices of ``ccii_in`` add a Z offset that is the same
        at every code, near 5 mV sigma, so z_offset would stay near 18 mV at
@@ -319,13 +320,12 @@ sinks of ``ccii_in`` at L = 2 um, sources at L = 1 um, 30 uA and Cc of
      - The sizer holds the code-independent Z offset terms of ``ccii_in``
        at 10.6 mV (half of the row's variance) while it searches, and prints
        its budget against the z_offset bench at codes 001 and 111.
-     - Partly met. No candidate that meets the follower aim meets the
-       hold, and the note says so. At the chosen sizing the budget gives
-       20.8 mV for ``ccii_in``. The z_offset bench measured 3 sigma of
-       105.3 mV at code 001 and 19.7 mV at code 111, against 105.0 and
-       18.2 mV at the first sizing (``signoff sim`` runs of 2026-12-23).
-       Fitted to the two codes, the floor of ``ccii_in`` is 12.8 mV at the
-       chosen sizing against 10.4 mV at the first.
+     - Not met. No candidate that meets the follower aim meets the hold,
+       and the sizing note says so. The z_offset bench measured 3 sigma of
+       107.4 mV at code 001 and 24.0 mV at code 111 at the chosen sizing,
+       against 105.0 and 18.2 mV at the first sizing (``signoff sim`` runs of
+       2026-12-23). Fitted to the two codes, the floor of
+       ``ccii_in`` is 18.6 mV, against 30.6 mV in the budget.
    * - T4
      - The short devices of the plan's run break the half of each alpha
        bound (0.025 and 0.0164 against 0.015), and centring ``rs`` over the
@@ -335,9 +335,9 @@ sinks of ``ccii_in`` at L = 2 um, sources at L = 1 um, 30 uA and Cc of
        holds both halves while it searches, and takes the point with the
        most alpha margin that meets every binding row where none meets
        both. Its mismatch line is fitted to two alpha_mc runs.
-     - Partly met. The residue spans -0.60 to +0.60 R_u(tt). No candidate
-       that meets the follower aim keeps the alpha error within 0.015 at
-       ss_hot_passives_low. The alpha bench measured 0.0186 there (the
-       sizer 0.0197), and at most 0.0055 at the seven other corners. The
-       alpha_mc bench measured 0.0137 against the half of 0.015 (the
-       fitted line 0.0157).
+     - Not met, and the binding rows hold. The residue spans -0.60 to
+       +0.60 R_u(tt). No candidate that meets the follower aim keeps the
+       alpha error within 0.015 at ss_hot_passives_low. The alpha bench
+       measured 0.0196 there (the sizer 0.0199), and at most 0.0092 at the
+       seven other corners. The alpha_mc bench measured 0.0207 (the fitted
+       line 0.0198), also above 0.015.

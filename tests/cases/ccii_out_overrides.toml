@@ -56,8 +56,8 @@ source = { gm_id = 10.0, l = 4.0 }
 coupling = 1e-12
 bias_resistor = 2e6
 nulling = 1.0
-# The two-node model reads the margin at code 000 up to 14 degrees above the loop bench
-phase_margin = 62.0
+# The model reads the margin at code 000 up to 6 degrees above the loop bench
+phase_margin = 54.0
 # Z offset attempt 3 of designs/dpccii_runs.md
 pair_density = 0.03
 fold_l = 4.0

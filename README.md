@@ -20,9 +20,9 @@ Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded
 
 `captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, our sign-off configuration `signoff/dpccii.toml` with the locked limits that it includes, and the gm/ID and passive tables. It takes every model and budget at the eight corners of that configuration, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, the search for the output devices of `ccii_in`, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
 
-The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and 45 degrees of phase margin in its model, and aims at 48 MHz at every corner. It also holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
+The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and the design file's phase margin in its model, and aims at 48 MHz at every corner. The model takes Cc, the coupling capacitor and the nulling resistor at each corner's passives, and the pole of the mirror load in the feedback path. It also holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
 
-Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was +13.2%, on the ID of a folded cascode of `ccii_in`, in the test run of 2026-12-23. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20% at tt and ss_hot. In the same test run the model read +8.4% at tt (62.5 against 57.7 MHz) and +15.1% at ss_hot (53.7 against 46.6 MHz).
+Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-23. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 67.1, 51.3 and 91.2 MHz against 60.8, 47.8 and 80.3 MHz from AC, and 0.34, 0.08 and 1.06 dB of peaking against 0.69, 0.32 and 1.71 dB. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
 
 ### Benches
 
@@ -44,28 +44,28 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | cmfb | vcm_error | cmfb_settle, ours |
 | loop | phase_margin of `ccii_out` alone, X loaded by the ladder at each code | loop, ours |
 
-The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-23 on the schematic gave these worst figures over the eight corners of our configuration.
+The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-23 on the design of commit 9a82ab8 gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
-| alpha_error | 0.0186 | ss_hot_passives_low, code 111 | 0.03 |
-| alpha_mismatch | -0.0028 to 0.0137 | tt, code 111 | +-0.03 |
+| alpha_error | 0.0196 | ss_hot_passives_low, code 111 | 0.03 |
+| alpha_mismatch | -0.0049 to 0.0207 | tt, code 111 | +-0.03 |
 | leakage | 8.6e-10 | ff_hot_low | 1e-3 |
-| follower_bw | 46.1 MHz | ss_hot | 40 MHz |
-| hd3 | -47.0 dBc | ss_hot_passives_low, code 111 | -45 dBc |
+| follower_bw | 47.7 MHz | ff_hot_low | 40 MHz |
+| hd3 | -48.4 dBc | ss_hot_passives_low, code 111 | -45 dBc |
 | hd3_off | -114 dBc | ss_hot_passives_low | -45 dBc |
-| iq | 482 uA | fs_hot | 600 uA |
+| iq | 527 uA | fs_hot | 600 uA |
 | iq_spread | 0.0006 | ff_hot_low | 0.05 |
-| x_offset | -7.5 to 7.6 mV | tt | +-15 mV |
-| z_offset | -108 to 103 mV, missed | tt, code 001 | +-15 mV |
-| settling | 5.9e-5 | fs_hot, code 001 | 0.01 |
-| loop | 50.9 degrees | fs_hot, code 000 | 45 degrees |
+| x_offset | -9.6 to 9.8 mV | tt | +-15 mV |
+| z_offset | -110 to 105 mV, missed | tt, code 001 | +-15 mV |
+| settling | 8.1e-5 | fs_hot, code 011 | 0.01 |
+| loop | 51.2 degrees | fs_hot, code 000 | 45 degrees |
 | cmfb_settle | 0.51 mV | fs_hot | 1 mV |
-| x_resistance, stretch | 2.4 Ohm | ff_hot_low | 100 Ohm |
-| alpha_drift, stretch | 0.0162, missed | ss_cold | 0.01 |
-| hd3_lowf, stretch | -49.9 dBc | ss_hot_passives_low | -45 dBc |
+| x_resistance, stretch | 1.7 Ohm | ff_hot_low | 100 Ohm |
+| alpha_drift, stretch | 0.0165, missed | ss_cold | 0.01 |
+| hd3_lowf, stretch | -52.5 dBc | ss_hot_passives_low | -45 dBc |
 
-The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. The row stays open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried. The follower and hd3 rows are met since the sizer chose shorter output devices for `ccii_in` (follower_bw attempt 2 there). That costs alpha margin. The alpha error at ss_hot_passives_low is 0.0186, above the half of 0.03 that the plan keeps for layout, and alpha_mismatch nearly doubled to 0.0137.
+The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. The row stays open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried. The follower and hd3 rows are met since the sizer chose shorter output devices and a shorter mirror load for `ccii_in` (follower_bw attempt 2 there). That costs alpha margin and Z offset. The alpha error at ss_hot_passives_low (0.0196) and alpha_mismatch (0.0207) are both above 0.015, the half of their bound that the plan keeps for layout, and sigma of the Z offset at code 111 rose from 6.1 to 8.0 mV.
 
 ### Characterisation
 
@@ -138,7 +138,7 @@ A bias past the table's edge is an error. In `tests/gmid_tables.rs`, run on 2026
 | nfet_01v8 | 1 | 0.60 | 0.15 | 15 | +1.3% | -0.6% |
 | pfet_01v8 | 0.5 | 0.75 | 0.45 | 12 | +0.6% | -0.3% |
 
-`captune_sizer window` prints the window of the signal common mode at every locked corner and at the corners of the operating range. The top of the window is VDD less the tail, the input pair's Vsg at its density and the swing. The bottom is the output sink's Vdsat plus the swing. `make` fails when `vcm` falls outside any window. On the tables of 2026-12-22 the least margins were 57 mV below `vcm` (ss_hot) and 64 mV above it (sf_cold).
+`captune_sizer window` prints the window of the signal common mode at every locked corner and at the corners of the operating range. The top of the window is VDD less the tail, the input pair's Vsg at its density and the swing. The bottom is the output sink's Vdsat plus the swing. `make` fails when `vcm` falls outside any window, which is taken with every sink length that the sizer's search may choose. In the `make` run of 2026-12-23 the least margins were 36.0 mV below `vcm` (ss_hot) and 63.5 mV above it (sf_cold).
 
 The gm/ID table build took 46.6 s of wall time on 2 cores and 13.6 s on 8 cores of this machine (`make table-speed`, runs of 2026-12-22). The same benchmark ran 50 points of one corner and length as one ngspice process per point, at 5.5 s of CPU time each, mostly spent reading the kit's models. Extrapolated to the 214920 points of the full grid at the same number of workers, that way would take about 12600 times as long as the build on 2 cores and 10900 times as long on 8 cores.
 
@@ -178,5 +178,6 @@ A listed miss is a test case that fails and stays in. It is an ignored test, whi
 |---|---|---|
 | `lookup_between_table_lengths_agrees` | lookup at L = 0.7 and 0.35 um, between the table's lengths, against ngspice | ID/W off by -3.6% (nfet) and +13.7% (pfet), since the kit's models are binned in L |
 | `drain_conductance_between_the_drain_grid_agrees` | gds/ID at Vds between the table's two drain voltages | off by +19.9% (nfet) and +9.8% (pfet) |
+| `ccii_out_takes_its_own_pair_fold_and_load` | `ccii_out` with the pair, fold sinks and mirror loads of Z offset attempt 3 (`tests/cases/ccii_out_overrides.toml`) | no Cc up to 5 pF gives the model's 54 degrees, run of 2026-12-23, where the loop bench measured 39.8 degrees on that design. The model's mirror pole reads the long loads too slow. The same overrides with loads at L = 1 um size and hold their fold current |
 
 The sizer, not built yet, is therefore to take its lengths from the table and read gds at a table drain voltage.

@@ -4,20 +4,20 @@ We compare the sizer's figures with the benches on the schematic here, and we me
 
 The sizer's systematic alpha budget at code 111 is held against the alpha bench with Y driven. At the first sizing, with `rs` centred on the seven locked corners, the budget summed to 0.0085 at ss_hot, of which the Z copy after `rs` gave 0.0080 (finding A5), and the bench measured 0.0084 there in the `signoff run` of 2026-12-22.
 
-At the sizing of follower_bw attempt 2 below, with `rs` centred on all eight corners of our configuration, the `signoff run` of 2026-12-23 measured these errors on the schematic.
+At the sizing of follower_bw attempt 2 below, with `rs` centred on all eight corners of our configuration, the `signoff run` of 2026-12-23 on the design of commit 9a82ab8 measured these errors on the schematic.
 
 | Corner | Sizer | Bench |
 |---|---|---|
-| tt | 0.0051 | 0.0045 |
-| ss_hot | 0.0059 | 0.0047 |
-| ff_cold | 0.0066 | 0.0051 |
-| sf_cold | 0.0072 | 0.0055 |
-| fs_hot | 0.0046 | 0.0033 |
-| ss_cold | 0.0024 | 0.0014 |
-| ff_hot_low | 0.0027 | 0.0009 |
-| ss_hot_passives_low | 0.0197 | 0.0186 |
+| tt | 0.0067 | 0.0063 |
+| ss_hot | 0.0063 | 0.0053 |
+| ff_cold | 0.0096 | 0.0083 |
+| sf_cold | 0.0108 | 0.0092 |
+| fs_hot | 0.0045 | 0.0035 |
+| ss_cold | 0.0033 | 0.0025 |
+| ff_hot_low | 0.0028 | 0.0011 |
+| ss_hot_passives_low | 0.0199 | 0.0196 |
 
-The sizer reads 0.0006 to 0.0017 above the bench at every corner, so it does not hide an error.
+The sizer reads 0.0003 to 0.0017 above the bench at every corner, so it does not hide an error.
 
 ### cmfb_settle, attempt 1
 
@@ -33,25 +33,33 @@ The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.
 
 ### follower_bw, attempt 2
 
-The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and 45 degrees in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
+The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and the design file's phase margin in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
 
-No candidate met the follower aim with both alpha halves. Every one that reached 48 MHz in the model kept an alpha error of 0.0175 or more at ss_hot_passives_low, and the Z offset hold as well. The sizer took the candidate with the most alpha margin among those that meet the binding rows in its models. That is sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF, whose model gives 49.5 MHz at worst, an alpha error of 0.0197 and a fitted alpha_mismatch of 0.0157. The sizing note lists all 96 candidates and why each was dropped.
+The first search took sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF. The `signoff run` of 2026-12-23 on it met every binding row, with the follower at 46.1 MHz at worst and hd3 at -47.0 dBc at ss_hot_passives_low. An ngspice AC run of the block (`tests/sizing.rs`, which now also prints the peaking) then showed 3.4 dB of peaking at tt and 4.9 dB at ff_cold, where the model gave 1.2 and 1.1 dB. ngspice AC runs of a copy of that netlist with a larger Cc, outside the sizer, needed about 1.05 pF for 2 dB at ff_cold, and then the follower fell to 36.5 MHz at ss_hot. We dropped that point and mended the model in two places.
 
-The `signoff run` of 2026-12-23 on the schematic of that sizing measured the following.
+- The model took Cc, the coupling capacitor and the nulling resistor at their tt values at every corner. It now takes each at the corner's resistors and capacitors from the passive table.
+- The feedback current of the first stage enters at the X side of the pair and passes the mirror node of the PMOS load, whose gates and drain take a pole of gm over twice Cgg of one load device. The Y side reaches the output without it. The model now carries that pole in the X path only.
+
+With both, the model's peaking lay within 1.4 dB of ngspice AC at every corner of that netlist, mostly above it, and its bandwidth was 12 to 14% high at the slow corners. The mirror pole now limited every candidate, so we shortened the mirror load of `ccii_in` from L = 1 to 0.5 um at the same gm/ID, which raises that pole several times. At the old aim of 45 degrees the sizer then took sinks and sources at L = 1 um and 42 uA with 0.74 pF, which peaked by 3.0 dB at ff_cold in AC. So `ccii_in` now holds 51 degrees in the model, the least aim that kept the AC peaking within 2 dB at every corner (50 degrees left 2.02 dB at ff_cold, 51 degrees 1.71 dB). Our ngspice runs also lacked the kit's HSPICE compatibility, which signoff uses and which bins a device by its width per finger. Without it the replica of the new sizing fell into a pfet bin whose parameters ngspice refuses. Our runs now set it too, and we rebuilt the gm/ID tables with it. Of the rebuilt tables we compared two with the earlier ones. nfet_01v8 at tt and 27 C came out the same above 10 nA/um, and pfet_01v8 at ss and 125 C moved by up to 5% at L = 0.25 um.
+
+No candidate met the follower aim with both alpha halves, since every one that reached 48 MHz in the model kept an alpha error of 0.0174 or more at ss_hot_passives_low. The sizer took the candidate with the most alpha margin among those that meet the binding rows in its models. That is sinks and sources at L = 1 um, 42 uA and Cc of 0.88 pF, whose model gives 51.3 MHz at worst, an alpha error of 0.0199 and a fitted alpha_mismatch of 0.0198. The sizing note lists all 96 candidates and why each was dropped.
+
+The `signoff run` of 2026-12-23 on the design of commit 9a82ab8 measured the following on the schematic.
 
 | Row | First sizing (runs of 2026-12-22) | Attempt 2 | Bound |
 |---|---|---|---|
-| follower_bw, worst | 24.6 MHz at ss_hot_passives_low | 46.1 MHz at ss_hot | at least 40 MHz |
-| hd3 at ss_hot_passives_low, code 111 | -44.5 dBc | -47.0 dBc | at most -45 dBc |
-| alpha_error, worst | 0.020 at ss_hot_passives_low | 0.0186 at ss_hot_passives_low | 0.03 |
-| alpha_mismatch | 0.0075 | 0.0137 | 0.03 |
-| iq, worst | 486 uA | 482 uA at fs_hot | 600 uA |
-| settling, worst | 3.7e-4 | 5.9e-5 at fs_hot, code 001 | 0.01 |
-| loop, least | 50.9 degrees | 50.9 degrees at fs_hot, code 000 | 45 degrees |
+| follower_bw, worst | 24.6 MHz at ss_hot_passives_low | 47.7 MHz at ff_hot_low | at least 40 MHz |
+| hd3 at ss_hot_passives_low, code 111 | -44.5 dBc | -48.4 dBc | at most -45 dBc |
+| alpha_error, worst | 0.020 at ss_hot_passives_low | 0.0196 at ss_hot_passives_low | 0.03 |
+| alpha_mismatch | 0.0075 | 0.0207 | 0.03 |
+| iq, worst | 486 uA | 527 uA at fs_hot | 600 uA |
+| x_offset | 7.6 mV | 9.8 mV | 15 mV |
+| settling, worst | 3.7e-4 | 8.1e-5 at fs_hot, code 011 | 0.01 |
+| loop, least | 50.9 degrees | 51.2 degrees at fs_hot, code 000 | 45 degrees |
 | cmfb_settle, worst | 0.72 mV | 0.51 mV at fs_hot | 1 mV |
-| z_offset at code 001 | 108 mV | 108 mV | 15 mV |
+| z_offset at code 001 | 108 mV | 110 mV | 15 mV |
 
-The follower row and the hd3 row are met at every corner. The cost is in the alpha rows. The alpha error at ss_hot_passives_low stays above 0.015, the half of its bound that the plan keeps clear for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch nearly doubled and stays within its half. The z_offset bench (`signoff sim` runs of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.1 mV at code 001 and 6.55 mV at code 111, against 35.0 and 6.06 mV at the first sizing, so the shorter devices added about 2.5 mV sigma that is the same at every code.
+An ngspice AC run of the same netlist gave at most 1.71 dB of peaking, at ff_cold. The follower row and the hd3 row are met at every corner. The cost is in the alpha rows and the Z offset. The alpha error at ss_hot_passives_low stays above 0.015, the half of its bound that the plan keeps clear for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch rose to 0.0207, also above its half. The z_offset bench (`signoff sim` of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.8 mV at code 001 and 7.99 mV at code 111, against 35.0 and 6.06 mV at the first sizing. Fitted to the two codes, the code-independent floor of `ccii_in` is 18.6 mV at 3 sigma, against about 12 mV with the long output devices and the short mirror load, so the short devices and the short load together cost the code-independent part of the row about half again.
 
 ### loop, attempt 1
 
@@ -61,6 +69,10 @@ The loop bench breaks the follower loop of `ccii_out` at the p half's X sense in
 
 The `signoff run` of 2026-12-22 with the 55 degree aim, on the extracted ladders, measured 41.1 degrees at fs_hot, 44.2 at ss_cold and 45.4 at ff_cold, at code 000. The model read those corners 10 to 14 degrees high. At an aim of 62 degrees the sizer chose 3.00 pF, and the loop bench on the schematic measured 51.6 degrees at fs_hot, 55.6 at ss_cold and 57.6 at ff_cold at code 000 (runs of 2026-12-22). The X impedance of `ccii_out` at 1 MHz rose to 569 Ohm at tt. The design file now holds the 62 degree aim.
 
+
+### loop, the aim after the model's mending
+
+The mirror pole and the corner's passives of follower_bw attempt 2 also apply to `ccii_out`. With them the model read 54.5 degrees at fs_hot and code 000 at the Cc of 3.00 pF, where the loop bench had measured 50.9 degrees, and 46.6 degrees at 2.12 pF, where it had measured 41.1. It now reads 4 to 6 degrees high there, against 10 to 14 before. An aim of 62 degrees would have taken Cc to 4.6 pF, so the aim is now 54 degrees, which gives 3.04 pF. The `signoff run` of 2026-12-23 on the design of commit 9a82ab8 measured at least 51.2 degrees, at fs_hot and code 000.
 
 ### z_offset, attempts 1 to 3
 
