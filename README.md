@@ -71,27 +71,27 @@ The Z offset misses because the offset of `ccii_out` drives a current through th
 
 `make characterisation` runs every bench on the schematic at the 51 corners of `signoff/characterisation.toml`, the locked ones and our own, 59 in all: the five processes at 1.62, 1.80 and 1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, and the locked corners with their passives at the other extreme. `captune_sizer characterisation` then writes `reports/characterisation.md` from the run's `spec/values.csv`, with each row's worst figure, where it falls and its margin, a histogram of each row over the grid, alpha against code at tt, ss_hot and ff_cold, the comparison with the paper, and the time of each bench. The grid is not part of CI.
 
-The run of 2026-12-23 on the design of commit 68aa50e took 1566 s of wall time on 6 cores, while a CI run held the other two. Its benches summed to these times.
+The run of 2026-12-23 on the design of commit 9a82ab8 (the note names dbf6c5c, which changed only documents) took 1773 s of wall time on 6 cores, while a CI run held the other two. Its benches summed to these times.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| step | 413 | 2094 |
-| hd3 | 472 | 1857 |
-| loop | 472 | 1574 |
-| drift | 59 | 1170 |
-| alpha | 472 | 830 |
-| z_offset | 280 | 611 |
-| quiescent | 59 | 276 |
-| cmfb | 59 | 261 |
-| hd3_lowf | 59 | 158 |
-| alpha_mc | 80 | 130 |
-| follower | 59 | 80 |
-| xres | 59 | 79 |
-| offset | 40 | 53 |
-| cdn_deviation | 80 | 38 |
-| cdn_division | 59 | 30 |
+| step | 413 | 2804 |
+| hd3 | 472 | 1909 |
+| loop | 472 | 1666 |
+| drift | 59 | 1223 |
+| z_offset | 280 | 841 |
+| alpha | 472 | 788 |
+| cmfb | 59 | 363 |
+| quiescent | 59 | 238 |
+| hd3_lowf | 59 | 221 |
+| alpha_mc | 80 | 126 |
+| follower | 59 | 82 |
+| xres | 59 | 65 |
+| offset | 40 | 49 |
+| cdn_deviation | 80 | 48 |
+| cdn_division | 59 | 38 |
 
-Over the grid only the z_offset row misses, at all 14 of its values, and the stretch row alpha_drift misses at 10 of 59 corners. The follower's worst is 46.1 MHz at ss_hot and hd3's is -47.0 dBc at ss_hot_passives_low, code 111, so the corner that the grid of 2026-12-22 added for hd3 is now met. The alpha error is worst there too, at 0.0186. The crossings, slow and cold and fast and hot at 1.62 V with nominal and with opposed passives, show no other miss. Against the paper's Table 2, our block's alpha error at tt lies between 0.0007 and 0.0045 over the codes, where the paper gives 0.004 to 0.049.
+Over the grid only the z_offset row misses, at all 14 of its values, and the stretch row alpha_drift misses at 17 of 59 corners. The follower's worst is 47.7 MHz at ff_hot_low and hd3's is -48.4 dBc at ss_hot_passives_low, code 111, so the corner that the grid of 2026-12-22 added for hd3 is now met. The alpha error is worst there too, at 0.0196, and iq reaches 532 uA at sf_1.98_125. The crossings, slow and cold and fast and hot at 1.62 V with nominal and with opposed passives, show no other miss. Against the paper's Table 2, our block's alpha error at tt lies between 0.0009 and 0.0063 over the codes, where the paper gives 0.004 to 0.049.
 
 ## The ladder cell
 

@@ -6,26 +6,26 @@ We ran every bench of the block on its schematic at 59 corners: the five process
 
 | Row | Bound | Worst | Where | Margin | Values outside |
 |---|---|---|---|---|---|
-| alpha_error | at most 0.03 | 1.8554e-2 | ss_hot_passives_low code=7 | 1.1446e-2 | 0 of 1239 |
-| alpha_mismatch | -0.03 to 0.03 | 1.3668e-2 | tt code=7, 3sigma of 40 samples | 1.6332e-2 | 0 of 4 |
-| leakage | at most 0.001 | 1.1073e-9 | sf_1.62_125 code=0 | 1.0000e-3 | 0 of 59 |
-| follower_bw | at least 4e7 | 4.6096e7 Hz | ss_hot | 6.0957e6 | 0 of 59 |
-| hd3 | at most -45 | -4.6992e1 dBc | ss_hot_passives_low code=7 | 1.9924e0 | 0 of 413 |
-| hd3_off | at most -45 | -1.1341e2 dBc | sf_1.62_125 code=0 | 6.8406e1 | 0 of 59 |
-| iq | at most 6e-4 | 4.8953e-4 A | sf_1.98_125 | 1.1047e-4 | 0 of 59 |
-| iq_spread | at most 0.05 | 1.1575e-3 | ff_1.98_125 | 4.8843e-2 | 0 of 59 |
-| x_offset | -0.015 to 0.015 | 7.5894e-3 V | tt, 3sigma of 40 samples | 7.4106e-3 | 0 of 2 |
-| x_resistance (stretch) | at most 100 | 2.3765e0 Ohm | ff_hot_low | 9.7623e1 | 0 of 59 |
-| alpha_drift (stretch) | at most 0.01 | 1.6200e-2 | ss_cold | -6.2002e-3 | 10 of 59 |
-| hd3_lowf (stretch) | at most -45 | -4.9906e1 dBc | ss_hot_passives_low | 4.9065e0 | 0 of 59 |
+| alpha_error | at most 0.03 | 1.9564e-2 | ss_hot_passives_low code=7 | 1.0436e-2 | 0 of 1239 |
+| alpha_mismatch | -0.03 to 0.03 | 2.0652e-2 | tt code=7, 3sigma of 40 samples | 9.3480e-3 | 0 of 4 |
+| leakage | at most 0.001 | 1.1066e-9 | sf_1.62_125 code=0 | 1.0000e-3 | 0 of 59 |
+| follower_bw | at least 4e7 | 4.7696e7 Hz | ff_hot_low | 7.6956e6 | 0 of 59 |
+| hd3 | at most -45 | -4.8368e1 dBc | ss_hot_passives_low code=7 | 3.3683e0 | 0 of 413 |
+| hd3_off | at most -45 | -1.1340e2 dBc | sf_1.62_125 code=0 | 6.8398e1 | 0 of 59 |
+| iq | at most 6e-4 | 5.3221e-4 A | sf_1.98_125 | 6.7794e-5 | 0 of 59 |
+| iq_spread | at most 0.05 | 1.0632e-3 | ff_1.98_125 | 4.8937e-2 | 0 of 59 |
+| x_offset | -0.015 to 0.015 | 9.7629e-3 V | tt, 3sigma of 40 samples | 5.2371e-3 | 0 of 2 |
+| x_resistance (stretch) | at most 100 | 1.7099e0 Ohm | ff_hot_low | 9.8290e1 | 0 of 59 |
+| alpha_drift (stretch) | at most 0.01 | 1.6479e-2 | ss_cold | -6.4793e-3 | 17 of 59 |
+| hd3_lowf (stretch) | at most -45 | -5.2483e1 dBc | ss_hot_passives_low | 7.4826e0 | 0 of 59 |
 | area | at most 4e4 | not measured: the block has no layout yet | | | |
 | cdn_division | at most 0.005 | 5.0319e-4 | sf_1.98_-40 | 4.4968e-3 | 0 of 59 |
 | cdn_leakage | at most 1e-4 | 1.6625e-5 | fs_hot | 8.3375e-5 | 0 of 59 |
 | cdn_mismatch | -0.005 to 0.005 | -1.3749e-3 | tt code=4, 3sigma of 40 samples | 3.6251e-3 | 0 of 4 |
-| z_offset | -0.015 to 0.015 | -1.0818e-1 V | tt code=1, 3sigma of 40 samples | -9.3180e-2 | 14 of 14 |
-| settling | at most 0.01 | 1.0394e-4 | ff_1.80_125 code=1 | 9.8961e-3 | 0 of 413 |
-| loop | at least 45 | 5.0894e1 deg | fs_hot code=0 | 5.8938e0 | 0 of 472 |
-| cmfb_settle | at most 0.001 | 5.1070e-4 V | fs_1.98_125 | 4.8930e-4 | 0 of 59 |
+| z_offset | -0.015 to 0.015 | -1.1040e-1 V | tt code=1, 3sigma of 40 samples | -9.5400e-2 | 14 of 14 |
+| settling | at most 0.01 | 1.2664e-4 | sf_1.98_125 code=3 | 9.8734e-3 | 0 of 413 |
+| loop | at least 45 | 5.1236e1 deg | fs_hot code=0 | 6.2355e0 | 0 of 472 |
+| cmfb_settle | at most 0.001 | 5.1068e-4 V | fs_hot_passives_high | 4.8932e-4 | 0 of 59 |
 
 ## Spread over the grid
 
@@ -81,34 +81,34 @@ The paper's Table 2 gives the alpha error of its 90 nm block at codes 001 to 111
 
 | Code | Paper | Our block | Our ladder alone |
 |---|---|---|---|
-| 001 | 0.004 | 0.00068 | 0.00012 |
-| 010 | 0.009 | 0.00132 | 0.00011 |
-| 011 | 0.024 | 0.00194 | 0.00020 |
-| 100 | 0.015 | 0.00255 | 0.00034 |
-| 101 | 0.044 | 0.00308 | 0.00025 |
-| 110 | 0.037 | 0.00382 | 0.00024 |
-| 111 | 0.049 | 0.00447 | 0.00014 |
+| 001 | 0.004 | 0.00094 | 0.00012 |
+| 010 | 0.009 | 0.00185 | 0.00011 |
+| 011 | 0.024 | 0.00274 | 0.00020 |
+| 100 | 0.015 | 0.00361 | 0.00034 |
+| 101 | 0.044 | 0.00441 | 0.00025 |
+| 110 | 0.037 | 0.00541 | 0.00024 |
+| 111 | 0.049 | 0.00632 | 0.00014 |
 
 ## Time
 
-The grid took 1566 s of wall time on 6 cores. Each bench's time is the sum over its runs of the time from its deck to its log.
+The grid took 1773 s of wall time on 6 cores. Each bench's time is the sum over its runs of the time from its deck to its log.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| alpha | 472 | 830 |
-| alpha_mc | 80 | 130 |
-| cdn_deviation | 80 | 38 |
-| cdn_division | 59 | 30 |
-| cmfb | 59 | 261 |
-| drift | 59 | 1170 |
-| follower | 59 | 80 |
-| hd3 | 472 | 1857 |
-| hd3_lowf | 59 | 158 |
-| loop | 472 | 1574 |
-| offset | 40 | 53 |
-| quiescent | 59 | 276 |
-| step | 413 | 2094 |
-| xres | 59 | 79 |
-| z_offset | 280 | 611 |
+| alpha | 472 | 788 |
+| alpha_mc | 80 | 126 |
+| cdn_deviation | 80 | 48 |
+| cdn_division | 59 | 38 |
+| cmfb | 59 | 363 |
+| drift | 59 | 1223 |
+| follower | 59 | 82 |
+| hd3 | 472 | 1909 |
+| hd3_lowf | 59 | 221 |
+| loop | 472 | 1666 |
+| offset | 40 | 49 |
+| quiescent | 59 | 238 |
+| step | 413 | 2804 |
+| xres | 59 | 65 |
+| z_offset | 280 | 841 |
 
-This note was generated by `captune_sizer characterisation` from the signoff run of 2026-12-23 on the design of commit 68aa50e.
+This note was generated by `captune_sizer characterisation` from the signoff run of 2026-12-23 on the design of commit dbf6c5c.
