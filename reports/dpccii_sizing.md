@@ -17,19 +17,19 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 | fold_x_p | nfet_01v8 | 10.729 | 1 | 3 | 1 | 30.0 | 360 | 12.0 | 139 |
 | cascode_y_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
 | cascode_x_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
-| load_y_p | pfet_01v8 | 9.069 | 1 | 2 | 1 | 10.0 | 100 | 10.0 | 174 |
-| load_x_p | pfet_01v8 | 9.069 | 1 | 2 | 1 | 10.0 | 100 | 10.0 | 174 |
+| load_y_p | pfet_01v8 | 4.814 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
+| load_x_p | pfet_01v8 | 4.814 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
 | load_cascode_y_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
 | load_cascode_x_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| sink_x_p | nfet_01v8 | 15.528 | 2 | 4 | 1 | 30.0 | 330 | 11.0 | 166 |
-| sink_z_p | nfet_01v8 | 15.528 | 2 | 4 | 1 | 30.0 | 330 | 11.0 | 166 |
-| source_x_p | pfet_01v8 | 16.459 | 1 | 4 | 1 | 30.0 | 240 | 8.0 | 218 |
-| source_z_p | pfet_01v8 | 16.459 | 1 | 4 | 1 | 30.0 | 240 | 8.0 | 218 |
-| source_cascode_x_p | pfet_01v8 | 36.957 | 0.5 | 8 | 1 | 30.0 | 420 | 14.0 | 118 |
-| source_cascode_z_p | pfet_01v8 | 36.957 | 0.5 | 8 | 1 | 30.0 | 420 | 14.0 | 118 |
-| replica | pfet_01v8 | 4.115 | 1 | 1 | 1 | 7.50 | 60.0 | 8.0 | 218 |
-| replica_cascode | pfet_01v8 | 9.239 | 0.5 | 2 | 1 | 7.50 | 105 | 14.0 | 118 |
-| replica_feed | nfet_01v8 | 2.644 | 1 | 1 | 1 | 7.50 | 90.0 | 12.0 | 139 |
+| sink_x_p | nfet_01v8 | 12.226 | 1 | 3 | 1 | 42.0 | 462 | 11.0 | 151 |
+| sink_z_p | nfet_01v8 | 12.226 | 1 | 3 | 1 | 42.0 | 462 | 11.0 | 151 |
+| source_x_p | pfet_01v8 | 23.043 | 1 | 5 | 1 | 42.0 | 336 | 8.0 | 218 |
+| source_z_p | pfet_01v8 | 23.043 | 1 | 5 | 1 | 42.0 | 336 | 8.0 | 218 |
+| source_cascode_x_p | pfet_01v8 | 51.739 | 0.5 | 11 | 1 | 42.0 | 588 | 14.0 | 118 |
+| source_cascode_z_p | pfet_01v8 | 51.739 | 0.5 | 11 | 1 | 42.0 | 588 | 14.0 | 118 |
+| replica | pfet_01v8 | 5.761 | 1 | 2 | 1 | 10.5 | 84.0 | 8.0 | 218 |
+| replica_cascode | pfet_01v8 | 12.935 | 0.5 | 3 | 1 | 10.5 | 147 | 14.0 | 118 |
+| replica_feed | nfet_01v8 | 3.702 | 1 | 1 | 1 | 10.5 | 126 | 12.0 | 139 |
 
 ### ccii_out
 
@@ -116,14 +116,14 @@ The resistors and capacitors take their lengths and sides from the passive table
 | Part | Cell | Device | W (um) | L (um) | Value at tt |
 |---|---|---|---|---|---|
 | rx | dpccii | res_high_po | 1.41 | 33.53 | 8.00 kOhm |
-| rs | dpccii | res_high_po | 1.41 | 4.836 | 1.39 kOhm |
+| rs | dpccii | res_high_po | 1.41 | 4.835 | 1.39 kOhm |
 | coupling | ccii_in | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_in | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_in | cap_mim_m3_1 | 18.558 | 18.558 | 700 fF |
-| nulling resistor | ccii_in | res_high_po | 0.69 | 2.861 | 1.87 kOhm |
+| Cc | ccii_in | cap_mim_m3_1 | 20.826 | 20.826 | 880 fF |
+| nulling resistor | ccii_in | res_high_po | 0.69 | 1.787 | 1.37 kOhm |
 | coupling | ccii_out | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_out | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_out | cap_mim_m3_1 | 38.581 | 38.581 | 3.00 pF |
+| Cc | ccii_out | cap_mim_m3_1 | 38.838 | 38.838 | 3.04 pF |
 | nulling resistor | ccii_out | res_high_po | 0.69 | 4.78 | 2.78 kOhm |
 
 ## Ladder unit and rs
@@ -133,15 +133,15 @@ The ladder unit is an nfet_01v8 of W = 4.98 um and L = 2 um, which gives R_u(tt)
 | Corner | R_u (Ohm) | R_u / R_u(tt) | res_high_po factor | Residue (R_u(tt)) |
 |---|---|---|---|---|
 | tt | 2000 | 1.00 | 1.000 | 0.30 |
-| ss_hot | 3562 | 1.78 | 1.206 | -0.21 |
-| ff_cold | 1196 | 0.60 | 0.829 | 0.48 |
+| ss_hot | 3563 | 1.78 | 1.206 | -0.21 |
+| ff_cold | 1195 | 0.60 | 0.829 | 0.48 |
 | sf_cold | 1682 | 0.84 | 1.107 | 0.60 |
 | fs_hot | 2606 | 1.30 | 0.904 | -0.12 |
 | ss_cold | 1837 | 0.92 | 0.829 | 0.16 |
 | ff_hot_low | 3315 | 1.66 | 1.206 | -0.08 |
-| ss_hot_passives_low | 3562 | 1.78 | 0.904 | -0.60 |
+| ss_hot_passives_low | 3563 | 1.78 | 0.904 | -0.60 |
 
-rs is 1.39 kOhm of res_high_po at W = 1.41 um and L = 4.836 um, against rx/2 = 4.00 kOhm at tt. The residue spans -0.60 R_u(tt) at ss_hot_passives_low to 0.60 R_u(tt) at sf_cold. rs is centred on the residue span over every corner of our configuration, ours included (finding A5).
+rs is 1.39 kOhm of res_high_po at W = 1.41 um and L = 4.835 um, against rx/2 = 4.00 kOhm at tt. The residue spans -0.60 R_u(tt) at ss_hot_passives_low to 0.60 R_u(tt) at sf_cold. rs is centred on the residue span over every corner of our configuration, ours included (finding A5).
 
 ## Common-mode window
 
@@ -150,25 +150,25 @@ The common mode must keep the tail of the input pair and the output sinks satura
 | Corner | Process | VDD (V) | Temp (C) | Pair Vsg (mV) | Sink Vdsat (mV) | Low (mV) | High (mV) | Lower margin (mV) | Upper margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | tt | 1.80 | 27 | 917 | 166 | 216 | 733 | 84.1 | 433.1 |
-| ss_hot | ss | 1.62 | 125 | 737 | 214 | 264 | 733 | 36.1 | 433.2 |
-| ff_cold | ff | 1.98 | -40 | 1040 | 131 | 181 | 790 | 119.1 | 490.1 |
+| ss_hot | ss | 1.62 | 125 | 738 | 214 | 264 | 732 | 36.0 | 432.2 |
+| ff_cold | ff | 1.98 | -40 | 1039 | 131 | 181 | 791 | 119.1 | 490.8 |
 | sf_cold | sf | 1.62 | -40 | 1106 | 132 | 182 | 364 | 118.4 | 63.5 |
 | fs_hot | fs | 1.98 | 125 | 669 | 213 | 263 | 1161 | 37.3 | 861.3 |
-| ss_cold | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.2 | 98.4 |
-| ff_hot_low | ff | 1.62 | 125 | 702 | 211 | 261 | 768 | 38.9 | 468.1 |
-| ss_hot_passives_low | ss | 1.62 | 125 | 737 | 214 | 264 | 733 | 36.1 | 433.2 |
+| ss_cold | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.1 | 97.7 |
+| ff_hot_low | ff | 1.62 | 125 | 701 | 211 | 261 | 769 | 38.9 | 469.1 |
+| ss_hot_passives_low | ss | 1.62 | 125 | 738 | 214 | 264 | 732 | 36.0 | 432.2 |
 | tt_1.62_-40 | tt | 1.62 | -40 | 1056 | 132 | 182 | 414 | 118.2 | 114.2 |
 | tt_1.62_125 | tt | 1.62 | 125 | 719 | 213 | 263 | 751 | 37.5 | 450.6 |
 | tt_1.98_-40 | tt | 1.98 | -40 | 1056 | 132 | 182 | 774 | 118.2 | 474.2 |
 | tt_1.98_125 | tt | 1.98 | 125 | 719 | 213 | 263 | 1111 | 37.5 | 810.6 |
-| ss_1.62_-40 | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.2 | 98.4 |
-| ss_1.62_125 | ss | 1.62 | 125 | 737 | 214 | 264 | 733 | 36.1 | 433.2 |
-| ss_1.98_-40 | ss | 1.98 | -40 | 1072 | 133 | 183 | 758 | 117.2 | 458.4 |
-| ss_1.98_125 | ss | 1.98 | 125 | 737 | 214 | 264 | 1093 | 36.1 | 793.2 |
-| ff_1.62_-40 | ff | 1.62 | -40 | 1040 | 131 | 181 | 430 | 119.1 | 130.1 |
-| ff_1.62_125 | ff | 1.62 | 125 | 702 | 211 | 261 | 768 | 38.9 | 468.1 |
-| ff_1.98_-40 | ff | 1.98 | -40 | 1040 | 131 | 181 | 790 | 119.1 | 490.1 |
-| ff_1.98_125 | ff | 1.98 | 125 | 702 | 211 | 261 | 1128 | 38.9 | 828.1 |
+| ss_1.62_-40 | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.1 | 97.7 |
+| ss_1.62_125 | ss | 1.62 | 125 | 738 | 214 | 264 | 732 | 36.0 | 432.2 |
+| ss_1.98_-40 | ss | 1.98 | -40 | 1072 | 133 | 183 | 758 | 117.1 | 457.7 |
+| ss_1.98_125 | ss | 1.98 | 125 | 738 | 214 | 264 | 1092 | 36.0 | 792.2 |
+| ff_1.62_-40 | ff | 1.62 | -40 | 1039 | 131 | 181 | 431 | 119.1 | 130.8 |
+| ff_1.62_125 | ff | 1.62 | 125 | 701 | 211 | 261 | 769 | 38.9 | 469.1 |
+| ff_1.98_-40 | ff | 1.98 | -40 | 1039 | 131 | 181 | 791 | 119.1 | 490.8 |
+| ff_1.98_125 | ff | 1.98 | 125 | 701 | 211 | 261 | 1129 | 38.9 | 829.1 |
 | sf_1.62_-40 | sf | 1.62 | -40 | 1106 | 132 | 182 | 364 | 118.4 | 63.5 |
 | sf_1.62_125 | sf | 1.62 | 125 | 770 | 212 | 262 | 700 | 37.6 | 399.7 |
 | sf_1.98_-40 | sf | 1.98 | -40 | 1106 | 132 | 182 | 724 | 118.4 | 423.5 |
@@ -178,135 +178,135 @@ The common mode must keep the tail of the input pair and the output sinks satura
 | fs_1.98_-40 | fs | 1.98 | -40 | 1005 | 132 | 182 | 825 | 117.9 | 524.7 |
 | fs_1.98_125 | fs | 1.98 | 125 | 669 | 213 | 263 | 1161 | 37.3 | 861.3 |
 
-The least lower margin is 36.1 mV at ss_hot, and the least upper margin is 63.5 mV at sf_cold. vcm lies inside the window at every corner.
+The least lower margin is 36.0 mV at ss_hot, and the least upper margin is 63.5 mV at sf_cold. vcm lies inside the window at every corner.
 
 ## Follower of ccii_in
 
-Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 700 fF and a nulling resistor of 1.87 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
+Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 880 fF and a nulling resistor of 1.37 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
 
 | Corner | gm1 (uS) | gm_out (uS) | C1 (pF) | C_X (pF) | R_X (kOhm) | -3 dB (MHz) | Peaking (dB) | X resistance at 1 kHz (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 344 | 534 | 0.497 | 1.378 | 3.92 | 62.5 | 1.17 | 0.759 |
-| ss_hot | 292 | 435 | 0.492 | 1.350 | 4.65 | 53.7 | 1.53 | 1.51 |
-| ff_cold | 431 | 630 | 0.505 | 1.416 | 3.27 | 75.1 | 1.10 | 0.463 |
-| sf_cold | 432 | 624 | 0.505 | 1.416 | 4.34 | 79.0 | 1.94 | 0.451 |
-| fs_hot | 293 | 440 | 0.491 | 1.350 | 3.52 | 49.7 | 0.63 | 1.51 |
-| ss_cold | 433 | 619 | 0.506 | 1.417 | 3.27 | 74.7 | 1.16 | 0.439 |
-| ff_hot_low | 293 | 444 | 0.491 | 1.350 | 4.65 | 54.1 | 1.49 | 1.51 |
-| ss_hot_passives_low | 292 | 435 | 0.492 | 1.350 | 3.52 | 49.5 | 0.64 | 1.51 |
+| tt | 344 | 731 | 0.334 | 1.378 | 3.87 | 67.1 | 0.34 | 0.587 |
+| ss_hot | 292 | 612 | 0.331 | 1.351 | 4.59 | 51.3 | 0.08 | 1.08 |
+| ff_cold | 432 | 853 | 0.336 | 1.415 | 3.24 | 91.2 | 1.06 | 0.384 |
+| sf_cold | 432 | 858 | 0.346 | 1.416 | 4.28 | 77.1 | 0.19 | 0.352 |
+| fs_hot | 293 | 609 | 0.321 | 1.350 | 3.48 | 60.7 | 0.50 | 1.13 |
+| ss_cold | 432 | 836 | 0.337 | 1.418 | 3.24 | 90.5 | 1.14 | 0.337 |
+| ff_hot_low | 293 | 627 | 0.330 | 1.348 | 4.59 | 51.5 | 0.05 | 1.15 |
+| ss_hot_passives_low | 292 | 602 | 0.322 | 1.351 | 3.48 | 60.4 | 0.52 | 1.10 |
 
 The follower reaches the 48 MHz aim at every corner. The peaking stays within 2 dB at every corner.
 
-Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.492 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 53.7 MHz with 1.53 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 15 uA per half in the model, against the 40 uA of the design.
+Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.331 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 51.3 MHz with 0.08 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 10 uA per half in the model, against the 40 uA of the design.
 
 ## Output devices of ccii_in
 
 The sinks and sources of ccii_in load its first-stage output, the sinks directly and the sources through the coupling capacitor, so their lengths and current set the follower's speed. The sizer sizes the whole block at every candidate below, each with the least Cc that holds its peaking and phase margin, and takes the figures of its models at every corner. It aims at 48 MHz with at most 2 dB of peaking, and holds half of each alpha bound (0.015 and 0.015), the code-independent Z offset terms of ccii_in at 10.6 mV and the 600 uA of the iq row. The sinks run at gm/ID of 11 and the sources at 8, at tt.
 
-No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 2 um, sources at L = 1 um and 30 uA, with Cc = 700 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015), alpha mismatch 0.0157, above half the row (0.015) and Z offset of ccii_in 20.8 mV, above the hold of 10.6 mV.
+No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 1 um, sources at L = 1 um and 42 uA, with Cc = 880 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015), alpha mismatch 0.0198, above half the row (0.015) and Z offset of ccii_in 30.6 mV, above the hold of 10.6 mV.
 
 | Sink L (um) | Source L (um) | Current (uA) | Cc (pF) | Follower, worst (MHz) | Peaking, worst (dB) | Alpha error, worst | Alpha mismatch | Z offset of ccii_in (mV) | Current at tt (uA) | Outcome |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.5 | 30 | 0.44 | 88.4 (ss_hot_passives_low) | 1.90 | 0.0233 (ss_hot_passives_low) | 0.0369 | 48.4 | 489 | dropped: alpha mismatch 0.0369, above the row's 0.03; alpha error 0.0233 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.4 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 33 | 0.44 | 91.4 (ss_hot_passives_low) | 1.82 | 0.0242 (ss_hot_passives_low) | 0.0361 | 50.7 | 502 | dropped: alpha mismatch 0.0361, above the row's 0.03; alpha error 0.0242 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 50.7 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 36 | 0.42 | 97.1 (ss_hot_passives_low) | 1.93 | 0.0251 (ss_hot_passives_low) | 0.0354 | 52.9 | 514 | dropped: alpha mismatch 0.0354, above the row's 0.03; alpha error 0.0251 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 52.9 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 39 | 0.42 | 99.7 (ss_hot_passives_low) | 1.85 | 0.0261 (ss_hot_passives_low) | 0.0348 | 55.0 | 527 | dropped: alpha mismatch 0.0348, above the row's 0.03; alpha error 0.0261 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 55.0 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 42 | 0.40 | 105.5 (ss_hot_passives_low) | 1.97 | 0.0271 (ss_hot_passives_low) | 0.0344 | 57.0 | 540 | dropped: alpha mismatch 0.0344, above the row's 0.03; alpha error 0.0271 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 57.0 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 45 | 0.40 | 107.7 (ss_hot_passives_low) | 1.90 | 0.0282 (ss_hot_passives_low) | 0.0340 | 59.0 | 553 | dropped: alpha mismatch 0.0340, above the row's 0.03; alpha error 0.0282 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 59.0 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 30 | 0.52 | 71.5 (ss_hot_passives_low) | 1.98 | 0.0233 (ss_hot_passives_low) | 0.0347 | 39.7 | 489 | dropped: alpha mismatch 0.0347, above the row's 0.03; alpha error 0.0233 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 39.7 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 33 | 0.52 | 73.6 (ss_hot_passives_low) | 1.93 | 0.0242 (ss_hot_passives_low) | 0.0340 | 41.6 | 502 | dropped: alpha mismatch 0.0340, above the row's 0.03; alpha error 0.0242 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 41.6 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 36 | 0.52 | 75.4 (ss_hot_passives_low) | 1.88 | 0.0251 (ss_hot_passives_low) | 0.0335 | 43.4 | 514 | dropped: alpha mismatch 0.0335, above the row's 0.03; alpha error 0.0251 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.4 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 39 | 0.52 | 77.1 (ss_hot_passives_low) | 1.83 | 0.0261 (ss_hot_passives_low) | 0.0331 | 45.1 | 527 | dropped: alpha mismatch 0.0331, above the row's 0.03; alpha error 0.0261 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.1 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 42 | 0.50 | 80.6 (ss_hot_passives_low) | 1.95 | 0.0272 (ss_hot_passives_low) | 0.0328 | 46.7 | 540 | dropped: alpha mismatch 0.0328, above the row's 0.03; alpha error 0.0272 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 46.7 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 45 | 0.50 | 82.0 (ss_hot_passives_low) | 1.89 | 0.0282 (ss_hot_passives_low) | 0.0326 | 48.3 | 553 | dropped: alpha mismatch 0.0326, above the row's 0.03; alpha error 0.0282 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.3 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 30 | 0.70 | 48.0 (ss_hot_passives_low) | 1.88 | 0.0234 (ss_hot_passives_low) | 0.0372 | 37.0 | 489 | dropped: follower 48.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0372, above the row's 0.03; alpha error 0.0234 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 37.0 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 33 | 0.68 | 50.1 (ss_hot_passives_low) | 1.97 | 0.0243 (ss_hot_passives_low) | 0.0366 | 38.7 | 502 | dropped: alpha mismatch 0.0366, above the row's 0.03; alpha error 0.0243 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 38.7 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 36 | 0.68 | 51.3 (ss_hot_passives_low) | 1.92 | 0.0252 (ss_hot_passives_low) | 0.0361 | 40.4 | 514 | dropped: alpha mismatch 0.0361, above the row's 0.03; alpha error 0.0252 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.4 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 39 | 0.68 | 52.4 (ss_hot_passives_low) | 1.88 | 0.0262 (ss_hot_passives_low) | 0.0358 | 42.0 | 527 | dropped: alpha mismatch 0.0358, above the row's 0.03; alpha error 0.0262 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.0 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 42 | 0.66 | 54.4 (ss_hot_passives_low) | 1.95 | 0.0272 (ss_hot_passives_low) | 0.0355 | 43.5 | 540 | dropped: alpha mismatch 0.0355, above the row's 0.03; alpha error 0.0272 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.5 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 45 | 0.66 | 55.3 (ss_hot_passives_low) | 1.90 | 0.0282 (ss_hot_passives_low) | 0.0354 | 45.0 | 553 | dropped: alpha mismatch 0.0354, above the row's 0.03; alpha error 0.0282 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.0 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 30 | 0.82 | 34.2 (ss_hot_passives_low) | 1.94 | 0.0234 (ss_hot_passives_low) | 0.0426 | 36.3 | 489 | dropped: follower 34.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0426, above the row's 0.03; alpha error 0.0234 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 36.3 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 33 | 0.80 | 36.0 (ss_hot_passives_low) | 1.99 | 0.0243 (ss_hot_passives_low) | 0.0418 | 38.0 | 502 | dropped: follower 36.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0418, above the row's 0.03; alpha error 0.0243 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 38.0 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 36 | 0.80 | 37.1 (ss_hot_passives_low) | 1.94 | 0.0253 (ss_hot_passives_low) | 0.0412 | 39.6 | 514 | dropped: follower 37.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0412, above the row's 0.03; alpha error 0.0253 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 39.6 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 39 | 0.78 | 38.8 (ss_hot_passives_low) | 1.99 | 0.0262 (ss_hot_passives_low) | 0.0406 | 41.2 | 527 | dropped: follower 38.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0262 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 41.2 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 42 | 0.78 | 39.9 (ss_hot_passives_low) | 1.93 | 0.0273 (ss_hot_passives_low) | 0.0402 | 42.7 | 540 | dropped: follower 39.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0402, above the row's 0.03; alpha error 0.0273 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.7 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 45 | 0.76 | 41.5 (ss_hot_passives_low) | 1.98 | 0.0283 (ss_hot_passives_low) | 0.0398 | 44.1 | 553 | dropped: follower 41.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0398, above the row's 0.03; alpha error 0.0283 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 44.1 mV, above the hold of 10.6 mV |
-| 1 | 0.5 | 30 | 0.50 | 77.4 (ss_hot_passives_low) | 1.99 | 0.0175 (ss_hot_passives_low) | 0.0256 | 37.8 | 489 | dropped: alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0256, above half the row (0.015); Z offset of ccii_in 37.8 mV, above the hold of 10.6 mV; alpha margin -0.0106 against the chosen -0.0047 |
-| 1 | 0.5 | 33 | 0.50 | 79.7 (ss_hot_passives_low) | 1.94 | 0.0180 (ss_hot_passives_low) | 0.0249 | 39.6 | 502 | dropped: alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0249, above half the row (0.015); Z offset of ccii_in 39.6 mV, above the hold of 10.6 mV; alpha margin -0.0099 against the chosen -0.0047 |
-| 1 | 0.5 | 36 | 0.50 | 81.8 (ss_hot_passives_low) | 1.88 | 0.0186 (ss_hot_passives_low) | 0.0244 | 41.3 | 514 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0244, above half the row (0.015); Z offset of ccii_in 41.3 mV, above the hold of 10.6 mV; alpha margin -0.0094 against the chosen -0.0047 |
-| 1 | 0.5 | 39 | 0.48 | 86.0 (ss_hot_passives_low) | 2.00 | 0.0193 (ss_hot_passives_low) | 0.0240 | 42.9 | 527 | dropped: alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0240, above half the row (0.015); Z offset of ccii_in 42.9 mV, above the hold of 10.6 mV; alpha margin -0.0090 against the chosen -0.0047 |
-| 1 | 0.5 | 42 | 0.48 | 87.7 (ss_hot_passives_low) | 1.94 | 0.0199 (ss_hot_passives_low) | 0.0236 | 44.4 | 540 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0236, above half the row (0.015); Z offset of ccii_in 44.4 mV, above the hold of 10.6 mV; alpha margin -0.0086 against the chosen -0.0047 |
-| 1 | 0.5 | 45 | 0.48 | 89.3 (ss_hot_passives_low) | 1.89 | 0.0206 (ss_hot_passives_low) | 0.0233 | 46.0 | 553 | dropped: alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0233, above half the row (0.015); Z offset of ccii_in 46.0 mV, above the hold of 10.6 mV; alpha margin -0.0083 against the chosen -0.0047 |
-| 1 | 1 | 30 | 0.58 | 64.1 (ss_hot_passives_low) | 1.95 | 0.0175 (ss_hot_passives_low) | 0.0208 | 25.8 | 489 | dropped: alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV; alpha margin -0.0058 against the chosen -0.0047 |
-| 1 | 1 | 33 | 0.58 | 65.8 (ss_hot_passives_low) | 1.92 | 0.0181 (ss_hot_passives_low) | 0.0205 | 26.9 | 502 | dropped: alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 26.9 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0047 |
-| 1 | 1 | 36 | 0.58 | 67.3 (ss_hot_passives_low) | 1.88 | 0.0187 (ss_hot_passives_low) | 0.0202 | 28.0 | 514 | dropped: alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 28.0 mV, above the hold of 10.6 mV; alpha margin -0.0052 against the chosen -0.0047 |
-| 1 | 1 | 39 | 0.56 | 70.2 (ss_hot_passives_low) | 1.99 | 0.0193 (ss_hot_passives_low) | 0.0200 | 29.1 | 527 | dropped: alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 29.1 mV, above the hold of 10.6 mV; alpha margin -0.0050 against the chosen -0.0047 |
-| 1 | 1 | 42 | 0.56 | 71.4 (ss_hot_passives_low) | 1.95 | 0.0199 (ss_hot_passives_low) | 0.0198 | 30.1 | 540 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0198, above half the row (0.015); Z offset of ccii_in 30.1 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
-| 1 | 1 | 45 | 0.56 | 72.5 (ss_hot_passives_low) | 1.91 | 0.0206 (ss_hot_passives_low) | 0.0197 | 31.1 | 553 | dropped: alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0197, above half the row (0.015); Z offset of ccii_in 31.1 mV, above the hold of 10.6 mV; alpha margin -0.0056 against the chosen -0.0047 |
-| 1 | 2 | 30 | 0.74 | 45.2 (ss_hot_passives_low) | 1.90 | 0.0175 (ss_hot_passives_low) | 0.0209 | 21.4 | 489 | dropped: follower 45.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0209, above half the row (0.015); Z offset of ccii_in 21.4 mV, above the hold of 10.6 mV |
-| 1 | 2 | 33 | 0.72 | 47.1 (ss_hot_passives_low) | 1.99 | 0.0181 (ss_hot_passives_low) | 0.0207 | 22.3 | 502 | dropped: follower 47.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 22.3 mV, above the hold of 10.6 mV |
-| 1 | 2 | 36 | 0.72 | 48.2 (ss_hot_passives_low) | 1.95 | 0.0187 (ss_hot_passives_low) | 0.0205 | 23.2 | 514 | dropped: alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0047 |
-| 1 | 2 | 39 | 0.72 | 49.1 (ss_hot_passives_low) | 1.92 | 0.0193 (ss_hot_passives_low) | 0.0203 | 24.0 | 527 | dropped: alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV; alpha margin -0.0053 against the chosen -0.0047 |
-| 1 | 2 | 42 | 0.70 | 50.8 (ss_hot_passives_low) | 2.00 | 0.0200 (ss_hot_passives_low) | 0.0203 | 24.8 | 540 | dropped: alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 24.8 mV, above the hold of 10.6 mV; alpha margin -0.0053 against the chosen -0.0047 |
-| 1 | 2 | 45 | 0.70 | 51.7 (ss_hot_passives_low) | 1.96 | 0.0207 (ss_hot_passives_low) | 0.0202 | 25.6 | 553 | dropped: alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 25.6 mV, above the hold of 10.6 mV; alpha margin -0.0057 against the chosen -0.0047 |
-| 1 | 4 | 30 | 0.86 | 32.7 (ss_hot_passives_low) | 1.92 | 0.0176 (ss_hot_passives_low) | 0.0235 | 20.2 | 489 | dropped: follower 32.7 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0235, above half the row (0.015); Z offset of ccii_in 20.2 mV, above the hold of 10.6 mV |
-| 1 | 4 | 33 | 0.84 | 34.4 (ss_hot_passives_low) | 1.98 | 0.0182 (ss_hot_passives_low) | 0.0232 | 21.0 | 502 | dropped: follower 34.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0182 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0232, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
-| 1 | 4 | 36 | 0.84 | 35.4 (ss_hot_passives_low) | 1.94 | 0.0188 (ss_hot_passives_low) | 0.0229 | 21.8 | 514 | dropped: follower 35.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0188 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0229, above half the row (0.015); Z offset of ccii_in 21.8 mV, above the hold of 10.6 mV |
-| 1 | 4 | 39 | 0.82 | 37.0 (ss_hot_passives_low) | 1.99 | 0.0194 (ss_hot_passives_low) | 0.0227 | 22.5 | 527 | dropped: follower 37.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0194 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0227, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
-| 1 | 4 | 42 | 0.82 | 37.9 (ss_hot_passives_low) | 1.95 | 0.0200 (ss_hot_passives_low) | 0.0225 | 23.3 | 540 | dropped: follower 37.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0225, above half the row (0.015); Z offset of ccii_in 23.3 mV, above the hold of 10.6 mV |
-| 1 | 4 | 45 | 0.80 | 39.4 (ss_hot_passives_low) | 2.00 | 0.0207 (ss_hot_passives_low) | 0.0224 | 24.0 | 553 | dropped: follower 39.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 30 | 0.66 | 55.4 (ss_hot_passives_low) | 1.88 | 0.0197 (ss_hot_passives_low) | 0.0221 | 34.6 | 489 | dropped: alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 34.6 mV, above the hold of 10.6 mV; alpha margin -0.0071 against the chosen -0.0047 |
-| 2 | 0.5 | 33 | 0.64 | 57.7 (ss_hot_passives_low) | 1.99 | 0.0201 (ss_hot_passives_low) | 0.0215 | 36.2 | 502 | dropped: alpha error 0.0201 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0215, above half the row (0.015); Z offset of ccii_in 36.2 mV, above the hold of 10.6 mV; alpha margin -0.0065 against the chosen -0.0047 |
-| 2 | 0.5 | 36 | 0.64 | 58.8 (ss_hot_passives_low) | 1.96 | 0.0207 (ss_hot_passives_low) | 0.0210 | 37.7 | 514 | dropped: alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0210, above half the row (0.015); Z offset of ccii_in 37.7 mV, above the hold of 10.6 mV; alpha margin -0.0060 against the chosen -0.0047 |
-| 2 | 0.5 | 39 | 0.64 | 59.8 (ss_hot_passives_low) | 1.93 | 0.0212 (ss_hot_passives_low) | 0.0207 | 39.2 | 527 | dropped: alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 39.2 mV, above the hold of 10.6 mV; alpha margin -0.0062 against the chosen -0.0047 |
-| 2 | 0.5 | 42 | 0.64 | 60.6 (ss_hot_passives_low) | 1.91 | 0.0218 (ss_hot_passives_low) | 0.0204 | 40.6 | 540 | dropped: alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 40.6 mV, above the hold of 10.6 mV; alpha margin -0.0068 against the chosen -0.0047 |
-| 2 | 0.5 | 45 | 0.64 | 61.3 (ss_hot_passives_low) | 1.88 | 0.0225 (ss_hot_passives_low) | 0.0201 | 42.0 | 553 | dropped: alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 42.0 mV, above the hold of 10.6 mV; alpha margin -0.0075 against the chosen -0.0047 |
-| 2 | 1 | 30 | 0.70 | 49.5 (ss_hot_passives_low) | 1.94 | 0.0197 (ss_hot_passives_low) | 0.0157 | 20.8 | 489 | chosen |
-| 2 | 1 | 33 | 0.70 | 50.5 (ss_hot_passives_low) | 1.93 | 0.0202 (ss_hot_passives_low) | 0.0154 | 21.7 | 502 | dropped: alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0154, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV; alpha margin -0.0052 against the chosen -0.0047 |
-| 2 | 1 | 36 | 0.70 | 51.3 (ss_hot_passives_low) | 1.91 | 0.0207 (ss_hot_passives_low) | 0.0152 | 22.5 | 514 | dropped: alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0152, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV; alpha margin -0.0057 against the chosen -0.0047 |
-| 2 | 1 | 39 | 0.70 | 52.1 (ss_hot_passives_low) | 1.89 | 0.0212 (ss_hot_passives_low) | 0.0151 | 23.3 | 527 | dropped: alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 23.3 mV, above the hold of 10.6 mV; alpha margin -0.0062 against the chosen -0.0047 |
-| 2 | 1 | 42 | 0.68 | 53.6 (ss_hot_passives_low) | 1.99 | 0.0218 (ss_hot_passives_low) | 0.0150 | 24.1 | 540 | dropped: alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0150, above half the row (0.015); Z offset of ccii_in 24.1 mV, above the hold of 10.6 mV; alpha margin -0.0068 against the chosen -0.0047 |
-| 2 | 1 | 45 | 0.68 | 54.1 (ss_hot_passives_low) | 1.97 | 0.0225 (ss_hot_passives_low) | 0.0150 | 24.8 | 553 | dropped: alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.8 mV, above the hold of 10.6 mV; alpha margin -0.0075 against the chosen -0.0047 |
-| 2 | 2 | 30 | 0.80 | 38.3 (ss_hot_passives_low) | 2.00 | 0.0198 (ss_hot_passives_low) | 0.0140 | 15.0 | 489 | dropped: follower 38.3 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
-| 2 | 2 | 33 | 0.80 | 39.1 (ss_hot_passives_low) | 1.99 | 0.0202 (ss_hot_passives_low) | 0.0139 | 15.5 | 502 | dropped: follower 39.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.5 mV, above the hold of 10.6 mV |
-| 2 | 2 | 36 | 0.80 | 39.8 (ss_hot_passives_low) | 1.98 | 0.0207 (ss_hot_passives_low) | 0.0138 | 16.0 | 514 | dropped: follower 39.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.0 mV, above the hold of 10.6 mV |
-| 2 | 2 | 39 | 0.80 | 40.4 (ss_hot_passives_low) | 1.96 | 0.0213 (ss_hot_passives_low) | 0.0138 | 16.5 | 527 | dropped: follower 40.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.5 mV, above the hold of 10.6 mV |
-| 2 | 2 | 42 | 0.80 | 40.9 (ss_hot_passives_low) | 1.94 | 0.0219 (ss_hot_passives_low) | 0.0139 | 17.0 | 540 | dropped: follower 40.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.0 mV, above the hold of 10.6 mV |
-| 2 | 2 | 45 | 0.80 | 41.4 (ss_hot_passives_low) | 1.92 | 0.0225 (ss_hot_passives_low) | 0.0139 | 17.5 | 553 | dropped: follower 41.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV |
-| 2 | 4 | 30 | 0.90 | 28.7 (ss_hot_passives_low) | 1.96 | 0.0199 (ss_hot_passives_low) | 0.0150 | 13.2 | 489 | dropped: follower 28.7 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.2 mV, above the hold of 10.6 mV |
-| 2 | 4 | 33 | 0.90 | 29.6 (ss_hot_passives_low) | 1.95 | 0.0203 (ss_hot_passives_low) | 0.0149 | 13.6 | 502 | dropped: follower 29.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.6 mV, above the hold of 10.6 mV |
-| 2 | 4 | 36 | 0.90 | 30.4 (ss_hot_passives_low) | 1.93 | 0.0208 (ss_hot_passives_low) | 0.0148 | 14.0 | 514 | dropped: follower 30.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
-| 2 | 4 | 39 | 0.88 | 31.5 (ss_hot_passives_low) | 1.98 | 0.0213 (ss_hot_passives_low) | 0.0148 | 14.4 | 527 | dropped: follower 31.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
-| 2 | 4 | 42 | 0.88 | 32.1 (ss_hot_passives_low) | 1.96 | 0.0219 (ss_hot_passives_low) | 0.0148 | 14.7 | 540 | dropped: follower 32.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
-| 2 | 4 | 45 | 0.88 | 32.8 (ss_hot_passives_low) | 1.94 | 0.0226 (ss_hot_passives_low) | 0.0148 | 15.1 | 553 | dropped: follower 32.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.1 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 30 | 0.92 | 30.8 (ss_hot_passives_low) | 1.95 | 0.0149 (ss_hot_passives_low) | 0.0196 | 33.6 | 489 | dropped: follower 30.8 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 33.6 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 33 | 0.92 | 31.2 (ss_hot_passives_low) | 1.95 | 0.0151 (ss_hot_passives_low) | 0.0190 | 35.1 | 502 | dropped: follower 31.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0190, above half the row (0.015); Z offset of ccii_in 35.1 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 36 | 0.92 | 31.5 (ss_hot_passives_low) | 1.94 | 0.0155 (ss_hot_passives_low) | 0.0185 | 36.6 | 514 | dropped: follower 31.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0185, above half the row (0.015); Z offset of ccii_in 36.6 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 39 | 0.90 | 32.1 (ss_hot_passives_low) | 2.00 | 0.0158 (ss_hot_passives_low) | 0.0181 | 38.0 | 527 | dropped: follower 32.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0181, above half the row (0.015); Z offset of ccii_in 38.0 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 42 | 0.90 | 32.3 (ss_hot_passives_low) | 1.99 | 0.0162 (ss_hot_passives_low) | 0.0177 | 39.4 | 540 | dropped: follower 32.3 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0177, above half the row (0.015); Z offset of ccii_in 39.4 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 45 | 0.90 | 32.5 (ss_hot_passives_low) | 1.97 | 0.0167 (ss_hot_passives_low) | 0.0174 | 40.7 | 553 | dropped: follower 32.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0174, above half the row (0.015); Z offset of ccii_in 40.7 mV, above the hold of 10.6 mV |
-| 4 | 1 | 30 | 0.94 | 28.7 (ss_hot_passives_low) | 1.93 | 0.0149 (ss_hot_passives_low) | 0.0123 | 19.1 | 489 | dropped: follower 28.7 MHz at ss_hot_passives_low, below the 48 MHz aim; Z offset of ccii_in 19.1 mV, above the hold of 10.6 mV |
-| 4 | 1 | 33 | 0.94 | 29.0 (ss_hot_passives_low) | 1.93 | 0.0152 (ss_hot_passives_low) | 0.0121 | 19.8 | 502 | dropped: follower 29.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 19.8 mV, above the hold of 10.6 mV |
-| 4 | 1 | 36 | 0.92 | 29.6 (ss_hot_passives_low) | 2.00 | 0.0155 (ss_hot_passives_low) | 0.0118 | 20.6 | 514 | dropped: follower 29.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
-| 4 | 1 | 39 | 0.92 | 29.7 (ss_hot_passives_low) | 1.99 | 0.0158 (ss_hot_passives_low) | 0.0117 | 21.3 | 527 | dropped: follower 29.7 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.3 mV, above the hold of 10.6 mV |
-| 4 | 1 | 42 | 0.92 | 29.9 (ss_hot_passives_low) | 1.98 | 0.0162 (ss_hot_passives_low) | 0.0116 | 22.0 | 540 | dropped: follower 29.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.0 mV, above the hold of 10.6 mV |
-| 4 | 1 | 45 | 0.92 | 30.0 (ss_hot_passives_low) | 1.97 | 0.0167 (ss_hot_passives_low) | 0.0115 | 22.6 | 553 | dropped: follower 30.0 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.6 mV, above the hold of 10.6 mV |
-| 4 | 2 | 30 | 0.96 | 24.7 (ss_hot_passives_low) | 1.98 | 0.0149 (ss_hot_passives_low) | 0.0094 | 12.5 | 489 | dropped: follower 24.7 MHz at ss_hot_passives_low, below the 48 MHz aim; Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
-| 4 | 2 | 33 | 0.96 | 24.9 (ss_hot_passives_low) | 1.98 | 0.0152 (ss_hot_passives_low) | 0.0093 | 12.9 | 502 | dropped: follower 24.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.9 mV, above the hold of 10.6 mV |
-| 4 | 2 | 36 | 0.96 | 25.1 (ss_hot_passives_low) | 1.98 | 0.0155 (ss_hot_passives_low) | 0.0093 | 13.2 | 514 | dropped: follower 25.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.2 mV, above the hold of 10.6 mV |
-| 4 | 2 | 39 | 0.96 | 25.2 (ss_hot_passives_low) | 1.97 | 0.0159 (ss_hot_passives_low) | 0.0093 | 13.5 | 527 | dropped: follower 25.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.5 mV, above the hold of 10.6 mV |
-| 4 | 2 | 42 | 0.96 | 25.4 (ss_hot_passives_low) | 1.97 | 0.0163 (ss_hot_passives_low) | 0.0093 | 13.9 | 540 | dropped: follower 25.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.9 mV, above the hold of 10.6 mV |
-| 4 | 2 | 45 | 0.96 | 25.5 (ss_hot_passives_low) | 1.96 | 0.0167 (ss_hot_passives_low) | 0.0094 | 14.2 | 553 | dropped: follower 25.5 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.2 mV, above the hold of 10.6 mV |
-| 4 | 4 | 30 | 0.96 | 20.2 (ss_hot_passives_low) | 1.98 | 0.0150 (ss_hot_passives_low) | 0.0093 | 10.2 | 489 | dropped: follower 20.2 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0150 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 33 | 0.96 | 20.6 (ss_hot_passives_low) | 1.98 | 0.0153 (ss_hot_passives_low) | 0.0092 | 10.4 | 502 | dropped: follower 20.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0153 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 36 | 0.96 | 20.9 (ss_hot_passives_low) | 1.98 | 0.0156 (ss_hot_passives_low) | 0.0093 | 10.6 | 514 | dropped: follower 20.9 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 39 | 0.96 | 21.1 (ss_hot_passives_low) | 1.97 | 0.0160 (ss_hot_passives_low) | 0.0093 | 10.8 | 527 | dropped: follower 21.1 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0160 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 10.8 mV, above the hold of 10.6 mV |
-| 4 | 4 | 42 | 0.96 | 21.4 (ss_hot_passives_low) | 1.97 | 0.0163 (ss_hot_passives_low) | 0.0093 | 11.0 | 540 | dropped: follower 21.4 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.0 mV, above the hold of 10.6 mV |
-| 4 | 4 | 45 | 0.96 | 21.6 (ss_hot_passives_low) | 1.96 | 0.0168 (ss_hot_passives_low) | 0.0094 | 11.1 | 553 | dropped: follower 21.6 MHz at ss_hot_passives_low, below the 48 MHz aim; alpha error 0.0168 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 30 | 0.76 | 56.1 (ss_hot) | 1.15 | 0.0230 (ss_hot_passives_low) | 0.0369 | 48.7 | 489 | dropped: alpha mismatch 0.0369, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.7 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 33 | 0.74 | 59.4 (ss_hot) | 1.19 | 0.0239 (ss_hot_passives_low) | 0.0360 | 51.0 | 502 | dropped: alpha mismatch 0.0360, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 51.0 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 36 | 0.72 | 62.6 (ss_hot) | 1.24 | 0.0248 (ss_hot_passives_low) | 0.0353 | 53.2 | 514 | dropped: alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 53.2 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 39 | 0.72 | 64.1 (ss_hot) | 1.18 | 0.0258 (ss_hot_passives_low) | 0.0347 | 55.3 | 527 | dropped: alpha mismatch 0.0347, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 55.3 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 42 | 0.70 | 67.3 (ss_hot) | 1.23 | 0.0268 (ss_hot_passives_low) | 0.0343 | 57.3 | 540 | dropped: alpha mismatch 0.0343, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 57.3 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 45 | 0.70 | 68.5 (ss_hot) | 1.17 | 0.0278 (ss_hot_passives_low) | 0.0340 | 59.3 | 553 | dropped: alpha mismatch 0.0340, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 59.3 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 30 | 0.84 | 49.3 (ss_hot) | 1.18 | 0.0230 (ss_hot_passives_low) | 0.0346 | 40.1 | 489 | dropped: alpha mismatch 0.0346, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.1 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 33 | 0.84 | 50.8 (ss_hot) | 1.15 | 0.0239 (ss_hot_passives_low) | 0.0339 | 42.0 | 502 | dropped: alpha mismatch 0.0339, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.0 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 36 | 0.82 | 53.2 (ss_hot) | 1.20 | 0.0248 (ss_hot_passives_low) | 0.0334 | 43.7 | 514 | dropped: alpha mismatch 0.0334, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.7 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 39 | 0.82 | 54.4 (ss_hot) | 1.16 | 0.0258 (ss_hot_passives_low) | 0.0330 | 45.4 | 527 | dropped: alpha mismatch 0.0330, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.4 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 42 | 0.80 | 56.7 (ss_hot) | 1.22 | 0.0268 (ss_hot_passives_low) | 0.0327 | 47.1 | 540 | dropped: alpha mismatch 0.0327, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 47.1 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 45 | 0.80 | 57.6 (ss_hot) | 1.18 | 0.0278 (ss_hot_passives_low) | 0.0325 | 48.6 | 553 | dropped: alpha mismatch 0.0325, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.6 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 30 | 1.02 | 37.0 (ss_hot) | 1.13 | 0.0231 (ss_hot_passives_low) | 0.0371 | 37.5 | 489 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0371, above the row's 0.03; alpha error 0.0231 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 37.5 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 33 | 1.00 | 38.7 (ss_hot) | 1.18 | 0.0239 (ss_hot_passives_low) | 0.0365 | 39.2 | 502 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0365, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 39.2 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 36 | 1.00 | 39.6 (ss_hot) | 1.15 | 0.0249 (ss_hot_passives_low) | 0.0361 | 40.8 | 514 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0361, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.8 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 39 | 1.00 | 40.4 (ss_hot) | 1.11 | 0.0258 (ss_hot_passives_low) | 0.0357 | 42.4 | 527 | dropped: follower 40.4 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0357, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.4 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 42 | 0.98 | 41.8 (ss_hot) | 1.15 | 0.0268 (ss_hot_passives_low) | 0.0355 | 43.9 | 540 | dropped: follower 41.8 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0355, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.9 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 45 | 0.96 | 43.2 (ss_hot) | 1.20 | 0.0278 (ss_hot_passives_low) | 0.0353 | 45.3 | 553 | dropped: follower 43.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.3 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 30 | 1.10 | 29.0 (ss_hot) | 1.22 | 0.0232 (ss_hot_passives_low) | 0.0426 | 36.8 | 489 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0426, above the row's 0.03; alpha error 0.0232 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 36.8 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 33 | 1.12 | 29.6 (ss_hot) | 1.14 | 0.0240 (ss_hot_passives_low) | 0.0418 | 38.4 | 502 | dropped: follower 29.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0418, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 38.4 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 36 | 1.10 | 30.9 (ss_hot) | 1.17 | 0.0249 (ss_hot_passives_low) | 0.0411 | 40.0 | 514 | dropped: follower 30.9 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0411, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.0 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 39 | 1.08 | 32.2 (ss_hot) | 1.20 | 0.0259 (ss_hot_passives_low) | 0.0406 | 41.6 | 527 | dropped: follower 32.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0259 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 41.6 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 42 | 1.08 | 33.0 (ss_hot) | 1.17 | 0.0269 (ss_hot_passives_low) | 0.0401 | 43.0 | 540 | dropped: follower 33.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0401, above the row's 0.03; alpha error 0.0269 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.0 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 45 | 1.06 | 34.2 (ss_hot) | 1.20 | 0.0279 (ss_hot_passives_low) | 0.0398 | 44.5 | 553 | dropped: follower 34.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0398, above the row's 0.03; alpha error 0.0279 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 44.5 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 30 | 0.82 | 51.9 (ss_hot) | 1.19 | 0.0174 (ss_hot_passives_low) | 0.0256 | 38.2 | 489 | dropped: alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0256, above half the row (0.015); Z offset of ccii_in 38.2 mV, above the hold of 10.6 mV; alpha margin -0.0106 against the chosen -0.0049 |
+| 1 | 0.5 | 33 | 0.82 | 53.5 (ss_hot) | 1.15 | 0.0180 (ss_hot_passives_low) | 0.0249 | 40.0 | 502 | dropped: alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0249, above half the row (0.015); Z offset of ccii_in 40.0 mV, above the hold of 10.6 mV; alpha margin -0.0099 against the chosen -0.0049 |
+| 1 | 0.5 | 36 | 0.82 | 54.9 (ss_hot) | 1.10 | 0.0186 (ss_hot_passives_low) | 0.0244 | 41.6 | 514 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0244, above half the row (0.015); Z offset of ccii_in 41.6 mV, above the hold of 10.6 mV; alpha margin -0.0094 against the chosen -0.0049 |
+| 1 | 0.5 | 39 | 0.80 | 57.5 (ss_hot) | 1.15 | 0.0192 (ss_hot_passives_low) | 0.0240 | 43.3 | 527 | dropped: alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0240, above half the row (0.015); Z offset of ccii_in 43.3 mV, above the hold of 10.6 mV; alpha margin -0.0090 against the chosen -0.0049 |
+| 1 | 0.5 | 42 | 0.78 | 60.1 (ss_hot) | 1.21 | 0.0198 (ss_hot_passives_low) | 0.0236 | 44.8 | 540 | dropped: alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0236, above half the row (0.015); Z offset of ccii_in 44.8 mV, above the hold of 10.6 mV; alpha margin -0.0086 against the chosen -0.0049 |
+| 1 | 0.5 | 45 | 0.78 | 61.1 (ss_hot) | 1.17 | 0.0205 (ss_hot_passives_low) | 0.0233 | 46.3 | 553 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0233, above half the row (0.015); Z offset of ccii_in 46.3 mV, above the hold of 10.6 mV; alpha margin -0.0083 against the chosen -0.0049 |
+| 1 | 1 | 30 | 0.90 | 45.9 (ss_hot) | 1.17 | 0.0174 (ss_hot_passives_low) | 0.0208 | 26.4 | 489 | dropped: follower 45.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 26.4 mV, above the hold of 10.6 mV |
+| 1 | 1 | 33 | 0.90 | 47.2 (ss_hot) | 1.14 | 0.0180 (ss_hot_passives_low) | 0.0205 | 27.5 | 502 | dropped: follower 47.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 27.5 mV, above the hold of 10.6 mV |
+| 1 | 1 | 36 | 0.88 | 49.3 (ss_hot) | 1.20 | 0.0186 (ss_hot_passives_low) | 0.0202 | 28.6 | 514 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 28.6 mV, above the hold of 10.6 mV; alpha margin -0.0052 against the chosen -0.0049 |
+| 1 | 1 | 39 | 0.88 | 50.4 (ss_hot) | 1.17 | 0.0192 (ss_hot_passives_low) | 0.0200 | 29.6 | 527 | dropped: alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 29.6 mV, above the hold of 10.6 mV; alpha margin -0.0050 against the chosen -0.0049 |
+| 1 | 1 | 42 | 0.88 | 51.3 (ss_hot) | 1.14 | 0.0199 (ss_hot_passives_low) | 0.0198 | 30.6 | 540 | chosen |
+| 1 | 1 | 45 | 0.86 | 53.2 (ss_hot) | 1.20 | 0.0205 (ss_hot_passives_low) | 0.0197 | 31.6 | 553 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0197, above half the row (0.015); Z offset of ccii_in 31.6 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0049 |
+| 1 | 2 | 30 | 1.06 | 35.5 (ss_hot) | 1.14 | 0.0175 (ss_hot_passives_low) | 0.0209 | 22.1 | 489 | dropped: follower 35.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0209, above half the row (0.015); Z offset of ccii_in 22.1 mV, above the hold of 10.6 mV |
+| 1 | 2 | 33 | 1.04 | 37.0 (ss_hot) | 1.19 | 0.0180 (ss_hot_passives_low) | 0.0207 | 23.0 | 502 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 23.0 mV, above the hold of 10.6 mV |
+| 1 | 2 | 36 | 1.04 | 37.9 (ss_hot) | 1.17 | 0.0186 (ss_hot_passives_low) | 0.0205 | 23.8 | 514 | dropped: follower 37.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 23.8 mV, above the hold of 10.6 mV |
+| 1 | 2 | 39 | 1.02 | 39.2 (ss_hot) | 1.22 | 0.0192 (ss_hot_passives_low) | 0.0203 | 24.6 | 527 | dropped: follower 39.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 24.6 mV, above the hold of 10.6 mV |
+| 1 | 2 | 42 | 1.02 | 39.9 (ss_hot) | 1.19 | 0.0199 (ss_hot_passives_low) | 0.0203 | 25.4 | 540 | dropped: follower 39.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 25.4 mV, above the hold of 10.6 mV |
+| 1 | 2 | 45 | 1.02 | 40.5 (ss_hot) | 1.16 | 0.0206 (ss_hot_passives_low) | 0.0202 | 26.2 | 553 | dropped: follower 40.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 26.2 mV, above the hold of 10.6 mV |
+| 1 | 4 | 30 | 1.14 | 28.1 (ss_hot) | 1.20 | 0.0176 (ss_hot_passives_low) | 0.0235 | 20.9 | 489 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0235, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV |
+| 1 | 4 | 33 | 1.14 | 29.0 (ss_hot) | 1.19 | 0.0181 (ss_hot_passives_low) | 0.0231 | 21.7 | 502 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0231, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
+| 1 | 4 | 36 | 1.14 | 29.9 (ss_hot) | 1.17 | 0.0187 (ss_hot_passives_low) | 0.0229 | 22.5 | 514 | dropped: follower 29.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0229, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
+| 1 | 4 | 39 | 1.14 | 30.6 (ss_hot) | 1.15 | 0.0193 (ss_hot_passives_low) | 0.0226 | 23.2 | 527 | dropped: follower 30.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0226, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV |
+| 1 | 4 | 42 | 1.12 | 31.8 (ss_hot) | 1.18 | 0.0200 (ss_hot_passives_low) | 0.0225 | 24.0 | 540 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0225, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV |
+| 1 | 4 | 45 | 1.10 | 32.9 (ss_hot) | 1.21 | 0.0206 (ss_hot_passives_low) | 0.0224 | 24.7 | 553 | dropped: follower 32.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 24.7 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 30 | 0.96 | 42.6 (ss_hot) | 1.21 | 0.0197 (ss_hot_passives_low) | 0.0221 | 35.1 | 489 | dropped: follower 42.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 35.1 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 33 | 0.98 | 42.9 (ss_hot) | 1.11 | 0.0201 (ss_hot_passives_low) | 0.0215 | 36.6 | 502 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0201 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0215, above half the row (0.015); Z offset of ccii_in 36.6 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 36 | 0.96 | 44.7 (ss_hot) | 1.17 | 0.0206 (ss_hot_passives_low) | 0.0210 | 38.1 | 514 | dropped: follower 44.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0210, above half the row (0.015); Z offset of ccii_in 38.1 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 39 | 0.96 | 45.5 (ss_hot) | 1.15 | 0.0212 (ss_hot_passives_low) | 0.0207 | 39.6 | 527 | dropped: follower 45.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 39.6 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 42 | 0.96 | 46.2 (ss_hot) | 1.12 | 0.0218 (ss_hot_passives_low) | 0.0204 | 41.0 | 540 | dropped: follower 46.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 41.0 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 45 | 0.94 | 47.7 (ss_hot) | 1.18 | 0.0224 (ss_hot_passives_low) | 0.0201 | 42.4 | 553 | dropped: follower 47.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0224 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 42.4 mV, above the hold of 10.6 mV |
+| 2 | 1 | 30 | 1.02 | 38.7 (ss_hot) | 1.17 | 0.0197 (ss_hot_passives_low) | 0.0157 | 21.5 | 489 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0157, above half the row (0.015); Z offset of ccii_in 21.5 mV, above the hold of 10.6 mV |
+| 2 | 1 | 33 | 1.02 | 39.6 (ss_hot) | 1.16 | 0.0202 (ss_hot_passives_low) | 0.0154 | 22.4 | 502 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0154, above half the row (0.015); Z offset of ccii_in 22.4 mV, above the hold of 10.6 mV |
+| 2 | 1 | 36 | 1.00 | 41.1 (ss_hot) | 1.22 | 0.0207 (ss_hot_passives_low) | 0.0153 | 23.2 | 514 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0153, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV |
+| 2 | 1 | 39 | 1.02 | 41.1 (ss_hot) | 1.13 | 0.0212 (ss_hot_passives_low) | 0.0151 | 24.0 | 527 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV |
+| 2 | 1 | 42 | 1.00 | 42.4 (ss_hot) | 1.19 | 0.0218 (ss_hot_passives_low) | 0.0151 | 24.7 | 540 | dropped: follower 42.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 24.7 mV, above the hold of 10.6 mV |
+| 2 | 1 | 45 | 1.00 | 42.9 (ss_hot) | 1.18 | 0.0225 (ss_hot_passives_low) | 0.0150 | 25.5 | 553 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0150, above half the row (0.015); Z offset of ccii_in 25.5 mV, above the hold of 10.6 mV |
+| 2 | 2 | 30 | 1.12 | 31.8 (ss_hot) | 1.19 | 0.0198 (ss_hot_passives_low) | 0.0140 | 16.0 | 489 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.0 mV, above the hold of 10.6 mV |
+| 2 | 2 | 33 | 1.12 | 32.5 (ss_hot) | 1.19 | 0.0202 (ss_hot_passives_low) | 0.0140 | 16.5 | 502 | dropped: follower 32.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.5 mV, above the hold of 10.6 mV |
+| 2 | 2 | 36 | 1.12 | 33.1 (ss_hot) | 1.18 | 0.0207 (ss_hot_passives_low) | 0.0139 | 17.0 | 514 | dropped: follower 33.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.0 mV, above the hold of 10.6 mV |
+| 2 | 2 | 39 | 1.12 | 33.6 (ss_hot) | 1.17 | 0.0213 (ss_hot_passives_low) | 0.0139 | 17.5 | 527 | dropped: follower 33.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV |
+| 2 | 2 | 42 | 1.12 | 34.1 (ss_hot) | 1.16 | 0.0219 (ss_hot_passives_low) | 0.0139 | 17.9 | 540 | dropped: follower 34.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.9 mV, above the hold of 10.6 mV |
+| 2 | 2 | 45 | 1.12 | 34.5 (ss_hot) | 1.15 | 0.0225 (ss_hot_passives_low) | 0.0140 | 18.4 | 553 | dropped: follower 34.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 18.4 mV, above the hold of 10.6 mV |
+| 2 | 4 | 30 | 1.16 | 25.8 (ss_hot) | 1.25 | 0.0199 (ss_hot_passives_low) | 0.0150 | 14.3 | 489 | dropped: follower 25.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0150, above half the row (0.015); Z offset of ccii_in 14.3 mV, above the hold of 10.6 mV |
+| 2 | 4 | 33 | 1.18 | 26.2 (ss_hot) | 1.20 | 0.0203 (ss_hot_passives_low) | 0.0149 | 14.7 | 502 | dropped: follower 26.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
+| 2 | 4 | 36 | 1.18 | 26.9 (ss_hot) | 1.19 | 0.0208 (ss_hot_passives_low) | 0.0149 | 15.1 | 514 | dropped: follower 26.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.1 mV, above the hold of 10.6 mV |
+| 2 | 4 | 39 | 1.18 | 27.5 (ss_hot) | 1.18 | 0.0213 (ss_hot_passives_low) | 0.0148 | 15.4 | 527 | dropped: follower 27.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.4 mV, above the hold of 10.6 mV |
+| 2 | 4 | 42 | 1.18 | 28.1 (ss_hot) | 1.17 | 0.0219 (ss_hot_passives_low) | 0.0149 | 15.8 | 540 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.8 mV, above the hold of 10.6 mV |
+| 2 | 4 | 45 | 1.18 | 28.6 (ss_hot) | 1.16 | 0.0226 (ss_hot_passives_low) | 0.0149 | 16.1 | 553 | dropped: follower 28.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.1 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 30 | 1.22 | 27.7 (ss_hot) | 1.16 | 0.0148 (ss_hot_passives_low) | 0.0196 | 34.1 | 489 | dropped: follower 27.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 34.1 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 33 | 1.20 | 28.4 (ss_hot) | 1.21 | 0.0151 (ss_hot_passives_low) | 0.0190 | 35.6 | 502 | dropped: follower 28.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0190, above half the row (0.015); Z offset of ccii_in 35.6 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 36 | 1.20 | 28.8 (ss_hot) | 1.20 | 0.0154 (ss_hot_passives_low) | 0.0185 | 37.0 | 514 | dropped: follower 28.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0185, above half the row (0.015); Z offset of ccii_in 37.0 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 39 | 1.20 | 29.1 (ss_hot) | 1.20 | 0.0158 (ss_hot_passives_low) | 0.0181 | 38.5 | 527 | dropped: follower 29.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0181, above half the row (0.015); Z offset of ccii_in 38.5 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 42 | 1.20 | 29.3 (ss_hot) | 1.19 | 0.0162 (ss_hot_passives_low) | 0.0177 | 39.8 | 540 | dropped: follower 29.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0177, above half the row (0.015); Z offset of ccii_in 39.8 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 45 | 1.18 | 29.8 (ss_hot) | 1.22 | 0.0166 (ss_hot_passives_low) | 0.0174 | 41.1 | 553 | dropped: follower 29.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0174, above half the row (0.015); Z offset of ccii_in 41.1 mV, above the hold of 10.6 mV |
+| 4 | 1 | 30 | 1.22 | 26.4 (ss_hot) | 1.18 | 0.0149 (ss_hot_passives_low) | 0.0124 | 19.9 | 489 | dropped: follower 26.4 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 19.9 mV, above the hold of 10.6 mV |
+| 4 | 1 | 33 | 1.22 | 26.8 (ss_hot) | 1.18 | 0.0151 (ss_hot_passives_low) | 0.0121 | 20.6 | 502 | dropped: follower 26.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
+| 4 | 1 | 36 | 1.22 | 27.1 (ss_hot) | 1.17 | 0.0154 (ss_hot_passives_low) | 0.0119 | 21.3 | 514 | dropped: follower 27.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.3 mV, above the hold of 10.6 mV |
+| 4 | 1 | 39 | 1.22 | 27.3 (ss_hot) | 1.17 | 0.0158 (ss_hot_passives_low) | 0.0118 | 22.0 | 527 | dropped: follower 27.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.0 mV, above the hold of 10.6 mV |
+| 4 | 1 | 42 | 1.20 | 27.8 (ss_hot) | 1.21 | 0.0162 (ss_hot_passives_low) | 0.0116 | 22.7 | 540 | dropped: follower 27.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.7 mV, above the hold of 10.6 mV |
+| 4 | 1 | 45 | 1.20 | 28.0 (ss_hot) | 1.20 | 0.0166 (ss_hot_passives_low) | 0.0116 | 23.3 | 553 | dropped: follower 28.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.3 mV, above the hold of 10.6 mV |
+| 4 | 2 | 30 | 1.20 | 23.7 (ss_hot) | 1.22 | 0.0149 (ss_hot_passives_low) | 0.0095 | 13.7 | 489 | dropped: follower 23.7 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 13.7 mV, above the hold of 10.6 mV |
+| 4 | 2 | 33 | 1.20 | 24.0 (ss_hot) | 1.22 | 0.0152 (ss_hot_passives_low) | 0.0094 | 14.0 | 502 | dropped: follower 24.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
+| 4 | 2 | 36 | 1.20 | 24.3 (ss_hot) | 1.21 | 0.0155 (ss_hot_passives_low) | 0.0094 | 14.4 | 514 | dropped: follower 24.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
+| 4 | 2 | 39 | 1.20 | 24.5 (ss_hot) | 1.21 | 0.0158 (ss_hot_passives_low) | 0.0094 | 14.7 | 527 | dropped: follower 24.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
+| 4 | 2 | 42 | 1.18 | 24.9 (ss_hot) | 1.23 | 0.0162 (ss_hot_passives_low) | 0.0094 | 15.0 | 540 | dropped: follower 24.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
+| 4 | 2 | 45 | 1.18 | 25.0 (ss_hot) | 1.22 | 0.0167 (ss_hot_passives_low) | 0.0095 | 15.3 | 553 | dropped: follower 25.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
+| 4 | 4 | 30 | 1.12 | 20.7 (ss_hot) | 1.32 | 0.0150 (ss_hot_passives_low) | 0.0094 | 11.7 | 489 | dropped: follower 20.7 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
+| 4 | 4 | 33 | 1.12 | 21.0 (ss_hot) | 1.35 | 0.0152 (ss_hot_passives_low) | 0.0094 | 11.8 | 502 | dropped: follower 21.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.8 mV, above the hold of 10.6 mV |
+| 4 | 4 | 36 | 1.14 | 21.2 (ss_hot) | 1.33 | 0.0156 (ss_hot_passives_low) | 0.0094 | 12.0 | 514 | dropped: follower 21.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.0 mV, above the hold of 10.6 mV |
+| 4 | 4 | 39 | 1.14 | 21.5 (ss_hot) | 1.35 | 0.0159 (ss_hot_passives_low) | 0.0094 | 12.2 | 527 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.2 mV, above the hold of 10.6 mV |
+| 4 | 4 | 42 | 1.16 | 21.5 (ss_hot) | 1.32 | 0.0163 (ss_hot_passives_low) | 0.0095 | 12.3 | 540 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.3 mV, above the hold of 10.6 mV |
+| 4 | 4 | 45 | 1.18 | 21.6 (ss_hot) | 1.29 | 0.0167 (ss_hot_passives_low) | 0.0095 | 12.5 | 553 | dropped: follower 21.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
 
 ## ccii_out at every code
 
-The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc of 3.00 pF with a nulling resistor of 2.78 kOhm must hold the peaking within 2 dB and the model's phase margin at 62 degrees at every load, and the X impedance at 1 MHz must stay below 2% of 2.2 R_u at each corner (finding A3). The loop bench measures the margin on the schematic.
+The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc of 3.04 pF with a nulling resistor of 2.78 kOhm must hold the peaking within 2 dB and the model's phase margin at 54 degrees at every load, and the X impedance at 1 MHz must stay below 2% of 2.2 R_u at each corner (finding A3). The loop bench measures the margin on the schematic.
 
 ### X load (kOhm)
 
@@ -314,7 +314,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 |---|---|---|---|---|---|---|---|---|
 | tt | open | 6.10 | 6.40 | 4.41 | 8.00 | 4.41 | 6.40 | 6.10 |
 | ss_hot | open | 10.86 | 11.40 | 7.86 | 14.25 | 7.86 | 11.40 | 10.86 |
-| ff_cold | open | 3.64 | 3.83 | 2.64 | 4.78 | 2.64 | 3.83 | 3.64 |
+| ff_cold | open | 3.64 | 3.82 | 2.64 | 4.78 | 2.64 | 3.82 | 3.64 |
 | sf_cold | open | 5.12 | 5.38 | 3.71 | 6.73 | 3.71 | 5.38 | 5.12 |
 | fs_hot | open | 7.94 | 8.34 | 5.75 | 10.42 | 5.75 | 8.34 | 7.94 |
 | ss_cold | open | 5.60 | 5.88 | 4.05 | 7.35 | 4.05 | 5.88 | 5.60 |
@@ -326,39 +326,39 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_hot | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ff_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ff_cold | 0.37 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | sf_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| fs_hot | 0.04 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ff_hot_low | 0.03 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_hot_passives_low | 0.05 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| fs_hot | 0.71 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_cold | 0.43 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ff_hot_low | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_hot_passives_low | 0.74 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 ### Phase margin of the model (degrees)
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 66.3 | 79.3 | 78.9 | 81.3 | 77.4 | 81.3 | 78.9 | 79.3 |
-| ss_hot | 62.1 | 74.2 | 73.7 | 76.7 | 72.2 | 76.7 | 73.7 | 74.2 |
-| ff_cold | 68.8 | 82.4 | 82.2 | 84.1 | 80.9 | 84.1 | 82.2 | 82.4 |
-| sf_cold | 68.5 | 80.5 | 80.1 | 82.2 | 78.8 | 82.2 | 80.1 | 80.5 |
-| fs_hot | 62.0 | 76.6 | 76.2 | 79.1 | 74.5 | 79.1 | 76.2 | 76.6 |
-| ss_cold | 68.2 | 79.7 | 79.5 | 81.6 | 78.1 | 81.6 | 79.5 | 79.7 |
-| ff_hot_low | 62.3 | 74.9 | 74.5 | 77.3 | 72.9 | 77.3 | 74.5 | 74.9 |
-| ss_hot_passives_low | 62.1 | 74.2 | 73.7 | 76.7 | 72.2 | 76.7 | 73.7 | 74.2 |
+| tt | 63.8 | 77.8 | 77.4 | 80.0 | 75.8 | 80.0 | 77.4 | 77.8 |
+| ss_hot | 66.3 | 76.0 | 75.8 | 78.0 | 74.4 | 78.0 | 75.8 | 76.0 |
+| ff_cold | 58.0 | 78.4 | 78.0 | 80.9 | 76.1 | 80.9 | 78.0 | 78.4 |
+| sf_cold | 71.8 | 81.4 | 81.1 | 82.9 | 80.0 | 82.9 | 81.1 | 81.4 |
+| fs_hot | 54.8 | 73.2 | 72.7 | 76.2 | 70.4 | 76.2 | 72.7 | 73.2 |
+| ss_cold | 57.6 | 74.4 | 74.1 | 77.4 | 72.0 | 77.4 | 74.1 | 74.4 |
+| ff_hot_low | 66.7 | 76.7 | 76.4 | 78.6 | 75.0 | 78.6 | 76.4 | 76.7 |
+| ss_hot_passives_low | 54.5 | 69.9 | 69.6 | 73.1 | 67.5 | 73.1 | 69.6 | 69.9 |
 
 ### X impedance at 1 MHz (Ohm)
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Limit (Ohm) | Holds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 569 | 562 | 562 | 558 | 564 | 558 | 562 | 562 | 88.0 | no, at every code |
-| ss_hot | 807 | 799 | 800 | 795 | 801 | 795 | 800 | 799 | 157 | no, at every code |
-| ff_cold | 391 | 386 | 387 | 383 | 388 | 383 | 387 | 386 | 52.6 | no, at every code |
-| sf_cold | 393 | 390 | 390 | 388 | 391 | 388 | 390 | 390 | 74.0 | no, at every code |
-| fs_hot | 802 | 790 | 791 | 784 | 794 | 784 | 791 | 790 | 115 | no, at every code |
-| ss_cold | 395 | 392 | 392 | 390 | 393 | 390 | 392 | 392 | 80.8 | no, at every code |
-| ff_hot_low | 797 | 788 | 789 | 784 | 791 | 784 | 789 | 788 | 146 | no, at every code |
-| ss_hot_passives_low | 807 | 799 | 800 | 795 | 801 | 795 | 800 | 799 | 157 | no, at every code |
+| tt | 573 | 566 | 567 | 563 | 569 | 563 | 567 | 566 | 88.0 | no, at every code |
+| ss_hot | 864 | 853 | 854 | 848 | 856 | 848 | 854 | 853 | 157 | no, at every code |
+| ff_cold | 370 | 366 | 366 | 363 | 367 | 363 | 366 | 366 | 52.6 | no, at every code |
+| sf_cold | 420 | 416 | 416 | 414 | 417 | 414 | 416 | 416 | 74.0 | no, at every code |
+| fs_hot | 760 | 751 | 751 | 746 | 754 | 746 | 751 | 751 | 115 | no, at every code |
+| ss_cold | 375 | 373 | 373 | 372 | 374 | 372 | 373 | 373 | 80.8 | no, at every code |
+| ff_hot_low | 851 | 839 | 840 | 834 | 843 | 834 | 840 | 839 | 146 | no, at every code |
+| ss_hot_passives_low | 766 | 760 | 760 | 756 | 761 | 756 | 760 | 760 | 157 | no, at every code |
 
 The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low and ss_hot_passives_low. The peaking stays within its limit at every corner and code.
 
@@ -368,35 +368,35 @@ We plan for half of the bound of each alpha row, 0.015, and leave the rest to la
 
 | Corner | Residue (R_u(tt)) | Z copy after rs | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
 |---|---|---|---|---|---|---|
-| tt | 0.30 | 0.00469 | 0.000229 | 0.000166 | 0.00508 | yes |
-| ss_hot | -0.21 | -0.00541 | 0.000251 | 0.000274 | 0.00593 | yes |
-| ff_cold | 0.48 | 0.00624 | 0.000235 | 0.000122 | 0.00660 | yes |
-| sf_cold | 0.60 | 0.00692 | 0.000163 | 0.0000892 | 0.00717 | yes |
-| fs_hot | -0.12 | -0.00387 | 0.000343 | 0.000366 | 0.00458 | yes |
-| ss_cold | 0.16 | 0.00212 | 0.000146 | 0.000116 | 0.00239 | yes |
-| ff_hot_low | -0.08 | -0.00212 | 0.000270 | 0.000275 | 0.00266 | yes |
-| ss_hot_passives_low | -0.60 | -0.0191 | 0.000251 | 0.000366 | 0.0197 | no |
+| tt | 0.30 | 0.00636 | 0.000229 | 0.000128 | 0.00672 | yes |
+| ss_hot | -0.21 | -0.00588 | 0.000243 | 0.000196 | 0.00632 | yes |
+| ff_cold | 0.48 | 0.00924 | 0.000244 | 0.000101 | 0.00958 | yes |
+| sf_cold | 0.60 | 0.0105 | 0.000163 | 0.0000696 | 0.0108 | yes |
+| fs_hot | -0.12 | -0.00392 | 0.000346 | 0.000274 | 0.00454 | yes |
+| ss_cold | 0.16 | 0.00311 | 0.000143 | 0.0000889 | 0.00334 | yes |
+| ff_hot_low | -0.08 | -0.00229 | 0.000276 | 0.000209 | 0.00278 | yes |
+| ss_hot_passives_low | -0.60 | -0.0193 | 0.000247 | 0.000266 | 0.0199 | no |
 
-The systematic total exceeds 0.015 at ss_hot_passives_low (0.0197).
+The systematic total exceeds 0.015 at ss_hot_passives_low (0.0199).
 
 The mismatch lines are three sigma at code 111 and tt, and add in RSS.
 
 | Source | 3 sigma |
 |---|---|
 | Ladder units | 0.000255 |
-| X-to-Z copy in ccii_in | 0.0158 |
+| X-to-Z copy in ccii_in | 0.0199 |
 | X-to-Z copy in ccii_out | 0.00814 |
-| RSS | 0.0178 |
+| RSS | 0.0215 |
 
 The lines follow the area law, but their constants come from the kit's Vt mismatch alone. We fit them to two alpha_mc runs on the schematic at two output sizings of ccii_in, and hold the fitted line against any further run. Three sigma squared is taken as a fixed part for the ladder and ccii_out plus the copy line of ccii_in squared times a factor.
 
 | Sink L (um) | Source L (um) | Current (uA) | Copy line of ccii_in | RSS of the lines | Bench, 3 sigma | Fitted, 3 sigma | Use | Run |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00573 | 0.00573 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
+| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00582 | 0.00582 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
 | 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0135 | 0.0135 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 |
-| 2 | 1 | 30 | 0.0158 | 0.0178 | 0.00825 | 0.0106 | held | signoff run of 2026-12-23 on the sizing of commit 68aa50e, 40 samples at tt |
+| 1 | 1 | 42 | 0.0199 | 0.0215 | 0.0128 | 0.0131 | held | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of the chosen sizing |
 
-The fit gives a fixed part of 0.00315 and a factor of 0.639 on the copy line of ccii_in, so the copy term of this sizing is 0.0101 against the line's 0.0158. With the systematic error of 0.00508 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0157, above 0.015.
+The fit gives a fixed part of 0.00334 and a factor of 0.637 on the copy line of ccii_in, so the copy term of this sizing is 0.0127 against the line's 0.0199. With the systematic error of 0.00672 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0198, above 0.015.
 
 ## Z offset budget
 
@@ -404,15 +404,15 @@ The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 1
 
 | Code | X offset of ccii_out (mV) | Quiescent copy of ccii_out (mV) | Z copy of ccii_in (mV) | X offset of ccii_in (mV) | RSS (mV) | Within 15 mV |
 |---|---|---|---|---|---|---|
-| 001 | 141.1 | 41.0 | 19.2 | 8.1 | 148.4 | no |
-| 010 | 67.2 | 20.5 | 19.2 | 8.1 | 73.3 | no |
-| 011 | 65.0 | 13.7 | 19.2 | 8.1 | 69.6 | no |
-| 100 | 26.9 | 10.2 | 19.2 | 8.1 | 35.5 | no |
-| 101 | 39.0 | 8.2 | 19.2 | 8.1 | 44.9 | no |
-| 110 | 22.4 | 6.8 | 19.2 | 8.1 | 31.3 | no |
-| 111 | 20.2 | 5.9 | 19.2 | 8.1 | 29.6 | no |
+| 001 | 141.1 | 41.0 | 29.0 | 9.8 | 150.1 | no |
+| 010 | 67.2 | 20.5 | 29.0 | 9.8 | 76.6 | no |
+| 011 | 65.0 | 13.7 | 29.0 | 9.8 | 73.1 | no |
+| 100 | 26.9 | 10.2 | 29.0 | 9.8 | 42.0 | no |
+| 101 | 39.0 | 8.2 | 29.0 | 9.8 | 50.2 | no |
+| 110 | 22.4 | 6.8 | 29.0 | 9.8 | 38.5 | no |
+| 111 | 20.2 | 5.9 | 29.0 | 9.8 | 37.1 | no |
 
-Code 001 is the worst, with 148.4 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
+Code 001 is the worst, with 150.1 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
 
 ### Against the bench
 
@@ -420,14 +420,14 @@ The z_offset bench ran on the schematic at these output sizings of ccii_in. We s
 
 | Sink L (um) | Source L (um) | Current (uA) | Code | Budget (mV) | Bench, 3 sigma (mV) | Run |
 |---|---|---|---|---|---|---|
-| 4 | 2 | 30 | 001 | 147.5 | 105.0 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
-| 4 | 2 | 30 | 111 | 24.4 | 18.2 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
-| 2 | 1 | 30 | 001 | 148.4 | 105.3 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 2,1,30e-6 |
-| 2 | 1 | 30 | 111 | 29.6 | 19.7 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 2,1,30e-6 |
+| 4 | 2 | 30 | 001 | 147.6 | 105.6 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
+| 4 | 2 | 30 | 111 | 25.1 | 19.5 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
+| 1 | 1 | 42 | 001 | 150.1 | 107.4 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of the chosen sizing |
+| 1 | 1 | 42 | 111 | 37.1 | 24.0 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of the chosen sizing |
 
-At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out at 0.71 times the budget and those of ccii_in at 0.83 times. The code-independent floor of ccii_in is then 10.4 mV against the budget's 12.5 mV.
+At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out at 0.71 times the budget and those of ccii_in at 0.91 times. The code-independent floor of ccii_in is then 12.4 mV against the budget's 13.7 mV.
 
-At sinks of 2 um, sources of 1 um and 30 uA the two codes put the terms of ccii_out at 0.71 times the budget and those of ccii_in at 0.61 times. The code-independent floor of ccii_in is then 12.8 mV against the budget's 20.8 mV.
+At sinks of 1 um, sources of 1 um and 42 uA the two codes put the terms of ccii_out at 0.72 times the budget and those of ccii_in at 0.61 times. The code-independent floor of ccii_in is then 18.6 mV against the budget's 30.6 mV.
 
 ## Current budget
 
@@ -437,13 +437,13 @@ The current from vdd at tt, with ibias, is summed by part against the 600 uA of 
 |---|---|
 | ccii_in first stages | 120 |
 | ccii_out first stages | 80.0 |
-| ccii_in output stages and replica | 128 |
+| ccii_in output stages and replica | 178 |
 | ccii_out output stages and replica | 93.5 |
 | CMFB | 28.0 |
 | bias branches and ibias | 40.0 |
-| total | 489 |
+| total | 540 |
 
-The total of 489 uA leaves 111 uA of the 600 uA.
+The total of 540 uA leaves 60.0 uA of the 600 uA.
 
 ## Bench runs and attempts
 
@@ -453,20 +453,20 @@ We compare the sizer's figures with the benches on the schematic here, and we me
 
 The sizer's systematic alpha budget at code 111 is held against the alpha bench with Y driven. At the first sizing, with `rs` centred on the seven locked corners, the budget summed to 0.0085 at ss_hot, of which the Z copy after `rs` gave 0.0080 (finding A5), and the bench measured 0.0084 there in the `signoff run` of 2026-12-22.
 
-At the sizing of follower_bw attempt 2 below, with `rs` centred on all eight corners of our configuration, the `signoff run` of 2026-12-23 measured these errors on the schematic.
+At the sizing of follower_bw attempt 2 below, with `rs` centred on all eight corners of our configuration, the `signoff run` of 2026-12-23 on the design of commit 9a82ab8 measured these errors on the schematic.
 
 | Corner | Sizer | Bench |
 |---|---|---|
-| tt | 0.0051 | 0.0045 |
-| ss_hot | 0.0059 | 0.0047 |
-| ff_cold | 0.0066 | 0.0051 |
-| sf_cold | 0.0072 | 0.0055 |
-| fs_hot | 0.0046 | 0.0033 |
-| ss_cold | 0.0024 | 0.0014 |
-| ff_hot_low | 0.0027 | 0.0009 |
-| ss_hot_passives_low | 0.0197 | 0.0186 |
+| tt | 0.0067 | 0.0063 |
+| ss_hot | 0.0063 | 0.0053 |
+| ff_cold | 0.0096 | 0.0083 |
+| sf_cold | 0.0108 | 0.0092 |
+| fs_hot | 0.0045 | 0.0035 |
+| ss_cold | 0.0033 | 0.0025 |
+| ff_hot_low | 0.0028 | 0.0011 |
+| ss_hot_passives_low | 0.0199 | 0.0196 |
 
-The sizer reads 0.0006 to 0.0017 above the bench at every corner, so it does not hide an error.
+The sizer reads 0.0003 to 0.0017 above the bench at every corner, so it does not hide an error.
 
 ### cmfb_settle, attempt 1
 
@@ -482,25 +482,33 @@ The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.
 
 ### follower_bw, attempt 2
 
-The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and 45 degrees in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
+The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and the design file's phase margin in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
 
-No candidate met the follower aim with both alpha halves. Every one that reached 48 MHz in the model kept an alpha error of 0.0175 or more at ss_hot_passives_low, and the Z offset hold as well. The sizer took the candidate with the most alpha margin among those that meet the binding rows in its models. That is sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF, whose model gives 49.5 MHz at worst, an alpha error of 0.0197 and a fitted alpha_mismatch of 0.0157. The sizing note lists all 96 candidates and why each was dropped.
+The first search took sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF. The `signoff run` of 2026-12-23 on it met every binding row, with the follower at 46.1 MHz at worst and hd3 at -47.0 dBc at ss_hot_passives_low. An ngspice AC run of the block (`tests/sizing.rs`, which now also prints the peaking) then showed 3.4 dB of peaking at tt and 4.9 dB at ff_cold, where the model gave 1.2 and 1.1 dB. ngspice AC runs of a copy of that netlist with a larger Cc, outside the sizer, needed about 1.05 pF for 2 dB at ff_cold, and then the follower fell to 36.5 MHz at ss_hot. We dropped that point and mended the model in two places.
 
-The `signoff run` of 2026-12-23 on the schematic of that sizing measured the following.
+- The model took Cc, the coupling capacitor and the nulling resistor at their tt values at every corner. It now takes each at the corner's resistors and capacitors from the passive table.
+- The feedback current of the first stage enters at the X side of the pair and passes the mirror node of the PMOS load, whose gates and drain take a pole of gm over twice Cgg of one load device. The Y side reaches the output without it. The model now carries that pole in the X path only.
+
+With both, the model's peaking lay within 1.4 dB of ngspice AC at every corner of that netlist, mostly above it, and its bandwidth was 12 to 14% high at the slow corners. The mirror pole now limited every candidate, so we shortened the mirror load of `ccii_in` from L = 1 to 0.5 um at the same gm/ID, which raises that pole several times. At the old aim of 45 degrees the sizer then took sinks and sources at L = 1 um and 42 uA with 0.74 pF, which peaked by 3.0 dB at ff_cold in AC. So `ccii_in` now holds 51 degrees in the model, the least aim that kept the AC peaking within 2 dB at every corner (50 degrees left 2.02 dB at ff_cold, 51 degrees 1.71 dB). Our ngspice runs also lacked the kit's HSPICE compatibility, which signoff uses and which bins a device by its width per finger. Without it the replica of the new sizing fell into a pfet bin whose parameters ngspice refuses. Our runs now set it too, and we rebuilt the gm/ID tables with it. Of the rebuilt tables we compared two with the earlier ones. nfet_01v8 at tt and 27 C came out the same above 10 nA/um, and pfet_01v8 at ss and 125 C moved by up to 5% at L = 0.25 um.
+
+No candidate met the follower aim with both alpha halves, since every one that reached 48 MHz in the model kept an alpha error of 0.0174 or more at ss_hot_passives_low. The sizer took the candidate with the most alpha margin among those that meet the binding rows in its models. That is sinks and sources at L = 1 um, 42 uA and Cc of 0.88 pF, whose model gives 51.3 MHz at worst, an alpha error of 0.0199 and a fitted alpha_mismatch of 0.0198. The sizing note lists all 96 candidates and why each was dropped.
+
+The `signoff run` of 2026-12-23 on the design of commit 9a82ab8 measured the following on the schematic.
 
 | Row | First sizing (runs of 2026-12-22) | Attempt 2 | Bound |
 |---|---|---|---|
-| follower_bw, worst | 24.6 MHz at ss_hot_passives_low | 46.1 MHz at ss_hot | at least 40 MHz |
-| hd3 at ss_hot_passives_low, code 111 | -44.5 dBc | -47.0 dBc | at most -45 dBc |
-| alpha_error, worst | 0.020 at ss_hot_passives_low | 0.0186 at ss_hot_passives_low | 0.03 |
-| alpha_mismatch | 0.0075 | 0.0137 | 0.03 |
-| iq, worst | 486 uA | 482 uA at fs_hot | 600 uA |
-| settling, worst | 3.7e-4 | 5.9e-5 at fs_hot, code 001 | 0.01 |
-| loop, least | 50.9 degrees | 50.9 degrees at fs_hot, code 000 | 45 degrees |
+| follower_bw, worst | 24.6 MHz at ss_hot_passives_low | 47.7 MHz at ff_hot_low | at least 40 MHz |
+| hd3 at ss_hot_passives_low, code 111 | -44.5 dBc | -48.4 dBc | at most -45 dBc |
+| alpha_error, worst | 0.020 at ss_hot_passives_low | 0.0196 at ss_hot_passives_low | 0.03 |
+| alpha_mismatch | 0.0075 | 0.0207 | 0.03 |
+| iq, worst | 486 uA | 527 uA at fs_hot | 600 uA |
+| x_offset | 7.6 mV | 9.8 mV | 15 mV |
+| settling, worst | 3.7e-4 | 8.1e-5 at fs_hot, code 011 | 0.01 |
+| loop, least | 50.9 degrees | 51.2 degrees at fs_hot, code 000 | 45 degrees |
 | cmfb_settle, worst | 0.72 mV | 0.51 mV at fs_hot | 1 mV |
-| z_offset at code 001 | 108 mV | 108 mV | 15 mV |
+| z_offset at code 001 | 108 mV | 110 mV | 15 mV |
 
-The follower row and the hd3 row are met at every corner. The cost is in the alpha rows. The alpha error at ss_hot_passives_low stays above 0.015, the half of its bound that the plan keeps clear for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch nearly doubled and stays within its half. The z_offset bench (`signoff sim` runs of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.1 mV at code 001 and 6.55 mV at code 111, against 35.0 and 6.06 mV at the first sizing, so the shorter devices added about 2.5 mV sigma that is the same at every code.
+An ngspice AC run of the same netlist gave at most 1.71 dB of peaking, at ff_cold. The follower row and the hd3 row are met at every corner. The cost is in the alpha rows and the Z offset. The alpha error at ss_hot_passives_low stays above 0.015, the half of its bound that the plan keeps clear for layout, as the plan's own runs foresaw, since the sink runs out of headroom at the negative peak there. alpha_mismatch rose to 0.0207, also above its half. The z_offset bench (`signoff sim` of 2026-12-23, 40 samples at tt) measured sigma of vos_y of 35.8 mV at code 001 and 7.99 mV at code 111, against 35.0 and 6.06 mV at the first sizing. Fitted to the two codes, the code-independent floor of `ccii_in` is 18.6 mV at 3 sigma, against about 12 mV with the long output devices and the short mirror load, so the short devices and the short load together cost the code-independent part of the row about half again.
 
 ### loop, attempt 1
 
@@ -510,6 +518,10 @@ The loop bench breaks the follower loop of `ccii_out` at the p half's X sense in
 
 The `signoff run` of 2026-12-22 with the 55 degree aim, on the extracted ladders, measured 41.1 degrees at fs_hot, 44.2 at ss_cold and 45.4 at ff_cold, at code 000. The model read those corners 10 to 14 degrees high. At an aim of 62 degrees the sizer chose 3.00 pF, and the loop bench on the schematic measured 51.6 degrees at fs_hot, 55.6 at ss_cold and 57.6 at ff_cold at code 000 (runs of 2026-12-22). The X impedance of `ccii_out` at 1 MHz rose to 569 Ohm at tt. The design file now holds the 62 degree aim.
 
+
+### loop, the aim after the model's mending
+
+The mirror pole and the corner's passives of follower_bw attempt 2 also apply to `ccii_out`. With them the model read 54.5 degrees at fs_hot and code 000 at the Cc of 3.00 pF, where the loop bench had measured 50.9 degrees, and 46.6 degrees at 2.12 pF, where it had measured 41.1. It now reads 4 to 6 degrees high there, against 10 to 14 before. An aim of 62 degrees would have taken Cc to 4.6 pF, so the aim is now 54 degrees, which gives 3.04 pF. The `signoff run` of 2026-12-23 on the design of commit 9a82ab8 measured at least 51.2 degrees, at fs_hot and code 000.
 
 ### z_offset, attempts 1 to 3
 
@@ -523,4 +535,4 @@ The Z offset at code 001 comes from two terms of `ccii_out` of similar size. Its
 
 The longer fold sinks of attempts 2 and 3 cost the loop its margin. The loop bench measured 41.5 degrees (attempt 2) and 39.8 degrees (attempt 3, whose Cc reached 4.06 pF) at fs_hot and code 000, against 51.0 degrees for attempt 1. The sizer's model, which leaves out the folding nodes, did not see it, and no Cc up to 5 pF held a higher aim. The design file therefore keeps the first sizing, and the row stays missed at 108 mV. What is left after attempt 3 is the quiescent copy term of `ccii_out` (41 mV in the budget) and its X offset (40 mV). In strong inversion a copy's mismatch current grows with the square root of its current and falls only with L, and the output devices already sit at L = 4 um, the longest length of the tables. The class-A rule keeps their current at 19.3 uA or more. So neither term falls below about 38 mV at code 001 without longer devices than the tables cover or another way to hold the Z offset, and the best figure, 61.8 mV, came with a loop that the row loop does not accept.
 
-This note was generated by `captune_sizer size` in the run of commit e3341f5 of 2026-12-23.
+This note was generated by `captune_sizer size` in the run of commit 1149438 of 2026-12-23.
