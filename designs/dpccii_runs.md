@@ -35,7 +35,7 @@ The `signoff run` of 2026-12-22 with that resistor then measured a ringing of 0.
 
 The first sizing kept the sinks of `ccii_in` at L = 4 um and its sources at 2 um, and in the sizer's model those gates put 1.85 pF on the first-stage output at ss_hot, more than Cc. The sizer now chooses the lengths of both and their quiescent current among the table's lengths (0.5, 1, 2 and 4 um each, 30 to 45 uA in steps of 3 uA), with the least Cc that holds 2 dB of peaking and the design file's phase margin in its model at every corner. It aims at 48 MHz at every corner of our configuration, the locked ones and our own, and holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` at 10.6 mV and the current row. `rs` is now centred on the residue over all eight corners, so it fell from 1.73 to 1.39 kOhm and the residue spans -0.60 to +0.60 R_u(tt).
 
-The first search took sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF. The `signoff run` of 2026-12-23 on it met every binding row, with the follower at 46.1 MHz at worst and hd3 at -47.0 dBc at ss_hot_passives_low. An ngspice AC run of the block (`tests/sizing.rs`, which now also prints the peaking) then showed 3.4 dB of peaking at tt and 4.9 dB at ff_cold, where the model gave 1.2 and 1.1 dB. ngspice AC runs of a copy of that netlist with a larger Cc, outside the sizer, needed about 1.05 pF for 2 dB at ff_cold, and then the follower fell to 36.5 MHz at ss_hot. We dropped that point and mended the model in two places.
+The first search took sinks at L = 2 um, sources at L = 1 um, 30 uA and Cc of 0.70 pF. The `signoff run` of 2026-12-23 on it met every binding row, with the follower at 46.1 MHz at worst and hd3 at -47.0 dBc at ss_hot_passives_low. ngspice AC runs of the block at every corner, with the deck of `tests/sizing.rs`, which now also prints the peaking, then showed 3.4 dB of peaking at tt and 4.9 dB at ff_cold, where the model gave 1.2 and 1.1 dB. ngspice AC runs of a copy of that netlist with a larger Cc, outside the sizer, needed about 1.05 pF for 2 dB at ff_cold, and then the follower fell to 36.5 MHz at ss_hot. We dropped that point and mended the model in two places.
 
 - The model took Cc, the coupling capacitor and the nulling resistor at their tt values at every corner. It now takes each at the corner's resistors and capacitors from the passive table.
 - The feedback current of the first stage enters at the X side of the pair and passes the mirror node of the PMOS load, whose gates and drain take a pole of gm over twice Cgg of one load device. The Y side reaches the output without it. The model now carries that pole in the X path only.
