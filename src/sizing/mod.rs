@@ -581,25 +581,7 @@ fn compensated(
 /// The block sized from the design file: the output devices of ccii_in as
 /// the design file fixes them, or as its search chooses them.
 pub fn size(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Sizing> {
-    let common = common(design, limits, tables, passives)?;
-    let rows = Rows::read(limits)?;
-    let fit = search::mismatch_fit(tables, design, passives, &common, &rows)?;
-    let offset_runs = search::offset_comparisons(tables, design, passives, &common, &rows)?;
-    let mut sizing = match (&design.ccii_in.search, design.ccii_in.fixed_output()) {
-        (Some(_), _) => search::run(tables, design, passives, &common, rows, fit)?,
-        (None, Some(output)) => {
-            let mut sizing = at_output(tables, design, passives, &common, rows, &output)?;
-            sizing.mismatch_fit = fit;
-            sizing
-        }
-        (None, None) => {
-            return Err(Error::Design(
-                "ccii_in has neither fixed output devices nor a search".into(),
-            ))
-        }
-    };
-    sizing.offset_runs = offset_runs;
-    Ok(sizing)
+    sized(design, limits, tables, passives, design.ccii_in.fixed_output())
 }
 
 /// The block with the output devices of ccii_in at one given sizing, for a
@@ -611,11 +593,30 @@ pub fn size_at(
     passives: &Passives,
     output: &OutputPoint,
 ) -> Result<Sizing> {
+    sized(design, limits, tables, passives, Some(*output))
+}
+
+/// The block at `output`, or at the search's choice where it is None.
+fn sized(
+    design: &Design,
+    limits: &Limits,
+    tables: &mut Tables,
+    passives: &Passives,
+    output: Option<OutputPoint>,
+) -> Result<Sizing> {
     let common = common(design, limits, tables, passives)?;
     let rows = Rows::read(limits)?;
     let fit = search::mismatch_fit(tables, design, passives, &common, &rows)?;
     let offset_runs = search::offset_comparisons(tables, design, passives, &common, &rows)?;
-    let mut sizing = at_output(tables, design, passives, &common, rows, output)?;
+    let mut sizing = match (output, &design.ccii_in.search) {
+        (Some(output), _) => at_output(tables, design, passives, &common, rows, &output)?,
+        (None, Some(_)) => search::run(tables, design, passives, &common, rows, fit.as_ref())?,
+        (None, None) => {
+            return Err(Error::Design(
+                "ccii_in has neither fixed output devices nor a search".into(),
+            ))
+        }
+    };
     sizing.mismatch_fit = fit;
     sizing.offset_runs = offset_runs;
     Ok(sizing)

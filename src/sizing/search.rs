@@ -383,7 +383,7 @@ pub(super) fn run(
     passives: &Passives,
     common: &Common,
     rows: Rows,
-    fit: Option<MismatchFit>,
+    fit: Option<&MismatchFit>,
 ) -> Result<Sizing> {
     let fit = fit.ok_or_else(|| {
         Error::Design("the search of ccii_in needs two alpha_mismatch_run entries to fit its mismatch line".into())
@@ -400,7 +400,7 @@ pub(super) fn run(
     let mut sizings = Vec::new();
     for output in design.ccii_in.outputs() {
         let sized = at_output(tables, design, passives, common, rows.clone(), &output)
-            .and_then(|sizing| Ok((figures(tables, &sizing, &fit)?, sizing)));
+            .and_then(|sizing| Ok((figures(tables, &sizing, fit)?, sizing)));
         match sized {
             Ok((figures, sizing)) => {
                 let (misses, binding) = judge(&figures, &rows, aim, search.z_offset);
@@ -447,7 +447,6 @@ pub(super) fn run(
     let mut sizing = sizings[chosen]
         .take()
         .ok_or_else(|| Error::Design("the chosen candidate has no sizing".into()))?;
-    sizing.mismatch_fit = Some(fit);
     sizing.search = Some(Search {
         candidates,
         chosen,
