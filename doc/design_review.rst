@@ -306,12 +306,14 @@ sources of ``ccii_in`` at L = 1 um, 42 uA and Cc of 0.88 pF
        output, so its loop gain at 1 MHz falls to 20 or less, and longer
        NMOS sinks would cut it to about 5. No bench measures it.
      - serious
-     - Z offset attempt 4 puts length into the fold sinks, loads and PMOS
-       sources of ``ccii_out`` and keeps its NMOS sinks short.
-     - Not covered yet. The X impedance bench of ``ccii_out`` comes with
-       Z offset attempt 4, which is a later issue. This change left the
-       devices of ``ccii_out`` as they were, and its Cc moved from 3.00 to
-       3.04 pF.
+     - Z offset attempt 4 puts length into the fold sinks and loads of
+       ``ccii_out`` and keeps its NMOS sinks at 4 um. Its PMOS sources stay
+       at 4 um too, since 8 um cost hd3 5 dB at ss_cold.
+     - The x_impedance bench measures the X of ``ccii_out`` at 1 MHz. At tt
+       it read 689 Ohm before attempt 4 and 849 Ohm after, with Cc from
+       3.04 to 4.44 pF, and the model reads 0.82 to 0.85 of the bench
+       (``signoff sim`` runs of 2026-12-23, sizing note). The biquad of
+       release 3 holds the effect.
    * - T3
      - Short output devices of ``ccii_in`` add a Z offset that is the same
        at every code, near 5 mV sigma, so z_offset would stay near 18 mV at
@@ -320,12 +322,11 @@ sources of ``ccii_in`` at L = 1 um, 42 uA and Cc of 0.88 pF
      - The sizer holds the code-independent Z offset terms of ``ccii_in``
        at 10.6 mV (half of the row's variance) while it searches, and prints
        its budget against the z_offset bench at codes 001 and 111.
-     - Not met. No candidate that meets the follower aim meets the hold,
-       and the sizing note says so. The z_offset bench measured 3 sigma of
-       107.4 mV at code 001 and 24.0 mV at code 111 at the chosen sizing,
-       against 105.0 and 18.2 mV at the first sizing (``signoff sim`` runs of
-       2026-12-23). Fitted to the two codes, the floor of
-       ``ccii_in`` is 18.6 mV, against 30.6 mV in the budget.
+     - Not met. No candidate that meets the follower aim meets the hold.
+       The z_offset_terms bench at the sizing of Z offset attempt 4 puts
+       the two terms of ``ccii_in`` at 11.5 and 9.6 mV, a floor of 15.0 mV
+       at every code, which takes the whole of the row's 15 mV (``signoff sim`` run of
+       2026-12-23, sizing note). The row is recorded as out of reach.
    * - T4
      - The short devices of the plan's run break the half of each alpha
        bound (0.025 and 0.0164 against 0.015), and centring ``rs`` over the

@@ -25,6 +25,55 @@ pub struct Design {
     pub alpha_mismatch_run: Vec<MismatchRun>,
     #[serde(default)]
     pub z_offset_run: Vec<OffsetRun>,
+    #[serde(default)]
+    pub z_offset_terms_run: Vec<OffsetTermsRun>,
+    #[serde(default)]
+    pub x_impedance_run: Vec<ImpedanceRun>,
+}
+
+/// A z_offset_terms bench run on the schematic of the design file's sizing:
+/// three sigma of each term of vos_y at one code, V.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct OffsetTermsRun {
+    pub code: u8,
+    pub x_offset_out: f64,
+    pub quiescent_out: f64,
+    pub cmfb: f64,
+    pub copy_in: f64,
+    pub x_offset_in: f64,
+    pub total: f64,
+    pub run: String,
+}
+
+impl OffsetTermsRun {
+    /// The terms in the order of the sizer's budget, with their names.
+    pub fn terms(&self) -> [(&'static str, f64); 5] {
+        [
+            ("X offset of ccii_out", self.x_offset_out),
+            ("Quiescent copy of ccii_out", self.quiescent_out),
+            ("Common-mode loop", self.cmfb),
+            ("Z copy of ccii_in", self.copy_in),
+            ("X offset of ccii_in", self.x_offset_in),
+        ]
+    }
+}
+
+/// An x_impedance bench run on the schematic, |Z| of the X of ccii_out at
+/// 1 MHz. `model` holds the sizer's figure of a ccii_out sizing that the
+/// design file no longer gives; without it the note takes the model at the
+/// design file's sizing.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ImpedanceRun {
+    pub ccii_out: String,
+    pub corner: String,
+    pub code: u8,
+    /// Ohm, as the bench printed it.
+    pub bench: f64,
+    #[serde(default)]
+    pub model: Option<f64>,
+    pub run: String,
 }
 
 /// A z_offset bench run on the schematic at one output sizing of ccii_in,
@@ -323,6 +372,10 @@ pub struct CmfbChoice {
     pub tail: f64,
     /// Standing correction current at each Z, A.
     pub correction: f64,
+    /// Length of the correction sinks and of the sensing diode and mirror, um.
+    pub sink_l: f64,
+    /// Length of the standing sources, um.
+    pub standing_l: f64,
     /// Miller capacitor across each correction sink, F.
     pub compensation: f64,
 }
@@ -369,6 +422,8 @@ impl Design {
             ("cmfb.tail", self.cmfb.tail),
             ("cmfb.correction", self.cmfb.correction),
             ("cmfb.compensation", self.cmfb.compensation),
+            ("cmfb.sink_l", self.cmfb.sink_l),
+            ("cmfb.standing_l", self.cmfb.standing_l),
             ("cdn.resistance", self.cdn.resistance),
         ];
         let roles = [
@@ -422,6 +477,30 @@ impl Design {
         for run in &self.alpha_mismatch_run {
             for value in [run.sink_l, run.source_l, run.quiescent, run.sigma] {
                 positive.push(("alpha_mismatch_run", value));
+            }
+        }
+        for run in &self.z_offset_terms_run {
+            if !(1..8).contains(&run.code) {
+                return Err(format!(
+                    "z_offset_terms_run.code must lie between 1 and 7, not {}",
+                    run.code
+                ));
+            }
+            for (_, value) in run.terms() {
+                positive.push(("z_offset_terms_run", value));
+            }
+            positive.push(("z_offset_terms_run", run.total));
+        }
+        for run in &self.x_impedance_run {
+            if run.code > 7 {
+                return Err(format!(
+                    "x_impedance_run.code must lie between 0 and 7, not {}",
+                    run.code
+                ));
+            }
+            positive.push(("x_impedance_run", run.bench));
+            if let Some(model) = run.model {
+                positive.push(("x_impedance_run", model));
             }
         }
         for (name, value) in positive {
@@ -489,11 +568,50 @@ mod tests {
 
     #[test]
     fn own_pair_density_must_be_positive() {
-        let text = GOOD.replace("[cmfb]", "pair_density = 0.0\n\n[cmfb]");
+        let text = GOOD.replace("pair_density = 0.05", "pair_density = 0.0");
+        assert_ne!(text, GOOD);
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("ccii_out.pair_density"), "{error}");
-        let text = GOOD.replace("[cmfb]", "pair_density = 0.03\n\n[cmfb]");
+        let text = GOOD.replace("pair_density = 0.05", "pair_density = 0.03");
         assert_eq!(Design::parse(&text, "test").unwrap().ccii_out.pair_density, Some(0.03));
+    }
+
+    #[test]
+    fn correction_sink_length_must_be_positive() {
+        let text = GOOD.replace("sink_l = 8.0", "sink_l = 0.0");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("cmfb.sink_l"), "{error}");
+        let text = GOOD.replace("standing_l = 4.0\n", "");
+        assert!(Design::parse(&text, "test").is_err());
+    }
+
+    #[test]
+    fn terms_run_off_its_codes_or_garbled_fails() {
+        let text = GOOD.replace("[[z_offset_terms_run]]\ncode = 1", "[[z_offset_terms_run]]\ncode = 0");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("z_offset_terms_run.code"), "{error}");
+        let text = GOOD.replace("cmfb = 0.00198", "cmfb = -0.00198");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("z_offset_terms_run"), "{error}");
+        let text = GOOD.replace("cmfb = 0.00198", "cmfb = \"0.00198x\"");
+        assert!(Design::parse(&text, "test").is_err());
+    }
+
+    #[test]
+    fn impedance_run_off_its_codes_or_garbled_fails() {
+        let text = GOOD.replace("code = 3\nbench = 689.0", "code = 8\nbench = 689.0");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("x_impedance_run.code"), "{error}");
+        let text = GOOD.replace("model = 563.0", "model = 0.0");
+        assert_ne!(text, GOOD);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("x_impedance_run"), "{error}");
+        let text = GOOD.replace("bench = 689.0", "bench = \"689x\"");
+        assert!(Design::parse(&text, "test").is_err());
     }
 
     #[test]
@@ -553,7 +671,7 @@ mod tests {
         let text = GOOD.replace("sigma = 0.00194", "sigma = \"0.00194x\"");
         assert_ne!(text, GOOD);
         assert!(Design::parse(&text, "test").is_err());
-        let text = GOOD.replace("sigma_111 = 0.00649", "sigma_111 = -0.00649");
+        let text = GOOD.replace("sigma_111 = 0.00417", "sigma_111 = -0.00417");
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("z_offset_run"), "{error}");
     }

@@ -128,6 +128,17 @@ fn lookup_agrees_with_a_fresh_operating_point() {
     assert!(misses.is_empty(), "{misses:?}");
 }
 
+/// The longest length, added for the Z offset of ccii_out, off the grid
+/// in Vgs, Vsb and Vds.
+#[test]
+fn lookup_at_eight_microns_agrees_with_a_fresh_operating_point() {
+    heading();
+    let held = ["id_w", "gm_id", "vth", "vdsat", "cgg_w"];
+    let mut misses = compare(Device::Nfet, 8.0, 0.45, 0.15, Given::GmId(14.0), &held);
+    misses.extend(compare(Device::Pfet, 8.0, 0.75, 0.45, Given::GmId(9.0), &held));
+    assert!(misses.is_empty(), "{misses:?}");
+}
+
 /// The sizer reads gds at Vds = vcm, which is a table voltage.
 #[test]
 fn drain_conductance_agrees_on_the_drain_grid() {

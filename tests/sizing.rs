@@ -226,3 +226,33 @@ fn ccii_out_takes_its_own_pair_fold_and_load() {
 fn ccii_out_takes_its_own_pair_fold_and_a_short_load() {
     overrides_hold("tests/cases/ccii_out_overrides_short_load.toml", 1.0);
 }
+
+/// Each term of the Z offset budget against the z_offset_terms runs of the
+/// design file at its sizing, within 25%, which a factor of 2 on any term
+/// leaves.
+#[test]
+fn z_offset_budget_terms_agree_with_the_bench_split() {
+    let (sizing, _) = sized();
+    let lines = budget::z_offset(&sizing).unwrap();
+    assert!(!sizing.design.z_offset_terms_run.is_empty());
+    for run in &sizing.design.z_offset_terms_run {
+        let line = lines.iter().find(|l| l.code == run.code).unwrap();
+        let budget = [
+            line.x_offset_out,
+            line.quiescent_out,
+            line.cmfb,
+            line.copy_in,
+            line.x_offset_in,
+        ];
+        for ((name, bench), model) in run.terms().iter().zip(budget) {
+            let ratio = model / bench;
+            println!(
+                "code {:03b} {name}: budget {:.2} mV, bench {:.2} mV, {ratio:.2}",
+                run.code,
+                model * 1e3,
+                bench * 1e3
+            );
+            assert!((0.8..1.25).contains(&ratio), "{name} at code {}: {ratio}", run.code);
+        }
+    }
+}

@@ -12,7 +12,7 @@ pub mod sweep;
 
 // GRID
 /// Channel lengths of the tables, in um.
-pub const LENGTHS: [f64; 6] = [0.15, 0.25, 0.5, 1.0, 2.0, 4.0];
+pub const LENGTHS: [f64; 7] = [0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0];
 pub const TEMPERATURES: [i32; 3] = [-40, 27, 125];
 /// Drain-source voltages: the signal common mode and half the nominal supply.
 pub const DRAIN_VOLTAGES: [f64; 2] = [0.30, 0.90];

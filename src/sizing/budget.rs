@@ -251,6 +251,8 @@ pub struct OffsetLine {
     pub quiescent_out: f64,
     pub copy_in: f64,
     pub x_offset_in: f64,
+    /// Correction sinks and standing sources of the common-mode loop.
+    pub cmfb: f64,
     pub total: f64,
 }
 
@@ -271,35 +273,98 @@ fn quiescent_sigma(ccii: &Ccii) -> f64 {
     ccii.sink.current * (2.0 * (sink * sink + source * source)).sqrt()
 }
 
+/// Mismatch current sigma at one Z of the common-mode loop, its correction
+/// sink against its standing source, A.
+fn correction_sigma(sizing: &Sizing) -> Result<f64> {
+    let device = |name: &str| {
+        sizing
+            .cmfb
+            .iter()
+            .find(|(device, _)| device == name)
+            .map(|(_, sized)| *sized)
+            .ok_or_else(|| Error::Design(format!("the common-mode loop has no {name}")))
+    };
+    let current = |sized: &Sized| sized.current * sigma_vt(sized) * sized.point.gm_id;
+    Ok(current(&device("correction")?).hypot(current(&device("standing")?)))
+}
+
 /// Three sigma of the differential Z offset referred to Y, V, at each code,
-/// at tt. Each half's terms are independent, so the differential terms are
-/// the halves' times sqrt(2).
+/// at tt. vos_y takes half the difference of the halves' Z currents, so a
+/// current term whose halves are independent enters with 1/sqrt(2). The X
+/// offset of ccii_in lies between the halves' Y and enters with sqrt(2).
 pub fn z_offset(sizing: &Sizing) -> Result<Vec<OffsetLine>> {
     let ladder = cdn::circuit(sizing.ladder.unit);
     let unit = sizing.unit_resistance("tt")?;
     let rx = sizing.design.block.rx;
-    let differential = 2f64.sqrt();
+    let currents = 1.0 / 2f64.sqrt();
+    let voltages = 2f64.sqrt();
+    let correction = correction_sigma(sizing)?;
     let mut lines = Vec::new();
     for code in 1..8u8 {
         let alpha = code as f64 / 8.0;
         let o1 = model::ladder_resistance(&ladder, code)?
             .ok_or_else(|| Error::Design(format!("code {code:03b} leaves o1 open")))?
             * unit;
-        let x_offset_out = 3.0 * differential * offset_sigma(&sizing.ccii_out) * rx / (alpha * o1);
-        let quiescent_out = 3.0 * differential * quiescent_sigma(&sizing.ccii_out) * rx / alpha;
-        let copy_in = 3.0 * differential * quiescent_sigma(&sizing.ccii_in) * rx;
-        let x_offset_in = 3.0 * differential * offset_sigma(&sizing.ccii_in);
-        let total = (x_offset_out.powi(2) + quiescent_out.powi(2) + copy_in.powi(2) + x_offset_in.powi(2)).sqrt();
+        let x_offset_out = 3.0 * currents * offset_sigma(&sizing.ccii_out) * rx / (alpha * o1);
+        let quiescent_out = 3.0 * currents * quiescent_sigma(&sizing.ccii_out) * rx / alpha;
+        let copy_in = 3.0 * currents * quiescent_sigma(&sizing.ccii_in) * rx;
+        let x_offset_in = 3.0 * voltages * offset_sigma(&sizing.ccii_in);
+        let cmfb = 3.0 * currents * correction * rx / alpha;
+        let total = [x_offset_out, quiescent_out, copy_in, x_offset_in, cmfb]
+            .iter()
+            .map(|term| term * term)
+            .sum::<f64>()
+            .sqrt();
         lines.push(OffsetLine {
             code,
             x_offset_out,
             quiescent_out,
             copy_in,
             x_offset_in,
+            cmfb,
             total,
         });
     }
     Ok(lines)
+}
+
+/// Gate area of the devices behind each Z offset term, um2, in the order
+/// of the terms: the first stage and the output copies of ccii_out, the
+/// common-mode loop's correction and standing devices, then the output
+/// copies and the first stage of ccii_in. Each half counts.
+pub fn offset_areas(sizing: &Sizing) -> [f64; 5] {
+    let area = |sized: &Sized| sized.width * sized.l;
+    // two halves, and in each an X side and a Y or Z side
+    let four = |list: &[&Sized]| 4.0 * list.iter().map(|s| area(s)).sum::<f64>();
+    let first = |c: &Ccii| four(&[&c.pair, &c.fold, &c.load]);
+    let output = |c: &Ccii| four(&[&c.sink, &c.source]);
+    let cmfb: f64 = sizing
+        .cmfb
+        .iter()
+        .filter(|(name, _)| name == "correction" || name == "standing")
+        .map(|(_, sized)| 2.0 * area(sized))
+        .sum();
+    [
+        first(&sizing.ccii_out),
+        output(&sizing.ccii_out),
+        cmfb,
+        output(&sizing.ccii_in),
+        first(&sizing.ccii_in),
+    ]
+}
+
+/// Area of the MIM capacitors of the block, um2. Each cell that holds one
+/// is placed once in the block.
+pub fn capacitor_area(sizing: &Sizing) -> f64 {
+    sizing
+        .circuits
+        .iter()
+        .flat_map(|circuit| &circuit.instances)
+        .filter_map(|instance| match &instance.part {
+            crate::circuit::Part::Device(Device::CapMimM3(cap)) => Some(cap.w * cap.l * cap.multiplier as f64),
+            _ => None,
+        })
+        .sum()
 }
 
 // CURRENT

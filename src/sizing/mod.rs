@@ -25,8 +25,6 @@ const BIAS_RESISTOR_WIDTH: f64 = 0.35;
 /// Width of the nulling resistors, um; the narrowest width's heads alone
 /// come to almost 1 kOhm.
 const NULLING_WIDTH: f64 = 0.69;
-/// Length of the CMFB standing sources, um.
-const STANDING_LENGTH: f64 = 2.0;
 
 // PREDICTIONS
 /// How the operating-point check holds a device.
@@ -452,6 +450,8 @@ pub struct Rows {
     pub alpha_mismatch: f64,
     pub iq: f64,
     pub z_offset: f64,
+    /// Gate and passive area of the block, um2.
+    pub area: f64,
 }
 
 impl Rows {
@@ -463,6 +463,7 @@ impl Rows {
             alpha_mismatch: both("alpha_mismatch")?,
             iq: limits.bound("iq", true)?,
             z_offset: both("z_offset")?,
+            area: limits.bound("area", true)?,
         })
     }
 }
@@ -700,10 +701,15 @@ fn at_output(
         1.0,
         0.0,
     )?;
-    let cm_load = sizer.by_role(Nfet, roles.source_n, choice.tail, 0.7, 0.0)?;
+    // the diode, its mirror and the correction sinks share one length, so their ratio holds at every corner
+    let sensing = Role {
+        gm_id: roles.source_n.gm_id,
+        l: choice.sink_l,
+    };
+    let cm_load = sizer.by_role(Nfet, sensing, choice.tail, 0.7, 0.0)?;
     let correction = sizer.scaled(Nfet, &cm_load, choice.correction, design.signal.vcm, 0.0)?;
     // Z sits 1.5 V below vdd, so a long device keeps the standing current near its mirror ratio
-    let standing = sizer.mirrored(Pfet, &diode_p, STANDING_LENGTH, choice.correction, 1.0)?;
+    let standing = sizer.mirrored(Pfet, &diode_p, choice.standing_l, choice.correction, 1.0)?;
     let compensation_side = passives.side_for(PassiveCorner::Nominal, TYPICAL.1, choice.compensation)?;
     let cmfb_devices = CmfbDevices {
         tail: cm_tail.device,

@@ -737,6 +737,60 @@ fn ccii_out(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) -> Result<()
         text += &format!(" The peaking exceeds its limit at {}.", listing(&peaked));
     }
     note.paragraph(&text);
+    impedance_runs(note, sizing, lines)
+}
+
+fn impedance_runs(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) -> Result<()> {
+    let runs = &sizing.design.x_impedance_run;
+    if runs.is_empty() {
+        return Ok(());
+    }
+    note.subheading("Against the x_impedance bench");
+    note.paragraph(
+        "The x_impedance bench drives a differential AC current into the X of ccii_out, with the ladders at the \
+         code behind 0 V sources whose current it takes out, and Y at vcm. A figure of the model for an earlier \
+         sizing of ccii_out is the one that the sizer gave for that sizing.",
+    );
+    let mut rows = Vec::new();
+    for run in runs {
+        let code = format!("code {:03b}", run.code);
+        let model = match run.model {
+            Some(model) => model,
+            None => {
+                lines
+                    .iter()
+                    .find(|l| l.corner == run.corner && l.code == code)
+                    .ok_or_else(|| {
+                        Error::Design(format!(
+                            "x_impedance_run at {} {code} has no model line at the design file's sizing",
+                            run.corner
+                        ))
+                    })?
+                    .x_impedance
+            }
+        };
+        rows.push(vec![
+            run.ccii_out.clone(),
+            run.corner.clone(),
+            format!("{:03b}", run.code),
+            significant(run.bench),
+            significant(model),
+            fixed(model / run.bench, 2),
+            run.run.clone(),
+        ]);
+    }
+    note.table(
+        &[
+            "ccii_out",
+            "Corner",
+            "Code",
+            "Bench (Ohm)",
+            "Model (Ohm)",
+            "Model over bench",
+            "Run",
+        ],
+        &rows,
+    );
     Ok(())
 }
 
@@ -870,7 +924,7 @@ fn z_offset(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
     let row = plain(bound * 1e3);
     note.heading("Z offset budget");
     note.paragraph(&format!(
-        "The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 111. Its four terms add in \
+        "The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 111. Its five terms add in \
          RSS against the {row} mV of the z_offset row."
     ));
     let millivolts = |value: f64| fixed(value * 1e3, 1);
@@ -883,6 +937,7 @@ fn z_offset(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
                 millivolts(line.quiescent_out),
                 millivolts(line.copy_in),
                 millivolts(line.x_offset_in),
+                millivolts(line.cmfb),
                 millivolts(line.total),
                 yes(line.total <= bound),
             ]
@@ -896,6 +951,7 @@ fn z_offset(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
             "Quiescent copy of ccii_out (mV)",
             "Z copy of ccii_in (mV)",
             "X offset of ccii_in (mV)",
+            "Common-mode loop (mV)",
             "RSS (mV)",
             &within,
         ],
@@ -921,6 +977,88 @@ fn z_offset(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
     }
     note.paragraph(text.trim_start());
     offset_runs(note, sizing);
+    offset_terms(note, sizing, lines);
+}
+
+fn offset_terms(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
+    let bound = sizing.rows.z_offset;
+    let millivolts = |value: f64| fixed(value * 1e3, 1);
+    let areas = budget::offset_areas(sizing);
+    let capacitors = budget::capacitor_area(sizing);
+    for run in &sizing.design.z_offset_terms_run {
+        let Some(line) = lines.iter().find(|l| l.code == run.code) else {
+            continue;
+        };
+        let budget_terms = [
+            line.x_offset_out,
+            line.quiescent_out,
+            line.cmfb,
+            line.copy_in,
+            line.x_offset_in,
+        ];
+        note.subheading(&format!("Terms against the bench at code {:03b}", run.code));
+        note.paragraph(&format!(
+            "The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the \
+             devices at X and Z ({}). Each figure is three sigma about the mean. The split of the X current of \
+             ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of \
+             the devices that set the term. The area to meet the row alone is the area that would bring that term \
+             by itself to {} mV, at the same currents and gm/ID.",
+            run.run,
+            millivolts(bound)
+        ));
+        let mut rows = Vec::new();
+        let mut spread = 0.0;
+        for (((name, bench), model), area) in run.terms().iter().zip(budget_terms).zip(areas) {
+            spread += bench * area.sqrt();
+            rows.push(vec![
+                name.to_string(),
+                millivolts(*bench),
+                millivolts(model),
+                fixed(model / bench, 2),
+                significant(area),
+                significant(area * (bench / bound).powi(2)),
+            ]);
+        }
+        rows.push(vec![
+            "All terms".into(),
+            millivolts(run.total),
+            millivolts(line.total),
+            fixed(line.total / run.total, 2),
+            significant(areas.iter().sum()),
+            "-".into(),
+        ]);
+        note.table(
+            &[
+                "Term",
+                "Bench (mV)",
+                "Budget (mV)",
+                "Budget over bench",
+                "Area (um2)",
+                "Area to meet the row alone (um2)",
+            ],
+            &rows,
+        );
+        let floor = run.copy_in.hypot(run.x_offset_in);
+        note.paragraph(&format!(
+            "Scaled together, the least gate area that brings the five terms to {} mV in RSS is {} um2. The MIM \
+             capacitors take {} um2 more, against the {} um2 of the area row. The two terms of ccii_in do not \
+             depend on the code, so they set a floor of {} mV at every code (T3), {}% of the row's {} mV.",
+            millivolts(bound),
+            significant(least_area(spread, bound)),
+            significant(capacitors),
+            significant(sizing.rows.area),
+            millivolts(floor),
+            fixed(100.0 * floor / bound, 0),
+            millivolts(bound)
+        ));
+    }
+}
+
+/// Least total area whose terms, each falling as one over the square root
+/// of its area, meet `bound` in RSS; `spread` sums each term times the
+/// square root of its area. A Lagrange multiplier gives it in closed form.
+fn least_area(spread: f64, bound: f64) -> f64 {
+    (spread / bound).powi(2)
 }
 
 fn offset_runs(note: &mut Note, sizing: &Sizing) {
@@ -971,7 +1109,7 @@ fn offset_runs(note: &mut Note, sizing: &Sizing) {
         );
         note.paragraph(&match comparison.factors {
             Some((outer, factor)) => format!(
-                "{at} the two codes put the terms of ccii_out at {} times the budget and those of ccii_in at {} \
+                "{at} the two codes put the terms of ccii_out and the common-mode loop at {} times the budget and those of ccii_in at {} \
                  times. The code-independent floor of ccii_in is then {} mV against the budget's {} mV.",
                 fixed(outer, 2),
                 fixed(factor, 2),
@@ -1061,6 +1199,28 @@ mod tests {
     use super::*;
     use crate::design::Design;
     use crate::gmid;
+
+    /// Two terms of 30 mV on 100 um2 and 10 mV on 400 um2 against 15 mV,
+    /// against a scan of the split between them.
+    #[test]
+    fn least_area_matches_a_scan() {
+        let terms: [(f64, f64); 2] = [(0.030, 100.0), (0.010, 400.0)];
+        let bound: f64 = 0.015;
+        let mut best = f64::INFINITY;
+        for step in 1..10000 {
+            // the first term's share of the bound's square
+            let share = step as f64 / 10000.0;
+            let first = terms[0].1 * terms[0].0.powi(2) / (share * bound * bound);
+            let second = terms[1].1 * terms[1].0.powi(2) / ((1.0 - share) * bound * bound);
+            best = best.min(first + second);
+        }
+        for order in [terms, [terms[1], terms[0]]] {
+            let spread: f64 = order.iter().map(|(term, area)| term * f64::sqrt(*area)).sum();
+            let least = least_area(spread, bound);
+            assert!((least / best - 1.0).abs() < 1e-4, "{least} against {best}");
+        }
+        assert!((best - 1111.1).abs() < 0.1, "{best}");
+    }
 
     #[test]
     fn significant_keeps_three_digits() {

@@ -81,9 +81,9 @@ impl OffsetComparison {
         line.copy_in.hypot(line.x_offset_in)
     }
 
-    /// The code-dependent terms of ccii_out in RSS, V.
+    /// The code-dependent terms of ccii_out and the common-mode loop in RSS, V.
     pub fn outer(line: &budget::OffsetLine) -> f64 {
-        line.x_offset_out.hypot(line.quiescent_out)
+        line.x_offset_out.hypot(line.quiescent_out).hypot(line.cmfb)
     }
 }
 
@@ -469,6 +469,7 @@ mod tests {
             alpha_mismatch: 0.03,
             iq: 600e-6,
             z_offset: 0.015,
+            area: 40000.0,
         }
     }
 

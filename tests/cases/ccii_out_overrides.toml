@@ -66,6 +66,8 @@ load = { gm_id = 6.0, l = 4.0 }
 [cmfb]
 tail = 4e-6
 correction = 10e-6
+sink_l = 1.0
+standing_l = 2.0
 compensation = 2e-12
 
 [inverter]

@@ -62,6 +62,8 @@ phase_margin = 45.0
 [cmfb]
 tail = 4e-6
 correction = 10e-6
+sink_l = 1.0
+standing_l = 2.0
 compensation = 2e-12
 
 [inverter]

@@ -123,7 +123,7 @@ In the `make` run of 2026-12-22 the cell measures 1118.5 um2 and holds 13 device
 
 ## The gm/ID tables
 
-Sizing reads gm/ID tables that the tool builds itself. `captune_sizer tables` sweeps one nfet_01v8 and one pfet_01v8 of W = 5 um in ngspice at the five process corners and at -40, 27 and 125 C, over six lengths, Vgs in 10 mV steps, two drain voltages and three body voltages. It runs one ngspice process per corner and temperature, as many at once as there are cores, and writes the tables to `build/gmid/`. They are never committed. The same command measures res_high_po, res_xhigh_po and cap_mim_m3_1 at the nominal, high and low passive corners and the three temperatures into `build/gmid/passives.tsv`, from which the sizer takes resistor lengths and capacitor sides. `tests/passives.rs` holds three points of it against fresh ngspice operating points, which agreed within 0.003% in the run of 2026-12-22. `reports/gmid_tables.md` describes the grid and gives Vth, gm/ID and Vdsat at 1 uA/um at every corner, with plots at tt.
+Sizing reads gm/ID tables that the tool builds itself. `captune_sizer tables` sweeps one nfet_01v8 and one pfet_01v8 of W = 5 um in ngspice at the five process corners and at -40, 27 and 125 C, over seven lengths from 0.15 to 8 um, Vgs in 10 mV steps, two drain voltages and three body voltages. It runs one ngspice process per corner and temperature, as many at once as there are cores, and writes the tables to `build/gmid/`. They are never committed. The same command measures res_high_po, res_xhigh_po and cap_mim_m3_1 at the nominal, high and low passive corners and the three temperatures into `build/gmid/passives.tsv`, from which the sizer takes resistor lengths and capacitor sides. `tests/passives.rs` holds three points of it against fresh ngspice operating points, which agreed within 0.003% in the run of 2026-12-22. `reports/gmid_tables.md` describes the grid and gives Vth, gm/ID and Vdsat at 1 uA/um at every corner, with plots at tt.
 
 A lookup takes the device, corner, temperature, L, Vds and Vsb, and one of Vgs, gm/ID or current density. It prints every quantity in SI units.
 
@@ -131,16 +131,18 @@ A lookup takes the device, corner, temperature, L, Vds and Vsb, and one of Vgs, 
 captune_sizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --vds 0.3 --vsb 0 --gmid 15
 ```
 
-A bias past the table's edge is an error. In `tests/gmid_tables.rs`, run on 2026-12-22, lookups by gm/ID off the grid in Vgs, Vds and Vsb agreed with fresh ngspice operating points at ss and 125 C as follows.
+A bias past the table's edge is an error. In `tests/gmid_tables.rs`, lookups by gm/ID off the grid in Vgs, Vds and Vsb agreed with fresh ngspice operating points at ss and 125 C as follows (runs of 2026-12-22, and of 2026-12-23 at L = 8 um).
 
 | Device | L (um) | Vds (V) | Vsb (V) | gm/ID (1/V) | ID/W error | gm/ID error |
 |---|---|---|---|---|---|---|
 | nfet_01v8 | 1 | 0.60 | 0.15 | 15 | +1.3% | -0.6% |
 | pfet_01v8 | 0.5 | 0.75 | 0.45 | 12 | +0.6% | -0.3% |
+| nfet_01v8 | 8 | 0.45 | 0.15 | 14 | +1.3% | -0.6% |
+| pfet_01v8 | 8 | 0.75 | 0.45 | 9 | +0.6% | -0.4% |
 
 `captune_sizer window` prints the window of the signal common mode at every locked corner and at the corners of the operating range. The top of the window is VDD less the tail, the input pair's Vsg at its density and the swing. The bottom is the output sink's Vdsat plus the swing. `make` fails when `vcm` falls outside any window, which is taken with every sink length that the sizer's search may choose. In the `make` run of 2026-12-23 the least margins were 36.0 mV below `vcm` (ss_hot) and 63.5 mV above it (sf_cold).
 
-The gm/ID table build took 46.6 s of wall time on 2 cores and 13.6 s on 8 cores of this machine (`make table-speed`, runs of 2026-12-22). The same benchmark ran 50 points of one corner and length as one ngspice process per point, at 5.5 s of CPU time each, mostly spent reading the kit's models. Extrapolated to the 214920 points of the full grid at the same number of workers, that way would take about 12600 times as long as the build on 2 cores and 10900 times as long on 8 cores.
+The gm/ID table build took 80.5 s of wall time on 2 cores and 21.7 s on 8 cores of this machine (`make table-speed`, runs of 2026-12-23 with the seven lengths). The same benchmark ran 50 points of one corner and length as one ngspice process per point, at 7.8 to 8.8 s of CPU time each, mostly spent reading the kit's models. Extrapolated to the 250740 points of the full grid at the same number of workers, that way would take about 12200 times as long as the build on 2 cores and 12700 times as long on 8 cores.
 
 ## Set-up
 

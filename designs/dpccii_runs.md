@@ -85,3 +85,62 @@ The Z offset at code 001 comes from two terms of `ccii_out` of similar size. Its
 | 3 | and 5 uA folded branches | 58.6 mV | 61.8 mV |
 
 The longer fold sinks of attempts 2 and 3 cost the loop its margin. The loop bench measured 41.5 degrees (attempt 2) and 39.8 degrees (attempt 3, whose Cc reached 4.06 pF) at fs_hot and code 000, against 51.0 degrees for attempt 1. The sizer's model, which leaves out the folding nodes, did not see it, and no Cc up to 5 pF held a higher aim. The design file therefore keeps the first sizing, and the row stays missed at 108 mV. What is left after attempt 3 is the quiescent copy term of `ccii_out` (41 mV in the budget) and its X offset (40 mV). In strong inversion a copy's mismatch current grows with the square root of its current and falls only with L, and the output devices already sit at L = 4 um, the longest length of the tables. The class-A rule keeps their current at 19.3 uA or more. So neither term falls below about 38 mV at code 001 without longer devices than the tables cover or another way to hold the Z offset, and the best figure, 61.8 mV, came with a loop that the row loop does not accept.
+
+### cmfb_settle, attempt 2
+
+The z_offset runs found that the correction sinks of the common-mode loop, nfet_01v8 of 3.5 um2 at 10 uA each, put about 18 mV sigma on vos_y at code 001, since their mismatch current enters Z directly and is referred through `rx` over alpha. The loop only has to absorb the Z common-mode current of `ccii_out`, which the sizer's quiescent copy line puts near 0.5 uA at three sigma, and the spread of its own standing current over the corners. We cut the correction and standing currents from 10 to 2 uA at each Z, put the correction sinks at L = 8 um and the standing sources at L = 4 um. The diode and mirror of the sensing amplifier now share the sinks' length, so that the control node sits at the diode's voltage at every corner. Each change below was measured by `signoff sim` of the cmfb bench on the schematic at every corner (runs of 2026-12-23, with `ccii_out` of Z offset attempt 4).
+
+| Tail | Correction | Sinks | Diode and mirror | Cc | cmfb_settle, worst |
+|---|---|---|---|---|---|
+| 4 uA | 3 uA | gm/ID 8, L = 8 um | L = 1 um | 2 pF | 0.31 V at ff_cold, not settled |
+| 2 uA | 3 uA | gm/ID 14, L = 8 um | L = 1 um | 2 or 4 pF | 2.8 mV at fs_hot, the same from both starts |
+| 2 uA | 3 uA | at the diode's voltage, L = 8 um | L = 1 um | 2 or 4 pF | 1.08 mV at fs_hot, the same from both starts |
+| 2 uA | 3 uA | L = 8 um | L = 8 um | 2 pF | 0.61 mV at fs_hot |
+| 4 uA | 3 uA | L = 8 um | L = 8 um | 4 pF | 0.29 V at ff_cold, not settled |
+| 2 uA | 2 uA | L = 8 um | L = 8 um | 2 pF | 19 mV at ff_cold |
+| 1 uA | 3 uA | L = 8 um | L = 8 um | 1 or 2 pF | 0.67 mV at fs_hot |
+| 1 uA | 2 uA | L = 8 um | L = 8 um | 2 pF | 0.59 mV at fs_hot |
+
+The settled errors with sinks at L = 8 and the diode at L = 1 um came from the control node, which sat away from the diode's voltage at the corners, so the mirror's drains differed. The loop has two high-impedance nodes, and a Miller capacitor from the control node to Z with a right-half-plane zero at the sinks' gm over Cc. It settles only where the sinks' gm is well above the sensing pairs', which the 1 uA tails give at both correction currents. The design file takes the last row, and the term split below puts the loop's share of z_offset at 2.0 mV at code 001, against about 42 mV before.
+
+### The Z offset budget against the term split
+
+The z_offset_terms bench splits vos_y of each sample into the five terms of the sizer's budget by the drain currents at X and Z, and its residual against vos_y stays below 2 nV. At the first run on attempt 4, the budget's four current terms read 1.8 to 2.4 times the bench, and the X offset of `ccii_in` read 1.01 times. vos_y takes half the difference of the halves' Z currents, so a current term with independent halves enters with one over the square root of 2. The budget had taken the square root of 2 for every term, as it must for the X offset of `ccii_in`, which lies between the two halves' Y. With the current terms mended, each term lies within 0.89 to 1.2 times the bench at codes 001 and 111 (sizing note), and `tests/sizing.rs` holds them within 25%. The earlier budgets in this record, attempts 1 to 3 included, are those of the unmended budget.
+
+### z_offset, attempt 4
+
+We extended the gm/ID tables to L = 8 um, with the common-mode loop of cmfb_settle attempt 2 above, and tried these sizings of `ccii_out`. Each kept the NMOS sinks at L = 4 um (T2), took the Cc that the sizer chose for the model's aim, and ran at the output devices of `ccii_in` of 1 um, 1 um and 42 uA. The runs are `signoff sim` of 2026-12-23 on the schematic, z_offset with 40 samples at tt, hd3 at code 111 at every corner and loop at every corner and code.
+
+| Pair area | Fold sinks | Mirror loads | PMOS sources | Cc | z_offset at 001, 3 sigma | hd3, worst | loop, least |
+|---|---|---|---|---|---|---|---|
+| 2 times | 8 um | gm/ID 6, 2 um | 8 um | 4.92 pF | 40.5 mV | -40.8 dBc at ss_cold | 51.5 degrees |
+| 4 times, aim 50 degrees | 8 um | gm/ID 6, 2 um | 8 um | 4.94 pF | 37.8 mV | not run | 46.0 degrees |
+| 2 times | 8 um | gm/ID 6, 2 um | 4 um | 4.28 pF | 42.6 mV | -45.7 dBc at ss_cold | not run |
+| 2 times | 8 um | gm/ID 4, 2 um | 4 um | 4.34 pF | 42.3 mV | -41.7 dBc at ss_cold | not run |
+| 2 times | 8 um | gm/ID 10, 1 um | 4 um | 3.52 pF | 57.6 mV | -47.6 dBc at ss_cold | not run |
+| 1 time | 8 um | gm/ID 10, 1 um | 4 um | 3.04 pF | 60.9 mV | -48.0 dBc at ss_cold | not run |
+| 2 times | 8 um | gm/ID 8, 2 um | 4 um | 4.44 pF | 42.9 mV | -46.7 dBc at ss_cold | 51.3 degrees |
+
+A pair of four times the first area left the model no Cc up to 5 pF at the 54 degree aim, and at a 50 degree aim the loop bench gave 46.0 degrees. A larger coupling capacitor in `ccii_out` (2 to 6 pF) also left no Cc. The PMOS sources at 8 um sit behind the 1 pF coupling capacitor with about 10 pF of gate, so their share of the output current falls and hd3 at ss_cold lost 5 dB, while the z_offset moved by less than 2 mV. Mirror loads at gm/ID 6 and below cost hd3 at ss_cold through the headroom of the load and its cascode. The design file takes the last row, and the search then moved the output devices of `ccii_in` from 42 to 39 uA.
+
+The `signoff run` of 2026-12-23 on that design measured the following on the schematic.
+
+| Row | Before attempt 4 | Attempt 4 | Bound |
+|---|---|---|---|
+| z_offset at code 001 | -110 mV | -46.5 mV | 15 mV |
+| hd3, worst | -48.4 dBc at ss_hot_passives_low | -46.7 dBc at ss_cold | -45 dBc |
+| loop, least | 51.2 degrees | 51.2 degrees at fs_hot, code 000 | 45 degrees |
+| cmfb_settle, worst | 0.51 mV | 0.60 mV at fs_hot | 1 mV |
+| settling, worst | 8.1e-5 | 3.9e-5 at fs_hot, code 001 | 0.01 |
+| follower_bw, worst | 47.7 MHz | 46.8 MHz at ff_hot_low | 40 MHz |
+| iq, worst | 527 uA | 491 uA at fs_hot | 600 uA |
+
+Every other binding row holds as well. The x_impedance bench measured 849 Ohm at tt and 1192 Ohm at ss_hot at 1 MHz, against 689 and 1002 Ohm before, since Cc grew from 3.04 to 4.44 pF. The sizing note prints both against the model, which reads 0.82 to 0.85 of the bench.
+
+The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, its quiescent copy at 20.3 mV, the common-mode loop at 2.0 mV, the Z copy of `ccii_in` at 11.5 mV and its X offset at 9.6 mV. The two terms of `ccii_in` do not depend on the code and make 15.0 mV together, the whole row at every code (T3). The sizing note gives the gate area of each term's devices and the area that each would need. If every term fell with the square root of its area at the same currents, about 28000 um2 of gates would meet 15 mV at code 001, with 9200 um2 of MIM capacitors besides, against the 40000 um2 of the area row. That area would have to go where the other rows forbid it.
+
+- The output devices of `ccii_in` would need about eleven times their area and its first stage five times. Longer output devices cut the follower below its aim (attempt 2 above), and a larger first stage lowers its mirror pole.
+- The quiescent copy of `ccii_out` sits mostly in its NMOS sinks, whose gates load its first-stage output (T2), and its PMOS sources at 8 um cost hd3 5 dB.
+- The first stage of `ccii_out` would need nine times its area, where a pair of four times the area already left no compensation, and longer loads cost hd3 at ss_cold.
+
+The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed with its best figure of -46.5 mV. A trim of `ccii_out` is a matter for release 3.

@@ -1,0 +1,30 @@
+# Z offset, attempt 4
+
+## Change
+
+The gm/ID tables now reach L = 8 um. In `ccii_out` we put the fold sinks at L = 8 um, the mirror loads at gm/ID 8 and L = 2 um, and the input pair at twice the area of the first sizing (0.05 uA/um). The NMOS sinks and the PMOS sources stay at L = 4 um. The sizer chose Cc of 4.44 pF for the model's 54 degrees. The common-mode loop's correction and standing currents fell from 10 to 2 uA, its correction sinks, diode and mirror went to L = 8 um, its standing sources to 4 um and its tails to 1 uA. The output devices of `ccii_in` moved from 42 to 39 uA, where the search now lands.
+
+## Measured
+
+| Figure | Value | Run |
+|---|---|---|
+| z_offset | -46.5 mV at code 001 (3 sigma 42.9 mV) | `signoff run` of 2026-12-23 on the schematic of the design that this record ships with |
+| z_offset at code 111 | 3 sigma 17.4 mV | `signoff sim` of z_offset_terms on 2026-12-23, 40 samples at tt |
+| loop, least | 51.2 degrees at fs_hot, code 000 | `signoff run` of 2026-12-23 |
+| hd3, worst | -46.7 dBc at ss_cold, code 111 | `signoff run` of 2026-12-23 |
+| cmfb_settle, worst | 0.60 mV at fs_hot | `signoff run` of 2026-12-23 |
+| X impedance of ccii_out at 1 MHz, tt | 849 Ohm, against 689 Ohm before | `signoff sim` of x_impedance on 2026-12-23 |
+
+The terms of vos_y at code 001, three sigma from `signoff sim` of z_offset_terms on 2026-12-23 (40 samples at tt):
+
+| Term | mV |
+|---|---|
+| X offset of ccii_out | 30.3 |
+| Quiescent copy of ccii_out | 20.3 |
+| Common-mode loop | 2.0 |
+| Z copy of ccii_in | 11.5 |
+| X offset of ccii_in | 9.6 |
+
+## Outcome
+
+The row fell from 110 to 46.5 mV and stays missed. The two terms of `ccii_in` alone make 15.0 mV at every code, the whole row. By area alone the five terms would meet 15 mV with about 28000 um2 of gates, but that area has to go where the other rows forbid it. The output devices of `ccii_in` would need eleven times their area, which the follower's bandwidth does not allow (follower_bw attempt 2). The NMOS sinks of `ccii_out` load its first-stage output (T2). Its PMOS sources at 8 um and its loads at gm/ID 6 and below cost hd3 its margin at ss_cold, and a pair of four times the first area left the model no Cc up to 5 pF. The record of the variants is in `designs/dpccii_runs.md` under z_offset, attempt 4.
