@@ -311,7 +311,7 @@ sources of ``ccii_in`` at L = 1 um, 42 uA and Cc of 0.88 pF
        at 4 um too, since 8 um cost hd3 5 dB at ss_cold.
      - The x_impedance bench measures the X of ``ccii_out`` at 1 MHz. At tt
        it read 689 Ohm before attempt 4 and 849 Ohm after, with Cc from
-       3.04 to 4.44 pF, and the model reads 0.82 to 0.85 of the bench
+       3.04 to 4.44 pF, and the model reads 0.81 to 0.85 of the bench
        (``signoff sim`` runs of 2026-12-23, sizing note). The biquad of
        release 3 holds the effect.
    * - T3

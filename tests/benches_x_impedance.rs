@@ -1,77 +1,19 @@
 use std::f64::consts::PI;
 use std::fs;
-use std::ops::{Add, Div, Mul, Neg, Sub};
 use std::path::{Path, PathBuf};
 
 use captune_sizer::ngspice;
+use captune_sizer::sizing::model::Complex;
 
 mod common;
 use common::ROOT;
 
+fn real(value: f64) -> Complex {
+    Complex::new(value, 0.0)
+}
+
 const FREQUENCY: f64 = 1e6;
 const TOLERANCE: f64 = 0.01;
-
-#[derive(Clone, Copy, Debug)]
-struct Complex {
-    re: f64,
-    im: f64,
-}
-
-impl Complex {
-    fn new(re: f64, im: f64) -> Self {
-        Self { re, im }
-    }
-
-    fn real(re: f64) -> Self {
-        Self::new(re, 0.0)
-    }
-
-    fn abs(self) -> f64 {
-        self.re.hypot(self.im)
-    }
-}
-
-impl Add for Complex {
-    type Output = Self;
-    fn add(self, other: Self) -> Self {
-        Self::new(self.re + other.re, self.im + other.im)
-    }
-}
-
-impl Sub for Complex {
-    type Output = Self;
-    fn sub(self, other: Self) -> Self {
-        Self::new(self.re - other.re, self.im - other.im)
-    }
-}
-
-impl Neg for Complex {
-    type Output = Self;
-    fn neg(self) -> Self {
-        Self::new(-self.re, -self.im)
-    }
-}
-
-impl Mul for Complex {
-    type Output = Self;
-    fn mul(self, other: Self) -> Self {
-        Self::new(
-            self.re * other.re - self.im * other.im,
-            self.re * other.im + self.im * other.re,
-        )
-    }
-}
-
-impl Div for Complex {
-    type Output = Self;
-    fn div(self, other: Self) -> Self {
-        let norm = other.re * other.re + other.im * other.im;
-        Self::new(
-            (self.re * other.re + self.im * other.im) / norm,
-            (self.im * other.re - self.re * other.im) / norm,
-        )
-    }
-}
 
 /// One X of the stand-in: rx in series with lx behind a follower of loop gain a0.
 #[derive(Clone, Copy)]
@@ -87,7 +29,7 @@ impl Half {
     }
 
     fn impedance(self) -> Complex {
-        Complex::new(self.rx, 2.0 * PI * FREQUENCY * self.lx) / Complex::real(1.0 + self.a0)
+        Complex::new(self.rx, 2.0 * PI * FREQUENCY * self.lx) / real(1.0 + self.a0)
     }
 }
 
@@ -101,15 +43,15 @@ struct Hand {
 }
 
 fn hand(p: Half, n: Half, ladder: f64) -> Hand {
-    let (p, n, ladder) = (p.impedance(), n.impedance(), Complex::real(ladder));
-    let one = Complex::real(1.0);
+    let (p, n, ladder) = (p.impedance(), n.impedance(), real(ladder));
+    let one = real(1.0);
     let parallel = |z: Complex| z * ladder / (z + ladder);
     let (vp, vn) = (parallel(p), -parallel(n));
     let (ladder_p, ladder_n) = (vp / ladder, vn / ladder);
     let difference = vp - vn;
     Hand {
         impedance: (difference / (vp / p - vn / n)).abs(),
-        loaded: (difference / Complex::real(2.0)).abs(),
+        loaded: (difference / real(2.0)).abs(),
         sign_swapped: (difference / ((one + ladder_p) - (-one + ladder_n))).abs(),
         p_half: (vp / (one - ladder_p)).abs(),
     }

@@ -271,63 +271,58 @@ fn edited(from: &str, to: &str) -> String {
     deck.replace(from, to)
 }
 
+/// A deck edited from `from` to `to` must show `moved` moving wrongly and a
+/// residual when `plant` is planted.
+fn broken_deck_fails(run: &str, (from, to): (&str, &str), plant: &Plant, term: &str, code: u32, moved: &str) {
+    let deck = edited(from, to);
+    let misses = planted(run, &deck, plant, term, code);
+    println!("{misses:#?}");
+    assert!(
+        misses.iter().any(|miss| miss.contains(&format!("{moved} moved"))),
+        "{misses:#?}"
+    );
+    assert!(misses.iter().any(|miss| miss.contains("residual")), "{misses:#?}");
+}
+
 // Taking ccii_out's X current as it leaves X, without the turn of sign
 // through the ladder, books a ccii_in imbalance twice into term_x_out.
 #[test]
 fn unturned_ladder_sign_fails_the_split() {
-    let deck = edited("+ division * in_z_", "- division * in_z_");
     let plant = Plant {
         cell: "ccii_in",
         device: "sink_z_p",
         factor: 1.02,
     };
-    let misses = planted("unturned", &deck, &plant, "term_copy_in", 7);
-    println!("{misses:#?}");
-    assert!(
-        misses.iter().any(|miss| miss.contains("term_x_out moved")),
-        "{misses:#?}"
-    );
-    assert!(misses.iter().any(|miss| miss.contains("residual")), "{misses:#?}");
+    let edit = ("+ division * in_z_", "- division * in_z_");
+    broken_deck_fails("unturned", edit, &plant, "term_copy_in", 7, "term_x_out");
 }
 
 #[test]
 fn doubled_term_fails_the_split() {
-    let deck = edited(
-        "(standing_p - correction_p)) / 2 / $gm",
-        "(standing_p - correction_p)) / $gm",
-    );
     let plant = Plant {
         cell: "cmfb",
         device: "correction_p",
         factor: 1.02,
     };
-    let misses = planted("doubled", &deck, &plant, "term_cmfb", 1);
-    println!("{misses:#?}");
-    assert!(
-        misses.iter().any(|miss| miss.contains("term_cmfb moved")),
-        "{misses:#?}"
+    let edit = (
+        "(standing_p - correction_p)) / 2 / $gm",
+        "(standing_p - correction_p)) / $gm",
     );
-    assert!(misses.iter().any(|miss| miss.contains("residual")), "{misses:#?}");
+    broken_deck_fails("doubled", edit, &plant, "term_cmfb", 1, "term_cmfb");
 }
 
 #[test]
 fn swapped_cmfb_sense_fails_the_split() {
-    let deck = edited(
-        "((standing_n - correction_n) - (standing_p - correction_p))",
-        "((correction_n - standing_n) - (correction_p - standing_p))",
-    );
     let plant = Plant {
         cell: "cmfb",
         device: "correction_p",
         factor: 0.98,
     };
-    let misses = planted("swapped", &deck, &plant, "term_cmfb", 7);
-    println!("{misses:#?}");
-    assert!(
-        misses.iter().any(|miss| miss.contains("term_cmfb moved")),
-        "{misses:#?}"
+    let edit = (
+        "((standing_n - correction_n) - (standing_p - correction_p))",
+        "((correction_n - standing_n) - (correction_p - standing_p))",
     );
-    assert!(misses.iter().any(|miss| miss.contains("residual")), "{misses:#?}");
+    broken_deck_fails("swapped", edit, &plant, "term_cmfb", 7, "term_cmfb");
 }
 
 #[test]

@@ -16,13 +16,13 @@ The block `dpccii` is two CCIIs around two ladders, one ladder for each signal p
 | ibias | in | 10 uA reference current sunk by the block |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The pair's X input is a port of its own, `xsp` or `xsn`, which the block ties to X and the loop bench breaks. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink at each Z.
+Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The pair's X input is a port of its own, `xsp` or `xsn`, which the block ties to X and the loop bench breaks. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink of 2 uA at each Z, against a standing source. Its sinks, and the diode and mirror that drive them, are 8 um long, since their mismatch current enters Z directly.
 
 `captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, our sign-off configuration `signoff/dpccii.toml` with the locked limits that it includes, and the gm/ID and passive tables. It takes every model and budget at the eight corners of that configuration, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, the search for the output devices of `ccii_in`, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
 
 The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and the design file's phase margin in its model, and aims at 48 MHz at every corner. The model takes Cc, the coupling capacitor and the nulling resistor at each corner's passives, and the pole of the mirror load in the feedback path. It also holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
 
-Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-23. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 67.1, 51.3 and 91.2 MHz against 60.8, 47.8 and 80.3 MHz from AC, and 0.34, 0.08 and 1.06 dB of peaking against 0.69, 0.32 and 1.71 dB. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
+Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.6%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-23 on the design of Z offset attempt 4. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 65.9, 50.4 and 89.5 MHz against 59.6, 46.9 and 78.8 MHz from AC, and 0.36, 0.10 and 1.09 dB of peaking against 0.70, 0.35 and 1.70 dB. A third test holds each term of the Z offset budget within 25% of the z_offset_terms run that the design file records. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
 
 ### Benches
 
@@ -43,55 +43,57 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | step | ringing | settling, ours |
 | cmfb | vcm_error | cmfb_settle, ours |
 | loop | phase_margin of `ccii_out` alone, X loaded by the ladder at each code | loop, ours |
+| x_impedance | x_impedance of `ccii_out` alone at 1 MHz, the ladders' current taken out | none, the sizing note |
+| z_offset_terms | vos_y and its five terms from the drain currents at X and Z | none, the sizing note |
 
-The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-23 on the design of commit 9a82ab8 gave these worst figures over the eight corners of our configuration.
+The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-23 on the design of commit d36cd08 (Z offset attempt 4) gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
-| alpha_error | 0.0196 | ss_hot_passives_low, code 111 | 0.03 |
-| alpha_mismatch | -0.0049 to 0.0207 | tt, code 111 | +-0.03 |
-| leakage | 8.6e-10 | ff_hot_low | 1e-3 |
-| follower_bw | 47.7 MHz | ff_hot_low | 40 MHz |
-| hd3 | -48.4 dBc | ss_hot_passives_low, code 111 | -45 dBc |
-| hd3_off | -114 dBc | ss_hot_passives_low | -45 dBc |
-| iq | 527 uA | fs_hot | 600 uA |
+| alpha_error | 0.0190 | ss_hot_passives_low, code 111 | 0.03 |
+| alpha_mismatch | -0.0055 to 0.0212 | tt, code 111 | +-0.03 |
+| leakage | 2.9e-9 | ss_hot | 1e-3 |
+| follower_bw | 46.8 MHz | ff_hot_low | 40 MHz |
+| hd3 | -46.7 dBc | ss_cold, code 111 | -45 dBc |
+| hd3_off | -112 dBc | ss_hot | -45 dBc |
+| iq | 491 uA | fs_hot | 600 uA |
 | iq_spread | 0.0006 | ff_hot_low | 0.05 |
 | x_offset | -9.6 to 9.8 mV | tt | +-15 mV |
-| z_offset | -110 to 105 mV, missed | tt, code 001 | +-15 mV |
-| settling | 8.1e-5 | fs_hot, code 011 | 0.01 |
+| z_offset | -46.5 to 39.2 mV, missed, out of reach | tt, code 001 | +-15 mV |
+| settling | 3.9e-5 | fs_hot, code 001 | 0.01 |
 | loop | 51.2 degrees | fs_hot, code 000 | 45 degrees |
-| cmfb_settle | 0.51 mV | fs_hot | 1 mV |
-| x_resistance, stretch | 1.7 Ohm | ff_hot_low | 100 Ohm |
-| alpha_drift, stretch | 0.0165, missed | ss_cold | 0.01 |
+| cmfb_settle | 0.60 mV | fs_hot | 1 mV |
+| x_resistance, stretch | 1.9 Ohm | ff_hot_low | 100 Ohm |
+| alpha_drift, stretch | 0.0159, missed | ss_cold | 0.01 |
 | hd3_lowf, stretch | -52.5 dBc | ss_hot_passives_low | -45 dBc |
 
-The Z offset misses because the offset of `ccii_out` drives a current through the ladder, 10.5 times its own at code 001. The row stays open under `dpccii:spec:*` in `signoff/pending`, and `designs/dpccii_runs.md` records what we tried. The follower and hd3 rows are met since the sizer chose shorter output devices and a shorter mirror load for `ccii_in` (follower_bw attempt 2 there). That costs alpha margin and Z offset. The alpha error at ss_hot_passives_low (0.0196) and alpha_mismatch (0.0207) are both above 0.015, the half of their bound that the plan keeps for layout, and sigma of the Z offset at code 111 rose from 6.1 to 8.0 mV.
+The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget, and each term of the budget lies within 0.89 to 1.21 times the bench. The two terms of `ccii_in` alone make 15.0 mV, the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:*` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. The alpha error at ss_hot_passives_low (0.0190) and alpha_mismatch (0.0212) stay above 0.015, the half of their bound that the plan keeps for layout, as follower_bw attempt 2 there explains.
 
 ### Characterisation
 
 `make characterisation` runs every bench on the schematic at the 51 corners of `signoff/characterisation.toml`, the locked ones and our own, 59 in all: the five processes at 1.62, 1.80 and 1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, and the locked corners with their passives at the other extreme. `captune_sizer characterisation` then writes `reports/characterisation.md` from the run's `spec/values.csv`, with each row's worst figure, where it falls and its margin, a histogram of each row over the grid, alpha against code at tt, ss_hot and ff_cold, the comparison with the paper, and the time of each bench. The grid is not part of CI.
 
-The run of 2026-12-23 on the design of commit 9a82ab8 (the note names dbf6c5c, which changed only documents) took 1773 s of wall time on 6 cores, while a CI run held the other two. Its benches summed to these times.
+The run of 2026-12-23 on the design of commit d36cd08 (Z offset attempt 4) took 1403 s of wall time on 6 cores, while a CI run held the other two. Its benches summed to these times.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| step | 413 | 2804 |
-| hd3 | 472 | 1909 |
-| loop | 472 | 1666 |
-| drift | 59 | 1223 |
-| z_offset | 280 | 841 |
-| alpha | 472 | 788 |
-| cmfb | 59 | 363 |
-| quiescent | 59 | 238 |
-| hd3_lowf | 59 | 221 |
-| alpha_mc | 80 | 126 |
-| follower | 59 | 82 |
-| xres | 59 | 65 |
-| offset | 40 | 49 |
-| cdn_deviation | 80 | 48 |
-| cdn_division | 59 | 38 |
+| step | 413 | 1989 |
+| hd3 | 472 | 1658 |
+| loop | 472 | 1333 |
+| drift | 59 | 967 |
+| alpha | 472 | 688 |
+| z_offset | 280 | 592 |
+| cmfb | 59 | 324 |
+| quiescent | 59 | 205 |
+| hd3_lowf | 59 | 165 |
+| alpha_mc | 80 | 110 |
+| follower | 59 | 70 |
+| xres | 59 | 64 |
+| offset | 40 | 43 |
+| cdn_deviation | 80 | 38 |
+| cdn_division | 59 | 31 |
 
-Over the grid only the z_offset row misses, at all 14 of its values, and the stretch row alpha_drift misses at 17 of 59 corners. The follower's worst is 47.7 MHz at ff_hot_low and hd3's is -48.4 dBc at ss_hot_passives_low, code 111, so the corner that the grid of 2026-12-22 added for hd3 is now met. The alpha error is worst there too, at 0.0196, and iq reaches 532 uA at sf_1.98_125. The crossings, slow and cold and fast and hot at 1.62 V with nominal and with opposed passives, show no other miss. Against the paper's Table 2, our block's alpha error at tt lies between 0.0009 and 0.0063 over the codes, where the paper gives 0.004 to 0.049.
+Over the grid only the z_offset row misses, at all 14 of its values, and the stretch row alpha_drift misses at 14 of 59 corners. The follower's worst is 46.8 MHz at ff_hot_low. hd3's worst is -46.7 dBc at ss_cold, code 111, 1.7 dB inside its bound, where the design before attempt 4 had -48.4 dBc at ss_hot_passives_low. The alpha error is worst at ss_hot_passives_low, at 0.0190, and iq reaches 492 uA at ss_1.98_125. Against the paper's Table 2, our block's alpha error at tt lies between 0.0009 and 0.0062 over the codes, where the paper gives 0.004 to 0.049.
 
 ## The ladder cell
 

@@ -135,7 +135,7 @@ The `signoff run` of 2026-12-23 on that design measured the following on the sch
 | follower_bw, worst | 47.7 MHz | 46.8 MHz at ff_hot_low | 40 MHz |
 | iq, worst | 527 uA | 491 uA at fs_hot | 600 uA |
 
-Every other binding row holds as well. The x_impedance bench measured 849 Ohm at tt and 1192 Ohm at ss_hot at 1 MHz, against 689 and 1002 Ohm before, since Cc grew from 3.04 to 4.44 pF. The sizing note prints both against the model, which reads 0.82 to 0.85 of the bench.
+Every other binding row holds as well. The x_impedance bench measured 849 Ohm at tt and 1192 Ohm at ss_hot at 1 MHz, against 689 and 1002 Ohm before, since Cc grew from 3.04 to 4.44 pF. The sizing note prints both against the model, which reads 0.81 to 0.85 of the bench.
 
 The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, its quiescent copy at 20.3 mV, the common-mode loop at 2.0 mV, the Z copy of `ccii_in` at 11.5 mV and its X offset at 9.6 mV. The two terms of `ccii_in` do not depend on the code and make 15.0 mV together, the whole row at every code (T3). The sizing note gives the gate area of each term's devices and the area that each would need. If every term fell with the square root of its area at the same currents, about 28000 um2 of gates would meet 15 mV at code 001, with 9200 um2 of MIM capacitors besides, against the 40000 um2 of the area row. That area would have to go where the other rows forbid it.
 

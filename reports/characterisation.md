@@ -6,26 +6,26 @@ We ran every bench of the block on its schematic at 59 corners: the five process
 
 | Row | Bound | Worst | Where | Margin | Values outside |
 |---|---|---|---|---|---|
-| alpha_error | at most 0.03 | 1.9564e-2 | ss_hot_passives_low code=7 | 1.0436e-2 | 0 of 1239 |
-| alpha_mismatch | -0.03 to 0.03 | 2.0652e-2 | tt code=7, 3sigma of 40 samples | 9.3480e-3 | 0 of 4 |
-| leakage | at most 0.001 | 1.1066e-9 | sf_1.62_125 code=0 | 1.0000e-3 | 0 of 59 |
-| follower_bw | at least 4e7 | 4.7696e7 Hz | ff_hot_low | 7.6956e6 | 0 of 59 |
-| hd3 | at most -45 | -4.8368e1 dBc | ss_hot_passives_low code=7 | 3.3683e0 | 0 of 413 |
-| hd3_off | at most -45 | -1.1340e2 dBc | sf_1.62_125 code=0 | 6.8398e1 | 0 of 59 |
-| iq | at most 6e-4 | 5.3221e-4 A | sf_1.98_125 | 6.7794e-5 | 0 of 59 |
-| iq_spread | at most 0.05 | 1.0632e-3 | ff_1.98_125 | 4.8937e-2 | 0 of 59 |
-| x_offset | -0.015 to 0.015 | 9.7629e-3 V | tt, 3sigma of 40 samples | 5.2371e-3 | 0 of 2 |
-| x_resistance (stretch) | at most 100 | 1.7099e0 Ohm | ff_hot_low | 9.8290e1 | 0 of 59 |
-| alpha_drift (stretch) | at most 0.01 | 1.6479e-2 | ss_cold | -6.4793e-3 | 17 of 59 |
-| hd3_lowf (stretch) | at most -45 | -5.2483e1 dBc | ss_hot_passives_low | 7.4826e0 | 0 of 59 |
+| alpha_error | at most 0.03 | 1.8955e-2 | ss_hot_passives_low code=7 | 1.1045e-2 | 0 of 1239 |
+| alpha_mismatch | -0.03 to 0.03 | 2.1183e-2 | tt code=7, 3sigma of 40 samples | 8.8170e-3 | 0 of 4 |
+| leakage | at most 0.001 | 2.8589e-9 | ss_hot code=0 | 1.0000e-3 | 0 of 59 |
+| follower_bw | at least 4e7 | 4.6758e7 Hz | ff_hot_low | 6.7576e6 | 0 of 59 |
+| hd3 | at most -45 | -4.6712e1 dBc | ss_cold code=7 | 1.7121e0 | 0 of 413 |
+| hd3_off | at most -45 | -1.1158e2 dBc | sf_1.62_125 code=0 | 6.6577e1 | 0 of 59 |
+| iq | at most 6e-4 | 4.9195e-4 A | ss_1.98_125 | 1.0805e-4 | 0 of 59 |
+| iq_spread | at most 0.05 | 1.1451e-3 | ff_1.98_125 | 4.8855e-2 | 0 of 59 |
+| x_offset | -0.015 to 0.015 | 9.7627e-3 V | tt, 3sigma of 40 samples | 5.2373e-3 | 0 of 2 |
+| x_resistance (stretch) | at most 100 | 1.8642e0 Ohm | ff_hot_low | 9.8136e1 | 0 of 59 |
+| alpha_drift (stretch) | at most 0.01 | 1.5949e-2 | ss_cold | -5.9488e-3 | 14 of 59 |
+| hd3_lowf (stretch) | at most -45 | -5.2528e1 dBc | ss_hot_passives_low | 7.5280e0 | 0 of 59 |
 | area | at most 4e4 | not measured: the block has no layout yet | | | |
 | cdn_division | at most 0.005 | 5.0319e-4 | sf_1.98_-40 | 4.4968e-3 | 0 of 59 |
 | cdn_leakage | at most 1e-4 | 1.6625e-5 | fs_hot | 8.3375e-5 | 0 of 59 |
 | cdn_mismatch | -0.005 to 0.005 | -1.3749e-3 | tt code=4, 3sigma of 40 samples | 3.6251e-3 | 0 of 4 |
-| z_offset | -0.015 to 0.015 | -1.1040e-1 V | tt code=1, 3sigma of 40 samples | -9.5400e-2 | 14 of 14 |
-| settling | at most 0.01 | 1.2664e-4 | sf_1.98_125 code=3 | 9.8734e-3 | 0 of 413 |
-| loop | at least 45 | 5.1236e1 deg | fs_hot code=0 | 6.2355e0 | 0 of 472 |
-| cmfb_settle | at most 0.001 | 5.1068e-4 V | fs_hot_passives_high | 4.8932e-4 | 0 of 59 |
+| z_offset | -0.015 to 0.015 | -4.6482e-2 V | tt code=1, 3sigma of 40 samples | -3.1482e-2 | 14 of 14 |
+| settling | at most 0.01 | 6.9830e-5 | ff_1.98_125 code=1 | 9.9302e-3 | 0 of 413 |
+| loop | at least 45 | 5.1160e1 deg | fs_hot code=0 | 6.1596e0 | 0 of 472 |
+| cmfb_settle | at most 0.001 | 5.9507e-4 V | fs_hot | 4.0493e-4 | 0 of 59 |
 
 ## Spread over the grid
 
@@ -81,34 +81,34 @@ The paper's Table 2 gives the alpha error of its 90 nm block at codes 001 to 111
 
 | Code | Paper | Our block | Our ladder alone |
 |---|---|---|---|
-| 001 | 0.004 | 0.00094 | 0.00012 |
-| 010 | 0.009 | 0.00185 | 0.00011 |
-| 011 | 0.024 | 0.00274 | 0.00020 |
-| 100 | 0.015 | 0.00361 | 0.00034 |
-| 101 | 0.044 | 0.00441 | 0.00025 |
-| 110 | 0.037 | 0.00541 | 0.00024 |
-| 111 | 0.049 | 0.00632 | 0.00014 |
+| 001 | 0.004 | 0.00092 | 0.00012 |
+| 010 | 0.009 | 0.00182 | 0.00011 |
+| 011 | 0.024 | 0.00268 | 0.00020 |
+| 100 | 0.015 | 0.00354 | 0.00034 |
+| 101 | 0.044 | 0.00431 | 0.00025 |
+| 110 | 0.037 | 0.00531 | 0.00024 |
+| 111 | 0.049 | 0.00620 | 0.00014 |
 
 ## Time
 
-The grid took 1773 s of wall time on 6 cores. Each bench's time is the sum over its runs of the time from its deck to its log.
+The grid took 1403 s of wall time on 6 cores. Each bench's time is the sum over its runs of the time from its deck to its log.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| alpha | 472 | 788 |
-| alpha_mc | 80 | 126 |
-| cdn_deviation | 80 | 48 |
-| cdn_division | 59 | 38 |
-| cmfb | 59 | 363 |
-| drift | 59 | 1223 |
-| follower | 59 | 82 |
-| hd3 | 472 | 1909 |
-| hd3_lowf | 59 | 221 |
-| loop | 472 | 1666 |
-| offset | 40 | 49 |
-| quiescent | 59 | 238 |
-| step | 413 | 2804 |
-| xres | 59 | 65 |
-| z_offset | 280 | 841 |
+| alpha | 472 | 688 |
+| alpha_mc | 80 | 110 |
+| cdn_deviation | 80 | 38 |
+| cdn_division | 59 | 31 |
+| cmfb | 59 | 324 |
+| drift | 59 | 967 |
+| follower | 59 | 70 |
+| hd3 | 472 | 1658 |
+| hd3_lowf | 59 | 165 |
+| loop | 472 | 1333 |
+| offset | 40 | 43 |
+| quiescent | 59 | 205 |
+| step | 413 | 1989 |
+| xres | 59 | 64 |
+| z_offset | 280 | 592 |
 
-This note was generated by `captune_sizer characterisation` from the signoff run of 2026-12-23 on the design of commit dbf6c5c.
+This note was generated by `captune_sizer characterisation` from the signoff run of 2026-12-23 on the design of commit d36cd08.
