@@ -21,29 +21,29 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 | load_x_p | pfet_01v8 | 4.814 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
 | load_cascode_y_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
 | load_cascode_x_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| sink_x_p | nfet_01v8 | 12.226 | 1 | 3 | 1 | 42.0 | 462 | 11.0 | 151 |
-| sink_z_p | nfet_01v8 | 12.226 | 1 | 3 | 1 | 42.0 | 462 | 11.0 | 151 |
-| source_x_p | pfet_01v8 | 23.043 | 1 | 5 | 1 | 42.0 | 336 | 8.0 | 218 |
-| source_z_p | pfet_01v8 | 23.043 | 1 | 5 | 1 | 42.0 | 336 | 8.0 | 218 |
-| source_cascode_x_p | pfet_01v8 | 51.739 | 0.5 | 11 | 1 | 42.0 | 588 | 14.0 | 118 |
-| source_cascode_z_p | pfet_01v8 | 51.739 | 0.5 | 11 | 1 | 42.0 | 588 | 14.0 | 118 |
-| replica | pfet_01v8 | 5.761 | 1 | 2 | 1 | 10.5 | 84.0 | 8.0 | 218 |
-| replica_cascode | pfet_01v8 | 12.935 | 0.5 | 3 | 1 | 10.5 | 147 | 14.0 | 118 |
-| replica_feed | nfet_01v8 | 3.702 | 1 | 1 | 1 | 10.5 | 126 | 12.0 | 139 |
+| sink_x_p | nfet_01v8 | 11.352 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
+| sink_z_p | nfet_01v8 | 11.352 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
+| source_x_p | pfet_01v8 | 21.397 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
+| source_z_p | pfet_01v8 | 21.397 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
+| source_cascode_x_p | pfet_01v8 | 48.044 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
+| source_cascode_z_p | pfet_01v8 | 48.044 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
+| replica | pfet_01v8 | 5.349 | 1 | 2 | 1 | 9.75 | 78.0 | 8.0 | 218 |
+| replica_cascode | pfet_01v8 | 12.011 | 0.5 | 3 | 1 | 9.75 | 137 | 14.0 | 118 |
+| replica_feed | nfet_01v8 | 3.438 | 1 | 1 | 1 | 9.75 | 117 | 12.0 | 139 |
 
 ### ccii_out
 
 | Instance | Device | W (um) | L (um) | Fingers | Multiplier | ID (uA) | gm (uS) | gm/ID (1/V) | Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|
 | tail_p | pfet_01v8 | 60.708 | 0.5 | 13 | 1 | 20.0 | 320 | 16.0 | 86 |
-| pair_y_p | pfet_01v8 | 100 | 0.5 | 20 | 1 | 10.0 | 172 | 17.2 | 61 |
-| pair_x_p | pfet_01v8 | 100 | 0.5 | 20 | 1 | 10.0 | 172 | 17.2 | 61 |
-| fold_y_p | nfet_01v8 | 7.153 | 1 | 2 | 1 | 20.0 | 240 | 12.0 | 139 |
-| fold_x_p | nfet_01v8 | 7.153 | 1 | 2 | 1 | 20.0 | 240 | 12.0 | 139 |
+| pair_y_p | pfet_01v8 | 200 | 0.5 | 40 | 1 | 10.0 | 173 | 17.3 | 53 |
+| pair_x_p | pfet_01v8 | 200 | 0.5 | 40 | 1 | 10.0 | 173 | 17.3 | 53 |
+| fold_y_p | nfet_01v8 | 32.912 | 8 | 7 | 1 | 20.0 | 192 | 9.6 | 183 |
+| fold_x_p | nfet_01v8 | 32.912 | 8 | 7 | 1 | 20.0 | 192 | 9.6 | 183 |
 | cascode_y_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
 | cascode_x_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
-| load_y_p | pfet_01v8 | 9.069 | 1 | 2 | 1 | 10.0 | 100 | 10.0 | 174 |
-| load_x_p | pfet_01v8 | 9.069 | 1 | 2 | 1 | 10.0 | 100 | 10.0 | 174 |
+| load_y_p | pfet_01v8 | 10.961 | 2 | 3 | 1 | 10.0 | 80.0 | 8.0 | 210 |
+| load_x_p | pfet_01v8 | 10.961 | 2 | 3 | 1 | 10.0 | 80.0 | 8.0 | 210 |
 | load_cascode_y_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
 | load_cascode_x_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
 | sink_x_p | nfet_01v8 | 42.987 | 4 | 9 | 1 | 22.0 | 308 | 14.0 | 125 |
@@ -72,13 +72,13 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 
 | Instance | Device | W (um) | L (um) | Fingers | Multiplier | ID (uA) | gm (uS) | gm/ID (1/V) | Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tail_p | pfet_01v8 | 12.142 | 0.5 | 3 | 1 | 4.00 | 64.0 | 16.0 | 86 |
-| sense_p | pfet_01v8 | 20 | 0.5 | 4 | 1 | 2.00 | 34.4 | 17.2 | 61 |
-| reference_p | pfet_01v8 | 20 | 0.5 | 4 | 1 | 2.00 | 34.4 | 17.2 | 61 |
-| diode | nfet_01v8 | 1.391 | 1 | 1 | 1 | 4.00 | 48.0 | 12.0 | 138 |
-| mirror | nfet_01v8 | 1.391 | 1 | 1 | 1 | 4.00 | 48.0 | 12.0 | 138 |
-| correction_p | nfet_01v8 | 3.478 | 1 | 1 | 1 | 10.0 | 119 | 11.9 | 141 |
-| standing_p | pfet_01v8 | 329.694 | 2 | 66 | 1 | 10.0 | 175 | 17.5 | 59 |
+| tail_p | pfet_01v8 | 3.035 | 0.5 | 1 | 1 | 1.00 | 16.0 | 16.0 | 86 |
+| sense_p | pfet_01v8 | 5 | 0.5 | 1 | 1 | 0.500 | 8.61 | 17.2 | 61 |
+| reference_p | pfet_01v8 | 5 | 0.5 | 1 | 1 | 0.500 | 8.61 | 17.2 | 61 |
+| diode | nfet_01v8 | 2.661 | 8 | 1 | 1 | 1.00 | 12.0 | 12.0 | 147 |
+| mirror | nfet_01v8 | 2.661 | 8 | 1 | 1 | 1.00 | 12.0 | 12.0 | 147 |
+| correction_p | nfet_01v8 | 5.322 | 8 | 2 | 1 | 2.00 | 23.9 | 12.0 | 148 |
+| standing_p | pfet_01v8 | 144.964 | 4 | 29 | 1 | 2.00 | 34.5 | 17.3 | 58 |
 
 ### inverter
 
@@ -120,10 +120,10 @@ The resistors and capacitors take their lengths and sides from the passive table
 | coupling | ccii_in | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_in | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
 | Cc | ccii_in | cap_mim_m3_1 | 20.826 | 20.826 | 880 fF |
-| nulling resistor | ccii_in | res_high_po | 0.69 | 1.787 | 1.37 kOhm |
+| nulling resistor | ccii_in | res_high_po | 0.69 | 1.994 | 1.46 kOhm |
 | coupling | ccii_out | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
 | bias resistor | ccii_out | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_out | cap_mim_m3_1 | 38.838 | 38.838 | 3.04 pF |
+| Cc | ccii_out | cap_mim_m3_1 | 46.968 | 46.968 | 4.44 pF |
 | nulling resistor | ccii_out | res_high_po | 0.69 | 4.78 | 2.78 kOhm |
 
 ## Ladder unit and rs
@@ -182,131 +182,131 @@ The least lower margin is 36.0 mV at ss_hot, and the least upper margin is 63.5 
 
 ## Follower of ccii_in
 
-Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 880 fF and a nulling resistor of 1.37 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
+Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 880 fF and a nulling resistor of 1.46 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
 
 | Corner | gm1 (uS) | gm_out (uS) | C1 (pF) | C_X (pF) | R_X (kOhm) | -3 dB (MHz) | Peaking (dB) | X resistance at 1 kHz (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 344 | 731 | 0.334 | 1.378 | 3.87 | 67.1 | 0.34 | 0.587 |
-| ss_hot | 292 | 612 | 0.331 | 1.351 | 4.59 | 51.3 | 0.08 | 1.08 |
-| ff_cold | 432 | 853 | 0.336 | 1.415 | 3.24 | 91.2 | 1.06 | 0.384 |
-| sf_cold | 432 | 858 | 0.346 | 1.416 | 4.28 | 77.1 | 0.19 | 0.352 |
-| fs_hot | 293 | 609 | 0.321 | 1.350 | 3.48 | 60.7 | 0.50 | 1.13 |
-| ss_cold | 432 | 836 | 0.337 | 1.418 | 3.24 | 90.5 | 1.14 | 0.337 |
-| ff_hot_low | 293 | 627 | 0.330 | 1.348 | 4.59 | 51.5 | 0.05 | 1.15 |
-| ss_hot_passives_low | 292 | 602 | 0.322 | 1.351 | 3.48 | 60.4 | 0.52 | 1.10 |
+| tt | 344 | 683 | 0.313 | 1.378 | 3.88 | 65.9 | 0.36 | 0.629 |
+| ss_hot | 292 | 571 | 0.310 | 1.351 | 4.60 | 50.4 | 0.10 | 1.16 |
+| ff_cold | 432 | 796 | 0.315 | 1.415 | 3.24 | 89.5 | 1.09 | 0.411 |
+| sf_cold | 432 | 800 | 0.324 | 1.416 | 4.29 | 75.6 | 0.21 | 0.377 |
+| fs_hot | 293 | 568 | 0.301 | 1.350 | 3.49 | 59.6 | 0.53 | 1.21 |
+| ss_cold | 432 | 780 | 0.316 | 1.418 | 3.24 | 88.8 | 1.17 | 0.361 |
+| ff_hot_low | 293 | 585 | 0.309 | 1.348 | 4.61 | 50.6 | 0.06 | 1.24 |
+| ss_hot_passives_low | 292 | 562 | 0.302 | 1.351 | 3.49 | 59.4 | 0.55 | 1.18 |
 
 The follower reaches the 48 MHz aim at every corner. The peaking stays within 2 dB at every corner.
 
-Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.331 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 51.3 MHz with 0.08 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 10 uA per half in the model, against the 40 uA of the design.
+Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.310 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 50.4 MHz with 0.10 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 10 uA per half in the model, against the 40 uA of the design.
 
 ## Output devices of ccii_in
 
 The sinks and sources of ccii_in load its first-stage output, the sinks directly and the sources through the coupling capacitor, so their lengths and current set the follower's speed. The sizer sizes the whole block at every candidate below, each with the least Cc that holds its peaking and phase margin, and takes the figures of its models at every corner. It aims at 48 MHz with at most 2 dB of peaking, and holds half of each alpha bound (0.015 and 0.015), the code-independent Z offset terms of ccii_in at 10.6 mV and the 600 uA of the iq row. The sinks run at gm/ID of 11 and the sources at 8, at tt.
 
-No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 1 um, sources at L = 1 um and 42 uA, with Cc = 880 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015), alpha mismatch 0.0198, above half the row (0.015) and Z offset of ccii_in 30.6 mV, above the hold of 10.6 mV.
+No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 1 um, sources at L = 1 um and 39 uA, with Cc = 880 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015), alpha mismatch 0.0197, above half the row (0.015) and Z offset of ccii_in 17.1 mV, above the hold of 10.6 mV.
 
 | Sink L (um) | Source L (um) | Current (uA) | Cc (pF) | Follower, worst (MHz) | Peaking, worst (dB) | Alpha error, worst | Alpha mismatch | Z offset of ccii_in (mV) | Current at tt (uA) | Outcome |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.5 | 30 | 0.76 | 56.1 (ss_hot) | 1.15 | 0.0230 (ss_hot_passives_low) | 0.0369 | 48.7 | 489 | dropped: alpha mismatch 0.0369, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.7 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 33 | 0.74 | 59.4 (ss_hot) | 1.19 | 0.0239 (ss_hot_passives_low) | 0.0360 | 51.0 | 502 | dropped: alpha mismatch 0.0360, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 51.0 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 36 | 0.72 | 62.6 (ss_hot) | 1.24 | 0.0248 (ss_hot_passives_low) | 0.0353 | 53.2 | 514 | dropped: alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 53.2 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 39 | 0.72 | 64.1 (ss_hot) | 1.18 | 0.0258 (ss_hot_passives_low) | 0.0347 | 55.3 | 527 | dropped: alpha mismatch 0.0347, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 55.3 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 42 | 0.70 | 67.3 (ss_hot) | 1.23 | 0.0268 (ss_hot_passives_low) | 0.0343 | 57.3 | 540 | dropped: alpha mismatch 0.0343, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 57.3 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 45 | 0.70 | 68.5 (ss_hot) | 1.17 | 0.0278 (ss_hot_passives_low) | 0.0340 | 59.3 | 553 | dropped: alpha mismatch 0.0340, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 59.3 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 30 | 0.84 | 49.3 (ss_hot) | 1.18 | 0.0230 (ss_hot_passives_low) | 0.0346 | 40.1 | 489 | dropped: alpha mismatch 0.0346, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.1 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 33 | 0.84 | 50.8 (ss_hot) | 1.15 | 0.0239 (ss_hot_passives_low) | 0.0339 | 42.0 | 502 | dropped: alpha mismatch 0.0339, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.0 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 36 | 0.82 | 53.2 (ss_hot) | 1.20 | 0.0248 (ss_hot_passives_low) | 0.0334 | 43.7 | 514 | dropped: alpha mismatch 0.0334, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.7 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 39 | 0.82 | 54.4 (ss_hot) | 1.16 | 0.0258 (ss_hot_passives_low) | 0.0330 | 45.4 | 527 | dropped: alpha mismatch 0.0330, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.4 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 42 | 0.80 | 56.7 (ss_hot) | 1.22 | 0.0268 (ss_hot_passives_low) | 0.0327 | 47.1 | 540 | dropped: alpha mismatch 0.0327, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 47.1 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 45 | 0.80 | 57.6 (ss_hot) | 1.18 | 0.0278 (ss_hot_passives_low) | 0.0325 | 48.6 | 553 | dropped: alpha mismatch 0.0325, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 48.6 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 30 | 1.02 | 37.0 (ss_hot) | 1.13 | 0.0231 (ss_hot_passives_low) | 0.0371 | 37.5 | 489 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0371, above the row's 0.03; alpha error 0.0231 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 37.5 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 33 | 1.00 | 38.7 (ss_hot) | 1.18 | 0.0239 (ss_hot_passives_low) | 0.0365 | 39.2 | 502 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0365, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 39.2 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 36 | 1.00 | 39.6 (ss_hot) | 1.15 | 0.0249 (ss_hot_passives_low) | 0.0361 | 40.8 | 514 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0361, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.8 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 39 | 1.00 | 40.4 (ss_hot) | 1.11 | 0.0258 (ss_hot_passives_low) | 0.0357 | 42.4 | 527 | dropped: follower 40.4 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0357, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 42.4 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 42 | 0.98 | 41.8 (ss_hot) | 1.15 | 0.0268 (ss_hot_passives_low) | 0.0355 | 43.9 | 540 | dropped: follower 41.8 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0355, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.9 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 45 | 0.96 | 43.2 (ss_hot) | 1.20 | 0.0278 (ss_hot_passives_low) | 0.0353 | 45.3 | 553 | dropped: follower 43.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 45.3 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 30 | 1.10 | 29.0 (ss_hot) | 1.22 | 0.0232 (ss_hot_passives_low) | 0.0426 | 36.8 | 489 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0426, above the row's 0.03; alpha error 0.0232 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 36.8 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 33 | 1.12 | 29.6 (ss_hot) | 1.14 | 0.0240 (ss_hot_passives_low) | 0.0418 | 38.4 | 502 | dropped: follower 29.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0418, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 38.4 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 36 | 1.10 | 30.9 (ss_hot) | 1.17 | 0.0249 (ss_hot_passives_low) | 0.0411 | 40.0 | 514 | dropped: follower 30.9 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0411, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 40.0 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 39 | 1.08 | 32.2 (ss_hot) | 1.20 | 0.0259 (ss_hot_passives_low) | 0.0406 | 41.6 | 527 | dropped: follower 32.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0259 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 41.6 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 42 | 1.08 | 33.0 (ss_hot) | 1.17 | 0.0269 (ss_hot_passives_low) | 0.0401 | 43.0 | 540 | dropped: follower 33.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0401, above the row's 0.03; alpha error 0.0269 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 43.0 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 45 | 1.06 | 34.2 (ss_hot) | 1.20 | 0.0279 (ss_hot_passives_low) | 0.0398 | 44.5 | 553 | dropped: follower 34.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0398, above the row's 0.03; alpha error 0.0279 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 44.5 mV, above the hold of 10.6 mV |
-| 1 | 0.5 | 30 | 0.82 | 51.9 (ss_hot) | 1.19 | 0.0174 (ss_hot_passives_low) | 0.0256 | 38.2 | 489 | dropped: alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0256, above half the row (0.015); Z offset of ccii_in 38.2 mV, above the hold of 10.6 mV; alpha margin -0.0106 against the chosen -0.0049 |
-| 1 | 0.5 | 33 | 0.82 | 53.5 (ss_hot) | 1.15 | 0.0180 (ss_hot_passives_low) | 0.0249 | 40.0 | 502 | dropped: alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0249, above half the row (0.015); Z offset of ccii_in 40.0 mV, above the hold of 10.6 mV; alpha margin -0.0099 against the chosen -0.0049 |
-| 1 | 0.5 | 36 | 0.82 | 54.9 (ss_hot) | 1.10 | 0.0186 (ss_hot_passives_low) | 0.0244 | 41.6 | 514 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0244, above half the row (0.015); Z offset of ccii_in 41.6 mV, above the hold of 10.6 mV; alpha margin -0.0094 against the chosen -0.0049 |
-| 1 | 0.5 | 39 | 0.80 | 57.5 (ss_hot) | 1.15 | 0.0192 (ss_hot_passives_low) | 0.0240 | 43.3 | 527 | dropped: alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0240, above half the row (0.015); Z offset of ccii_in 43.3 mV, above the hold of 10.6 mV; alpha margin -0.0090 against the chosen -0.0049 |
-| 1 | 0.5 | 42 | 0.78 | 60.1 (ss_hot) | 1.21 | 0.0198 (ss_hot_passives_low) | 0.0236 | 44.8 | 540 | dropped: alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0236, above half the row (0.015); Z offset of ccii_in 44.8 mV, above the hold of 10.6 mV; alpha margin -0.0086 against the chosen -0.0049 |
-| 1 | 0.5 | 45 | 0.78 | 61.1 (ss_hot) | 1.17 | 0.0205 (ss_hot_passives_low) | 0.0233 | 46.3 | 553 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0233, above half the row (0.015); Z offset of ccii_in 46.3 mV, above the hold of 10.6 mV; alpha margin -0.0083 against the chosen -0.0049 |
-| 1 | 1 | 30 | 0.90 | 45.9 (ss_hot) | 1.17 | 0.0174 (ss_hot_passives_low) | 0.0208 | 26.4 | 489 | dropped: follower 45.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 26.4 mV, above the hold of 10.6 mV |
-| 1 | 1 | 33 | 0.90 | 47.2 (ss_hot) | 1.14 | 0.0180 (ss_hot_passives_low) | 0.0205 | 27.5 | 502 | dropped: follower 47.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 27.5 mV, above the hold of 10.6 mV |
-| 1 | 1 | 36 | 0.88 | 49.3 (ss_hot) | 1.20 | 0.0186 (ss_hot_passives_low) | 0.0202 | 28.6 | 514 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 28.6 mV, above the hold of 10.6 mV; alpha margin -0.0052 against the chosen -0.0049 |
-| 1 | 1 | 39 | 0.88 | 50.4 (ss_hot) | 1.17 | 0.0192 (ss_hot_passives_low) | 0.0200 | 29.6 | 527 | dropped: alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 29.6 mV, above the hold of 10.6 mV; alpha margin -0.0050 against the chosen -0.0049 |
-| 1 | 1 | 42 | 0.88 | 51.3 (ss_hot) | 1.14 | 0.0199 (ss_hot_passives_low) | 0.0198 | 30.6 | 540 | chosen |
-| 1 | 1 | 45 | 0.86 | 53.2 (ss_hot) | 1.20 | 0.0205 (ss_hot_passives_low) | 0.0197 | 31.6 | 553 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0197, above half the row (0.015); Z offset of ccii_in 31.6 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0049 |
-| 1 | 2 | 30 | 1.06 | 35.5 (ss_hot) | 1.14 | 0.0175 (ss_hot_passives_low) | 0.0209 | 22.1 | 489 | dropped: follower 35.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0209, above half the row (0.015); Z offset of ccii_in 22.1 mV, above the hold of 10.6 mV |
-| 1 | 2 | 33 | 1.04 | 37.0 (ss_hot) | 1.19 | 0.0180 (ss_hot_passives_low) | 0.0207 | 23.0 | 502 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 23.0 mV, above the hold of 10.6 mV |
-| 1 | 2 | 36 | 1.04 | 37.9 (ss_hot) | 1.17 | 0.0186 (ss_hot_passives_low) | 0.0205 | 23.8 | 514 | dropped: follower 37.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0205, above half the row (0.015); Z offset of ccii_in 23.8 mV, above the hold of 10.6 mV |
-| 1 | 2 | 39 | 1.02 | 39.2 (ss_hot) | 1.22 | 0.0192 (ss_hot_passives_low) | 0.0203 | 24.6 | 527 | dropped: follower 39.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 24.6 mV, above the hold of 10.6 mV |
-| 1 | 2 | 42 | 1.02 | 39.9 (ss_hot) | 1.19 | 0.0199 (ss_hot_passives_low) | 0.0203 | 25.4 | 540 | dropped: follower 39.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0203, above half the row (0.015); Z offset of ccii_in 25.4 mV, above the hold of 10.6 mV |
-| 1 | 2 | 45 | 1.02 | 40.5 (ss_hot) | 1.16 | 0.0206 (ss_hot_passives_low) | 0.0202 | 26.2 | 553 | dropped: follower 40.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 26.2 mV, above the hold of 10.6 mV |
-| 1 | 4 | 30 | 1.14 | 28.1 (ss_hot) | 1.20 | 0.0176 (ss_hot_passives_low) | 0.0235 | 20.9 | 489 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0235, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV |
-| 1 | 4 | 33 | 1.14 | 29.0 (ss_hot) | 1.19 | 0.0181 (ss_hot_passives_low) | 0.0231 | 21.7 | 502 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0231, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
-| 1 | 4 | 36 | 1.14 | 29.9 (ss_hot) | 1.17 | 0.0187 (ss_hot_passives_low) | 0.0229 | 22.5 | 514 | dropped: follower 29.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0229, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
-| 1 | 4 | 39 | 1.14 | 30.6 (ss_hot) | 1.15 | 0.0193 (ss_hot_passives_low) | 0.0226 | 23.2 | 527 | dropped: follower 30.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0226, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV |
-| 1 | 4 | 42 | 1.12 | 31.8 (ss_hot) | 1.18 | 0.0200 (ss_hot_passives_low) | 0.0225 | 24.0 | 540 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0225, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV |
-| 1 | 4 | 45 | 1.10 | 32.9 (ss_hot) | 1.21 | 0.0206 (ss_hot_passives_low) | 0.0224 | 24.7 | 553 | dropped: follower 32.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 24.7 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 30 | 0.96 | 42.6 (ss_hot) | 1.21 | 0.0197 (ss_hot_passives_low) | 0.0221 | 35.1 | 489 | dropped: follower 42.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 35.1 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 33 | 0.98 | 42.9 (ss_hot) | 1.11 | 0.0201 (ss_hot_passives_low) | 0.0215 | 36.6 | 502 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0201 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0215, above half the row (0.015); Z offset of ccii_in 36.6 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 36 | 0.96 | 44.7 (ss_hot) | 1.17 | 0.0206 (ss_hot_passives_low) | 0.0210 | 38.1 | 514 | dropped: follower 44.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0210, above half the row (0.015); Z offset of ccii_in 38.1 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 39 | 0.96 | 45.5 (ss_hot) | 1.15 | 0.0212 (ss_hot_passives_low) | 0.0207 | 39.6 | 527 | dropped: follower 45.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 39.6 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 42 | 0.96 | 46.2 (ss_hot) | 1.12 | 0.0218 (ss_hot_passives_low) | 0.0204 | 41.0 | 540 | dropped: follower 46.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 41.0 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 45 | 0.94 | 47.7 (ss_hot) | 1.18 | 0.0224 (ss_hot_passives_low) | 0.0201 | 42.4 | 553 | dropped: follower 47.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0224 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 42.4 mV, above the hold of 10.6 mV |
-| 2 | 1 | 30 | 1.02 | 38.7 (ss_hot) | 1.17 | 0.0197 (ss_hot_passives_low) | 0.0157 | 21.5 | 489 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0157, above half the row (0.015); Z offset of ccii_in 21.5 mV, above the hold of 10.6 mV |
-| 2 | 1 | 33 | 1.02 | 39.6 (ss_hot) | 1.16 | 0.0202 (ss_hot_passives_low) | 0.0154 | 22.4 | 502 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0154, above half the row (0.015); Z offset of ccii_in 22.4 mV, above the hold of 10.6 mV |
-| 2 | 1 | 36 | 1.00 | 41.1 (ss_hot) | 1.22 | 0.0207 (ss_hot_passives_low) | 0.0153 | 23.2 | 514 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0153, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV |
-| 2 | 1 | 39 | 1.02 | 41.1 (ss_hot) | 1.13 | 0.0212 (ss_hot_passives_low) | 0.0151 | 24.0 | 527 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV |
-| 2 | 1 | 42 | 1.00 | 42.4 (ss_hot) | 1.19 | 0.0218 (ss_hot_passives_low) | 0.0151 | 24.7 | 540 | dropped: follower 42.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 24.7 mV, above the hold of 10.6 mV |
-| 2 | 1 | 45 | 1.00 | 42.9 (ss_hot) | 1.18 | 0.0225 (ss_hot_passives_low) | 0.0150 | 25.5 | 553 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0150, above half the row (0.015); Z offset of ccii_in 25.5 mV, above the hold of 10.6 mV |
-| 2 | 2 | 30 | 1.12 | 31.8 (ss_hot) | 1.19 | 0.0198 (ss_hot_passives_low) | 0.0140 | 16.0 | 489 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.0 mV, above the hold of 10.6 mV |
-| 2 | 2 | 33 | 1.12 | 32.5 (ss_hot) | 1.19 | 0.0202 (ss_hot_passives_low) | 0.0140 | 16.5 | 502 | dropped: follower 32.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.5 mV, above the hold of 10.6 mV |
-| 2 | 2 | 36 | 1.12 | 33.1 (ss_hot) | 1.18 | 0.0207 (ss_hot_passives_low) | 0.0139 | 17.0 | 514 | dropped: follower 33.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.0 mV, above the hold of 10.6 mV |
-| 2 | 2 | 39 | 1.12 | 33.6 (ss_hot) | 1.17 | 0.0213 (ss_hot_passives_low) | 0.0139 | 17.5 | 527 | dropped: follower 33.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV |
-| 2 | 2 | 42 | 1.12 | 34.1 (ss_hot) | 1.16 | 0.0219 (ss_hot_passives_low) | 0.0139 | 17.9 | 540 | dropped: follower 34.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 17.9 mV, above the hold of 10.6 mV |
-| 2 | 2 | 45 | 1.12 | 34.5 (ss_hot) | 1.15 | 0.0225 (ss_hot_passives_low) | 0.0140 | 18.4 | 553 | dropped: follower 34.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 18.4 mV, above the hold of 10.6 mV |
-| 2 | 4 | 30 | 1.16 | 25.8 (ss_hot) | 1.25 | 0.0199 (ss_hot_passives_low) | 0.0150 | 14.3 | 489 | dropped: follower 25.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0150, above half the row (0.015); Z offset of ccii_in 14.3 mV, above the hold of 10.6 mV |
-| 2 | 4 | 33 | 1.18 | 26.2 (ss_hot) | 1.20 | 0.0203 (ss_hot_passives_low) | 0.0149 | 14.7 | 502 | dropped: follower 26.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
-| 2 | 4 | 36 | 1.18 | 26.9 (ss_hot) | 1.19 | 0.0208 (ss_hot_passives_low) | 0.0149 | 15.1 | 514 | dropped: follower 26.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.1 mV, above the hold of 10.6 mV |
-| 2 | 4 | 39 | 1.18 | 27.5 (ss_hot) | 1.18 | 0.0213 (ss_hot_passives_low) | 0.0148 | 15.4 | 527 | dropped: follower 27.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.4 mV, above the hold of 10.6 mV |
-| 2 | 4 | 42 | 1.18 | 28.1 (ss_hot) | 1.17 | 0.0219 (ss_hot_passives_low) | 0.0149 | 15.8 | 540 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.8 mV, above the hold of 10.6 mV |
-| 2 | 4 | 45 | 1.18 | 28.6 (ss_hot) | 1.16 | 0.0226 (ss_hot_passives_low) | 0.0149 | 16.1 | 553 | dropped: follower 28.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 16.1 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 30 | 1.22 | 27.7 (ss_hot) | 1.16 | 0.0148 (ss_hot_passives_low) | 0.0196 | 34.1 | 489 | dropped: follower 27.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 34.1 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 33 | 1.20 | 28.4 (ss_hot) | 1.21 | 0.0151 (ss_hot_passives_low) | 0.0190 | 35.6 | 502 | dropped: follower 28.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0190, above half the row (0.015); Z offset of ccii_in 35.6 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 36 | 1.20 | 28.8 (ss_hot) | 1.20 | 0.0154 (ss_hot_passives_low) | 0.0185 | 37.0 | 514 | dropped: follower 28.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0185, above half the row (0.015); Z offset of ccii_in 37.0 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 39 | 1.20 | 29.1 (ss_hot) | 1.20 | 0.0158 (ss_hot_passives_low) | 0.0181 | 38.5 | 527 | dropped: follower 29.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0181, above half the row (0.015); Z offset of ccii_in 38.5 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 42 | 1.20 | 29.3 (ss_hot) | 1.19 | 0.0162 (ss_hot_passives_low) | 0.0177 | 39.8 | 540 | dropped: follower 29.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0177, above half the row (0.015); Z offset of ccii_in 39.8 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 45 | 1.18 | 29.8 (ss_hot) | 1.22 | 0.0166 (ss_hot_passives_low) | 0.0174 | 41.1 | 553 | dropped: follower 29.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0174, above half the row (0.015); Z offset of ccii_in 41.1 mV, above the hold of 10.6 mV |
-| 4 | 1 | 30 | 1.22 | 26.4 (ss_hot) | 1.18 | 0.0149 (ss_hot_passives_low) | 0.0124 | 19.9 | 489 | dropped: follower 26.4 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 19.9 mV, above the hold of 10.6 mV |
-| 4 | 1 | 33 | 1.22 | 26.8 (ss_hot) | 1.18 | 0.0151 (ss_hot_passives_low) | 0.0121 | 20.6 | 502 | dropped: follower 26.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
-| 4 | 1 | 36 | 1.22 | 27.1 (ss_hot) | 1.17 | 0.0154 (ss_hot_passives_low) | 0.0119 | 21.3 | 514 | dropped: follower 27.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.3 mV, above the hold of 10.6 mV |
-| 4 | 1 | 39 | 1.22 | 27.3 (ss_hot) | 1.17 | 0.0158 (ss_hot_passives_low) | 0.0118 | 22.0 | 527 | dropped: follower 27.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.0 mV, above the hold of 10.6 mV |
-| 4 | 1 | 42 | 1.20 | 27.8 (ss_hot) | 1.21 | 0.0162 (ss_hot_passives_low) | 0.0116 | 22.7 | 540 | dropped: follower 27.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.7 mV, above the hold of 10.6 mV |
-| 4 | 1 | 45 | 1.20 | 28.0 (ss_hot) | 1.20 | 0.0166 (ss_hot_passives_low) | 0.0116 | 23.3 | 553 | dropped: follower 28.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.3 mV, above the hold of 10.6 mV |
-| 4 | 2 | 30 | 1.20 | 23.7 (ss_hot) | 1.22 | 0.0149 (ss_hot_passives_low) | 0.0095 | 13.7 | 489 | dropped: follower 23.7 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 13.7 mV, above the hold of 10.6 mV |
-| 4 | 2 | 33 | 1.20 | 24.0 (ss_hot) | 1.22 | 0.0152 (ss_hot_passives_low) | 0.0094 | 14.0 | 502 | dropped: follower 24.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
-| 4 | 2 | 36 | 1.20 | 24.3 (ss_hot) | 1.21 | 0.0155 (ss_hot_passives_low) | 0.0094 | 14.4 | 514 | dropped: follower 24.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
-| 4 | 2 | 39 | 1.20 | 24.5 (ss_hot) | 1.21 | 0.0158 (ss_hot_passives_low) | 0.0094 | 14.7 | 527 | dropped: follower 24.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
-| 4 | 2 | 42 | 1.18 | 24.9 (ss_hot) | 1.23 | 0.0162 (ss_hot_passives_low) | 0.0094 | 15.0 | 540 | dropped: follower 24.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
-| 4 | 2 | 45 | 1.18 | 25.0 (ss_hot) | 1.22 | 0.0167 (ss_hot_passives_low) | 0.0095 | 15.3 | 553 | dropped: follower 25.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
-| 4 | 4 | 30 | 1.12 | 20.7 (ss_hot) | 1.32 | 0.0150 (ss_hot_passives_low) | 0.0094 | 11.7 | 489 | dropped: follower 20.7 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
-| 4 | 4 | 33 | 1.12 | 21.0 (ss_hot) | 1.35 | 0.0152 (ss_hot_passives_low) | 0.0094 | 11.8 | 502 | dropped: follower 21.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.8 mV, above the hold of 10.6 mV |
-| 4 | 4 | 36 | 1.14 | 21.2 (ss_hot) | 1.33 | 0.0156 (ss_hot_passives_low) | 0.0094 | 12.0 | 514 | dropped: follower 21.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.0 mV, above the hold of 10.6 mV |
-| 4 | 4 | 39 | 1.14 | 21.5 (ss_hot) | 1.35 | 0.0159 (ss_hot_passives_low) | 0.0094 | 12.2 | 527 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.2 mV, above the hold of 10.6 mV |
-| 4 | 4 | 42 | 1.16 | 21.5 (ss_hot) | 1.32 | 0.0163 (ss_hot_passives_low) | 0.0095 | 12.3 | 540 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.3 mV, above the hold of 10.6 mV |
-| 4 | 4 | 45 | 1.18 | 21.6 (ss_hot) | 1.29 | 0.0167 (ss_hot_passives_low) | 0.0095 | 12.5 | 553 | dropped: follower 21.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 30 | 0.76 | 56.1 (ss_hot) | 1.15 | 0.0230 (ss_hot_passives_low) | 0.0364 | 25.8 | 467 | dropped: alpha mismatch 0.0364, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 33 | 0.74 | 59.4 (ss_hot) | 1.19 | 0.0239 (ss_hot_passives_low) | 0.0355 | 26.9 | 480 | dropped: alpha mismatch 0.0355, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 26.9 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 36 | 0.72 | 62.6 (ss_hot) | 1.24 | 0.0248 (ss_hot_passives_low) | 0.0348 | 27.9 | 492 | dropped: alpha mismatch 0.0348, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 27.9 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 39 | 0.72 | 64.1 (ss_hot) | 1.18 | 0.0258 (ss_hot_passives_low) | 0.0343 | 28.9 | 505 | dropped: alpha mismatch 0.0343, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 28.9 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 42 | 0.70 | 67.3 (ss_hot) | 1.23 | 0.0268 (ss_hot_passives_low) | 0.0339 | 29.9 | 518 | dropped: alpha mismatch 0.0339, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 29.9 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 45 | 0.70 | 68.5 (ss_hot) | 1.17 | 0.0278 (ss_hot_passives_low) | 0.0336 | 30.8 | 531 | dropped: alpha mismatch 0.0336, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 30.8 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 30 | 0.84 | 49.3 (ss_hot) | 1.18 | 0.0230 (ss_hot_passives_low) | 0.0342 | 21.8 | 467 | dropped: alpha mismatch 0.0342, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.8 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 33 | 0.84 | 50.8 (ss_hot) | 1.15 | 0.0239 (ss_hot_passives_low) | 0.0335 | 22.6 | 480 | dropped: alpha mismatch 0.0335, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.6 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 36 | 0.82 | 53.2 (ss_hot) | 1.20 | 0.0248 (ss_hot_passives_low) | 0.0330 | 23.5 | 492 | dropped: alpha mismatch 0.0330, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.5 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 39 | 0.82 | 54.4 (ss_hot) | 1.16 | 0.0258 (ss_hot_passives_low) | 0.0326 | 24.3 | 505 | dropped: alpha mismatch 0.0326, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.3 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 42 | 0.80 | 56.7 (ss_hot) | 1.22 | 0.0268 (ss_hot_passives_low) | 0.0323 | 25.0 | 518 | dropped: alpha mismatch 0.0323, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.0 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 45 | 0.80 | 57.6 (ss_hot) | 1.18 | 0.0278 (ss_hot_passives_low) | 0.0321 | 25.8 | 531 | dropped: alpha mismatch 0.0321, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 30 | 1.02 | 37.0 (ss_hot) | 1.13 | 0.0231 (ss_hot_passives_low) | 0.0366 | 20.6 | 467 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0366, above the row's 0.03; alpha error 0.0231 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 33 | 1.00 | 38.7 (ss_hot) | 1.18 | 0.0240 (ss_hot_passives_low) | 0.0360 | 21.4 | 480 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0360, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.4 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 36 | 1.00 | 39.6 (ss_hot) | 1.15 | 0.0249 (ss_hot_passives_low) | 0.0356 | 22.1 | 492 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0356, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.1 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 39 | 1.00 | 40.4 (ss_hot) | 1.11 | 0.0258 (ss_hot_passives_low) | 0.0353 | 22.8 | 505 | dropped: follower 40.4 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.8 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 42 | 0.98 | 41.8 (ss_hot) | 1.15 | 0.0268 (ss_hot_passives_low) | 0.0351 | 23.5 | 518 | dropped: follower 41.8 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0351, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.5 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 45 | 0.96 | 43.2 (ss_hot) | 1.20 | 0.0278 (ss_hot_passives_low) | 0.0349 | 24.2 | 531 | dropped: follower 43.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0349, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.2 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 30 | 1.10 | 29.0 (ss_hot) | 1.22 | 0.0232 (ss_hot_passives_low) | 0.0420 | 20.3 | 467 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0420, above the row's 0.03; alpha error 0.0232 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.3 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 33 | 1.12 | 29.6 (ss_hot) | 1.14 | 0.0240 (ss_hot_passives_low) | 0.0412 | 21.0 | 480 | dropped: follower 29.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0412, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 36 | 1.10 | 30.9 (ss_hot) | 1.17 | 0.0249 (ss_hot_passives_low) | 0.0406 | 21.7 | 492 | dropped: follower 30.9 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 39 | 1.08 | 32.2 (ss_hot) | 1.20 | 0.0259 (ss_hot_passives_low) | 0.0400 | 22.5 | 505 | dropped: follower 32.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0400, above the row's 0.03; alpha error 0.0259 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 42 | 1.08 | 33.0 (ss_hot) | 1.17 | 0.0269 (ss_hot_passives_low) | 0.0396 | 23.1 | 518 | dropped: follower 33.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0396, above the row's 0.03; alpha error 0.0269 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.1 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 45 | 1.06 | 34.2 (ss_hot) | 1.20 | 0.0279 (ss_hot_passives_low) | 0.0393 | 23.8 | 531 | dropped: follower 34.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0393, above the row's 0.03; alpha error 0.0279 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.8 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 30 | 0.82 | 51.9 (ss_hot) | 1.19 | 0.0174 (ss_hot_passives_low) | 0.0252 | 20.9 | 467 | dropped: alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0252, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV; alpha margin -0.0102 against the chosen -0.0047 |
+| 1 | 0.5 | 33 | 0.82 | 53.5 (ss_hot) | 1.15 | 0.0180 (ss_hot_passives_low) | 0.0246 | 21.7 | 480 | dropped: alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0246, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV; alpha margin -0.0096 against the chosen -0.0047 |
+| 1 | 0.5 | 36 | 0.82 | 54.9 (ss_hot) | 1.10 | 0.0186 (ss_hot_passives_low) | 0.0241 | 22.5 | 492 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0241, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV; alpha margin -0.0091 against the chosen -0.0047 |
+| 1 | 0.5 | 39 | 0.80 | 57.5 (ss_hot) | 1.15 | 0.0192 (ss_hot_passives_low) | 0.0237 | 23.2 | 505 | dropped: alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0237, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV; alpha margin -0.0087 against the chosen -0.0047 |
+| 1 | 0.5 | 42 | 0.78 | 60.1 (ss_hot) | 1.21 | 0.0198 (ss_hot_passives_low) | 0.0233 | 24.0 | 518 | dropped: alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0233, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV; alpha margin -0.0083 against the chosen -0.0047 |
+| 1 | 0.5 | 45 | 0.78 | 61.1 (ss_hot) | 1.17 | 0.0205 (ss_hot_passives_low) | 0.0231 | 24.7 | 531 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0231, above half the row (0.015); Z offset of ccii_in 24.7 mV, above the hold of 10.6 mV; alpha margin -0.0081 against the chosen -0.0047 |
+| 1 | 1 | 30 | 0.90 | 45.9 (ss_hot) | 1.17 | 0.0174 (ss_hot_passives_low) | 0.0206 | 15.7 | 467 | dropped: follower 45.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0206, above half the row (0.015); Z offset of ccii_in 15.7 mV, above the hold of 10.6 mV |
+| 1 | 1 | 33 | 0.90 | 47.2 (ss_hot) | 1.14 | 0.0180 (ss_hot_passives_low) | 0.0202 | 16.2 | 480 | dropped: follower 47.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 16.2 mV, above the hold of 10.6 mV |
+| 1 | 1 | 36 | 0.88 | 49.3 (ss_hot) | 1.20 | 0.0186 (ss_hot_passives_low) | 0.0199 | 16.6 | 492 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0199, above half the row (0.015); Z offset of ccii_in 16.6 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
+| 1 | 1 | 39 | 0.88 | 50.4 (ss_hot) | 1.17 | 0.0192 (ss_hot_passives_low) | 0.0197 | 17.1 | 505 | chosen |
+| 1 | 1 | 42 | 0.88 | 51.3 (ss_hot) | 1.14 | 0.0199 (ss_hot_passives_low) | 0.0196 | 17.5 | 518 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
+| 1 | 1 | 45 | 0.86 | 53.2 (ss_hot) | 1.20 | 0.0205 (ss_hot_passives_low) | 0.0195 | 17.9 | 531 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0195, above half the row (0.015); Z offset of ccii_in 17.9 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0047 |
+| 1 | 2 | 30 | 1.06 | 35.5 (ss_hot) | 1.14 | 0.0175 (ss_hot_passives_low) | 0.0207 | 14.0 | 467 | dropped: follower 35.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
+| 1 | 2 | 33 | 1.04 | 37.0 (ss_hot) | 1.19 | 0.0180 (ss_hot_passives_low) | 0.0204 | 14.3 | 480 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 14.3 mV, above the hold of 10.6 mV |
+| 1 | 2 | 36 | 1.04 | 37.9 (ss_hot) | 1.17 | 0.0186 (ss_hot_passives_low) | 0.0202 | 14.7 | 492 | dropped: follower 37.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
+| 1 | 2 | 39 | 1.02 | 39.2 (ss_hot) | 1.22 | 0.0192 (ss_hot_passives_low) | 0.0201 | 15.0 | 505 | dropped: follower 39.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
+| 1 | 2 | 42 | 1.02 | 39.9 (ss_hot) | 1.19 | 0.0199 (ss_hot_passives_low) | 0.0200 | 15.3 | 518 | dropped: follower 39.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
+| 1 | 2 | 45 | 1.02 | 40.5 (ss_hot) | 1.16 | 0.0206 (ss_hot_passives_low) | 0.0200 | 15.6 | 531 | dropped: follower 40.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 15.6 mV, above the hold of 10.6 mV |
+| 1 | 4 | 30 | 1.14 | 28.1 (ss_hot) | 1.20 | 0.0176 (ss_hot_passives_low) | 0.0232 | 13.5 | 467 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0232, above half the row (0.015); Z offset of ccii_in 13.5 mV, above the hold of 10.6 mV |
+| 1 | 4 | 33 | 1.14 | 29.0 (ss_hot) | 1.19 | 0.0181 (ss_hot_passives_low) | 0.0229 | 13.8 | 480 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0229, above half the row (0.015); Z offset of ccii_in 13.8 mV, above the hold of 10.6 mV |
+| 1 | 4 | 36 | 1.14 | 29.9 (ss_hot) | 1.17 | 0.0187 (ss_hot_passives_low) | 0.0226 | 14.1 | 492 | dropped: follower 29.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0226, above half the row (0.015); Z offset of ccii_in 14.1 mV, above the hold of 10.6 mV |
+| 1 | 4 | 39 | 1.14 | 30.6 (ss_hot) | 1.15 | 0.0193 (ss_hot_passives_low) | 0.0224 | 14.4 | 505 | dropped: follower 30.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
+| 1 | 4 | 42 | 1.12 | 31.8 (ss_hot) | 1.18 | 0.0200 (ss_hot_passives_low) | 0.0222 | 14.7 | 518 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0222, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
+| 1 | 4 | 45 | 1.10 | 32.9 (ss_hot) | 1.21 | 0.0206 (ss_hot_passives_low) | 0.0221 | 15.0 | 531 | dropped: follower 32.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 30 | 0.96 | 42.6 (ss_hot) | 1.21 | 0.0197 (ss_hot_passives_low) | 0.0218 | 19.5 | 467 | dropped: follower 42.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0218, above half the row (0.015); Z offset of ccii_in 19.5 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 33 | 0.98 | 42.9 (ss_hot) | 1.11 | 0.0201 (ss_hot_passives_low) | 0.0212 | 20.2 | 480 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0201 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0212, above half the row (0.015); Z offset of ccii_in 20.2 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 36 | 0.96 | 44.7 (ss_hot) | 1.17 | 0.0207 (ss_hot_passives_low) | 0.0208 | 20.9 | 492 | dropped: follower 44.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 39 | 0.96 | 45.5 (ss_hot) | 1.15 | 0.0212 (ss_hot_passives_low) | 0.0204 | 21.6 | 505 | dropped: follower 45.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 21.6 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 42 | 0.96 | 46.2 (ss_hot) | 1.12 | 0.0218 (ss_hot_passives_low) | 0.0201 | 22.2 | 518 | dropped: follower 46.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 22.2 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 45 | 0.94 | 47.7 (ss_hot) | 1.18 | 0.0224 (ss_hot_passives_low) | 0.0199 | 22.8 | 531 | dropped: follower 47.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0224 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0199, above half the row (0.015); Z offset of ccii_in 22.8 mV, above the hold of 10.6 mV |
+| 2 | 1 | 30 | 1.02 | 38.7 (ss_hot) | 1.17 | 0.0197 (ss_hot_passives_low) | 0.0155 | 13.7 | 467 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0155, above half the row (0.015); Z offset of ccii_in 13.7 mV, above the hold of 10.6 mV |
+| 2 | 1 | 33 | 1.02 | 39.6 (ss_hot) | 1.16 | 0.0202 (ss_hot_passives_low) | 0.0153 | 14.1 | 480 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0153, above half the row (0.015); Z offset of ccii_in 14.1 mV, above the hold of 10.6 mV |
+| 2 | 1 | 36 | 1.00 | 41.1 (ss_hot) | 1.22 | 0.0207 (ss_hot_passives_low) | 0.0151 | 14.4 | 492 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
+| 2 | 1 | 39 | 1.02 | 41.1 (ss_hot) | 1.13 | 0.0212 (ss_hot_passives_low) | 0.0150 | 14.7 | 505 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
+| 2 | 1 | 42 | 1.00 | 42.4 (ss_hot) | 1.19 | 0.0218 (ss_hot_passives_low) | 0.0149 | 15.0 | 518 | dropped: follower 42.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
+| 2 | 1 | 45 | 1.00 | 42.9 (ss_hot) | 1.18 | 0.0225 (ss_hot_passives_low) | 0.0149 | 15.3 | 531 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
+| 2 | 2 | 30 | 1.12 | 31.8 (ss_hot) | 1.19 | 0.0198 (ss_hot_passives_low) | 0.0139 | 11.7 | 467 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
+| 2 | 2 | 33 | 1.12 | 32.5 (ss_hot) | 1.19 | 0.0202 (ss_hot_passives_low) | 0.0138 | 11.9 | 480 | dropped: follower 32.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.9 mV, above the hold of 10.6 mV |
+| 2 | 2 | 36 | 1.12 | 33.1 (ss_hot) | 1.18 | 0.0207 (ss_hot_passives_low) | 0.0138 | 12.0 | 492 | dropped: follower 33.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.0 mV, above the hold of 10.6 mV |
+| 2 | 2 | 39 | 1.12 | 33.6 (ss_hot) | 1.17 | 0.0213 (ss_hot_passives_low) | 0.0138 | 12.2 | 505 | dropped: follower 33.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.2 mV, above the hold of 10.6 mV |
+| 2 | 2 | 42 | 1.12 | 34.1 (ss_hot) | 1.16 | 0.0219 (ss_hot_passives_low) | 0.0138 | 12.4 | 518 | dropped: follower 34.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.4 mV, above the hold of 10.6 mV |
+| 2 | 2 | 45 | 1.12 | 34.5 (ss_hot) | 1.15 | 0.0225 (ss_hot_passives_low) | 0.0139 | 12.5 | 531 | dropped: follower 34.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
+| 2 | 4 | 30 | 1.16 | 25.8 (ss_hot) | 1.25 | 0.0199 (ss_hot_passives_low) | 0.0149 | 11.1 | 467 | dropped: follower 25.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
+| 2 | 4 | 33 | 1.18 | 26.2 (ss_hot) | 1.20 | 0.0203 (ss_hot_passives_low) | 0.0148 | 11.3 | 480 | dropped: follower 26.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.3 mV, above the hold of 10.6 mV |
+| 2 | 4 | 36 | 1.18 | 26.9 (ss_hot) | 1.19 | 0.0208 (ss_hot_passives_low) | 0.0147 | 11.4 | 492 | dropped: follower 26.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.4 mV, above the hold of 10.6 mV |
+| 2 | 4 | 39 | 1.18 | 27.5 (ss_hot) | 1.18 | 0.0213 (ss_hot_passives_low) | 0.0147 | 11.5 | 505 | dropped: follower 27.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.5 mV, above the hold of 10.6 mV |
+| 2 | 4 | 42 | 1.18 | 28.1 (ss_hot) | 1.17 | 0.0219 (ss_hot_passives_low) | 0.0147 | 11.6 | 518 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.6 mV, above the hold of 10.6 mV |
+| 2 | 4 | 45 | 1.18 | 28.6 (ss_hot) | 1.16 | 0.0226 (ss_hot_passives_low) | 0.0148 | 11.7 | 531 | dropped: follower 28.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 30 | 1.22 | 27.7 (ss_hot) | 1.16 | 0.0148 (ss_hot_passives_low) | 0.0194 | 19.0 | 467 | dropped: follower 27.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0194, above half the row (0.015); Z offset of ccii_in 19.0 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 33 | 1.20 | 28.4 (ss_hot) | 1.21 | 0.0151 (ss_hot_passives_low) | 0.0188 | 19.7 | 480 | dropped: follower 28.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0188, above half the row (0.015); Z offset of ccii_in 19.7 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 36 | 1.20 | 28.8 (ss_hot) | 1.20 | 0.0154 (ss_hot_passives_low) | 0.0183 | 20.4 | 492 | dropped: follower 28.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0183, above half the row (0.015); Z offset of ccii_in 20.4 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 39 | 1.20 | 29.1 (ss_hot) | 1.20 | 0.0158 (ss_hot_passives_low) | 0.0178 | 21.0 | 505 | dropped: follower 29.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0178, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 42 | 1.20 | 29.3 (ss_hot) | 1.19 | 0.0162 (ss_hot_passives_low) | 0.0175 | 21.7 | 518 | dropped: follower 29.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0175, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 45 | 1.18 | 29.8 (ss_hot) | 1.22 | 0.0166 (ss_hot_passives_low) | 0.0172 | 22.3 | 531 | dropped: follower 29.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0172, above half the row (0.015); Z offset of ccii_in 22.3 mV, above the hold of 10.6 mV |
+| 4 | 1 | 30 | 1.22 | 26.4 (ss_hot) | 1.18 | 0.0149 (ss_hot_passives_low) | 0.0122 | 13.1 | 467 | dropped: follower 26.4 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 13.1 mV, above the hold of 10.6 mV |
+| 4 | 1 | 33 | 1.22 | 26.8 (ss_hot) | 1.18 | 0.0151 (ss_hot_passives_low) | 0.0120 | 13.4 | 480 | dropped: follower 26.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.4 mV, above the hold of 10.6 mV |
+| 4 | 1 | 36 | 1.22 | 27.1 (ss_hot) | 1.17 | 0.0155 (ss_hot_passives_low) | 0.0118 | 13.6 | 492 | dropped: follower 27.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.6 mV, above the hold of 10.6 mV |
+| 4 | 1 | 39 | 1.22 | 27.3 (ss_hot) | 1.17 | 0.0158 (ss_hot_passives_low) | 0.0117 | 13.9 | 505 | dropped: follower 27.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.9 mV, above the hold of 10.6 mV |
+| 4 | 1 | 42 | 1.20 | 27.8 (ss_hot) | 1.21 | 0.0162 (ss_hot_passives_low) | 0.0116 | 14.2 | 518 | dropped: follower 27.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.2 mV, above the hold of 10.6 mV |
+| 4 | 1 | 45 | 1.20 | 28.0 (ss_hot) | 1.20 | 0.0166 (ss_hot_passives_low) | 0.0115 | 14.4 | 531 | dropped: follower 28.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
+| 4 | 2 | 30 | 1.20 | 23.7 (ss_hot) | 1.22 | 0.0149 (ss_hot_passives_low) | 0.0094 | 10.9 | 467 | dropped: follower 23.7 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 10.9 mV, above the hold of 10.6 mV |
+| 4 | 2 | 33 | 1.20 | 24.0 (ss_hot) | 1.22 | 0.0152 (ss_hot_passives_low) | 0.0094 | 11.0 | 480 | dropped: follower 24.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.0 mV, above the hold of 10.6 mV |
+| 4 | 2 | 36 | 1.20 | 24.3 (ss_hot) | 1.21 | 0.0155 (ss_hot_passives_low) | 0.0093 | 11.1 | 492 | dropped: follower 24.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
+| 4 | 2 | 39 | 1.20 | 24.5 (ss_hot) | 1.21 | 0.0159 (ss_hot_passives_low) | 0.0094 | 11.2 | 505 | dropped: follower 24.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.2 mV, above the hold of 10.6 mV |
+| 4 | 2 | 42 | 1.18 | 24.9 (ss_hot) | 1.23 | 0.0162 (ss_hot_passives_low) | 0.0094 | 11.3 | 518 | dropped: follower 24.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.3 mV, above the hold of 10.6 mV |
+| 4 | 2 | 45 | 1.18 | 25.0 (ss_hot) | 1.22 | 0.0167 (ss_hot_passives_low) | 0.0095 | 11.4 | 531 | dropped: follower 25.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.4 mV, above the hold of 10.6 mV |
+| 4 | 4 | 30 | 1.12 | 20.7 (ss_hot) | 1.32 | 0.0150 (ss_hot_passives_low) | 0.0093 | 10.3 | 467 | dropped: follower 20.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0150 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 33 | 1.12 | 21.0 (ss_hot) | 1.35 | 0.0152 (ss_hot_passives_low) | 0.0093 | 10.4 | 480 | dropped: follower 21.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 36 | 1.14 | 21.2 (ss_hot) | 1.33 | 0.0156 (ss_hot_passives_low) | 0.0093 | 10.4 | 492 | dropped: follower 21.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 39 | 1.14 | 21.5 (ss_hot) | 1.35 | 0.0159 (ss_hot_passives_low) | 0.0094 | 10.5 | 505 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 42 | 1.16 | 21.5 (ss_hot) | 1.32 | 0.0163 (ss_hot_passives_low) | 0.0094 | 10.5 | 518 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 45 | 1.18 | 21.6 (ss_hot) | 1.29 | 0.0167 (ss_hot_passives_low) | 0.0095 | 10.6 | 531 | dropped: follower 21.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015) |
 
 ## ccii_out at every code
 
-The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc of 3.04 pF with a nulling resistor of 2.78 kOhm must hold the peaking within 2 dB and the model's phase margin at 54 degrees at every load, and the X impedance at 1 MHz must stay below 2% of 2.2 R_u at each corner (finding A3). The loop bench measures the margin on the schematic.
+The X of ccii_out holds the ladder's o1, whose resistance depends on the code and is open at 000. Its Cc of 4.44 pF with a nulling resistor of 2.78 kOhm must hold the peaking within 2 dB and the model's phase margin at 54 degrees at every load, and the X impedance at 1 MHz must stay below 2% of 2.2 R_u at each corner (finding A3). The loop bench measures the margin on the schematic.
 
 ### X load (kOhm)
 
@@ -327,40 +327,55 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | ss_hot | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ff_cold | 0.37 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ff_cold | 0.19 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | sf_cold | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| fs_hot | 0.71 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_cold | 0.43 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| fs_hot | 0.73 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_cold | 0.26 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | ff_hot_low | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_hot_passives_low | 0.74 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_hot_passives_low | 0.78 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 ### Phase margin of the model (degrees)
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 63.8 | 77.8 | 77.4 | 80.0 | 75.8 | 80.0 | 77.4 | 77.8 |
-| ss_hot | 66.3 | 76.0 | 75.8 | 78.0 | 74.4 | 78.0 | 75.8 | 76.0 |
-| ff_cold | 58.0 | 78.4 | 78.0 | 80.9 | 76.1 | 80.9 | 78.0 | 78.4 |
-| sf_cold | 71.8 | 81.4 | 81.1 | 82.9 | 80.0 | 82.9 | 81.1 | 81.4 |
-| fs_hot | 54.8 | 73.2 | 72.7 | 76.2 | 70.4 | 76.2 | 72.7 | 73.2 |
-| ss_cold | 57.6 | 74.4 | 74.1 | 77.4 | 72.0 | 77.4 | 74.1 | 74.4 |
-| ff_hot_low | 66.7 | 76.7 | 76.4 | 78.6 | 75.0 | 78.6 | 76.4 | 76.7 |
-| ss_hot_passives_low | 54.5 | 69.9 | 69.6 | 73.1 | 67.5 | 73.1 | 69.6 | 69.9 |
+| tt | 65.7 | 77.3 | 77.0 | 79.3 | 75.6 | 79.3 | 77.0 | 77.3 |
+| ss_hot | 67.2 | 75.6 | 75.4 | 77.4 | 74.1 | 77.4 | 75.4 | 75.6 |
+| ff_cold | 59.7 | 77.4 | 77.1 | 79.9 | 75.3 | 79.9 | 77.1 | 77.4 |
+| sf_cold | 73.9 | 81.7 | 81.5 | 83.0 | 80.5 | 83.0 | 81.5 | 81.7 |
+| fs_hot | 55.0 | 71.4 | 70.8 | 74.3 | 68.8 | 74.3 | 70.8 | 71.4 |
+| ss_cold | 58.9 | 73.8 | 73.3 | 76.3 | 71.5 | 76.3 | 73.3 | 73.8 |
+| ff_hot_low | 67.8 | 76.2 | 76.0 | 78.1 | 74.8 | 78.1 | 76.0 | 76.2 |
+| ss_hot_passives_low | 54.6 | 68.2 | 67.9 | 71.2 | 66.1 | 71.2 | 67.9 | 68.2 |
 
 ### X impedance at 1 MHz (Ohm)
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Limit (Ohm) | Holds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 573 | 566 | 567 | 563 | 569 | 563 | 567 | 566 | 88.0 | no, at every code |
-| ss_hot | 864 | 853 | 854 | 848 | 856 | 848 | 854 | 853 | 157 | no, at every code |
-| ff_cold | 370 | 366 | 366 | 363 | 367 | 363 | 366 | 366 | 52.6 | no, at every code |
-| sf_cold | 420 | 416 | 416 | 414 | 417 | 414 | 416 | 416 | 74.0 | no, at every code |
-| fs_hot | 760 | 751 | 751 | 746 | 754 | 746 | 751 | 751 | 115 | no, at every code |
-| ss_cold | 375 | 373 | 373 | 372 | 374 | 372 | 373 | 373 | 80.8 | no, at every code |
-| ff_hot_low | 851 | 839 | 840 | 834 | 843 | 834 | 840 | 839 | 146 | no, at every code |
-| ss_hot_passives_low | 766 | 760 | 760 | 756 | 761 | 756 | 760 | 760 | 157 | no, at every code |
+| tt | 710 | 696 | 697 | 689 | 700 | 689 | 697 | 696 | 88.0 | no, at every code |
+| ss_hot | 1034 | 1014 | 1016 | 1005 | 1020 | 1005 | 1016 | 1014 | 157 | no, at every code |
+| ff_cold | 459 | 451 | 452 | 447 | 454 | 447 | 452 | 451 | 52.6 | no, at every code |
+| sf_cold | 528 | 519 | 519 | 514 | 522 | 514 | 519 | 519 | 74.0 | no, at every code |
+| fs_hot | 899 | 883 | 884 | 875 | 888 | 875 | 884 | 883 | 115 | no, at every code |
+| ss_cold | 465 | 460 | 461 | 458 | 462 | 458 | 461 | 460 | 80.8 | no, at every code |
+| ff_hot_low | 1018 | 997 | 998 | 987 | 1003 | 987 | 998 | 997 | 146 | no, at every code |
+| ss_hot_passives_low | 906 | 895 | 896 | 890 | 898 | 890 | 896 | 895 | 157 | no, at every code |
 
 The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low and ss_hot_passives_low. The peaking stays within its limit at every corner and code.
+
+### Against the x_impedance bench
+
+The x_impedance bench drives a differential AC current into the X of ccii_out, with the ladders at the code behind 0 V sources whose current it takes out, and Y at vcm. A figure of the model for an earlier sizing of ccii_out is the one that the sizer gave for that sizing.
+
+| ccii_out | Corner | Code | Bench (Ohm) | Model (Ohm) | Model over bench | Run |
+|---|---|---|---|---|---|---|
+| first sizing | tt | 011 | 689 | 563 | 0.82 | signoff sim of x_impedance on 2026-12-23, schematic of commit fd83740 |
+| first sizing | tt | 111 | 689 | 566 | 0.82 | signoff sim of x_impedance on 2026-12-23, schematic of commit fd83740 |
+| first sizing | ss_hot | 011 | 1002 | 848 | 0.85 | signoff sim of x_impedance on 2026-12-23, schematic of commit fd83740 |
+| first sizing | ss_hot | 111 | 1001 | 853 | 0.85 | signoff sim of x_impedance on 2026-12-23, schematic of commit fd83740 |
+| attempt 4 | tt | 011 | 849 | 689 | 0.81 | signoff sim of x_impedance on 2026-12-23, schematic of the chosen sizing with Z offset attempt 4 |
+| attempt 4 | tt | 111 | 848 | 696 | 0.82 | signoff sim of x_impedance on 2026-12-23, schematic of the chosen sizing with Z offset attempt 4 |
+| attempt 4 | ss_hot | 011 | 1192 | 1005 | 0.84 | signoff sim of x_impedance on 2026-12-23, schematic of the chosen sizing with Z offset attempt 4 |
+| attempt 4 | ss_hot | 111 | 1192 | 1014 | 0.85 | signoff sim of x_impedance on 2026-12-23, schematic of the chosen sizing with Z offset attempt 4 |
 
 ## Alpha budget
 
@@ -368,51 +383,51 @@ We plan for half of the bound of each alpha row, 0.015, and leave the rest to la
 
 | Corner | Residue (R_u(tt)) | Z copy after rs | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
 |---|---|---|---|---|---|---|
-| tt | 0.30 | 0.00636 | 0.000229 | 0.000128 | 0.00672 | yes |
-| ss_hot | -0.21 | -0.00588 | 0.000243 | 0.000196 | 0.00632 | yes |
-| ff_cold | 0.48 | 0.00924 | 0.000244 | 0.000101 | 0.00958 | yes |
-| sf_cold | 0.60 | 0.0105 | 0.000163 | 0.0000696 | 0.0108 | yes |
-| fs_hot | -0.12 | -0.00392 | 0.000346 | 0.000274 | 0.00454 | yes |
-| ss_cold | 0.16 | 0.00311 | 0.000143 | 0.0000889 | 0.00334 | yes |
-| ff_hot_low | -0.08 | -0.00229 | 0.000276 | 0.000209 | 0.00278 | yes |
-| ss_hot_passives_low | -0.60 | -0.0193 | 0.000247 | 0.000266 | 0.0199 | no |
+| tt | 0.30 | 0.00607 | 0.000185 | 0.000138 | 0.00639 | yes |
+| ss_hot | -0.21 | -0.00563 | 0.000254 | 0.000210 | 0.00609 | yes |
+| ff_cold | 0.48 | 0.00880 | 0.000183 | 0.000109 | 0.00909 | yes |
+| sf_cold | 0.60 | 0.00999 | 0.000131 | 0.0000746 | 0.0102 | yes |
+| fs_hot | -0.12 | -0.00378 | 0.000356 | 0.000293 | 0.00443 | yes |
+| ss_cold | 0.16 | 0.00296 | 0.000111 | 0.0000952 | 0.00317 | yes |
+| ff_hot_low | -0.08 | -0.00219 | 0.000283 | 0.000224 | 0.00270 | yes |
+| ss_hot_passives_low | -0.60 | -0.0187 | 0.000257 | 0.000285 | 0.0192 | no |
 
-The systematic total exceeds 0.015 at ss_hot_passives_low (0.0199).
+The systematic total exceeds 0.015 at ss_hot_passives_low (0.0192).
 
 The mismatch lines are three sigma at code 111 and tt, and add in RSS.
 
 | Source | 3 sigma |
 |---|---|
 | Ladder units | 0.000255 |
-| X-to-Z copy in ccii_in | 0.0199 |
+| X-to-Z copy in ccii_in | 0.0206 |
 | X-to-Z copy in ccii_out | 0.00814 |
-| RSS | 0.0215 |
+| RSS | 0.0221 |
 
 The lines follow the area law, but their constants come from the kit's Vt mismatch alone. We fit them to two alpha_mc runs on the schematic at two output sizings of ccii_in, and hold the fitted line against any further run. Three sigma squared is taken as a fixed part for the ladder and ccii_out plus the copy line of ccii_in squared times a factor.
 
 | Sink L (um) | Source L (um) | Current (uA) | Copy line of ccii_in | RSS of the lines | Bench, 3 sigma | Fitted, 3 sigma | Use | Run |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00582 | 0.00582 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
-| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0135 | 0.0135 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 |
-| 1 | 1 | 42 | 0.0199 | 0.0215 | 0.0128 | 0.0131 | held | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of the chosen sizing |
+| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00582 | 0.00582 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0134 | 0.0134 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 42 | 0.0199 | 0.0215 | 0.0126 | 0.0129 | held | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
 
-The fit gives a fixed part of 0.00334 and a factor of 0.637 on the copy line of ccii_in, so the copy term of this sizing is 0.0127 against the line's 0.0199. With the systematic error of 0.00672 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0198, above 0.015.
+The fit gives a fixed part of 0.00345 and a factor of 0.626 on the copy line of ccii_in, so the copy term of this sizing is 0.0129 against the line's 0.0206. With the systematic error of 0.00639 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0197, above 0.015.
 
 ## Z offset budget
 
-The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 111. Its four terms add in RSS against the 15 mV of the z_offset row.
+The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 111. Its five terms add in RSS against the 15 mV of the z_offset row.
 
-| Code | X offset of ccii_out (mV) | Quiescent copy of ccii_out (mV) | Z copy of ccii_in (mV) | X offset of ccii_in (mV) | RSS (mV) | Within 15 mV |
-|---|---|---|---|---|---|---|
-| 001 | 141.1 | 41.0 | 29.0 | 9.8 | 150.1 | no |
-| 010 | 67.2 | 20.5 | 29.0 | 9.8 | 76.6 | no |
-| 011 | 65.0 | 13.7 | 29.0 | 9.8 | 73.1 | no |
-| 100 | 26.9 | 10.2 | 29.0 | 9.8 | 42.0 | no |
-| 101 | 39.0 | 8.2 | 29.0 | 9.8 | 50.2 | no |
-| 110 | 22.4 | 6.8 | 29.0 | 9.8 | 38.5 | no |
-| 111 | 20.2 | 5.9 | 29.0 | 9.8 | 37.1 | no |
+| Code | X offset of ccii_out (mV) | Quiescent copy of ccii_out (mV) | Z copy of ccii_in (mV) | X offset of ccii_in (mV) | Common-mode loop (mV) | RSS (mV) | Within 15 mV |
+|---|---|---|---|---|---|---|---|
+| 001 | 26.9 | 20.5 | 14.0 | 9.8 | 2.0 | 37.9 | no |
+| 010 | 12.8 | 10.2 | 14.0 | 9.8 | 1.0 | 23.7 | no |
+| 011 | 12.4 | 6.8 | 14.0 | 9.8 | 0.7 | 22.2 | no |
+| 100 | 5.1 | 5.1 | 14.0 | 9.8 | 0.5 | 18.6 | no |
+| 101 | 7.4 | 4.1 | 14.0 | 9.8 | 0.4 | 19.1 | no |
+| 110 | 4.3 | 3.4 | 14.0 | 9.8 | 0.3 | 17.9 | no |
+| 111 | 3.8 | 2.9 | 14.0 | 9.8 | 0.3 | 17.8 | no |
 
-Code 001 is the worst, with 150.1 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
+Code 001 is the worst, with 37.9 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
 
 ### Against the bench
 
@@ -420,14 +435,48 @@ The z_offset bench ran on the schematic at these output sizings of ccii_in. We s
 
 | Sink L (um) | Source L (um) | Current (uA) | Code | Budget (mV) | Bench, 3 sigma (mV) | Run |
 |---|---|---|---|---|---|---|
-| 4 | 2 | 30 | 001 | 147.6 | 105.6 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
-| 4 | 2 | 30 | 111 | 25.1 | 19.5 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 |
-| 1 | 1 | 42 | 001 | 150.1 | 107.4 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of the chosen sizing |
-| 1 | 1 | 42 | 111 | 37.1 | 24.0 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of the chosen sizing |
+| 4 | 2 | 30 | 001 | 35.6 | 40.2 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
+| 4 | 2 | 30 | 111 | 12.0 | 12.5 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 39 | 001 | 37.9 | 42.9 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 39 | 111 | 17.8 | 17.4 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 42 | 001 | 38.1 | 42.9 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 42 | 111 | 18.2 | 17.7 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
 
-At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out at 0.71 times the budget and those of ccii_in at 0.91 times. The code-independent floor of ccii_in is then 12.4 mV against the budget's 13.7 mV.
+At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out and the common-mode loop at 1.14 times the budget and those of ccii_in at 1.03 times. The code-independent floor of ccii_in is then 11.2 mV against the budget's 10.9 mV.
 
-At sinks of 1 um, sources of 1 um and 42 uA the two codes put the terms of ccii_out at 0.72 times the budget and those of ccii_in at 0.61 times. The code-independent floor of ccii_in is then 18.6 mV against the budget's 30.6 mV.
+At sinks of 1 um, sources of 1 um and 39 uA the two codes put the terms of ccii_out and the common-mode loop at 1.17 times the budget and those of ccii_in at 0.96 times. The code-independent floor of ccii_in is then 16.4 mV against the budget's 17.1 mV.
+
+At sinks of 1 um, sources of 1 um and 42 uA the two codes put the terms of ccii_out and the common-mode loop at 1.17 times the budget and those of ccii_in at 0.96 times. The code-independent floor of ccii_in is then 16.8 mV against the budget's 17.5 mV.
+
+### Terms against the bench at code 001
+
+The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the devices at X and Z (signoff sim of z_offset_terms on 2026-12-23, 40 samples at tt, netlist of the chosen sizing with Z offset attempt 4). Each figure is three sigma about the mean. The split of the X current of ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of the devices that set the term. The area to meet the row alone is the area that would bring that term by itself to 15.0 mV, at the same currents and gm/ID.
+
+| Term | Bench (mV) | Budget (mV) | Budget over bench | Area (um2) | Area to meet the row alone (um2) |
+|---|---|---|---|---|---|
+| X offset of ccii_out | 30.3 | 26.9 | 0.89 | 1541 | 6287 |
+| Quiescent copy of ccii_out | 20.3 | 20.5 | 1.01 | 1970 | 3609 |
+| Common-mode loop | 2.0 | 2.0 | 1.02 | 1245 | 21.7 |
+| Z copy of ccii_in | 11.5 | 14.0 | 1.21 | 131 | 77.0 |
+| X offset of ccii_in | 9.6 | 9.8 | 1.03 | 453 | 185 |
+| All terms | 42.9 | 37.9 | 0.88 | 5340 | - |
+
+Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 27694 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
+
+### Terms against the bench at code 111
+
+The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the devices at X and Z (signoff sim of z_offset_terms on 2026-12-23, 40 samples at tt, netlist of the chosen sizing with Z offset attempt 4). Each figure is three sigma about the mean. The split of the X current of ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of the devices that set the term. The area to meet the row alone is the area that would bring that term by itself to 15.0 mV, at the same currents and gm/ID.
+
+| Term | Bench (mV) | Budget (mV) | Budget over bench | Area (um2) | Area to meet the row alone (um2) |
+|---|---|---|---|---|---|
+| X offset of ccii_out | 4.3 | 3.8 | 0.89 | 1541 | 128 |
+| Quiescent copy of ccii_out | 2.9 | 2.9 | 1.01 | 1970 | 73.1 |
+| Common-mode loop | 0.3 | 0.3 | 1.02 | 1245 | 0.443 |
+| Z copy of ccii_in | 11.5 | 14.0 | 1.21 | 131 | 77.0 |
+| X offset of ccii_in | 9.6 | 9.8 | 1.03 | 453 | 185 |
+| All terms | 17.4 | 17.8 | 1.02 | 5340 | - |
+
+Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 1842 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
 
 ## Current budget
 
@@ -437,13 +486,13 @@ The current from vdd at tt, with ibias, is summed by part against the 600 uA of 
 |---|---|
 | ccii_in first stages | 120 |
 | ccii_out first stages | 80.0 |
-| ccii_in output stages and replica | 178 |
+| ccii_in output stages and replica | 166 |
 | ccii_out output stages and replica | 93.5 |
-| CMFB | 28.0 |
+| CMFB | 6.00 |
 | bias branches and ibias | 40.0 |
-| total | 540 |
+| total | 505 |
 
-The total of 540 uA leaves 60.0 uA of the 600 uA.
+The total of 505 uA leaves 94.7 uA of the 600 uA.
 
 ## Bench runs and attempts
 
@@ -535,4 +584,63 @@ The Z offset at code 001 comes from two terms of `ccii_out` of similar size. Its
 
 The longer fold sinks of attempts 2 and 3 cost the loop its margin. The loop bench measured 41.5 degrees (attempt 2) and 39.8 degrees (attempt 3, whose Cc reached 4.06 pF) at fs_hot and code 000, against 51.0 degrees for attempt 1. The sizer's model, which leaves out the folding nodes, did not see it, and no Cc up to 5 pF held a higher aim. The design file therefore keeps the first sizing, and the row stays missed at 108 mV. What is left after attempt 3 is the quiescent copy term of `ccii_out` (41 mV in the budget) and its X offset (40 mV). In strong inversion a copy's mismatch current grows with the square root of its current and falls only with L, and the output devices already sit at L = 4 um, the longest length of the tables. The class-A rule keeps their current at 19.3 uA or more. So neither term falls below about 38 mV at code 001 without longer devices than the tables cover or another way to hold the Z offset, and the best figure, 61.8 mV, came with a loop that the row loop does not accept.
 
-This note was generated by `captune_sizer size` in the run of commit e66070d of 2026-12-23.
+### cmfb_settle, attempt 2
+
+The z_offset runs found that the correction sinks of the common-mode loop, nfet_01v8 of 3.5 um2 at 10 uA each, put about 18 mV sigma on vos_y at code 001, since their mismatch current enters Z directly and is referred through `rx` over alpha. The loop only has to absorb the Z common-mode current of `ccii_out`, which the sizer's quiescent copy line puts near 0.5 uA at three sigma, and the spread of its own standing current over the corners. We cut the correction and standing currents from 10 to 2 uA at each Z, put the correction sinks at L = 8 um and the standing sources at L = 4 um. The diode and mirror of the sensing amplifier now share the sinks' length, so that the control node sits at the diode's voltage at every corner. Each change below was measured by `signoff sim` of the cmfb bench on the schematic at every corner (runs of 2026-12-23, with `ccii_out` of Z offset attempt 4).
+
+| Tail | Correction | Sinks | Diode and mirror | Cc | cmfb_settle, worst |
+|---|---|---|---|---|---|
+| 4 uA | 3 uA | gm/ID 8, L = 8 um | L = 1 um | 2 pF | 0.31 V at ff_cold, not settled |
+| 2 uA | 3 uA | gm/ID 14, L = 8 um | L = 1 um | 2 or 4 pF | 2.8 mV at fs_hot, the same from both starts |
+| 2 uA | 3 uA | at the diode's voltage, L = 8 um | L = 1 um | 2 or 4 pF | 1.08 mV at fs_hot, the same from both starts |
+| 2 uA | 3 uA | L = 8 um | L = 8 um | 2 pF | 0.61 mV at fs_hot |
+| 4 uA | 3 uA | L = 8 um | L = 8 um | 4 pF | 0.29 V at ff_cold, not settled |
+| 2 uA | 2 uA | L = 8 um | L = 8 um | 2 pF | 19 mV at ff_cold |
+| 1 uA | 3 uA | L = 8 um | L = 8 um | 1 or 2 pF | 0.67 mV at fs_hot |
+| 1 uA | 2 uA | L = 8 um | L = 8 um | 2 pF | 0.59 mV at fs_hot |
+
+The settled errors with sinks at L = 8 and the diode at L = 1 um came from the control node, which sat away from the diode's voltage at the corners, so the mirror's drains differed. The loop has two high-impedance nodes, and a Miller capacitor from the control node to Z with a right-half-plane zero at the sinks' gm over Cc. It settles only where the sinks' gm is well above the sensing pairs', which the 1 uA tails give at both correction currents. The design file takes the last row, and the term split below puts the loop's share of z_offset at 2.0 mV at code 001, against about 42 mV before.
+
+### The Z offset budget against the term split
+
+The z_offset_terms bench splits vos_y of each sample into the five terms of the sizer's budget by the drain currents at X and Z, and its residual against vos_y stays below 2 nV. At the first run on attempt 4, the budget's four current terms read 1.8 to 2.4 times the bench, and the X offset of `ccii_in` read 1.01 times. vos_y takes half the difference of the halves' Z currents, so a current term with independent halves enters with one over the square root of 2. The budget had taken the square root of 2 for every term, as it must for the X offset of `ccii_in`, which lies between the two halves' Y. With the current terms mended, each term lies within 0.89 to 1.2 times the bench at codes 001 and 111 (sizing note), and `tests/sizing.rs` holds them within 25%. The earlier budgets in this record, attempts 1 to 3 included, are those of the unmended budget.
+
+### z_offset, attempt 4
+
+We extended the gm/ID tables to L = 8 um, with the common-mode loop of cmfb_settle attempt 2 above, and tried these sizings of `ccii_out`. Each kept the NMOS sinks at L = 4 um (T2), took the Cc that the sizer chose for the model's aim, and ran at the output devices of `ccii_in` of 1 um, 1 um and 42 uA. The runs are `signoff sim` of 2026-12-23 on the schematic, z_offset with 40 samples at tt, hd3 at code 111 at every corner and loop at every corner and code.
+
+| Pair area | Fold sinks | Mirror loads | PMOS sources | Cc | z_offset at 001, 3 sigma | hd3, worst | loop, least |
+|---|---|---|---|---|---|---|---|
+| 2 times | 8 um | gm/ID 6, 2 um | 8 um | 4.92 pF | 40.5 mV | -40.8 dBc at ss_cold | 51.5 degrees |
+| 4 times, aim 50 degrees | 8 um | gm/ID 6, 2 um | 8 um | 4.94 pF | 37.8 mV | not run | 46.0 degrees |
+| 2 times | 8 um | gm/ID 6, 2 um | 4 um | 4.28 pF | 42.6 mV | -45.7 dBc at ss_cold | not run |
+| 2 times | 8 um | gm/ID 4, 2 um | 4 um | 4.34 pF | 42.3 mV | -41.7 dBc at ss_cold | not run |
+| 2 times | 8 um | gm/ID 10, 1 um | 4 um | 3.52 pF | 57.6 mV | -47.6 dBc at ss_cold | not run |
+| 1 time | 8 um | gm/ID 10, 1 um | 4 um | 3.04 pF | 60.9 mV | -48.0 dBc at ss_cold | not run |
+| 2 times | 8 um | gm/ID 8, 2 um | 4 um | 4.44 pF | 42.9 mV | -46.7 dBc at ss_cold | 51.3 degrees |
+
+A pair of four times the first area left the model no Cc up to 5 pF at the 54 degree aim, and at a 50 degree aim the loop bench gave 46.0 degrees. A larger coupling capacitor in `ccii_out` (2 to 6 pF) also left no Cc. The PMOS sources at 8 um sit behind the 1 pF coupling capacitor with about 10 pF of gate, so their share of the output current falls and hd3 at ss_cold lost 5 dB, while the z_offset moved by less than 2 mV. Mirror loads at gm/ID 6 and below cost hd3 at ss_cold through the headroom of the load and its cascode. The design file takes the last row, and the search then moved the output devices of `ccii_in` from 42 to 39 uA.
+
+The `signoff run` of 2026-12-23 on that design measured the following on the schematic.
+
+| Row | Before attempt 4 | Attempt 4 | Bound |
+|---|---|---|---|
+| z_offset at code 001 | -110 mV | -46.5 mV | 15 mV |
+| hd3, worst | -48.4 dBc at ss_hot_passives_low | -46.7 dBc at ss_cold | -45 dBc |
+| loop, least | 51.2 degrees | 51.2 degrees at fs_hot, code 000 | 45 degrees |
+| cmfb_settle, worst | 0.51 mV | 0.60 mV at fs_hot | 1 mV |
+| settling, worst | 8.1e-5 | 3.9e-5 at fs_hot, code 001 | 0.01 |
+| follower_bw, worst | 47.7 MHz | 46.8 MHz at ff_hot_low | 40 MHz |
+| iq, worst | 527 uA | 491 uA at fs_hot | 600 uA |
+
+Every other binding row holds as well. The x_impedance bench measured 849 Ohm at tt and 1192 Ohm at ss_hot at 1 MHz, against 689 and 1002 Ohm before, since Cc grew from 3.04 to 4.44 pF. The sizing note prints both against the model, which reads 0.81 to 0.85 of the bench.
+
+The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, its quiescent copy at 20.3 mV, the common-mode loop at 2.0 mV, the Z copy of `ccii_in` at 11.5 mV and its X offset at 9.6 mV. The two terms of `ccii_in` do not depend on the code and make 15.0 mV together, the whole row at every code (T3). The sizing note gives the gate area of each term's devices and the area that each would need. If every term fell with the square root of its area at the same currents, about 28000 um2 of gates would meet 15 mV at code 001, with 9200 um2 of MIM capacitors besides, against the 40000 um2 of the area row. That area would have to go where the other rows forbid it.
+
+- The output devices of `ccii_in` would need about eleven times their area and its first stage five times. Longer output devices cut the follower below its aim (attempt 2 above), and a larger first stage lowers its mirror pole.
+- The quiescent copy of `ccii_out` sits mostly in its NMOS sinks, whose gates load its first-stage output (T2), and its PMOS sources at 8 um cost hd3 5 dB.
+- The first stage of `ccii_out` would need nine times its area, where a pair of four times the area already left no compensation, and longer loads cost hd3 at ss_cold.
+
+The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed with its best figure of -46.5 mV. A trim of `ccii_out` is a matter for release 3.
+
+This note was generated by `captune_sizer size` in the run of commit 5e1c5a0 of 2026-12-23.
