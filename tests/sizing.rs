@@ -237,14 +237,7 @@ fn z_offset_budget_terms_agree_with_the_bench_split() {
     assert!(!sizing.design.z_offset_terms_run.is_empty());
     for run in &sizing.design.z_offset_terms_run {
         let line = lines.iter().find(|l| l.code == run.code).unwrap();
-        let budget = [
-            line.x_offset_out,
-            line.quiescent_out,
-            line.cmfb,
-            line.copy_in,
-            line.x_offset_in,
-        ];
-        for ((name, bench), model) in run.terms().iter().zip(budget) {
+        for ((name, bench), model) in run.terms().iter().zip(line.terms()) {
             let ratio = model / bench;
             println!(
                 "code {:03b} {name}: budget {:.2} mV, bench {:.2} mV, {ratio:.2}",

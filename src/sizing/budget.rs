@@ -256,6 +256,20 @@ pub struct OffsetLine {
     pub total: f64,
 }
 
+impl OffsetLine {
+    /// The terms in the order of the design file's z_offset_terms runs and
+    /// of `offset_areas`.
+    pub fn terms(&self) -> [f64; 5] {
+        [
+            self.x_offset_out,
+            self.quiescent_out,
+            self.cmfb,
+            self.copy_in,
+            self.x_offset_in,
+        ]
+    }
+}
+
 /// Input-referred offset sigma of one half: the pair, then the fold sinks
 /// and the mirror load referred through the pair's gm.
 fn offset_sigma(ccii: &Ccii) -> f64 {
@@ -310,20 +324,17 @@ pub fn z_offset(sizing: &Sizing) -> Result<Vec<OffsetLine>> {
         let copy_in = 3.0 * currents * quiescent_sigma(&sizing.ccii_in) * rx;
         let x_offset_in = 3.0 * voltages * offset_sigma(&sizing.ccii_in);
         let cmfb = 3.0 * currents * correction * rx / alpha;
-        let total = [x_offset_out, quiescent_out, copy_in, x_offset_in, cmfb]
-            .iter()
-            .map(|term| term * term)
-            .sum::<f64>()
-            .sqrt();
-        lines.push(OffsetLine {
+        let mut line = OffsetLine {
             code,
             x_offset_out,
             quiescent_out,
             copy_in,
             x_offset_in,
             cmfb,
-            total,
-        });
+            total: 0.0,
+        };
+        line.total = line.terms().iter().map(|term| term * term).sum::<f64>().sqrt();
+        lines.push(line);
     }
     Ok(lines)
 }

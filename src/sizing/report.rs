@@ -989,13 +989,6 @@ fn offset_terms(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
         let Some(line) = lines.iter().find(|l| l.code == run.code) else {
             continue;
         };
-        let budget_terms = [
-            line.x_offset_out,
-            line.quiescent_out,
-            line.cmfb,
-            line.copy_in,
-            line.x_offset_in,
-        ];
         note.subheading(&format!("Terms against the bench at code {:03b}", run.code));
         note.paragraph(&format!(
             "The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the \
@@ -1008,7 +1001,7 @@ fn offset_terms(note: &mut Note, sizing: &Sizing, lines: &[OffsetLine]) {
         ));
         let mut rows = Vec::new();
         let mut spread = 0.0;
-        for (((name, bench), model), area) in run.terms().iter().zip(budget_terms).zip(areas) {
+        for (((name, bench), model), area) in run.terms().iter().zip(line.terms()).zip(areas) {
             spread += bench * area.sqrt();
             rows.push(vec![
                 name.to_string(),
