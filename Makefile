@@ -5,7 +5,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 CONFIGURATION := signoff/dpccii.toml signoff/dpccii.limits.toml
 
-.PHONY: all views window predictions test unit-test misses signoff fixtures table-report sizing-report characterisation table-speed clean
+.PHONY: all views window predictions test unit-test layout-check misses signoff fixtures table-report sizing-report characterisation table-speed clean
 
 all: build/gmid/.done window build/.sized build/.views
 
@@ -40,6 +40,10 @@ views: build/.views build/.sized
 
 unit-test: build/gmid/.done build/.sized
 	$(CARGO) test --release --locked -- --nocapture
+
+# The guard ring and dummy check on the GDS of every drawn cell
+layout-check: build/.views
+	$(TOOL) layout-check --gds build/gds
 
 # Listed misses are ignored tests: they print their figures and fail no build.
 misses: build/gmid/.done
@@ -76,13 +80,16 @@ signoff: build/.views
 	signoff run signoff/dpccii.toml > build/signoff.txt 2>&1; \
 	status=$$?; cat build/signoff.txt; exit $$status
 
-# Both run even when the first fails, so that one CI run shows both.
+# Each runs even when one before it fails, so that one CI run shows all.
 # Each step's wall time goes to build/stage_times for the CI table.
 test: build/.views
 	status=0; : > build/stage_times; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory unit-test || status=1; \
 	echo "unit tests|$$(( $$(date +%s) - start ))" >> build/stage_times; \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory layout-check || status=1; \
+	echo "layout check|$$(( $$(date +%s) - start ))" >> build/stage_times; \
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff run|$$(( $$(date +%s) - start ))" >> build/stage_times; \

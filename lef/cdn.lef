@@ -105,12 +105,12 @@ MACRO cdn ;
         LAYER met1 ;
             RECT 0 0 49.82 22.45 ; 
         LAYER met2 ;
-            RECT 10.8 6.235 17.65 7.035 ; 
-            RECT 23.52 3.235 30.37 4.035 ; 
-            RECT 36.24 1.235 43.09 2.035 ; 
-            RECT 9.91 7.235 20.83 8.035 ; 
-            RECT 22.63 4.235 33.55 5.035 ; 
-            RECT 4.44 9.235 8.11 10.035 ; 
+            RECT 10.83 6.235 17.62 7.035 ; 
+            RECT 23.55 3.235 30.34 4.035 ; 
+            RECT 36.27 1.235 43.06 2.035 ; 
+            RECT 9.94 7.235 20.8 8.035 ; 
+            RECT 22.66 4.235 33.52 5.035 ; 
+            RECT 4.47 9.235 8.08 10.035 ; 
     END 
 END cdn 
 END LIBRARY 

@@ -1,5 +1,63 @@
 * Written by captune_sizer from designs/dpccii.toml. Do not edit; rebuild with make.
 
+.subckt bias ibias vbnc vbp vbpc vdd vss
+Xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.475 nf=1 ad=1.00775 as=1.00775 pd=7.53 ps=7.53 nrd=0.083453 nrs=0.083453 sa=0 sb=0 sd=0 mult=1 m=1
+Xfeed_vbp vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.475 nf=1 ad=1.00775 as=1.00775 pd=7.53 ps=7.53 nrd=0.083453 nrs=0.083453 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.345 nf=7 ad=5.0286 as=5.0286 pd=37 ps=37 nrd=0.009557 nrs=0.009557 sa=0 sb=0 sd=0 mult=1 m=1
+Xfeed_vbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.345 nf=7 ad=5.0286 as=5.0286 pd=37 ps=37 nrd=0.009557 nrs=0.009557 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.035 nf=1 ad=0.30015 as=0.30015 pd=2.65 ps=2.65 nrd=0.280193 nrs=0.280193 sa=0 sb=0 sd=0 mult=1 m=1
+Xfeed_vbpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.475 nf=1 ad=1.00775 as=1.00775 pd=7.53 ps=7.53 nrd=0.083453 nrs=0.083453 sa=0 sb=0 sd=0 mult=1 m=1
+Xdiode_vbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.93 nf=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.150259 nrs=0.150259 sa=0 sb=0 sd=0 mult=1 m=1
+.ends bias
+
+.subckt ccii_in yp yn xp xn xsp xsn zp zn vbn vbnc vbp vbpc vdd vss
+Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.375 nf=25 ad=18.30335 as=18.30335 pd=133.77 ps=133.77 nrd=0.002389 nrs=0.002389 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_p fold_x_p xsp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.725 nf=3 ad=2.0735 as=2.0735 pd=15.46 ps=15.46 nrd=0.02704 nrs=0.02704 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.725 nf=3 ad=2.0735 as=2.0735 pd=15.46 ps=15.46 nrd=0.02704 nrs=0.02704 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_p mirror_p vbnc fold_x_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.815 nf=1 ad=1.39635 as=1.39635 pd=10.21 ps=10.21 nrd=0.060228 nrs=0.060228 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.815 nf=1 ad=1.39635 as=1.39635 pd=10.21 ps=10.21 nrd=0.060228 nrs=0.060228 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.355 nf=3 ad=2.1953 as=2.1953 pd=16.3 ps=16.3 nrd=0.025539 nrs=0.025539 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.355 nf=3 ad=2.1953 as=2.1953 pd=16.3 ps=16.3 nrd=0.025539 nrs=0.025539 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.4 nf=5 ad=3.7236 as=3.7236 pd=27.42 ps=27.42 nrd=0.013551 nrs=0.013551 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.4 nf=5 ad=3.7236 as=3.7236 pd=27.42 ps=27.42 nrd=0.013551 nrs=0.013551 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 mult=1 m=1
+Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=20.825 L=20.825 mult=1 m=1
+Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=1.994062 mult=1 m=1
+Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.375 nf=25 ad=18.30335 as=18.30335 pd=133.77 ps=133.77 nrd=0.002389 nrs=0.002389 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.725 nf=3 ad=2.0735 as=2.0735 pd=15.46 ps=15.46 nrd=0.02704 nrs=0.02704 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.725 nf=3 ad=2.0735 as=2.0735 pd=15.46 ps=15.46 nrd=0.02704 nrs=0.02704 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_n mirror_n vbnc fold_x_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.815 nf=1 ad=1.39635 as=1.39635 pd=10.21 ps=10.21 nrd=0.060228 nrs=0.060228 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.815 nf=1 ad=1.39635 as=1.39635 pd=10.21 ps=10.21 nrd=0.060228 nrs=0.060228 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.355 nf=3 ad=2.1953 as=2.1953 pd=16.3 ps=16.3 nrd=0.025539 nrs=0.025539 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.355 nf=3 ad=2.1953 as=2.1953 pd=16.3 ps=16.3 nrd=0.025539 nrs=0.025539 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.4 nf=5 ad=3.7236 as=3.7236 pd=27.42 ps=27.42 nrd=0.013551 nrs=0.013551 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.4 nf=5 ad=3.7236 as=3.7236 pd=27.42 ps=27.42 nrd=0.013551 nrs=0.013551 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 mult=1 m=1
+Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=20.825 L=20.825 mult=1 m=1
+Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=1.994062 mult=1 m=1
+Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.35 nf=2 ad=0.77575 as=1.5515 pd=5.93 ps=11.86 nrd=0.054206 nrs=0.054206 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.015 nf=3 ad=2.3229 as=2.3229 pd=17.18 ps=17.18 nrd=0.024136 nrs=0.024136 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.44 nf=1 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 nrd=0.084302 nrs=0.084302 sa=0 sb=0 sd=0 mult=1 m=1
+.ends ccii_in
+
 .subckt cdn in o1 o2 c2 c1 c0 cb2 cb1 cb0 vdd vss
 Xseries2 in vdd node1 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
 Xleg2_upper in vdd leg2 vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
@@ -16,127 +74,69 @@ Xterm_upper node0 vdd term vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442
 Xterm_lower o2 vdd term vss sky130_fd_pr__nfet_01v8 L=2 W=4.98 nf=1 ad=1.4442 as=1.4442 pd=10.54 ps=10.54 nrd=0.058233 nrs=0.058233 sa=0 sb=0 sd=0 mult=1 m=1
 .ends cdn
 
-.subckt ccii_in yp yn xp xn xsp xsn zp zn vbn vbnc vbp vbpc vdd vss
-Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_x_p fold_x_p xsp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_x_p mirror_p vbnc fold_x_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.814 nf=1 ad=1.39606 as=1.39606 pd=10.208 ps=10.208 nrd=0.060241 nrs=0.060241 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.814 nf=1 ad=1.39606 as=1.39606 pd=10.208 ps=10.208 nrd=0.060241 nrs=0.060241 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.352 nf=3 ad=2.19472 as=2.19472 pd=16.296 ps=16.296 nrd=0.025546 nrs=0.025546 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.352 nf=3 ad=2.19472 as=2.19472 pd=16.296 ps=16.296 nrd=0.025546 nrs=0.025546 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.397 nf=5 ad=3.723078 as=3.723078 pd=27.4164 ps=27.4164 nrd=0.013553 nrs=0.013553 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.397 nf=5 ad=3.723078 as=3.723078 pd=27.4164 ps=27.4164 nrd=0.013553 nrs=0.013553 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.044 nf=10 ad=6.96638 as=8.359656 pd=50.944 ps=61.1328 nrd=0.006036 nrs=0.006036 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.044 nf=10 ad=6.96638 as=8.359656 pd=50.944 ps=61.1328 nrd=0.006036 nrs=0.006036 sa=0 sb=0 sd=0 mult=1 m=1
-Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
-Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=20.826201 L=20.826201 mult=1 m=1
-Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=1.994342 mult=1 m=1
-Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.417 nf=25 ad=18.309684 as=18.309684 pd=133.81368 ps=133.81368 nrd=0.002388 nrs=0.002388 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10.729 nf=3 ad=2.074273 as=2.074273 pd=15.465333 ps=15.465333 nrd=0.02703 nrs=0.02703 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_x_n mirror_n vbnc fold_x_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.814 nf=1 ad=1.39606 as=1.39606 pd=10.208 ps=10.208 nrd=0.060241 nrs=0.060241 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4.814 nf=1 ad=1.39606 as=1.39606 pd=10.208 ps=10.208 nrd=0.060241 nrs=0.060241 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.352 nf=3 ad=2.19472 as=2.19472 pd=16.296 ps=16.296 nrd=0.025546 nrs=0.025546 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.352 nf=3 ad=2.19472 as=2.19472 pd=16.296 ps=16.296 nrd=0.025546 nrs=0.025546 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.397 nf=5 ad=3.723078 as=3.723078 pd=27.4164 ps=27.4164 nrd=0.013553 nrs=0.013553 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.397 nf=5 ad=3.723078 as=3.723078 pd=27.4164 ps=27.4164 nrd=0.013553 nrs=0.013553 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.044 nf=10 ad=6.96638 as=8.359656 pd=50.944 ps=61.1328 nrd=0.006036 nrs=0.006036 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.044 nf=10 ad=6.96638 as=8.359656 pd=50.944 ps=61.1328 nrd=0.006036 nrs=0.006036 sa=0 sb=0 sd=0 mult=1 m=1
-Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
-Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=20.826201 L=20.826201 mult=1 m=1
-Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=1.994342 mult=1 m=1
-Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.349 nf=2 ad=0.775605 as=1.55121 pd=5.929 ps=11.858 nrd=0.054216 nrs=0.054216 sa=0 sb=0 sd=0 mult=1 m=1
-Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.011 nf=3 ad=2.322127 as=2.322127 pd=17.174667 ps=17.174667 nrd=0.024145 nrs=0.024145 sa=0 sb=0 sd=0 mult=1 m=1
-Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.438 nf=1 ad=0.99702 as=0.99702 pd=7.456 ps=7.456 nrd=0.084351 nrs=0.084351 sa=0 sb=0 sd=0 mult=1 m=1
-.ends ccii_in
-
 .subckt ccii_out yp yn xp xn xsp xsn zp zn vbn vbnc vbp vbpc vdd vss
-Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
+Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.71 nf=13 ad=9.4801 as=9.4801 pd=69.44 ps=69.44 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_p fold_y_p yp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_x_p fold_x_p xsp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.912 nf=7 ad=5.453989 as=5.453989 pd=39.933714 ps=39.933714 nrd=0.008811 nrs=0.008811 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.912 nf=7 ad=5.453989 as=5.453989 pd=39.933714 ps=39.933714 nrd=0.008811 nrs=0.008811 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_x_p mirror_p vbnc fold_x_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.961 nf=3 ad=2.119127 as=2.119127 pd=15.774667 ps=15.774667 nrd=0.026457 nrs=0.026457 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.961 nf=3 ad=2.119127 as=2.119127 pd=15.774667 ps=15.774667 nrd=0.026457 nrs=0.026457 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
-Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
+Xfold_y_p fold_y_p vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.9 nf=7 ad=5.452 as=5.452 pd=39.92 ps=39.92 nrd=0.008815 nrs=0.008815 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_p fold_x_p vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.9 nf=7 ad=5.452 as=5.452 pd=39.92 ps=39.92 nrd=0.008815 nrs=0.008815 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_p out_p vbnc fold_y_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_p mirror_p vbnc fold_x_p vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_p load_y_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.965 nf=3 ad=2.1199 as=2.1199 pd=15.78 ps=15.78 nrd=0.026448 nrs=0.026448 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_p load_x_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.965 nf=3 ad=2.1199 as=2.1199 pd=15.78 ps=15.78 nrd=0.026448 nrs=0.026448 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_p out_p vbpc load_y_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_p mirror_p vbpc load_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_p xp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.975 nf=9 ad=6.92375 as=6.92375 pd=50.65 ps=50.65 nrd=0.006748 nrs=0.006748 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_p zp out_p vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.975 nf=9 ad=6.92375 as=6.92375 pd=50.65 ps=50.65 nrd=0.006748 nrs=0.006748 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_p source_x_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.155 nf=17 ad=12.30615 as=12.30615 pd=90.09 ps=90.09 nrd=0.003618 nrs=0.003618 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.155 nf=17 ad=12.30615 as=12.30615 pd=90.09 ps=90.09 nrd=0.003618 nrs=0.003618 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.09 nf=6 ad=3.92805 as=5.2374 pd=28.83 ps=38.44 nrd=0.010705 nrs=0.010705 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.09 nf=6 ad=3.92805 as=5.2374 pd=28.83 ps=38.44 nrd=0.010705 nrs=0.010705 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 mult=1 m=1
 Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=46.968066 L=46.968066 mult=1 m=1
-Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
-Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.708 nf=13 ad=9.479788 as=9.479788 pd=69.437846 ps=69.437846 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=46.97 L=46.97 mult=1 m=1
+Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=4.780889 mult=1 m=1
+Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60.71 nf=13 ad=9.4801 as=9.4801 pd=69.44 ps=69.44 nrd=0.004777 nrs=0.004777 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.912 nf=7 ad=5.453989 as=5.453989 pd=39.933714 ps=39.933714 nrd=0.008811 nrs=0.008811 sa=0 sb=0 sd=0 mult=1 m=1
-Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.912 nf=7 ad=5.453989 as=5.453989 pd=39.933714 ps=39.933714 nrd=0.008811 nrs=0.008811 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xcascode_x_n mirror_n vbnc fold_x_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.461 nf=1 ad=1.00369 as=1.00369 pd=7.502 ps=7.502 nrd=0.083791 nrs=0.083791 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.961 nf=3 ad=2.119127 as=2.119127 pd=15.774667 ps=15.774667 nrd=0.026457 nrs=0.026457 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.961 nf=3 ad=2.119127 as=2.119127 pd=15.774667 ps=15.774667 nrd=0.026457 nrs=0.026457 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.009 nf=3 ad=2.515073 as=2.515073 pd=18.505333 ps=18.505333 nrd=0.022292 nrs=0.022292 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
-Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.987 nf=9 ad=6.925683 as=6.925683 pd=50.663333 ps=50.663333 nrd=0.006746 nrs=0.006746 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.169 nf=17 ad=12.308299 as=12.308299 pd=90.104824 ps=90.104824 nrd=0.003617 nrs=0.003617 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
-Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.102 nf=6 ad=3.92979 as=5.23972 pd=28.842 ps=38.456 nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
-Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.210748 L=22.210748 mult=1 m=1
+Xfold_y_n fold_y_n vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.9 nf=7 ad=5.452 as=5.452 pd=39.92 ps=39.92 nrd=0.008815 nrs=0.008815 sa=0 sb=0 sd=0 mult=1 m=1
+Xfold_x_n fold_x_n vbn vss vss sky130_fd_pr__nfet_01v8 L=8 W=32.9 nf=7 ad=5.452 as=5.452 pd=39.92 ps=39.92 nrd=0.008815 nrs=0.008815 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_y_n out_n vbnc fold_y_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xcascode_x_n mirror_n vbnc fold_x_n vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.46 nf=1 ad=1.0034 as=1.0034 pd=7.5 ps=7.5 nrd=0.083815 nrs=0.083815 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_y_n load_y_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.965 nf=3 ad=2.1199 as=2.1199 pd=15.78 ps=15.78 nrd=0.026448 nrs=0.026448 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_x_n load_x_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10.965 nf=3 ad=2.1199 as=2.1199 pd=15.78 ps=15.78 nrd=0.026448 nrs=0.026448 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_y_n out_n vbpc load_y_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cascode_x_n mirror_n vbpc load_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.005 nf=3 ad=2.5143 as=2.5143 pd=18.5 ps=18.5 nrd=0.022299 nrs=0.022299 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_x_n xn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.975 nf=9 ad=6.92375 as=6.92375 pd=50.65 ps=50.65 nrd=0.006748 nrs=0.006748 sa=0 sb=0 sd=0 mult=1 m=1
+Xsink_z_n zn out_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=42.975 nf=9 ad=6.92375 as=6.92375 pd=50.65 ps=50.65 nrd=0.006748 nrs=0.006748 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_x_n source_x_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.155 nf=17 ad=12.30615 as=12.30615 pd=90.09 ps=90.09 nrd=0.003618 nrs=0.003618 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80.155 nf=17 ad=12.30615 as=12.30615 pd=90.09 ps=90.09 nrd=0.003618 nrs=0.003618 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.09 nf=6 ad=3.92805 as=5.2374 pd=28.83 ps=38.44 nrd=0.010705 nrs=0.010705 sa=0 sb=0 sd=0 mult=1 m=1
+Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=27.09 nf=6 ad=3.92805 as=5.2374 pd=28.83 ps=38.44 nrd=0.010705 nrs=0.010705 sa=0 sb=0 sd=0 mult=1 m=1
+Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 mult=1 m=1
 Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
-Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=46.968066 L=46.968066 mult=1 m=1
-Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=4.780429 mult=1 m=1
-Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20.042 nf=5 ad=3.487308 as=3.487308 pd=25.7904 ps=25.7904 nrd=0.01447 nrs=0.01447 sa=0 sb=0 sd=0 mult=1 m=1
-Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6.776 nf=2 ad=0.98252 as=1.96504 pd=7.356 ps=14.712 nrd=0.042798 nrs=0.042798 sa=0 sb=0 sd=0 mult=1 m=1
-Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.939 nf=1 ad=0.56231 as=0.56231 pd=4.458 ps=4.458 nrd=0.149562 nrs=0.149562 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=46.97 L=46.97 mult=1 m=1
+Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=4.780889 mult=1 m=1
+Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20.05 nf=5 ad=3.4887 as=3.4887 pd=25.8 ps=25.8 nrd=0.014464 nrs=0.014464 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6.77 nf=2 ad=0.98165 as=1.9633 pd=7.35 ps=14.7 nrd=0.042836 nrs=0.042836 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.94 nf=1 ad=0.5626 as=0.5626 pd=4.46 ps=4.46 nrd=0.149485 nrs=0.149485 sa=0 sb=0 sd=0 mult=1 m=1
 .ends ccii_out
-
-.subckt bias ibias vbnc vbp vbpc vdd vss
-Xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
-Xfeed_vbp vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
-Xdiode_vbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.354 nf=7 ad=5.030091 as=5.030091 pd=37.010286 ps=37.010286 nrd=0.009554 nrs=0.009554 sa=0 sb=0 sd=0 mult=1 m=1
-Xfeed_vbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30.354 nf=7 ad=5.030091 as=5.030091 pd=37.010286 ps=37.010286 nrd=0.009554 nrs=0.009554 sa=0 sb=0 sd=0 mult=1 m=1
-Xdiode_vbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.037 nf=1 ad=0.30073 as=0.30073 pd=2.654 ps=2.654 nrd=0.279653 nrs=0.279653 sa=0 sb=0 sd=0 mult=1 m=1
-Xfeed_vbpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.476 nf=1 ad=1.00804 as=1.00804 pd=7.532 ps=7.532 nrd=0.083429 nrs=0.083429 sa=0 sb=0 sd=0 mult=1 m=1
-Xdiode_vbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.932 nf=1 ad=0.56028 as=0.56028 pd=4.444 ps=4.444 nrd=0.150104 nrs=0.150104 sa=0 sb=0 sd=0 mult=1 m=1
-.ends bias
 
 .subckt cmfb zp zn vcm vbp vdd vss
 Xtail_p tail_p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=3.035 nf=1 ad=0.88015 as=0.88015 pd=6.65 ps=6.65 nrd=0.095552 nrs=0.095552 sa=0 sb=0 sd=0 mult=1 m=1
 Xsense_p sense zp tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 Xreference_p control vcm tail_p tail_p sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
-Xcorrection_p zp control vss vss sky130_fd_pr__nfet_01v8 L=8 W=5.322 nf=2 ad=0.77169 as=1.54338 pd=5.902 ps=11.804 nrd=0.054491 nrs=0.054491 sa=0 sb=0 sd=0 mult=1 m=1
-Xstanding_p zp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=144.964 nf=29 ad=21.7446 as=21.7446 pd=158.662759 ps=158.662759 nrd=0.002 nrs=0.002 sa=0 sb=0 sd=0 mult=1 m=1
-Xcompensation_p control zp sky130_fd_pr__cap_mim_m3_1 W=31.473215 L=31.473215 mult=1 m=1
+Xcorrection_p zp control vss vss sky130_fd_pr__nfet_01v8 L=8 W=5.32 nf=2 ad=0.7714 as=1.5428 pd=5.9 ps=11.8 nrd=0.054511 nrs=0.054511 sa=0 sb=0 sd=0 mult=1 m=1
+Xstanding_p zp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=144.855 nf=29 ad=21.72825 as=21.72825 pd=158.55 ps=158.55 nrd=0.002002 nrs=0.002002 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_p control zp sky130_fd_pr__cap_mim_m3_1 W=31.475 L=31.475 mult=1 m=1
 Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=3.035 nf=1 ad=0.88015 as=0.88015 pd=6.65 ps=6.65 nrd=0.095552 nrs=0.095552 sa=0 sb=0 sd=0 mult=1 m=1
 Xsense_n sense zn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 Xreference_n control vcm tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
-Xcorrection_n zn control vss vss sky130_fd_pr__nfet_01v8 L=8 W=5.322 nf=2 ad=0.77169 as=1.54338 pd=5.902 ps=11.804 nrd=0.054491 nrs=0.054491 sa=0 sb=0 sd=0 mult=1 m=1
-Xstanding_n zn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=144.964 nf=29 ad=21.7446 as=21.7446 pd=158.662759 ps=158.662759 nrd=0.002 nrs=0.002 sa=0 sb=0 sd=0 mult=1 m=1
-Xcompensation_n control zn sky130_fd_pr__cap_mim_m3_1 W=31.473215 L=31.473215 mult=1 m=1
-Xdiode sense sense vss vss sky130_fd_pr__nfet_01v8 L=8 W=2.661 nf=1 ad=0.77169 as=0.77169 pd=5.902 ps=5.902 nrd=0.108982 nrs=0.108982 sa=0 sb=0 sd=0 mult=1 m=1
-Xmirror control sense vss vss sky130_fd_pr__nfet_01v8 L=8 W=2.661 nf=1 ad=0.77169 as=0.77169 pd=5.902 ps=5.902 nrd=0.108982 nrs=0.108982 sa=0 sb=0 sd=0 mult=1 m=1
+Xcorrection_n zn control vss vss sky130_fd_pr__nfet_01v8 L=8 W=5.32 nf=2 ad=0.7714 as=1.5428 pd=5.9 ps=11.8 nrd=0.054511 nrs=0.054511 sa=0 sb=0 sd=0 mult=1 m=1
+Xstanding_n zn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=144.855 nf=29 ad=21.72825 as=21.72825 pd=158.55 ps=158.55 nrd=0.002002 nrs=0.002002 sa=0 sb=0 sd=0 mult=1 m=1
+Xcompensation_n control zn sky130_fd_pr__cap_mim_m3_1 W=31.475 L=31.475 mult=1 m=1
+Xdiode sense sense vss vss sky130_fd_pr__nfet_01v8 L=8 W=2.66 nf=1 ad=0.7714 as=0.7714 pd=5.9 ps=5.9 nrd=0.109023 nrs=0.109023 sa=0 sb=0 sd=0 mult=1 m=1
+Xmirror control sense vss vss sky130_fd_pr__nfet_01v8 L=8 W=2.66 nf=1 ad=0.7714 as=0.7714 pd=5.9 ps=5.9 nrd=0.109023 nrs=0.109023 sa=0 sb=0 sd=0 mult=1 m=1
 .ends cmfb
 
 .subckt inverter a y vdd vss

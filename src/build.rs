@@ -1,40 +1,93 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::cdn;
-use crate::circuit::Circuit;
+use crate::cells::{bias, cdn, cmfb, inverter};
+use crate::circuit::{Circuit, Part};
 use crate::dpccii;
 use crate::error::{Error, Result};
-use crate::layout::{self, Library};
+use crate::layout::Library;
 use crate::lef::{self, PortKind};
 use crate::netlist;
 use crate::pdk;
 use crate::sizing::Sizing;
 
-pub const CELLS: [&str; 1] = [cdn::NAME];
+/// A cell with a netlist file of its own, which holds the cell and every
+/// subcircuit that it places. The cell's module gives its circuit, and
+/// where the cell is drawn, its port kinds and layout too.
+pub struct CellKind {
+    pub name: &'static str,
+    pub drawing: Option<Drawing>,
+}
 
-/// Cells that have a netlist and no layout yet, with the subcircuits that
-/// each netlist file holds, the cell itself last.
-pub const SCHEMATICS: [(&str, &[&str]); 4] = [
-    ("ccii", &["ccii_in", "ccii_out"]),
-    // ccii_out and the bias on their own, for the loop bench
-    ("ccii_out", &["ccii_out"]),
-    ("bias", &["bias"]),
-    (
-        dpccii::NAME,
-        &[
-            cdn::NAME,
-            "ccii_in",
-            "ccii_out",
-            "bias",
-            "cmfb",
-            "inverter",
-            dpccii::NAME,
-        ],
-    ),
+pub struct Drawing {
+    pub port_kind: fn(&str) -> PortKind,
+    pub draw: fn(&Circuit) -> Result<Library>,
+}
+
+pub const CELLS: [CellKind; 7] = [
+    cdn::CELL,
+    bias::CELL,
+    cmfb::CELL,
+    inverter::CELL,
+    dpccii::CCII_IN,
+    dpccii::CCII_OUT,
+    dpccii::CELL,
 ];
 
-/// Everything the tool writes for one cell, held in memory until all of it is made.
+pub fn cell(name: &str) -> Result<&'static CellKind> {
+    CELLS.iter().find(|c| c.name == name).ok_or_else(|| {
+        let names: Vec<&str> = CELLS.iter().map(|c| c.name).collect();
+        Error::Design(format!("unknown cell '{name}'; the cells are {}", names.join(", ")))
+    })
+}
+
+/// Cells with a layout.
+pub fn drawn() -> impl Iterator<Item = &'static CellKind> {
+    CELLS.iter().filter(|c| c.drawing.is_some())
+}
+
+/// Cells with a netlist alone.
+pub fn schematics() -> impl Iterator<Item = &'static CellKind> {
+    CELLS.iter().filter(|c| c.drawing.is_none())
+}
+
+pub fn circuit(sizing: &Sizing, name: &str) -> Result<Circuit> {
+    cell(name)?;
+    sizing.circuit(name).cloned()
+}
+
+/// The netlist file of a cell: every subcircuit below it, each before the
+/// first that places it, and the cell last.
+pub fn netlist(sizing: &Sizing, source: &str, name: &str) -> Result<String> {
+    let mut order: Vec<&Circuit> = Vec::new();
+    below(sizing, sizing.circuit(name)?, &mut order, &mut Vec::new())?;
+    netlist::file(&order, source)
+}
+
+fn below<'a>(
+    sizing: &'a Sizing,
+    circuit: &'a Circuit,
+    order: &mut Vec<&'a Circuit>,
+    path: &mut Vec<String>,
+) -> Result<()> {
+    if order.iter().any(|c| c.name == circuit.name) {
+        return Ok(());
+    }
+    if path.contains(&circuit.name) {
+        return Err(Error::Design(format!("{} places itself", circuit.name)));
+    }
+    path.push(circuit.name.clone());
+    for instance in &circuit.instances {
+        if let Part::Circuit(part) = &instance.part {
+            below(sizing, sizing.circuit(part)?, order, path)?;
+        }
+    }
+    path.pop();
+    order.push(circuit);
+    Ok(())
+}
+
+/// Everything the tool writes for one drawn cell, held in memory until all of it is made.
 pub struct Views {
     pub cell: String,
     pub circuit: Circuit,
@@ -44,73 +97,31 @@ pub struct Views {
     pub lef: String,
 }
 
-/// Refuses a cell that the build does not draw.
-pub fn circuit_known(cell: &str) -> Result<()> {
-    if CELLS.contains(&cell) {
-        Ok(())
-    } else {
-        Err(Error::Design(format!(
-            "unknown cell '{cell}'; the cells are {}",
-            CELLS.join(", ")
-        )))
-    }
-}
-
-pub fn circuit(sizing: &Sizing, cell: &str) -> Result<Circuit> {
-    circuit_known(cell)?;
-    sizing.circuit(cell).cloned()
-}
-
-/// The netlist file of a cell without a layout.
-pub fn schematic(sizing: &Sizing, source: &str, cell: &str) -> Result<String> {
-    let (_, parts) = SCHEMATICS
-        .iter()
-        .find(|(name, _)| *name == cell)
-        .ok_or_else(|| Error::Design(format!("no schematic cell '{cell}'")))?;
-    let circuits = parts
-        .iter()
-        .map(|part| sizing.circuit(part))
-        .collect::<Result<Vec<_>>>()?;
-    netlist::file(&circuits, source)
-}
-
-fn port_kinds(cell: &str) -> Vec<(&'static str, PortKind)> {
-    match cell {
-        cdn::NAME => cdn::PORTS
-            .iter()
-            .map(|&port| {
-                let kind = match port {
-                    "vdd" => PortKind::Power,
-                    "vss" => PortKind::Ground,
-                    "in" | "o1" | "o2" => PortKind::Analog,
-                    _ => PortKind::Input,
-                };
-                (port, kind)
-            })
-            .collect(),
-        _ => Vec::new(),
-    }
-}
-
-pub fn views(sizing: &Sizing, source: &str, cell: &str) -> Result<Views> {
+pub fn views(sizing: &Sizing, source: &str, name: &str) -> Result<Views> {
     pdk::model_library()?;
-    let circuit = circuit(sizing, cell)?;
-    let netlist = netlist::file(&[&circuit], source)?;
-    let layout = match cell {
-        cdn::NAME => layout::cdn::draw(&circuit)?,
-        _ => unreachable!("circuit() knows every cell"),
-    };
+    let drawing = cell(name)?
+        .drawing
+        .as_ref()
+        .ok_or_else(|| Error::Design(format!("cell '{name}' has no layout yet")))?;
+    let circuit = circuit(sizing, name)?;
+    let netlist = netlist(sizing, source, name)?;
+    let layout = (drawing.draw)(&circuit)?;
     let mut gds = Vec::new();
     layout
         .to_gds()
         .write(&mut gds)
-        .map_err(|e| Error::Layout(format!("{cell}: GDS not written: {e:?}")))?;
-    let lef = lef::abstract_of(&layout, cell, &port_kinds(cell))?
+        .map_err(|e| Error::Layout(format!("{name}: GDS not written: {e:?}")))?;
+    let kinds: Vec<(&str, PortKind)> = circuit
+        .ports
+        .iter()
+        .map(|port| (port.as_str(), (drawing.port_kind)(port)))
+        .collect();
+    let lef = lef::abstract_of(&layout, name, &kinds)?
         .to_string()
-        .map_err(|e| Error::Layout(format!("{cell}: LEF not written: {e:?}")))?;
+        .map_err(|e| Error::Layout(format!("{name}: LEF not written: {e:?}")))?;
     let lef = format!("# Written by captune_sizer build from {source}. Do not edit; rebuild with make.\n{lef}");
     Ok(Views {
-        cell: cell.into(),
+        cell: name.into(),
         circuit,
         layout,
         netlist,

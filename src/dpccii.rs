@@ -1,4 +1,5 @@
-use crate::cdn;
+use crate::build::CellKind;
+use crate::cells::{bias, cdn, cmfb, inverter};
 use crate::circuit::{Circuit, Instance, Part};
 use crate::device::Device;
 
@@ -11,10 +12,22 @@ pub const PORTS: [&str; 13] = [
 pub const CCII_PORTS: [&str; 14] = [
     "yp", "yn", "xp", "xn", "xsp", "xsn", "zp", "zn", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss",
 ];
-pub const BIAS_PORTS: [&str; 6] = ["ibias", "vbnc", "vbp", "vbpc", "vdd", "vss"];
-pub const CMFB_PORTS: [&str; 6] = ["zp", "zn", "vcm", "vbp", "vdd", "vss"];
-pub const INVERTER_PORTS: [&str; 4] = ["a", "y", "vdd", "vss"];
 pub const HALVES: [&str; 2] = ["p", "n"];
+
+// CELLS WITHOUT A LAYOUT YET
+pub const CELL: CellKind = CellKind {
+    name: NAME,
+    drawing: None,
+};
+pub const CCII_IN: CellKind = CellKind {
+    name: "ccii_in",
+    drawing: None,
+};
+/// ccii_out also stands alone, with the bias, for the loop bench.
+pub const CCII_OUT: CellKind = CellKind {
+    name: "ccii_out",
+    drawing: None,
+};
 
 /// Kit devices of one CCII, the same for both halves.
 #[derive(Clone, Debug, PartialEq)]
@@ -101,82 +114,6 @@ pub fn ccii(name: &str, devices: &CciiDevices) -> Circuit {
     circuit
 }
 
-/// Kit devices of the bias block.
-#[derive(Clone, Debug, PartialEq)]
-pub struct BiasDevices {
-    pub reference: Device,
-    pub feed_n: Device,
-    pub diode_p: Device,
-    pub feed_p: Device,
-    pub diode_cascode_n: Device,
-    pub diode_cascode_p: Device,
-}
-
-/// Every bias line from `ibias`. Each branch holds one diode and a current
-/// source, so no branch stacks a PMOS diode on an NMOS diode.
-pub fn bias(devices: &BiasDevices) -> Circuit {
-    let mut circuit = Circuit::new("bias", &BIAS_PORTS);
-    circuit.add_device("reference", devices.reference, &["ibias", "ibias", "vss", "vss"]);
-    circuit.add_device("feed_vbp", devices.feed_n, &["vbp", "ibias", "vss", "vss"]);
-    circuit.add_device("diode_vbp", devices.diode_p, &["vbp", "vbp", "vdd", "vdd"]);
-    circuit.add_device("feed_vbnc", devices.feed_p, &["vbnc", "vbp", "vdd", "vdd"]);
-    circuit.add_device("diode_vbnc", devices.diode_cascode_n, &["vbnc", "vbnc", "vss", "vss"]);
-    circuit.add_device("feed_vbpc", devices.feed_n, &["vbpc", "ibias", "vss", "vss"]);
-    circuit.add_device("diode_vbpc", devices.diode_cascode_p, &["vbpc", "vbpc", "vdd", "vdd"]);
-    circuit
-}
-
-/// Kit devices of the Z common-mode loop.
-#[derive(Clone, Debug, PartialEq)]
-pub struct CmfbDevices {
-    pub tail: Device,
-    pub pair: Device,
-    pub load: Device,
-    pub correction: Device,
-    pub standing: Device,
-    pub compensation: Device,
-}
-
-/// An error amplifier at Z: two PMOS pairs compare zp and zn with vcm, the
-/// Z sides into an NMOS diode and the vcm sides into its mirror. The
-/// mirror's node drives an equal correction sink at each Z against a
-/// standing PMOS source, so a rising Z common mode pulls both Z down, and
-/// a Miller capacitor across each sink sets the loop's bandwidth.
-pub fn cmfb(devices: &CmfbDevices) -> Circuit {
-    let mut circuit = Circuit::new("cmfb", &CMFB_PORTS);
-    for half in HALVES {
-        let (z, tail) = (format!("z{half}"), format!("tail_{half}"));
-        circuit.add_device(&format!("tail_{half}"), devices.tail, &[&tail, "vbp", "vdd", "vdd"]);
-        circuit.add_device(&format!("sense_{half}"), devices.pair, &["sense", &z, &tail, &tail]);
-        circuit.add_device(
-            &format!("reference_{half}"),
-            devices.pair,
-            &["control", "vcm", &tail, &tail],
-        );
-        circuit.add_device(
-            &format!("correction_{half}"),
-            devices.correction,
-            &[&z, "control", "vss", "vss"],
-        );
-        circuit.add_device(
-            &format!("standing_{half}"),
-            devices.standing,
-            &[&z, "vbp", "vdd", "vdd"],
-        );
-        circuit.add_device(&format!("compensation_{half}"), devices.compensation, &["control", &z]);
-    }
-    circuit.add_device("diode", devices.load, &["sense", "sense", "vss", "vss"]);
-    circuit.add_device("mirror", devices.load, &["control", "sense", "vss", "vss"]);
-    circuit
-}
-
-pub fn inverter(nfet: Device, pfet: Device) -> Circuit {
-    let mut circuit = Circuit::new("inverter", &INVERTER_PORTS);
-    circuit.add_device("n", nfet, &["y", "a", "vss", "vss"]);
-    circuit.add_device("p", pfet, &["y", "a", "vdd", "vdd"]);
-    circuit
-}
-
 fn place(circuit: &mut Circuit, name: &str, part: &str, nets: &[&str]) {
     circuit.instances.push(Instance {
         name: name.into(),
@@ -191,7 +128,7 @@ fn place(circuit: &mut Circuit, name: &str, part: &str, nets: &[&str]) {
 pub fn block(rx: Device, rs: Device) -> Circuit {
     let mut circuit = Circuit::new(NAME, &PORTS);
     let lines = ["ibias", "vbnc", "vbp", "vbpc", "vdd", "vss"];
-    place(&mut circuit, "bias", "bias", &lines);
+    place(&mut circuit, "bias", bias::NAME, &lines);
     let mut ccii_in = vec!["yp", "yn", "xp", "xn", "xp", "xn", "zin_p", "zin_n"];
     ccii_in.extend(lines);
     place(&mut circuit, "ccii_in", "ccii_in", &ccii_in);
@@ -205,13 +142,18 @@ pub fn block(rx: Device, rs: Device) -> Circuit {
     let mut ccii_out = vec!["vcm", "vcm", "o1p", "o1n", "o1p", "o1n", "zp", "zn"];
     ccii_out.extend(lines);
     place(&mut circuit, "ccii_out", "ccii_out", &ccii_out);
-    place(&mut circuit, "cmfb", "cmfb", &["zp", "zn", "vcm", "vbp", "vdd", "vss"]);
+    place(
+        &mut circuit,
+        "cmfb",
+        cmfb::NAME,
+        &["zp", "zn", "vcm", "vbp", "vdd", "vss"],
+    );
     for bit in 0..cdn::BITS {
         let (code, complement) = (format!("c{bit}"), format!("cb{bit}"));
         place(
             &mut circuit,
             &format!("inverter{bit}"),
-            "inverter",
+            inverter::NAME,
             &[&code, &complement, "vdd", "vss"],
         );
     }

@@ -12,6 +12,7 @@ use crate::pdk::{self, Layer};
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum PortKind {
     Input,
+    Output,
     Analog,
     Power,
     Ground,
@@ -41,7 +42,7 @@ fn layer_geometries(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
 
 /// The abstract of a drawn cell whose origin is its lower left corner: every
 /// pin shape of the top cell, and the rest of its routing metal as
-/// obstruction (metal 2 shape by shape, lower layers as whole-cell blocks).
+/// obstruction (metal 2 to 4 shape by shape, lower layers as whole-cell blocks).
 pub fn abstract_of(library: &Library, cell_name: &str, ports: &[(&str, PortKind)]) -> Result<LefLibrary> {
     let cell = library
         .cell(cell_name)
@@ -73,6 +74,7 @@ pub fn abstract_of(library: &Library, cell_name: &str, ports: &[(&str, PortKind)
         }
         let (direction, use_) = match kind {
             PortKind::Input => (LefPinDirection::Input, LefPinUse::Signal),
+            PortKind::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
             PortKind::Analog => (LefPinDirection::Inout, LefPinUse::Analog),
             PortKind::Power => (LefPinDirection::Inout, LefPinUse::Power),
             PortKind::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
@@ -106,29 +108,24 @@ pub fn abstract_of(library: &Library, cell_name: &str, ports: &[(&str, PortKind)
     }
 
     let flat = library.flatten(cell_name)?;
-    let upper: Vec<Rect> = flat
-        .iter()
-        .filter(|(layer, rect)| {
-            *layer == pdk::MET2 && !cell.pins.iter().any(|p| p.layer == pdk::MET2 && p.rect == *rect)
-        })
-        .map(|(_, rect)| *rect)
-        .collect();
     let mut obstruction = Vec::new();
     for layer in [pdk::LI, pdk::MET1] {
         if flat.iter().any(|(l, _)| *l == layer) {
             obstruction.push(layer_geometries(layer, &[size]));
         }
     }
-    if !upper.is_empty() {
-        obstruction.push(layer_geometries(pdk::MET2, &upper));
+    for layer in [pdk::MET2, pdk::MET3, pdk::MET4] {
+        let shapes: Vec<Rect> = flat
+            .iter()
+            .filter(|(l, rect)| *l == layer && !cell.pins.iter().any(|p| p.layer == layer && p.rect == *rect))
+            .map(|(_, rect)| *rect)
+            .collect();
+        if !shapes.is_empty() {
+            obstruction.push(layer_geometries(layer, &shapes));
+        }
     }
-    if flat
-        .iter()
-        .any(|(l, _)| pdk::lef_name(*l).is_none() && l.number >= 70 && l.number <= 72)
-    {
-        return Err(Error::Layout(format!(
-            "{cell_name}: metal above metal 2 has no abstract yet"
-        )));
+    if flat.iter().any(|(l, _)| pdk::lef_name(*l).is_none() && l.number == 72) {
+        return Err(Error::Layout(format!("{cell_name}: metal 5 has no abstract yet")));
     }
     lef_macro.obs = obstruction;
 

@@ -1,5 +1,5 @@
 pub mod build;
-pub mod cdn;
+pub mod cells;
 pub mod characterisation;
 pub mod circuit;
 pub mod design;

@@ -9,6 +9,7 @@ use captune_sizer::design::Design;
 use captune_sizer::error::Error;
 use captune_sizer::gmid::passives::Passives;
 use captune_sizer::gmid::{self, sweep, Bias, Given, Tables};
+use captune_sizer::layout;
 use captune_sizer::limits::Limits;
 use captune_sizer::sizing::{self, Sizing};
 use captune_sizer::window;
@@ -73,6 +74,12 @@ enum Command {
         sources: Sources,
         #[arg(long, default_value = "build")]
         out: PathBuf,
+        cells: Vec<String>,
+    },
+    /// Check the guard rings and the row dummies in the GDS of drawn cells (all of them by default)
+    LayoutCheck {
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
         cells: Vec<String>,
     },
     /// Sweep nfet_01v8 and pfet_01v8 in ngspice and write the gm/ID tables
@@ -197,9 +204,8 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
         } => {
             let (sizing, limits, passives) = size_output(&sources, output.as_deref())?;
             let source = sources.design.display().to_string();
-            let schematics = build::SCHEMATICS
-                .iter()
-                .map(|(cell, _)| Ok((cell.to_string(), build::schematic(&sizing, &source, cell)?)))
+            let schematics = build::schematics()
+                .map(|cell| Ok((cell.name.to_string(), build::netlist(&sizing, &source, cell.name)?)))
                 .collect::<captune_sizer::error::Result<Vec<_>>>()?;
             let report_text = match (&report, &run) {
                 (Some(_), Some(run)) => {
@@ -244,12 +250,14 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
         }
         Command::Build { sources, out, cells } => {
             let cells: Vec<String> = if cells.is_empty() {
-                build::CELLS.iter().map(|c| c.to_string()).collect()
+                build::drawn().map(|c| c.name.to_string()).collect()
             } else {
                 cells
             };
             for cell in &cells {
-                build::circuit_known(cell)?;
+                if build::cell(cell)?.drawing.is_none() {
+                    return Err(Error::Design(format!("cell '{cell}' has no layout yet")));
+                }
             }
             let (sizing, _, _) = size(&sources)?;
             let source = sources.design.display().to_string();
@@ -270,6 +278,43 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
                 );
             }
             Ok(())
+        }
+        Command::LayoutCheck { gds, cells } => {
+            let cells: Vec<String> = if cells.is_empty() {
+                build::drawn().map(|c| c.name.to_string()).collect()
+            } else {
+                cells
+            };
+            let mut failed = 0;
+            for cell in &cells {
+                if build::cell(cell)?.drawing.is_none() {
+                    return Err(Error::Design(format!("cell '{cell}' has no layout yet")));
+                }
+                match layout::check::check(&gds.join(format!("{cell}.gds")), cell) {
+                    Ok(report) if report.faults.is_empty() => println!(
+                        "{cell}: {} transistors in {} rows, each in a closed ring of its kind, every row ends in dummies",
+                        report.transistors, report.rows
+                    ),
+                    Ok(report) => {
+                        for fault in &report.faults {
+                            println!("{fault}");
+                        }
+                        failed += 1;
+                    }
+                    Err(error) => {
+                        println!("{cell}: not checked: {error}");
+                        failed += 1;
+                    }
+                }
+            }
+            if failed == 0 {
+                Ok(())
+            } else {
+                Err(Error::Layout(format!(
+                    "{failed} of {} cells fail the layout check",
+                    cells.len()
+                )))
+            }
         }
         Command::Tables {
             out,

@@ -6,6 +6,14 @@ pub const KIT: &str = "sky130A";
 
 // Database unit of every drawn coordinate: 1 nm.
 pub const DBU_PER_UM: i32 = 1000;
+/// Every drawn vertex lies on this grid, nm.
+pub const MANUFACTURING_GRID: i32 = 5;
+
+/// A size in um taken to the nearest point of the manufacturing grid.
+pub fn on_grid(value_um: f64) -> f64 {
+    let step = MANUFACTURING_GRID as f64 / DBU_PER_UM as f64;
+    (value_um / step).round() * step
+}
 
 pub fn root() -> Result<PathBuf> {
     match std::env::var_os("PDK_ROOT") {
@@ -59,6 +67,11 @@ pub const MCON: Layer = layer(67, 44);
 pub const MET1: Layer = layer(68, 20);
 pub const VIA: Layer = layer(68, 44);
 pub const MET2: Layer = layer(69, 20);
+pub const VIA2: Layer = layer(69, 44);
+pub const MET3: Layer = layer(70, 20);
+pub const VIA3: Layer = layer(70, 44);
+pub const MET4: Layer = layer(71, 20);
+pub const CAPM: Layer = layer(89, 44);
 pub const NSDM: Layer = layer(93, 44);
 pub const PSDM: Layer = layer(94, 20);
 pub const NPC: Layer = layer(95, 20);
@@ -70,6 +83,8 @@ pub fn pin_layer(metal: Layer) -> Option<Layer> {
         LI => Some(layer(67, 16)),
         MET1 => Some(layer(68, 16)),
         MET2 => Some(layer(69, 16)),
+        MET3 => Some(layer(70, 16)),
+        MET4 => Some(layer(71, 16)),
         _ => None,
     }
 }
@@ -79,6 +94,8 @@ pub fn lef_name(metal: Layer) -> Option<&'static str> {
         LI => Some("li1"),
         MET1 => Some("met1"),
         MET2 => Some("met2"),
+        MET3 => Some("met3"),
+        MET4 => Some("met4"),
         _ => None,
     }
 }
@@ -119,6 +136,28 @@ pub mod rule {
     pub const MET2_ENCLOSE_VIA_END: i32 = 85; // m2.5
     pub const IMPLANT_WIDTH: i32 = 380; // nsd.1, psd.1
     pub const IMPLANT_ENCLOSE_DIFF: i32 = 125; // nsd.5a, psd.5a
+    pub const NWELL_ENCLOSE_PDIFF: i32 = 180; // difftap.8
+    pub const NWELL_ENCLOSE_NTAP: i32 = 180; // difftap.10
+    pub const NWELL_SPACE: i32 = 1270; // nwell.2a
+    pub const NDIFF_NWELL_SPACE: i32 = 340; // difftap.9
+    pub const VIA2: i32 = 200; // via2.1a
+    pub const VIA2_SPACE: i32 = 200; // via2.2
+    pub const MET2_ENCLOSE_VIA2_END: i32 = 85; // via2.5
+    pub const MET3_WIDTH: i32 = 300; // m3.1
+    pub const MET3_SPACE: i32 = 300; // m3.2
+    pub const MET3_ENCLOSE_VIA2: i32 = 65; // m3.4
+    pub const VIA3: i32 = 200; // via3.1
+    pub const VIA3_SPACE: i32 = 200; // via3.2
+    pub const MET3_ENCLOSE_VIA3_END: i32 = 90; // via3.5
+    pub const MET4_WIDTH: i32 = 300; // m4.1
+    pub const MET4_SPACE: i32 = 300; // m4.2
+    pub const MET4_ENCLOSE_VIA3: i32 = 65; // m4.3
+    pub const CAPM_ENCLOSE_VIA3: i32 = 140; // capm.4
+    pub const CAPM_VIA3_SPACE: i32 = 140; // capm.5
+    pub const MET3_ENCLOSE_CAPM: i32 = 140; // capm.3
+    /// From a capm edge to metal 3 of another net: 1.2 um from the plate
+    /// (capm.2b) and 1.34 um in Magic's rules (capm.11).
+    pub const CAPM_MET3_SPACE: i32 = 1340;
 
     // Drawn width of a source or drain strip: a contact with 60 nm to the gate on each side.
     pub const SOURCE_DRAIN: i32 = 290;

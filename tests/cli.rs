@@ -42,9 +42,27 @@ fn default_build_writes_every_view() {
     let out = run_folder("cli_default");
     let output = tool(&["build", "--out", out.to_str().unwrap()]).output().unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    for view in ["netlist/cdn.spice", "gds/cdn.gds", "lef/cdn.lef"] {
-        assert!(out.join(view).is_file(), "{view} missing");
+    for cell in ["cdn", "bias", "cmfb", "inverter"] {
+        for view in [
+            format!("netlist/{cell}.spice"),
+            format!("gds/{cell}.gds"),
+            format!("lef/{cell}.lef"),
+        ] {
+            assert!(out.join(&view).is_file(), "{view} missing");
+        }
     }
+}
+
+#[test]
+fn cell_without_a_layout_is_refused() {
+    let out = run_folder("cli_undrawn_cell");
+    fails_with(
+        tool(&["build", "--out", out.to_str().unwrap(), "ccii_in"])
+            .output()
+            .unwrap(),
+        "cell 'ccii_in' has no layout yet",
+    );
+    assert!(files_under(&out).is_empty());
 }
 
 #[test]
@@ -267,7 +285,7 @@ fn size_names_a_missing_gm_id_table() {
 }
 
 #[test]
-fn size_writes_both_netlists_and_the_report() {
+fn size_writes_the_netlists_and_the_report() {
     let out = run_folder("size_default");
     let report = out.join("reports");
     let output = tool(&[
@@ -282,7 +300,12 @@ fn size_writes_both_netlists_and_the_report() {
     .output()
     .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    for file in ["netlist/ccii.spice", "netlist/dpccii.spice", "reports/dpccii_sizing.md"] {
+    for file in [
+        "netlist/ccii_in.spice",
+        "netlist/ccii_out.spice",
+        "netlist/dpccii.spice",
+        "reports/dpccii_sizing.md",
+    ] {
         assert!(out.join(file).is_file(), "{file} missing");
     }
     let block = fs::read_to_string(out.join("netlist/dpccii.spice")).unwrap();
@@ -327,8 +350,8 @@ fn size_at_a_given_output_writes_those_devices() {
         .output()
         .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    let ccii = fs::read_to_string(out.join("netlist/ccii.spice")).unwrap();
-    let body: Vec<&str> = ccii.split(".subckt ccii_out").next().unwrap().lines().collect();
+    let ccii = fs::read_to_string(out.join("netlist/ccii_in.spice")).unwrap();
+    let body: Vec<&str> = ccii.lines().collect();
     let line = |name: &str| {
         body.iter()
             .find(|l| l.starts_with(name))

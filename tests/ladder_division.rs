@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use captune_sizer::cdn;
+use captune_sizer::cells::cdn;
 
 mod common;
 

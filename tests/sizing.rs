@@ -18,11 +18,7 @@ fn run_folder(name: &str) -> PathBuf {
 
 fn block_netlist(sizing: &Sizing, folder: &Path) -> PathBuf {
     let path = folder.join("dpccii.spice");
-    fs::write(
-        &path,
-        build::schematic(sizing, "designs/dpccii.toml", "dpccii").unwrap(),
-    )
-    .unwrap();
+    fs::write(&path, build::netlist(sizing, "designs/dpccii.toml", "dpccii").unwrap()).unwrap();
     path
 }
 
@@ -53,44 +49,7 @@ fn operating_point_holds_every_prediction() {
 /// own tool must then fail the operating-point check.
 #[test]
 fn doubled_gm_prediction_fails_the_check() {
-    let copy = run_folder("doubled_gm");
-    for item in [
-        "src",
-        "Cargo.toml",
-        "Cargo.lock",
-        "designs",
-        "signoff",
-        "benches",
-        "rustfmt.toml",
-    ] {
-        let status = Command::new("cp")
-            .args(["-r", item, copy.to_str().unwrap()])
-            .current_dir(ROOT)
-            .status()
-            .unwrap();
-        assert!(status.success(), "copy of {item}");
-    }
-    let patch = fs::read(Path::new(ROOT).join("tests/faults/predicted_gm_doubled.patch")).unwrap();
-    let mut child = Command::new("patch")
-        .args(["-p1", "--quiet"])
-        .current_dir(&copy)
-        .stdin(std::process::Stdio::piped())
-        .spawn()
-        .unwrap();
-    std::io::Write::write_all(child.stdin.as_mut().unwrap(), &patch).unwrap();
-    assert!(child.wait().unwrap().success(), "patch did not apply");
-
-    // a target folder of its own outlives the copy, so later runs reuse the compiled crates
-    let target = Path::new(ROOT).join("target/doubled_gm");
-    let built = Command::new(env!("CARGO"))
-        .args(["build", "--release", "--locked", "--offline"])
-        .env("CARGO_TARGET_DIR", &target)
-        .current_dir(&copy)
-        .status()
-        .unwrap();
-    assert!(built.success(), "patched copy does not build");
-
-    let tool = target.join("release/captune_sizer");
+    let (copy, tool) = common::patched_copy("doubled_gm", "tests/faults/predicted_gm_doubled.patch");
     let tables = tables_folder();
     let sized = Command::new(&tool)
         .args(["size", "--tables", tables.to_str().unwrap(), "--out", "build"])

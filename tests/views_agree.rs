@@ -2,7 +2,7 @@ use std::fs;
 use std::path::PathBuf;
 
 use captune_sizer::build;
-use captune_sizer::layout::inspect;
+use captune_sizer::layout::{self, inspect};
 use captune_sizer::netlist;
 
 mod common;
@@ -17,7 +17,7 @@ fn run_folder(name: &str) -> PathBuf {
 fn netlist_and_gds_hold_the_same_devices() {
     let (sizing, _) = common::sized();
     let out = run_folder("views_agree");
-    for cell in build::CELLS {
+    for cell in build::drawn().map(|c| c.name) {
         let views = build::views(&sizing, "designs/dpccii.toml", cell).unwrap();
         build::write(&out, std::slice::from_ref(&views), &[]).unwrap();
         let text = fs::read_to_string(out.join(format!("netlist/{cell}.spice"))).unwrap();
@@ -25,7 +25,10 @@ fn netlist_and_gds_hold_the_same_devices() {
         let laid = inspect::devices(&out.join(format!("gds/{cell}.gds")), cell).unwrap();
         let dummies = inspect::compare(&listed, &laid).unwrap();
         assert_eq!(listed.len(), views.circuit.instances.len());
-        assert_eq!(dummies, 2, "{cell}: one dummy at each end of its row");
+        let rows = layout::check::check(&out.join(format!("gds/{cell}.gds")), cell)
+            .unwrap()
+            .rows;
+        assert_eq!(dummies, 2 * rows, "{cell}: one dummy at each end of each row");
     }
 }
 

@@ -378,10 +378,10 @@ impl Passives {
         Ok(body * w * l + edge * 2.0 * (w + l))
     }
 
-    /// Side in um of the square MIM capacitor of `capacitance` in F.
+    /// Side in um of the square MIM capacitor of `capacitance` in F, on the manufacturing grid.
     pub fn side_for(&self, corner: PassiveCorner, temp: i32, capacitance: f64) -> Result<f64> {
         let [body, edge] = self.row(Kind::Mim, corner, temp, None)?;
-        let side = ((4.0 * edge * edge + body * capacitance).sqrt() - 2.0 * edge) / body;
+        let side = pdk::on_grid(((4.0 * edge * edge + body * capacitance).sqrt() - 2.0 * edge) / body);
         if !(side >= pdk::MIM_MIN_SIDE - 1e-9) {
             return Err(Error::Design(format!(
                 "{}: {capacitance:e} F needs a side of {side:.3} um, below the kit minimum of {} um",

@@ -16,7 +16,7 @@ pub struct LaidDevice {
     pub fingers: u32,
 }
 
-fn rectangles(structure: &GdsStruct, layer: Layer) -> Result<Vec<Rect>> {
+pub(super) fn rectangles(structure: &GdsStruct, layer: Layer) -> Result<Vec<Rect>> {
     let mut rects = Vec::new();
     for element in &structure.elems {
         let GdsElement::GdsBoundary(boundary) = element else {
@@ -49,7 +49,7 @@ fn rectangles(structure: &GdsStruct, layer: Layer) -> Result<Vec<Rect>> {
 }
 
 /// The one transistor that a device cell draws, if it draws any.
-fn transistor(structure: &GdsStruct) -> Result<Option<(String, f64, f64, u32)>> {
+pub(super) fn transistor(structure: &GdsStruct) -> Result<Option<(String, f64, f64, u32)>> {
     let diffusion = rectangles(structure, pdk::DIFF)?;
     let poly = rectangles(structure, pdk::POLY)?;
     let mut width = 0;
@@ -101,36 +101,94 @@ fn transistor(structure: &GdsStruct) -> Result<Option<(String, f64, f64, u32)>> 
     )))
 }
 
-/// Every named device reference of the top cell, with its transistor read
-/// from the geometry of the cell it places.
-pub fn devices(path: &Path, top: &str) -> Result<Vec<LaidDevice>> {
-    let library = GdsLibrary::load(path).map_err(|e| Error::io(path, format!("{e:?}")))?;
-    let top_struct = library
+pub(super) fn load(path: &Path) -> Result<GdsLibrary> {
+    GdsLibrary::load(path).map_err(|e| Error::io(path, format!("not a readable GDS: {e:?}")))
+}
+
+pub(super) fn find<'a>(library: &'a GdsLibrary, name: &str) -> Result<&'a GdsStruct> {
+    library
         .structs
         .iter()
-        .find(|s| s.name == top)
-        .ok_or_else(|| Error::Layout(format!("{}: no cell {top}", path.display())))?;
-    if transistor(top_struct)?.is_some() {
-        return Err(Error::Layout(format!("{top}: a gate is drawn in the top cell itself")));
-    }
-    let mut devices = Vec::new();
-    for element in &top_struct.elems {
-        let GdsElement::GdsStructRef(reference) = element else {
-            continue;
+        .find(|s| s.name == name)
+        .ok_or_else(|| Error::Layout(format!("no cell {name} in the GDS")))
+}
+
+/// A named reference of the top cell, moved but neither turned nor mirrored.
+pub(super) struct Placed<'a> {
+    pub instance: String,
+    pub cell: &'a GdsStruct,
+    pub x: i32,
+    pub y: i32,
+}
+
+/// Every reference of the top cell, each with its instance name.
+pub(super) fn placed<'a>(library: &'a GdsLibrary, top: &GdsStruct) -> Result<Vec<Placed<'a>>> {
+    let mut placed = Vec::new();
+    for element in &top.elems {
+        let reference = match element {
+            GdsElement::GdsStructRef(reference) => reference,
+            GdsElement::GdsArrayRef(array) => {
+                return Err(Error::Layout(format!(
+                    "{}: an array of {} is not read",
+                    top.name, array.name
+                )))
+            }
+            _ => continue,
         };
         let instance = reference
             .properties
             .iter()
             .find(|p| p.attr == INSTANCE_NAME_ATTRIBUTE)
             .map(|p| p.value.clone())
-            .ok_or_else(|| Error::Layout(format!("{top}: a reference to {} has no instance name", reference.name)))?;
-        let placed = library
+            .ok_or_else(|| {
+                Error::Layout(format!(
+                    "{}: a reference to {} has no instance name",
+                    top.name, reference.name
+                ))
+            })?;
+        if reference.strans.is_some() {
+            return Err(Error::Layout(format!(
+                "{}: {instance} is turned or mirrored, which is not read",
+                top.name
+            )));
+        }
+        let cell = library
             .structs
             .iter()
             .find(|s| s.name == reference.name)
-            .ok_or_else(|| Error::Layout(format!("{top}: {instance} places missing cell {}", reference.name)))?;
-        let (model, w, l, fingers) =
-            transistor(placed)?.ok_or_else(|| Error::Layout(format!("{top}: {instance} draws no transistor")))?;
+            .ok_or_else(|| {
+                Error::Layout(format!(
+                    "{}: {instance} places missing cell {}",
+                    top.name, reference.name
+                ))
+            })?;
+        placed.push(Placed {
+            instance,
+            cell,
+            x: reference.xy.x,
+            y: reference.xy.y,
+        });
+    }
+    Ok(placed)
+}
+
+/// Every named device reference of the top cell, with its transistor read
+/// from the geometry of the cell it places.
+pub fn devices(path: &Path, top: &str) -> Result<Vec<LaidDevice>> {
+    let library = load(path)?;
+    let top_struct = find(&library, top)?;
+    if transistor(top_struct)?.is_some() {
+        return Err(Error::Layout(format!("{top}: a gate is drawn in the top cell itself")));
+    }
+    let mut devices = Vec::new();
+    for placed in placed(&library, top_struct)? {
+        let instance = placed.instance;
+        let (model, w, l, fingers) = match transistor(placed.cell)? {
+            Some(found) => found,
+            None => {
+                capacitor(placed.cell)?.ok_or_else(|| Error::Layout(format!("{top}: {instance} draws no device")))?
+            }
+        };
         devices.push(LaidDevice {
             instance,
             model,
@@ -140,6 +198,24 @@ pub fn devices(path: &Path, top: &str) -> Result<Vec<LaidDevice>> {
         });
     }
     Ok(devices)
+}
+
+/// The one MIM capacitor that a device cell draws, if it draws any.
+fn capacitor(structure: &GdsStruct) -> Result<Option<(String, f64, f64, u32)>> {
+    let capm = rectangles(structure, pdk::CAPM)?;
+    match capm.as_slice() {
+        [] => Ok(None),
+        [plate] => {
+            let um = pdk::DBU_PER_UM as f64;
+            Ok(Some((
+                "sky130_fd_pr__cap_mim_m3_1".into(),
+                plate.width() as f64 / um,
+                plate.height() as f64 / um,
+                1,
+            )))
+        }
+        _ => Err(Error::Layout(format!("{}: more than one capm", structure.name))),
+    }
 }
 
 /// Holds the devices that a netlist lists against those that its GDS draws:
@@ -169,7 +245,11 @@ pub fn compare(listed: &[crate::netlist::ListedDevice], laid: &[LaidDevice]) -> 
                 "{name}: a multiplier is not drawn as copies yet"
             )));
         }
-        for (key, drawn_value) in [("w", drawn.w), ("l", drawn.l), ("nf", drawn.fingers as f64)] {
+        let mut sizes = vec![("w", drawn.w), ("l", drawn.l)];
+        if drawn.model.contains("fet") {
+            sizes.push(("nf", drawn.fingers as f64));
+        }
+        for (key, drawn_value) in sizes {
             let value = parameter(key)?;
             if !close(value, drawn_value) {
                 return Err(Error::Layout(format!(

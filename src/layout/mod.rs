@@ -8,8 +8,11 @@ use gds21::{
 use crate::error::{Error, Result};
 use crate::pdk::{self, Layer};
 
-pub mod cdn;
+pub mod check;
+pub mod floorplan;
+pub mod group;
 pub mod inspect;
+pub mod mim;
 pub mod mos;
 pub mod ring;
 pub mod row;
@@ -92,8 +95,9 @@ impl Rect {
     }
 }
 
-/// Places `count` squares of `size` with `space` between them, centred along
-/// the span from `start` to `end`. Returns the lower edge of each.
+/// Places as many squares of `size` as fit with `space` between them,
+/// centred along the span from `start` to `end` as near as the
+/// manufacturing grid allows. Returns the lower edge of each.
 pub fn spread(start: i32, end: i32, size: i32, space: i32) -> Vec<i32> {
     let room = end - start;
     if room < size {
@@ -101,7 +105,8 @@ pub fn spread(start: i32, end: i32, size: i32, space: i32) -> Vec<i32> {
     }
     let count = (room - size) / (size + space) + 1;
     let used = count * size + (count - 1) * space;
-    let first = start + (room - used) / 2;
+    let grid = pdk::MANUFACTURING_GRID;
+    let first = start + (room - used) / 2 / grid * grid;
     (0..count).map(|i| first + i * (size + space)).collect()
 }
 
@@ -303,6 +308,8 @@ mod tests {
     fn spread_centres_squares() {
         assert_eq!(spread(0, 510, 170, 170), vec![0, 340]);
         assert_eq!(spread(0, 600, 170, 170), vec![45, 385]);
+        assert_eq!(spread(0, 610, 170, 170), vec![50, 390]);
+        assert_eq!(spread(5, 611, 170, 170), vec![50, 390]);
         assert!(spread(0, 160, 170, 170).is_empty());
     }
 

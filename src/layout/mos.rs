@@ -19,14 +19,14 @@ pub struct MosTerminals {
     pub diffusion: Rect,
 }
 
-/// Width of the metal 1 over a strip, wide enough to take a via.
-pub const STRIP_METAL: i32 = rule::VIA + 2 * rule::MET1_ENCLOSE_VIA_END;
+/// Width of the metal 1 over a strip. It takes a via with the side
+/// enclosure across and the end enclosure along it, and leaves metal 1
+/// space between the strips of a 0.15 um gate.
+pub const STRIP_METAL: i32 = rule::VIA + 2 * rule::MET1_ENCLOSE_VIA;
 
-const MANUFACTURING_GRID: i32 = 5;
-
-fn to_grid(value_um: f64, what: &str) -> Result<i32> {
+pub fn to_grid(value_um: f64, what: &str) -> Result<i32> {
     let nm = (value_um * pdk::DBU_PER_UM as f64).round() as i32;
-    if (value_um * pdk::DBU_PER_UM as f64 - nm as f64).abs() > 1e-6 || nm % MANUFACTURING_GRID != 0 {
+    if (value_um * pdk::DBU_PER_UM as f64 - nm as f64).abs() > 1e-6 || nm % pdk::MANUFACTURING_GRID != 0 {
         return Err(Error::Layout(format!("{what} of {value_um} um is off the 5 nm grid")));
     }
     Ok(nm)

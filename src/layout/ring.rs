@@ -1,5 +1,5 @@
 use super::{spread, Cell, Rect};
-use crate::pdk::{self, rule};
+use crate::pdk::{self, rule, Layer};
 
 /// Width of the tap band: a contact with the tap's enclosure on both sides.
 pub const TAP_BAND: i32 = rule::CONTACT + 2 * rule::TAP_ENCLOSE_LICON;
@@ -15,6 +15,17 @@ pub struct Ring {
 
 /// A p-tap guard ring whose tap band encloses `inner`, contacted up to metal 1.
 pub fn draw_ptap(cell: &mut Cell, inner: Rect) -> Ring {
+    draw(cell, inner, pdk::PSDM)
+}
+
+/// An n-tap guard ring in an n-well that reaches `NWELL_ENCLOSE_NTAP` past it.
+pub fn draw_ntap(cell: &mut Cell, inner: Rect) -> Ring {
+    let ring = draw(cell, inner, pdk::NSDM);
+    cell.add(pdk::NWELL, ring.outer.grow(rule::NWELL_ENCLOSE_NTAP));
+    ring
+}
+
+fn draw(cell: &mut Cell, inner: Rect, implant: Layer) -> Ring {
     let band = TAP_BAND;
     let outer = inner.grow(band);
     let sides = [
@@ -26,7 +37,7 @@ pub fn draw_ptap(cell: &mut Cell, inner: Rect) -> Ring {
     let mut metal = [Rect::new(0, 0, 0, 0); 4];
     for (index, side) in sides.iter().enumerate() {
         cell.add(pdk::TAP, *side);
-        cell.add(pdk::PSDM, side.grow(rule::IMPLANT_ENCLOSE_DIFF));
+        cell.add(implant, side.grow(rule::IMPLANT_ENCLOSE_DIFF));
         let vertical = index < 2;
         let (centre, start, end) = if vertical {
             (

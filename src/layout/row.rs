@@ -49,60 +49,78 @@ pub struct Row {
     pub content: Rect,
 }
 
-fn unit_cell_name(prefix: &str, mos: &Mos) -> String {
+pub fn device_cell_name(prefix: &str, mos: &Mos, polarity: Polarity) -> String {
     let size = |v: f64| crate::device::number(v).replace('.', "p");
-    format!("{prefix}_nfet_w{}_l{}_nf{}", size(mos.w), size(mos.l), mos.fingers)
+    let kind = match polarity {
+        Polarity::N => "nfet",
+        Polarity::P => "pfet",
+    };
+    format!("{prefix}_{kind}_w{}_l{}_nf{}", size(mos.w), size(mos.l), mos.fingers)
 }
 
-/// Places the devices left to right at one pitch with a dummy of the first
-/// device's size at each end, tied wholly to `dummy_net`, and routes every
-/// strip down to a track of its net and every gate up to a track of its net.
-pub fn draw(prefix: &str, name: &str, devices: &[RowDevice], dummy_net: &str) -> Result<Row> {
-    let first = devices
-        .first()
-        .ok_or_else(|| Error::Layout(format!("{name}: a row needs a device")))?;
+/// One finger of a device's width and length, for the dummy beside it.
+fn dummy_of(instance: &str, mos: &Mos, net: &str) -> RowDevice {
+    RowDevice {
+        instance: instance.into(),
+        mos: Mos {
+            w: mos.finger_w(),
+            fingers: 1,
+            multiplier: 1,
+            ..*mos
+        },
+        drain: net.into(),
+        gate: net.into(),
+        source: net.into(),
+    }
+}
+
+/// Places the devices left to right, each `DIFFUSION_GAP` from the last,
+/// with a dummy at each end of one finger of its neighbour's size, tied
+/// wholly to `dummy_net` and named `dummy_{name}_left` and `_right`. Every
+/// strip is routed down to a track of its net and every gate up to one.
+pub fn draw(prefix: &str, name: &str, polarity: Polarity, devices: &[RowDevice], dummy_net: &str) -> Result<Row> {
+    let (Some(first), Some(last)) = (devices.first(), devices.last()) else {
+        return Err(Error::Layout(format!("{name}: a row needs a device")));
+    };
     let mut drawn: BTreeMap<String, (Cell, MosTerminals)> = BTreeMap::new();
-    let mut order = vec![RowDevice {
-        instance: "dummy_left".into(),
-        mos: first.mos,
-        drain: dummy_net.into(),
-        gate: dummy_net.into(),
-        source: dummy_net.into(),
-    }];
+    let mut order = vec![dummy_of(&format!("dummy_{name}_left"), &first.mos, dummy_net)];
     order.extend(devices.iter().cloned());
-    order.push(RowDevice {
-        instance: "dummy_right".into(),
-        ..order[0].clone()
-    });
+    order.push(dummy_of(&format!("dummy_{name}_right"), &last.mos, dummy_net));
 
     for device in &order {
-        let cell_name = unit_cell_name(prefix, &device.mos);
+        let cell_name = device_cell_name(prefix, &device.mos, polarity);
         if !drawn.contains_key(&cell_name) {
-            drawn.insert(cell_name.clone(), mos::draw(&cell_name, &device.mos, Polarity::N)?);
+            drawn.insert(cell_name.clone(), mos::draw(&cell_name, &device.mos, polarity)?);
         }
     }
-    let pitch = drawn.values().map(|(_, t)| t.diffusion.width()).max().unwrap() + DIFFUSION_GAP;
 
     // PLACEMENT
     let mut cell = Cell::new(name);
     let mut placed = Vec::new();
-    for (index, device) in order.iter().enumerate() {
-        let cell_name = unit_cell_name(prefix, &device.mos);
-        let x = index as i32 * pitch;
+    let mut x = 0;
+    for device in &order {
+        let cell_name = device_cell_name(prefix, &device.mos, polarity);
+        let terminals = drawn[&cell_name].1.clone();
         cell.placements.push(Placement {
             cell: cell_name.clone(),
             instance: device.instance.clone(),
             x,
             y: 0,
         });
-        placed.push((device, x, drawn[&cell_name].1.clone()));
+        let width = terminals.diffusion.width();
+        placed.push((device, x, terminals));
+        x += width + DIFFUSION_GAP;
     }
     let diffusion = placed
         .iter()
         .map(|(_, x, t)| t.diffusion.moved(*x, 0))
         .reduce(|a, b| a.union(&b))
         .unwrap();
-    cell.add(pdk::NSDM, diffusion.grow(rule::IMPLANT_ENCLOSE_DIFF));
+    let implant = match polarity {
+        Polarity::N => pdk::NSDM,
+        Polarity::P => pdk::PSDM,
+    };
+    cell.add(implant, diffusion.grow(rule::IMPLANT_ENCLOSE_DIFF));
 
     // TRACKS
     let mut lower_nets: Vec<String> = vec![dummy_net.into()];

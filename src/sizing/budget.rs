@@ -1,6 +1,6 @@
 use super::model::{self, Compensation, Load, Stage};
 use super::{Ccii, Draft, Sized, Sizing};
-use crate::cdn;
+use crate::cells::cdn;
 use crate::device::Device;
 use crate::error::{Error, Result};
 use crate::gmid::{Bias, Given, Tables};

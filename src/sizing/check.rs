@@ -3,7 +3,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::{Held, Prediction, Sizing, NOMINAL_VDD};
-use crate::cdn;
+use crate::cells::cdn;
 use crate::circuit::Part;
 use crate::dpccii;
 use crate::error::{Error, Result};

@@ -1,12 +1,16 @@
-use crate::cdn;
+use crate::cells::bias::{self, BiasDevices};
+use crate::cells::cdn;
+use crate::cells::cmfb::{self, CmfbDevices};
+use crate::cells::inverter;
 use crate::circuit::Circuit;
 use crate::design::{CciiChoice, Design, OutputPoint, Role};
 use crate::device::{CapMimM3, Device, Nfet01v8, Pfet01v8, ResHighPo, ResXhighPo};
-use crate::dpccii::{self, BiasDevices, CciiDevices, CmfbDevices};
+use crate::dpccii::{self, CciiDevices};
 use crate::error::{Error, Result};
 use crate::gmid::passives::{PassiveCorner, Passives, Resistor};
 use crate::gmid::{self, Bias, Given, Point, Tables, DRAIN_VOLTAGES};
 use crate::limits::{Corner, Limits};
+use crate::pdk;
 
 pub mod budget;
 pub mod check;
@@ -176,9 +180,10 @@ struct Sizer<'a> {
     design: &'a Design,
 }
 
+/// Each finger is drawn on the manufacturing grid, so W is a whole number of grid fingers.
 fn kit_mos(device: gmid::Device, width: f64, l: f64) -> Result<Device> {
     let fingers = (width / FINGER).ceil().max(1.0) as u32;
-    let width = (width * 1000.0).round() / 1000.0;
+    let width = pdk::on_grid(width / fingers as f64) * fingers as f64;
     Ok(match device {
         gmid::Device::Nfet => Device::Nfet01v8(Nfet01v8::new(width, l, fingers, 1)?),
         gmid::Device::Pfet => Device::Pfet01v8(Pfet01v8::new(width, l, fingers, 1)?),
@@ -740,9 +745,9 @@ fn at_output(
         cdn::circuit(common.ladder.unit),
         dpccii::ccii("ccii_in", &ccii_in.devices),
         dpccii::ccii("ccii_out", &ccii_out.devices),
-        dpccii::bias(&bias_devices),
-        dpccii::cmfb(&cmfb_devices),
-        dpccii::inverter(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),
+        bias::circuit(&bias_devices),
+        cmfb::circuit(&cmfb_devices),
+        inverter::circuit(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),
         dpccii::block(Device::ResHighPo(common.rx), Device::ResHighPo(common.rs)),
     ];
     for circuit in &circuits {

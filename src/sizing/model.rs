@@ -1,7 +1,7 @@
 use std::ops::{Add, Div, Mul, Neg, Sub};
 
 use super::{Ccii, Draft, Sized, X_LOAD};
-use crate::cdn;
+use crate::cells::cdn;
 use crate::circuit::{Circuit, Part};
 use crate::error::{Error, Result};
 use crate::gmid::{self, Bias, Given, Point, Tables};

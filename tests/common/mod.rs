@@ -53,3 +53,62 @@ pub fn run_bench(
     let output = ngspice::run(&folder, bench, &text)?;
     ngspice::all_values(&output)
 }
+
+/// A copy of the tree under the tests' scratch folder with a planted patch
+/// applied, and its own tool built from it.
+pub fn patched_copy(name: &str, patch: &str) -> (PathBuf, PathBuf) {
+    use std::process::{Command, Stdio};
+    let copy = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&copy);
+    std::fs::create_dir_all(&copy).unwrap();
+    for item in [
+        "src",
+        "Cargo.toml",
+        "Cargo.lock",
+        "designs",
+        "signoff",
+        "benches",
+        "rustfmt.toml",
+    ] {
+        let status = Command::new("cp")
+            .args(["-r", item, copy.to_str().unwrap()])
+            .current_dir(ROOT)
+            .status()
+            .unwrap();
+        assert!(status.success(), "copy of {item}");
+    }
+    let text = std::fs::read(Path::new(ROOT).join(patch)).unwrap();
+    let mut child = Command::new("patch")
+        .args(["-p1", "--quiet"])
+        .current_dir(&copy)
+        .stdin(Stdio::piped())
+        .spawn()
+        .unwrap();
+    std::io::Write::write_all(child.stdin.as_mut().unwrap(), &text).unwrap();
+    assert!(child.wait().unwrap().success(), "{patch} did not apply");
+
+    // One target folder outlives the copies, so every patched build reuses the
+    // compiled crates. Builds in it take turns under a lock, and each takes its
+    // tool out before the next build can replace it.
+    let target = Path::new(ROOT).join("target/planted");
+    std::fs::create_dir_all(&target).unwrap();
+    let lock = std::fs::File::create(target.join("turn.lock")).unwrap();
+    lock.lock().unwrap();
+    // Cargo takes the copy's sources as older than the last build in the
+    // folder unless they are newer, whatever folder they lie in.
+    for source in ["src/lib.rs", "src/main.rs"] {
+        let file = std::fs::File::options().append(true).open(copy.join(source)).unwrap();
+        file.set_modified(std::time::SystemTime::now()).unwrap();
+    }
+    let built = Command::new(env!("CARGO"))
+        .args(["build", "--release", "--locked", "--offline"])
+        .env("CARGO_TARGET_DIR", &target)
+        .current_dir(&copy)
+        .status()
+        .unwrap();
+    assert!(built.success(), "the copy with {patch} does not build");
+    let tool = copy.join("captune_sizer");
+    std::fs::copy(target.join("release/captune_sizer"), &tool).unwrap();
+    lock.unlock().unwrap();
+    (copy, tool)
+}

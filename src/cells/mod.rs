@@ -1,0 +1,4 @@
+pub mod bias;
+pub mod cdn;
+pub mod cmfb;
+pub mod inverter;
