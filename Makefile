@@ -5,7 +5,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 CONFIGURATION := signoff/dpccii.toml signoff/dpccii.limits.toml
 
-.PHONY: all views window predictions test unit-test layout-check misses signoff fixtures table-report sizing-report characterisation table-speed clean
+.PHONY: all views window predictions test unit-test layout-check pictures misses signoff fixtures table-report sizing-report characterisation table-speed clean
 
 all: build/gmid/.done window build/.sized build/.views
 
@@ -44,6 +44,14 @@ unit-test: build/gmid/.done build/.sized
 # The guard ring and dummy check on the GDS of every drawn cell
 layout-check: build/.views
 	$(TOOL) layout-check --gds build/gds
+
+# A picture of each drawn cell, for looking at
+pictures: build/.views
+	mkdir -p build/pictures
+	for gds in build/gds/*.gds; do \
+		cell=$$(basename $$gds .gds); \
+		$${PYTHON_EXE:-python3} scripts/picture.py $$gds $$cell build/pictures/$$cell.png || exit 1; \
+	done
 
 # Listed misses are ignored tests: they print their figures and fail no build.
 misses: build/gmid/.done

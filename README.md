@@ -4,7 +4,7 @@ captune_sizer is our generator for a tunable channel filter on sky130A. Its cent
 
 ## The DPCCII block
 
-The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes its netlist, `netlist/dpccii.spice`, that of both CCIIs, `netlist/ccii.spice`, and those of `ccii_out` and the bias alone for the loop bench. The block has no layout yet.
+The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. The ladder, the bias block, the common-mode loop and the inverter are drawn. The block and its CCIIs have no layout yet.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -26,7 +26,7 @@ Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating poi
 
 ### Benches
 
-Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and the bias alone) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
+Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on the schematic of `ccii_out` with the extracted `bias`) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
 
 | Bench | Prints | Row |
 |---|---|---|
@@ -46,13 +46,13 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | x_impedance | x_impedance of `ccii_out` alone at 1 MHz, the ladders' current taken out | none, the sizing note |
 | z_offset_terms | vos_y and its five terms from the drain currents at X and Z | none, the sizing note |
 
-The block has no layout yet, so `signoff` holds the schematic to each row. Its run of 2026-12-23 on the design of commit d36cd08 (Z offset attempt 4) gave these worst figures over the eight corners of our configuration.
+The block has no layout yet, so `signoff` holds its schematic to each row, and the loop row runs on the schematic of `ccii_out` with the extracted `bias`. Its run of 2026-12-23 on the design of commit 29348c6 (Z offset attempt 4, with every finger and MIM side on the 5 nm grid) gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
 | alpha_error | 0.0190 | ss_hot_passives_low, code 111 | 0.03 |
 | alpha_mismatch | -0.0055 to 0.0212 | tt, code 111 | +-0.03 |
-| leakage | 2.9e-9 | ss_hot | 1e-3 |
+| leakage | 2.3e-9 | ss_hot_passives_low | 1e-3 |
 | follower_bw | 46.8 MHz | ff_hot_low | 40 MHz |
 | hd3 | -46.7 dBc | ss_cold, code 111 | -45 dBc |
 | hd3_off | -112 dBc | ss_hot | -45 dBc |
@@ -61,10 +61,10 @@ The block has no layout yet, so `signoff` holds the schematic to each row. Its r
 | x_offset | -9.6 to 9.8 mV | tt | +-15 mV |
 | z_offset | -46.5 to 39.2 mV, missed, out of reach | tt, code 001 | +-15 mV |
 | settling | 3.9e-5 | fs_hot, code 001 | 0.01 |
-| loop | 51.2 degrees | fs_hot, code 000 | 45 degrees |
+| loop | 51.9 degrees | ss_hot_passives_low, code 000 | 45 degrees |
 | cmfb_settle | 0.60 mV | fs_hot | 1 mV |
 | x_resistance, stretch | 1.9 Ohm | ff_hot_low | 100 Ohm |
-| alpha_drift, stretch | 0.0159, missed | ss_cold | 0.01 |
+| alpha_drift, stretch | 0.0160, missed | ss_cold | 0.01 |
 | hd3_lowf, stretch | -52.5 dBc | ss_hot_passives_low | -45 dBc |
 
 The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget, and each term of the budget lies within 0.89 to 1.21 times the bench. The two terms of `ccii_in` alone make 15.0 mV, the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:*` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. The alpha error at ss_hot_passives_low (0.0190) and alpha_mismatch (0.0212) stay above 0.015, the half of their bound that the plan keeps for layout, as follower_bw attempt 2 there explains.
@@ -121,7 +121,38 @@ Every device is one unit nfet_01v8 of W = 4.98 um in one finger and L = 2 um, wi
 
 The layout places the 13 units in one row at one pitch, all in the same orientation, with a dummy unit at each end whose gate, source and drain sit on `vss`. Sources and drains run down on metal 1 to 0.8 um metal 2 tracks below the row, each joined by two vias. Gates run up to tracks above the row. A p-tap guard ring encloses the row and both channels. Every port is a metal 2 track that reaches both side edges, labelled and drawn as a pin in the top cell.
 
-In the `make` run of 2026-12-22 the cell measures 1118.5 um2 and holds 13 devices. On the extracted netlist with wire resistance, the `signoff run` of 2026-12-22 measured a largest division error of 0.0005 (at ff_cold) over the seven corners, a largest code-000 leakage of 1.7e-5 (at fs_hot), and a mismatch spread at codes 100 and 111 between -0.0014 and 0.0006 (mean plus and minus 3 sigma of 40 samples). The test `tests/ladder_division.rs` prints the schematic's division at tt for every code.
+The cell measures 1118.5 um2 and holds 13 devices. On the extracted netlist with wire resistance, the `signoff run` of 2026-12-23 on commit 29348c6 measured a largest division error of 0.0006 (at ff_cold) over the eight corners, a largest code-000 leakage of 1.7e-5 (at fs_hot), and a mismatch spread at codes 100 and 111 between -0.0014 and 0.0005 (mean plus and minus 3 sigma of 40 samples). The test `tests/ladder_division.rs` prints the schematic's division at tt for every code.
+
+## The small cells
+
+`bias`, `cmfb` and `inverter` are drawn by one floorplan generator from the same circuit tree as their netlists. The module of each cell in `src/cells/` gives its circuit, the kind of each port and its floorplan, which names the groups of transistors and the rows of each group by instance name. The build holds one table of these modules, `build::CELLS`, which also lists the cells that have a netlist alone.
+
+- A group holds transistors of one polarity on one body net, in rows, inside one guard ring. An NMOS group sits in a p-tap ring on `vss`. A PMOS group sits in an n-well of its own with an n-tap ring, which is tied to the group's body net, the well's own potential: `vdd`, or the common source of a pair.
+- A row places its devices side by side 0.6 um apart, of any length and finger count. A dummy stands at each end, one finger of its neighbour's width and length, with gate, source and drain on the body net.
+- Sources and drains run down to metal 2 tracks below the row and gates up to tracks above it, as in the ladder. Each body track is tied to the ring on both sides.
+- The groups are stacked from the bottom, 1.5 um apart. To their right, a bank of metal 3 columns (0.4 um wide at 0.8 um pitch) holds one column for each port and for each net that two tracks share. Each track runs on to its net's column and a via2. A port's column spans the cell's height and is its labelled pin.
+- MIM capacitors (cap_mim_m3_1) stand in a column 2 um to the right of the bank. A field of via3 covers each capm, and a via3 column sits on a landing of the bottom plate. Both plates reach their columns on metal 4.
+
+The sizer puts every finger and every MIM side on the 5 nm manufacturing grid, so a W is a whole number of fingers on the grid.
+
+| Cell | Groups, from the bottom | Devices | Area (um2) |
+|---|---|---|---|
+| `cdn` | the ladder's row in a p-tap ring (see The ladder cell) | 13 | 1118.5 |
+| `bias` | NMOS: feed_vbp, reference, feed_vbpc, diode_vbnc. PMOS: diode_vbp, feed_vbnc, diode_vbpc | 7 | 765.6 |
+| `cmfb` | NMOS: the correction sinks with the diode and its mirror between them. Each PMOS pair in the n-well of its own tail. PMOS on `vdd`: each tail in a row with its standing source. Two MIM capacitors of 31.47 um | 14 | 12144 |
+| `inverter` | one NMOS and one PMOS, each with its dummies | 2 | 182.6 |
+
+The areas are those of the `signoff run` of 2026-12-23 on commit 29348c6. `cmfb` is large because each standing source is 29 fingers of 5 um at L = 4 um, a row of 125 um, and the narrower groups and the MIM column leave space beside it.
+
+In that run all four cells pass the kit's DRC in KLayout and in Magic with no error, and match their netlists in LVS with their pins and device sizes. `bias` and `cmfb` are extracted with wire resistance. The loop row ran on the schematic of `ccii_out` with the extracted `bias`, and its least phase margin was 51.9 degrees at ss_hot_passives_low, code 000, against 45 degrees. With the schematic of `bias` in its place (`signoff sim signoff/dpccii.toml loop --schematic`, the same day), the least margin was 51.3 degrees at fs_hot, code 000. The extraction moved each corner's least margin by -0.7 to +1.3 degrees.
+
+### Layout check
+
+`captune_sizer layout-check` reads the GDS of every drawn cell. It fails when a transistor lies in no closed guard ring of its kind, a p-tap ring for NMOS and an n-tap ring for PMOS, when a PMOS lies outside an n-well, when a row lacks a dummy at either end, and when an end dummy is not as long as its neighbour. A ring is closed when no path from outside the cell reaches the transistor without crossing tap. A row is the transistors on one line, split where two stand more than 2 um apart, and a dummy is a device whose instance name starts with `dummy`. Each fault is a line that names the cell and the device or row. A GDS that can't be read, a turned or mirrored reference and a cell with no transistor fail too. `make test` runs it on every drawn cell.
+
+Unit tests in `src/layout/check.rs` hold a ring with a gap of one tap pitch (0.34 um), a ring of the other kind, a missing dummy at either end, a dummy of another length, a device just inside and just past the 2 um row break, and a missing or garbled GDS. `tests/layout_check.rs` applies two planted patches to a copy of the tree and builds it. `tests/faults/guard_ring_removed.patch` takes the tap band out of the PMOS ring of `bias`, and `tests/faults/pair_dummy_removed.patch` leaves the right dummy out of the first pair row of `cmfb`. The check fails on each copy with a line that names the cell. The same two patches are `[[fault]]` entries of `signoff/dpccii.toml`, which `signoff run` plants and `make layout-check` must catch. Both were caught in the run of 2026-12-23.
+
+`make pictures` writes a picture of each drawn cell to `build/pictures/` with KLayout.
 
 ## The gm/ID tables
 
@@ -153,23 +184,24 @@ The project needs Rust with cargo, ngspice 45, Magic, Netgen, KLayout and sky130
 Two commands cover normal work.
 
 ```
-make          # gm/ID and passive tables, the vcm window, the sized netlists, and the GDS and LEF of cdn, under build/
-make test     # unit, ngspice and calibration tests, then signoff run signoff/dpccii.toml
+make          # gm/ID and passive tables, the vcm window, the sized netlists, and the GDS and LEF of each drawn cell, under build/
+make test     # unit, ngspice and calibration tests, the layout check, then signoff run signoff/dpccii.toml
 ```
 
-`make test` fails when either part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build. `make predictions` runs the operating-point check on its own.
+`make test` fails when any part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build. `make predictions` runs the operating-point check on its own.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout`, `lef`, `gmid`, `window`, `sizing`, the ladder in `cdn` and the block's circuits in `dpccii` |
+| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout` (device generators, floorplan and the layout check), `lef`, `gmid`, `window`, `sizing`, a module for each drawn cell in `cells`, the CCIIs and the block in `dpccii`, and the table of cells in `build` |
 | `reports/` | notes written by the tool, with their images: the gm/ID tables, the sizing and the characterisation |
 | `examples/` | the table build benchmark |
 | `designs/` | our own design choices, and the record of bench runs and design attempts |
 | `netlist/`, `lef/` | views written by the tool and committed |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the characterisation grid, the locked limits and the pending list |
+| `scripts/` | the KLayout script of `make pictures` |
 | `studies/` | short ngspice decks of the design study, run with `studies/run DECK` |
 | `tests/` | tests, with their inputs in `tests/cases/`, a small tt table made by the tool in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table |

@@ -10,63 +10,63 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 
 | Instance | Device | W (um) | L (um) | Fingers | Multiplier | ID (uA) | gm (uS) | gm/ID (1/V) | Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tail_p | pfet_01v8 | 121.417 | 0.5 | 25 | 1 | 40.0 | 640 | 16.0 | 86 |
+| tail_p | pfet_01v8 | 121.375 | 0.5 | 25 | 1 | 40.0 | 640 | 16.0 | 86 |
 | pair_y_p | pfet_01v8 | 200 | 0.5 | 40 | 1 | 20.0 | 344 | 17.2 | 61 |
 | pair_x_p | pfet_01v8 | 200 | 0.5 | 40 | 1 | 20.0 | 344 | 17.2 | 61 |
-| fold_y_p | nfet_01v8 | 10.729 | 1 | 3 | 1 | 30.0 | 360 | 12.0 | 139 |
-| fold_x_p | nfet_01v8 | 10.729 | 1 | 3 | 1 | 30.0 | 360 | 12.0 | 139 |
-| cascode_y_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
-| cascode_x_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
-| load_y_p | pfet_01v8 | 4.814 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
-| load_x_p | pfet_01v8 | 4.814 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
-| load_cascode_y_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| load_cascode_x_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| sink_x_p | nfet_01v8 | 11.352 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
-| sink_z_p | nfet_01v8 | 11.352 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
-| source_x_p | pfet_01v8 | 21.397 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
-| source_z_p | pfet_01v8 | 21.397 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
-| source_cascode_x_p | pfet_01v8 | 48.044 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
-| source_cascode_z_p | pfet_01v8 | 48.044 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
-| replica | pfet_01v8 | 5.349 | 1 | 2 | 1 | 9.75 | 78.0 | 8.0 | 218 |
-| replica_cascode | pfet_01v8 | 12.011 | 0.5 | 3 | 1 | 9.75 | 137 | 14.0 | 118 |
-| replica_feed | nfet_01v8 | 3.438 | 1 | 1 | 1 | 9.75 | 117 | 12.0 | 139 |
+| fold_y_p | nfet_01v8 | 10.725 | 1 | 3 | 1 | 30.0 | 360 | 12.0 | 139 |
+| fold_x_p | nfet_01v8 | 10.725 | 1 | 3 | 1 | 30.0 | 360 | 12.0 | 139 |
+| cascode_y_p | nfet_01v8 | 3.46 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
+| cascode_x_p | nfet_01v8 | 3.46 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
+| load_y_p | pfet_01v8 | 4.815 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
+| load_x_p | pfet_01v8 | 4.815 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
+| load_cascode_y_p | pfet_01v8 | 13.005 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
+| load_cascode_x_p | pfet_01v8 | 13.005 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
+| sink_x_p | nfet_01v8 | 11.355 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
+| sink_z_p | nfet_01v8 | 11.355 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
+| source_x_p | pfet_01v8 | 21.4 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
+| source_z_p | pfet_01v8 | 21.4 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
+| source_cascode_x_p | pfet_01v8 | 48.05 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
+| source_cascode_z_p | pfet_01v8 | 48.05 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
+| replica | pfet_01v8 | 5.35 | 1 | 2 | 1 | 9.75 | 78.0 | 8.0 | 218 |
+| replica_cascode | pfet_01v8 | 12.015 | 0.5 | 3 | 1 | 9.75 | 137 | 14.0 | 118 |
+| replica_feed | nfet_01v8 | 3.44 | 1 | 1 | 1 | 9.75 | 117 | 12.0 | 139 |
 
 ### ccii_out
 
 | Instance | Device | W (um) | L (um) | Fingers | Multiplier | ID (uA) | gm (uS) | gm/ID (1/V) | Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tail_p | pfet_01v8 | 60.708 | 0.5 | 13 | 1 | 20.0 | 320 | 16.0 | 86 |
+| tail_p | pfet_01v8 | 60.71 | 0.5 | 13 | 1 | 20.0 | 320 | 16.0 | 86 |
 | pair_y_p | pfet_01v8 | 200 | 0.5 | 40 | 1 | 10.0 | 173 | 17.3 | 53 |
 | pair_x_p | pfet_01v8 | 200 | 0.5 | 40 | 1 | 10.0 | 173 | 17.3 | 53 |
-| fold_y_p | nfet_01v8 | 32.912 | 8 | 7 | 1 | 20.0 | 192 | 9.6 | 183 |
-| fold_x_p | nfet_01v8 | 32.912 | 8 | 7 | 1 | 20.0 | 192 | 9.6 | 183 |
-| cascode_y_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
-| cascode_x_p | nfet_01v8 | 3.461 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
-| load_y_p | pfet_01v8 | 10.961 | 2 | 3 | 1 | 10.0 | 80.0 | 8.0 | 210 |
-| load_x_p | pfet_01v8 | 10.961 | 2 | 3 | 1 | 10.0 | 80.0 | 8.0 | 210 |
-| load_cascode_y_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| load_cascode_x_p | pfet_01v8 | 13.009 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| sink_x_p | nfet_01v8 | 42.987 | 4 | 9 | 1 | 22.0 | 308 | 14.0 | 125 |
-| sink_z_p | nfet_01v8 | 42.987 | 4 | 9 | 1 | 22.0 | 308 | 14.0 | 125 |
-| source_x_p | pfet_01v8 | 80.169 | 4 | 17 | 1 | 22.0 | 220 | 10.0 | 165 |
-| source_z_p | pfet_01v8 | 80.169 | 4 | 17 | 1 | 22.0 | 220 | 10.0 | 165 |
-| source_cascode_x_p | pfet_01v8 | 27.102 | 0.5 | 6 | 1 | 22.0 | 308 | 14.0 | 118 |
-| source_cascode_z_p | pfet_01v8 | 27.102 | 0.5 | 6 | 1 | 22.0 | 308 | 14.0 | 118 |
-| replica | pfet_01v8 | 20.042 | 4 | 5 | 1 | 5.50 | 55.0 | 10.0 | 165 |
-| replica_cascode | pfet_01v8 | 6.776 | 0.5 | 2 | 1 | 5.50 | 77.0 | 14.0 | 118 |
-| replica_feed | nfet_01v8 | 1.939 | 1 | 1 | 1 | 5.50 | 66.0 | 12.0 | 139 |
+| fold_y_p | nfet_01v8 | 32.9 | 8 | 7 | 1 | 20.0 | 192 | 9.6 | 183 |
+| fold_x_p | nfet_01v8 | 32.9 | 8 | 7 | 1 | 20.0 | 192 | 9.6 | 183 |
+| cascode_y_p | nfet_01v8 | 3.46 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
+| cascode_x_p | nfet_01v8 | 3.46 | 0.5 | 1 | 1 | 10.0 | 150 | 15.0 | 106 |
+| load_y_p | pfet_01v8 | 10.965 | 2 | 3 | 1 | 10.0 | 80.0 | 8.0 | 210 |
+| load_x_p | pfet_01v8 | 10.965 | 2 | 3 | 1 | 10.0 | 80.0 | 8.0 | 210 |
+| load_cascode_y_p | pfet_01v8 | 13.005 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
+| load_cascode_x_p | pfet_01v8 | 13.005 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
+| sink_x_p | nfet_01v8 | 42.975 | 4 | 9 | 1 | 22.0 | 308 | 14.0 | 125 |
+| sink_z_p | nfet_01v8 | 42.975 | 4 | 9 | 1 | 22.0 | 308 | 14.0 | 125 |
+| source_x_p | pfet_01v8 | 80.155 | 4 | 17 | 1 | 22.0 | 220 | 10.0 | 165 |
+| source_z_p | pfet_01v8 | 80.155 | 4 | 17 | 1 | 22.0 | 220 | 10.0 | 165 |
+| source_cascode_x_p | pfet_01v8 | 27.09 | 0.5 | 6 | 1 | 22.0 | 308 | 14.0 | 118 |
+| source_cascode_z_p | pfet_01v8 | 27.09 | 0.5 | 6 | 1 | 22.0 | 308 | 14.0 | 118 |
+| replica | pfet_01v8 | 20.05 | 4 | 5 | 1 | 5.50 | 55.0 | 10.0 | 165 |
+| replica_cascode | pfet_01v8 | 6.77 | 0.5 | 2 | 1 | 5.50 | 77.0 | 14.0 | 118 |
+| replica_feed | nfet_01v8 | 1.94 | 1 | 1 | 1 | 5.50 | 66.0 | 12.0 | 139 |
 
 ### bias
 
 | Instance | Device | W (um) | L (um) | Fingers | Multiplier | ID (uA) | gm (uS) | gm/ID (1/V) | Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| reference | nfet_01v8 | 3.476 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
-| feed_vbp | nfet_01v8 | 3.476 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
-| diode_vbp | pfet_01v8 | 30.354 | 0.5 | 7 | 1 | 10.0 | 161 | 16.1 | 84 |
-| feed_vbnc | pfet_01v8 | 30.354 | 0.5 | 7 | 1 | 10.0 | 161 | 16.1 | 84 |
-| diode_vbnc | nfet_01v8 | 1.037 | 2 | 1 | 1 | 10.0 | 46.7 | 4.7 | 335 |
-| feed_vbpc | nfet_01v8 | 3.476 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
-| diode_vbpc | pfet_01v8 | 1.932 | 1 | 1 | 1 | 10.0 | 49.6 | 5.0 | 344 |
+| reference | nfet_01v8 | 3.475 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
+| feed_vbp | nfet_01v8 | 3.475 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
+| diode_vbp | pfet_01v8 | 30.345 | 0.5 | 7 | 1 | 10.0 | 161 | 16.1 | 84 |
+| feed_vbnc | pfet_01v8 | 30.345 | 0.5 | 7 | 1 | 10.0 | 161 | 16.1 | 84 |
+| diode_vbnc | nfet_01v8 | 1.035 | 2 | 1 | 1 | 10.0 | 46.7 | 4.7 | 335 |
+| feed_vbpc | nfet_01v8 | 3.475 | 1 | 1 | 1 | 10.0 | 120 | 12.0 | 138 |
+| diode_vbpc | pfet_01v8 | 1.93 | 1 | 1 | 1 | 10.0 | 49.6 | 5.0 | 344 |
 
 ### cmfb
 
@@ -75,10 +75,10 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 | tail_p | pfet_01v8 | 3.035 | 0.5 | 1 | 1 | 1.00 | 16.0 | 16.0 | 86 |
 | sense_p | pfet_01v8 | 5 | 0.5 | 1 | 1 | 0.500 | 8.61 | 17.2 | 61 |
 | reference_p | pfet_01v8 | 5 | 0.5 | 1 | 1 | 0.500 | 8.61 | 17.2 | 61 |
-| diode | nfet_01v8 | 2.661 | 8 | 1 | 1 | 1.00 | 12.0 | 12.0 | 147 |
-| mirror | nfet_01v8 | 2.661 | 8 | 1 | 1 | 1.00 | 12.0 | 12.0 | 147 |
-| correction_p | nfet_01v8 | 5.322 | 8 | 2 | 1 | 2.00 | 23.9 | 12.0 | 148 |
-| standing_p | pfet_01v8 | 144.964 | 4 | 29 | 1 | 2.00 | 34.5 | 17.3 | 58 |
+| diode | nfet_01v8 | 2.66 | 8 | 1 | 1 | 1.00 | 12.0 | 12.0 | 147 |
+| mirror | nfet_01v8 | 2.66 | 8 | 1 | 1 | 1.00 | 12.0 | 12.0 | 147 |
+| correction_p | nfet_01v8 | 5.32 | 8 | 2 | 1 | 2.00 | 23.9 | 12.0 | 148 |
+| standing_p | pfet_01v8 | 144.855 | 4 | 29 | 1 | 2.00 | 34.5 | 17.3 | 58 |
 
 ### inverter
 
@@ -117,14 +117,14 @@ The resistors and capacitors take their lengths and sides from the passive table
 |---|---|---|---|---|---|
 | rx | dpccii | res_high_po | 1.41 | 33.53 | 8.00 kOhm |
 | rs | dpccii | res_high_po | 1.41 | 4.835 | 1.39 kOhm |
-| coupling | ccii_in | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
+| coupling | ccii_in | cap_mim_m3_1 | 22.21 | 22.21 | 1.00 pF |
 | bias resistor | ccii_in | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_in | cap_mim_m3_1 | 20.826 | 20.826 | 880 fF |
+| Cc | ccii_in | cap_mim_m3_1 | 20.825 | 20.825 | 880 fF |
 | nulling resistor | ccii_in | res_high_po | 0.69 | 1.994 | 1.46 kOhm |
-| coupling | ccii_out | cap_mim_m3_1 | 22.211 | 22.211 | 1.00 pF |
+| coupling | ccii_out | cap_mim_m3_1 | 22.21 | 22.21 | 1.00 pF |
 | bias resistor | ccii_out | res_xhigh_po | 0.35 | 271.181 | 2.00 MOhm |
-| Cc | ccii_out | cap_mim_m3_1 | 46.968 | 46.968 | 4.44 pF |
-| nulling resistor | ccii_out | res_high_po | 0.69 | 4.78 | 2.78 kOhm |
+| Cc | ccii_out | cap_mim_m3_1 | 46.97 | 46.97 | 4.44 pF |
+| nulling resistor | ccii_out | res_high_po | 0.69 | 4.781 | 2.78 kOhm |
 
 ## Ladder unit and rs
 
@@ -191,7 +191,7 @@ Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss
 | ff_cold | 432 | 796 | 0.315 | 1.415 | 3.24 | 89.5 | 1.09 | 0.411 |
 | sf_cold | 432 | 800 | 0.324 | 1.416 | 4.29 | 75.6 | 0.21 | 0.377 |
 | fs_hot | 293 | 568 | 0.301 | 1.350 | 3.49 | 59.6 | 0.53 | 1.21 |
-| ss_cold | 432 | 780 | 0.316 | 1.418 | 3.24 | 88.8 | 1.17 | 0.361 |
+| ss_cold | 432 | 781 | 0.316 | 1.418 | 3.24 | 88.8 | 1.17 | 0.361 |
 | ff_hot_low | 293 | 585 | 0.309 | 1.348 | 4.61 | 50.6 | 0.06 | 1.24 |
 | ss_hot_passives_low | 292 | 562 | 0.302 | 1.351 | 3.49 | 59.4 | 0.55 | 1.18 |
 
@@ -220,14 +220,14 @@ No candidate meets the follower aim, both alpha halves and the Z offset hold tog
 | 0.5 | 1 | 42 | 0.80 | 56.7 (ss_hot) | 1.22 | 0.0268 (ss_hot_passives_low) | 0.0323 | 25.0 | 518 | dropped: alpha mismatch 0.0323, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.0 mV, above the hold of 10.6 mV |
 | 0.5 | 1 | 45 | 0.80 | 57.6 (ss_hot) | 1.18 | 0.0278 (ss_hot_passives_low) | 0.0321 | 25.8 | 531 | dropped: alpha mismatch 0.0321, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV |
 | 0.5 | 2 | 30 | 1.02 | 37.0 (ss_hot) | 1.13 | 0.0231 (ss_hot_passives_low) | 0.0366 | 20.6 | 467 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0366, above the row's 0.03; alpha error 0.0231 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 33 | 1.00 | 38.7 (ss_hot) | 1.18 | 0.0240 (ss_hot_passives_low) | 0.0360 | 21.4 | 480 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0360, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.4 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 36 | 1.00 | 39.6 (ss_hot) | 1.15 | 0.0249 (ss_hot_passives_low) | 0.0356 | 22.1 | 492 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0356, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.1 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 33 | 1.00 | 38.7 (ss_hot) | 1.18 | 0.0239 (ss_hot_passives_low) | 0.0360 | 21.4 | 480 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0360, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.4 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 36 | 1.00 | 39.5 (ss_hot) | 1.15 | 0.0249 (ss_hot_passives_low) | 0.0356 | 22.1 | 492 | dropped: follower 39.5 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0356, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.1 mV, above the hold of 10.6 mV |
 | 0.5 | 2 | 39 | 1.00 | 40.4 (ss_hot) | 1.11 | 0.0258 (ss_hot_passives_low) | 0.0353 | 22.8 | 505 | dropped: follower 40.4 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.8 mV, above the hold of 10.6 mV |
 | 0.5 | 2 | 42 | 0.98 | 41.8 (ss_hot) | 1.15 | 0.0268 (ss_hot_passives_low) | 0.0351 | 23.5 | 518 | dropped: follower 41.8 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0351, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.5 mV, above the hold of 10.6 mV |
 | 0.5 | 2 | 45 | 0.96 | 43.2 (ss_hot) | 1.20 | 0.0278 (ss_hot_passives_low) | 0.0349 | 24.2 | 531 | dropped: follower 43.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0349, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.2 mV, above the hold of 10.6 mV |
 | 0.5 | 4 | 30 | 1.10 | 29.0 (ss_hot) | 1.22 | 0.0232 (ss_hot_passives_low) | 0.0420 | 20.3 | 467 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0420, above the row's 0.03; alpha error 0.0232 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.3 mV, above the hold of 10.6 mV |
 | 0.5 | 4 | 33 | 1.12 | 29.6 (ss_hot) | 1.14 | 0.0240 (ss_hot_passives_low) | 0.0412 | 21.0 | 480 | dropped: follower 29.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0412, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 36 | 1.10 | 30.9 (ss_hot) | 1.17 | 0.0249 (ss_hot_passives_low) | 0.0406 | 21.7 | 492 | dropped: follower 30.9 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 36 | 1.10 | 30.9 (ss_hot) | 1.17 | 0.0250 (ss_hot_passives_low) | 0.0406 | 21.8 | 492 | dropped: follower 30.9 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0250 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.8 mV, above the hold of 10.6 mV |
 | 0.5 | 4 | 39 | 1.08 | 32.2 (ss_hot) | 1.20 | 0.0259 (ss_hot_passives_low) | 0.0400 | 22.5 | 505 | dropped: follower 32.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0400, above the row's 0.03; alpha error 0.0259 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
 | 0.5 | 4 | 42 | 1.08 | 33.0 (ss_hot) | 1.17 | 0.0269 (ss_hot_passives_low) | 0.0396 | 23.1 | 518 | dropped: follower 33.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0396, above the row's 0.03; alpha error 0.0269 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.1 mV, above the hold of 10.6 mV |
 | 0.5 | 4 | 45 | 1.06 | 34.2 (ss_hot) | 1.20 | 0.0279 (ss_hot_passives_low) | 0.0393 | 23.8 | 531 | dropped: follower 34.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0393, above the row's 0.03; alpha error 0.0279 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.8 mV, above the hold of 10.6 mV |
@@ -242,7 +242,7 @@ No candidate meets the follower aim, both alpha halves and the Z offset hold tog
 | 1 | 1 | 36 | 0.88 | 49.3 (ss_hot) | 1.20 | 0.0186 (ss_hot_passives_low) | 0.0199 | 16.6 | 492 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0199, above half the row (0.015); Z offset of ccii_in 16.6 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
 | 1 | 1 | 39 | 0.88 | 50.4 (ss_hot) | 1.17 | 0.0192 (ss_hot_passives_low) | 0.0197 | 17.1 | 505 | chosen |
 | 1 | 1 | 42 | 0.88 | 51.3 (ss_hot) | 1.14 | 0.0199 (ss_hot_passives_low) | 0.0196 | 17.5 | 518 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
-| 1 | 1 | 45 | 0.86 | 53.2 (ss_hot) | 1.20 | 0.0205 (ss_hot_passives_low) | 0.0195 | 17.9 | 531 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0195, above half the row (0.015); Z offset of ccii_in 17.9 mV, above the hold of 10.6 mV; alpha margin -0.0055 against the chosen -0.0047 |
+| 1 | 1 | 45 | 0.86 | 53.2 (ss_hot) | 1.20 | 0.0206 (ss_hot_passives_low) | 0.0195 | 17.9 | 531 | dropped: alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0195, above half the row (0.015); Z offset of ccii_in 17.9 mV, above the hold of 10.6 mV; alpha margin -0.0056 against the chosen -0.0047 |
 | 1 | 2 | 30 | 1.06 | 35.5 (ss_hot) | 1.14 | 0.0175 (ss_hot_passives_low) | 0.0207 | 14.0 | 467 | dropped: follower 35.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
 | 1 | 2 | 33 | 1.04 | 37.0 (ss_hot) | 1.19 | 0.0180 (ss_hot_passives_low) | 0.0204 | 14.3 | 480 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 14.3 mV, above the hold of 10.6 mV |
 | 1 | 2 | 36 | 1.04 | 37.9 (ss_hot) | 1.17 | 0.0186 (ss_hot_passives_low) | 0.0202 | 14.7 | 492 | dropped: follower 37.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
@@ -250,14 +250,14 @@ No candidate meets the follower aim, both alpha halves and the Z offset hold tog
 | 1 | 2 | 42 | 1.02 | 39.9 (ss_hot) | 1.19 | 0.0199 (ss_hot_passives_low) | 0.0200 | 15.3 | 518 | dropped: follower 39.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
 | 1 | 2 | 45 | 1.02 | 40.5 (ss_hot) | 1.16 | 0.0206 (ss_hot_passives_low) | 0.0200 | 15.6 | 531 | dropped: follower 40.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 15.6 mV, above the hold of 10.6 mV |
 | 1 | 4 | 30 | 1.14 | 28.1 (ss_hot) | 1.20 | 0.0176 (ss_hot_passives_low) | 0.0232 | 13.5 | 467 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0232, above half the row (0.015); Z offset of ccii_in 13.5 mV, above the hold of 10.6 mV |
-| 1 | 4 | 33 | 1.14 | 29.0 (ss_hot) | 1.19 | 0.0181 (ss_hot_passives_low) | 0.0229 | 13.8 | 480 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0229, above half the row (0.015); Z offset of ccii_in 13.8 mV, above the hold of 10.6 mV |
+| 1 | 4 | 33 | 1.14 | 29.0 (ss_hot) | 1.19 | 0.0181 (ss_hot_passives_low) | 0.0228 | 13.8 | 480 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0228, above half the row (0.015); Z offset of ccii_in 13.8 mV, above the hold of 10.6 mV |
 | 1 | 4 | 36 | 1.14 | 29.9 (ss_hot) | 1.17 | 0.0187 (ss_hot_passives_low) | 0.0226 | 14.1 | 492 | dropped: follower 29.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0226, above half the row (0.015); Z offset of ccii_in 14.1 mV, above the hold of 10.6 mV |
 | 1 | 4 | 39 | 1.14 | 30.6 (ss_hot) | 1.15 | 0.0193 (ss_hot_passives_low) | 0.0224 | 14.4 | 505 | dropped: follower 30.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
 | 1 | 4 | 42 | 1.12 | 31.8 (ss_hot) | 1.18 | 0.0200 (ss_hot_passives_low) | 0.0222 | 14.7 | 518 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0222, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
 | 1 | 4 | 45 | 1.10 | 32.9 (ss_hot) | 1.21 | 0.0206 (ss_hot_passives_low) | 0.0221 | 15.0 | 531 | dropped: follower 32.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
 | 2 | 0.5 | 30 | 0.96 | 42.6 (ss_hot) | 1.21 | 0.0197 (ss_hot_passives_low) | 0.0218 | 19.5 | 467 | dropped: follower 42.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0218, above half the row (0.015); Z offset of ccii_in 19.5 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 33 | 0.98 | 42.9 (ss_hot) | 1.11 | 0.0201 (ss_hot_passives_low) | 0.0212 | 20.2 | 480 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0201 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0212, above half the row (0.015); Z offset of ccii_in 20.2 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 36 | 0.96 | 44.7 (ss_hot) | 1.17 | 0.0207 (ss_hot_passives_low) | 0.0208 | 20.9 | 492 | dropped: follower 44.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 33 | 0.98 | 42.9 (ss_hot) | 1.11 | 0.0202 (ss_hot_passives_low) | 0.0212 | 20.2 | 480 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0212, above half the row (0.015); Z offset of ccii_in 20.2 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 36 | 0.96 | 44.7 (ss_hot) | 1.17 | 0.0206 (ss_hot_passives_low) | 0.0208 | 20.9 | 492 | dropped: follower 44.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV |
 | 2 | 0.5 | 39 | 0.96 | 45.5 (ss_hot) | 1.15 | 0.0212 (ss_hot_passives_low) | 0.0204 | 21.6 | 505 | dropped: follower 45.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 21.6 mV, above the hold of 10.6 mV |
 | 2 | 0.5 | 42 | 0.96 | 46.2 (ss_hot) | 1.12 | 0.0218 (ss_hot_passives_low) | 0.0201 | 22.2 | 518 | dropped: follower 46.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 22.2 mV, above the hold of 10.6 mV |
 | 2 | 0.5 | 45 | 0.94 | 47.7 (ss_hot) | 1.18 | 0.0224 (ss_hot_passives_low) | 0.0199 | 22.8 | 531 | dropped: follower 47.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0224 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0199, above half the row (0.015); Z offset of ccii_in 22.8 mV, above the hold of 10.6 mV |
@@ -276,18 +276,18 @@ No candidate meets the follower aim, both alpha halves and the Z offset hold tog
 | 2 | 4 | 30 | 1.16 | 25.8 (ss_hot) | 1.25 | 0.0199 (ss_hot_passives_low) | 0.0149 | 11.1 | 467 | dropped: follower 25.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
 | 2 | 4 | 33 | 1.18 | 26.2 (ss_hot) | 1.20 | 0.0203 (ss_hot_passives_low) | 0.0148 | 11.3 | 480 | dropped: follower 26.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.3 mV, above the hold of 10.6 mV |
 | 2 | 4 | 36 | 1.18 | 26.9 (ss_hot) | 1.19 | 0.0208 (ss_hot_passives_low) | 0.0147 | 11.4 | 492 | dropped: follower 26.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.4 mV, above the hold of 10.6 mV |
-| 2 | 4 | 39 | 1.18 | 27.5 (ss_hot) | 1.18 | 0.0213 (ss_hot_passives_low) | 0.0147 | 11.5 | 505 | dropped: follower 27.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.5 mV, above the hold of 10.6 mV |
+| 2 | 4 | 39 | 1.18 | 27.5 (ss_hot) | 1.18 | 0.0214 (ss_hot_passives_low) | 0.0147 | 11.5 | 505 | dropped: follower 27.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0214 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.5 mV, above the hold of 10.6 mV |
 | 2 | 4 | 42 | 1.18 | 28.1 (ss_hot) | 1.17 | 0.0219 (ss_hot_passives_low) | 0.0147 | 11.6 | 518 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.6 mV, above the hold of 10.6 mV |
 | 2 | 4 | 45 | 1.18 | 28.6 (ss_hot) | 1.16 | 0.0226 (ss_hot_passives_low) | 0.0148 | 11.7 | 531 | dropped: follower 28.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 30 | 1.22 | 27.7 (ss_hot) | 1.16 | 0.0148 (ss_hot_passives_low) | 0.0194 | 19.0 | 467 | dropped: follower 27.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0194, above half the row (0.015); Z offset of ccii_in 19.0 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 30 | 1.22 | 27.7 (ss_hot) | 1.16 | 0.0148 (ss_hot_passives_low) | 0.0193 | 19.0 | 467 | dropped: follower 27.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0193, above half the row (0.015); Z offset of ccii_in 19.0 mV, above the hold of 10.6 mV |
 | 4 | 0.5 | 33 | 1.20 | 28.4 (ss_hot) | 1.21 | 0.0151 (ss_hot_passives_low) | 0.0188 | 19.7 | 480 | dropped: follower 28.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0188, above half the row (0.015); Z offset of ccii_in 19.7 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 36 | 1.20 | 28.8 (ss_hot) | 1.20 | 0.0154 (ss_hot_passives_low) | 0.0183 | 20.4 | 492 | dropped: follower 28.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0183, above half the row (0.015); Z offset of ccii_in 20.4 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 36 | 1.20 | 28.8 (ss_hot) | 1.20 | 0.0154 (ss_hot_passives_low) | 0.0182 | 20.4 | 492 | dropped: follower 28.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0182, above half the row (0.015); Z offset of ccii_in 20.4 mV, above the hold of 10.6 mV |
 | 4 | 0.5 | 39 | 1.20 | 29.1 (ss_hot) | 1.20 | 0.0158 (ss_hot_passives_low) | 0.0178 | 21.0 | 505 | dropped: follower 29.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0178, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
 | 4 | 0.5 | 42 | 1.20 | 29.3 (ss_hot) | 1.19 | 0.0162 (ss_hot_passives_low) | 0.0175 | 21.7 | 518 | dropped: follower 29.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0175, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
 | 4 | 0.5 | 45 | 1.18 | 29.8 (ss_hot) | 1.22 | 0.0166 (ss_hot_passives_low) | 0.0172 | 22.3 | 531 | dropped: follower 29.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0172, above half the row (0.015); Z offset of ccii_in 22.3 mV, above the hold of 10.6 mV |
 | 4 | 1 | 30 | 1.22 | 26.4 (ss_hot) | 1.18 | 0.0149 (ss_hot_passives_low) | 0.0122 | 13.1 | 467 | dropped: follower 26.4 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 13.1 mV, above the hold of 10.6 mV |
 | 4 | 1 | 33 | 1.22 | 26.8 (ss_hot) | 1.18 | 0.0151 (ss_hot_passives_low) | 0.0120 | 13.4 | 480 | dropped: follower 26.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.4 mV, above the hold of 10.6 mV |
-| 4 | 1 | 36 | 1.22 | 27.1 (ss_hot) | 1.17 | 0.0155 (ss_hot_passives_low) | 0.0118 | 13.6 | 492 | dropped: follower 27.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.6 mV, above the hold of 10.6 mV |
+| 4 | 1 | 36 | 1.22 | 27.1 (ss_hot) | 1.17 | 0.0154 (ss_hot_passives_low) | 0.0118 | 13.7 | 492 | dropped: follower 27.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.7 mV, above the hold of 10.6 mV |
 | 4 | 1 | 39 | 1.22 | 27.3 (ss_hot) | 1.17 | 0.0158 (ss_hot_passives_low) | 0.0117 | 13.9 | 505 | dropped: follower 27.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.9 mV, above the hold of 10.6 mV |
 | 4 | 1 | 42 | 1.20 | 27.8 (ss_hot) | 1.21 | 0.0162 (ss_hot_passives_low) | 0.0116 | 14.2 | 518 | dropped: follower 27.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.2 mV, above the hold of 10.6 mV |
 | 4 | 1 | 45 | 1.20 | 28.0 (ss_hot) | 1.20 | 0.0166 (ss_hot_passives_low) | 0.0115 | 14.4 | 531 | dropped: follower 28.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
@@ -297,7 +297,7 @@ No candidate meets the follower aim, both alpha halves and the Z offset hold tog
 | 4 | 2 | 39 | 1.20 | 24.5 (ss_hot) | 1.21 | 0.0159 (ss_hot_passives_low) | 0.0094 | 11.2 | 505 | dropped: follower 24.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.2 mV, above the hold of 10.6 mV |
 | 4 | 2 | 42 | 1.18 | 24.9 (ss_hot) | 1.23 | 0.0162 (ss_hot_passives_low) | 0.0094 | 11.3 | 518 | dropped: follower 24.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.3 mV, above the hold of 10.6 mV |
 | 4 | 2 | 45 | 1.18 | 25.0 (ss_hot) | 1.22 | 0.0167 (ss_hot_passives_low) | 0.0095 | 11.4 | 531 | dropped: follower 25.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.4 mV, above the hold of 10.6 mV |
-| 4 | 4 | 30 | 1.12 | 20.7 (ss_hot) | 1.32 | 0.0150 (ss_hot_passives_low) | 0.0093 | 10.3 | 467 | dropped: follower 20.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0150 at ss_hot_passives_low, above half the row (0.015) |
+| 4 | 4 | 30 | 1.12 | 20.7 (ss_hot) | 1.32 | 0.0150 (ss_hot_passives_low) | 0.0093 | 10.3 | 467 | dropped: follower 20.7 MHz at ss_hot, below the 48 MHz aim |
 | 4 | 4 | 33 | 1.12 | 21.0 (ss_hot) | 1.35 | 0.0152 (ss_hot_passives_low) | 0.0093 | 10.4 | 480 | dropped: follower 21.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015) |
 | 4 | 4 | 36 | 1.14 | 21.2 (ss_hot) | 1.33 | 0.0156 (ss_hot_passives_low) | 0.0093 | 10.4 | 492 | dropped: follower 21.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015) |
 | 4 | 4 | 39 | 1.14 | 21.5 (ss_hot) | 1.35 | 0.0159 (ss_hot_passives_low) | 0.0094 | 10.5 | 505 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015) |
@@ -383,11 +383,11 @@ We plan for half of the bound of each alpha row, 0.015, and leave the rest to la
 
 | Corner | Residue (R_u(tt)) | Z copy after rs | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
 |---|---|---|---|---|---|---|
-| tt | 0.30 | 0.00607 | 0.000185 | 0.000138 | 0.00639 | yes |
-| ss_hot | -0.21 | -0.00563 | 0.000254 | 0.000210 | 0.00609 | yes |
+| tt | 0.30 | 0.00607 | 0.000186 | 0.000138 | 0.00639 | yes |
+| ss_hot | -0.21 | -0.00562 | 0.000254 | 0.000210 | 0.00609 | yes |
 | ff_cold | 0.48 | 0.00880 | 0.000183 | 0.000109 | 0.00909 | yes |
 | sf_cold | 0.60 | 0.00999 | 0.000131 | 0.0000746 | 0.0102 | yes |
-| fs_hot | -0.12 | -0.00378 | 0.000356 | 0.000293 | 0.00443 | yes |
+| fs_hot | -0.12 | -0.00378 | 0.000357 | 0.000293 | 0.00443 | yes |
 | ss_cold | 0.16 | 0.00296 | 0.000111 | 0.0000952 | 0.00317 | yes |
 | ff_hot_low | -0.08 | -0.00219 | 0.000283 | 0.000224 | 0.00270 | yes |
 | ss_hot_passives_low | -0.60 | -0.0187 | 0.000257 | 0.000285 | 0.0192 | no |
@@ -408,7 +408,7 @@ The lines follow the area law, but their constants come from the kit's Vt mismat
 | Sink L (um) | Source L (um) | Current (uA) | Copy line of ccii_in | RSS of the lines | Bench, 3 sigma | Fitted, 3 sigma | Use | Run |
 |---|---|---|---|---|---|---|---|---|
 | 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00582 | 0.00582 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0134 | 0.0134 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
+| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0134 | 0.0133 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
 | 1 | 1 | 42 | 0.0199 | 0.0215 | 0.0126 | 0.0129 | held | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
 
 The fit gives a fixed part of 0.00345 and a factor of 0.626 on the copy line of ccii_in, so the copy term of this sizing is 0.0129 against the line's 0.0206. With the systematic error of 0.00639 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0197, above 0.015.
@@ -454,14 +454,14 @@ The z_offset_terms bench splits vos_y of each sample into its terms by the drain
 
 | Term | Bench (mV) | Budget (mV) | Budget over bench | Area (um2) | Area to meet the row alone (um2) |
 |---|---|---|---|---|---|
-| X offset of ccii_out | 30.3 | 26.9 | 0.89 | 1541 | 6287 |
-| Quiescent copy of ccii_out | 20.3 | 20.5 | 1.01 | 1970 | 3609 |
-| Common-mode loop | 2.0 | 2.0 | 1.02 | 1245 | 21.7 |
+| X offset of ccii_out | 30.3 | 26.9 | 0.89 | 1541 | 6286 |
+| Quiescent copy of ccii_out | 20.3 | 20.5 | 1.01 | 1970 | 3608 |
+| Common-mode loop | 2.0 | 2.0 | 1.02 | 1244 | 21.7 |
 | Z copy of ccii_in | 11.5 | 14.0 | 1.21 | 131 | 77.0 |
 | X offset of ccii_in | 9.6 | 9.8 | 1.03 | 453 | 185 |
-| All terms | 42.9 | 37.9 | 0.88 | 5340 | - |
+| All terms | 42.9 | 37.9 | 0.88 | 5338 | - |
 
-Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 27694 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
+Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 27688 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
 
 ### Terms against the bench at code 111
 
@@ -471,12 +471,12 @@ The z_offset_terms bench splits vos_y of each sample into its terms by the drain
 |---|---|---|---|---|---|
 | X offset of ccii_out | 4.3 | 3.8 | 0.89 | 1541 | 128 |
 | Quiescent copy of ccii_out | 2.9 | 2.9 | 1.01 | 1970 | 73.1 |
-| Common-mode loop | 0.3 | 0.3 | 1.02 | 1245 | 0.443 |
+| Common-mode loop | 0.3 | 0.3 | 1.02 | 1244 | 0.443 |
 | Z copy of ccii_in | 11.5 | 14.0 | 1.21 | 131 | 77.0 |
 | X offset of ccii_in | 9.6 | 9.8 | 1.03 | 453 | 185 |
-| All terms | 17.4 | 17.8 | 1.02 | 5340 | - |
+| All terms | 17.4 | 17.8 | 1.02 | 5338 | - |
 
-Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 1842 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
+Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 1841 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
 
 ## Current budget
 
@@ -643,4 +643,4 @@ The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, 
 
 The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed with its best figure of -46.5 mV. A trim of `ccii_out` is a matter for release 3.
 
-This note was generated by `captune_sizer size` in the run of commit 5e1c5a0 of 2026-12-23.
+This note was generated by `captune_sizer size` in the run of commit 29348c6 of 2026-12-23.
