@@ -18,6 +18,15 @@ pub enum PortKind {
     Ground,
 }
 
+/// The kind of a port of an analog cell: power, ground, or else analog.
+pub fn analog_port(port: &str) -> PortKind {
+    match port {
+        "vdd" => PortKind::Power,
+        "vss" => PortKind::Ground,
+        _ => PortKind::Analog,
+    }
+}
+
 fn decimal(nm: i32) -> LefDecimal {
     LefDecimal::new(nm as i64, 3).normalize()
 }

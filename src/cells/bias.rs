@@ -5,14 +5,17 @@ use crate::error::Result;
 use crate::layout::floorplan::{self, GroupPlan};
 use crate::layout::mos::Polarity;
 use crate::layout::Library;
-use crate::lef::PortKind;
+use crate::lef;
 
 pub const NAME: &str = "bias";
 pub const PORTS: [&str; 6] = ["ibias", "vbnc", "vbp", "vbpc", "vdd", "vss"];
 
 pub const CELL: CellKind = CellKind {
     name: NAME,
-    drawing: Some(Drawing { port_kind, draw }),
+    drawing: Some(Drawing {
+        port_kind: lef::analog_port,
+        draw,
+    }),
 };
 
 /// Kit devices of the bias block.
@@ -38,15 +41,6 @@ pub fn circuit(devices: &BiasDevices) -> Circuit {
     circuit.add_device("feed_vbpc", devices.feed_n, &["vbpc", "ibias", "vss", "vss"]);
     circuit.add_device("diode_vbpc", devices.diode_cascode_p, &["vbpc", "vbpc", "vdd", "vdd"]);
     circuit
-}
-
-// PORTS
-fn port_kind(port: &str) -> PortKind {
-    match port {
-        "vdd" => PortKind::Power,
-        "vss" => PortKind::Ground,
-        _ => PortKind::Analog,
-    }
 }
 
 // LAYOUT

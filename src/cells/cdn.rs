@@ -1,12 +1,13 @@
 use std::collections::BTreeSet;
 
 use crate::build::{CellKind, Drawing};
-use crate::circuit::{Circuit, Part};
+use crate::circuit::Circuit;
 use crate::device::{Device, Nfet01v8};
 use crate::error::{Error, Result};
+use crate::layout::floorplan;
 use crate::layout::group::RING_CLEARANCE;
 use crate::layout::mos::Polarity;
-use crate::layout::row::{self, RowDevice};
+use crate::layout::row;
 use crate::layout::{ring, Library, Rect};
 use crate::lef::PortKind;
 use crate::pdk::{self, rule};
@@ -102,28 +103,10 @@ pub const ORDER: [&str; 13] = [
 ];
 
 fn draw(circuit: &Circuit) -> Result<Library> {
-    let mut devices = Vec::new();
-    for name in ORDER {
-        let instance = circuit
-            .instance(name)
-            .ok_or_else(|| Error::Layout(format!("{}: no instance {name} to place", circuit.name)))?;
-        let Part::Device(Device::Nfet01v8(fet)) = &instance.part else {
-            return Err(Error::Layout(format!("{}: {name} is not an nfet_01v8", circuit.name)));
-        };
-        if instance.nets[3] != "vss" {
-            return Err(Error::Layout(format!(
-                "{}: {name} has its body on {}, not the ring",
-                circuit.name, instance.nets[3]
-            )));
-        }
-        devices.push(RowDevice {
-            instance: name.into(),
-            mos: fet.0,
-            drain: instance.nets[0].clone(),
-            gate: instance.nets[1].clone(),
-            source: instance.nets[2].clone(),
-        });
-    }
+    let devices = ORDER
+        .iter()
+        .map(|name| floorplan::row_device(circuit, name, Polarity::N, "vss"))
+        .collect::<Result<Vec<_>>>()?;
     if circuit.instances.len() != ORDER.len() {
         return Err(Error::Layout(format!(
             "{}: {} instances, {} placed",

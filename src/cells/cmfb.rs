@@ -6,14 +6,17 @@ use crate::error::Result;
 use crate::layout::floorplan::{self, GroupPlan};
 use crate::layout::mos::Polarity;
 use crate::layout::Library;
-use crate::lef::PortKind;
+use crate::lef;
 
 pub const NAME: &str = "cmfb";
 pub const PORTS: [&str; 6] = ["zp", "zn", "vcm", "vbp", "vdd", "vss"];
 
 pub const CELL: CellKind = CellKind {
     name: NAME,
-    drawing: Some(Drawing { port_kind, draw }),
+    drawing: Some(Drawing {
+        port_kind: lef::analog_port,
+        draw,
+    }),
 };
 
 /// Kit devices of the Z common-mode loop.
@@ -58,15 +61,6 @@ pub fn circuit(devices: &CmfbDevices) -> Circuit {
     circuit.add_device("diode", devices.load, &["sense", "sense", "vss", "vss"]);
     circuit.add_device("mirror", devices.load, &["control", "sense", "vss", "vss"]);
     circuit
-}
-
-// PORTS
-fn port_kind(port: &str) -> PortKind {
-    match port {
-        "vdd" => PortKind::Power,
-        "vss" => PortKind::Ground,
-        _ => PortKind::Analog,
-    }
 }
 
 // LAYOUT

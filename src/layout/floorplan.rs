@@ -70,11 +70,6 @@ pub fn draw(circuit: &Circuit, plans: &[GroupPlan]) -> Result<Library> {
             None => return Err(Error::Layout(format!("{name}: {} is not placed", instance.name))),
         }
     }
-    if placed.len() != circuit.instances.len() {
-        return Err(Error::Layout(format!(
-            "{name}: the floorplan places an instance the circuit lacks"
-        )));
-    }
 
     // GROUPS
     let mut cell = Cell::new(name);
@@ -193,7 +188,7 @@ fn size(value: f64) -> String {
 
 /// The transistor of `instance`, which must be of the group's polarity
 /// and have its body on the group's ring.
-fn row_device(circuit: &Circuit, instance: &str, polarity: Polarity, body: &str) -> Result<RowDevice> {
+pub fn row_device(circuit: &Circuit, instance: &str, polarity: Polarity, body: &str) -> Result<RowDevice> {
     let name = &circuit.name;
     let found = circuit
         .instance(instance)
@@ -227,4 +222,76 @@ fn row_device(circuit: &Circuit, instance: &str, polarity: Polarity, body: &str)
         gate: found.nets[1].clone(),
         source: found.nets[2].clone(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::{Nfet01v8, Pfet01v8};
+
+    fn inverter() -> Circuit {
+        let mut circuit = Circuit::new("cell", &["a", "y", "vdd", "vss"]);
+        let n = Device::Nfet01v8(Nfet01v8::new(1.0, 0.15, 1, 1).unwrap());
+        let p = Device::Pfet01v8(Pfet01v8::new(2.0, 0.15, 1, 1).unwrap());
+        circuit.add_device("n", n, &["y", "a", "vss", "vss"]);
+        circuit.add_device("p", p, &["y", "a", "vdd", "vdd"]);
+        circuit
+    }
+
+    fn plan<'a>(n_rows: &'a [&'a [&'a str]], p_rows: &'a [&'a [&'a str]], p_body: &'a str) -> [GroupPlan<'a>; 2] {
+        [
+            GroupPlan {
+                name: "n",
+                polarity: Polarity::N,
+                body: "vss",
+                rows: n_rows,
+            },
+            GroupPlan {
+                name: "p",
+                polarity: Polarity::P,
+                body: p_body,
+                rows: p_rows,
+            },
+        ]
+    }
+
+    #[test]
+    fn every_port_is_a_full_height_pin() {
+        let library = draw(&inverter(), &plan(&[&["n"]], &[&["p"]], "vdd")).unwrap();
+        let top = library.cells.last().unwrap();
+        let height = library.bounding_box("cell").unwrap().height();
+        for port in ["a", "y", "vdd", "vss"] {
+            let pin = top.pins.iter().find(|p| p.net == port).unwrap();
+            assert_eq!((pin.layer, pin.rect.height()), (pdk::MET3, height), "{port}");
+        }
+    }
+
+    #[test]
+    fn an_instance_left_out_or_placed_twice_fails() {
+        let error = draw(&inverter(), &plan(&[&["n"]], &[], "vdd")).unwrap_err().to_string();
+        assert!(error.contains("cell: p is not placed"), "{error}");
+        let error = draw(&inverter(), &plan(&[&["n", "n"]], &[&["p"]], "vdd"))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("cell: n is placed twice"), "{error}");
+        let error = draw(&inverter(), &plan(&[&["n", "m"]], &[&["p"]], "vdd"))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("no instance m"), "{error}");
+    }
+
+    #[test]
+    fn wrong_polarity_or_body_fails() {
+        let error = draw(&inverter(), &plan(&[&["p"]], &[&["n"]], "vdd"))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("p is not an nfet_01v8"), "{error}");
+        let error = draw(&inverter(), &plan(&[&["n"]], &[&["p"]], "tail"))
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("p has its body on vdd, not on the ring's tail"),
+            "{error}"
+        );
+    }
 }

@@ -76,10 +76,6 @@ pub fn draw(name: &str, cap: &CapMimM3) -> Result<(Cell, MimTerminals)> {
     let top = Rect::new(landing.x0, wire_y, capm.x0 + WIRE, wire_y + WIRE);
     cell.add(pdk::MET4, rise);
     cell.add(pdk::MET4, top);
-
-    if bottom_metal.x1 + rule::MET4_SPACE > capm.x0 || via_x + rule::VIA3 + rule::CAPM_VIA3_SPACE > capm.x0 {
-        return Err(Error::Layout(format!("{name}: the landing is too narrow")));
-    }
     Ok((cell, MimTerminals { top, bottom }))
 }
 
@@ -98,6 +94,11 @@ mod tests {
         assert_eq!(capm.y0 - plate.y0, rule::MET3_ENCLOSE_CAPM);
         assert_eq!(terminals.top.x0, terminals.bottom.x0);
         assert!(terminals.top.y0 >= plate.y1 + rule::MET4_SPACE);
+        assert!(terminals.bottom.x1 + rule::MET4_SPACE <= capm.x0);
+        let outside = cell.shapes_on(pdk::VIA3).filter(|v| v.intersection(&capm).is_none());
+        for via in outside {
+            assert!(via.x1 + rule::CAPM_VIA3_SPACE <= capm.x0, "{via:?}");
+        }
     }
 
     #[test]

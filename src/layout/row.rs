@@ -49,7 +49,7 @@ pub struct Row {
     pub content: Rect,
 }
 
-pub fn device_cell_name(prefix: &str, mos: &Mos, polarity: Polarity) -> String {
+fn device_cell_name(prefix: &str, mos: &Mos, polarity: Polarity) -> String {
     let size = |v: f64| crate::device::number(v).replace('.', "p");
     let kind = match polarity {
         Polarity::N => "nfet",
