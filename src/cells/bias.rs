@@ -3,7 +3,6 @@ use crate::circuit::Circuit;
 use crate::device::Device;
 use crate::error::Result;
 use crate::layout::floorplan::{self, GroupPlan};
-use crate::layout::mos::Polarity;
 use crate::layout::Library;
 use crate::lef;
 
@@ -50,18 +49,8 @@ fn draw(circuit: &Circuit) -> Result<Library> {
     floorplan::draw(
         circuit,
         &[
-            GroupPlan {
-                name: "n",
-                polarity: Polarity::N,
-                body: "vss",
-                rows: &[&["feed_vbp", "reference", "feed_vbpc", "diode_vbnc"]],
-            },
-            GroupPlan {
-                name: "p",
-                polarity: Polarity::P,
-                body: "vdd",
-                rows: &[&["diode_vbp", "feed_vbnc", "diode_vbpc"]],
-            },
+            GroupPlan::nmos("n", &[&["feed_vbp", "reference", "feed_vbpc", "diode_vbnc"]]),
+            GroupPlan::pmos("p", "vdd", &[&["diode_vbp", "feed_vbnc", "diode_vbpc"]]),
         ],
     )
 }

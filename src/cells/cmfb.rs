@@ -4,7 +4,6 @@ use crate::device::Device;
 use crate::dpccii::HALVES;
 use crate::error::Result;
 use crate::layout::floorplan::{self, GroupPlan};
-use crate::layout::mos::Polarity;
 use crate::layout::Library;
 use crate::lef;
 
@@ -70,30 +69,10 @@ fn draw(circuit: &Circuit) -> Result<Library> {
     floorplan::draw(
         circuit,
         &[
-            GroupPlan {
-                name: "n",
-                polarity: Polarity::N,
-                body: "vss",
-                rows: &[&["correction_p", "diode", "mirror", "correction_n"]],
-            },
-            GroupPlan {
-                name: "pair_p",
-                polarity: Polarity::P,
-                body: "tail_p",
-                rows: &[&["sense_p", "reference_p"]],
-            },
-            GroupPlan {
-                name: "pair_n",
-                polarity: Polarity::P,
-                body: "tail_n",
-                rows: &[&["sense_n", "reference_n"]],
-            },
-            GroupPlan {
-                name: "p",
-                polarity: Polarity::P,
-                body: "vdd",
-                rows: &[&["tail_p", "standing_p"], &["tail_n", "standing_n"]],
-            },
+            GroupPlan::nmos("n", &[&["correction_p", "diode", "mirror", "correction_n"]]),
+            GroupPlan::pmos("pair_p", "tail_p", &[&["sense_p", "reference_p"]]),
+            GroupPlan::pmos("pair_n", "tail_n", &[&["sense_n", "reference_n"]]),
+            GroupPlan::pmos("p", "vdd", &[&["tail_p", "standing_p"], &["tail_n", "standing_n"]]),
         ],
     )
 }

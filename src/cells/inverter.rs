@@ -3,7 +3,6 @@ use crate::circuit::Circuit;
 use crate::device::Device;
 use crate::error::Result;
 use crate::layout::floorplan::{self, GroupPlan};
-use crate::layout::mos::Polarity;
 use crate::layout::Library;
 use crate::lef::PortKind;
 
@@ -36,19 +35,6 @@ fn port_kind(port: &str) -> PortKind {
 fn draw(circuit: &Circuit) -> Result<Library> {
     floorplan::draw(
         circuit,
-        &[
-            GroupPlan {
-                name: "n",
-                polarity: Polarity::N,
-                body: "vss",
-                rows: &[&["n"]],
-            },
-            GroupPlan {
-                name: "p",
-                polarity: Polarity::P,
-                body: "vdd",
-                rows: &[&["p"]],
-            },
-        ],
+        &[GroupPlan::nmos("n", &[&["n"]]), GroupPlan::pmos("p", "vdd", &[&["p"]])],
     )
 }

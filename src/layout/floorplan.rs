@@ -18,6 +18,28 @@ pub struct GroupPlan<'a> {
     pub rows: &'a [&'a [&'a str]],
 }
 
+impl<'a> GroupPlan<'a> {
+    /// NMOS in a p-tap ring on vss.
+    pub fn nmos(name: &'a str, rows: &'a [&'a [&'a str]]) -> Self {
+        GroupPlan {
+            name,
+            polarity: Polarity::N,
+            body: "vss",
+            rows,
+        }
+    }
+
+    /// PMOS in the n-well of `body` with its n-tap ring.
+    pub fn pmos(name: &'a str, body: &'a str, rows: &'a [&'a [&'a str]]) -> Self {
+        GroupPlan {
+            name,
+            polarity: Polarity::P,
+            body,
+            rows,
+        }
+    }
+}
+
 const GROUP_SPACE: i32 = 1500;
 const BANK_SPACE: i32 = 1000;
 /// Metal 3 column of a net, and the pitch of the columns.
@@ -239,20 +261,7 @@ mod tests {
     }
 
     fn plan<'a>(n_rows: &'a [&'a [&'a str]], p_rows: &'a [&'a [&'a str]], p_body: &'a str) -> [GroupPlan<'a>; 2] {
-        [
-            GroupPlan {
-                name: "n",
-                polarity: Polarity::N,
-                body: "vss",
-                rows: n_rows,
-            },
-            GroupPlan {
-                name: "p",
-                polarity: Polarity::P,
-                body: p_body,
-                rows: p_rows,
-            },
-        ]
+        [GroupPlan::nmos("n", n_rows), GroupPlan::pmos("p", p_body, p_rows)]
     }
 
     #[test]
