@@ -41,6 +41,14 @@ pub fn cell(name: &str) -> Result<&'static CellKind> {
     })
 }
 
+/// The drawing of a cell, which a cell with a netlist alone lacks.
+pub fn drawing(name: &str) -> Result<&'static Drawing> {
+    cell(name)?
+        .drawing
+        .as_ref()
+        .ok_or_else(|| Error::Design(format!("cell '{name}' has no layout yet")))
+}
+
 /// Cells with a layout.
 pub fn drawn() -> impl Iterator<Item = &'static CellKind> {
     CELLS.iter().filter(|c| c.drawing.is_some())
@@ -99,10 +107,7 @@ pub struct Views {
 
 pub fn views(sizing: &Sizing, source: &str, name: &str) -> Result<Views> {
     pdk::model_library()?;
-    let drawing = cell(name)?
-        .drawing
-        .as_ref()
-        .ok_or_else(|| Error::Design(format!("cell '{name}' has no layout yet")))?;
+    let drawing = drawing(name)?;
     let circuit = circuit(sizing, name)?;
     let netlist = netlist(sizing, source, name)?;
     let layout = (drawing.draw)(&circuit)?;

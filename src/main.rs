@@ -255,9 +255,7 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
                 cells
             };
             for cell in &cells {
-                if build::cell(cell)?.drawing.is_none() {
-                    return Err(Error::Design(format!("cell '{cell}' has no layout yet")));
-                }
+                build::drawing(cell)?;
             }
             let (sizing, _, _) = size(&sources)?;
             let source = sources.design.display().to_string();
@@ -287,9 +285,7 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
             };
             let mut failed = 0;
             for cell in &cells {
-                if build::cell(cell)?.drawing.is_none() {
-                    return Err(Error::Design(format!("cell '{cell}' has no layout yet")));
-                }
+                build::drawing(cell)?;
                 match layout::check::check(&gds.join(format!("{cell}.gds")), cell) {
                     Ok(report) if report.faults.is_empty() => println!(
                         "{cell}: {} transistors in {} rows, each in a closed ring of its kind, every row ends in dummies",
