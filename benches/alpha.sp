@@ -25,7 +25,7 @@ alter vyp dc = 0.35
 alter vyn dc = 0.25
 op
 set code = "$&v(code)"
-set ix_up = "$&@r.xdut.xrx.rbody[i]"
+set ix_up = "$&@r.xdut.xrx.x0.rbody[i]"
 set zp_up = "$&i(vzp)"
 set zn_up = "$&i(vzn)"
 
@@ -33,7 +33,7 @@ set zn_up = "$&i(vzn)"
 alter vyp dc = 0.25
 alter vyn dc = 0.35
 op
-let ix = $ix_up - @r.xdut.xrx.rbody[i]
+let ix = $ix_up - @r.xdut.xrx.x0.rbody[i]
 let alpha_p = -($zp_up - i(vzp)) / ix
 let alpha_n = ($zn_up - i(vzn)) / ix
 let alpha = (alpha_p + alpha_n) / 2

@@ -40,14 +40,14 @@ while $code < 8
     alter vyn dc = 0.25
     op
     let iz = (i(vzn) - i(vzp)) / 2
-    set ix_up = "$&@r.xdut.xrx.rbody[i]"
+    set ix_up = "$&@r.xdut.xrx.x0.rbody[i]"
     set iz_up = "$&iz"
 
     * Y down by 100 mV differential
     alter vyp dc = 0.25
     alter vyn dc = 0.35
     op
-    let ix = $ix_up - @r.xdut.xrx.rbody[i]
+    let ix = $ix_up - @r.xdut.xrx.x0.rbody[i]
     let alpha = ($iz_up - (i(vzn) - i(vzp)) / 2) / ix
     if $celsius = 27
       set alpha_27 = "$&alpha"

@@ -9,13 +9,13 @@ MACRO cmfb ;
     CLASS BLOCK  ;
     FOREIGN cmfb  ;
     ORIGIN 0 0 ;
-    SIZE 179.535 BY 67.64 ;
+    SIZE 179.535 BY 68.75 ;
     PIN zp 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 137.18 0 137.58 67.64 ; 
+                RECT 137.18 0 137.58 68.75 ; 
         END 
     END zp 
     PIN zn 
@@ -23,7 +23,7 @@ MACRO cmfb ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 137.98 0 138.38 67.64 ; 
+                RECT 137.98 0 138.38 68.75 ; 
         END 
     END zn 
     PIN vcm 
@@ -31,7 +31,7 @@ MACRO cmfb ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 138.78 0 139.18 67.64 ; 
+                RECT 138.78 0 139.18 68.75 ; 
         END 
     END vcm 
     PIN vbp 
@@ -39,7 +39,7 @@ MACRO cmfb ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 139.58 0 139.98 67.64 ; 
+                RECT 139.58 0 139.98 68.75 ; 
         END 
     END vbp 
     PIN vdd 
@@ -47,7 +47,7 @@ MACRO cmfb ;
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 140.38 0 140.78 67.64 ; 
+                RECT 140.38 0 140.78 68.75 ; 
         END 
     END vdd 
     PIN vss 
@@ -55,14 +55,14 @@ MACRO cmfb ;
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 141.18 0 141.58 67.64 ; 
+                RECT 141.18 0 141.58 68.75 ; 
         END 
     END vss 
     OBS 
         LAYER li1 ;
-            RECT 0 0 179.535 67.64 ; 
+            RECT 0 0 179.535 68.75 ; 
         LAYER met1 ;
-            RECT 0 0 179.535 67.64 ; 
+            RECT 0 0 179.535 68.75 ; 
         LAYER met2 ;
             RECT 45.41 2.235 142.365 3.035 ; 
             RECT 141.995 2.45 142.365 2.82 ; 
@@ -114,21 +114,21 @@ MACRO cmfb ;
             RECT 139.595 55.07 139.965 55.44 ; 
             RECT 0.225 54.665 140.765 54.925 ; 
             RECT 140.395 54.61 140.765 54.98 ; 
-            RECT 3.87 57.115 144.765 57.915 ; 
-            RECT 144.395 57.33 144.765 57.7 ; 
-            RECT 0.225 58.115 140.765 58.915 ; 
-            RECT 140.395 58.33 140.765 58.7 ; 
-            RECT 9.05 56.115 138.365 56.915 ; 
-            RECT 137.995 56.33 138.365 56.7 ; 
-            RECT 3.475 66.06 139.965 66.32 ; 
-            RECT 139.595 66.005 139.965 66.375 ; 
-            RECT 0.225 65.6 140.765 65.86 ; 
-            RECT 140.395 65.545 140.765 65.915 ; 
+            RECT 3.87 58.225 144.765 59.025 ; 
+            RECT 144.395 58.44 144.765 58.81 ; 
+            RECT 0.225 59.225 140.765 60.025 ; 
+            RECT 140.395 59.44 140.765 59.81 ; 
+            RECT 9.05 57.225 138.365 58.025 ; 
+            RECT 137.995 57.44 138.365 57.81 ; 
+            RECT 3.475 67.17 139.965 67.43 ; 
+            RECT 139.595 67.115 139.965 67.485 ; 
+            RECT 0.225 66.71 140.765 66.97 ; 
+            RECT 140.395 66.655 140.765 67.025 ; 
         LAYER met3 ;
             RECT 141.98 2.45 142.38 67.245 ; 
             RECT 142.78 3.45 143.18 31.985 ; 
             RECT 143.58 17.835 143.98 46.765 ; 
-            RECT 144.38 32.615 144.78 57.7 ; 
+            RECT 144.38 32.615 144.78 58.81 ; 
             RECT 146.78 0 179.535 31.755 ; 
             RECT 146.78 34.655 179.535 66.41 ; 
         LAYER met4 ;

@@ -19,9 +19,18 @@ Xsource_z_p source_z_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.4 nf=5 ad
 Xsource_cascode_x_p xp vbpc source_x_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
 Xsource_cascode_z_p zp vbpc source_z_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 mult=1 m=1
-Xbias_p gate_p replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xbias_p_0 gate_p bias_p_joint1 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_1 bias_p_joint1 bias_p_joint2 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_2 bias_p_joint2 bias_p_joint3 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_3 bias_p_joint3 bias_p_joint4 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_4 bias_p_joint4 bias_p_joint5 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_5 bias_p_joint5 bias_p_joint6 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_6 bias_p_joint6 bias_p_joint7 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_7 bias_p_joint7 bias_p_joint8 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_8 bias_p_joint8 bias_p_joint9 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_p_9 bias_p_joint9 replica vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
 Xcompensation_p out_p null_p sky130_fd_pr__cap_mim_m3_1 W=20.825 L=20.825 mult=1 m=1
-Xnulling_p null_p xp vss sky130_fd_pr__res_high_po W=0.69 L=1.994062 mult=1 m=1
+Xnulling_p null_p xp vss sky130_fd_pr__res_high_po_0p69 L=1.995 mult=1 m=1
 Xtail_n tail_n vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=121.375 nf=25 ad=18.30335 as=18.30335 pd=133.77 ps=133.77 nrd=0.002389 nrs=0.002389 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_y_n fold_y_n yn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 Xpair_x_n fold_x_n xsn tail_n tail_n sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -40,9 +49,18 @@ Xsource_z_n source_z_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=21.4 nf=5 ad
 Xsource_cascode_x_n xn vbpc source_x_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
 Xsource_cascode_z_n zn vbpc source_z_n vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48.05 nf=10 ad=6.96725 as=8.3607 pd=50.95 ps=61.14 nrd=0.006035 nrs=0.006035 sa=0 sb=0 sd=0 mult=1 m=1
 Xcoupling_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 mult=1 m=1
-Xbias_n gate_n replica vss sky130_fd_pr__res_xhigh_po W=0.35 L=271.180611 mult=1 m=1
+Xbias_n_0 gate_n bias_n_joint1 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_1 bias_n_joint1 bias_n_joint2 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_2 bias_n_joint2 bias_n_joint3 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_3 bias_n_joint3 bias_n_joint4 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_4 bias_n_joint4 bias_n_joint5 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_5 bias_n_joint5 bias_n_joint6 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_6 bias_n_joint6 bias_n_joint7 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_7 bias_n_joint7 bias_n_joint8 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_8 bias_n_joint8 bias_n_joint9 vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
+Xbias_n_9 bias_n_joint9 replica vss sky130_fd_pr__res_xhigh_po_0p35 L=27.145 mult=1 m=1
 Xcompensation_n out_n null_n sky130_fd_pr__cap_mim_m3_1 W=20.825 L=20.825 mult=1 m=1
-Xnulling_n null_n xn vss sky130_fd_pr__res_high_po W=0.69 L=1.994062 mult=1 m=1
+Xnulling_n null_n xn vss sky130_fd_pr__res_high_po_0p69 L=1.995 mult=1 m=1
 Xreplica replica_source replica vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.35 nf=2 ad=0.77575 as=1.5515 pd=5.93 ps=11.86 nrd=0.054206 nrs=0.054206 sa=0 sb=0 sd=0 mult=1 m=1
 Xreplica_cascode replica vbpc replica_source vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12.015 nf=3 ad=2.3229 as=2.3229 pd=17.18 ps=17.18 nrd=0.024136 nrs=0.024136 sa=0 sb=0 sd=0 mult=1 m=1
 Xreplica_feed replica vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3.44 nf=1 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 nrd=0.084302 nrs=0.084302 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::cells::{bias, cdn, cmfb, inverter};
+use crate::cells::{bias, ccii, cdn, cmfb, inverter};
 use crate::circuit::{Circuit, Part};
 use crate::dpccii;
 use crate::error::{Error, Result};
@@ -29,8 +29,8 @@ pub const CELLS: [CellKind; 7] = [
     bias::CELL,
     cmfb::CELL,
     inverter::CELL,
-    dpccii::CCII_IN,
-    dpccii::CCII_OUT,
+    ccii::CCII_IN,
+    ccii::CCII_OUT,
     dpccii::CELL,
 ];
 

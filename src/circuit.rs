@@ -42,6 +42,29 @@ impl Circuit {
         });
     }
 
+    /// A long resistor as `segments` equal instances in series, named
+    /// `{name}_{k}` from the first net on and joined at `{name}_joint{k}`.
+    /// A single segment keeps the name.
+    pub fn add_chain(&mut self, name: &str, segment: Device, segments: u32, nets: &[&str; 3]) {
+        if segments <= 1 {
+            self.add_device(name, segment, nets);
+            return;
+        }
+        for k in 0..segments {
+            let from = if k == 0 {
+                nets[0].to_string()
+            } else {
+                format!("{name}_joint{k}")
+            };
+            let to = if k + 1 == segments {
+                nets[1].to_string()
+            } else {
+                format!("{name}_joint{}", k + 1)
+            };
+            self.add_device(&format!("{name}_{k}"), segment, &[&from, &to, nets[2]]);
+        }
+    }
+
     pub fn instance(&self, name: &str) -> Option<&Instance> {
         self.instances.iter().find(|i| i.name == name)
     }

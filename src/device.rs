@@ -115,8 +115,13 @@ pub struct ResXhighPo(pub Resistor);
 
 impl Resistor {
     fn checked(self, model: &str) -> Result<Self> {
-        if self.multiplier == 0 {
-            return Err(Error::Device(format!("{model}: multiplier must be at least 1")));
+        // The kit's width subcircuits pass mult on for mismatch but ngspice
+        // does not carry m through them, so parallel resistors are drawn
+        // and listed as instances of their own.
+        if self.multiplier != 1 {
+            return Err(Error::Device(format!(
+                "{model}: multiplier must be 1; repeat the instance instead"
+            )));
         }
         if !pdk::POLY_RESISTOR_WIDTHS.iter().any(|w| (w - self.w).abs() < 1e-9) {
             return Err(Error::Device(format!(
@@ -133,6 +138,14 @@ impl Resistor {
             )));
         }
         Ok(self)
+    }
+}
+
+impl Resistor {
+    /// The kit's subcircuit of this width, which Magic also extracts, so
+    /// the width is in the name and the line carries L alone.
+    fn model(&self, family: &str) -> String {
+        format!("{family}_{}", format!("{:.2}", self.w).replace('.', "p"))
     }
 }
 
@@ -228,8 +241,8 @@ impl Device {
         match self {
             Device::Nfet01v8(_) => Nfet01v8::MODEL.into(),
             Device::Pfet01v8(_) => Pfet01v8::MODEL.into(),
-            Device::ResHighPo(_) => ResHighPo::MODEL.into(),
-            Device::ResXhighPo(_) => ResXhighPo::MODEL.into(),
+            Device::ResHighPo(ResHighPo(res)) => res.model(ResHighPo::MODEL),
+            Device::ResXhighPo(ResXhighPo(res)) => res.model(ResXhighPo::MODEL),
             Device::CapMimM3(_) => CapMimM3::MODEL.into(),
             Device::Pnp05v5(pnp) => pnp.model(),
         }
@@ -275,7 +288,7 @@ impl Device {
         let parameters = match self {
             Device::Nfet01v8(Nfet01v8(mos)) | Device::Pfet01v8(Pfet01v8(mos)) => mos.parameters(),
             Device::ResHighPo(ResHighPo(res)) | Device::ResXhighPo(ResXhighPo(res)) => {
-                format!("W={} L={}", number(res.w), number(res.l))
+                format!("L={}", number(res.l))
             }
             Device::CapMimM3(cap) => format!("W={} L={}", number(cap.w), number(cap.l)),
             Device::Pnp05v5(_) => String::new(),
@@ -331,6 +344,19 @@ mod tests {
         assert!(ResHighPo::new(0.35, 0.5, 1).is_ok());
         assert!(ResHighPo::new(0.34, 10.0, 1).is_err());
         assert!(ResXhighPo::new(0.69, 0.49, 1).is_err());
+        assert!(ResHighPo::new(0.69, 10.0, 2).is_err());
+    }
+
+    #[test]
+    fn resistor_line_names_its_width() {
+        let nets: Vec<String> = ["a", "b", "vss"].iter().map(|s| s.to_string()).collect();
+        let high = Device::ResHighPo(ResHighPo::new(0.69, 4.785, 1).unwrap());
+        assert_eq!(
+            high.spice_line("R1", &nets).unwrap(),
+            "XR1 a b vss sky130_fd_pr__res_high_po_0p69 L=4.785 mult=1 m=1"
+        );
+        let xhigh = Device::ResXhighPo(ResXhighPo::new(0.35, 20.0, 1).unwrap());
+        assert_eq!(xhigh.model(), "sky130_fd_pr__res_xhigh_po_0p35");
     }
 
     #[test]

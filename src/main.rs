@@ -288,8 +288,8 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
                 build::drawing(cell)?;
                 match layout::check::check(&gds.join(format!("{cell}.gds")), cell) {
                     Ok(report) if report.faults.is_empty() => println!(
-                        "{cell}: {} transistors in {} rows, each in a closed ring of its kind, every row ends in dummies",
-                        report.transistors, report.rows
+                        "{cell}: {} transistors in {} rows, each in a closed ring of its kind, every row ends in dummies, and each of {} unit pairs is common-centroid",
+                        report.transistors, report.rows, report.pairs
                     ),
                     Ok(report) => {
                         for fault in &report.faults {

@@ -15,6 +15,12 @@ pub fn on_grid(value_um: f64) -> f64 {
     (value_um / step).round() * step
 }
 
+/// The next point of the manufacturing grid at or above `value_um`.
+pub fn up_to_grid(value_um: f64) -> f64 {
+    let step = MANUFACTURING_GRID as f64 / DBU_PER_UM as f64;
+    (value_um / step - 1e-6).ceil() * step
+}
+
 pub fn root() -> Result<PathBuf> {
     match std::env::var_os("PDK_ROOT") {
         Some(value) if !value.is_empty() => Ok(PathBuf::from(value)),
@@ -75,6 +81,12 @@ pub const CAPM: Layer = layer(89, 44);
 pub const NSDM: Layer = layer(93, 44);
 pub const PSDM: Layer = layer(94, 20);
 pub const NPC: Layer = layer(95, 20);
+/// Marks the body of a precision poly resistor between its contact heads.
+pub const POLYRES: Layer = layer(66, 13);
+/// Implant of res_high_po.
+pub const RPM: Layer = layer(86, 20);
+/// Implant of res_xhigh_po.
+pub const URPM: Layer = layer(79, 20);
 pub const BOUNDARY: Layer = layer(235, 4);
 
 /// Pin purpose of a routing layer, which also takes its labels.

@@ -57,10 +57,10 @@ fn default_build_writes_every_view() {
 fn cell_without_a_layout_is_refused() {
     let out = run_folder("cli_undrawn_cell");
     fails_with(
-        tool(&["build", "--out", out.to_str().unwrap(), "ccii_in"])
+        tool(&["build", "--out", out.to_str().unwrap(), "dpccii"])
             .output()
             .unwrap(),
-        "cell 'ccii_in' has no layout yet",
+        "cell 'dpccii' has no layout yet",
     );
     assert!(files_under(&out).is_empty());
 }
@@ -300,12 +300,7 @@ fn size_writes_the_netlists_and_the_report() {
     .output()
     .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    for file in [
-        "netlist/ccii_in.spice",
-        "netlist/ccii_out.spice",
-        "netlist/dpccii.spice",
-        "reports/dpccii_sizing.md",
-    ] {
+    for file in ["netlist/dpccii.spice", "reports/dpccii_sizing.md"] {
         assert!(out.join(file).is_file(), "{file} missing");
     }
     let block = fs::read_to_string(out.join("netlist/dpccii.spice")).unwrap();
@@ -350,8 +345,10 @@ fn size_at_a_given_output_writes_those_devices() {
         .output()
         .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    let ccii = fs::read_to_string(out.join("netlist/ccii_in.spice")).unwrap();
-    let body: Vec<&str> = ccii.lines().collect();
+    let block = fs::read_to_string(out.join("netlist/dpccii.spice")).unwrap();
+    let start = block.find(".subckt ccii_in ").expect("ccii_in in the block's netlist");
+    let end = start + block[start..].find(".ends ccii_in").unwrap();
+    let body: Vec<&str> = block[start..end].lines().collect();
     let line = |name: &str| {
         body.iter()
             .find(|l| l.starts_with(name))

@@ -30,7 +30,7 @@ fn every_kit_device_takes_its_parameters() {
         ),
         (
             "R2",
-            Device::ResXhighPo(ResXhighPo::new(0.69, 20.0, 2).unwrap()),
+            Device::ResXhighPo(ResXhighPo::new(0.69, 20.0, 1).unwrap()),
             nets(&["g", "r2", "0"]),
         ),
         (
@@ -80,7 +80,7 @@ fn every_kit_device_takes_its_parameters() {
     );
     let r_xhigh = read("r_xhigh");
     assert!(
-        r_xhigh > 2000.0 * 20.0 / 0.69 / 2.0 && near(r_xhigh, 2000.0 * 20.0 / 0.69 / 2.0, 0.25),
+        r_xhigh > 2000.0 * 20.0 / 0.69 && near(r_xhigh, 2000.0 * 20.0 / 0.69, 0.25),
         "res_xhigh_po {r_xhigh}"
     );
     // 2 fF/um2 on the drawn area

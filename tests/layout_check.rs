@@ -48,6 +48,16 @@ fn removed_pair_dummy_fails_the_layout_check() {
 }
 
 #[test]
+fn swapped_pair_units_fail_the_layout_check() {
+    planted_fault_fails(
+        "pair_unit_swapped",
+        "tests/faults/pair_unit_swapped.patch",
+        "ccii_out",
+        "pair_x_p and pair_y_p are not common-centroid",
+    );
+}
+
+#[test]
 fn layout_check_passes_on_every_drawn_cell() {
     let output = Command::new(env!("CARGO_BIN_EXE_captune_sizer"))
         .args(["layout-check", "--gds", "build/gds"])
@@ -60,7 +70,7 @@ fn layout_check_passes_on_every_drawn_cell() {
         "{stdout}{}",
         String::from_utf8_lossy(&output.stderr)
     );
-    for cell in ["cdn", "bias", "cmfb", "inverter"] {
+    for cell in ["cdn", "bias", "cmfb", "inverter", "ccii_in", "ccii_out"] {
         assert!(stdout.contains(&format!("{cell}: ")), "{cell} not checked: {stdout}");
     }
 }

@@ -1,4 +1,5 @@
 pub mod bias;
+pub mod ccii;
 pub mod cdn;
 pub mod cmfb;
 pub mod inverter;

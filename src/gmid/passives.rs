@@ -362,7 +362,29 @@ impl Passives {
                 pdk::POLY_RESISTOR_MIN_L
             )));
         }
-        Ok(l)
+        Ok(pdk::up_to_grid(l))
+    }
+
+    /// Equal segments in series for `resistance`, none longer than
+    /// `longest` um: their count and the drawn length of each, on the grid.
+    pub fn segments_for(
+        &self,
+        kind: Resistor,
+        corner: PassiveCorner,
+        temp: i32,
+        w: f64,
+        resistance: f64,
+        longest: f64,
+    ) -> Result<(u32, f64)> {
+        let whole = self.length_for(kind, corner, temp, w, resistance)?;
+        let mut count = (whole / longest).ceil().max(1.0) as u32;
+        loop {
+            let l = self.length_for(kind, corner, temp, w, resistance / count as f64)?;
+            if l <= longest + 1e-9 {
+                return Ok((count, l));
+            }
+            count += 1;
+        }
     }
 
     /// Capacitance in F of a MIM capacitor of drawn W and L in um.
@@ -641,6 +663,30 @@ mod tests {
     }
 
     #[test]
+    fn segments_are_equal_and_none_too_long() {
+        let table = table();
+        let at = |r: f64, longest: f64| {
+            table
+                .segments_for(Resistor::XhighPo, PassiveCorner::Nominal, 27, 0.35, r, longest)
+                .unwrap()
+        };
+        let single = table
+            .length_for(Resistor::XhighPo, PassiveCorner::Nominal, 27, 0.35, 2e6)
+            .unwrap();
+        let (count, l) = at(2e6, single);
+        assert_eq!((count, l), (1, single));
+        let (count, l) = at(2e6, single - 0.005);
+        assert_eq!(count, 2);
+        assert!(l < single / 2.0, "the edges of two segments leave less body: {l}");
+        let (count, l) = at(2e6, 30.0);
+        assert!(l <= 30.0 && count as f64 * 30.0 >= single - 30.0, "{count} of {l}");
+        let r = table
+            .resistance(Resistor::XhighPo, PassiveCorner::Nominal, 27, 0.35, l)
+            .unwrap();
+        assert!(count as f64 * r >= 2e6, "{count} of {r}");
+    }
+
+    #[test]
     fn untabled_temperature_fails() {
         let table = table();
         assert!(table
@@ -657,6 +703,8 @@ mod tests {
                 let r = table.resistance(kind, corner, 125, 0.69, 47.3).unwrap();
                 let l = table.length_for(kind, corner, 125, 0.69, r).unwrap();
                 assert!((l - 47.3).abs() < 1e-9, "{kind} {corner} {l}");
+                let above = table.length_for(kind, corner, 125, 0.69, r * 1.00001).unwrap();
+                assert!((above - 47.305).abs() < 1e-9, "{kind} {corner} {above}");
             }
         }
         let c = table.capacitance(PassiveCorner::Low, -40, 17.5, 17.5).unwrap();
@@ -699,7 +747,7 @@ mod tests {
             panic!("the kit's model library is missing; PDK_ROOT must name it");
         };
         assert!(deck.contains(" hh\n"));
-        assert_eq!(deck.matches("sky130_fd_pr__res_high_po ").count(), 8);
+        assert_eq!(deck.matches("sky130_fd_pr__res_high_po_").count(), 8);
         assert_eq!(deck.matches("sky130_fd_pr__cap_mim_m3_1 ").count(), 2);
         assert_eq!(deck.matches("\nop\n").count(), TEMPERATURES.len());
     }

@@ -1,4 +1,4 @@
-use std::collections::{BTreeSet, VecDeque};
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::path::Path;
 
 use gds21::GdsStruct;
@@ -18,6 +18,7 @@ pub struct Report {
     pub cell: String,
     pub transistors: usize,
     pub rows: usize,
+    pub pairs: usize,
     pub faults: Vec<String>,
 }
 
@@ -32,7 +33,9 @@ struct Placed {
 /// Reads the GDS of a drawn cell and finds every transistor that lies in
 /// no closed guard ring of its kind, a p-tap ring for NMOS and an n-tap
 /// ring for PMOS, and every row that does not end in a dummy of its
-/// neighbour's length at both ends. A GDS that can't be read is an error.
+/// neighbour's length at both ends. Devices drawn as units, placed as
+/// `{device}_unit{k}`, must stand in common-centroid pairs. A GDS that can't
+/// be read is an error.
 pub fn check(path: &Path, cell: &str) -> Result<Report> {
     let library = inspect::load(path)?;
     let top = inspect::find(&library, cell)?;
@@ -138,10 +141,13 @@ pub fn check(path: &Path, cell: &str) -> Result<Report> {
             faults.push(format!("{cell}: the row at y = {at} um holds dummies alone"));
         }
     }
+
+    let pairs = common_centroid(cell, &rows, &mut faults);
     Ok(Report {
         cell: cell.into(),
         transistors: placed.len(),
         rows: rows.len(),
+        pairs,
         faults,
     })
 }
@@ -170,6 +176,186 @@ fn rows(placed: &[Placed]) -> Vec<Vec<&Placed>> {
         rows.push(row);
     }
     rows
+}
+
+// COMMON CENTROID
+/// The units of one device, each with its number, and the rows that hold them.
+struct Units<'a> {
+    units: Vec<(u32, &'a Placed)>,
+    rows: BTreeSet<usize>,
+}
+
+/// The device and unit number of a `{device}_unit{k}` instance.
+fn unit_of(instance: &str) -> Option<(&str, u32)> {
+    let (device, number) = instance.rsplit_once("_unit")?;
+    if device.is_empty() || number.is_empty() || !number.bytes().all(|b| b.is_ascii_digit()) {
+        return None;
+    }
+    Some((device, number.parse().ok()?))
+}
+
+/// Pairs each unit device with the one other unit device in its rows and
+/// checks that the two stand in two rows, one the mirror of the other with
+/// A and B swapped, about one centroid. Returns the number of pairs.
+fn common_centroid(cell: &str, rows: &[Vec<&Placed>], faults: &mut Vec<String>) -> usize {
+    let mut devices: BTreeMap<&str, Units> = BTreeMap::new();
+    for (index, row) in rows.iter().enumerate() {
+        for &placed in row.iter().filter(|d| !is_dummy(d)) {
+            let Some((name, number)) = unit_of(&placed.instance) else {
+                continue;
+            };
+            let device = devices.entry(name).or_insert_with(|| Units {
+                units: Vec::new(),
+                rows: BTreeSet::new(),
+            });
+            device.units.push((number, placed));
+            device.rows.insert(index);
+        }
+    }
+
+    // NUMBERING AND SIZE
+    for (name, device) in &devices {
+        let mut numbers: Vec<u32> = device.units.iter().map(|(k, _)| *k).collect();
+        numbers.sort_unstable();
+        if numbers.iter().enumerate().any(|(k, &n)| n != k as u32) {
+            let list: Vec<String> = numbers.iter().map(|n| n.to_string()).collect();
+            faults.push(format!(
+                "{cell}: the units of {name} are numbered {}, not 0 to {}",
+                list.join(", "),
+                numbers.len() - 1
+            ));
+        }
+        let size = |d: &Placed| (d.diffusion.width(), d.diffusion.height(), d.l);
+        let first = size(device.units[0].1);
+        if device.units.iter().any(|(_, d)| size(d) != first) {
+            faults.push(format!("{cell}: the units of {name} are not all of one size"));
+        }
+    }
+
+    // PARTNERS
+    let partners: BTreeMap<&str, Vec<&str>> = devices
+        .iter()
+        .map(|(name, device)| {
+            let others = devices
+                .iter()
+                .filter(|(other, units)| other != &name && !units.rows.is_disjoint(&device.rows))
+                .map(|(other, _)| *other)
+                .collect();
+            (*name, others)
+        })
+        .collect();
+    let mut pairs = Vec::new();
+    for (name, others) in &partners {
+        match others.as_slice() {
+            [] => faults.push(format!(
+                "{cell}: {name} shares its rows with no other unit device, so it is in no pair"
+            )),
+            [partner] if partners[partner] == [*name] => {
+                if name < partner {
+                    pairs.push((*name, *partner));
+                }
+            }
+            // the partner shares its rows with others too and names this device
+            [_] => {}
+            _ => faults.push(format!(
+                "{cell}: {name} shares its rows with {}, not with one unit device",
+                others.join(" and ")
+            )),
+        }
+    }
+    for &(a, b) in &pairs {
+        check_pair(cell, (a, &devices[a]), (b, &devices[b]), rows, faults);
+    }
+    pairs.len()
+}
+
+fn check_pair(cell: &str, a: (&str, &Units), b: (&str, &Units), rows: &[Vec<&Placed>], faults: &mut Vec<String>) {
+    let ((a, a_units), (b, b_units)) = (a, b);
+    let (a_count, b_count) = (a_units.units.len(), b_units.units.len());
+    if a_count != b_count {
+        faults.push(format!(
+            "{cell}: {a} and {b} have unequal unit counts, {a_count} and {b_count}"
+        ));
+    }
+
+    // ROW ORDER
+    let fault = |what: String| format!("{cell}: {a} and {b} are not common-centroid: {what}");
+    let shared: Vec<usize> = a_units.rows.union(&b_units.rows).copied().collect();
+    let letters: Vec<String> = shared
+        .iter()
+        .map(|&r| {
+            rows[r]
+                .iter()
+                .filter_map(|d| match unit_of(&d.instance) {
+                    Some((n, _)) if n == a => Some('A'),
+                    Some((n, _)) if n == b => Some('B'),
+                    _ => None,
+                })
+                .collect()
+        })
+        .collect();
+    let mirrored = |order: &String| {
+        let reversed: String = order.chars().rev().collect();
+        let count = |c: char| order.chars().filter(|&x| x == c).count();
+        *order == reversed && count('A') == count('B')
+    };
+    let at = |r: usize| rows[r][0].diffusion.y0 as f64 / pdk::DBU_PER_UM as f64;
+    for (&r, order) in shared.iter().zip(&letters) {
+        if !mirrored(order) {
+            faults.push(fault(format!(
+                "the row at y = {} um reads {order}, with A for {a}",
+                at(r)
+            )));
+        }
+    }
+    if shared.len() != 2 {
+        let rows = match shared.len() {
+            1 => "one row".to_string(),
+            count => format!("{count} rows"),
+        };
+        faults.push(fault(format!("they stand in {rows}, not two")));
+    } else if letters.iter().all(mirrored) {
+        let swapped: String = letters[0].chars().map(|c| if c == 'A' { 'B' } else { 'A' }).collect();
+        let (lower, upper) = (shared[0], shared[1]);
+        if rows[lower][0].diffusion.y0 == rows[upper][0].diffusion.y0 {
+            faults.push(fault(format!(
+                "their two rows stand side by side at y = {} um",
+                at(lower)
+            )));
+        } else if letters[1] != swapped {
+            faults.push(fault(format!(
+                "the row at y = {} um reads {} above {}, not {swapped}",
+                at(upper),
+                letters[1],
+                letters[0]
+            )));
+        }
+    }
+
+    // CENTROIDS
+    // Sums of twice the diffusion centres are compared across the counts in
+    // integers, so that a centroid exactly one grid step off passes.
+    let sums = |units: &Units| {
+        units.units.iter().fold((0i64, 0i64), |(x, y), (_, d)| {
+            (
+                x + d.diffusion.x0 as i64 + d.diffusion.x1 as i64,
+                y + d.diffusion.y0 as i64 + d.diffusion.y1 as i64,
+            )
+        })
+    };
+    let ((a_x, a_y), (b_x, b_y)) = (sums(a_units), sums(b_units));
+    let (na, nb) = (a_count as i64, b_count as i64);
+    let scale = 2 * na * nb;
+    for (axis, a_sum, b_sum) in [("x", a_x, b_x), ("y", a_y, b_y)] {
+        let difference = (a_sum * nb - b_sum * na).abs();
+        if difference > pdk::MANUFACTURING_GRID as i64 * scale {
+            let nm = (difference as f64 / scale as f64).round();
+            faults.push(fault(format!(
+                "centroids differ by {} um in {axis}",
+                nm / pdk::DBU_PER_UM as f64
+            )));
+        }
+    }
 }
 
 /// The layers that rings and wells are read from.
@@ -286,17 +472,66 @@ mod tests {
 
     /// One NMOS or PMOS group of two devices in its ring, as the floorplan draws it.
     fn sample(polarity: Polarity) -> Library {
-        let group = Group {
+        drawn(&Group {
             name: "n".into(),
             polarity,
             body: "vss".into(),
             rows: vec![vec![device("a", 0.5), device("b", 1.0)]],
-        };
-        let mut drawn = group::draw("sample", &group).unwrap();
+        })
+    }
+
+    fn drawn(group: &Group) -> Library {
+        let mut drawn = group::draw("sample", group).unwrap();
         drawn.cell.name = "sample".into();
         let mut library = Library { cells: drawn.subcells };
         library.cells.push(drawn.cell);
         library
+    }
+
+    /// An NMOS group whose rows, bottom to top, read as `orders` do: a capital
+    /// letter stands for the next unit of `pair_{letter}` and any other for a
+    /// device of that name.
+    fn units(orders: &[&str]) -> Group {
+        let mut counts: BTreeMap<char, u32> = BTreeMap::new();
+        let rows = orders
+            .iter()
+            .map(|order| {
+                order
+                    .chars()
+                    .map(|letter| {
+                        if !letter.is_ascii_uppercase() {
+                            return device(&letter.to_string(), 0.5);
+                        }
+                        let count = counts.entry(letter).or_insert(0);
+                        let unit = device(&format!("pair_{}_unit{count}", letter.to_ascii_lowercase()), 0.5);
+                        *count += 1;
+                        unit
+                    })
+                    .collect()
+            })
+            .collect();
+        Group {
+            name: "n".into(),
+            polarity: Polarity::N,
+            body: "vss".into(),
+            rows,
+        }
+    }
+
+    fn move_placement(library: &mut Library, instance: &str, dx: i32) {
+        let placement = top(library)
+            .placements
+            .iter_mut()
+            .find(|p| p.instance == instance)
+            .unwrap();
+        placement.x += dx;
+    }
+
+    fn has(report: &Report, fault: &str) -> bool {
+        report
+            .faults
+            .iter()
+            .any(|f| f.starts_with("sample: ") && f.contains(fault))
     }
 
     fn run(library: &Library, name: &str) -> Result<Report> {
@@ -316,7 +551,7 @@ mod tests {
         for polarity in [Polarity::N, Polarity::P] {
             let report = run(&sample(polarity), "closed").unwrap();
             assert!(report.faults.is_empty(), "{:?}", report.faults);
-            assert_eq!((report.transistors, report.rows), (4, 1));
+            assert_eq!((report.transistors, report.rows, report.pairs), (4, 1, 0));
         }
     }
 
@@ -428,6 +663,182 @@ mod tests {
             assert_eq!(report.rows, rows, "{:?}", report.faults);
             assert!(!report.faults.is_empty());
         }
+    }
+
+    // COMMON CENTROID
+    #[test]
+    fn common_centroid_pair_passes_in_either_order() {
+        for orders in [["ABBA", "BAAB"], ["BAAB", "ABBA"]] {
+            let report = run(&drawn(&units(&orders)), "centroid").unwrap();
+            assert!(report.faults.is_empty(), "{orders:?}: {:?}", report.faults);
+            assert_eq!((report.transistors, report.rows, report.pairs), (12, 2, 1));
+        }
+    }
+
+    #[test]
+    fn units_out_of_mirror_order_fail() {
+        let report = run(&drawn(&units(&["ABAB", "BAAB"])), "abab").unwrap();
+        assert_eq!(report.pairs, 1);
+        assert!(
+            has(
+                &report,
+                "pair_a and pair_b are not common-centroid: the row at y = 0 um reads ABAB"
+            ),
+            "{:?}",
+            report.faults
+        );
+    }
+
+    #[test]
+    fn rows_in_the_same_order_fail() {
+        let report = run(&drawn(&units(&["ABBA", "ABBA"])), "same_order").unwrap();
+        assert_eq!(report.faults.len(), 1, "{:?}", report.faults);
+        assert!(has(&report, "reads ABBA above ABBA, not BAAB"), "{:?}", report.faults);
+    }
+
+    #[test]
+    fn pair_in_one_row_or_three_fails() {
+        for (orders, rows) in [(&["ABBA"][..], "one row"), (&["ABBA", "BAAB", "ABBA"][..], "3 rows")] {
+            let report = run(&drawn(&units(orders)), "row_count").unwrap();
+            assert_eq!(report.faults.len(), 1, "{:?}", report.faults);
+            assert!(
+                has(
+                    &report,
+                    &format!("pair_a and pair_b are not common-centroid: they stand in {rows}, not two")
+                ),
+                "{:?}",
+                report.faults
+            );
+        }
+    }
+
+    #[test]
+    fn rows_side_by_side_fail() {
+        let mut library = drawn(&units(&["ABBA", "BAAB"]));
+        for placement in top(&mut library).placements.iter_mut().filter(|p| p.y != 0) {
+            placement.y = 0;
+            placement.x += 100 * ROW_BREAK;
+        }
+        let report = run(&library, "side_by_side").unwrap();
+        assert_eq!(report.rows, 2);
+        assert!(
+            has(
+                &report,
+                "pair_a and pair_b are not common-centroid: their two rows stand side by side at y = 0 um"
+            ),
+            "{:?}",
+            report.faults
+        );
+    }
+
+    #[test]
+    fn unit_without_partner_fails() {
+        let report = run(&drawn(&units(&["AxA"])), "lone").unwrap();
+        assert_eq!(report.pairs, 0);
+        assert_eq!(report.faults.len(), 1, "{:?}", report.faults);
+        assert!(
+            has(&report, "pair_a shares its rows with no other unit device"),
+            "{:?}",
+            report.faults
+        );
+    }
+
+    #[test]
+    fn unit_with_two_partners_fails() {
+        let report = run(&drawn(&units(&["ABBAC", "BAAB"])), "three").unwrap();
+        assert_eq!(report.pairs, 0);
+        for fault in [
+            "pair_a shares its rows with pair_b and pair_c",
+            "pair_b shares its rows with pair_a and pair_c",
+            "pair_c shares its rows with pair_a and pair_b",
+        ] {
+            assert!(has(&report, fault), "{fault}: {:?}", report.faults);
+        }
+    }
+
+    #[test]
+    fn unequal_unit_counts_fail_either_way() {
+        for (orders, counts) in [(["ABBA", "BAB"], "3 and 4"), (["ABA", "BAAB"], "4 and 3")] {
+            let report = run(&drawn(&units(&orders)), "counts").unwrap();
+            assert!(
+                has(
+                    &report,
+                    &format!("pair_a and pair_b have unequal unit counts, {counts}")
+                ),
+                "{:?}",
+                report.faults
+            );
+        }
+    }
+
+    #[test]
+    fn centroids_one_grid_step_apart_pass_and_further_fail() {
+        // a unit moved by four steps moves its device's centroid by one
+        for unit in ["pair_a_unit0", "pair_b_unit0"] {
+            for (dx, fault) in [(20, None), (24, Some("0.006 um in x")), (40, Some("0.01 um in x"))] {
+                let mut library = drawn(&units(&["ABBA", "BAAB"]));
+                move_placement(&mut library, unit, dx);
+                let report = run(&library, "offset").unwrap();
+                match fault {
+                    None => assert!(report.faults.is_empty(), "{unit} {dx}: {:?}", report.faults),
+                    Some(fault) => {
+                        assert_eq!(report.faults.len(), 1, "{unit} {dx}: {:?}", report.faults);
+                        assert!(
+                            has(
+                                &report,
+                                &format!("pair_a and pair_b are not common-centroid: centroids differ by {fault}")
+                            ),
+                            "{:?}",
+                            report.faults
+                        );
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn centroids_apart_in_y_fail_either_way() {
+        for orders in [["AAB", "BB"], ["BBA", "AA"]] {
+            let report = run(&drawn(&units(&orders)), "offset_y").unwrap();
+            assert!(
+                report
+                    .faults
+                    .iter()
+                    .any(|f| f.contains("centroids differ by") && f.ends_with(" um in y")),
+                "{orders:?}: {:?}",
+                report.faults
+            );
+        }
+    }
+
+    #[test]
+    fn units_numbered_twice_fail() {
+        let mut library = drawn(&units(&["ABBA", "BAAB"]));
+        let placement = top(&mut library)
+            .placements
+            .iter_mut()
+            .find(|p| p.instance == "pair_a_unit3")
+            .unwrap();
+        placement.instance = "pair_a_unit1".into();
+        let report = run(&library, "numbering").unwrap();
+        assert!(
+            has(&report, "the units of pair_a are numbered 0, 1, 1, 2, not 0 to 3"),
+            "{:?}",
+            report.faults
+        );
+    }
+
+    #[test]
+    fn units_of_unequal_size_fail() {
+        let mut group = units(&["ABBA", "BAAB"]);
+        group.rows[1][0].mos.l = 1.0;
+        let report = run(&drawn(&group), "unit_size").unwrap();
+        assert!(
+            has(&report, "the units of pair_b are not all of one size"),
+            "{:?}",
+            report.faults
+        );
     }
 
     #[test]

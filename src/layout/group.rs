@@ -26,7 +26,6 @@ pub struct DrawnGroup {
 }
 
 pub const RING_CLEARANCE: i32 = 700;
-const ROW_SPACE: i32 = 700;
 
 /// Draws the rows bottom to top, names them `{name}{index}`, encloses them
 /// in the ring and ties the ring to the body net's tracks on both sides.
@@ -40,10 +39,20 @@ pub fn draw(prefix: &str, group: &Group) -> Result<DrawnGroup> {
     let mut content: Option<Rect> = None;
 
     // ROWS
+    // A tap band between each two rows keeps every diffusion within the
+    // latch-up reach of a tap however wide the rows are.
+    let mut bands = Vec::new();
     for (index, devices) in group.rows.iter().enumerate() {
         let name = format!("{}{index}", group.name);
         let mut drawn = row::draw(prefix, &name, group.polarity, devices, &group.body)?;
-        let dy = content.map_or(0, |c| c.y1 + ROW_SPACE - drawn.content.y0);
+        let dy = match content {
+            None => 0,
+            Some(c) => {
+                let band = c.y1 + RING_CLEARANCE + ring::TAP_BAND / 2;
+                bands.push(band);
+                band + ring::TAP_BAND / 2 + RING_CLEARANCE - drawn.content.y0
+            }
+        };
         drawn.cell.shift(0, dy);
         cell.shapes.extend(drawn.cell.shapes);
         cell.placements.extend(drawn.cell.placements);
@@ -74,6 +83,14 @@ pub fn draw(prefix: &str, group: &Group) -> Result<DrawnGroup> {
             (ring, outer)
         }
     };
+
+    let implant = match group.polarity {
+        Polarity::N => pdk::PSDM,
+        Polarity::P => pdk::NSDM,
+    };
+    for y in bands {
+        ring::draw_band(&mut cell, &ring, y, implant);
+    }
 
     // BODY TIES
     let (left, right) = (ring.metal[0], ring.metal[1]);

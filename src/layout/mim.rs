@@ -18,6 +18,8 @@ pub const WIRE: i32 = 500;
 /// plate's via3 column.
 const LANDING: i32 = 1000;
 const TOP_WIRE_RISE: i32 = 400;
+/// Between the vias of the top plate, a pitch of 4 um.
+const TOP_VIA_SPACE: i32 = 3800;
 
 /// A cap_mim_m3_1 of the device's sides. The capm sits on a metal 3 bottom
 /// plate and carries a field of via3 up to the metal 4 of the top plate.
@@ -43,9 +45,11 @@ pub fn draw(name: &str, cap: &CapMimM3) -> Result<(Cell, MimTerminals)> {
     cell.add(pdk::MET4, capm);
 
     // TOP PLATE CONTACTS
+    // The via3 field is sparse because every via is a resistor of the RC
+    // extraction, and a dense field of a 47 um plate made 13000 of them.
     let field = capm.grow(-rule::CAPM_ENCLOSE_VIA3);
-    let columns = spread(field.x0, field.x1, rule::VIA3, rule::VIA3_SPACE);
-    let rows = spread(field.y0, field.y1, rule::VIA3, rule::VIA3_SPACE);
+    let columns = spread(field.x0, field.x1, rule::VIA3, TOP_VIA_SPACE);
+    let rows = spread(field.y0, field.y1, rule::VIA3, TOP_VIA_SPACE);
     if columns.is_empty() || rows.is_empty() {
         return Err(Error::Layout(format!("{name}: capm too small for a via3")));
     }

@@ -14,6 +14,7 @@ pub mod group;
 pub mod inspect;
 pub mod mim;
 pub mod mos;
+pub mod resistor;
 pub mod ring;
 pub mod row;
 
@@ -88,6 +89,11 @@ impl Rect {
         let x1 = self.x1.min(other.x1);
         let y1 = self.y1.min(other.y1);
         (x0 < x1 && y0 < y1).then(|| Rect::new(x0, y0, x1, y1))
+    }
+
+    /// The mirror image about the line x = 0.
+    pub fn mirrored(&self) -> Rect {
+        Rect::new(-self.x1, self.y0, -self.x0, self.y1)
     }
 
     pub fn area_um2(&self) -> f64 {
@@ -175,6 +181,34 @@ impl Cell {
         }
         for pin in &mut self.pins {
             pin.rect = pin.rect.moved(dx, dy);
+        }
+    }
+
+    /// The mirror image about the line x = 0, under a new name. Each
+    /// placement moves to its mirrored place and keeps its cell, so the
+    /// caller places mirrored subcells where they are not symmetric.
+    pub fn mirrored(&self, name: &str) -> Cell {
+        Cell {
+            name: name.into(),
+            shapes: self
+                .shapes
+                .iter()
+                .map(|(layer, rect)| (*layer, rect.mirrored()))
+                .collect(),
+            placements: self
+                .placements
+                .iter()
+                .map(|p| Placement { x: -p.x, ..p.clone() })
+                .collect(),
+            labels: self.labels.iter().map(|l| Label { x: -l.x, ..l.clone() }).collect(),
+            pins: self
+                .pins
+                .iter()
+                .map(|p| Pin {
+                    rect: p.rect.mirrored(),
+                    ..p.clone()
+                })
+                .collect(),
         }
     }
 
@@ -311,6 +345,22 @@ mod tests {
         assert_eq!(spread(0, 610, 170, 170), vec![50, 390]);
         assert_eq!(spread(5, 611, 170, 170), vec![50, 390]);
         assert!(spread(0, 160, 170, 170).is_empty());
+    }
+
+    #[test]
+    fn mirror_image_of_a_placed_cell() {
+        let mut cell = Cell::new("a");
+        cell.add(pdk::MET1, Rect::new(100, 0, 300, 50));
+        cell.placements.push(Placement {
+            cell: "b".into(),
+            instance: "x".into(),
+            x: 700,
+            y: 10,
+        });
+        let image = cell.mirrored("a_mirror");
+        assert_eq!(image.shapes[0].1, Rect::new(-300, 0, -100, 50));
+        assert_eq!((image.placements[0].x, image.placements[0].y), (-700, 10));
+        assert_eq!(image.mirrored("a").shapes, cell.shapes);
     }
 
     #[test]

@@ -25,6 +25,51 @@ pub fn draw_ntap(cell: &mut Cell, inner: Rect) -> Ring {
     ring
 }
 
+/// Between the contacts of a band. They are sparse because each contact
+/// is a node of the RC extraction, and a band carries almost no current.
+const BAND_CONTACT_SPACE: i32 = 1800;
+
+/// A tap band across a ring at height `y`, from the inside of one side to
+/// the other, so that no diffusion between rows stands far from a tap.
+/// Its metal 1 and li reach into the sides' own.
+pub fn draw_band(cell: &mut Cell, ring: &Ring, y: i32, implant: Layer) {
+    let inner_x0 = ring.outer.x0 + TAP_BAND;
+    let inner_x1 = ring.outer.x1 - TAP_BAND;
+    let tap = Rect::new(inner_x0, y - TAP_BAND / 2, inner_x1, y - TAP_BAND / 2 + TAP_BAND);
+    cell.add(pdk::TAP, tap);
+    cell.add(implant, tap.grow(rule::IMPLANT_ENCLOSE_DIFF));
+    let (left, right) = (ring.metal[0].centre_x(), ring.metal[1].centre_x());
+    let start = inner_x0 + rule::LICON_SPACE;
+    let end = inner_x1 - rule::LICON_SPACE;
+    let square = |x: i32| {
+        Rect::new(
+            x,
+            y - rule::CONTACT / 2,
+            x + rule::CONTACT,
+            y - rule::CONTACT / 2 + rule::CONTACT,
+        )
+    };
+    for x in spread(start, end, rule::CONTACT, BAND_CONTACT_SPACE) {
+        cell.add(pdk::LICON, square(x));
+    }
+    cell.add(
+        pdk::LI,
+        Rect::new(
+            left,
+            y - rule::LI_WIDTH / 2,
+            right,
+            y - rule::LI_WIDTH / 2 + rule::LI_WIDTH,
+        ),
+    );
+    for x in spread(start, end, rule::CONTACT, BAND_CONTACT_SPACE) {
+        cell.add(pdk::MCON, square(x));
+    }
+    cell.add(
+        pdk::MET1,
+        Rect::new(left, y - METAL_BAND / 2, right, y - METAL_BAND / 2 + METAL_BAND),
+    );
+}
+
 fn draw(cell: &mut Cell, inner: Rect, implant: Layer) -> Ring {
     let band = TAP_BAND;
     let outer = inner.grow(band);

@@ -1,11 +1,12 @@
 use crate::cells::bias::{self, BiasDevices};
+use crate::cells::ccii::{self, CciiDevices};
 use crate::cells::cdn;
 use crate::cells::cmfb::{self, CmfbDevices};
 use crate::cells::inverter;
 use crate::circuit::Circuit;
 use crate::design::{CciiChoice, Design, OutputPoint, Role};
 use crate::device::{CapMimM3, Device, Nfet01v8, Pfet01v8, ResHighPo, ResXhighPo};
-use crate::dpccii::{self, CciiDevices};
+use crate::dpccii;
 use crate::error::{Error, Result};
 use crate::gmid::passives::{PassiveCorner, Passives, Resistor};
 use crate::gmid::{self, Bias, Given, Point, Tables, DRAIN_VOLTAGES};
@@ -26,6 +27,8 @@ pub const X_LOAD: f64 = 1e-12;
 const FINGER: f64 = gmid::WIDTH;
 /// Width of the xhigh_po bias resistors, um.
 const BIAS_RESISTOR_WIDTH: f64 = 0.35;
+/// Longest straight segment of a drawn poly resistor, um.
+const LONGEST_SEGMENT: f64 = 30.0;
 /// Width of the nulling resistors, um; the narrowest width's heads alone
 /// come to almost 1 kOhm.
 const NULLING_WIDTH: f64 = 0.69;
@@ -304,12 +307,13 @@ impl Sizer<'_> {
 
         let nominal = PassiveCorner::Nominal;
         let coupling_side = passives.side_for(nominal, TYPICAL.1, choice.coupling)?;
-        let bias_length = passives.length_for(
+        let (bias_segments, bias_length) = passives.segments_for(
             Resistor::XhighPo,
             nominal,
             TYPICAL.1,
             BIAS_RESISTOR_WIDTH,
             choice.bias_resistor,
+            LONGEST_SEGMENT,
         )?;
         let compensation_side = passives.side_for(nominal, TYPICAL.1, compensation)?;
         let nulling_length = passives.length_for(Resistor::HighPo, nominal, TYPICAL.1, NULLING_WIDTH, rz)?;
@@ -346,6 +350,7 @@ impl Sizer<'_> {
             replica_feed: replica_feed.device,
             coupling: Device::CapMimM3(CapMimM3::new(coupling_side, coupling_side, 1)?),
             bias_resistor: Device::ResXhighPo(ResXhighPo::new(BIAS_RESISTOR_WIDTH, bias_length, 1)?),
+            bias_segments,
             compensation: Device::CapMimM3(CapMimM3::new(compensation_side, compensation_side, 1)?),
             nulling: Device::ResHighPo(ResHighPo::new(NULLING_WIDTH, nulling_length, 1)?),
         };
@@ -743,8 +748,8 @@ fn at_output(
 
     let circuits = vec![
         cdn::circuit(common.ladder.unit),
-        dpccii::ccii("ccii_in", &ccii_in.devices),
-        dpccii::ccii("ccii_out", &ccii_out.devices),
+        ccii::ccii("ccii_in", &ccii_in.devices),
+        ccii::ccii("ccii_out", &ccii_out.devices),
         bias::circuit(&bias_devices),
         cmfb::circuit(&cmfb_devices),
         inverter::circuit(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),

@@ -147,18 +147,20 @@ fn mos_columns(prediction: &Prediction) -> Vec<String> {
 }
 
 /// W, L and value at tt of a resistor or capacitor.
-fn passive(passives: &Passives, typical: &Corner, device: &Device) -> Result<(f64, f64, String)> {
+/// Drawn W and L of one segment, and the value of all `segments` in series.
+fn passive(passives: &Passives, typical: &Corner, device: &Device, segments: u32) -> Result<(f64, f64, String)> {
     let corner = super::passive_corner(typical)?;
+    let series = segments as f64;
     Ok(match device {
         Device::ResHighPo(ResHighPo(r)) => (
             r.w,
             r.l,
-            ohms(passives.resistance(Resistor::HighPo, corner, typical.temp, r.w, r.l)?),
+            ohms(series * passives.resistance(Resistor::HighPo, corner, typical.temp, r.w, r.l)?),
         ),
         Device::ResXhighPo(ResXhighPo(r)) => (
             r.w,
             r.l,
-            ohms(passives.resistance(Resistor::XhighPo, corner, typical.temp, r.w, r.l)?),
+            ohms(series * passives.resistance(Resistor::XhighPo, corner, typical.temp, r.w, r.l)?),
         ),
         Device::CapMimM3(c) => (c.w, c.l, farads(passives.capacitance(corner, typical.temp, c.w, c.l)?)),
         other => return Err(Error::Design(format!("{} is not a passive", other.model()))),
@@ -229,34 +231,38 @@ fn devices(note: &mut Note, passives: &Passives, sizing: &Sizing) -> Result<()> 
          half has its own coupling capacitor, bias resistor, Cc and nulling resistor, and each ladder its own rs.",
     );
     let typical = sizing.corner("tt")?;
-    let mut parts: Vec<(String, String, Device)> = vec![
-        ("rx".into(), "dpccii".into(), Device::ResHighPo(sizing.rx)),
-        ("rs".into(), "dpccii".into(), Device::ResHighPo(sizing.rs)),
+    let mut parts: Vec<(String, String, Device, u32)> = vec![
+        ("rx".into(), "dpccii".into(), Device::ResHighPo(sizing.rx), 1),
+        ("rs".into(), "dpccii".into(), Device::ResHighPo(sizing.rs), 1),
     ];
     for ccii in [&sizing.ccii_in, &sizing.ccii_out] {
         let devices = &ccii.devices;
-        for (part, device) in [
-            ("coupling", devices.coupling),
-            ("bias resistor", devices.bias_resistor),
-            ("Cc", devices.compensation),
-            ("nulling resistor", devices.nulling),
+        for (part, device, segments) in [
+            ("coupling", devices.coupling, 1),
+            ("bias resistor", devices.bias_resistor, devices.bias_segments),
+            ("Cc", devices.compensation, 1),
+            ("nulling resistor", devices.nulling, 1),
         ] {
-            parts.push((part.into(), ccii.name.clone(), device));
+            parts.push((part.into(), ccii.name.clone(), device, segments));
         }
     }
     let mut rows = Vec::new();
-    for (part, cell, device) in &parts {
-        let (w, l, value) = passive(passives, typical, device)?;
+    for (part, cell, device, segments) in &parts {
+        let (w, l, value) = passive(passives, typical, device, *segments)?;
         rows.push(vec![
             part.clone(),
             cell.clone(),
             kit_name(device),
             drawn(w),
             drawn(l),
+            segments.to_string(),
             value,
         ]);
     }
-    note.table(&["Part", "Cell", "Device", "W (um)", "L (um)", "Value at tt"], &rows);
+    note.table(
+        &["Part", "Cell", "Device", "W (um)", "L (um)", "Segments", "Value at tt"],
+        &rows,
+    );
     Ok(())
 }
 

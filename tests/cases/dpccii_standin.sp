@@ -1,11 +1,15 @@
 * Behavioural stand-in of the DPCCII, of controlled sources with known figures.
 * Each X follows its Y through one pole fp and an offset of half of vos, behind rxo.
-* rx sits between the X ports inside a subcircuit named as the block's, so a bench reads its current the same way.
+* rx sits between the X ports two subcircuits deep, named as in the block and the kit's width model, so a bench reads its current the same way.
 * Each Z sinks alpha times the rx current plus a cubic term; alpha is code/8 + ep or en (leak at code 000) + tc (T - 27) + tq (T - 27)^2.
 * Z also carries izos/2 and -izos/2. A common-mode loop of gcm pulls the Z mean to vcm + cmerr.
 * The supply draws iq<code> from vdd; ibias goes to vss through a resistor.
-.subckt standin_resistor r0 r1 b params: r=8000
+.subckt standin_body r0 r1 b params: r=8000
 rbody r0 r1 {r}
+.ends standin_body
+
+.subckt standin_resistor r0 r1 b params: r=8000
+X0 r0 r1 b standin_body r={r}
 .ends standin_resistor
 
 .subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss
