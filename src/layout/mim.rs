@@ -46,7 +46,7 @@ pub fn draw(name: &str, cap: &CapMimM3) -> Result<(Cell, MimTerminals)> {
 
     // TOP PLATE CONTACTS
     // The via3 field is sparse because every via is a resistor of the RC
-    // extraction, and a dense field of a 47 um plate made 13000 of them.
+    // extraction, and a dense field on a 47 um plate would hold 13000.
     let field = capm.grow(-rule::CAPM_ENCLOSE_VIA3);
     let columns = spread(field.x0, field.x1, rule::VIA3, TOP_VIA_SPACE);
     let rows = spread(field.y0, field.y1, rule::VIA3, TOP_VIA_SPACE);

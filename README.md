@@ -4,7 +4,7 @@ captune_sizer is our generator for a tunable channel filter on sky130A. Its cent
 
 ## The DPCCII block
 
-The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. The ladder, the bias block, the common-mode loop and the inverter are drawn. The block and its CCIIs have no layout yet.
+The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. The ladder, the bias block, the common-mode loop, the inverter and both CCIIs are drawn. The block has no layout yet.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -26,7 +26,7 @@ Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating poi
 
 ### Benches
 
-Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on the schematic of `ccii_out` with the extracted `bias`) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
+Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and `bias`, both extracted with wire resistance) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
 
 | Bench | Prints | Row |
 |---|---|---|
@@ -45,8 +45,9 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | loop | phase_margin of `ccii_out` alone, X loaded by the ladder at each code | loop, ours |
 | x_impedance | x_impedance of `ccii_out` alone at 1 MHz, the ladders' current taken out | none, the sizing note |
 | z_offset_terms | vos_y and its five terms from the drain currents at X and Z | none, the sizing note |
+| follower_ccii_in | bw_hz and peaking_db of `ccii_in` alone with `rx` and the Z loads as ideal elements | none, see The CCIIs |
 
-The block has no layout yet, so `signoff` holds its schematic to each row, and the loop row runs on the schematic of `ccii_out` with the extracted `bias`. Its run of 2026-12-23 on the design of commit 29348c6 (Z offset attempt 4, with every finger and MIM side on the 5 nm grid) gave these worst figures over the eight corners of our configuration.
+The block has no layout yet, so `signoff` holds its schematic to each row. The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The run of 2026-12-23 on the design of commit 29348c6 (Z offset attempt 4, with every finger and MIM side on the 5 nm grid) gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
@@ -61,7 +62,7 @@ The block has no layout yet, so `signoff` holds its schematic to each row, and t
 | x_offset | -9.6 to 9.8 mV | tt | +-15 mV |
 | z_offset | -46.5 to 39.2 mV, missed, out of reach | tt, code 001 | +-15 mV |
 | settling | 3.9e-5 | fs_hot, code 001 | 0.01 |
-| loop | 51.9 degrees | ss_hot_passives_low, code 000 | 45 degrees |
+| loop, on the schematic of `ccii_out` | 51.9 degrees | ss_hot_passives_low, code 000 | 45 degrees |
 | cmfb_settle | 0.60 mV | fs_hot | 1 mV |
 | x_resistance, stretch | 1.9 Ohm | ff_hot_low | 100 Ohm |
 | alpha_drift, stretch | 0.0160, missed | ss_cold | 0.01 |
@@ -130,8 +131,9 @@ The cell measures 1118.5 um2 and holds 13 devices. On the extracted netlist with
 - A group holds transistors of one polarity on one body net, in rows, inside one guard ring. An NMOS group sits in a p-tap ring on `vss`. A PMOS group sits in an n-well of its own with an n-tap ring, which is tied to the group's body net, the well's own potential: `vdd`, or the common source of a pair.
 - A row places its devices side by side 0.6 um apart, of any length and finger count. A dummy stands at each end, one finger of its neighbour's width and length, with gate, source and drain on the body net.
 - Sources and drains run down to metal 2 tracks below the row and gates up to tracks above it, as in the ladder. Each body track is tied to the ring on both sides.
+- A tap band crosses the ring between each two rows, so no diffusion of a wide group stands further than the latch-up rules allow (15 um) from a tap. Its contacts stand 2 um apart, since each is a node of the RC extraction.
 - The groups are stacked from the bottom, 1.5 um apart. To their right, a bank of metal 3 columns (0.4 um wide at 0.8 um pitch) holds one column for each port and for each net that two tracks share. Each track runs on to its net's column and a via2. A port's column spans the cell's height and is its labelled pin.
-- MIM capacitors (cap_mim_m3_1) stand in a column 2 um to the right of the bank. A field of via3 covers each capm, and a via3 column sits on a landing of the bottom plate. Both plates reach their columns on metal 4.
+- MIM capacitors (cap_mim_m3_1) stand in a column 2 um to the right of the bank. A grid of via3 at 4 um pitch joins each capm to its metal 4, and a via3 column sits on a landing of the bottom plate. Both plates reach their columns on metal 4. A dense via field would put about 13000 vias on one 47 um plate, each a resistor of the RC extraction.
 
 The sizer puts every finger and every MIM side on the 5 nm manufacturing grid, so a W is a whole number of fingers on the grid.
 
@@ -139,20 +141,58 @@ The sizer puts every finger and every MIM side on the 5 nm manufacturing grid, s
 |---|---|---|---|
 | `cdn` | the ladder's row in a p-tap ring (see The ladder cell) | 13 | 1118.5 |
 | `bias` | NMOS: feed_vbp, reference, feed_vbpc, diode_vbnc. PMOS: diode_vbp, feed_vbnc, diode_vbpc | 7 | 765.6 |
-| `cmfb` | NMOS: the correction sinks with the diode and its mirror between them. Each PMOS pair in the n-well of its own tail. PMOS on `vdd`: each tail in a row with its standing source. Two MIM capacitors of 31.47 um | 14 | 12144 |
+| `cmfb` | NMOS: the correction sinks with the diode and its mirror between them. Each PMOS pair in the n-well of its own tail. PMOS on `vdd`: each tail in a row with its standing source. Two MIM capacitors of 31.47 um | 14 | 12343 |
 | `inverter` | one NMOS and one PMOS, each with its dummies | 2 | 182.6 |
 
-The areas are those of the `signoff run` of 2026-12-23 on commit 29348c6. `cmfb` is large because each standing source is 29 fingers of 5 um at L = 4 um, a row of 125 um, and the narrower groups and the MIM column leave space beside it.
+The areas are those of the `signoff run` of 2026-12-23 on commit 29348c6, but for `cmfb`, whose PMOS group gained a tap band between its rows in commit 13f2271. `cmfb` is large because each standing source is 29 fingers of 5 um at L = 4 um, a row of 125 um, and the narrower groups and the MIM column leave space beside it.
 
-In that run all four cells pass the kit's DRC in KLayout and in Magic with no error, and match their netlists in LVS with their pins and device sizes. `bias` and `cmfb` are extracted with wire resistance. The loop row ran on the schematic of `ccii_out` with the extracted `bias`, and its least phase margin was 51.9 degrees at ss_hot_passives_low, code 000, against 45 degrees. With the schematic of `bias` in its place (`signoff sim signoff/dpccii.toml loop --schematic`, the same day), the least margin was 51.3 degrees at fs_hot, code 000. The extraction moved each corner's least margin by -0.7 to +1.3 degrees.
+In the run of 29348c6 all four cells passed the kit's DRC in KLayout and in Magic with no error, and matched their netlists in LVS with their pins and device sizes. `bias` and `cmfb` are extracted with wire resistance. The loop row then ran on the schematic of `ccii_out` with the extracted `bias`, and its least phase margin was 51.9 degrees at ss_hot_passives_low, code 000, against 45 degrees. With the schematic of `bias` in its place (`signoff sim signoff/dpccii.toml loop --schematic`, the same day), the least margin was 51.3 degrees at fs_hot, code 000. The extraction moved each corner's least margin by -0.7 to +1.3 degrees.
 
 ### Layout check
 
-`captune_sizer layout-check` reads the GDS of every drawn cell. It fails when a transistor lies in no closed guard ring of its kind, a p-tap ring for NMOS and an n-tap ring for PMOS, when a PMOS lies outside an n-well, when a row lacks a dummy at either end, and when an end dummy is not as long as its neighbour. A ring is closed when no path from outside the cell reaches the transistor without crossing tap. A row is the transistors on one line, split where two stand more than 2 um apart, and a dummy is a device whose instance name starts with `dummy`. Each fault is a line that names the cell and the device or row. A GDS that can't be read, a turned or mirrored reference and a cell with no transistor fail too. `make test` runs it on every drawn cell.
+`captune_sizer layout-check` reads the GDS of every drawn cell. It fails when a transistor lies in no closed guard ring of its kind, a p-tap ring for NMOS and an n-tap ring for PMOS, when a PMOS lies outside an n-well, when a row lacks a dummy at either end, and when an end dummy is not as long as its neighbour. A ring is closed when no path from outside the cell reaches the transistor without crossing tap. A row is the transistors on one line, split where two stand more than 2 um apart, and a dummy is a device whose instance name starts with `dummy`. Each fault is a line that names the cell and the device or row. It also reads the input pairs drawn as units, whose instances are named `{device}_unit{k}`. Each unit device must share its rows with exactly one other, in two rows that read A B B A below B A A B, with equal unit counts and sizes and with both centroids within 5 nm of each other. A GDS that can't be read, a turned or mirrored reference and a cell with no transistor fail too. `make test` runs it on every drawn cell.
 
-Unit tests in `src/layout/check.rs` hold a ring with a gap of one tap pitch (0.34 um), a ring of the other kind, a missing dummy at either end, a dummy of another length, a device just inside and just past the 2 um row break, and a missing or garbled GDS. `tests/layout_check.rs` applies two planted patches to a copy of the tree and builds it. `tests/faults/guard_ring_removed.patch` takes the tap band out of the PMOS ring of `bias`, and `tests/faults/pair_dummy_removed.patch` leaves the right dummy out of the first pair row of `cmfb`. The check fails on each copy with a line that names the cell. The same two patches are `[[fault]]` entries of `signoff/dpccii.toml`, which `signoff run` plants and `make layout-check` must catch. Both were caught in the run of 2026-12-23.
+Unit tests in `src/layout/check.rs` hold a ring with a gap of one tap pitch (0.34 um), a ring of the other kind, a missing dummy at either end, a dummy of another length, a device just inside and just past the 2 um row break, and a missing or garbled GDS. Further unit tests hold the pair order (A B A B, A B B A above A B B A, one row, three rows, a unit with no partner, unequal counts in both orders, a unit moved by 5 nm, which passes, and by 6 and 10 nm, which fail). `tests/layout_check.rs` applies three planted patches to a copy of the tree and builds it. `tests/faults/guard_ring_removed.patch` takes the tap band out of the PMOS ring of `bias`, `tests/faults/pair_dummy_removed.patch` leaves the right dummy out of the first pair row of `cmfb`, and `tests/faults/pair_unit_swapped.patch` swaps the last two units of the lower row of every common-centroid pair. The check fails on each copy with a line that names the cell. The same patches are `[[fault]]` entries of `signoff/dpccii.toml`, which `signoff run` plants and `make layout-check` must catch. All three were caught in the `signoff run` of 2026-12-23 on the working tree that became commit 13f2271.
 
 `make pictures` writes a picture of each drawn cell to `build/pictures/` with KLayout.
+
+## The CCIIs
+
+`ccii_in` and `ccii_out` come from one module, `src/cells/ccii.rs`, with their own sizes. Each half is drawn from the bottom up.
+
+- The NMOS group in a p-tap ring: the fold sinks, the cascodes and the X and Z sinks.
+- The input pair in an n-well of its own, tied to the half's tail, inside an n-tap ring. Each device of the pair is four units of a quarter of its fingers, A B B A with B A A B above, with a dummy at each end of both rows.
+- The PMOS group on `vdd`: the tail, the mirror loads and their cascodes, and the sources of X and Z with their cascodes.
+- The poly resistors side by side. The 2 MOhm bias resistor is ten equal res_xhigh_po segments of 0.35 um by 27.145 um, joined on metal 1 in a snake. The netlist repeats the segment instance ten times, with no m=, so LVS compares segment by segment. The nulling resistor is one res_high_po segment of 0.69 um.
+- Cc and the coupling capacitor over the groups, beside the half's bank, with nothing of ours on metal 3 or above beneath them. Their stubs leave towards the bank.
+
+Matched devices stand side by side in one row where the row is no wider than the group's widest device, and in rows one above the other where not. The second half is the mirror image of the first about the cell's axis, with the two banks of columns side by side there. The replica, which both halves share, stands on the axis below them, and its tracks reach the columns of both banks. Each net with a column in both banks is joined below everything by a metal 2 strap. Each port is a labelled metal 3 pin, two pins for a net that both halves use.
+
+Each poly resistor segment is a straight body between two contact heads of 0.19 um by 2.0 um licon slots, in the kit's RPM or URPM, PSDM and NPC. The kit's width subcircuits (`sky130_fd_pr__res_high_po_0p69` and the like) are what Magic extracts, so our netlists name them too. ngspice does not carry m through them, so a resistor's multiplier must be 1. The test `tests/generated_devices.rs` draws a res_high_po segment, a chain of ten res_xhigh_po segments and a MIM capacitor with the generators, reads the GDS back, writes each device's line, and holds its ngspice value equal to that of the requested device and within 25% of a hand figure. The hand figure uses the sheet resistance over the kit's effective width, which for 0.35 um is 0.079 um narrower than drawn, and 2 fF/um2 for the MIM.
+
+| Cell | Devices | Area (um2) |
+|---|---|---|
+| `ccii_in` | 63 | 22843 |
+| `ccii_out` | 63 | 37652 |
+
+The areas and the DRC and LVS results below are those of the `signoff run` of 2026-12-23 on the working tree that became commit 13f2271, with the same GDS. Both cells pass the kit's DRC in KLayout and in Magic with no error, and match their netlists in LVS with pins and sizes. Both are extracted with wire resistance. The cells of the block add up to 76400 um2 (two `cdn`, `bias`, `cmfb`, three inverters and both CCIIs). With 15% for the wiring between them, which is our estimate and not a drawing, the block comes near 88000 um2 against the 40000 um2 of the area stretch row. The CCIIs waste room where a half's groups differ in width, and the NMOS group of `ccii_in` stands in five rows of single narrow devices.
+
+### The loop on the extracted cells
+
+The loop row runs on the RC-extracted `ccii_out` and `bias`. In `signoff sim signoff/dpccii.toml loop` of 2026-12-23 on 13f2271 the least phase margin was 48.3 degrees at fs_hot, code 000, against 45 degrees. On the schematics of the same commit (`--schematic`) it was 51.2 degrees at the same corner and code. The next least extracted margin was 49.3 degrees at ss_hot_passives_low, code 000.
+
+The extracted `ccii_out` holds about 32000 resistors, mostly on `vdd`, `vss` and the pair tails, and its operating point needs gmin stepping. The first Newton step overflowed in the body model of a resistor, which ngspice prints as an error and `signoff` counts as a failed run. The loop deck therefore asks for KLU and for gmin stepping from the start, and takes 20 points a decade. On the extracted cell at tt, code 000, one run took 187 s with the default solver and 46 s with KLU, and 100 points a decade moved the margin by 0.02 degrees.
+
+### The follower of `ccii_in` alone
+
+`benches/follower_ccii_in.sp` drives `ccii_in` alone, with 10 kOhm between the X, 1 pF from each X to `vss` and 5 kOhm from each Z to `vcm`. No row holds it. We ran it with `signoff sim` on 2026-12-23 on 13f2271.
+
+| Corner | Extracted, bandwidth | Extracted, peaking | Schematic, bandwidth | Schematic, peaking |
+|---|---|---|---|---|
+| tt | 52.7 MHz | 2.79 dB | 62.9 MHz | 1.28 dB |
+| ss_hot | 41.6 MHz | 1.61 dB | 47.7 MHz | 0.43 dB |
+
+The extraction costs the follower 13 to 16% of its bandwidth and adds 1.2 to 1.5 dB of peaking. The follower row of the block (40 MHz) is met by 1.6 MHz at ss_hot in this bench, and the block adds `rs` and the ladder to the Z load. The row is likely to be tight or lost once the block is extracted.
 
 ## The gm/ID tables
 
@@ -194,7 +234,7 @@ make test     # unit, ngspice and calibration tests, the layout check, then sign
 
 | Folder | Contents |
 |---|---|
-| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout` (device generators, floorplan and the layout check), `lef`, `gmid`, `window`, `sizing`, a module for each drawn cell in `cells`, the CCIIs and the block in `dpccii`, and the table of cells in `build` |
+| `src/` | the tool: `pdk`, `device`, `circuit`, `netlist`, `layout` (device generators, floorplan and the layout check), `lef`, `gmid`, `window`, `sizing`, a module for each drawn cell in `cells` (the CCIIs in `cells::ccii`), the block in `dpccii`, and the table of cells in `build` |
 | `reports/` | notes written by the tool, with their images: the gm/ID tables, the sizing and the characterisation |
 | `examples/` | the table build benchmark |
 | `designs/` | our own design choices, and the record of bench runs and design attempts |
