@@ -5,7 +5,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 CONFIGURATION := signoff/dpccii.toml signoff/dpccii.limits.toml
 
-.PHONY: all views window predictions test unit-test layout-check pictures misses signoff fixtures table-report sizing-report characterisation table-speed clean
+.PHONY: all views window predictions test unit-test layout-check pictures misses signoff signoff-extracted fixtures table-report sizing-report characterisation table-speed clean
 
 all: build/gmid/.done window build/.sized build/.views
 
@@ -74,19 +74,29 @@ sizing-report: build/.sized
 # corner of the operating range on the schematic, then the note.
 characterisation: build/.views build/.sized
 	start=$$(date +%s); \
-	signoff run signoff/characterisation.toml --only spec > build/characterisation.txt 2>&1; \
+	signoff run signoff/characterisation.toml -D dpccii_layout= --only spec > build/characterisation.txt 2>&1; \
 	wall=$$(( $$(date +%s) - start )); tail -n 3 build/characterisation.txt; \
 	$(TOOL) characterisation --cores $$(nproc) --wall $$wall --out reports \
-		--not-measured "area=the block has no layout yet" \
+		--not-measured "area=the grid runs on the schematic" \
 		--run "signoff run of $$(date +%F) on the design of commit $$(git rev-parse --short HEAD)"
 
 table-speed: $(TOOL)
 	$(CARGO) run --release --locked --example table_speed
 
 # The verdict goes to build/signoff.txt too, whose group times the CI table shows.
+# CI runs the block's rows on its schematic, and the checks of the block's
+# layout in a second run of their own.
 signoff: build/.views
-	signoff run signoff/dpccii.toml > build/signoff.txt 2>&1; \
-	status=$$?; cat build/signoff.txt; exit $$status
+	signoff run signoff/dpccii.toml -D dpccii_layout= > build/signoff.txt 2>&1; \
+	status=$$?; cat build/signoff.txt; \
+	signoff run signoff/dpccii.toml --only drc,lvs,pex,lef --out build/signoff/dpccii_layout \
+		> build/signoff_layout.txt 2>&1 || status=1; \
+	cat build/signoff_layout.txt; exit $$status
+
+# The whole sign-off, every row on the RC-extracted block, outside CI
+signoff-extracted: build/.views
+	signoff run signoff/dpccii.toml > build/signoff_extracted.txt 2>&1; \
+	status=$$?; cat build/signoff_extracted.txt; exit $$status
 
 # Each runs even when one before it fails, so that one CI run shows all.
 # Each step's wall time goes to build/stage_times for the CI table.

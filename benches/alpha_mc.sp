@@ -1,4 +1,4 @@
-* DPCCII alpha over mismatch: Y at +-100 mV differential around vcm, signed alpha - code/8 of the differential Z current over the rx current
+* DPCCII alpha over mismatch: Y at +-100 mV differential around vcm, signed alpha - code/8 of the differential Z current over the X voltage over rx, rx measured in the same run
 
 Xdut yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd 0 dpccii
 Vdd vdd 0 {vdd}
@@ -8,6 +8,7 @@ Vyp yp 0 0.30
 Vyn yn 0 0.30
 Vzp zp vcm 0
 Vzn zn vcm 0
+Itest xn xp dc 0
 
 .param bit2 = {floor(code / 4)}
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
@@ -19,13 +20,16 @@ Vc0 c0 0 {vdd * bit0}
 * the code as a node, for the control block
 Vcode code 0 {code}
 
+.option klu
+
 .control
 * Y up by 100 mV differential
 alter vyp dc = 0.35
 alter vyn dc = 0.25
 op
 set code = "$&v(code)"
-set ix_up = "$&@r.xdut.xrx.x0.rbody[i]"
+let vx = v(xp) - v(xn)
+set vx_up = "$&vx"
 set zp_up = "$&i(vzp)"
 set zn_up = "$&i(vzn)"
 
@@ -33,9 +37,30 @@ set zn_up = "$&i(vzn)"
 alter vyp dc = 0.25
 alter vyn dc = 0.35
 op
-let ix = $ix_up - @r.xdut.xrx.x0.rbody[i]
-let alpha_p = -($zp_up - i(vzp)) / ix
-let alpha_n = ($zn_up - i(vzn)) / ix
+let vx = ($vx_up) - (v(xp) - v(xn))
+set vx = "$&vx"
+set zp_down = "$&i(vzp)"
+set zn_down = "$&i(vzn)"
+
+* RX IN THE SAME RUN
+* The block unpowered, so that its X outputs let go, carries +-12 uA from
+* xn to xp, about the 100 mV of the driven points across rx.
+alter vdd dc = 0
+alter ibias dc = 0
+alter itest dc = 12u
+op
+let across = v(xp) - v(xn)
+set across = "$&across"
+alter itest dc = -12u
+op
+let rx = (($across) - (v(xp) - v(xn))) / 24u
+if rx < 100 | rx > 1e6
+  echo "error: rx measured as $&rx Ohm, outside 100 Ohm to 1 MOhm"
+  quit 1
+end
+let ix = ($vx) / rx
+let alpha_p = -(($zp_up) - ($zp_down)) / ix
+let alpha_n = (($zn_up) - ($zn_down)) / ix
 let deviation = (alpha_p + alpha_n) / 2 - $code / 8
 print deviation
 .endc

@@ -1,4 +1,4 @@
-* DPCCII alpha drift: differential alpha at -40, 27 and 125 C at codes 001 to 111, largest change from 27 C
+* DPCCII alpha drift: differential alpha at -40, 27 and 125 C at codes 001 to 111, largest change from 27 C, with rx measured at each temperature in the same run
 
 Xdut yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd 0 dpccii
 Vdd vdd 0 {vdd}
@@ -8,6 +8,7 @@ Vyp yp 0 0.30
 Vyn yn 0 0.30
 Vzp zp vcm 0
 Vzn zn vcm 0
+Itest xn xp dc 0
 
 * code bits as 0 or 1, turned into CMOS levels from vdd
 Vbit2 bit2 0 0
@@ -17,9 +18,46 @@ Bc2 c2 0 V = v(vdd) * v(bit2)
 Bc1 c1 0 V = v(vdd) * v(bit1)
 Bc0 c0 0 V = v(vdd) * v(bit0)
 
+.option klu
+
 .control
 * Every point sets its own temperature, so the corner's temperature is not
 * used and is not restored. The run ends at 125 C.
+op
+set supply = "$&v(vdd)"
+
+* RX AT EACH TEMPERATURE
+* The block unpowered carries +-12 uA from xn to xp, as in the alpha bench.
+alter vdd dc = 0
+alter ibias dc = 0
+foreach celsius 27 -40 125
+  option temp = $celsius
+  alter itest dc = 12u
+  op
+  let across = v(xp) - v(xn)
+  set across = "$&across"
+  alter itest dc = -12u
+  op
+  let rx = (($across) - (v(xp) - v(xn))) / 24u
+  if rx < 100 | rx > 1e6
+    echo "error: rx measured as $&rx Ohm at $celsius C, outside 100 Ohm to 1 MOhm"
+    quit 1
+  end
+  if $celsius = 27
+    set rx_reference = "$&rx"
+  end
+  if $celsius = -40
+    set rx_cold = "$&rx"
+  end
+  if $celsius = 125
+    set rx_hot = "$&rx"
+  end
+end
+alter itest dc = 0
+alter vdd dc = $supply
+alter ibias dc = 10u
+
+* ALPHA
 set drift = 0
 set code = 1
 while $code < 8
@@ -34,21 +72,29 @@ while $code < 8
   * 27 C first, as the reference
   foreach celsius 27 -40 125
     option temp = $celsius
+    set rx = $rx_reference
+    if $celsius = -40
+      set rx = $rx_cold
+    end
+    if $celsius = 125
+      set rx = $rx_hot
+    end
 
     * Y up by 100 mV differential
     alter vyp dc = 0.35
     alter vyn dc = 0.25
     op
     let iz = (i(vzn) - i(vzp)) / 2
-    set ix_up = "$&@r.xdut.xrx.x0.rbody[i]"
+    let vx = v(xp) - v(xn)
+    set vx_up = "$&vx"
     set iz_up = "$&iz"
 
     * Y down by 100 mV differential
     alter vyp dc = 0.25
     alter vyn dc = 0.35
     op
-    let ix = $ix_up - @r.xdut.xrx.x0.rbody[i]
-    let alpha = ($iz_up - (i(vzn) - i(vzp)) / 2) / ix
+    let ix = (($vx_up) - (v(xp) - v(xn))) / $rx
+    let alpha = (($iz_up) - (i(vzn) - i(vzp)) / 2) / ix
     if $celsius = 27
       set alpha_27 = "$&alpha"
     else

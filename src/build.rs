@@ -21,7 +21,17 @@ pub struct CellKind {
 
 pub struct Drawing {
     pub port_kind: fn(&str) -> PortKind,
-    pub draw: fn(&Circuit) -> Result<Library>,
+    pub draw: fn(&Circuit, &Subcells) -> Result<Library>,
+}
+
+/// The circuit and layout of a cell that another cell places, by name.
+pub type Subcells<'a> = dyn Fn(&str) -> Result<(Circuit, Library)> + 'a;
+
+/// Draws a cell, and any cell that it places, from the sizing.
+pub fn draw(sizing: &Sizing, name: &str) -> Result<Library> {
+    let drawing = drawing(name)?;
+    let subcells = |part: &str| -> Result<(Circuit, Library)> { Ok((circuit(sizing, part)?, draw(sizing, part)?)) };
+    (drawing.draw)(&circuit(sizing, name)?, &subcells)
 }
 
 pub const CELLS: [CellKind; 7] = [
@@ -43,20 +53,18 @@ pub fn cell(name: &str) -> Result<&'static CellKind> {
 
 /// The drawing of a cell, which a cell with a netlist alone lacks.
 pub fn drawing(name: &str) -> Result<&'static Drawing> {
-    cell(name)?
-        .drawing
+    drawing_of(cell(name)?)
+}
+
+fn drawing_of(kind: &CellKind) -> Result<&Drawing> {
+    kind.drawing
         .as_ref()
-        .ok_or_else(|| Error::Design(format!("cell '{name}' has no layout yet")))
+        .ok_or_else(|| Error::Design(format!("cell '{}' has no layout yet", kind.name)))
 }
 
 /// Cells with a layout.
 pub fn drawn() -> impl Iterator<Item = &'static CellKind> {
     CELLS.iter().filter(|c| c.drawing.is_some())
-}
-
-/// Cells with a netlist alone.
-pub fn schematics() -> impl Iterator<Item = &'static CellKind> {
-    CELLS.iter().filter(|c| c.drawing.is_none())
 }
 
 pub fn circuit(sizing: &Sizing, name: &str) -> Result<Circuit> {
@@ -110,7 +118,7 @@ pub fn views(sizing: &Sizing, source: &str, name: &str) -> Result<Views> {
     let drawing = drawing(name)?;
     let circuit = circuit(sizing, name)?;
     let netlist = netlist(sizing, source, name)?;
-    let layout = (drawing.draw)(&circuit)?;
+    let layout = draw(sizing, name)?;
     let mut gds = Vec::new();
     layout
         .to_gds()
@@ -169,4 +177,20 @@ pub fn write(out: &Path, all: &[Views], schematics: &[(String, String)]) -> Resu
         }
     }
     result
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_cell_without_a_layout_is_refused() {
+        let undrawn = CellKind {
+            name: "nocell",
+            drawing: None,
+        };
+        let error = drawing_of(&undrawn).err().unwrap().to_string();
+        assert!(error.contains("cell 'nocell' has no layout yet"), "{error}");
+        assert!(drawing_of(&dpccii::CELL).is_ok());
+    }
 }

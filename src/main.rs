@@ -39,7 +39,7 @@ struct Sources {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Size the block and write the netlists of its cells without a layout
+    /// Size the block and write the netlist of every cell
     Size {
         #[command(flatten)]
         sources: Sources,
@@ -204,7 +204,9 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
         } => {
             let (sizing, limits, passives) = size_output(&sources, output.as_deref())?;
             let source = sources.design.display().to_string();
-            let schematics = build::schematics()
+            // The netlist of every cell, for studies, which build writes again with the layouts
+            let netlists = build::CELLS
+                .iter()
                 .map(|cell| Ok((cell.name.to_string(), build::netlist(&sizing, &source, cell.name)?)))
                 .collect::<captune_sizer::error::Result<Vec<_>>>()?;
             let report_text = match (&report, &run) {
@@ -221,7 +223,7 @@ fn run(arguments: Arguments) -> captune_sizer::error::Result<()> {
                 }
                 _ => None,
             };
-            for path in build::write(&out, &[], &schematics)? {
+            for path in build::write(&out, &[], &netlists)? {
                 println!("wrote {}", path.display());
             }
             if let (Some(folder), Some(text)) = (report, report_text) {

@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::fmt::Write;
 
 use crate::circuit::{Circuit, Part};
@@ -56,21 +57,62 @@ impl ListedDevice {
     }
 }
 
-/// Reads back the kit devices of one subcircuit of a netlist file.
+/// Reads back the kit devices of one subcircuit of a netlist file. An
+/// instance of another subcircuit of the file stands for that
+/// subcircuit's devices, each named by its path, `instance/device`.
 pub fn read_devices(text: &str, cell: &str) -> Result<Vec<ListedDevice>> {
-    let mut inside = false;
-    let mut found = false;
+    let subcircuits = read_subcircuits(text)?;
     let mut devices = Vec::new();
+    expand(&subcircuits, cell, "", &mut devices, &mut Vec::new())?;
+    Ok(devices)
+}
+
+fn expand(
+    subcircuits: &BTreeMap<String, Vec<ListedDevice>>,
+    cell: &str,
+    path: &str,
+    devices: &mut Vec<ListedDevice>,
+    above: &mut Vec<String>,
+) -> Result<()> {
+    let lines = subcircuits
+        .get(cell)
+        .ok_or_else(|| Error::Design(format!("no subcircuit {cell} in the netlist")))?;
+    if above.iter().any(|c| c == cell) {
+        return Err(Error::Design(format!("{cell} places itself")));
+    }
+    above.push(cell.to_string());
+    for line in lines {
+        let instance = format!("{path}{}", line.instance);
+        if subcircuits.contains_key(&line.model) {
+            expand(subcircuits, &line.model, &format!("{instance}/"), devices, above)?;
+        } else {
+            devices.push(ListedDevice {
+                instance,
+                ..line.clone()
+            });
+        }
+    }
+    above.pop();
+    Ok(())
+}
+
+/// Every subcircuit of a netlist file with its instance lines.
+fn read_subcircuits(text: &str) -> Result<BTreeMap<String, Vec<ListedDevice>>> {
+    let mut subcircuits: BTreeMap<String, Vec<ListedDevice>> = BTreeMap::new();
+    let mut inside: Option<String> = None;
     for (number, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = words.first() else { continue };
         let first = first.to_lowercase();
         if first == ".subckt" {
-            inside = words.get(1) == Some(&cell);
-            found |= inside;
+            let name = words
+                .get(1)
+                .ok_or_else(|| Error::Design(format!("line {}: a subcircuit without a name", number + 1)))?;
+            subcircuits.insert(name.to_string(), Vec::new());
+            inside = Some(name.to_string());
         } else if first == ".ends" {
-            inside = false;
-        } else if inside && first.starts_with('x') {
+            inside = None;
+        } else if let (Some(cell), true) = (&inside, first.starts_with('x')) {
             let model = words
                 .iter()
                 .skip(1)
@@ -85,19 +127,16 @@ pub fn read_devices(text: &str, cell: &str) -> Result<Vec<ListedDevice>> {
                     .map_err(|_| Error::Design(format!("line {}: '{word}' is not a number", number + 1)))?;
                 parameters.push((name.to_string(), value));
             }
-            devices.push(ListedDevice {
+            subcircuits.get_mut(cell).unwrap().push(ListedDevice {
                 instance: words[0][1..].to_string(),
                 model: model.to_string(),
                 parameters,
             });
-        } else if inside && !first.starts_with('*') {
+        } else if inside.is_some() && !first.starts_with('*') {
             return Err(Error::Design(format!("line {}: unread line '{line}'", number + 1)));
         }
     }
-    if !found {
-        return Err(Error::Design(format!("no subcircuit {cell} in the netlist")));
-    }
-    Ok(devices)
+    Ok(subcircuits)
 }
 
 #[cfg(test)]
@@ -113,6 +152,20 @@ mod tests {
     #[test]
     fn missing_cell_fails() {
         assert!(read_devices(".subckt other a\n.ends other\n", "cell").is_err());
+    }
+
+    #[test]
+    fn a_subcircuit_stands_for_its_devices() {
+        let text = ".subckt inner a\nXM1 a a a a sky130_fd_pr__nfet_01v8 W=2 L=1\n.ends inner\n\
+                    .subckt cell a\nXone a inner\nXtwo a inner\n.ends cell\n";
+        let names: Vec<String> = read_devices(text, "cell")
+            .unwrap()
+            .into_iter()
+            .map(|d| d.instance)
+            .collect();
+        assert_eq!(names, ["one/M1", "two/M1"]);
+        let looped = ".subckt cell a\nXone a cell\n.ends cell\n";
+        assert!(read_devices(looped, "cell").is_err());
     }
 
     #[test]

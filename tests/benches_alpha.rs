@@ -99,7 +99,7 @@ fn alpha_mc_keeps_the_sign_of_the_deviation() {
     assert!((one(&below, "deviation") + 0.002).abs() < 1e-5);
 }
 
-/// The stand-in's rx carries no current when rx is huge, so alpha is a
+/// An open rx measures as more than 1 MOhm unpowered, so alpha would be a
 /// division by almost nothing: the run must not pass quietly.
 #[test]
 fn alpha_without_rx_current_fails() {

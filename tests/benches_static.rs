@@ -204,6 +204,6 @@ fn z_offset_without_transconductance_fails() {
 }
 
 #[test]
-fn drift_without_the_x_resistor_fails() {
-    assert!(run_bench("drift", "dpccii_standin_no_rx", "drift_no_rx", &[], &[]).is_err());
+fn drift_with_x_held_unpowered_fails() {
+    assert!(run_bench("drift", "dpccii_standin_held_x", "drift_held_x", &[], &[]).is_err());
 }

@@ -54,18 +54,6 @@ fn default_build_writes_every_view() {
 }
 
 #[test]
-fn cell_without_a_layout_is_refused() {
-    let out = run_folder("cli_undrawn_cell");
-    fails_with(
-        tool(&["build", "--out", out.to_str().unwrap(), "dpccii"])
-            .output()
-            .unwrap(),
-        "cell 'dpccii' has no layout yet",
-    );
-    assert!(files_under(&out).is_empty());
-}
-
-#[test]
 fn unknown_cell_is_refused() {
     let out = run_folder("cli_unknown_cell");
     fails_with(

@@ -24,12 +24,24 @@ fn netlist_and_gds_hold_the_same_devices() {
         let listed = netlist::read_devices(&text, cell).unwrap();
         let laid = inspect::devices(&out.join(format!("gds/{cell}.gds")), cell).unwrap();
         let dummies = inspect::compare(&listed, &laid).unwrap();
-        assert_eq!(listed.len(), views.circuit.instances.len());
+        assert_eq!(listed.len(), devices(&sizing, &views.circuit), "{cell}");
         let rows = layout::check::check(&out.join(format!("gds/{cell}.gds")), cell)
             .unwrap()
             .rows;
         assert_eq!(dummies, 2 * rows, "{cell}: one dummy at each end of each row");
     }
+}
+
+/// Kit devices of a circuit and of every circuit that it places.
+fn devices(sizing: &captune_sizer::sizing::Sizing, circuit: &captune_sizer::circuit::Circuit) -> usize {
+    circuit
+        .instances
+        .iter()
+        .map(|instance| match &instance.part {
+            captune_sizer::circuit::Part::Circuit(part) => devices(sizing, &build::circuit(sizing, part).unwrap()),
+            _ => 1,
+        })
+        .sum()
 }
 
 #[test]

@@ -1,4 +1,4 @@
-use crate::build::{CellKind, Drawing};
+use crate::build::{CellKind, Drawing, Subcells};
 use crate::circuit::Circuit;
 use crate::device::Device;
 use crate::error::Result;
@@ -45,7 +45,7 @@ pub fn circuit(devices: &BiasDevices) -> Circuit {
 // LAYOUT
 /// The NMOS mirror with the reference between its two feeds, and the PMOS
 /// diode beside the feed that mirrors it.
-fn draw(circuit: &Circuit) -> Result<Library> {
+fn draw(circuit: &Circuit, _: &Subcells) -> Result<Library> {
     floorplan::draw(
         circuit,
         &[

@@ -1,4 +1,4 @@
-use crate::build::{CellKind, Drawing};
+use crate::build::{CellKind, Drawing, Subcells};
 use crate::circuit::Circuit;
 use crate::device::Device;
 use crate::dpccii::HALVES;
@@ -127,7 +127,7 @@ pub fn ccii(name: &str, devices: &CciiDevices) -> Circuit {
 /// of its tail, its PMOS on vdd and its two resistors, with its Cc and
 /// coupling capacitor over them. The n half is the mirror image of the p
 /// half, and the replica that both share stands on the axis below them.
-fn draw(circuit: &Circuit) -> Result<Library> {
+fn draw(circuit: &Circuit, _: &Subcells) -> Result<Library> {
     let half = |suffix: &str| -> Result<Vec<Plan>> {
         let name = |device: &str| format!("{device}_{suffix}");
         let atoms = |groups: &[&[&str]]| -> Vec<Vec<String>> {

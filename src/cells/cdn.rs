@@ -1,6 +1,6 @@
 use std::collections::BTreeSet;
 
-use crate::build::{CellKind, Drawing};
+use crate::build::{CellKind, Drawing, Subcells};
 use crate::circuit::Circuit;
 use crate::device::{Device, Nfet01v8};
 use crate::error::{Error, Result};
@@ -102,7 +102,7 @@ pub const ORDER: [&str; 13] = [
     "leg2_o2",
 ];
 
-fn draw(circuit: &Circuit) -> Result<Library> {
+fn draw(circuit: &Circuit, _: &Subcells) -> Result<Library> {
     let devices = ORDER
         .iter()
         .map(|name| floorplan::row_device(circuit, name, Polarity::N, "vss"))

@@ -1,4 +1,4 @@
-use crate::build::{CellKind, Drawing};
+use crate::build::{CellKind, Drawing, Subcells};
 use crate::circuit::Circuit;
 use crate::device::Device;
 use crate::dpccii::HALVES;
@@ -65,7 +65,7 @@ pub fn circuit(devices: &CmfbDevices) -> Circuit {
 // LAYOUT
 /// The sinks with the diode and its mirror between them, each pair in the
 /// n-well of its own tail, and each standing source in a row with its tail.
-fn draw(circuit: &Circuit) -> Result<Library> {
+fn draw(circuit: &Circuit, _: &Subcells) -> Result<Library> {
     floorplan::draw(
         circuit,
         &[

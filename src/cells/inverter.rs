@@ -1,4 +1,4 @@
-use crate::build::{CellKind, Drawing};
+use crate::build::{CellKind, Drawing, Subcells};
 use crate::circuit::Circuit;
 use crate::device::Device;
 use crate::error::Result;
@@ -32,7 +32,7 @@ fn port_kind(port: &str) -> PortKind {
 }
 
 // LAYOUT
-fn draw(circuit: &Circuit) -> Result<Library> {
+fn draw(circuit: &Circuit, _: &Subcells) -> Result<Library> {
     floorplan::draw(
         circuit,
         &[GroupPlan::nmos("n", &[&["n"]]), GroupPlan::pmos("p", "vdd", &[&["p"]])],

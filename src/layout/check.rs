@@ -43,8 +43,14 @@ pub fn check(path: &Path, cell: &str) -> Result<Report> {
         return Err(Error::Layout(format!("{cell}: a gate is drawn in the top cell itself")));
     }
     let mut placed = Vec::new();
-    let mut shapes: Vec<(Layer, Rect)> = own_shapes(top)?;
-    for reference in inspect::placed(&library, top)? {
+    let mut shapes: Vec<(Layer, Rect)> = Vec::new();
+    let hierarchy = inspect::placed(&library, top)?;
+    for block in &hierarchy.blocks {
+        for (layer, rect) in own_shapes(block.cell)? {
+            shapes.push((layer, rect.moved(block.x, block.y)));
+        }
+    }
+    for reference in hierarchy.devices {
         let moved = |r: Rect| r.moved(reference.x, reference.y);
         for (layer, rect) in own_shapes(reference.cell)? {
             shapes.push((layer, moved(rect)));
@@ -153,7 +159,7 @@ pub fn check(path: &Path, cell: &str) -> Result<Report> {
 }
 
 fn is_dummy(device: &Placed) -> bool {
-    device.instance.starts_with("dummy")
+    inspect::leaf(&device.instance).starts_with("dummy")
 }
 
 /// Transistors on one line, left to right, split where two stand further
@@ -614,6 +620,37 @@ mod tests {
                 report.faults
             );
         }
+    }
+
+    /// A cell that places the sample twice, as the block places its cells.
+    fn block(gone: Option<&str>) -> Library {
+        let mut library = sample(Polarity::N);
+        top(&mut library).name = "inner".into();
+        if let Some(gone) = gone {
+            top(&mut library).placements.retain(|p| p.instance != gone);
+        }
+        let mut block = crate::layout::Cell::new("sample");
+        for (k, x) in [0, 40_000].into_iter().enumerate() {
+            block.placements.push(crate::layout::Placement {
+                cell: "inner".into(),
+                instance: format!("copy{k}"),
+                x,
+                y: 0,
+            });
+        }
+        library.cells.push(block);
+        library
+    }
+
+    #[test]
+    fn a_block_is_read_through_the_cells_it_places() {
+        let report = run(&block(None), "block").unwrap();
+        assert!(report.faults.is_empty(), "{:?}", report.faults);
+        assert_eq!((report.transistors, report.rows), (8, 2));
+        let report = run(&block(Some("dummy_n0_left")), "block_without_dummy").unwrap();
+        assert_eq!(report.faults.len(), 2, "{:?}", report.faults);
+        assert!(report.faults[0].contains("where copy0/a stands"), "{:?}", report.faults);
+        assert!(report.faults[1].contains("where copy1/a stands"), "{:?}", report.faults);
     }
 
     #[test]

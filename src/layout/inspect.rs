@@ -124,16 +124,44 @@ pub(super) struct Placed<'a> {
     pub y: i32,
 }
 
-/// Every reference of the top cell, each with its instance name.
-pub(super) fn placed<'a>(library: &'a GdsLibrary, top: &GdsStruct) -> Result<Vec<Placed<'a>>> {
-    let mut placed = Vec::new();
-    for element in &top.elems {
+/// The cells that the top cell places, through every block that it
+/// places, moved to the top cell's coordinates. A block is a placed cell
+/// that places cells itself, and a device cell places none.
+pub(super) struct Hierarchy<'a> {
+    /// Device cells, each named by its path of instances, `block/device`.
+    pub devices: Vec<Placed<'a>>,
+    /// The top cell and every block, each named by its path.
+    pub blocks: Vec<Placed<'a>>,
+}
+
+pub(super) fn placed<'a>(library: &'a GdsLibrary, top: &'a GdsStruct) -> Result<Hierarchy<'a>> {
+    let mut hierarchy = Hierarchy {
+        devices: Vec::new(),
+        blocks: vec![Placed {
+            instance: String::new(),
+            cell: top,
+            x: 0,
+            y: 0,
+        }],
+    };
+    walk(library, top, "", (0, 0), &mut hierarchy)?;
+    Ok(hierarchy)
+}
+
+fn walk<'a>(
+    library: &'a GdsLibrary,
+    parent: &'a GdsStruct,
+    path: &str,
+    at: (i32, i32),
+    hierarchy: &mut Hierarchy<'a>,
+) -> Result<()> {
+    for element in &parent.elems {
         let reference = match element {
             GdsElement::GdsStructRef(reference) => reference,
             GdsElement::GdsArrayRef(array) => {
                 return Err(Error::Layout(format!(
                     "{}: an array of {} is not read",
-                    top.name, array.name
+                    parent.name, array.name
                 )))
             }
             _ => continue,
@@ -146,13 +174,13 @@ pub(super) fn placed<'a>(library: &'a GdsLibrary, top: &GdsStruct) -> Result<Vec
             .ok_or_else(|| {
                 Error::Layout(format!(
                     "{}: a reference to {} has no instance name",
-                    top.name, reference.name
+                    parent.name, reference.name
                 ))
             })?;
         if reference.strans.is_some() {
             return Err(Error::Layout(format!(
                 "{}: {instance} is turned or mirrored, which is not read",
-                top.name
+                parent.name
             )));
         }
         let cell = library
@@ -162,21 +190,38 @@ pub(super) fn placed<'a>(library: &'a GdsLibrary, top: &GdsStruct) -> Result<Vec
             .ok_or_else(|| {
                 Error::Layout(format!(
                     "{}: {instance} places missing cell {}",
-                    top.name, reference.name
+                    parent.name, reference.name
                 ))
             })?;
-        placed.push(Placed {
-            instance,
+        let placed = Placed {
+            instance: format!("{path}{instance}"),
             cell,
-            x: reference.xy.x,
-            y: reference.xy.y,
-        });
+            x: at.0 + reference.xy.x,
+            y: at.1 + reference.xy.y,
+        };
+        let is_block = cell
+            .elems
+            .iter()
+            .any(|e| matches!(e, GdsElement::GdsStructRef(_) | GdsElement::GdsArrayRef(_)));
+        if is_block {
+            let path = format!("{}/", placed.instance);
+            let at = (placed.x, placed.y);
+            hierarchy.blocks.push(placed);
+            walk(library, cell, &path, at, hierarchy)?;
+        } else {
+            hierarchy.devices.push(placed);
+        }
     }
-    Ok(placed)
+    Ok(())
 }
 
-/// Every named device reference of the top cell, with its transistor read
-/// from the geometry of the cell it places.
+/// The last name of a path of instances.
+pub(super) fn leaf(instance: &str) -> &str {
+    instance.rsplit('/').next().unwrap_or(instance)
+}
+
+/// Every named device that the top cell places, through its blocks, with
+/// its transistor read from the geometry of the cell it places.
 pub fn devices(path: &Path, top: &str) -> Result<Vec<LaidDevice>> {
     let library = load(path)?;
     let top_struct = find(&library, top)?;
@@ -184,7 +229,7 @@ pub fn devices(path: &Path, top: &str) -> Result<Vec<LaidDevice>> {
         return Err(Error::Layout(format!("{top}: a gate is drawn in the top cell itself")));
     }
     let mut devices = Vec::new();
-    for placed in placed(&library, top_struct)? {
+    for placed in placed(&library, top_struct)?.devices {
         let instance = placed.instance;
         let found = match transistor(placed.cell)? {
             Some(found) => Some(found),
@@ -376,7 +421,7 @@ pub fn compare(listed: &[crate::netlist::ListedDevice], laid: &[LaidDevice]) -> 
         let is_listed = |instance: &str| listed.iter().any(|d| d.instance.eq_ignore_ascii_case(instance));
         let unit_of_listed = unit_of(&drawn.instance).is_some_and(|(device, _)| is_listed(device));
         if !is_listed(&drawn.instance) && !unit_of_listed {
-            if !drawn.instance.starts_with("dummy") {
+            if !leaf(&drawn.instance).starts_with("dummy") {
                 return Err(Error::Layout(format!(
                     "{} is in the GDS but not in the netlist",
                     drawn.instance

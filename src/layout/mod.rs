@@ -8,6 +8,7 @@ use gds21::{
 use crate::error::{Error, Result};
 use crate::pdk::{self, Layer};
 
+pub mod channel;
 pub mod check;
 pub mod floorplan;
 pub mod group;

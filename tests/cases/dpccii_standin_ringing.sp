@@ -1,17 +1,8 @@
 * Behavioural stand-in of the DPCCII with a ringing follower, of controlled sources with known figures.
-* Each X follows its Y through a series R and L into 1 pF, of natural frequency fn and damping zeta, and an offset of half of vos, behind rxo.
-* rx sits between the X ports two subcircuits deep, named as in the block and the kit's width model, so a bench reads its current the same way.
+* Each X follows its Y through a series R and L into 1 pF, of natural frequency fn and damping zeta, and an offset of half of vos, behind rxo. Unpowered, each X lets go and leaks 1 GOhm to vss.
 * Each Z sinks alpha times the rx current plus a cubic term; alpha is code/8 + ep or en (leak at code 000) + tc (T - 27) + tq (T - 27)^2.
 * Z also carries izos/2 and -izos/2. A common-mode loop of gcm pulls the Z mean to vcm + cmerr.
 * The supply draws iq<code> from vdd; ibias goes to vss through a resistor.
-.subckt standin_body r0 r1 b params: r=8000
-rbody r0 r1 {r}
-.ends standin_body
-
-.subckt standin_resistor r0 r1 b params: r=8000
-X0 r0 r1 b standin_body r={r}
-.ends standin_resistor
-
 .subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss
 + params: rx=8000 rxo=1 fn=20e6 zeta=0.01 vos=0 ep=0 en=0 leak=0 k3=0 tc=0 tq=0 izos=0
 + gcm=1e-4 cmerr=0 iq0=400e-6 iq1=400e-6 iq2=400e-6 iq3=400e-6 iq4=400e-6 iq5=400e-6 iq6=400e-6 iq7=400e-6
@@ -31,9 +22,11 @@ Lfn yl_n ypole_n {1 / (4 * 3.141592653589793 * 3.141592653589793 * fn * fn * 1p)
 Cfn ypole_n vss 1p
 Bxp xdrive_p vss V = v(ypole_p) + vos / 2
 Bxn xdrive_n vss V = v(ypole_n) - vos / 2
-Rxop xdrive_p xp {rxo}
-Rxon xdrive_n xn {rxo}
-Xrx xp xn vss standin_resistor r={rx}
+Bxop xp vss I = (v(xp) - v(xdrive_p)) / rxo * u(v(vdd) - v(vss) - 0.5)
+Bxon xn vss I = (v(xn) - v(xdrive_n)) / rxo * u(v(vdd) - v(vss) - 0.5)
+Rleak_p xp vss 1g
+Rleak_n xn vss 1g
+Rrx xp xn {rx}
 
 * Z COPY
 Bix ix vss V = (v(xp) - v(xn)) / rx

@@ -1,4 +1,4 @@
-* Behavioural stand-in of the DPCCII whose X resistor is a plain element, with no subcircuit xrx for a bench to probe.
+* Behavioural stand-in of the DPCCII whose X outputs hold their Y voltages even unpowered, so that no bench can measure rx.
 .subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss params: rx=8000 alpha=0.875 iq=400e-6
 
 * FOLLOWER

@@ -4,7 +4,7 @@ captune_sizer is our generator for a tunable channel filter on sky130A. Its cent
 
 ## The DPCCII block
 
-The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. The ladder, the bias block, the common-mode loop, the inverter and both CCIIs are drawn. The block has no layout yet.
+The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. Every cell is drawn, and so is the block (see The block layout).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -47,7 +47,7 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | z_offset_terms | vos_y and its five terms from the drain currents at X and Z | none, the sizing note |
 | follower_ccii_in | bw_hz and peaking_db of `ccii_in` alone with `rx` and the Z loads as ideal elements | none, see The CCIIs |
 
-The block has no layout yet, so `signoff` holds its schematic to each row. The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The run of 2026-12-23 on the design of commit 29348c6 (Z offset attempt 4, with every finger and MIM side on the 5 nm grid) gave these worst figures over the eight corners of our configuration.
+CI leaves the block's layout out of the whole `signoff` run, so there `signoff` holds the block's schematic to each row (see The block layout for the reason). The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The run of 2026-12-23 on the design of commit 29348c6 (Z offset attempt 4, with every finger and MIM side on the 5 nm grid) gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
@@ -150,7 +150,7 @@ In the run of 29348c6 all four cells passed the kit's DRC in KLayout and in Magi
 
 ### Layout check
 
-`captune_sizer layout-check` reads the GDS of every drawn cell. It fails when a transistor lies in no closed guard ring of its kind, a p-tap ring for NMOS and an n-tap ring for PMOS, when a PMOS lies outside an n-well, when a row lacks a dummy at either end, and when an end dummy is not as long as its neighbour. A ring is closed when no path from outside the cell reaches the transistor without crossing tap. A row is the transistors on one line, split where two stand more than 2 um apart, and a dummy is a device whose instance name starts with `dummy`. Each fault is a line that names the cell and the device or row. It also reads the input pairs drawn as units, whose instances are named `{device}_unit{k}`. Each unit device must share its rows with exactly one other, in two rows that read A B B A below B A A B, with equal unit counts and sizes and with both centroids within 5 nm of each other. A GDS that can't be read, a turned or mirrored reference and a cell with no transistor fail too. `make test` runs it on every drawn cell.
+`captune_sizer layout-check` reads the GDS of every drawn cell. It fails when a transistor lies in no closed guard ring of its kind, a p-tap ring for NMOS and an n-tap ring for PMOS, when a PMOS lies outside an n-well, when a row lacks a dummy at either end, and when an end dummy is not as long as its neighbour. A ring is closed when no path from outside the cell reaches the transistor without crossing tap. A row is the transistors on one line, split where two stand more than 2 um apart, and a dummy is a device whose instance name starts with `dummy`. Each fault is a line that names the cell and the device or row. It also reads the input pairs drawn as units, whose instances are named `{device}_unit{k}`. Each unit device must share its rows with exactly one other, in two rows that read A B B A below B A A B, with equal unit counts and sizes and with both centroids within 5 nm of each other. A GDS that can't be read, a turned or mirrored reference and a cell with no transistor fail too. A cell that places cells, as the block does, is read through them, with each device named by its path of instances, such as `ccii_in/pair_x_p_unit0`. `make test` runs it on every drawn cell.
 
 Unit tests in `src/layout/check.rs` hold a ring with a gap of one tap pitch (0.34 um), a ring of the other kind, a missing dummy at either end, a dummy of another length, a device just inside and just past the 2 um row break, and a missing or garbled GDS. Further unit tests hold the pair order (A B A B, A B B A above A B B A, one row, three rows, a unit with no partner, unequal counts in both orders, a unit moved by 5 nm, which passes, and by 6 and 10 nm, which fail). `tests/layout_check.rs` applies three planted patches to a copy of the tree and builds it. `tests/faults/guard_ring_removed.patch` takes the tap band out of the PMOS ring of `bias`, `tests/faults/pair_dummy_removed.patch` leaves the right dummy out of the first pair row of `cmfb`, and `tests/faults/pair_unit_swapped.patch` swaps the last two units of the lower row of every common-centroid pair. The check fails on each copy with a line that names the cell. The same patches are `[[fault]]` entries of `signoff/dpccii.toml`, which `signoff run` plants and `make layout-check` must catch. All three were caught in the `signoff run` of 2026-12-23 on the working tree that became commit 13f2271.
 
@@ -194,6 +194,51 @@ The extracted `ccii_out` holds about 32000 resistors, mostly on `vdd`, `vss` and
 
 The extraction costs the follower 13 to 16% of its bandwidth and adds 1.2 to 1.5 dB of peaking. The follower row of the block (40 MHz) is met by 1.6 MHz at ss_hot in this bench, and the block adds `rs` and the ladder to the Z load. The row is likely to be tight or lost once the block is extracted.
 
+## The block layout
+
+`src/dpccii.rs` draws the block from the same circuit tree as `netlist/dpccii.spice`. It places each cell below it whole, as that cell's own module draws it, and keeps the cell's pins only as metal, so that the block's labels alone name nets.
+
+- The CCIIs stand in the upper row, `ccii_out` on the left.
+- The lower row holds `cmfb`, the three resistors, the two ladders one above the other, `bias` and the three inverters.
+- `rs_p`, `rx` and `rs_n` are res_high_po segments of 1.41 um, upright and side by side in that order under one RPM, so that they track.
+- A channel between the rows holds one metal 2 track for each net, 0.6 um wide and 3 um for `vdd` and `vss`. Every pin column of a cell reaches its net's track on metal 3, and each metal 2 rail of a ladder takes a metal 3 drop of its own.
+- A cell of the lower row moves right until none of its columns stands within 0.7 um of a drop from the upper row. The router fails when two drops of different nets meet, and its unit tests in `src/layout/channel.rs` hold that case from one side and from both.
+- Each port's track ends at the block's left edge in a labelled metal 2 pin.
+
+| Cell | Cells and devices | Transistors | Area (um2) |
+|---|---|---|---|
+| `dpccii` | 9 cells, 3 resistors | 267 in 59 rows, 4 common-centroid pairs | 97306 |
+
+In `signoff run signoff/dpccii.toml --only drc,lvs` of 2026-12-23 on the working tree of this change, the block passed the kit's DRC in KLayout and Magic with no error and matched its netlist in LVS with pins and sizes. The layout check reads the block through its cells and passes. The area is 2.4 times the 40000 um2 of the area stretch row. The channel takes about 36 um of the block's height, and the lower row leaves room beside the ladders and the inverters.
+
+Two planted layout faults are `[[fault]]` entries. `tests/faults/x_resistor_open.patch` leaves the `xn` head of `rx` without its track, and signoff's LVS of the block fails with "port xn lacks 1 res_high_po end". `tests/faults/res_high_po_spacing_cut.patch` puts neighbouring resistor segments 0.15 um apart, and signoff's DRC fails on poly.2 in the block (and in both CCIIs). Since CI leaves the block's layout out of the whole run, each entry runs `signoff run` with the layout and only the one check. Both failed so on patched copies of the tree on 2026-12-23.
+
+### Benches on the extracted block
+
+The alpha, alpha_mc and drift benches used to read the current of `rx` from its body resistor inside the block, which has no name after extraction. They now take the X voltage at the ports and an `rx` measured in the same run. With the block unpowered, so that `ccii_in` lets go of X, the bench drives +12 and -12 uA between the X ports, about the 100 mV of the driven points, and fails when `rx` reads outside 100 Ohm to 1 MOhm. The stand-ins of the calibration tests let go of X when unpowered, and one that holds X unpowered makes the drift bench fail. On the schematic at tt (`signoff sim --schematic` of 2026-12-23) the move changed the differential alpha error as below, by 0.03 to 0.04% of the figure.
+
+| Code | Before, rx current read inside | After, rx measured unpowered |
+|---|---|---|
+| 001 | 0.00092499 | 0.00092473 |
+| 100 | 0.0035457 | 0.0035445 |
+| 111 | 0.0062061 | 0.0062034 |
+
+We ran a few benches on the RC-extracted block with `signoff sim` on 2026-12-23.
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| alpha error, tt, code 111, differential | 0.0075 | 0.0062 |
+| alpha error, tt, code 111, p side | 0.0129 | 0.0062 |
+| alpha error, tt, code 111, n side | 0.0021 | 0.0062 |
+| follower_bw, tt | 50.4 MHz | 59.6 MHz |
+| follower_bw, ss_hot | 40.7 MHz | 46.8 MHz |
+
+The two sides of alpha split by 0.011 after extraction, while the schematic's sides agree within 1e-6. The wires from each ladder's o1 to the X of `ccii_out`, and from its o2 to `vcm`, differ between the polarities in this floorplan, and the ladder's division depends on o1 and o2 sitting at one voltage. This is our reading and has not been measured net by net.
+
+The extraction costs the block's follower 15% of its bandwidth at tt and 13% at ss_hot, where 0.7 MHz of margin is left against the 40 MHz row. Its other corners have not been run on the extraction.
+
+The extracted block holds 62838 resistors and 3983 capacitors over 10342 equations. Each operating point from the start needs dynamic gmin stepping after a first Newton step that overflows in a resistor body model, 1149 iterations and about 41 s of analysis on one core at tt. The options gminfactor, gminsteps, noopiter and rshunt left the count near 1100. A whole sign-off on the extraction would take many CPU hours, more than CI's hour on two cores, and signoff runs every locked row at every locked corner. CI therefore runs the block's rows on its schematic (`-D dpccii_layout=`) and the DRC, LVS, extraction and LEF of the block in a second run, and `make signoff-extracted` runs the whole sign-off on the extraction. That run has not been made.
+
 ## The gm/ID tables
 
 Sizing reads gm/ID tables that the tool builds itself. `captune_sizer tables` sweeps one nfet_01v8 and one pfet_01v8 of W = 5 um in ngspice at the five process corners and at -40, 27 and 125 C, over seven lengths from 0.15 to 8 um, Vgs in 10 mV steps, two drain voltages and three body voltages. It runs one ngspice process per corner and temperature, as many at once as there are cores, and writes the tables to `build/gmid/`. They are never committed. The same command measures res_high_po, res_xhigh_po and cap_mim_m3_1 at the nominal, high and low passive corners and the three temperatures into `build/gmid/passives.tsv`, from which the sizer takes resistor lengths and capacitor sides. `tests/passives.rs` holds three points of it against fresh ngspice operating points, which agreed within 0.003% in the run of 2026-12-22. `reports/gmid_tables.md` describes the grid and gives Vth, gm/ID and Vdsat at 1 uA/um at every corner, with plots at tt.
@@ -226,9 +271,10 @@ Two commands cover normal work.
 ```
 make          # gm/ID and passive tables, the vcm window, the sized netlists, and the GDS and LEF of each drawn cell, under build/
 make test     # unit, ngspice and calibration tests, the layout check, then signoff run signoff/dpccii.toml
+              # with the block's rows on its schematic, and the checks of the block's layout
 ```
 
-`make test` fails when any part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build. `make predictions` runs the operating-point check on its own.
+`make test` fails when any part fails. CI runs `bash .ci/run`, which installs what it uses, calls `make` and `make test`, runs the listed misses, and prints `signoff/pending` and the wall time of each stage. `make views` copies the built netlists and LEF over the committed ones in `netlist/` and `lef/`, which `signoff` holds equal to a fresh build. `make predictions` runs the operating-point check on its own. `make signoff-extracted` runs the whole sign-off with every row on the RC-extracted block.
 
 ## Files
 
