@@ -92,9 +92,10 @@ impl Placed {
     }
 }
 
-/// The CCIIs stand in the upper row, and the CMFB, the resistors, the two
+/// The CCIIs stand in the upper row, and the resistors, the CMFB, the two
 /// ladders one above the other, the bias and the inverters in the lower
-/// row. Every net has a metal 2 track in the channel between the rows,
+/// row. The resistors stand at the left edge beside the ports' pins, so
+/// that the X pins meet the tracks of rx where its current runs. Every net has a metal 2 track in the channel between the rows,
 /// which the pin columns of the cells reach on metal 3, and each port's
 /// track ends in its pin at the block's left edge.
 fn draw(circuit: &Circuit, subcells: &Subcells) -> Result<Library> {
@@ -157,15 +158,7 @@ fn draw(circuit: &Circuit, subcells: &Subcells) -> Result<Library> {
     for name in ["ccii_out", "ccii_in"] {
         let part = take(name)?;
         let (dx, dy) = place(&mut cell, part, x, 0);
-        for (net, layer, rect) in &part.pins {
-            column(circuit, part, *layer)?;
-            drops.push(Drop {
-                net: net.clone(),
-                x: rect.centre_x() + dx,
-                y: rect.y0 + dy,
-                landing: false,
-            });
-        }
+        drops.extend(column_drops(circuit, part, dx, dy, false)?);
         x += part.extent.width() + GAP;
     }
     let upper: Vec<i32> = drops.iter().map(|d| d.x).collect();
@@ -188,8 +181,8 @@ fn draw(circuit: &Circuit, subcells: &Subcells) -> Result<Library> {
     let mut taken = upper.clone();
     let mut free: Vec<(&Placed, i32, i32)> = Vec::new();
     for name in [
-        "cmfb",
         "resistors",
+        "cmfb",
         "ladders",
         "bias",
         "inverter0",
@@ -248,15 +241,7 @@ fn draw(circuit: &Circuit, subcells: &Subcells) -> Result<Library> {
                     x += NUDGE;
                 }
                 let (dx, dy) = place(&mut cell, part, x, top - part.extent.height());
-                for (net, layer, rect) in &part.pins {
-                    column(circuit, part, *layer)?;
-                    drops.push(Drop {
-                        net: net.clone(),
-                        x: rect.centre_x() + dx,
-                        y: rect.y1 + dy,
-                        landing: false,
-                    });
-                }
+                drops.extend(column_drops(circuit, part, dx, dy, true)?);
                 taken.extend(columns(x));
                 x += part.extent.width() + GAP;
             }
@@ -293,6 +278,11 @@ fn draw(circuit: &Circuit, subcells: &Subcells) -> Result<Library> {
         }
     }
 
+    for instance in &circuit.instances {
+        if !cell.placements.iter().any(|p| p.instance == instance.name) {
+            return Err(Error::Layout(format!("{}: {} is not placed", circuit.name, instance.name)));
+        }
+    }
     channel::route(&mut cell, &channel, &drops, &circuit.ports, 0)?;
     library.cells.push(cell);
     let extent = library.bounding_box(NAME)?;
@@ -303,16 +293,26 @@ fn draw(circuit: &Circuit, subcells: &Subcells) -> Result<Library> {
     Ok(library)
 }
 
-/// A pin that the channel reaches from the cell's edge must be a metal 3 column.
-fn column(circuit: &Circuit, part: &Placed, layer: pdk::Layer) -> Result<()> {
-    if layer == pdk::MET3 {
-        Ok(())
-    } else {
-        Err(Error::Layout(format!(
-            "{}: {} has a pin that is not a metal 3 column",
-            circuit.name, part.instance
-        )))
+/// A drop from each pin column of a cell placed at (dx, dy), from the top
+/// of a cell below the channel or the bottom of one above it. Each pin
+/// must be a metal 3 column.
+fn column_drops(circuit: &Circuit, part: &Placed, dx: i32, dy: i32, below: bool) -> Result<Vec<Drop>> {
+    let mut drops = Vec::new();
+    for (net, layer, rect) in &part.pins {
+        if *layer != pdk::MET3 {
+            return Err(Error::Layout(format!(
+                "{}: {} has a pin that is not a metal 3 column",
+                circuit.name, part.instance
+            )));
+        }
+        drops.push(Drop {
+            net: net.clone(),
+            x: rect.centre_x() + dx,
+            y: if below { rect.y1 } else { rect.y0 } + dy,
+            landing: false,
+        });
     }
+    Ok(drops)
 }
 
 /// rx between the rs of the two polarities, all of one width and upright.

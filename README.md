@@ -199,7 +199,7 @@ The extraction costs the follower 13 to 16% of its bandwidth and adds 1.2 to 1.5
 `src/dpccii.rs` draws the block from the same circuit tree as `netlist/dpccii.spice`. It places each cell below it whole, as that cell's own module draws it, and keeps the cell's pins only as metal, so that the block's labels alone name nets.
 
 - The CCIIs stand in the upper row, `ccii_out` on the left.
-- The lower row holds `cmfb`, the three resistors, the two ladders one above the other, `bias` and the three inverters.
+- The lower row holds the three resistors, `cmfb`, the two ladders one above the other, `bias` and the three inverters. The resistors stand at the left edge beside the ports' pins, so that the pins of `xp` and `xn` meet the tracks of `rx` where its current runs.
 - `rs_p`, `rx` and `rs_n` are res_high_po segments of 1.41 um, upright and side by side in that order under one RPM, so that they track.
 - A channel between the rows holds one metal 2 track for each net, 0.6 um wide and 3 um for `vdd` and `vss`. Every pin column of a cell reaches its net's track on metal 3, and each metal 2 rail of a ladder takes a metal 3 drop of its own.
 - A cell of the lower row moves right until none of its columns stands within 0.7 um of a drop from the upper row. The router fails when two drops of different nets meet, and its unit tests in `src/layout/channel.rs` hold that case from one side and from both.
@@ -223,17 +223,19 @@ The alpha, alpha_mc and drift benches used to read the current of `rx` from its 
 | 100 | 0.0035457 | 0.0035445 |
 | 111 | 0.0062061 | 0.0062034 |
 
-We ran a few benches on the RC-extracted block with `signoff sim` on 2026-12-23.
+We ran a few benches on the RC-extracted block with `signoff sim` on 2026-12-23, on two floorplans. In the first, which commit 406eae0 drew, the resistors stood right of `cmfb`. The X pins then met the X tracks far from `rx`, so the unpowered measurement took about 80 Ohm of track into `rx`, 1% of it by our estimate from the track lengths, which the driven points never see. The resistors now stand at the left edge.
 
-| Figure | Extracted | Schematic |
-|---|---|---|
-| alpha error, tt, code 111, differential | 0.0075 | 0.0062 |
-| alpha error, tt, code 111, p side | 0.0129 | 0.0062 |
-| alpha error, tt, code 111, n side | 0.0021 | 0.0062 |
-| follower_bw, tt | 50.4 MHz | 59.6 MHz |
-| follower_bw, ss_hot | 40.7 MHz | 46.8 MHz |
+| Figure | First floorplan | Resistors at the left edge | Schematic |
+|---|---|---|---|
+| alpha error, tt, code 111, differential | 0.0075 | 0.0012 | 0.0062 |
+| alpha error, tt, code 111, p side | 0.0129 | 0.0041 | 0.0062 |
+| alpha error, tt, code 111, n side | 0.0021 | 0.0064 | 0.0062 |
+| follower_bw, tt | 50.4 MHz | not run | 59.6 MHz |
+| follower_bw, ss_hot | 40.7 MHz | not run | 46.8 MHz |
 
-The two sides of alpha split by 0.011 after extraction, while the schematic's sides agree within 1e-6. The wires from each ladder's o1 to the X of `ccii_out`, and from its o2 to `vcm`, differ between the polarities in this floorplan, and the ladder's division depends on o1 and o2 sitting at one voltage. This is our reading and has not been measured net by net.
+On the schematic both sides' alpha lie 0.0062 below code/8. After extraction the two sides lie on opposite sides of code/8, 0.0041 and 0.0064 away, so one side has moved by about 1%. We have not found which wire moves it. The wires from each ladder's o1 to the X of `ccii_out` and from its o2 to `vcm` differ between the polarities, and the ladder's division depends on o1 and o2 sitting at one voltage, but our estimate of that difference gives only about 0.2%.
+
+The operating point of the extracted block is not always the same one. On the first floorplan, a probe deck at tt, code 111, with Y 100 mV apart, found the n half of `ccii_out` with its first-stage output at 0.12 V and `o1n` at 0.265 V, 35 mV below `vcm`, while the same deck with fewer probes found 0.62 V and 0.300 V, as on the schematic. signoff renames nets to reach a probe, and the gmin stepping of ngspice then ends at one point or the other. A supply ramp of 20 us from zero in a transient run of the same extraction ended with `o1n` at 0.298 V and that output at 0.26 V, still settling through the 2 MOhm bias of the coupling capacitors, and not in the low state. On the left-edge floorplan the deck that had found the low state found the normal one. A bench on the extraction can therefore land in the low state, and none of ours checks for it yet.
 
 The extraction costs the block's follower 15% of its bandwidth at tt and 13% at ss_hot, where 0.7 MHz of margin is left against the 40 MHz row. Its other corners have not been run on the extraction.
 
