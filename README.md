@@ -230,14 +230,14 @@ We ran a few benches on the RC-extracted block with `signoff sim` on 2026-12-23,
 | alpha error, tt, code 111, differential | 0.0075 | 0.0012 | 0.0062 |
 | alpha error, tt, code 111, p side | 0.0129 | 0.0041 | 0.0062 |
 | alpha error, tt, code 111, n side | 0.0021 | 0.0064 | 0.0062 |
-| follower_bw, tt | 50.4 MHz | not run | 59.6 MHz |
-| follower_bw, ss_hot | 40.7 MHz | not run | 46.8 MHz |
+| follower_bw, tt | 50.4 MHz | 50.6 MHz | 59.6 MHz |
+| follower_bw, ss_hot | 40.7 MHz | 40.9 MHz | 46.8 MHz |
 
 On the schematic both sides' alpha lie 0.0062 below code/8. After extraction the two sides lie on opposite sides of code/8, 0.0041 and 0.0064 away, so one side has moved by about 1%. We have not found which wire moves it. The wires from each ladder's o1 to the X of `ccii_out` and from its o2 to `vcm` differ between the polarities, and the ladder's division depends on o1 and o2 sitting at one voltage, but our estimate of that difference gives only about 0.2%.
 
 The operating point of the extracted block is not always the same one. On the first floorplan, a probe deck at tt, code 111, with Y 100 mV apart, found the n half of `ccii_out` with its first-stage output at 0.12 V and `o1n` at 0.265 V, 35 mV below `vcm`, while the same deck with fewer probes found 0.62 V and 0.300 V, as on the schematic. signoff renames nets to reach a probe, and the gmin stepping of ngspice then ends at one point or the other. A supply ramp of 20 us from zero in a transient run of the same extraction ended with `o1n` at 0.298 V and that output at 0.26 V, still settling through the 2 MOhm bias of the coupling capacitors, and not in the low state. On the left-edge floorplan the deck that had found the low state found the normal one. A bench on the extraction can therefore land in the low state, and none of ours checks for it yet.
 
-The extraction costs the block's follower 15% of its bandwidth at tt and 13% at ss_hot, where 0.7 MHz of margin is left against the 40 MHz row. Its other corners have not been run on the extraction.
+The extraction costs the block's follower 15% of its bandwidth at tt and 13% at ss_hot, where 0.9 MHz of margin is left against the 40 MHz row on the left-edge floorplan. Its other corners have not been run on the extraction.
 
 The extracted block holds 62838 resistors and 3983 capacitors over 10342 equations. Each operating point from the start needs dynamic gmin stepping after a first Newton step that overflows in a resistor body model, 1149 iterations and about 41 s of analysis on one core at tt. The options gminfactor, gminsteps, noopiter and rshunt left the count near 1100. A whole sign-off on the extraction would take many CPU hours, more than CI's hour on two cores, and signoff runs every locked row at every locked corner. CI therefore runs the block's rows on its schematic (`-D dpccii_layout=`) and the DRC, LVS, extraction and LEF of the block in a second run, and `make signoff-extracted` runs the whole sign-off on the extraction. That run has not been made.
 
