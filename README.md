@@ -230,10 +230,16 @@ We ran a few benches on the RC-extracted block with `signoff sim` on 2026-12-23,
 | alpha error, tt, code 111, differential | 0.0075 | 0.0012 | 0.0062 |
 | alpha error, tt, code 111, p side | 0.0129 | 0.0041 | 0.0062 |
 | alpha error, tt, code 111, n side | 0.0021 | 0.0064 | 0.0062 |
+| alpha error, ss_hot_passives_low, code 111, differential | not run | 0.0274 | 0.0190 |
+| alpha error, ss_hot_passives_low, code 111, p side | not run | 0.0238 | 0.0190 |
+| alpha error, ss_hot_passives_low, code 111, n side | not run | 0.0309 | 0.0190 |
+| alpha error, ff_cold, code 111, differential | not run | 0.0017 | 0.0080 |
+| alpha error, ff_cold, code 111, p side | not run | 0.0050 | 0.0080 |
+| alpha error, ff_cold, code 111, n side | not run | 0.0085 | 0.0080 |
 | follower_bw, tt | 50.4 MHz | 50.6 MHz | 59.6 MHz |
 | follower_bw, ss_hot | 40.7 MHz | 40.9 MHz | 46.8 MHz |
 
-On the schematic both sides' alpha lie 0.0062 below code/8. After extraction the two sides lie on opposite sides of code/8, 0.0041 and 0.0064 away, so one side has moved by about 1%. We have not found which wire moves it. The wires from each ladder's o1 to the X of `ccii_out` and from its o2 to `vcm` differ between the polarities, and the ladder's division depends on o1 and o2 sitting at one voltage, but our estimate of that difference gives only about 0.2%.
+The n side misses the alpha_error row at ss_hot_passives_low, 0.0309 against 0.03, where the schematic has 0.0190, so the row is met on the schematic and missed after extraction. At that corner the differential error rose by 0.0084. On the schematic at tt both sides' alpha lie 0.0062 below code/8. After extraction the two sides lie on opposite sides of code/8, 0.0041 and 0.0064 away, so one side has moved by about 1%. We have not found which wire moves it. The wires from each ladder's o1 to the X of `ccii_out` and from its o2 to `vcm` differ between the polarities, and the ladder's division depends on o1 and o2 sitting at one voltage, but our estimate of that difference gives only about 0.2%.
 
 The operating point of the extracted block is not always the same one. On the first floorplan, a probe deck at tt, code 111, with Y 100 mV apart, found the n half of `ccii_out` with its first-stage output at 0.12 V and `o1n` at 0.265 V, 35 mV below `vcm`, while the same deck with fewer probes found 0.62 V and 0.300 V, as on the schematic. signoff renames nets to reach a probe, and the gmin stepping of ngspice then ends at one point or the other. A supply ramp of 20 us from zero in a transient run of the same extraction ended with `o1n` at 0.298 V and that output at 0.26 V, still settling through the 2 MOhm bias of the coupling capacitors, and not in the low state. On the left-edge floorplan the deck that had found the low state found the normal one. A bench on the extraction can therefore land in the low state, and none of ours checks for it yet.
 
