@@ -241,7 +241,7 @@ We ran a few benches on the RC-extracted block with `signoff sim` on 2026-12-23,
 
 The n side misses the alpha_error row at ss_hot_passives_low, 0.0309 against 0.03, where the schematic has 0.0190, so the row is met on the schematic and missed after extraction. At that corner the differential error rose by 0.0084. On the schematic at tt both sides' alpha lie 0.0062 below code/8. After extraction the two sides lie on opposite sides of code/8, 0.0041 and 0.0064 away, so one side has moved by about 1%. We have not found which wire moves it. The wires from each ladder's o1 to the X of `ccii_out` and from its o2 to `vcm` differ between the polarities, and the ladder's division depends on o1 and o2 sitting at one voltage, but our estimate of that difference gives only about 0.2%.
 
-The operating point of the extracted block is not always the same one. On the first floorplan, a probe deck at tt, code 111, with Y 100 mV apart, found the n half of `ccii_out` with its first-stage output at 0.12 V and `o1n` at 0.265 V, 35 mV below `vcm`, while the same deck with fewer probes found 0.62 V and 0.300 V, as on the schematic. signoff renames nets to reach a probe, and the gmin stepping of ngspice then ends at one point or the other. A supply ramp of 20 us from zero in a transient run of the same extraction ended with `o1n` at 0.298 V and that output at 0.26 V, still settling through the 2 MOhm bias of the coupling capacitors, and not in the low state. On the left-edge floorplan the deck that had found the low state found the normal one. A bench on the extraction can therefore land in the low state, and none of ours checks for it yet.
+The operating point of the extracted block is not always the same one. On the first floorplan, a probe deck at tt, code 111, with Y 100 mV apart, found the n half of `ccii_out` with its first-stage output at 0.12 V and `o1n` at 0.265 V, 35 mV below `vcm`, while the same deck with fewer probes found 0.62 V and 0.300 V, as on the schematic. The two decks differ only in what they print. We take it that signoff's netlist then differs in the order of its nets and that ngspice's gmin stepping ends at one point or the other, but we have not checked that. A supply ramp of 20 us from zero in a transient run of the same extraction ended with `o1n` at 0.298 V and that output at 0.26 V, still settling through the 2 MOhm bias of the coupling capacitors, and not in the low state. On the left-edge floorplan the deck that had found the low state found the normal one. A bench on the extraction can therefore land in the low state, and none of ours checks for it yet.
 
 The extraction costs the block's follower 15% of its bandwidth at tt and 13% at ss_hot, where 0.9 MHz of margin is left against the 40 MHz row on the left-edge floorplan. Its other corners have not been run on the extraction.
 
