@@ -20,7 +20,10 @@ Vc0 c0 0 {vdd * bit0}
 * the code as a node, for the control block
 Vcode code 0 {code}
 
-.option klu
+* On some mismatch samples the first Newton step overflows in the body model of a
+* res_xhigh_po segment, and ngspice reports an error that voids the run, so each
+* operating point starts with gmin stepping.
+.option klu noopiter
 
 .control
 * Y up by 100 mV differential

@@ -12,6 +12,11 @@ Vc2 c2 0 {vdd}
 Vc1 c1 0 {vdd}
 Vc0 c0 0 {vdd}
 
+* On some mismatch samples the first Newton step overflows in the body model of a
+* res_xhigh_po segment, and ngspice reports an error that voids the run, so each
+* operating point starts with gmin stepping.
+.option noopiter
+
 .control
 op
 let vos = v(xp) - v(xn)

@@ -16,6 +16,11 @@ Vc2 c2 0 {vdd * bit2}
 Vc1 c1 0 {vdd * bit1}
 Vc0 c0 0 {vdd * bit0}
 
+* On some mismatch samples the first Newton step overflows in the body model of a
+* res_xhigh_po segment, and ngspice reports an error that voids the run, so each
+* operating point starts with gmin stepping.
+.option noopiter
+
 .control
 * Y up by 10 mV differential
 alter vyp dc = 0.305

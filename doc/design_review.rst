@@ -173,7 +173,7 @@ that shows each one where a part to run exists. Both runs are decks in
        X offset of ``ccii_out`` and the size of its pairs from it.
      - Missed. The z_offset bench measured -108 to 102 mV (mean and 3
        sigma of 40 samples, worst at code 001) on the schematic. Listed
-       under ``dpccii:spec:*``.
+       under ``dpccii:spec:z_offset/schematic``, out of reach.
    * - S3
      - At code 000 every o1 switch is off, so X of ``ccii_out`` loses its
        resistive load and its output pole falls about 70 times. The loop
@@ -200,7 +200,8 @@ that shows each one where a part to run exists. Both runs are decks in
      - Covered on the schematic. The cmfb bench measured at most 0.72 mV
        over the seven corners after the loop became an error amplifier
        (``designs/dpccii_runs.md``). The row stays under
-       ``dpccii:spec:*`` until the layout exists.
+       ``dpccii:spec:cmfb_settle`` until CI runs it on the extracted
+       block.
 
 Findings on the amended plan
 ----------------------------

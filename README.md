@@ -28,6 +28,8 @@ Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating poi
 
 Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and `bias`, both extracted with wire resistance) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
 
+On some mismatch samples the first Newton step of an operating point overflows in the body model of a res_xhigh_po segment of the 2 MOhm bias. ngspice then reports an error and goes on with gmin stepping, and signoff voids the run. The alpha_mc, offset and z_offset decks therefore start every operating point with gmin stepping (`.option noopiter`), as the loop deck does. The cdn_deviation deck needs no such start, since the ladder holds no poly resistor. We ran every sample of the four mismatch rows at tt, where they run, with `signoff sim --schematic` on 2026-12-24, 480 runs in all. Before the change one run reported an error (alpha_mc, code 111, sample 25), and after it none did. Every figure of the 480 runs agreed within 1e-8 of itself between the two decks, that of the voided run included.
+
 | Bench | Prints | Row |
 |---|---|---|
 | alpha | error of the differential and each side's alpha, leakage at code 000 | alpha_error, leakage |
@@ -47,28 +49,30 @@ Each row of the specification has a plain ngspice deck in `benches/`, which `sig
 | z_offset_terms | vos_y and its five terms from the drain currents at X and Z | none, the sizing note |
 | follower_ccii_in | bw_hz and peaking_db of `ccii_in` alone with `rx` and the Z loads as ideal elements | none, see The CCIIs |
 
-CI leaves the block's layout out of the whole `signoff` run, so there `signoff` holds the block's schematic to each row (see The block layout for the reason). The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The run of 2026-12-23 on the design of commit 29348c6 (Z offset attempt 4, with every finger and MIM side on the 5 nm grid) gave these worst figures over the eight corners of our configuration.
+CI leaves the block's layout out of the whole `signoff` run, so there `signoff` holds the block's schematic to each row (see The block layout for the reason). Each row of the block then fails on its missing layout, and `signoff/pending` lists each such row by name with that reason. No pending row covers a `/schematic` item that is met, so such an item fails CI when it errs or regresses. The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The `signoff run` of 2026-12-24 in CI's form (`-D dpccii_layout=`, 4 cores) on the design of commit 75f0c42, with the decks of this change, gave these worst figures over the eight corners of our configuration.
 
 | Row | Worst figure | Where | Bound |
 |---|---|---|---|
 | alpha_error | 0.0190 | ss_hot_passives_low, code 111 | 0.03 |
-| alpha_mismatch | -0.0055 to 0.0212 | tt, code 111 | +-0.03 |
-| leakage | 2.3e-9 | ss_hot_passives_low | 1e-3 |
+| alpha_mismatch | -0.0138 to 0.0250 | tt, code 111 | +-0.03 |
+| leakage | 3.6e-9 | ss_hot_passives_low | 1e-3 |
 | follower_bw | 46.8 MHz | ff_hot_low | 40 MHz |
 | hd3 | -46.7 dBc | ss_cold, code 111 | -45 dBc |
 | hd3_off | -112 dBc | ss_hot | -45 dBc |
-| iq | 491 uA | fs_hot | 600 uA |
+| iq | 492 uA | fs_hot | 600 uA |
 | iq_spread | 0.0006 | ff_hot_low | 0.05 |
-| x_offset | -9.6 to 9.8 mV | tt | +-15 mV |
-| z_offset | -46.5 to 39.2 mV, missed, out of reach | tt, code 001 | +-15 mV |
-| settling | 3.9e-5 | fs_hot, code 001 | 0.01 |
-| loop, on the schematic of `ccii_out` | 51.9 degrees | ss_hot_passives_low, code 000 | 45 degrees |
+| x_offset | -12.7 to 11.5 mV | tt | +-15 mV |
+| z_offset | -49.9 to 42.6 mV, missed, out of reach | tt, code 001 | +-15 mV |
+| settling | 4.0e-5 | fs_hot, code 001 | 0.01 |
+| loop, on the RC-extracted `ccii_out` | 48.3 degrees | fs_hot, code 000 | 45 degrees |
 | cmfb_settle | 0.60 mV | fs_hot | 1 mV |
 | x_resistance, stretch | 1.9 Ohm | ff_hot_low | 100 Ohm |
 | alpha_drift, stretch | 0.0160, missed | ss_cold | 0.01 |
 | hd3_lowf, stretch | -52.5 dBc | ss_hot_passives_low | -45 dBc |
 
-The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget, and each term of the budget lies within 0.89 to 1.21 times the bench. The two terms of `ccii_in` alone make 15.0 mV, the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:*` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. The alpha error at ss_hot_passives_low (0.0190) and alpha_mismatch (0.0212) stay above 0.015, the half of their bound that the plan keeps for layout, as follower_bw attempt 2 there explains.
+The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV, measured on the design of commit 29348c6. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget, and each term of the budget lies within 0.89 to 1.21 times the bench. The two terms of `ccii_in` alone make 15.0 mV, the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:z_offset/schematic` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. The alpha error at ss_hot_passives_low (0.0190) and alpha_mismatch (0.0250) stay above 0.015, the half of their bound that the plan keeps for layout, as follower_bw attempt 2 there explains.
+
+The z_offset row now reads -49.9 mV, where attempt 4 measured -46.5 mV. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments. Each segment takes its own mismatch draw from a sample's seed, so every device after them in the netlist draws other numbers, while the segments themselves carry no DC current. On a copy of the netlist with the ten segments of each bias resistor joined back into one, the same run gave -46.5 mV again, with x_offset at 9.8 mV and alpha_mismatch at 0.0212, the figures of the run on 29348c6 (`signoff sim --schematic` of 2026-12-24). The move is therefore another draw of the 40 samples, not a change of the design. By hand, a sigma taken from 40 samples has a spread of its own near 11% (one over the square root of 78). The same draw moved x_offset from 9.8 to -12.7 mV and alpha_mismatch from 0.0212 to 0.0250.
 
 ### Characterisation
 
@@ -95,6 +99,22 @@ The run of 2026-12-23 on the design of commit d36cd08 (Z offset attempt 4) took 
 | cdn_division | 59 | 31 |
 
 Over the grid only the z_offset row misses, at all 14 of its values, and the stretch row alpha_drift misses at 14 of 59 corners. The follower's worst is 46.8 MHz at ff_hot_low. hd3's worst is -46.7 dBc at ss_cold, code 111, 1.7 dB inside its bound, where the design before attempt 4 had -48.4 dBc at ss_hot_passives_low. The alpha error is worst at ss_hot_passives_low, at 0.0190, and iq reaches 492 uA at ss_1.98_125. Against the paper's Table 2, our block's alpha error at tt lies between 0.0009 and 0.0062 over the codes, where the paper gives 0.004 to 0.049.
+
+### Mutations of the schematic
+
+Random draws of single-device mutations of the schematic, run outside CI with fixed seeds on 2026-12-23 and 2026-12-24, left four mutations that no row caught at any corner. Each is now a case in `tests/mutations.rs`. A case applies its mutation to a copy of `netlist/dpccii.spice`, runs one bench on the copy and on the netlist at the point where the mutation moves a figure most, and prints both figures. We found those points with `signoff sim --schematic` of every bench that has a row, at all eight corners and on 40 samples where the row asks for them, on the netlist and on each mutated copy (runs of 2026-12-24). Most means the largest move towards the bound as a share of the row's margin at that point. The cases printed the same figures as those runs (`cargo test` of 2026-12-24).
+
+| Mutation | Figure moved most | Netlist | Mutated | Bound | Case |
+|---|---|---|---|---|---|
+| `Xbias_p_4` of `ccii_out` at twice its L | hd3_lowf, ff_cold | -66.21 dBc | -66.19 dBc | -45 dBc | holds that the row still holds |
+| `Xreplica_feed` of `ccii_in` at half its W | alpha_mismatch, tt, code 111 | 0.0250 | 0.0380 | +-0.03 | caught |
+| `Xnulling_p` of `ccii_in` at half its width | follower_bw, ff_hot_low | 46.8 MHz | 42.2 MHz | 40 MHz | listed miss |
+| `Xload_cascode_y_p` of `ccii_out` at twice its W | cmfb_settle, ss_cold | 0.08 mV | 0.94 mV | 1 mV | listed miss |
+
+- The bias resistor carries no DC current. A segment at twice its length turns 2.0 MOhm into 2.2 MOhm in the p half of `ccii_out`, which moves only the corner of that half's coupling capacitor, and by less than the resistor's own corners move it (res_xhigh_po sheet resistance +-15%). No figure of a met row moved by more than 0.12% of its margin, and the two missed rows did not move. No row should see it, and the case holds that hd3_lowf still meets its row.
+- alpha_mismatch catches the replica feed of `ccii_in` at half its width. The old alpha_mc deck gave the same 0.0380 on the mutated copy with no ngspice error, so our run does not reproduce the draw's finding. The draw's runs are not in the tree, and we do not know how it ran the mismatch rows. The same mutation cut the follower to 44.0 MHz at ss_hot.
+- Half of 0.69 um lies under the kit's least width of 0.35 um, so the nulling resistor case takes the kit's 0.35 um subcircuit at the same length. The follower lost 7 to 10% of its bandwidth over the corners and kept 2.2 MHz of margin on the schematic. Extraction costs the follower another 13 to 16% (see The block layout), so by our estimate the extracted block would miss the row with this mutation, but CI holds only the schematic.
+- The load cascode at twice its width gives `ccii_out` an offset, which moved the mean of z_offset at code 001 from -3.7 to -0.7 mV over the 40 samples. z_offset is the only row that sees an offset of `ccii_out`, and it is already missed. The figure moved most is cmfb_settle at ss_cold, which stays 0.06 mV inside its bound. We have not traced how the offset reaches the common mode of that bench.
 
 ## The ladder cell
 
@@ -309,5 +329,7 @@ A listed miss is a test case that fails and stays in. It is an ignored test, whi
 | `lookup_between_table_lengths_agrees` | lookup at L = 0.7 and 0.35 um, between the table's lengths, against ngspice | ID/W off by -3.6% (nfet) and +13.7% (pfet), since the kit's models are binned in L |
 | `drain_conductance_between_the_drain_grid_agrees` | gds/ID at Vds between the table's two drain voltages | off by +19.9% (nfet) and +9.8% (pfet) |
 | `ccii_out_takes_its_own_pair_fold_and_load` | `ccii_out` with the pair, fold sinks and mirror loads of Z offset attempt 3 (`tests/cases/ccii_out_overrides.toml`) | no Cc up to 5 pF gives the model's 54 degrees, run of 2026-12-23, where the loop bench measured 39.8 degrees on that design. The model's mirror pole reads the long loads too slow. The same overrides with loads at L = 1 um size and hold their fold current |
+| `nulling_resistor_of_ccii_in_at_half_its_width_is_caught` | `Xnulling_p` of `ccii_in` at the kit's 0.35 um width, follower bench at ff_hot_low (see Mutations of the schematic) | 42.2 MHz against the 40 MHz of follower_bw, run of 2026-12-24 |
+| `load_cascode_of_ccii_out_at_twice_its_width_is_caught` | `Xload_cascode_y_p` of `ccii_out` at twice its W, cmfb bench at ss_cold | 0.94 mV against the 1 mV of cmfb_settle, run of 2026-12-24 |
 
 The sizer, not built yet, is therefore to take its lengths from the table and read gds at a table drain voltage.

@@ -143,4 +143,4 @@ The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, 
 - The quiescent copy of `ccii_out` sits mostly in its NMOS sinks, whose gates load its first-stage output (T2), and its PMOS sources at 8 um cost hd3 5 dB.
 - The first stage of `ccii_out` would need nine times its area, where a pair of four times the area already left no compensation, and longer loads cost hd3 at ss_cold.
 
-The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed with its best figure of -46.5 mV. A trim of `ccii_out` is a matter for release 3.
+The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed. It reads -49.9 mV on the design of commit 75f0c42, since the split of the bias resistors in commit 13f2271 drew other mismatch samples (`designs/z_offset/attempt_4.md`, Later runs). A trim of `ccii_out` is a matter for release 3.

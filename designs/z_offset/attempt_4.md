@@ -9,6 +9,7 @@ The gm/ID tables now reach L = 8 um. In `ccii_out` we put the fold sinks at L = 
 | Figure | Value | Run |
 |---|---|---|
 | z_offset | -46.5 mV at code 001 (3 sigma 42.9 mV) | `signoff run` of 2026-12-23 on the schematic of the design that this record ships with |
+| z_offset, on the design of commit 75f0c42 | -49.9 mV at code 001 (3 sigma 46.3 mV) | `signoff run` of 2026-12-24 in CI's form, with the decks that start each operating point with gmin stepping |
 | z_offset at code 111 | 3 sigma 17.4 mV | `signoff sim` of z_offset_terms on 2026-12-23, 40 samples at tt |
 | loop, least | 51.2 degrees at fs_hot, code 000 | `signoff run` of 2026-12-23 |
 | hd3, worst | -46.7 dBc at ss_cold, code 111 | `signoff run` of 2026-12-23 |
@@ -28,3 +29,7 @@ The terms of vos_y at code 001, three sigma from `signoff sim` of z_offset_terms
 ## Outcome
 
 The row fell from 110 to 46.5 mV and stays missed. The two terms of `ccii_in` alone make 15.0 mV at every code, the whole row. By area alone the five terms would meet 15 mV with about 28000 um2 of gates, but that area has to go where the other rows forbid it. The output devices of `ccii_in` would need eleven times their area, which the follower's bandwidth does not allow (follower_bw attempt 2). The NMOS sinks of `ccii_out` load its first-stage output (T2). Its PMOS sources at 8 um and its loads at gm/ID 6 and below cost hd3 its margin at ss_cold, and a pair of four times the first area left the model no Cc up to 5 pF. The record of the variants is in `designs/dpccii_runs.md` under z_offset, attempt 4.
+
+## Later runs
+
+The row reads -49.9 mV on the design of commit 75f0c42. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments, which carry no DC current but each take a mismatch draw of their own, so every device after them in the netlist draws other numbers. With the segments of each bias resistor joined back into one on a copy of that netlist, `signoff sim --schematic` of 2026-12-24 gave -46.5 mV again. The move is therefore another draw of the 40 samples, and the design is the one of this attempt.
