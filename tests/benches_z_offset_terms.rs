@@ -6,7 +6,7 @@ use captune_sizer::error::{Error, Result};
 use captune_sizer::ngspice;
 
 mod common;
-use common::ROOT;
+use common::{mutated, Change, Mutation, ROOT};
 
 const TERMS: [&str; 5] = ["term_cmfb", "term_copy_out", "term_x_out", "term_copy_in", "term_x_in"];
 
@@ -47,31 +47,12 @@ fn block() -> String {
 /// device that is not found once in the cell fails the test.
 fn widened(netlist: &str, plant: &Plant) -> String {
     let instance = format!("x{}", plant.device);
-    let mut cell = String::new();
-    let mut found = 0;
-    let mut lines = Vec::new();
-    for line in netlist.lines() {
-        let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
-        match words.first().map(String::as_str) {
-            Some(".subckt") => cell = words[1].clone(),
-            Some(".ends") => cell.clear(),
-            Some(first) if cell == plant.cell && first.eq_ignore_ascii_case(&instance) => {
-                found += 1;
-                let width = words
-                    .iter_mut()
-                    .find(|word| word.starts_with("W="))
-                    .unwrap_or_else(|| panic!("{} of {} has no W: {line}", plant.device, plant.cell));
-                let scaled = width[2..].parse::<f64>().unwrap() * plant.factor;
-                *width = format!("W={scaled}");
-                lines.push(words.join(" "));
-                continue;
-            }
-            _ => {}
-        }
-        lines.push(line.to_string());
-    }
-    assert_eq!(found, 1, "{} found {found} times in {}", plant.device, plant.cell);
-    lines.join("\n") + "\n"
+    let mutation = Mutation {
+        cell: plant.cell,
+        instance: &instance,
+        change: Change::Scaled("W", plant.factor),
+    };
+    mutated(netlist, &mutation).unwrap()
 }
 
 /// Runs a bench deck at tt without mismatch on a netlist, as signoff runs

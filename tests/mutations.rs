@@ -6,24 +6,7 @@ use captune_sizer::limits::{Limits, Spec};
 use captune_sizer::ngspice;
 
 mod common;
-use common::ROOT;
-
-/// What a mutation does to its one device
-#[derive(Clone, Copy, Debug)]
-enum Change {
-    /// W or L times a factor
-    Scaled(&'static str, f64),
-    /// another kit subcircuit in place of the device's own
-    Model(&'static str),
-}
-
-/// One device of one cell of the block, changed
-#[derive(Clone, Copy, Debug)]
-struct Mutation {
-    cell: &'static str,
-    instance: &'static str,
-    change: Change,
-}
+use common::{mutated, Change, Mutation, ROOT};
 
 /// Where a case reads its figure: a bench and a row of signoff/dpccii.toml
 /// at one of its corners and one code, on mismatch samples 1 to `samples`
@@ -43,61 +26,6 @@ fn block() -> String {
 
 fn configuration() -> Limits {
     Limits::load(Path::new("signoff/dpccii.toml")).unwrap()
-}
-
-/// The netlist with the mutation applied. The instance must stand once in
-/// its cell, and what it changes once on its line.
-fn mutated(netlist: &str, mutation: &Mutation) -> Result<String> {
-    let mut cell = String::new();
-    let mut found = 0;
-    let mut lines = Vec::new();
-    for line in netlist.lines() {
-        let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
-        match words.first().map(String::as_str) {
-            Some(".subckt") if words.len() > 1 => cell = words[1].clone(),
-            Some(".ends") => cell.clear(),
-            Some(first) if cell == mutation.cell && first.eq_ignore_ascii_case(mutation.instance) => {
-                found += 1;
-                change(&mut words, mutation.change)
-                    .map_err(|e| Error::Design(format!("{} of {}: {e}: {line}", mutation.instance, mutation.cell)))?;
-                lines.push(words.join(" "));
-                continue;
-            }
-            _ => {}
-        }
-        lines.push(line.to_string());
-    }
-    if found != 1 {
-        return Err(Error::Design(format!(
-            "{} found {found} times in {}",
-            mutation.instance, mutation.cell
-        )));
-    }
-    Ok(lines.join("\n") + "\n")
-}
-
-fn change(words: &mut [String], change: Change) -> std::result::Result<(), String> {
-    match change {
-        Change::Scaled(key, factor) => {
-            let prefix = format!("{key}=");
-            let mut given = words.iter_mut().filter(|word| word.starts_with(&prefix));
-            let (Some(word), None) = (given.next(), given.next()) else {
-                return Err(format!("no single {key}"));
-            };
-            let value: f64 = word[prefix.len()..]
-                .parse()
-                .map_err(|_| format!("{key} is no number"))?;
-            *word = format!("{prefix}{}", value * factor);
-        }
-        Change::Model(model) => {
-            let mut kit = words.iter_mut().filter(|word| word.starts_with("sky130_fd_pr__"));
-            let (Some(word), None) = (kit.next(), kit.next()) else {
-                return Err("no single kit subcircuit".into());
-            };
-            *word = model.to_string();
-        }
-    }
-    Ok(())
 }
 
 /// Runs a bench deck on a netlist as signoff runs it, the title line, the
@@ -429,7 +357,7 @@ fn bound_holds_up_to_its_value() {
 
 #[test]
 fn three_sigma_is_about_the_mean_with_the_sample_sigma() {
-    // mean 2 and sample sigma 1 by hand
+    // mean 2 and sample sigma 1
     let spread = three_sigma(&[1.0, 2.0, 3.0]).unwrap();
     assert!(
         (spread[0] + 1.0).abs() < 1e-12 && (spread[1] - 5.0).abs() < 1e-12,

@@ -4,6 +4,7 @@
 use std::path::{Path, PathBuf};
 
 use captune_sizer::design::Design;
+use captune_sizer::error::Error;
 use captune_sizer::gmid::passives::{self, Passives};
 use captune_sizer::gmid::Tables;
 use captune_sizer::limits::Limits;
@@ -111,4 +112,76 @@ pub fn patched_copy(name: &str, patch: &str) -> (PathBuf, PathBuf) {
     std::fs::copy(target.join("release/captune_sizer"), &tool).unwrap();
     lock.unlock().unwrap();
     (copy, tool)
+}
+
+/// What a mutation does to its one device
+#[derive(Clone, Copy, Debug)]
+pub enum Change<'a> {
+    /// W or L times a factor
+    Scaled(&'a str, f64),
+    /// another kit subcircuit in place of the device's own
+    Model(&'a str),
+}
+
+/// One device of one cell of the block, changed
+#[derive(Clone, Copy, Debug)]
+pub struct Mutation<'a> {
+    pub cell: &'a str,
+    pub instance: &'a str,
+    pub change: Change<'a>,
+}
+
+/// The netlist with the mutation applied. The instance must stand once in
+/// its cell, and what it changes once on its line.
+pub fn mutated(netlist: &str, mutation: &Mutation) -> captune_sizer::error::Result<String> {
+    let mut cell = String::new();
+    let mut found = 0;
+    let mut lines = Vec::new();
+    for line in netlist.lines() {
+        let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        match words.first().map(String::as_str) {
+            Some(".subckt") if words.len() > 1 => cell = words[1].clone(),
+            Some(".ends") => cell.clear(),
+            Some(first) if cell == mutation.cell && first.eq_ignore_ascii_case(mutation.instance) => {
+                found += 1;
+                change(&mut words, mutation.change)
+                    .map_err(|e| Error::Design(format!("{} of {}: {e}: {line}", mutation.instance, mutation.cell)))?;
+                lines.push(words.join(" "));
+                continue;
+            }
+            _ => {}
+        }
+        lines.push(line.to_string());
+    }
+    if found != 1 {
+        return Err(Error::Design(format!(
+            "{} found {found} times in {}",
+            mutation.instance, mutation.cell
+        )));
+    }
+    Ok(lines.join("\n") + "\n")
+}
+
+fn change(words: &mut [String], change: Change<'_>) -> std::result::Result<(), String> {
+    match change {
+        Change::Scaled(key, factor) => {
+            let prefix = format!("{key}=");
+            let mut given = words.iter_mut().filter(|word| word.starts_with(&prefix));
+            let (Some(word), None) = (given.next(), given.next()) else {
+                return Err(format!("no single {key}"));
+            };
+            let value: f64 = word[prefix.len()..]
+                .parse()
+                .map_err(|_| format!("{key} is no number"))?;
+            *word = format!("{prefix}{}", value * factor);
+        }
+        Change::Model(model) => {
+            let mut kit = words.iter_mut().filter(|word| word.starts_with("sky130_fd_pr__"));
+            let (Some(word), None) = (kit.next(), kit.next()) else {
+                return Err("no single kit subcircuit".into());
+            };
+            *word = model.to_string();
+        }
+    }
+    Ok(())
 }
