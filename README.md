@@ -106,7 +106,7 @@ Random draws of single-device mutations of the schematic, run outside CI with fi
 
 | Mutation | Figure moved most | Netlist | Mutated | Bound | Case |
 |---|---|---|---|---|---|
-| `Xbias_p_4` of `ccii_out` at twice its L | hd3_lowf, ff_cold | -66.21 dBc | -66.19 dBc | -45 dBc | holds that the row still holds |
+| `Xbias_p_4` of `ccii_out` at twice its L | hd3_lowf, ff_cold | -66.21 dBc | -66.19 dBc | -45 dBc | the row still holds |
 | `Xreplica_feed` of `ccii_in` at half its W | alpha_mismatch, tt, code 111 | 0.0250 | 0.0380 | +-0.03 | caught |
 | `Xnulling_p` of `ccii_in` at half its width | follower_bw, ff_hot_low | 46.8 MHz | 42.2 MHz | 40 MHz | listed miss |
 | `Xload_cascode_y_p` of `ccii_out` at twice its W | cmfb_settle, ss_cold | 0.08 mV | 0.94 mV | 1 mV | listed miss |
@@ -114,7 +114,7 @@ Random draws of single-device mutations of the schematic, run outside CI with fi
 - The bias resistor carries no DC current. A segment at twice its length turns 2.0 MOhm into 2.2 MOhm in the p half of `ccii_out`, which moves only the corner of that half's coupling capacitor, and by less than the resistor's own corners move it (res_xhigh_po sheet resistance +-15%). No figure of a met row moved by more than 0.12% of its margin, and the two missed rows did not move. No row should see it, and the case holds that hd3_lowf still meets its row.
 - alpha_mismatch catches the replica feed of `ccii_in` at half its width. The old alpha_mc deck gave the same 0.0380 on the mutated copy with no ngspice error, so our run does not reproduce the draw's finding. The draw's runs are not in the tree, and we do not know how it ran the mismatch rows. The same mutation cut the follower to 44.0 MHz at ss_hot.
 - Half of 0.69 um lies under the kit's least width of 0.35 um, so the nulling resistor case takes the kit's 0.35 um subcircuit at the same length. The follower lost 7 to 10% of its bandwidth over the corners and kept 2.2 MHz of margin on the schematic. Extraction costs the follower another 13 to 16% (see The block layout), so by our estimate the extracted block would miss the row with this mutation, but CI holds only the schematic.
-- The load cascode at twice its width gives `ccii_out` an offset, which moved the mean of z_offset at code 001 from -3.7 to -0.7 mV over the 40 samples. z_offset is the only row that sees an offset of `ccii_out`, and it is already missed. The figure moved most is cmfb_settle at ss_cold, which stays 0.06 mV inside its bound. We have not traced how the offset reaches the common mode of that bench.
+- The load cascode at twice its width gives `ccii_out` an offset, which moved the mean of z_offset at code 001 from -3.7 to -0.7 mV over the 40 samples. z_offset is the only row that bounds an offset of `ccii_out`, and it is already missed. The figure moved most is cmfb_settle at ss_cold, which stays 0.06 mV inside its bound. We have not traced how the offset reaches the common mode of that bench.
 
 ## The ladder cell
 
