@@ -72,7 +72,7 @@ CI leaves the block's layout out of the whole `signoff` run, so there `signoff` 
 
 The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV, measured on the design of commit 29348c6. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget, and each term of the budget lies within 0.89 to 1.21 times the bench. The two terms of `ccii_in` alone make 15.0 mV, the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:z_offset/schematic` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. The alpha error at ss_hot_passives_low (0.0190) and alpha_mismatch (0.0250) stay above 0.015, the half of their bound that the plan keeps for layout, as follower_bw attempt 2 there explains.
 
-The z_offset row now reads -49.9 mV, where attempt 4 measured -46.5 mV. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments. Each segment takes its own mismatch draw from a sample's seed, so every device after them in the netlist draws other numbers, while the segments themselves carry no DC current. On a copy of the netlist with the ten segments of each bias resistor joined back into one, the same run gave -46.5 mV again, with x_offset at 9.8 mV and alpha_mismatch at 0.0212, the figures of the run on 29348c6 (`signoff sim --schematic` of 2026-12-24). The move is therefore another draw of the 40 samples, not a change of the design. A sigma taken from 40 samples has a relative spread of its own of one over the square root of 78, near 11%. The same draw moved x_offset from 9.8 to -12.7 mV and alpha_mismatch from 0.0212 to 0.0250.
+The z_offset row now reads -49.9 mV, where attempt 4 measured -46.5 mV. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments. Each segment takes its own mismatch draw from a sample's seed, which changes the numbers that the other devices draw, while the segments themselves carry no DC current. On a copy of the netlist with the ten segments of each bias resistor joined back into one, the same run gave -46.5 mV again, with x_offset at 9.8 mV and alpha_mismatch at 0.0212, the figures of the run on 29348c6 (`signoff sim --schematic` of 2026-12-24). The move is therefore another draw of the 40 samples, not a change of the design. A sigma taken from 40 samples has a relative spread of its own of one over the square root of 78, near 11%. The same draw moved x_offset from 9.8 to -12.7 mV and alpha_mismatch from 0.0212 to 0.0250.
 
 ### Characterisation
 

@@ -32,4 +32,4 @@ The row fell from 110 to 46.5 mV and stays missed. The two terms of `ccii_in` al
 
 ## Later runs
 
-The row reads -49.9 mV on the design of commit 75f0c42. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments, which carry no DC current but each take a mismatch draw of their own, so every device after them in the netlist draws other numbers. With the segments of each bias resistor joined back into one on a copy of that netlist, `signoff sim --schematic` of 2026-12-24 gave -46.5 mV again. The move is therefore another draw of the 40 samples, and the design is the one of this attempt.
+The row reads -49.9 mV on the design of commit 75f0c42. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments, which carry no DC current but each take a mismatch draw of their own, and that changes the numbers that the other devices draw. With the segments of each bias resistor joined back into one on a copy of that netlist, `signoff sim --schematic` of 2026-12-24 gave -46.5 mV again. The move is therefore another draw of the 40 samples, and the design is the one of this attempt.
