@@ -6,7 +6,7 @@ use captune_sizer::error::{Error, Result};
 use captune_sizer::ngspice;
 
 mod common;
-use common::{mutated, Change, Mutation, ROOT};
+use common::{corner, mutated, run_on_netlist, Change, Mutation, ROOT};
 
 const TERMS: [&str; 5] = ["term_cmfb", "term_copy_out", "term_x_out", "term_copy_in", "term_x_in"];
 
@@ -55,22 +55,12 @@ fn widened(netlist: &str, plant: &Plant) -> String {
     mutated(netlist, &mutation).unwrap()
 }
 
-/// Runs a bench deck at tt without mismatch on a netlist, as signoff runs
-/// it: the title line, the models, the temperature, the supply, the code
-/// and the cells, then the deck.
+/// Runs a bench deck at tt without mismatch on a netlist, as signoff runs it.
 fn run(run: &str, name: &str, deck: &str, netlist: &str, code: u32) -> Result<String> {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
         .join("z_offset_terms")
         .join(run);
-    fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
-    let cells = folder.join("cells.spice");
-    fs::write(&cells, netlist).map_err(|e| Error::io(&cells, e))?;
-    let mut setup = ngspice::corner_models("tt", None, None)?;
-    setup.push_str(&format!(
-        ".temp 27\n.param vdd=1.8\n.param code={code}\n.include {}\n",
-        cells.display()
-    ));
-    ngspice::run(&folder, name, &ngspice::with_setup(deck, &setup))
+    run_on_netlist(&folder, name, deck, netlist, &corner("tt")?, code, 0)
 }
 
 fn once(values: &BTreeMap<String, Vec<f64>>, name: &str) -> Result<f64> {

@@ -6,7 +6,7 @@ use captune_sizer::limits::{Limits, Spec};
 use captune_sizer::ngspice;
 
 mod common;
-use common::{mutated, Change, Mutation, ROOT};
+use common::{corner, mutated, run_on_netlist, Change, Mutation, ROOT};
 
 /// Where a case reads its figure: a bench and a row of signoff/dpccii.toml
 /// at one of its corners and one code, on mismatch samples 1 to `samples`
@@ -28,35 +28,12 @@ fn configuration() -> Limits {
     Limits::load(Path::new("signoff/dpccii.toml")).unwrap()
 }
 
-/// Runs a bench deck on a netlist as signoff runs it, the title line, the
-/// models, the seed, the temperature, the supply, the code and the cells,
-/// then the deck. Sample 0 has no mismatch.
 fn run(folder: &Path, point: &Point, netlist: &str, sample: u32) -> Result<Vec<f64>> {
-    let limits = configuration();
-    let corner = limits
-        .corners
-        .iter()
-        .find(|corner| corner.name == point.corner)
-        .ok_or_else(|| Error::Design(format!("no corner {} in signoff/dpccii.toml", point.corner)))?;
-    let folder = folder.join(format!("sample_{sample}"));
-    fs::create_dir_all(&folder).map_err(|e| Error::io(&folder, e))?;
-    let cells = folder.join("cells.spice");
-    fs::write(&cells, netlist).map_err(|e| Error::io(&cells, e))?;
-    let mut setup = ngspice::corner_models(&corner.process, corner.res.as_deref(), corner.cap.as_deref())?;
-    if sample > 0 {
-        setup = setup.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n");
-        setup.push_str(&format!(".option seed={sample}\n"));
-    }
-    setup.push_str(&format!(
-        ".temp {}\n.param vdd={}\n.param code={}\n.include {}\n",
-        corner.temp,
-        corner.vdd,
-        point.code,
-        cells.display()
-    ));
     let deck = fs::read_to_string(Path::new(ROOT).join(format!("benches/{}.sp", point.bench)))
         .map_err(|e| Error::io(Path::new(point.bench), e))?;
-    let text = ngspice::run(&folder, point.bench, &ngspice::with_setup(&deck, &setup))?;
+    let folder = folder.join(format!("sample_{sample}"));
+    let corner = corner(point.corner)?;
+    let text = run_on_netlist(&folder, point.bench, &deck, netlist, &corner, point.code, sample)?;
     ngspice::all_values(&text)?
         .remove(point.figure)
         .ok_or_else(|| Error::Design(format!("{} printed no {}", point.bench, point.figure)))

@@ -7,7 +7,7 @@ use captune_sizer::design::Design;
 use captune_sizer::error::Error;
 use captune_sizer::gmid::passives::{self, Passives};
 use captune_sizer::gmid::Tables;
-use captune_sizer::limits::Limits;
+use captune_sizer::limits::{Corner, Limits};
 use captune_sizer::sizing::{self, Sizing};
 
 pub const ROOT: &str = env!("CARGO_MANIFEST_DIR");
@@ -53,6 +53,47 @@ pub fn run_bench(
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("benches").join(run);
     let output = ngspice::run(&folder, bench, &text)?;
     ngspice::all_values(&output)
+}
+
+/// Runs a bench deck on a netlist of the block as signoff runs it, in
+/// `folder`: the title line, the corner's models, the sample's seed, the
+/// temperature, the supply, the code and the cells, then the deck. Sample 0
+/// has no mismatch.
+pub fn run_on_netlist(
+    folder: &Path,
+    name: &str,
+    deck: &str,
+    netlist: &str,
+    corner: &Corner,
+    code: u32,
+    sample: u32,
+) -> captune_sizer::error::Result<String> {
+    use captune_sizer::ngspice;
+    std::fs::create_dir_all(folder).map_err(|e| Error::io(folder, e))?;
+    let cells = folder.join("cells.spice");
+    std::fs::write(&cells, netlist).map_err(|e| Error::io(&cells, e))?;
+    let mut setup = ngspice::corner_models(&corner.process, corner.res.as_deref(), corner.cap.as_deref())?;
+    if sample > 0 {
+        setup = setup.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n");
+        setup.push_str(&format!(".option seed={sample}\n"));
+    }
+    setup.push_str(&format!(
+        ".temp {}\n.param vdd={}\n.param code={code}\n.include {}\n",
+        corner.temp,
+        corner.vdd,
+        cells.display()
+    ));
+    ngspice::run(folder, name, &ngspice::with_setup(deck, &setup))
+}
+
+/// A corner of the block's configuration by name
+pub fn corner(name: &str) -> captune_sizer::error::Result<Corner> {
+    let limits = Limits::load(&Path::new(ROOT).join("signoff/dpccii.toml"))?;
+    limits
+        .corners
+        .into_iter()
+        .find(|corner| corner.name == name)
+        .ok_or_else(|| Error::Design(format!("no corner {name} in signoff/dpccii.toml")))
 }
 
 /// A copy of the tree under the tests' scratch folder with a planted patch
