@@ -1,4 +1,4 @@
-* DPCCII alpha drift: differential alpha at -40, 27 and 125 C at codes 001 to 111, largest change from 27 C, with rx measured at each temperature in the same run
+* DPCCII alpha drift: differential alpha at -40, 27 and 125 C at codes 001 to 111, largest change from 27 C, with the X current read across the poly of rx, the poly measured at each temperature in the same run
 
 Xdut yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd 0 dpccii
 Vdd vdd 0 {vdd}
@@ -8,7 +8,7 @@ Vyp yp 0 0.30
 Vyn yn 0 0.30
 Vzp zp vcm 0
 Vzn zn vcm 0
-Itest xn xp dc 0
+Itest xdut.rx_n xdut.rx_p dc 0
 
 * code bits as 0 or 1, turned into CMOS levels from vdd
 Vbit2 bit2 0 0
@@ -26,21 +26,22 @@ Bc0 c0 0 V = v(vdd) * v(bit0)
 op
 set supply = "$&v(vdd)"
 
-* RX AT EACH TEMPERATURE
-* The block unpowered carries +-12 uA from xn to xp, as in the alpha bench.
+* POLY OF RX AT EACH TEMPERATURE
+* The block unpowered, the test source carries +-12 uA between the ends of
+* the poly of rx, as in the alpha bench.
 alter vdd dc = 0
 alter ibias dc = 0
 foreach celsius 27 -40 125
   option temp = $celsius
   alter itest dc = 12u
   op
-  let across = v(xp) - v(xn)
+  let across = v(xdut.rx_p) - v(xdut.rx_n)
   set across = "$&across"
   alter itest dc = -12u
   op
-  let rx = (($across) - (v(xp) - v(xn))) / 24u
+  let rx = (($across) - (v(xdut.rx_p) - v(xdut.rx_n))) / 24u
   if rx < 100 | rx > 1e6
-    echo "error: rx measured as $&rx Ohm at $celsius C, outside 100 Ohm to 1 MOhm"
+    echo "error: the poly of rx measured as $&rx Ohm at $celsius C, outside 100 Ohm to 1 MOhm"
     quit 1
   end
   if $celsius = 27
@@ -85,7 +86,7 @@ while $code < 8
     alter vyn dc = 0.25
     op
     let iz = (i(vzn) - i(vzp)) / 2
-    let vx = v(xp) - v(xn)
+    let vx = v(xdut.rx_p) - v(xdut.rx_n)
     set vx_up = "$&vx"
     set iz_up = "$&iz"
 
@@ -93,7 +94,12 @@ while $code < 8
     alter vyp dc = 0.25
     alter vyn dc = 0.35
     op
-    let ix = (($vx_up) - (v(xp) - v(xn))) / $rx
+    let vx = ($vx_up) - (v(xdut.rx_p) - v(xdut.rx_n))
+    if abs(vx) < 10m
+      echo "error: the poly of rx moved by $&vx V at $celsius C, too little X current to read alpha"
+      quit 1
+    end
+    let ix = vx / $rx
     let alpha = (($iz_up) - (i(vzn) - i(vzp)) / 2) / ix
     if $celsius = 27
       set alpha_27 = "$&alpha"

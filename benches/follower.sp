@@ -1,4 +1,4 @@
-* DPCCII follower: Y driven differentially in AC, 1 pF from each X to vss, -3 dB frequency of V(xp) - V(xn)
+* DPCCII follower: Y driven differentially in AC, 1 pF from each X to vss, -3 dB frequency of V(xp) - V(xn) and its peaking
 
 Xdut yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd 0 dpccii
 Vdd vdd 0 {vdd}
@@ -22,5 +22,7 @@ let gain = abs(v(xp) - v(xn))
 let edge = gain[0] / sqrt(2)
 set edge = "$&edge"
 meas ac bw_hz when gain = $edge fall = 1
+let peaking_db = 20 * log10(maximum(gain) / gain[0])
+print peaking_db
 .endc
 .end

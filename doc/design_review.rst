@@ -337,9 +337,72 @@ sources of ``ccii_in`` at L = 1 um, 42 uA and Cc of 0.88 pF
        holds both halves while it searches, and takes the point with the
        most alpha margin that meets every binding row where none meets
        both. Its mismatch line is fitted to two alpha_mc runs.
-     - Not met, and the binding rows hold. The residue spans -0.60 to
+     - Superseded by the replica in ``rx`` of the fourth review, which
+       removed the centring of ``rs``. Before it the finding was not met,
+       and the binding rows held. The residue spanned -0.60 to
        +0.60 R_u(tt). No candidate that meets the follower aim keeps the
        alpha error within 0.015 at ss_hot_passives_low. The alpha bench
        measured 0.0196 there (the sizer 0.0199), and at most 0.0092 at the
        seven other corners. The alpha_mc bench measured 0.0207 (the fitted
        line 0.0198), also above 0.015.
+
+Findings of the fourth review
+-----------------------------
+
+The plan's review document records a fourth review, of the alpha repair.
+A reviewer with no part in it ran the project's benches on a hand-edited
+schematic with one ladder unit at each end of ``rx`` and ``rx`` at
+10 kOhm. The generator now writes that circuit. The figures below come
+from ``signoff sim --schematic`` and ``signoff run`` of 2026-12-24 on the
+sized block, at the nine corners of our configuration, our new corner
+sf_cold_high included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The X load per side moves with R_u, so the follower peaked by
+       3.36 dB at ss_hot_passives_low and 3.17 dB at fs_hot against the
+       2 dB aim. Only the bandwidth was reported.
+     - serious
+     - The sizer's follower model takes ``rx``/2 as R_u at the corner plus
+       one segment, and Cc is chosen again. The model reads about 1 dB
+       less peaking than AC, so the design file's phase margin for the
+       Cc choice of ``ccii_in`` rose from 51 to 54 degrees. The follower
+       bench prints the peaking beside the bandwidth.
+     - The follower bench gave at most 1.66 dB of peaking, at
+       ss_hot_passives_low, and 1.63 dB at fs_hot, with 49.3 MHz at
+       ff_hot_low the least bandwidth. ``tests/sizing.rs`` holds the model
+       against AC at tt, ss_hot and ff_cold, and at fs_hot and
+       ss_hot_passives_low. The second is a listed miss: the model read
+       0.45 and 0.71 dB of peaking against 1.63 and 1.66 dB, past the
+       1 dB that the test allows at fs_hot.
+   * - F2
+     - The Y-referred Z offset grows with ``rx`` at the corner, up to 1.72
+       times at ss_hot_passives_low.
+     - medium
+     - Figures mended. The out-of-reach record of z_offset gains a run at
+       ss_hot_passives_low. The biquad, which is to take ``rx`` at the
+       corner in its window check, is not built yet.
+     - z_offset reads -69.6 mV at tt and -59.1 mV at
+       ss_hot_passives_low, both at code 001 (``designs/z_offset/attempt_4.md``,
+       Later runs).
+   * - F3
+     - Every res_high_po instance has its own head of about 221 Ohm, so
+       one long body split in two would leave ``rs`` 138 Ohm above half
+       of it at tt.
+     - minor
+     - ``rx`` is written and drawn as two segments identical to ``rs``,
+       joined on metal.
+     - ``tests/sizing.rs`` holds that each ``rs`` has the width and length
+       of each segment of ``rx``, that both units of ``rx`` equal the
+       ladder unit with gate on ``vdd`` and bulk on ``vss``, and that the
+       chain runs ``xp``, unit, segment, segment, unit, ``xn``. An ngspice
+       operating point of ``rx`` alone gave 9935 Ohm against the sizer's
+       10000 Ohm at tt.

@@ -9,13 +9,13 @@ MACRO ccii_in ;
     CLASS BLOCK  ;
     FOREIGN ccii_in  ;
     ORIGIN 0 0 ;
-    SIZE 116.92 BY 195.37 ;
+    SIZE 115.32 BY 187.615 ;
     PIN yp 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 41.86 0 42.26 195.37 ; 
+                RECT 41.86 0 42.26 187.615 ; 
         END 
     END yp 
     PIN yn 
@@ -23,7 +23,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 74.66 0 75.06 195.37 ; 
+                RECT 73.06 0 73.46 187.615 ; 
         END 
     END yn 
     PIN xp 
@@ -31,7 +31,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 42.66 0 43.06 195.37 ; 
+                RECT 42.66 0 43.06 187.615 ; 
         END 
     END xp 
     PIN xn 
@@ -39,7 +39,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 73.86 0 74.26 195.37 ; 
+                RECT 72.26 0 72.66 187.615 ; 
         END 
     END xn 
     PIN xsp 
@@ -47,7 +47,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 43.46 0 43.86 195.37 ; 
+                RECT 43.46 0 43.86 187.615 ; 
         END 
     END xsp 
     PIN xsn 
@@ -55,7 +55,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 73.06 0 73.46 195.37 ; 
+                RECT 71.46 0 71.86 187.615 ; 
         END 
     END xsn 
     PIN zp 
@@ -63,7 +63,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 44.26 0 44.66 195.37 ; 
+                RECT 44.26 0 44.66 187.615 ; 
         END 
     END zp 
     PIN zn 
@@ -71,7 +71,7 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 72.26 0 72.66 195.37 ; 
+                RECT 70.66 0 71.06 187.615 ; 
         END 
     END zn 
     PIN vbn 
@@ -79,8 +79,8 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 45.06 0 45.46 195.37 ; 
-                RECT 71.46 0 71.86 195.37 ; 
+                RECT 45.06 0 45.46 187.615 ; 
+                RECT 69.86 0 70.26 187.615 ; 
         END 
     END vbn 
     PIN vbnc 
@@ -88,8 +88,8 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 45.86 0 46.26 195.37 ; 
-                RECT 70.66 0 71.06 195.37 ; 
+                RECT 45.86 0 46.26 187.615 ; 
+                RECT 69.06 0 69.46 187.615 ; 
         END 
     END vbnc 
     PIN vbp 
@@ -97,8 +97,8 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 46.66 0 47.06 195.37 ; 
-                RECT 69.86 0 70.26 195.37 ; 
+                RECT 46.66 0 47.06 187.615 ; 
+                RECT 68.26 0 68.66 187.615 ; 
         END 
     END vbp 
     PIN vbpc 
@@ -106,8 +106,8 @@ MACRO ccii_in ;
         USE ANALOG ; 
         PORT 
             LAYER met3 ;
-                RECT 47.46 0 47.86 195.37 ; 
-                RECT 69.06 0 69.46 195.37 ; 
+                RECT 47.46 0 47.86 187.615 ; 
+                RECT 67.46 0 67.86 187.615 ; 
         END 
     END vbpc 
     PIN vdd 
@@ -115,8 +115,8 @@ MACRO ccii_in ;
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 48.26 0 48.66 195.37 ; 
-                RECT 68.26 0 68.66 195.37 ; 
+                RECT 48.26 0 48.66 187.615 ; 
+                RECT 66.66 0 67.06 187.615 ; 
         END 
     END vdd 
     PIN vss 
@@ -124,344 +124,328 @@ MACRO ccii_in ;
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 49.06 0 49.46 195.37 ; 
-                RECT 67.46 0 67.86 195.37 ; 
+                RECT 49.06 0 49.46 187.615 ; 
+                RECT 65.86 0 66.26 187.615 ; 
         END 
     END vss 
     OBS 
         LAYER li1 ;
-            RECT 0 0 116.92 195.37 ; 
+            RECT 0 0 115.32 187.615 ; 
         LAYER met1 ;
-            RECT 0 0 116.92 195.37 ; 
+            RECT 0 0 115.32 187.615 ; 
         LAYER met2 ;
-            RECT 4.76 29.21 51.045 30.01 ; 
-            RECT 50.675 29.425 51.045 29.795 ; 
-            RECT 0.17 30.21 49.445 31.01 ; 
-            RECT 49.075 30.425 49.445 30.795 ; 
-            RECT 5.405 36.735 45.445 36.995 ; 
-            RECT 45.075 36.68 45.445 37.05 ; 
-            RECT 0.17 36.275 49.445 36.535 ; 
-            RECT 49.075 36.22 49.445 36.59 ; 
-            RECT 4.76 38.835 51.845 39.635 ; 
-            RECT 51.475 39.05 51.845 39.42 ; 
-            RECT 0.17 39.835 49.445 40.635 ; 
-            RECT 49.075 40.05 49.445 40.42 ; 
-            RECT 5.405 46.36 45.445 46.62 ; 
-            RECT 45.075 46.305 45.445 46.675 ; 
-            RECT 0.17 45.9 49.445 46.16 ; 
-            RECT 49.075 45.845 49.445 46.215 ; 
-            RECT 4.65 49.46 51.845 50.26 ; 
-            RECT 51.475 49.675 51.845 50.045 ; 
-            RECT 2.97 51.46 51.045 52.26 ; 
-            RECT 50.675 51.675 51.045 52.045 ; 
-            RECT 5.44 48.46 52.645 49.26 ; 
-            RECT 52.275 48.675 52.645 49.045 ; 
-            RECT 3.76 50.46 53.445 51.26 ; 
-            RECT 53.075 50.675 53.445 51.045 ; 
-            RECT 0.17 52.46 49.445 53.26 ; 
-            RECT 49.075 52.675 49.445 53.045 ; 
-            RECT 3.365 58.87 46.245 59.13 ; 
-            RECT 45.875 58.815 46.245 59.185 ; 
-            RECT 0.17 58.41 49.445 58.67 ; 
-            RECT 49.075 58.355 49.445 58.725 ; 
-            RECT 0.17 61.97 49.445 62.77 ; 
-            RECT 49.075 62.185 49.445 62.555 ; 
-            RECT 4.76 60.97 43.045 61.77 ; 
-            RECT 42.675 61.185 43.045 61.555 ; 
-            RECT 5.405 68.705 53.445 68.965 ; 
-            RECT 53.075 68.65 53.445 69.02 ; 
-            RECT 0.17 68.245 49.445 68.505 ; 
-            RECT 49.075 68.19 49.445 68.56 ; 
-            RECT 0.17 71.805 49.445 72.605 ; 
-            RECT 49.075 72.02 49.445 72.39 ; 
-            RECT 4.76 70.805 44.645 71.605 ; 
-            RECT 44.275 71.02 44.645 71.39 ; 
-            RECT 5.405 78.54 53.445 78.8 ; 
-            RECT 53.075 78.485 53.445 78.855 ; 
-            RECT 0.17 78.08 49.445 78.34 ; 
-            RECT 49.075 78.025 49.445 78.395 ; 
-            RECT 12.66 82.855 51.845 83.655 ; 
-            RECT 51.475 83.07 51.845 83.44 ; 
-            RECT 3.87 83.855 51.045 84.655 ; 
-            RECT 50.675 84.07 51.045 84.44 ; 
-            RECT 0.225 84.855 54.245 85.655 ; 
-            RECT 53.875 85.07 54.245 85.44 ; 
-            RECT 0.225 92.345 54.245 92.605 ; 
-            RECT 53.875 92.29 54.245 92.66 ; 
-            RECT 15.82 93.265 43.845 93.525 ; 
-            RECT 43.475 93.21 43.845 93.58 ; 
-            RECT 7.03 92.805 42.245 93.065 ; 
-            RECT 41.875 92.75 42.245 93.12 ; 
-            RECT 3.87 96.365 51.845 97.165 ; 
-            RECT 51.475 96.58 51.845 96.95 ; 
-            RECT 12.66 95.365 51.045 96.165 ; 
-            RECT 50.675 95.58 51.045 95.95 ; 
-            RECT 0.225 97.365 54.245 98.165 ; 
-            RECT 53.875 97.58 54.245 97.95 ; 
-            RECT 0.225 104.855 54.245 105.115 ; 
-            RECT 53.875 104.8 54.245 105.17 ; 
-            RECT 7.03 105.315 43.845 105.575 ; 
-            RECT 43.475 105.26 43.845 105.63 ; 
-            RECT 15.82 105.775 42.245 106.035 ; 
-            RECT 41.875 105.72 42.245 106.09 ; 
-            RECT 3.87 110.145 54.245 110.945 ; 
-            RECT 53.875 110.36 54.245 110.73 ; 
-            RECT 0.225 111.145 48.645 111.945 ; 
-            RECT 48.275 111.36 48.645 111.73 ; 
-            RECT 12.955 118.95 47.045 119.21 ; 
-            RECT 46.675 118.895 47.045 119.265 ; 
-            RECT 0.225 118.49 48.645 118.75 ; 
-            RECT 48.275 118.435 48.645 118.805 ; 
-            RECT 5.55 123.05 11.71 123.85 ; 
-            RECT 3.87 124.05 8.45 124.85 ; 
-            RECT 10.49 121.05 52.645 121.85 ; 
-            RECT 52.275 121.265 52.645 121.635 ; 
-            RECT 7.23 122.05 53.445 122.85 ; 
-            RECT 53.075 122.265 53.445 122.635 ; 
-            RECT 0.225 125.05 48.645 125.85 ; 
-            RECT 48.275 125.265 48.645 125.635 ; 
-            RECT 3.475 132.815 52.645 133.075 ; 
-            RECT 52.275 132.76 52.645 133.13 ; 
-            RECT 7.625 133.275 47.845 133.535 ; 
-            RECT 47.475 133.22 47.845 133.59 ; 
-            RECT 0.225 132.355 48.645 132.615 ; 
-            RECT 48.275 132.3 48.645 132.67 ; 
-            RECT 3.08 138.375 55.045 139.175 ; 
-            RECT 54.675 138.59 55.045 138.96 ; 
-            RECT 11.87 136.375 55.845 137.175 ; 
-            RECT 55.475 136.59 55.845 136.96 ; 
-            RECT 0.225 139.375 48.645 140.175 ; 
-            RECT 48.275 139.59 48.645 139.96 ; 
-            RECT 3.87 137.375 43.045 138.175 ; 
-            RECT 42.675 137.59 43.045 137.96 ; 
-            RECT 12.66 135.375 44.645 136.175 ; 
-            RECT 44.275 135.59 44.645 135.96 ; 
-            RECT 7.03 147.13 47.845 147.39 ; 
-            RECT 47.475 147.075 47.845 147.445 ; 
-            RECT 0.225 146.67 48.645 146.93 ; 
-            RECT 48.275 146.615 48.645 146.985 ; 
-            RECT 4.87 150.23 55.045 151.03 ; 
-            RECT 54.675 150.445 55.045 150.815 ; 
-            RECT 12.21 149.23 55.845 150.03 ; 
-            RECT 55.475 149.445 55.845 149.815 ; 
-            RECT 0.225 151.23 48.645 152.03 ; 
-            RECT 48.275 151.445 48.645 151.815 ; 
-            RECT 6.805 158.46 56.645 158.72 ; 
-            RECT 56.275 158.405 56.645 158.775 ; 
-            RECT 0.225 158 48.645 158.26 ; 
-            RECT 48.275 157.945 48.645 158.315 ; 
-            RECT 0.475 162.49 56.645 162.75 ; 
-            RECT 56.275 162.435 56.645 162.805 ; 
-            RECT 7.945 162.03 50.245 162.29 ; 
-            RECT 49.875 161.975 50.245 162.345 ; 
-            RECT 9.795 161.57 57.445 161.83 ; 
-            RECT 57.075 161.515 57.445 161.885 ; 
-            RECT 9.795 195.055 43.045 195.315 ; 
-            RECT 42.675 195 43.045 195.37 ; 
-            RECT 65.875 29.21 112.16 30.01 ; 
-            RECT 65.875 29.425 66.245 29.795 ; 
-            RECT 67.475 30.21 116.75 31.01 ; 
-            RECT 67.475 30.425 67.845 30.795 ; 
-            RECT 71.475 36.735 111.515 36.995 ; 
-            RECT 71.475 36.68 71.845 37.05 ; 
-            RECT 67.475 36.275 116.75 36.535 ; 
-            RECT 67.475 36.22 67.845 36.59 ; 
-            RECT 65.075 38.835 112.16 39.635 ; 
-            RECT 65.075 39.05 65.445 39.42 ; 
-            RECT 67.475 39.835 116.75 40.635 ; 
-            RECT 67.475 40.05 67.845 40.42 ; 
-            RECT 71.475 46.36 111.515 46.62 ; 
-            RECT 71.475 46.305 71.845 46.675 ; 
-            RECT 67.475 45.9 116.75 46.16 ; 
-            RECT 67.475 45.845 67.845 46.215 ; 
-            RECT 65.075 49.46 112.27 50.26 ; 
-            RECT 65.075 49.675 65.445 50.045 ; 
-            RECT 65.875 51.46 113.95 52.26 ; 
-            RECT 65.875 51.675 66.245 52.045 ; 
-            RECT 64.275 48.46 111.48 49.26 ; 
-            RECT 64.275 48.675 64.645 49.045 ; 
-            RECT 63.475 50.46 113.16 51.26 ; 
-            RECT 63.475 50.675 63.845 51.045 ; 
-            RECT 67.475 52.46 116.75 53.26 ; 
-            RECT 67.475 52.675 67.845 53.045 ; 
-            RECT 70.675 58.87 113.555 59.13 ; 
-            RECT 70.675 58.815 71.045 59.185 ; 
-            RECT 67.475 58.41 116.75 58.67 ; 
-            RECT 67.475 58.355 67.845 58.725 ; 
-            RECT 67.475 61.97 116.75 62.77 ; 
-            RECT 67.475 62.185 67.845 62.555 ; 
-            RECT 73.875 60.97 112.16 61.77 ; 
-            RECT 73.875 61.185 74.245 61.555 ; 
-            RECT 63.475 68.705 111.515 68.965 ; 
-            RECT 63.475 68.65 63.845 69.02 ; 
-            RECT 67.475 68.245 116.75 68.505 ; 
-            RECT 67.475 68.19 67.845 68.56 ; 
-            RECT 67.475 71.805 116.75 72.605 ; 
-            RECT 67.475 72.02 67.845 72.39 ; 
-            RECT 72.275 70.805 112.16 71.605 ; 
-            RECT 72.275 71.02 72.645 71.39 ; 
-            RECT 63.475 78.54 111.515 78.8 ; 
-            RECT 63.475 78.485 63.845 78.855 ; 
-            RECT 67.475 78.08 116.75 78.34 ; 
-            RECT 67.475 78.025 67.845 78.395 ; 
-            RECT 65.075 82.855 104.26 83.655 ; 
-            RECT 65.075 83.07 65.445 83.44 ; 
-            RECT 65.875 83.855 113.05 84.655 ; 
-            RECT 65.875 84.07 66.245 84.44 ; 
-            RECT 62.675 84.855 116.695 85.655 ; 
-            RECT 62.675 85.07 63.045 85.44 ; 
-            RECT 62.675 92.345 116.695 92.605 ; 
-            RECT 62.675 92.29 63.045 92.66 ; 
-            RECT 73.075 93.265 101.1 93.525 ; 
-            RECT 73.075 93.21 73.445 93.58 ; 
-            RECT 74.675 92.805 109.89 93.065 ; 
-            RECT 74.675 92.75 75.045 93.12 ; 
-            RECT 65.075 96.365 113.05 97.165 ; 
-            RECT 65.075 96.58 65.445 96.95 ; 
-            RECT 65.875 95.365 104.26 96.165 ; 
-            RECT 65.875 95.58 66.245 95.95 ; 
-            RECT 62.675 97.365 116.695 98.165 ; 
-            RECT 62.675 97.58 63.045 97.95 ; 
-            RECT 62.675 104.855 116.695 105.115 ; 
-            RECT 62.675 104.8 63.045 105.17 ; 
-            RECT 73.075 105.315 109.89 105.575 ; 
-            RECT 73.075 105.26 73.445 105.63 ; 
-            RECT 74.675 105.775 101.1 106.035 ; 
-            RECT 74.675 105.72 75.045 106.09 ; 
-            RECT 62.675 110.145 113.05 110.945 ; 
-            RECT 62.675 110.36 63.045 110.73 ; 
-            RECT 68.275 111.145 116.695 111.945 ; 
-            RECT 68.275 111.36 68.645 111.73 ; 
-            RECT 69.875 118.95 103.965 119.21 ; 
-            RECT 69.875 118.895 70.245 119.265 ; 
-            RECT 68.275 118.49 116.695 118.75 ; 
-            RECT 68.275 118.435 68.645 118.805 ; 
-            RECT 105.21 123.05 111.37 123.85 ; 
-            RECT 108.47 124.05 113.05 124.85 ; 
-            RECT 64.275 121.05 106.43 121.85 ; 
-            RECT 64.275 121.265 64.645 121.635 ; 
-            RECT 63.475 122.05 109.69 122.85 ; 
-            RECT 63.475 122.265 63.845 122.635 ; 
-            RECT 68.275 125.05 116.695 125.85 ; 
-            RECT 68.275 125.265 68.645 125.635 ; 
-            RECT 64.275 132.815 113.445 133.075 ; 
-            RECT 64.275 132.76 64.645 133.13 ; 
-            RECT 69.075 133.275 109.295 133.535 ; 
-            RECT 69.075 133.22 69.445 133.59 ; 
-            RECT 68.275 132.355 116.695 132.615 ; 
-            RECT 68.275 132.3 68.645 132.67 ; 
-            RECT 61.875 138.375 113.84 139.175 ; 
-            RECT 61.875 138.59 62.245 138.96 ; 
-            RECT 61.075 136.375 105.05 137.175 ; 
-            RECT 61.075 136.59 61.445 136.96 ; 
-            RECT 68.275 139.375 116.695 140.175 ; 
-            RECT 68.275 139.59 68.645 139.96 ; 
-            RECT 73.875 137.375 113.05 138.175 ; 
-            RECT 73.875 137.59 74.245 137.96 ; 
-            RECT 72.275 135.375 104.26 136.175 ; 
-            RECT 72.275 135.59 72.645 135.96 ; 
-            RECT 69.075 147.13 109.89 147.39 ; 
-            RECT 69.075 147.075 69.445 147.445 ; 
-            RECT 68.275 146.67 116.695 146.93 ; 
-            RECT 68.275 146.615 68.645 146.985 ; 
-            RECT 61.875 150.23 112.05 151.03 ; 
-            RECT 61.875 150.445 62.245 150.815 ; 
-            RECT 61.075 149.23 104.71 150.03 ; 
-            RECT 61.075 149.445 61.445 149.815 ; 
-            RECT 68.275 151.23 116.695 152.03 ; 
-            RECT 68.275 151.445 68.645 151.815 ; 
-            RECT 60.275 158.46 110.115 158.72 ; 
-            RECT 60.275 158.405 60.645 158.775 ; 
-            RECT 68.275 158 116.695 158.26 ; 
-            RECT 68.275 157.945 68.645 158.315 ; 
-            RECT 60.275 162.49 116.445 162.75 ; 
-            RECT 60.275 162.435 60.645 162.805 ; 
-            RECT 66.675 162.03 108.975 162.29 ; 
-            RECT 66.675 161.975 67.045 162.345 ; 
-            RECT 59.475 161.57 107.125 161.83 ; 
-            RECT 59.475 161.515 59.845 161.885 ; 
-            RECT 73.875 195.055 107.125 195.315 ; 
-            RECT 73.875 195 74.245 195.37 ; 
-            RECT 49.875 3.83 67.045 4.63 ; 
+            RECT 4.76 30.35 51.045 31.15 ; 
+            RECT 50.675 30.565 51.045 30.935 ; 
+            RECT 0.17 31.35 49.445 32.15 ; 
+            RECT 49.075 31.565 49.445 31.935 ; 
+            RECT 5.405 37.875 45.445 38.135 ; 
+            RECT 45.075 37.82 45.445 38.19 ; 
+            RECT 0.17 37.415 49.445 37.675 ; 
+            RECT 49.075 37.36 49.445 37.73 ; 
+            RECT 4.76 39.975 51.845 40.775 ; 
+            RECT 51.475 40.19 51.845 40.56 ; 
+            RECT 0.17 40.975 49.445 41.775 ; 
+            RECT 49.075 41.19 49.445 41.56 ; 
+            RECT 5.405 47.5 45.445 47.76 ; 
+            RECT 45.075 47.445 45.445 47.815 ; 
+            RECT 0.17 47.04 49.445 47.3 ; 
+            RECT 49.075 46.985 49.445 47.355 ; 
+            RECT 4.65 50.6 51.845 51.4 ; 
+            RECT 51.475 50.815 51.845 51.185 ; 
+            RECT 2.97 52.6 51.045 53.4 ; 
+            RECT 50.675 52.815 51.045 53.185 ; 
+            RECT 5.44 49.6 52.645 50.4 ; 
+            RECT 52.275 49.815 52.645 50.185 ; 
+            RECT 3.76 51.6 53.445 52.4 ; 
+            RECT 53.075 51.815 53.445 52.185 ; 
+            RECT 0.17 53.6 49.445 54.4 ; 
+            RECT 49.075 53.815 49.445 54.185 ; 
+            RECT 3.365 60.01 46.245 60.27 ; 
+            RECT 45.875 59.955 46.245 60.325 ; 
+            RECT 0.17 59.55 49.445 59.81 ; 
+            RECT 49.075 59.495 49.445 59.865 ; 
+            RECT 0.17 63.11 49.445 63.91 ; 
+            RECT 49.075 63.325 49.445 63.695 ; 
+            RECT 4.76 62.11 43.045 62.91 ; 
+            RECT 42.675 62.325 43.045 62.695 ; 
+            RECT 5.405 70.425 53.445 70.685 ; 
+            RECT 53.075 70.37 53.445 70.74 ; 
+            RECT 0.17 69.965 49.445 70.225 ; 
+            RECT 49.075 69.91 49.445 70.28 ; 
+            RECT 0.17 73.525 49.445 74.325 ; 
+            RECT 49.075 73.74 49.445 74.11 ; 
+            RECT 4.76 72.525 44.645 73.325 ; 
+            RECT 44.275 72.74 44.645 73.11 ; 
+            RECT 5.405 80.84 53.445 81.1 ; 
+            RECT 53.075 80.785 53.445 81.155 ; 
+            RECT 0.17 80.38 49.445 80.64 ; 
+            RECT 49.075 80.325 49.445 80.695 ; 
+            RECT 12.66 85.155 51.845 85.955 ; 
+            RECT 51.475 85.37 51.845 85.74 ; 
+            RECT 3.87 86.155 51.045 86.955 ; 
+            RECT 50.675 86.37 51.045 86.74 ; 
+            RECT 0.225 87.155 54.245 87.955 ; 
+            RECT 53.875 87.37 54.245 87.74 ; 
+            RECT 0.225 94.645 54.245 94.905 ; 
+            RECT 53.875 94.59 54.245 94.96 ; 
+            RECT 15.82 95.565 43.845 95.825 ; 
+            RECT 43.475 95.51 43.845 95.88 ; 
+            RECT 7.03 95.105 42.245 95.365 ; 
+            RECT 41.875 95.05 42.245 95.42 ; 
+            RECT 3.87 98.665 51.845 99.465 ; 
+            RECT 51.475 98.88 51.845 99.25 ; 
+            RECT 12.66 97.665 51.045 98.465 ; 
+            RECT 50.675 97.88 51.045 98.25 ; 
+            RECT 0.225 99.665 54.245 100.465 ; 
+            RECT 53.875 99.88 54.245 100.25 ; 
+            RECT 0.225 107.155 54.245 107.415 ; 
+            RECT 53.875 107.1 54.245 107.47 ; 
+            RECT 7.03 107.615 43.845 107.875 ; 
+            RECT 43.475 107.56 43.845 107.93 ; 
+            RECT 15.82 108.075 42.245 108.335 ; 
+            RECT 41.875 108.02 42.245 108.39 ; 
+            RECT 3.87 112.445 54.245 113.245 ; 
+            RECT 53.875 112.66 54.245 113.03 ; 
+            RECT 0.225 113.445 48.645 114.245 ; 
+            RECT 48.275 113.66 48.645 114.03 ; 
+            RECT 12.955 121.25 47.045 121.51 ; 
+            RECT 46.675 121.195 47.045 121.565 ; 
+            RECT 0.225 120.79 48.645 121.05 ; 
+            RECT 48.275 120.735 48.645 121.105 ; 
+            RECT 5.55 127.35 11.71 128.15 ; 
+            RECT 3.87 128.35 8.45 129.15 ; 
+            RECT 10.49 125.35 52.645 126.15 ; 
+            RECT 52.275 125.565 52.645 125.935 ; 
+            RECT 7.23 126.35 53.445 127.15 ; 
+            RECT 53.075 126.565 53.445 126.935 ; 
+            RECT 12.96 124.35 55.045 125.15 ; 
+            RECT 54.675 124.565 55.045 124.935 ; 
+            RECT 0.225 129.35 48.645 130.15 ; 
+            RECT 48.275 129.565 48.645 129.935 ; 
+            RECT 13.75 123.35 43.045 124.15 ; 
+            RECT 42.675 123.565 43.045 123.935 ; 
+            RECT 3.475 137.115 52.645 137.375 ; 
+            RECT 52.275 137.06 52.645 137.43 ; 
+            RECT 7.625 137.575 47.845 137.835 ; 
+            RECT 47.475 137.52 47.845 137.89 ; 
+            RECT 0.225 136.655 48.645 136.915 ; 
+            RECT 48.275 136.6 48.645 136.97 ; 
+            RECT 14.24 139.675 55.045 140.475 ; 
+            RECT 54.675 139.89 55.045 140.26 ; 
+            RECT 3.08 141.675 19.51 142.475 ; 
+            RECT 0.225 142.675 48.645 143.475 ; 
+            RECT 48.275 142.89 48.645 143.26 ; 
+            RECT 3.87 140.675 44.645 141.475 ; 
+            RECT 44.275 140.89 44.645 141.26 ; 
+            RECT 14.635 150.705 55.845 150.965 ; 
+            RECT 55.475 150.65 55.845 151.02 ; 
+            RECT 7.82 150.245 47.845 150.505 ; 
+            RECT 47.475 150.19 47.845 150.56 ; 
+            RECT 0.225 149.785 48.645 150.045 ; 
+            RECT 48.275 149.73 48.645 150.1 ; 
+            RECT 0.475 154.735 55.845 154.995 ; 
+            RECT 55.475 154.68 55.845 155.05 ; 
+            RECT 7.945 154.275 50.245 154.535 ; 
+            RECT 49.875 154.22 50.245 154.59 ; 
+            RECT 9.795 153.815 56.645 154.075 ; 
+            RECT 56.275 153.76 56.645 154.13 ; 
+            RECT 9.795 187.3 43.045 187.56 ; 
+            RECT 42.675 187.245 43.045 187.615 ; 
+            RECT 64.275 30.35 110.56 31.15 ; 
+            RECT 64.275 30.565 64.645 30.935 ; 
+            RECT 65.875 31.35 115.15 32.15 ; 
+            RECT 65.875 31.565 66.245 31.935 ; 
+            RECT 69.875 37.875 109.915 38.135 ; 
+            RECT 69.875 37.82 70.245 38.19 ; 
+            RECT 65.875 37.415 115.15 37.675 ; 
+            RECT 65.875 37.36 66.245 37.73 ; 
+            RECT 63.475 39.975 110.56 40.775 ; 
+            RECT 63.475 40.19 63.845 40.56 ; 
+            RECT 65.875 40.975 115.15 41.775 ; 
+            RECT 65.875 41.19 66.245 41.56 ; 
+            RECT 69.875 47.5 109.915 47.76 ; 
+            RECT 69.875 47.445 70.245 47.815 ; 
+            RECT 65.875 47.04 115.15 47.3 ; 
+            RECT 65.875 46.985 66.245 47.355 ; 
+            RECT 63.475 50.6 110.67 51.4 ; 
+            RECT 63.475 50.815 63.845 51.185 ; 
+            RECT 64.275 52.6 112.35 53.4 ; 
+            RECT 64.275 52.815 64.645 53.185 ; 
+            RECT 62.675 49.6 109.88 50.4 ; 
+            RECT 62.675 49.815 63.045 50.185 ; 
+            RECT 61.875 51.6 111.56 52.4 ; 
+            RECT 61.875 51.815 62.245 52.185 ; 
+            RECT 65.875 53.6 115.15 54.4 ; 
+            RECT 65.875 53.815 66.245 54.185 ; 
+            RECT 69.075 60.01 111.955 60.27 ; 
+            RECT 69.075 59.955 69.445 60.325 ; 
+            RECT 65.875 59.55 115.15 59.81 ; 
+            RECT 65.875 59.495 66.245 59.865 ; 
+            RECT 65.875 63.11 115.15 63.91 ; 
+            RECT 65.875 63.325 66.245 63.695 ; 
+            RECT 72.275 62.11 110.56 62.91 ; 
+            RECT 72.275 62.325 72.645 62.695 ; 
+            RECT 61.875 70.425 109.915 70.685 ; 
+            RECT 61.875 70.37 62.245 70.74 ; 
+            RECT 65.875 69.965 115.15 70.225 ; 
+            RECT 65.875 69.91 66.245 70.28 ; 
+            RECT 65.875 73.525 115.15 74.325 ; 
+            RECT 65.875 73.74 66.245 74.11 ; 
+            RECT 70.675 72.525 110.56 73.325 ; 
+            RECT 70.675 72.74 71.045 73.11 ; 
+            RECT 61.875 80.84 109.915 81.1 ; 
+            RECT 61.875 80.785 62.245 81.155 ; 
+            RECT 65.875 80.38 115.15 80.64 ; 
+            RECT 65.875 80.325 66.245 80.695 ; 
+            RECT 63.475 85.155 102.66 85.955 ; 
+            RECT 63.475 85.37 63.845 85.74 ; 
+            RECT 64.275 86.155 111.45 86.955 ; 
+            RECT 64.275 86.37 64.645 86.74 ; 
+            RECT 61.075 87.155 115.095 87.955 ; 
+            RECT 61.075 87.37 61.445 87.74 ; 
+            RECT 61.075 94.645 115.095 94.905 ; 
+            RECT 61.075 94.59 61.445 94.96 ; 
+            RECT 71.475 95.565 99.5 95.825 ; 
+            RECT 71.475 95.51 71.845 95.88 ; 
+            RECT 73.075 95.105 108.29 95.365 ; 
+            RECT 73.075 95.05 73.445 95.42 ; 
+            RECT 63.475 98.665 111.45 99.465 ; 
+            RECT 63.475 98.88 63.845 99.25 ; 
+            RECT 64.275 97.665 102.66 98.465 ; 
+            RECT 64.275 97.88 64.645 98.25 ; 
+            RECT 61.075 99.665 115.095 100.465 ; 
+            RECT 61.075 99.88 61.445 100.25 ; 
+            RECT 61.075 107.155 115.095 107.415 ; 
+            RECT 61.075 107.1 61.445 107.47 ; 
+            RECT 71.475 107.615 108.29 107.875 ; 
+            RECT 71.475 107.56 71.845 107.93 ; 
+            RECT 73.075 108.075 99.5 108.335 ; 
+            RECT 73.075 108.02 73.445 108.39 ; 
+            RECT 61.075 112.445 111.45 113.245 ; 
+            RECT 61.075 112.66 61.445 113.03 ; 
+            RECT 66.675 113.445 115.095 114.245 ; 
+            RECT 66.675 113.66 67.045 114.03 ; 
+            RECT 68.275 121.25 102.365 121.51 ; 
+            RECT 68.275 121.195 68.645 121.565 ; 
+            RECT 66.675 120.79 115.095 121.05 ; 
+            RECT 66.675 120.735 67.045 121.105 ; 
+            RECT 103.61 127.35 109.77 128.15 ; 
+            RECT 106.87 128.35 111.45 129.15 ; 
+            RECT 62.675 125.35 104.83 126.15 ; 
+            RECT 62.675 125.565 63.045 125.935 ; 
+            RECT 61.875 126.35 108.09 127.15 ; 
+            RECT 61.875 126.565 62.245 126.935 ; 
+            RECT 60.275 124.35 102.36 125.15 ; 
+            RECT 60.275 124.565 60.645 124.935 ; 
+            RECT 66.675 129.35 115.095 130.15 ; 
+            RECT 66.675 129.565 67.045 129.935 ; 
+            RECT 72.275 123.35 101.57 124.15 ; 
+            RECT 72.275 123.565 72.645 123.935 ; 
+            RECT 62.675 137.115 111.845 137.375 ; 
+            RECT 62.675 137.06 63.045 137.43 ; 
+            RECT 67.475 137.575 107.695 137.835 ; 
+            RECT 67.475 137.52 67.845 137.89 ; 
+            RECT 66.675 136.655 115.095 136.915 ; 
+            RECT 66.675 136.6 67.045 136.97 ; 
+            RECT 60.275 139.675 101.08 140.475 ; 
+            RECT 60.275 139.89 60.645 140.26 ; 
+            RECT 95.81 141.675 112.24 142.475 ; 
+            RECT 66.675 142.675 115.095 143.475 ; 
+            RECT 66.675 142.89 67.045 143.26 ; 
+            RECT 70.675 140.675 111.45 141.475 ; 
+            RECT 70.675 140.89 71.045 141.26 ; 
+            RECT 59.475 150.705 100.685 150.965 ; 
+            RECT 59.475 150.65 59.845 151.02 ; 
+            RECT 67.475 150.245 107.5 150.505 ; 
+            RECT 67.475 150.19 67.845 150.56 ; 
+            RECT 66.675 149.785 115.095 150.045 ; 
+            RECT 66.675 149.73 67.045 150.1 ; 
+            RECT 59.475 154.735 114.845 154.995 ; 
+            RECT 59.475 154.68 59.845 155.05 ; 
+            RECT 65.075 154.275 107.375 154.535 ; 
+            RECT 65.075 154.22 65.445 154.59 ; 
+            RECT 58.675 153.815 105.525 154.075 ; 
+            RECT 58.675 153.76 59.045 154.13 ; 
+            RECT 72.275 187.3 105.525 187.56 ; 
+            RECT 72.275 187.245 72.645 187.615 ; 
+            RECT 49.875 3.83 65.445 4.63 ; 
             RECT 49.875 4.045 50.245 4.415 ; 
-            RECT 66.675 4.045 67.045 4.415 ; 
-            RECT 56.865 4.83 61.055 5.63 ; 
-            RECT 48.275 5.83 68.645 6.63 ; 
+            RECT 65.075 4.045 65.445 4.415 ; 
+            RECT 56.21 4.83 59.11 5.63 ; 
+            RECT 48.275 5.83 67.045 6.63 ; 
             RECT 48.275 6.045 48.645 6.415 ; 
-            RECT 68.275 6.045 68.645 6.415 ; 
-            RECT 49.875 12.785 67.045 13.045 ; 
-            RECT 49.875 12.73 50.245 13.1 ; 
-            RECT 66.675 12.73 67.045 13.1 ; 
-            RECT 47.475 13.245 69.445 13.505 ; 
-            RECT 47.475 13.19 47.845 13.56 ; 
-            RECT 69.075 13.19 69.445 13.56 ; 
-            RECT 48.275 12.325 68.645 12.585 ; 
-            RECT 48.275 12.27 48.645 12.64 ; 
-            RECT 68.275 12.27 68.645 12.64 ; 
-            RECT 49.875 17.56 67.045 18.36 ; 
-            RECT 49.875 17.775 50.245 18.145 ; 
-            RECT 66.675 17.775 67.045 18.145 ; 
-            RECT 49.075 18.56 67.845 19.36 ; 
-            RECT 49.075 18.775 49.445 19.145 ; 
-            RECT 67.475 18.775 67.845 19.145 ; 
-            RECT 45.075 24.95 71.845 25.21 ; 
-            RECT 45.075 24.895 45.445 25.265 ; 
-            RECT 71.475 24.895 71.845 25.265 ; 
-            RECT 49.075 24.49 67.845 24.75 ; 
-            RECT 49.075 24.435 49.445 24.805 ; 
-            RECT 67.475 24.435 67.845 24.805 ; 
-            RECT 45.875 0.67 71.045 1.04 ; 
-            RECT 46.675 0 70.245 0.37 ; 
+            RECT 66.675 6.045 67.045 6.415 ; 
+            RECT 49.875 13.4 65.445 13.66 ; 
+            RECT 49.875 13.345 50.245 13.715 ; 
+            RECT 65.075 13.345 65.445 13.715 ; 
+            RECT 47.475 13.86 67.845 14.12 ; 
+            RECT 47.475 13.805 47.845 14.175 ; 
+            RECT 67.475 13.805 67.845 14.175 ; 
+            RECT 48.275 12.94 67.045 13.2 ; 
+            RECT 48.275 12.885 48.645 13.255 ; 
+            RECT 66.675 12.885 67.045 13.255 ; 
+            RECT 49.875 18.175 65.445 18.975 ; 
+            RECT 49.875 18.39 50.245 18.76 ; 
+            RECT 65.075 18.39 65.445 18.76 ; 
+            RECT 49.075 19.175 66.245 19.975 ; 
+            RECT 49.075 19.39 49.445 19.76 ; 
+            RECT 65.875 19.39 66.245 19.76 ; 
+            RECT 45.075 26.09 70.245 26.35 ; 
+            RECT 45.075 26.035 45.445 26.405 ; 
+            RECT 69.875 26.035 70.245 26.405 ; 
+            RECT 49.075 25.63 66.245 25.89 ; 
+            RECT 49.075 25.575 49.445 25.945 ; 
+            RECT 65.875 25.575 66.245 25.945 ; 
+            RECT 45.875 0.67 69.445 1.04 ; 
+            RECT 46.675 0 68.645 0.37 ; 
         LAYER met3 ;
-            RECT 49.86 4.045 50.26 162.345 ; 
-            RECT 50.66 29.425 51.06 95.95 ; 
-            RECT 51.46 39.05 51.86 96.95 ; 
-            RECT 52.26 48.675 52.66 133.13 ; 
-            RECT 53.06 50.675 53.46 195.28 ; 
-            RECT 53.86 85.07 54.26 110.73 ; 
-            RECT 54.66 138.59 55.06 150.815 ; 
-            RECT 55.46 136.59 55.86 149.815 ; 
-            RECT 56.26 148.015 56.66 162.805 ; 
-            RECT 57.06 161.515 57.46 173.775 ; 
-            RECT 66.66 4.045 67.06 162.345 ; 
-            RECT 65.86 29.425 66.26 95.95 ; 
-            RECT 65.06 39.05 65.46 96.95 ; 
-            RECT 64.26 48.675 64.66 133.13 ; 
-            RECT 63.46 50.675 63.86 195.28 ; 
-            RECT 62.66 85.07 63.06 110.73 ; 
-            RECT 61.86 138.59 62.26 150.815 ; 
-            RECT 61.06 136.59 61.46 149.815 ; 
-            RECT 60.26 148.015 60.66 162.805 ; 
-            RECT 59.46 161.515 59.86 173.775 ; 
-            RECT 17.755 173.34 39.86 194.445 ; 
-            RECT 16.37 147.95 39.86 170.44 ; 
-            RECT 77.06 173.34 99.165 194.445 ; 
-            RECT 77.06 147.95 100.55 170.44 ; 
+            RECT 49.86 4.045 50.26 154.59 ; 
+            RECT 50.66 30.565 51.06 98.25 ; 
+            RECT 51.46 40.19 51.86 99.25 ; 
+            RECT 52.26 49.815 52.66 137.43 ; 
+            RECT 53.06 51.815 53.46 187.525 ; 
+            RECT 53.86 87.37 54.26 113.03 ; 
+            RECT 54.66 124.565 55.06 140.26 ; 
+            RECT 55.46 139.1 55.86 155.05 ; 
+            RECT 56.26 153.76 56.66 164.86 ; 
+            RECT 65.06 4.045 65.46 154.59 ; 
+            RECT 64.26 30.565 64.66 98.25 ; 
+            RECT 63.46 40.19 63.86 99.25 ; 
+            RECT 62.66 49.815 63.06 137.43 ; 
+            RECT 61.86 51.815 62.26 187.525 ; 
+            RECT 61.06 87.37 61.46 113.03 ; 
+            RECT 60.26 124.565 60.66 140.26 ; 
+            RECT 59.46 139.1 59.86 155.05 ; 
+            RECT 58.66 153.76 59.06 164.86 ; 
+            RECT 16.595 164.425 39.86 186.69 ; 
+            RECT 16.37 139.035 39.86 161.525 ; 
+            RECT 75.46 164.425 98.725 186.69 ; 
+            RECT 75.46 139.035 98.95 161.525 ; 
         LAYER met4 ;
-            RECT 39.86 194.845 53.51 195.345 ; 
-            RECT 39.86 173.34 57.51 173.84 ; 
-            RECT 39.86 170.84 53.51 171.34 ; 
-            RECT 39.86 147.95 56.71 148.45 ; 
-            RECT 63.41 194.845 77.06 195.345 ; 
-            RECT 59.41 173.34 77.06 173.84 ; 
-            RECT 63.41 170.84 77.06 171.34 ; 
-            RECT 60.21 147.95 77.06 148.45 ; 
-            RECT 17.895 173.48 38.72 194.305 ; 
-            RECT 39.36 173.34 39.86 194.445 ; 
-            RECT 38.22 194.305 38.72 195.345 ; 
-            RECT 38.22 194.845 39.86 195.345 ; 
-            RECT 16.51 148.09 38.72 170.3 ; 
-            RECT 39.36 147.95 39.86 170.44 ; 
-            RECT 38.22 170.3 38.72 171.34 ; 
-            RECT 38.22 170.84 39.86 171.34 ; 
-            RECT 78.2 173.48 99.025 194.305 ; 
-            RECT 77.06 173.34 77.56 194.445 ; 
-            RECT 78.2 194.305 78.7 195.345 ; 
-            RECT 77.06 194.845 78.7 195.345 ; 
-            RECT 78.2 148.09 100.41 170.3 ; 
-            RECT 77.06 147.95 77.56 170.44 ; 
-            RECT 78.2 170.3 78.7 171.34 ; 
-            RECT 77.06 170.84 78.7 171.34 ; 
+            RECT 39.86 187.09 53.51 187.59 ; 
+            RECT 39.86 164.425 56.71 164.925 ; 
+            RECT 39.86 161.925 53.51 162.425 ; 
+            RECT 39.86 139.035 55.91 139.535 ; 
+            RECT 61.81 187.09 75.46 187.59 ; 
+            RECT 58.61 164.425 75.46 164.925 ; 
+            RECT 61.81 161.925 75.46 162.425 ; 
+            RECT 59.41 139.035 75.46 139.535 ; 
+            RECT 16.735 164.565 38.72 186.55 ; 
+            RECT 39.36 164.425 39.86 186.69 ; 
+            RECT 38.22 186.55 38.72 187.59 ; 
+            RECT 38.22 187.09 39.86 187.59 ; 
+            RECT 16.51 139.175 38.72 161.385 ; 
+            RECT 39.36 139.035 39.86 161.525 ; 
+            RECT 38.22 161.385 38.72 162.425 ; 
+            RECT 38.22 161.925 39.86 162.425 ; 
+            RECT 76.6 164.565 98.585 186.55 ; 
+            RECT 75.46 164.425 75.96 186.69 ; 
+            RECT 76.6 186.55 77.1 187.59 ; 
+            RECT 75.46 187.09 77.1 187.59 ; 
+            RECT 76.6 139.175 98.81 161.385 ; 
+            RECT 75.46 139.035 75.96 161.525 ; 
+            RECT 76.6 161.385 77.1 162.425 ; 
+            RECT 75.46 161.925 77.1 162.425 ; 
     END 
 END ccii_in 
 END LIBRARY 

@@ -29,6 +29,40 @@ pub struct Design {
     pub z_offset_terms_run: Vec<OffsetTermsRun>,
     #[serde(default)]
     pub x_impedance_run: Vec<ImpedanceRun>,
+    #[serde(default)]
+    pub hd3_run: Vec<Hd3Run>,
+    #[serde(default)]
+    pub alpha_run: Vec<AlphaRun>,
+}
+
+/// The alpha and alpha_mc benches on the schematic of the design file's
+/// sizing at one corner and code 111, against which the sizing note holds
+/// the alpha lines.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct AlphaRun {
+    pub corner: String,
+    /// abs(alpha - 7/8) of the alpha bench.
+    pub error: f64,
+    /// Mean and sigma of alpha - 7/8 over the samples of alpha_mc.
+    pub mean: f64,
+    pub sigma: f64,
+    pub run: String,
+}
+
+/// An hd3 bench run on the schematic at one rx and corner: the worst hd3
+/// over the codes, from which the sizer predicts hd3 at another rx.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Hd3Run {
+    pub corner: String,
+    /// rx of the run's netlist at tt, Ohm.
+    pub rx: f64,
+    /// dBc, as the bench printed it.
+    pub hd3: f64,
+    /// Whether the prediction takes this run, or only holds against it.
+    pub fit: bool,
+    pub run: String,
 }
 
 /// A z_offset_terms bench run on the schematic of the design file's sizing:
@@ -140,8 +174,12 @@ pub struct OperatingRange {
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Block {
-    /// X resistor between xp and xn, Ohm.
-    pub rx: f64,
+    /// Candidates for rx at tt, two ladder units and two segments, Ohm, in
+    /// rising order.
+    pub rx: Vec<f64>,
+    /// Margin that hd3 keeps inside its row at every corner, dB.
+    #[serde(default)]
+    pub hd3_margin: f64,
     /// Width of rx and of the ladder series resistors rs, um.
     pub resistor_width: f64,
     /// Reference current sunk at the ibias port, A.
@@ -408,7 +446,6 @@ impl Design {
     fn check(&self) -> std::result::Result<(), String> {
         let mut positive = vec![
             ("signal.vcm", self.signal.vcm),
-            ("block.rx", self.block.rx),
             ("block.resistor_width", self.block.resistor_width),
             ("block.ibias", self.block.ibias),
             ("block.bias_branch", self.block.bias_branch),
@@ -433,6 +470,20 @@ impl Design {
             ("roles.cascode_p", self.roles.cascode_p),
             ("roles.load_p", self.roles.load_p),
         ];
+        if self.block.rx.is_empty() {
+            return Err("block.rx needs at least one candidate".into());
+        }
+        for pair in self.block.rx.windows(2) {
+            if !(pair[0] < pair[1]) {
+                return Err(format!("block.rx must rise, not {} then {}", pair[0], pair[1]));
+            }
+        }
+        for rx in &self.block.rx {
+            positive.push(("block.rx", *rx));
+        }
+        if !(self.block.hd3_margin >= 0.0) {
+            return Err(format!("block.hd3_margin must not be negative, not {}", self.block.hd3_margin));
+        }
         for (name, role) in roles {
             positive.push((name, role.gm_id));
             positive.push((name, role.l));
@@ -592,11 +643,11 @@ mod tests {
         assert_ne!(text, GOOD);
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("z_offset_terms_run.code"), "{error}");
-        let text = GOOD.replace("cmfb = 0.00198", "cmfb = -0.00198");
+        let text = GOOD.replace("cmfb = 0.00324", "cmfb = -0.00324");
         assert_ne!(text, GOOD);
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("z_offset_terms_run"), "{error}");
-        let text = GOOD.replace("cmfb = 0.00198", "cmfb = \"0.00198x\"");
+        let text = GOOD.replace("cmfb = 0.00324", "cmfb = \"0.00324x\"");
         assert!(Design::parse(&text, "test").is_err());
     }
 
@@ -668,10 +719,10 @@ mod tests {
 
     #[test]
     fn garbled_run_fails() {
-        let text = GOOD.replace("sigma = 0.00194", "sigma = \"0.00194x\"");
+        let text = GOOD.replace("sigma = 0.00267", "sigma = \"0.00267x\"");
         assert_ne!(text, GOOD);
         assert!(Design::parse(&text, "test").is_err());
-        let text = GOOD.replace("sigma_111 = 0.00417", "sigma_111 = -0.00417");
+        let text = GOOD.replace("sigma_111 = 0.00582", "sigma_111 = -0.00582");
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("z_offset_run"), "{error}");
     }
@@ -681,5 +732,79 @@ mod tests {
         let text = GOOD.replace("sky130A", "nokit");
         let error = Design::parse(&text, "test").unwrap_err().to_string();
         assert!(error.contains("nokit"), "{error}");
+    }
+
+    // X RESISTOR
+    /// The design file with the line of `key` in [block] given as `value`.
+    fn with_block(key: &str, value: &str) -> String {
+        let mut section = "";
+        let mut found = 0;
+        let mut lines = Vec::new();
+        for line in GOOD.lines() {
+            if line.starts_with('[') {
+                section = line.trim();
+            }
+            if section == "[block]" && line.starts_with(&format!("{key} =")) {
+                lines.push(format!("{key} = {value}"));
+                found += 1;
+            } else {
+                lines.push(line.to_string());
+            }
+        }
+        assert_eq!(found, 1, "{key} in [block]");
+        lines.join("\n") + "\n"
+    }
+
+    #[test]
+    fn rx_without_candidates_fails() {
+        let error = Design::parse(&with_block("rx", "[]"), "test").unwrap_err().to_string();
+        assert!(error.contains("block.rx"), "{error}");
+    }
+
+    #[test]
+    fn rx_candidates_must_rise() {
+        let design = Design::parse(&with_block("rx", "[8000.0, 9000.0]"), "test").unwrap();
+        assert_eq!(design.block.rx, [8000.0, 9000.0]);
+        for value in ["[9000.0, 8000.0]", "[9000.0, 9000.0]", "[8000.0, 10000.0, 9000.0]"] {
+            let error = Design::parse(&with_block("rx", value), "test").unwrap_err().to_string();
+            assert!(error.contains("block.rx must rise"), "{value}: {error}");
+        }
+    }
+
+    #[test]
+    fn rx_candidate_not_above_zero_fails() {
+        for value in ["[0.0, 9000.0]", "[-1.0, 9000.0]"] {
+            let error = Design::parse(&with_block("rx", value), "test").unwrap_err().to_string();
+            assert!(error.contains("block.rx must be above 0"), "{value}: {error}");
+        }
+    }
+
+    #[test]
+    fn rx_as_one_value_or_garbled_fails() {
+        for value in ["8000.0", "[\"8000x\"]", "[8000.0, 9000.0"] {
+            assert!(Design::parse(&with_block("rx", value), "test").is_err(), "{value}");
+        }
+    }
+
+    #[test]
+    fn negative_hd3_margin_fails() {
+        let design = Design::parse(&with_block("hd3_margin", "0.0"), "test").unwrap();
+        assert_eq!(design.block.hd3_margin, 0.0);
+        let error = Design::parse(&with_block("hd3_margin", "-0.1"), "test")
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("block.hd3_margin"), "{error}");
+        assert!(Design::parse(&with_block("hd3_margin", "\"3x\""), "test").is_err());
+    }
+
+    #[test]
+    fn hd3_run_without_fit_or_with_an_unknown_key_fails() {
+        let run = "[[hd3_run]]\ncorner = \"tt\"\nrx = 10000.0\nhd3 = -55.153\nfit = true\n";
+        assert!(GOOD.contains(run));
+        let text = GOOD.replacen(run, "[[hd3_run]]\ncorner = \"tt\"\nrx = 10000.0\nhd3 = -55.153\n", 1);
+        assert!(Design::parse(&text, "test").is_err());
+        let text = GOOD.replacen(run, &format!("{run}margin = 1.0\n"), 1);
+        let error = Design::parse(&text, "test").unwrap_err().to_string();
+        assert!(error.contains("margin"), "{error}");
     }
 }

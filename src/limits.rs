@@ -147,7 +147,8 @@ mod tests {
         let limits = Limits::load(Path::new("signoff/dpccii.toml")).unwrap();
         let names: Vec<&str> = limits.corners.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names[0], "tt");
-        assert_eq!(names.last(), Some(&"ss_hot_passives_low"));
+        assert_eq!(names.len(), 9);
+        assert_eq!(&names[7..], ["ss_hot_passives_low", "sf_cold_high"]);
         assert_eq!(limits.bound("follower_bw", false).unwrap(), 40e6);
         assert_eq!(limits.bound("z_offset", true).unwrap(), 0.015);
         assert!(limits.bound("follower_bw", true).is_err());

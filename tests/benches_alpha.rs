@@ -99,24 +99,130 @@ fn alpha_mc_keeps_the_sign_of_the_deviation() {
     assert!((one(&below, "deviation") + 0.002).abs() < 1e-5);
 }
 
-/// An open rx measures as more than 1 MOhm unpowered, so alpha would be a
+/// An open poly measures as more than 1 MOhm unpowered, so alpha would be a
 /// division by almost nothing: the run must not pass quietly.
 #[test]
-fn alpha_without_rx_current_fails() {
+fn alpha_with_open_poly_fails() {
     let result = run_bench(
         "alpha",
         "dpccii_standin",
-        "alpha_open_rx",
-        &[("rx", 1e30)],
+        "alpha_open_poly",
+        &[("segment", 1e30)],
         &[("code", 3.0)],
     );
     match result {
         Err(_) => {}
         Ok(values) => {
             let error = values["error"][0];
-            assert!(!error.is_finite() || error > 0.1, "open rx read as {error}");
+            assert!(!error.is_finite() || error > 0.1, "open poly read as {error}");
         }
     }
+}
+
+// X CURRENT ACROSS THE POLY
+// The stand-in's Z copies the current through rx, 0.2 V / 2 (unit + segment) between the Y steps.
+// A bench that took the X voltage across the whole rx over the poly alone would read alpha
+// times 2 (unit + segment) / (2 segment). At code 6 with unit 3000 and segment 1000 that is
+// 0.75 x 4, an error of 2.25, and with unit 500 and segment 3500 it is 0.75 x 8/7, an error
+// of 0.107143. Across the poly the error is 0 either way.
+#[test]
+fn alpha_reads_the_x_current_across_the_poly_alone() {
+    for (run, unit, segment) in [
+        ("alpha_large_units", 3000.0, 1000.0),
+        ("alpha_small_units", 500.0, 3500.0),
+    ] {
+        let values = run_bench(
+            "alpha",
+            "dpccii_standin",
+            run,
+            &[("unit", unit), ("segment", segment)],
+            &[("code", 6.0)],
+        )
+        .unwrap();
+        let errors = &values["error"];
+        assert_eq!(errors.len(), 3, "{run}: {errors:?}");
+        assert!(errors.iter().all(|e| e.abs() < 1e-5), "{run}: {errors:?}");
+    }
+}
+
+// The poly must measure between 100 Ohm and 1 MOhm, 2 segment here. Units
+// of 10 Ohm keep most of the X step across a short poly.
+#[test]
+fn poly_just_inside_its_window_passes_and_just_past_fails() {
+    for (run, segment, inside) in [
+        ("alpha_poly_101", 50.5, true),
+        ("alpha_poly_99", 49.5, false),
+        ("alpha_poly_990k", 4.95e5, true),
+        ("alpha_poly_1010k", 5.05e5, false),
+    ] {
+        let result = run_bench(
+            "alpha",
+            "dpccii_standin",
+            run,
+            &[("segment", segment), ("unit", 10.0)],
+            &[("code", 5.0)],
+        );
+        match (result, inside) {
+            (Ok(values), true) => assert!(values["error"][0] < 1e-5, "{run}: {values:?}"),
+            (Err(_), false) => {}
+            (result, _) => panic!("{run}: {result:?}"),
+        }
+    }
+}
+
+/// Units that never conduct leave the X current at 0.2 V / 2 TOhm, and the
+/// ratio of two tiny currents would read as an exact alpha. The bench asks
+/// for 10 mV of X step across the poly. With units of u Ohm around 6 kOhm of
+/// poly the 200 mV step puts 200 mV x 3000 / (3000 + u) across it, 10.17 mV
+/// at 56 kOhm and 9.84 mV at 58 kOhm.
+#[test]
+fn alpha_with_too_little_x_current_fails() {
+    let open = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_open_units",
+        &[("unit", 1e12)],
+        &[("code", 5.0)],
+    );
+    assert!(open.is_err(), "open units read as {open:?}");
+    let inside = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_units_56k",
+        &[("unit", 56e3)],
+        &[("code", 5.0)],
+    );
+    assert!(inside.is_ok(), "{inside:?}");
+    let past = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_units_58k",
+        &[("unit", 58e3)],
+        &[("code", 5.0)],
+    );
+    assert!(past.is_err(), "{past:?}");
+    let mismatch = run_bench(
+        "alpha_mc",
+        "dpccii_standin",
+        "alpha_mc_units_58k",
+        &[("unit", 58e3)],
+        &[("code", 5.0)],
+    );
+    assert!(mismatch.is_err(), "{mismatch:?}");
+}
+
+/// ngspice passes over an instance parameter that the subcircuit does not
+/// declare, so a figure the stand-in lacks must stop the run.
+#[test]
+fn figure_the_standin_lacks_fails() {
+    let result = run_bench(
+        "alpha",
+        "dpccii_standin",
+        "alpha_undeclared",
+        &[("rx", 8000.0)],
+        &[("code", 5.0)],
+    );
+    assert!(result.is_err(), "{result:?}");
 }
 
 // CMFB

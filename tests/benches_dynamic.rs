@@ -29,6 +29,53 @@ fn follower_without_a_crossing_fails_the_run() {
     assert!(common::run_bench("follower", "dpccii_standin", "follower_flat", &[("fp", 1e12)], &[]).is_err());
 }
 
+// PEAKING
+
+/// 20 log10(Q / sqrt(1 - 1 / (4 Q^2))), the peak of 1 / (1 + 2 zeta s / wn + s^2 / wn^2) with Q = 1 / (2 zeta)
+fn second_order_peaking_db(zeta: f64) -> f64 {
+    let q = 1.0 / (2.0 * zeta);
+    20.0 * (q / (1.0 - 1.0 / (4.0 * q * q)).sqrt()).log10()
+}
+
+#[test]
+fn follower_peaking_is_that_of_a_second_order_response() {
+    // The ringing stand-in's X follows Y in second order at fn = 20 MHz. Q = 2 peaks by 6.30 dB, and zeta = 0.4397
+    // and 0.4464 by 2.049 and 1.950 dB, either side of the design's 2 dB. At 100 points a decade the sweep comes
+    // within 1.2% of the peak frequency, which costs at most 0.002 dB of these peaks.
+    for (zeta, past) in [(0.25, true), (0.4397, true), (0.4464, false)] {
+        let hand = second_order_peaking_db(zeta);
+        let values = common::run_bench(
+            "follower",
+            "dpccii_standin_ringing",
+            &format!("follower_peaking_{zeta}"),
+            &[("fn", 20e6), ("zeta", zeta)],
+            &[],
+        )
+        .unwrap();
+        let peaking = single(&values, "peaking_db");
+        assert!(
+            (peaking - hand).abs() < 0.01,
+            "zeta {zeta}: peaking_db {peaking} against {hand}"
+        );
+        assert_eq!(peaking > 2.0, past, "zeta {zeta}: peaking_db {peaking}");
+    }
+}
+
+#[test]
+fn single_pole_follower_does_not_peak() {
+    // The gain falls from 1 kHz on, so its largest value is the first.
+    let values = common::run_bench(
+        "follower",
+        "dpccii_standin",
+        "follower_single_pole",
+        &[("fp", 50e6)],
+        &[],
+    )
+    .unwrap();
+    let peaking = single(&values, "peaking_db");
+    assert!(peaking.abs() < 1e-9, "peaking_db {peaking}");
+}
+
 // HD3
 
 #[test]

@@ -70,14 +70,23 @@ fn offset_keeps_its_sign() {
 
 // XRES
 
-// +1 A into xp and -1 A into xn hold the midpoint of rx at 0, so each X sees rxo in parallel with rx / 2.
-// rx = 8000, rxo = 1: 4000 / 4001 = 0.999750.
-// rx = 2000, rxo = 50: 50 x 1000 / 1050 = 47.619048.
+// +1 A into xp and -1 A into xn hold the midpoint of rx at 0, so each X sees rxo in parallel with rx / 2,
+// and rx = 2 (unit + segment).
+// unit = 1000, segment = 3000, rxo = 1: 4000 / 4001 = 0.999750.
+// unit = 250, segment = 750, rxo = 50: 50 x 1000 / 1050 = 47.619048.
 #[test]
 fn xres_is_the_resistance_of_one_side() {
     for (run, figures, hand) in [
-        ("xres_low", [("rx", 8000.0), ("rxo", 1.0)], 0.999750),
-        ("xres_high", [("rx", 2000.0), ("rxo", 50.0)], 47.619048),
+        (
+            "xres_low",
+            [("unit", 1000.0), ("segment", 3000.0), ("rxo", 1.0)],
+            0.999750,
+        ),
+        (
+            "xres_high",
+            [("unit", 250.0), ("segment", 750.0), ("rxo", 50.0)],
+            47.619048,
+        ),
     ] {
         let values = run_bench("xres", "dpccii_standin", run, &figures, &[]).unwrap();
         assert_near(run, figure(&values, "rx"), hand);
@@ -87,6 +96,7 @@ fn xres_is_the_resistance_of_one_side() {
 // DRIFT
 
 // alpha moves by tc (T - 27) + tq (T - 27)^2 at every code, and ep and en cancel in the change.
+// The poly is 6 kOhm of the 8 kOhm of rx, so an X current read across the whole rx would scale each change by 0.75.
 // tc = -1e-4, tq = 1e-6: at -40 C 0.0067 + 0.004489 = 0.011189, at 125 C -0.0098 + 0.009604 = -0.000196.
 // tc = 1e-4, tq = 1e-6: at -40 C -0.0067 + 0.004489 = -0.002211, at 125 C 0.0098 + 0.009604 = 0.019404.
 #[test]
@@ -203,7 +213,20 @@ fn z_offset_without_transconductance_fails() {
     .is_err());
 }
 
+// X held and units of 1 Ohm that stay on short the poly unpowered, 7998 Ohm in parallel with 2 Ohm.
 #[test]
-fn drift_with_x_held_unpowered_fails() {
+fn drift_with_the_poly_shorted_unpowered_fails() {
     assert!(run_bench("drift", "dpccii_standin_held_x", "drift_held_x", &[], &[]).is_err());
+}
+
+/// Listed miss: units of 1 kOhm that stay on with X held put 2 kOhm across
+/// the 6 kOhm of poly unpowered. The poly measures as 1.5 kOhm, inside the
+/// bench's window, and every alpha reads a quarter of its value. The bench
+/// relies on the units opening with vdd at 0, which the netlist test of rx
+/// holds by their gates on vdd.
+#[test]
+#[ignore = "listed miss: the drift bench cannot tell rx units that stay on unpowered"]
+fn drift_with_rx_units_on_unpowered_fails() {
+    let figures = [("unit", 1000.0), ("segment", 3000.0)];
+    assert!(run_bench("drift", "dpccii_standin_held_x", "drift_units_on", &figures, &[]).is_err());
 }

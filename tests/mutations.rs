@@ -183,8 +183,8 @@ fn replica_feed_of_ccii_in_at_half_its_width_is_caught() {
         Point {
             bench: "alpha_mc",
             figure: "deviation",
-            row: "alpha_mismatch",
-            corner: "tt",
+            row: "alpha_mismatch_corners",
+            corner: "ss_cold",
             code: 7,
             samples: 40,
         },
@@ -194,7 +194,7 @@ fn replica_feed_of_ccii_in_at_half_its_width_is_caught() {
 /// Half of 0.69 um lies below the kit's least width of 0.35 um, so the
 /// narrower resistor takes the kit's 0.35 um subcircuit at the same length.
 #[test]
-#[ignore = "listed miss: the follower keeps 42.2 MHz with the nulling resistor of ccii_in at half its width"]
+#[ignore = "listed miss: the follower keeps 44.1 MHz with the nulling resistor of ccii_in at half its width"]
 fn nulling_resistor_of_ccii_in_at_half_its_width_is_caught() {
     caught(
         "nulling_p_narrow",

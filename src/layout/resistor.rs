@@ -472,6 +472,49 @@ mod tests {
     }
 
     #[test]
+    fn rx_between_the_rs_joins_its_middle_inside() {
+        let device = Device::ResHighPo(ResHighPo::new(1.41, 11.82, 1).unwrap());
+        let ends = [
+            ("rs_p", "zin_p", "ladder_p"),
+            ("rx_segment_p", "rx_p", "rx_middle"),
+            ("rx_segment_n", "rx_middle", "rx_n"),
+            ("rs_n", "zin_n", "ladder_n"),
+        ];
+        let segments: Vec<Segment> = ends
+            .iter()
+            .map(|(instance, r0, r1)| Segment {
+                instance: instance.to_string(),
+                device,
+                nets: [r0.to_string(), r1.to_string()],
+            })
+            .collect();
+        let block = draw_block("dpccii", "resistors", &segments).unwrap();
+        assert_eq!(block.subcells.len(), 1);
+        assert!(block.cell.placements.iter().all(|p| p.y == 0));
+        let nets = |below: bool| -> Vec<&str> {
+            block
+                .tracks
+                .iter()
+                .filter(|(_, t)| (t.y1 < 0) == below)
+                .map(|(n, _)| n.as_str())
+                .collect()
+        };
+        assert_eq!(nets(true), ["zin_p", "rx_p", "rx_n", "zin_n"]);
+        assert_eq!(nets(false), ["ladder_p", "ladder_n"]);
+        // one join, over the tops of the two rx segments
+        let joins: Vec<&Rect> = block
+            .cell
+            .shapes_on(pdk::MET1)
+            .filter(|r| r.width() > SEGMENT_SPACE + 1410)
+            .collect();
+        assert_eq!(joins.len(), 1);
+        let (second, third) = (&block.cell.placements[1], &block.cell.placements[2]);
+        assert!(joins[0].centre_y() > 11820, "{joins:?}");
+        assert!(joins[0].x0 >= second.x && joins[0].x1 <= third.x + 1410, "{joins:?}");
+        assert_eq!(block.cell.shapes_on(pdk::RPM).count(), 1);
+    }
+
+    #[test]
     fn terminals_lie_on_grid() {
         let device = Device::ResXhighPo(ResXhighPo::new(1.41, 7.005, 1).unwrap());
         let (cell, terminals) = draw_segment("res", &device).unwrap();

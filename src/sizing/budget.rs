@@ -26,6 +26,7 @@ pub fn draft(sizing: &Sizing) -> Draft<'_> {
         corners: &sizing.corners,
         ladder: &sizing.ladder,
         factors: &sizing.resistor_factor,
+        segment: sizing.segment_resistance,
     }
 }
 
@@ -104,65 +105,42 @@ pub fn ladder_loads(tables: &mut Tables, sizing: &Sizing) -> Result<Vec<LadderLi
 #[derive(Clone, Debug, PartialEq)]
 pub struct AlphaLine {
     pub corner: String,
-    /// rx/2 - rs - R_u over R_u at tt.
-    pub residue: f64,
-    pub copy: f64,
+    /// rx at the corner, Ohm.
+    pub rx: f64,
     pub x_out: f64,
     pub x_in: f64,
     pub total: f64,
 }
 
-/// Systematic alpha error at code 111 and every corner. The Z copy of
-/// ccii_in sees the residue times the peak current as extra drain swing
-/// over its X twin, and errs by that over its output resistance.
+/// Systematic alpha error at code 111 and every corner. Each half of rx
+/// holds a ladder unit and a segment equal to rs, so X and Z of ccii_in
+/// see the same load at every corner and the Z copy adds no term. What is
+/// left is the current that the X resistance of ccii_out takes from the
+/// ladder and the share of the X current that the X resistance of ccii_in
+/// keeps from rx.
 pub fn alpha(tables: &mut Tables, sizing: &Sizing) -> Result<Vec<AlphaLine>> {
     let alpha = FULL_CODE as f64 / 8.0;
     let ladder = cdn::circuit(sizing.ladder.unit);
     let o1 =
         model::ladder_resistance(&ladder, FULL_CODE)?.ok_or_else(|| Error::Design("code 111 leaves o1 open".into()))?;
-    let unit_tt = sizing.unit_resistance("tt")?;
     let in_compensation = compensation(&sizing.ccii_in);
     let out_compensation = compensation(&sizing.ccii_out);
     let mut lines = Vec::new();
     for corner in &sizing.corners {
-        let factor = sizing.resistor_factor(&corner.name)?;
         let unit = sizing.unit_resistance(&corner.name)?;
-        let half_rx = sizing.design.block.rx / 2.0 * factor;
-        let rs = sizing.rs_resistance * factor;
-        let residue = half_rx - rs - unit;
-
-        // Z copy at peak current: the sink's drain conductance there
-        let peak = sizing.design.signal.swing / half_rx;
-        let ccii = &sizing.ccii_in;
-        let density = (ccii.sink.current + peak) / ccii.sink.width * 1e6;
-        let bias = Bias {
-            l: ccii.sink.l * 1e-6,
-            vds: ccii.sink.vds,
-            vsb: 0.0,
-        };
-        let point = tables.lookup(
-            crate::gmid::Device::Nfet,
-            &corner.process,
-            corner.temp,
-            &bias,
-            Given::Density(density),
-        )?;
-        let conductance = point.gds_id * (ccii.sink.current + peak);
-        let copy = alpha * residue * conductance;
-
+        let rx = sizing.rx_at(&corner.name)?;
         let out_stage = model::stage(tables, &sizing.ccii_out, corner, o1 * unit, 0.0)?;
         let x_out = model::x_impedance(&out_stage, &out_compensation, 1e3);
         let in_stage = follower_stage(tables, sizing, corner)?;
         let x_in = model::x_impedance(&in_stage, &in_compensation, 1e3);
         let x_out_share = alpha * x_out / (x_out + o1 * unit);
-        let x_in_share = alpha * x_in / half_rx;
+        let x_in_share = alpha * x_in / (rx / 2.0);
         lines.push(AlphaLine {
             corner: corner.name.clone(),
-            residue: residue / unit_tt,
-            copy,
+            rx,
             x_out: x_out_share,
             x_in: x_in_share,
-            total: copy.abs() + x_out_share + x_in_share,
+            total: x_out_share + x_in_share,
         });
     }
     Ok(lines)
@@ -177,20 +155,23 @@ pub struct MismatchBudget {
     pub total: f64,
 }
 
-/// Relative sigma of the X-to-Z copy of one half: the sink and the coupled
-/// source carry their shares of the signal, each copied with sigma(Vt) gm/ID.
-fn copy_sigma(stage: &Stage, ccii: &Ccii) -> f64 {
-    let sink = sigma_vt(&ccii.sink) * ccii.sink.point.gm_id * stage.sink_share;
-    let source = sigma_vt(&ccii.source) * ccii.source.point.gm_id * (1.0 - stage.sink_share);
-    (2.0 * (sink * sink + source * source)).sqrt()
+/// Relative sigma of the X-to-Z copy of one half at a corner: the sink and
+/// the coupled source carry their shares of the signal, each copied with
+/// sigma(Vt) gm/ID.
+fn copy_sigma(tables: &mut Tables, corner: &Corner, stage: &Stage, ccii: &Ccii) -> Result<f64> {
+    let sink_gm_id = model::at_corner(tables, corner, &ccii.sink)?.gm_id;
+    let source_gm_id = model::at_corner(tables, corner, &ccii.source)?.gm_id;
+    let sink = sigma_vt(&ccii.sink) * sink_gm_id * stage.sink_share;
+    let source = sigma_vt(&ccii.source) * source_gm_id * (1.0 - stage.sink_share);
+    Ok((2.0 * (sink * sink + source * source)).sqrt())
 }
 
-/// Three sigma of alpha at code 111 and tt. Each ladder unit's conductance
-/// moves by sigma(Vt)/Vov, and the differential alpha averages both
-/// ladders and both halves.
-pub fn mismatch(tables: &mut Tables, sizing: &Sizing) -> Result<MismatchBudget> {
+/// Three sigma of alpha at code 111 and a corner. Each ladder unit's
+/// conductance moves by sigma(Vt)/Vov, and the differential alpha averages
+/// both ladders and both halves. The output devices copy with the gm/ID
+/// that they have at the corner, which rises at cold.
+pub fn mismatch(tables: &mut Tables, sizing: &Sizing, corner: &Corner) -> Result<MismatchBudget> {
     let alpha = FULL_CODE as f64 / 8.0;
-    let typical = sizing.corner("tt")?.clone();
     let unit = sizing.ladder.unit;
     let mos = unit.0;
     let vcm = sizing.design.signal.vcm;
@@ -201,12 +182,12 @@ pub fn mismatch(tables: &mut Tables, sizing: &Sizing) -> Result<MismatchBudget> 
     };
     let point = tables.lookup(
         crate::gmid::Device::Nfet,
-        "tt",
-        27,
+        &corner.process,
+        corner.temp,
         &bias,
-        Given::Vgs(super::NOMINAL_VDD - vcm),
+        Given::Vgs(corner.vdd - vcm),
     )?;
-    let overdrive = super::NOMINAL_VDD - vcm - point.vth;
+    let overdrive = corner.vdd - vcm - point.vth;
     let sigma_unit = pdk::NFET_01V8_AVT / (mos.w * mos.l).sqrt() / overdrive;
 
     let ladder = cdn::circuit(unit);
@@ -222,17 +203,17 @@ pub fn mismatch(tables: &mut Tables, sizing: &Sizing) -> Result<MismatchBudget> 
     }
     let ladder_sigma = variance.sqrt() / 2f64.sqrt();
 
-    let in_stage = follower_stage(tables, sizing, &typical)?;
+    let in_stage = follower_stage(tables, sizing, corner)?;
     let o1 = model::ladder_resistance(&ladder, FULL_CODE)?.unwrap_or(f64::INFINITY);
     let out_stage = model::stage(
         tables,
         &sizing.ccii_out,
-        &typical,
-        o1 * sizing.unit_resistance("tt")?,
+        corner,
+        o1 * sizing.unit_resistance(&corner.name)?,
         0.0,
     )?;
-    let copy_in = alpha * copy_sigma(&in_stage, &sizing.ccii_in) / 2f64.sqrt();
-    let copy_out = alpha * copy_sigma(&out_stage, &sizing.ccii_out) / 2f64.sqrt();
+    let copy_in = alpha * copy_sigma(tables, corner, &in_stage, &sizing.ccii_in)? / 2f64.sqrt();
+    let copy_out = alpha * copy_sigma(tables, corner, &out_stage, &sizing.ccii_out)? / 2f64.sqrt();
     let three = |sigma: f64| 3.0 * sigma;
     let (ladder, copy_in, copy_out) = (three(ladder_sigma), three(copy_in), three(copy_out));
     Ok(MismatchBudget {
@@ -309,7 +290,7 @@ fn correction_sigma(sizing: &Sizing) -> Result<f64> {
 pub fn z_offset(sizing: &Sizing) -> Result<Vec<OffsetLine>> {
     let ladder = cdn::circuit(sizing.ladder.unit);
     let unit = sizing.unit_resistance("tt")?;
-    let rx = sizing.design.block.rx;
+    let rx = sizing.rx;
     let currents = 1.0 / 2f64.sqrt();
     let voltages = 2f64.sqrt();
     let correction = correction_sigma(sizing)?;

@@ -122,11 +122,13 @@ pub struct Sizing {
     pub corners: Vec<Corner>,
     pub rows: Rows,
     pub ladder: Ladder,
-    pub rx: ResHighPo,
-    pub rs: ResHighPo,
-    /// rs at tt, Ohm.
-    pub rs_resistance: f64,
-    /// Factor of res_high_po at each corner against tt.
+    /// The res_high_po segment of which rx holds two and each rs one.
+    pub segment: ResHighPo,
+    /// The segment at tt, Ohm.
+    pub segment_resistance: f64,
+    /// rx at tt, two ladder units and two segments, Ohm.
+    pub rx: f64,
+    /// Factor of the segment at each corner against tt.
     pub resistor_factor: Vec<(String, f64)>,
     pub ccii_in: Ccii,
     pub ccii_out: Ccii,
@@ -143,6 +145,8 @@ pub struct Sizing {
     pub mismatch_fit: Option<search::MismatchFit>,
     /// The Z offset budget against each z_offset run of the design file.
     pub offset_runs: Vec<search::OffsetComparison>,
+    /// The candidates for rx and the one taken.
+    pub rx_choice: Option<RxChoice>,
 }
 
 impl Sizing {
@@ -167,6 +171,17 @@ impl Sizing {
     pub fn unit_resistance(&self, corner: &str) -> Result<f64> {
         at_corner(&self.ladder.resistance, corner, "ladder unit resistance")
     }
+
+    /// rx at a corner, where it spreads with R_u and the poly, Ohm.
+    pub fn rx_at(&self, corner: &str) -> Result<f64> {
+        Ok(2.0 * half_rx(&self.ladder, &self.resistor_factor, self.segment_resistance, corner)?)
+    }
+}
+
+/// Half of rx at a corner: one ladder unit and one segment, Ohm.
+pub fn half_rx(ladder: &Ladder, factors: &[(String, f64)], segment: f64, corner: &str) -> Result<f64> {
+    let unit = at_corner(&ladder.resistance, corner, "ladder unit resistance")?;
+    Ok(unit + segment * at_corner(factors, corner, "res_high_po factor")?)
 }
 
 /// A figure that the sizer keeps per corner; a corner it lacks is an error.
@@ -425,27 +440,6 @@ fn ladder(tables: &mut Tables, design: &Design, corners: &[Corner]) -> Result<La
     })
 }
 
-/// rx/2 - rs centred so that the residue rx/2 - rs - R_u spans equal
-/// amounts either side of zero over the corners.
-fn centred_share(factors: &[f64], units: &[f64], half_rx: f64) -> f64 {
-    let edge = |share: f64| {
-        let residues: Vec<f64> = factors.iter().zip(units).map(|(k, r)| share * k - r).collect();
-        let high = residues.iter().cloned().fold(f64::MIN, f64::max);
-        let low = residues.iter().cloned().fold(f64::MAX, f64::min);
-        high + low
-    };
-    let (mut low, mut high) = (0.0, half_rx);
-    for _ in 0..60 {
-        let middle = (low + high) / 2.0;
-        if edge(middle) > 0.0 {
-            high = middle;
-        } else {
-            low = middle;
-        }
-    }
-    (low + high) / 2.0
-}
-
 pub fn passive_corner(corner: &Corner) -> Result<PassiveCorner> {
     PassiveCorner::parse(corner.res.as_deref())
 }
@@ -460,6 +454,7 @@ pub struct Rows {
     pub alpha_mismatch: f64,
     pub iq: f64,
     pub z_offset: f64,
+    pub hd3: f64,
     /// Gate and passive area of the block, um2.
     pub area: f64,
 }
@@ -473,6 +468,7 @@ impl Rows {
             alpha_mismatch: both("alpha_mismatch")?,
             iq: limits.bound("iq", true)?,
             z_offset: both("z_offset")?,
+            hd3: limits.bound("hd3", true)?,
             area: limits.bound("area", true)?,
         })
     }
@@ -486,44 +482,49 @@ pub const ALPHA_SHARE: f64 = 0.5;
 pub struct Common {
     corners: Vec<Corner>,
     ladder: Ladder,
-    rx: ResHighPo,
-    rs: ResHighPo,
-    rs_resistance: f64,
+    segment: ResHighPo,
+    segment_resistance: f64,
+    rx: f64,
     resistor_factor: Vec<(String, f64)>,
     ccii_out: Ccii,
 }
 
-fn common(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives) -> Result<Common> {
+/// The res_high_po segment of rx and rs for a total of `rx` at tt, its
+/// value at tt and its factor at each corner.
+fn resistors(
+    design: &Design,
+    passives: &Passives,
+    ladder: &Ladder,
+    corners: &[Corner],
+    rx: f64,
+) -> Result<(ResHighPo, f64, Vec<(String, f64)>)> {
+    let width = design.block.resistor_width;
+    let unit = at_corner(&ladder.resistance, TYPICAL.0, "ladder unit resistance")?;
+    let poly = (rx - 2.0 * unit) / 2.0;
+    if !(poly > 0.0) {
+        return Err(Error::Design(format!(
+            "rx of {rx} Ohm leaves no poly beside two ladder units of {unit:.0} Ohm"
+        )));
+    }
+    let nominal = PassiveCorner::Nominal;
+    let length = passives.length_for(Resistor::HighPo, nominal, TYPICAL.1, width, poly)?;
+    let segment = ResHighPo::new(width, length, 1)?;
+    let value = passives.resistance(Resistor::HighPo, nominal, TYPICAL.1, width, length)?;
+    let mut factors = Vec::new();
+    for corner in corners {
+        let at = passives.resistance(Resistor::HighPo, passive_corner(corner)?, corner.temp, width, length)?;
+        factors.push((corner.name.clone(), at / value));
+    }
+    Ok((segment, value, factors))
+}
+
+fn common(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Passives, rx: f64) -> Result<Common> {
     let corners = limits.corners.clone();
     let ladder = ladder(tables, design, &corners)?;
 
     // X AND SERIES RESISTORS
-    let width = design.block.resistor_width;
-    let rx_length = passives.length_for(
-        Resistor::HighPo,
-        PassiveCorner::Nominal,
-        TYPICAL.1,
-        width,
-        design.block.rx,
-    )?;
-    let rx = ResHighPo::new(width, rx_length, 1)?;
-    let mut resistor_factor = Vec::new();
-    for corner in &corners {
-        let value = passives.resistance(Resistor::HighPo, passive_corner(corner)?, corner.temp, width, rx_length)?;
-        resistor_factor.push((corner.name.clone(), value / design.block.rx));
-    }
-    let factors: Vec<f64> = resistor_factor.iter().map(|(_, f)| *f).collect();
-    let units: Vec<f64> = ladder.resistance.iter().map(|(_, r)| *r).collect();
-    let share = centred_share(&factors, &units, design.block.rx / 2.0);
-    let rs_resistance = design.block.rx / 2.0 - share;
-    let rs_length = passives.length_for(
-        Resistor::HighPo,
-        PassiveCorner::Nominal,
-        TYPICAL.1,
-        width,
-        rs_resistance,
-    )?;
-    let rs = ResHighPo::new(width, rs_length, 1)?;
+    // Every res_high_po instance has its own heads, so rx takes two segments equal to rs and not one long body.
+    let (segment, segment_resistance, resistor_factor) = resistors(design, passives, &ladder, &corners, rx)?;
 
     // CCII_OUT
     let output = design
@@ -535,6 +536,7 @@ fn common(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pass
         corners: &corners,
         ladder: &ladder,
         factors: &resistor_factor,
+        segment: segment_resistance,
     };
     let ccii_out = compensated(
         tables,
@@ -548,9 +550,9 @@ fn common(design: &Design, limits: &Limits, tables: &mut Tables, passives: &Pass
     Ok(Common {
         corners,
         ladder,
+        segment,
+        segment_resistance,
         rx,
-        rs,
-        rs_resistance,
         resistor_factor,
         ccii_out,
     })
@@ -607,7 +609,66 @@ pub fn size_at(
     sized(design, limits, tables, passives, Some(*output))
 }
 
-/// The block at `output`, or at the search's choice where it is None.
+// X RESISTOR CHOICE
+/// One candidate for rx with the hd3 that the design file's runs predict
+/// at each corner, and what became of it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RxCandidate {
+    pub rx: f64,
+    /// rx at each corner, Ohm.
+    pub spread: Vec<(String, f64)>,
+    /// Predicted hd3 at each corner, dBc; empty where the design file gives
+    /// no hd3 runs.
+    pub hd3: Vec<(String, f64)>,
+    /// Why it was passed over; empty for the candidate taken.
+    pub outcome: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct RxChoice {
+    /// The candidates up to and including the one taken.
+    pub candidates: Vec<RxCandidate>,
+    /// The hd3 runs, each with the prediction that the fitted runs give at its rx.
+    pub runs: Vec<(crate::design::Hd3Run, f64)>,
+}
+
+/// Peak X current of each half at a corner, A.
+fn peak_current(design: &Design, ladder: &Ladder, factors: &[(String, f64)], segment: f64, corner: &str) -> Result<f64> {
+    Ok(design.signal.swing / half_rx(ladder, factors, segment, corner)?)
+}
+
+/// hd3 at a corner for a total of `rx` at tt, from the design file's run
+/// at that corner marked for the fit. The third harmonic of a weak cubic
+/// grows as the square of the amplitude, so hd3 moves by 40 dB per decade
+/// of the peak X current, which rx at the corner sets.
+pub fn predicted_hd3(
+    design: &Design,
+    passives: &Passives,
+    ladder: &Ladder,
+    corners: &[Corner],
+    corner: &str,
+    rx: f64,
+) -> Result<f64> {
+    let fitted: Vec<&crate::design::Hd3Run> =
+        design.hd3_run.iter().filter(|run| run.fit && run.corner == corner).collect();
+    let [run] = fitted.as_slice() else {
+        return Err(Error::Design(format!(
+            "the hd3 prediction at {corner} needs one hd3_run with fit = true there, not {}",
+            fitted.len()
+        )));
+    };
+    let (_, run_segment, run_factors) = resistors(design, passives, ladder, corners, run.rx)?;
+    let (_, segment, factors) = resistors(design, passives, ladder, corners, rx)?;
+    let run_peak = peak_current(design, ladder, &run_factors, run_segment, corner)?;
+    let peak = peak_current(design, ladder, &factors, segment, corner)?;
+    Ok(run.hd3 + 40.0 * (peak / run_peak).log10())
+}
+
+/// The block at `output`, or at the search's choice where it is None, with
+/// the least rx that keeps hd3 inside its row by the design's margin at
+/// every corner and for which a sizing of ccii_in meets the follower aim
+/// and the current row. A smaller rx carries more signal current and
+/// refers less Z offset to Y.
 fn sized(
     design: &Design,
     limits: &Limits,
@@ -615,13 +676,77 @@ fn sized(
     passives: &Passives,
     output: Option<OutputPoint>,
 ) -> Result<Sizing> {
-    let common = common(design, limits, tables, passives)?;
     let rows = Rows::read(limits)?;
-    let fit = search::mismatch_fit(tables, design, passives, &common, &rows)?;
-    let offset_runs = search::offset_comparisons(tables, design, passives, &common, &rows)?;
+    let corners = limits.corners.clone();
+    let single = design.block.rx.len() == 1 && design.hd3_run.is_empty();
+    let mut candidates = Vec::new();
+    for &rx in &design.block.rx {
+        let common = common(design, limits, tables, passives, rx)?;
+        let mut candidate = RxCandidate {
+            rx,
+            spread: Vec::new(),
+            hd3: Vec::new(),
+            outcome: String::new(),
+        };
+        for corner in &corners {
+            let half = half_rx(&common.ladder, &common.resistor_factor, common.segment_resistance, &corner.name)?;
+            candidate.spread.push((corner.name.clone(), 2.0 * half));
+        }
+        if !single {
+            for corner in &corners {
+                let hd3 = predicted_hd3(design, passives, &common.ladder, &corners, &corner.name, rx)?;
+                candidate.hd3.push((corner.name.clone(), hd3));
+            }
+        }
+        let aim = rows.hd3 - design.block.hd3_margin;
+        if let Some((corner, hd3)) = candidate.hd3.iter().find(|(_, hd3)| *hd3 > aim) {
+            candidate.outcome = format!("hd3 {hd3:.1} dBc at {corner}, above {aim} dBc");
+            candidates.push(candidate);
+            continue;
+        }
+        match sized_at(design, tables, passives, &common, rows.clone(), output) {
+            Ok(mut sizing) => {
+                candidates.push(candidate);
+                let mut runs = Vec::new();
+                for run in &design.hd3_run {
+                    runs.push((
+                        run.clone(),
+                        predicted_hd3(design, passives, &common.ladder, &corners, &run.corner, run.rx)?,
+                    ));
+                }
+                sizing.rx_choice = Some(RxChoice { candidates, runs });
+                return Ok(sizing);
+            }
+            Err(error) => {
+                candidate.outcome = error.to_string();
+                candidates.push(candidate);
+            }
+        }
+    }
+    let reasons: Vec<String> = candidates
+        .iter()
+        .map(|c| format!("rx {} Ohm: {}", c.rx, c.outcome))
+        .collect();
+    Err(Error::Design(format!(
+        "no rx candidate meets hd3, the follower aim and the current row:\n{}",
+        reasons.join("\n")
+    )))
+}
+
+/// The block at one rx.
+fn sized_at(
+    design: &Design,
+    tables: &mut Tables,
+    passives: &Passives,
+    common: &Common,
+    rows: Rows,
+    output: Option<OutputPoint>,
+) -> Result<Sizing> {
+    let fit = search::mismatch_fit(tables, design, passives, common, &rows)?;
+    let offset_runs = search::offset_comparisons(tables, design, passives, common, &rows)?;
     let mut sizing = match (output, &design.ccii_in.search) {
-        (Some(output), _) => at_output(tables, design, passives, &common, rows, &output)?,
-        (None, Some(_)) => search::run(tables, design, passives, &common, rows, fit.as_ref())?,
+        (Some(output), _) => at_output(tables, design, passives, common, rows, &output)?,
+        (None, Some(_)) => search::run(tables, design, passives, common, rows, fit.as_ref())?,
         (None, None) => {
             return Err(Error::Design(
                 "ccii_in has neither fixed output devices nor a search".into(),
@@ -648,6 +773,7 @@ fn at_output(
         corners: &common.corners,
         ladder: &common.ladder,
         factors: &common.resistor_factor,
+        segment: common.segment_resistance,
     };
     let ccii_in = compensated(
         tables,
@@ -753,7 +879,10 @@ fn at_output(
         bias::circuit(&bias_devices),
         cmfb::circuit(&cmfb_devices),
         inverter::circuit(Device::Nfet01v8(inverter.0), Device::Pfet01v8(inverter.1)),
-        dpccii::block(Device::ResHighPo(common.rx), Device::ResHighPo(common.rs)),
+        dpccii::block(
+            Device::Nfet01v8(common.ladder.unit),
+            Device::ResHighPo(common.segment),
+        ),
     ];
     for circuit in &circuits {
         circuit.check()?;
@@ -763,9 +892,9 @@ fn at_output(
         corners: common.corners.clone(),
         rows,
         ladder: common.ladder.clone(),
+        segment: common.segment,
+        segment_resistance: common.segment_resistance,
         rx: common.rx,
-        rs: common.rs,
-        rs_resistance: common.rs_resistance,
         resistor_factor: common.resistor_factor.clone(),
         ccii_in,
         ccii_out,
@@ -777,6 +906,7 @@ fn at_output(
         search: None,
         mismatch_fit: None,
         offset_runs: Vec::new(),
+        rx_choice: None,
     };
     sizing.predictions = predictions(&sizing);
     Ok(sizing)
@@ -798,6 +928,7 @@ pub fn tail_for_bandwidth(
         corners: &sizing.corners,
         ladder: &sizing.ladder,
         factors: &sizing.resistor_factor,
+        segment: sizing.segment_resistance,
     };
     let at = sizing.corner(corner)?.clone();
     let mut sizer = Sizer { tables, design };
@@ -832,6 +963,8 @@ pub struct Draft<'a> {
     pub corners: &'a [Corner],
     pub ladder: &'a Ladder,
     pub factors: &'a [(String, f64)],
+    /// The res_high_po segment at tt, Ohm.
+    pub segment: f64,
 }
 
 fn prediction(cell: &str, instance: &str, held: Held, sized: &Sized) -> Prediction {
@@ -934,13 +1067,28 @@ fn predictions(sizing: &Sizing) -> Vec<Prediction> {
 mod tests {
     use super::*;
 
+    fn ladder() -> Ladder {
+        Ladder {
+            unit: Nfet01v8::new(4.98, 2.0, 1, 1).unwrap(),
+            resistance_width: 0.00996,
+            resistance: vec![("tt".into(), 2000.0), ("ss_hot".into(), 3500.0)],
+        }
+    }
+
     #[test]
-    fn centred_share_balances_the_residue() {
-        // factors 0.9 and 1.1, unit resistances 1000 and 3000 Ohm
-        let share = centred_share(&[0.9, 1.1], &[1000.0, 3000.0], 4000.0);
-        let residues = [share * 0.9 - 1000.0, share * 1.1 - 3000.0];
-        assert!((residues[0] + residues[1]).abs() < 1e-6, "{residues:?}");
-        let swapped = centred_share(&[1.1, 0.9], &[3000.0, 1000.0], 4000.0);
-        assert!((share - swapped).abs() < 1e-9);
+    fn half_rx_is_a_unit_and_a_segment_at_the_corner() {
+        let factors = vec![("tt".to_string(), 1.0), ("ss_hot".to_string(), 1.2)];
+        // 2000 + 3000 and 3500 + 1.2 x 3000
+        assert!((half_rx(&ladder(), &factors, 3000.0, "tt").unwrap() - 5000.0).abs() < 1e-9);
+        assert!((half_rx(&ladder(), &factors, 3000.0, "ss_hot").unwrap() - 7100.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn half_rx_at_a_corner_that_either_list_lacks_fails() {
+        let factors = vec![("tt".to_string(), 1.0), ("ff_cold".to_string(), 0.83)];
+        let error = half_rx(&ladder(), &factors, 3000.0, "ss_hot").unwrap_err().to_string();
+        assert!(error.contains("res_high_po factor at corner ss_hot"), "{error}");
+        let error = half_rx(&ladder(), &factors, 3000.0, "ff_cold").unwrap_err().to_string();
+        assert!(error.contains("ladder unit resistance at corner ff_cold"), "{error}");
     }
 }

@@ -137,7 +137,8 @@ impl Default for Compensation {
 /// What X of the CCII drives.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Load {
-    /// rx/2 of the block, with and without the follower bench's capacitor.
+    /// rx/2 of the block at the corner, a ladder unit and a segment, with and
+    /// without the follower bench's capacitor.
     Follower,
     /// The ladder's o1 at every code, the open X of code 000 included.
     Ladder,
@@ -358,9 +359,8 @@ const CC_MAX: f64 = 5e-12;
 pub fn loads(draft: &Draft, corner: &Corner, load: Load) -> Result<Vec<(String, f64, f64)>> {
     match load {
         Load::Follower => {
-            let factor = super::at_corner(draft.factors, &corner.name, "res_high_po factor")?;
             // the follower bench's load first, then X with rx alone as the other benches leave it
-            let half_rx = draft.design.block.rx / 2.0 * factor;
+            let half_rx = super::half_rx(draft.ladder, draft.factors, draft.segment, &corner.name)?;
             Ok(vec![
                 ("follower".into(), half_rx, X_LOAD),
                 ("rx alone".into(), half_rx, 0.0),

@@ -228,12 +228,13 @@ fn devices(note: &mut Note, passives: &Passives, sizing: &Sizing) -> Result<()> 
     note.subheading("Passives");
     note.paragraph(
         "The resistors and capacitors take their lengths and sides from the passive tables at tt. Each CCII \
-         half has its own coupling capacitor, bias resistor, Cc and nulling resistor, and each ladder its own rs.",
+         half has its own coupling capacitor, bias resistor, Cc and nulling resistor, and each ladder its own rs. \
+         rx holds two segments equal to rs.",
     );
     let typical = sizing.corner("tt")?;
     let mut parts: Vec<(String, String, Device, u32)> = vec![
-        ("rx".into(), "dpccii".into(), Device::ResHighPo(sizing.rx), 1),
-        ("rs".into(), "dpccii".into(), Device::ResHighPo(sizing.rs), 1),
+        ("rx segment".into(), "dpccii".into(), Device::ResHighPo(sizing.segment), 1),
+        ("rs".into(), "dpccii".into(), Device::ResHighPo(sizing.segment), 1),
     ];
     for ccii in [&sizing.ccii_in, &sizing.ccii_out] {
         let devices = &ccii.devices;
@@ -267,33 +268,42 @@ fn devices(note: &mut Note, passives: &Passives, sizing: &Sizing) -> Result<()> 
 }
 
 // LADDER
-fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) -> Result<()> {
+fn ladder(note: &mut Note, sizing: &Sizing) -> Result<()> {
     let unit = sizing.ladder.unit.0;
     let unit_tt = sizing.unit_resistance("tt")?;
-    note.heading("Ladder unit and rs");
+    let segment = sizing.segment.0;
+    let rx_tt = sizing.rx_at("tt")?;
+    note.heading("Ladder unit and rx");
     note.paragraph(&format!(
-        "The ladder unit is an nfet_01v8 of W = {} um and L = {} um, which gives R_u(tt) = {}. The table gives \
-         R_u at each corner, the factor of res_high_po against tt, and the residue rx/2 - rs - R_u in units of \
-         R_u(tt) that the Z copy of ccii_in sees.",
+        "The ladder unit is an nfet_01v8 of W = {} um and L = {} um, which gives R_u(tt) = {}. Each half of rx \
+         is one such unit at the X end, gate at vdd and bulk at vss, in series with a res_high_po segment of W = \
+         {} um and L = {} um ({} at tt). Each rs is one segment of the same size, so that Z sees rs and the \
+         ladder input, one unit at every code, as X sees its half of rx. rx is {} at tt.",
         drawn(unit.w),
         drawn(unit.l),
-        ohms(unit_tt)
+        ohms(unit_tt),
+        drawn(segment.w),
+        drawn(segment.l),
+        ohms(sizing.segment_resistance),
+        ohms(rx_tt)
     ));
+    note.paragraph(
+        "rx spreads with R_u and the poly. The table gives R_u, the factor of the segment against tt and rx at \
+         each corner.",
+    );
     let rows: Vec<Vec<String>> = sizing
         .corners
         .iter()
         .map(|corner| {
             let resistance = sizing.unit_resistance(&corner.name)?;
-            let residue = alpha
-                .iter()
-                .find(|a| a.corner == corner.name)
-                .map_or(f64::NAN, |a| a.residue);
+            let rx = sizing.rx_at(&corner.name)?;
             Ok(vec![
                 corner.name.clone(),
                 fixed(resistance, 0),
                 fixed(resistance / unit_tt, 2),
                 fixed(sizing.resistor_factor(&corner.name)?, 3),
-                fixed(residue, 2),
+                fixed(rx, 0),
+                fixed(rx / rx_tt, 2),
             ])
         })
         .collect::<Result<_>>()?;
@@ -302,34 +312,116 @@ fn ladder(note: &mut Note, sizing: &Sizing, alpha: &[AlphaLine]) -> Result<()> {
             "Corner",
             "R_u (Ohm)",
             "R_u / R_u(tt)",
-            "res_high_po factor",
-            "Residue (R_u(tt))",
+            "Segment factor",
+            "rx (Ohm)",
+            "rx / rx(tt)",
         ],
         &rows,
     );
-
-    let rs = sizing.rs.0;
-    let least = alpha.iter().min_by(|a, b| a.residue.total_cmp(&b.residue));
-    let most = alpha.iter().max_by(|a, b| a.residue.total_cmp(&b.residue));
-    let mut text = format!(
-        "rs is {} of res_high_po at W = {} um and L = {} um, against rx/2 = {} at tt.",
-        ohms(sizing.rs_resistance),
-        drawn(rs.w),
-        drawn(rs.l),
-        ohms(sizing.design.block.rx / 2.0)
-    );
-    if let (Some(least), Some(most)) = (least, most) {
-        text += &format!(
-            " The residue spans {} R_u(tt) at {} to {} R_u(tt) at {}.",
-            fixed(least.residue, 2),
-            least.corner,
-            fixed(most.residue, 2),
-            most.corner
-        );
-    }
-    text += " rs is centred on the residue span over every corner of our configuration, ours included (finding A5).";
-    note.paragraph(&text);
     Ok(())
+}
+
+// RX CHOICE
+fn rx_choice(note: &mut Note, sizing: &Sizing) {
+    let Some(choice) = &sizing.rx_choice else {
+        return;
+    };
+    let design = &sizing.design;
+    note.subheading("Choice of rx");
+    let aim = sizing.rows.hd3 - design.block.hd3_margin;
+    if choice.candidates.iter().all(|c| c.hd3.is_empty()) {
+        note.paragraph(&format!(
+            "The design file gives one rx, {}, and no hd3 runs, so no choice is made and hd3 is not predicted.",
+            ohms(sizing.rx)
+        ));
+        return;
+    }
+    note.paragraph(&format!(
+        "The sizer takes the least rx of the design file whose hd3 stays at or below {} dBc, {} dB inside the \
+         row, at every corner, and for which a sizing of ccii_in meets the follower aim and the current row. A \
+         smaller rx carries more signal current and refers less Z offset to Y. hd3 is predicted from the bench \
+         run at each corner by 40 dB per decade of the peak X current, which rx at the corner sets. The table \
+         gives each candidate up to the one taken, with the worst predicted hd3 and rx at its least and greatest.",
+        plain(aim),
+        plain(design.block.hd3_margin)
+    ));
+    let extreme = |list: &[(String, f64)], greatest: bool| {
+        list.iter()
+            .fold(None, |kept: Option<&(String, f64)>, item| match kept {
+                Some(k) if (greatest && k.1 >= item.1) || (!greatest && k.1 <= item.1) => kept,
+                _ => Some(item),
+            })
+            .map_or("-".to_string(), |(corner, value)| format!("{} ({corner})", fixed(*value, 0)))
+    };
+    let rows: Vec<Vec<String>> = choice
+        .candidates
+        .iter()
+        .map(|c| {
+            let worst = c
+                .hd3
+                .iter()
+                .fold(None, |kept: Option<&(String, f64)>, item| match kept {
+                    Some(k) if k.1 >= item.1 => kept,
+                    _ => Some(item),
+                })
+                .map_or("-".to_string(), |(corner, value)| format!("{} ({corner})", fixed(*value, 1)));
+            vec![
+                plain(c.rx),
+                worst,
+                extreme(&c.spread, false),
+                extreme(&c.spread, true),
+                if c.outcome.is_empty() {
+                    "taken".to_string()
+                } else {
+                    c.outcome.clone()
+                },
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "rx at tt (Ohm)",
+            "Worst hd3 (dBc)",
+            "Least rx (Ohm)",
+            "Greatest rx (Ohm)",
+            "Outcome",
+        ],
+        &rows,
+    );
+    if choice.runs.is_empty() {
+        return;
+    }
+    note.paragraph(
+        "The prediction is held against every hd3 run of the design file. A run marked fit gives the prediction \
+         at its own rx back exactly.",
+    );
+    let rows: Vec<Vec<String>> = choice
+        .runs
+        .iter()
+        .map(|(run, predicted)| {
+            vec![
+                run.corner.clone(),
+                plain(run.rx),
+                fixed(run.hd3, 2),
+                fixed(*predicted, 2),
+                fixed(predicted - run.hd3, 2),
+                if run.fit { "fit" } else { "held" }.to_string(),
+                run.run.clone(),
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "Corner",
+            "rx at tt (Ohm)",
+            "Bench (dBc)",
+            "Predicted (dBc)",
+            "Predicted less bench (dB)",
+            "Use",
+            "Run",
+        ],
+        &rows,
+    );
 }
 
 // WINDOW
@@ -413,9 +505,10 @@ fn follower(
     let ccii = &sizing.ccii_in;
     note.heading("Follower of ccii_in");
     note.paragraph(&format!(
-        "Each half of ccii_in follows Y at X into rx/2 and the bench's {} pF from X to vss. The two-pole model \
-         gives these figures at each corner with Cc = {} and a nulling resistor of {}, against the aim of {} MHz \
-         with at most {} dB of peaking.",
+        "Each half of ccii_in follows Y at X into rx/2 and the bench's {} pF from X to vss. rx/2 is a ladder \
+         unit and a segment at the corner, so the X load moves with R_u. The two-pole model gives these figures \
+         at each corner with Cc = {} and a nulling resistor of {}, against the aim of {} MHz with at most {} dB \
+         of peaking.",
         plain(super::X_LOAD * 1e12),
         farads(ccii.compensation),
         ohms(ccii.nulling),
@@ -591,7 +684,7 @@ fn search(note: &mut Note, sizing: &Sizing) {
                         format!("{} ({})", fixed(figures.bandwidth.0 * 1e-6, 1), figures.bandwidth.1),
                         fixed(figures.peaking.0, 2),
                         format!("{} ({})", fixed(figures.alpha_error.0, 4), figures.alpha_error.1),
-                        fixed(figures.alpha_mismatch, 4),
+                        format!("{} at {}", fixed(figures.alpha_mismatch.0, 4), figures.alpha_mismatch.1),
                         fixed(figures.z_offset * 1e3, 1),
                         significant(figures.current * 1e6),
                     ]);
@@ -801,22 +894,21 @@ fn impedance_runs(note: &mut Note, sizing: &Sizing, lines: &[LadderLine]) -> Res
 }
 
 // ALPHA
-fn alpha(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &MismatchBudget) {
+fn alpha(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &[(String, MismatchBudget)]) {
     let limit = super::ALPHA_SHARE * sizing.rows.alpha_error;
     let share = plain(limit);
     note.heading("Alpha budget");
     note.paragraph(&format!(
         "We plan for half of the bound of each alpha row, {share}, and leave the rest to layout parasitics. The \
-         systematic lines are taken at code 111 with Y driven, at every corner. The Z copy line is signed and \
-         enters the total by its magnitude."
+         systematic lines are taken at code 111 with Y driven, at every corner. X and Z of ccii_in see the same \
+         load at every corner, so the Z copy of ccii_in has no line of its own."
     ));
     let rows: Vec<Vec<String>> = lines
         .iter()
         .map(|line| {
             vec![
                 line.corner.clone(),
-                fixed(line.residue, 2),
-                significant(line.copy),
+                fixed(line.rx, 0),
                 significant(line.x_out),
                 significant(line.x_in),
                 significant(line.total),
@@ -828,8 +920,7 @@ fn alpha(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &Misma
     note.table(
         &[
             "Corner",
-            "Residue (R_u(tt))",
-            "Z copy after rs",
+            "rx (Ohm)",
             "ccii_out X resistance",
             "rx through ccii_in X",
             "Total",
@@ -850,17 +941,48 @@ fn alpha(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &Misma
 
     let limit = super::ALPHA_SHARE * sizing.rows.alpha_mismatch;
     let share = plain(limit);
-    note.paragraph("The mismatch lines are three sigma at code 111 and tt, and add in RSS.");
-    let rows = vec![
-        vec!["Ladder units".to_string(), significant(mismatch.ladder)],
-        vec!["X-to-Z copy in ccii_in".to_string(), significant(mismatch.copy_in)],
-        vec!["X-to-Z copy in ccii_out".to_string(), significant(mismatch.copy_out)],
-        vec!["RSS".to_string(), significant(mismatch.total)],
-    ];
-    note.table(&["Source", "3 sigma"], &rows);
-    let typical = lines.iter().find(|l| l.corner == "tt").map_or(0.0, |l| l.total);
-    let Some(fit) = &sizing.mismatch_fit else {
-        let figure = typical + mismatch.total;
+    note.paragraph(
+        "The mismatch lines are three sigma at code 111 at every corner, and add in RSS. The output devices copy \
+         with their gm/ID at the corner, which rises at cold.",
+    );
+    let fit = sizing.mismatch_fit.as_ref();
+    let systematic = |corner: &str| lines.iter().find(|l| l.corner == corner).map_or(0.0, |l| l.total);
+    let rows: Vec<Vec<String>> = mismatch
+        .iter()
+        .map(|(corner, budget)| {
+            let fitted = fit.map_or(budget.total, |f| f.line(budget.copy_in));
+            let figure = systematic(corner) + fitted;
+            vec![
+                corner.clone(),
+                significant(budget.ladder),
+                significant(budget.copy_in),
+                significant(budget.copy_out),
+                significant(budget.total),
+                fit.map_or("-".to_string(), |_| significant(fitted)),
+                significant(figure),
+                yes(figure <= limit),
+            ]
+        })
+        .collect();
+    let within = format!("Within {share}");
+    note.table(
+        &[
+            "Corner",
+            "Ladder units",
+            "X-to-Z copy in ccii_in",
+            "X-to-Z copy in ccii_out",
+            "RSS",
+            "Fitted, 3 sigma",
+            "With the systematic error",
+            &within,
+        ],
+        &rows,
+    );
+    alpha_runs(note, sizing, lines, mismatch);
+    let typical_budget = mismatch.iter().find(|(c, _)| c == "tt").map(|(_, b)| b.clone());
+    let typical = systematic("tt");
+    let (Some(fit), Some(mismatch)) = (&sizing.mismatch_fit, typical_budget) else {
+        let figure = typical + mismatch.iter().map(|(_, b)| b.total).fold(0.0, f64::max);
         note.paragraph(&format!(
             "With the systematic error of {} at tt, which the alpha_mismatch row also carries, the row's figure \
              comes to {}, {} {share}. The lines are not fitted to a bench, since the design file gives no \
@@ -922,6 +1044,54 @@ fn alpha(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &Misma
         significant(figure),
         if figure <= limit { "within" } else { "above" }
     ));
+}
+
+/// The alpha lines against the benches at every corner.
+fn alpha_runs(note: &mut Note, sizing: &Sizing, lines: &[AlphaLine], mismatch: &[(String, MismatchBudget)]) {
+    let runs = &sizing.design.alpha_run;
+    if runs.is_empty() {
+        note.paragraph("The design file gives no alpha runs, so the lines are not held against a bench.");
+        return;
+    }
+    note.paragraph(
+        "The benches at code 111 and every corner hold both lines. The alpha bench gives the systematic error, \
+         and alpha_mc over 40 samples gives three sigma and the row's figure, the mean plus or minus three sigma.",
+    );
+    let fit = sizing.mismatch_fit.as_ref();
+    let rows: Vec<Vec<String>> = runs
+        .iter()
+        .map(|run| {
+            let systematic = lines.iter().find(|l| l.corner == run.corner).map_or(f64::NAN, |l| l.total);
+            let three = mismatch
+                .iter()
+                .find(|(corner, _)| *corner == run.corner)
+                .map_or(f64::NAN, |(_, b)| fit.map_or(b.total, |f| f.line(b.copy_in)));
+            let figure = run.mean.abs() + 3.0 * run.sigma;
+            vec![
+                run.corner.clone(),
+                significant(systematic),
+                significant(run.error),
+                significant(three),
+                significant(3.0 * run.sigma),
+                fixed(three / (3.0 * run.sigma), 2),
+                significant(figure),
+                run.run.clone(),
+            ]
+        })
+        .collect();
+    note.table(
+        &[
+            "Corner",
+            "Systematic, model",
+            "Systematic, bench",
+            "3 sigma, model",
+            "3 sigma, bench",
+            "Model over bench",
+            "Row figure, bench",
+            "Run",
+        ],
+        &rows,
+    );
 }
 
 // Z OFFSET
@@ -1160,7 +1330,10 @@ pub fn text(tables: &mut Tables, passives: &Passives, sizing: &Sizing, limits: &
     let follower_lines = budget::follower(tables, sizing)?;
     let ladder_lines = budget::ladder_loads(tables, sizing)?;
     let alpha_lines = budget::alpha(tables, sizing)?;
-    let mismatch = budget::mismatch(tables, sizing)?;
+    let mut mismatch = Vec::new();
+    for corner in &sizing.corners {
+        mismatch.push((corner.name.clone(), budget::mismatch(tables, sizing, corner)?));
+    }
     let offset_lines = budget::z_offset(sizing)?;
     let current_lines = budget::current(sizing);
 
@@ -1174,7 +1347,8 @@ pub fn text(tables: &mut Tables, passives: &Passives, sizing: &Sizing, limits: &
         listing(&corners)
     ));
     devices(&mut note, passives, sizing)?;
-    ladder(&mut note, sizing, &alpha_lines)?;
+    ladder(&mut note, sizing)?;
+    rx_choice(&mut note, sizing);
     common_mode(&mut note, sizing, &windows);
     follower(&mut note, tables, passives, sizing, &follower_lines)?;
     search(&mut note, sizing);
@@ -1287,7 +1461,7 @@ mod tests {
         assert!(text.starts_with("# DPCCII sizing\n"));
         for heading in [
             "## Devices",
-            "## Ladder unit and rs",
+            "## Ladder unit and rx",
             "## Common-mode window",
             "## Follower of ccii_in",
             "## Output devices of ccii_in",

@@ -46,7 +46,8 @@ pub(super) fn mismatch_fit(
             rows.clone(),
             &run.output(&design.ccii_in),
         )?;
-        let budget = budget::mismatch(tables, &sizing)?;
+        let typical = sizing.corner("tt")?.clone();
+        let budget = budget::mismatch(tables, &sizing, &typical)?;
         fitted.push((run.clone(), budget.copy_in, budget.total));
     }
     let marked: Vec<&(MismatchRun, f64, f64)> = fitted.iter().filter(|(run, _, _)| run.fit).collect();
@@ -197,9 +198,9 @@ pub struct Figures {
     pub peaking: (f64, String),
     /// Worst systematic alpha error at code 111, and its corner.
     pub alpha_error: (f64, String),
-    /// The row's figure: the systematic alpha error at tt and code 111 plus
-    /// the fitted three sigma.
-    pub alpha_mismatch: f64,
+    /// The row's figure, worst over the corners: the systematic alpha error
+    /// at code 111 plus the fitted three sigma, and its corner.
+    pub alpha_mismatch: (f64, String),
     /// Three sigma of the Z offset terms of ccii_in, V; the same at every code.
     pub z_offset: f64,
     /// Current from vdd and ibias at tt, A.
@@ -210,7 +211,7 @@ impl Figures {
     /// The least margin of the two alpha figures against half their bounds.
     pub fn alpha_margin(&self, rows: &Rows) -> f64 {
         (ALPHA_SHARE * rows.alpha_error - self.alpha_error.0)
-            .min(ALPHA_SHARE * rows.alpha_mismatch - self.alpha_mismatch)
+            .min(ALPHA_SHARE * rows.alpha_mismatch - self.alpha_mismatch.0)
     }
 }
 
@@ -267,12 +268,13 @@ pub fn figures(tables: &mut Tables, sizing: &Sizing, fit: &MismatchFit) -> Resul
     );
     let alpha = budget::alpha(tables, sizing)?;
     let alpha_error = worst(alpha.iter().map(|l| (l.total, l.corner.as_str())), false);
-    let mismatch = budget::mismatch(tables, sizing)?;
-    let typical = alpha
-        .iter()
-        .find(|l| l.corner == "tt")
-        .ok_or_else(|| Error::Design("the alpha budget has no tt line".into()))?
-        .total;
+    let mut mismatch = Vec::new();
+    for line in &alpha {
+        let corner = sizing.corner(&line.corner)?.clone();
+        let budget = budget::mismatch(tables, sizing, &corner)?;
+        mismatch.push((line.total + fit.line(budget.copy_in), line.corner.clone()));
+    }
+    let alpha_mismatch = worst(mismatch.iter().map(|(value, corner)| (*value, corner.as_str())), false);
     let offset = budget::z_offset(sizing)?;
     let z_offset = offset
         .iter()
@@ -283,7 +285,9 @@ pub fn figures(tables: &mut Tables, sizing: &Sizing, fit: &MismatchFit) -> Resul
         .find(|(part, _)| part == "total")
         .map(|(_, value)| value)
         .ok_or_else(|| Error::Design("the current budget has no total".into()))?;
-    let (Some(bandwidth), Some(peaking), Some(alpha_error)) = (bandwidth, peaking, alpha_error) else {
+    let (Some(bandwidth), Some(peaking), Some(alpha_error), Some(alpha_mismatch)) =
+        (bandwidth, peaking, alpha_error, alpha_mismatch)
+    else {
         return Err(Error::Design("the sizing has no corner".into()));
     };
     Ok(Figures {
@@ -291,7 +295,7 @@ pub fn figures(tables: &mut Tables, sizing: &Sizing, fit: &MismatchFit) -> Resul
         bandwidth,
         peaking,
         alpha_error,
-        alpha_mismatch: typical + fit.line(mismatch.copy_in),
+        alpha_mismatch,
         z_offset,
         current,
     })
@@ -325,15 +329,15 @@ pub fn judge(figures: &Figures, rows: &Rows, aim: (f64, f64), z_offset_hold: f64
             ALPHA_SHARE * rows.alpha_error
         ));
     }
-    let mismatch = figures.alpha_mismatch;
-    if mismatch > rows.alpha_mismatch {
+    let (mismatch, corner) = &figures.alpha_mismatch;
+    if *mismatch > rows.alpha_mismatch {
         binding.push(format!(
-            "alpha mismatch {mismatch:.4}, above the row's {}",
+            "alpha mismatch {mismatch:.4} at {corner}, above the row's {}",
             rows.alpha_mismatch
         ));
-    } else if mismatch > ALPHA_SHARE * rows.alpha_mismatch {
+    } else if *mismatch > ALPHA_SHARE * rows.alpha_mismatch {
         misses.push(format!(
-            "alpha mismatch {mismatch:.4}, above half the row ({})",
+            "alpha mismatch {mismatch:.4} at {corner}, above half the row ({})",
             ALPHA_SHARE * rows.alpha_mismatch
         ));
     }
@@ -469,6 +473,7 @@ mod tests {
             alpha_mismatch: 0.03,
             iq: 600e-6,
             z_offset: 0.015,
+            hd3: -45.0,
             area: 40000.0,
         }
     }
@@ -479,7 +484,7 @@ mod tests {
             bandwidth: (bandwidth, "ss_hot".into()),
             peaking: (1.0, "ff_cold".into()),
             alpha_error: (alpha_error, "ss_hot".into()),
-            alpha_mismatch,
+            alpha_mismatch: (alpha_mismatch, "sf_cold".into()),
             z_offset: 0.005,
             current: 500e-6,
         }
@@ -560,7 +565,7 @@ mod tests {
             "{misses:?}"
         );
         let (misses, _) = judge(&figures(48.1e6, 0.0149, 0.0151), &rows(), (48e6, 2.0), 0.0106);
-        assert!(misses[0].contains("alpha mismatch 0.0151"), "{misses:?}");
+        assert!(misses[0].contains("alpha mismatch 0.0151 at sf_cold"), "{misses:?}");
         let (_, binding) = judge(&figures(48.1e6, 0.0301, 0.0149), &rows(), (48e6, 2.0), 0.0106);
         assert!(binding[0].contains("above the row's 0.03"), "{binding:?}");
         let (_, binding) = judge(&figures(48.1e6, 0.0149, 0.0301), &rows(), (48e6, 2.0), 0.0106);

@@ -1,10 +1,11 @@
 * Behavioural stand-in of the DPCCII with a ringing follower, of controlled sources with known figures.
 * Each X follows its Y through a series R and L into 1 pF, of natural frequency fn and damping zeta, and an offset of half of vos, behind rxo. Unpowered, each X lets go and leaks 1 GOhm to vss.
+* rx runs from xp through a unit, two poly segments and a unit to xn, 2 (unit + segment) in all. The units conduct only while the block is powered, as the ladder units with their gates on vdd do, and leak 1 TOhm otherwise.
 * Each Z sinks alpha times the rx current plus a cubic term; alpha is code/8 + ep or en (leak at code 000) + tc (T - 27) + tq (T - 27)^2.
 * Z also carries izos/2 and -izos/2. A common-mode loop of gcm pulls the Z mean to vcm + cmerr.
 * The supply draws iq<code> from vdd; ibias goes to vss through a resistor.
 .subckt dpccii yp yn xp xn zp zn c2 c1 c0 vcm ibias vdd vss
-+ params: rx=8000 rxo=1 fn=20e6 zeta=0.01 vos=0 ep=0 en=0 leak=0 k3=0 tc=0 tq=0 izos=0
++ params: unit=1000 segment=3000 rxo=1 fn=20e6 zeta=0.01 vos=0 ep=0 en=0 leak=0 k3=0 tc=0 tq=0 izos=0
 + gcm=1e-4 cmerr=0 iq0=400e-6 iq1=400e-6 iq2=400e-6 iq3=400e-6 iq4=400e-6 iq5=400e-6 iq6=400e-6 iq7=400e-6
 
 * CODE
@@ -26,10 +27,15 @@ Bxop xp vss I = (v(xp) - v(xdrive_p)) / rxo * u(v(vdd) - v(vss) - 0.5)
 Bxon xn vss I = (v(xn) - v(xdrive_n)) / rxo * u(v(vdd) - v(vss) - 0.5)
 Rleak_p xp vss 1g
 Rleak_n xn vss 1g
-Rrx xp xn {rx}
+
+* X RESISTOR
+Brx_unit_p xp rx_p I = (v(xp) - v(rx_p)) * (u(v(vdd) - v(vss) - 0.5) / unit + 1e-12)
+Rrx_segment_p rx_p rx_middle {segment}
+Rrx_segment_n rx_middle rx_n {segment}
+Brx_unit_n xn rx_n I = (v(xn) - v(rx_n)) * (u(v(vdd) - v(vss) - 0.5) / unit + 1e-12)
 
 * Z COPY
-Bix ix vss V = (v(xp) - v(xn)) / rx
+Bix ix vss V = (v(rx_p) - v(rx_n)) / (2 * segment)
 Rix ix vss 1meg
 Balpha_p alpha_p vss V = (v(code) < 0.5 ? leak : v(code) / 8 + ep) + tc * (temper - 27) + tq * (temper - 27) * (temper - 27)
 Ralpha_p alpha_p vss 1meg

@@ -10,7 +10,7 @@ supply = [1.62, 1.98]
 temperature = [-40, 125]
 
 [block]
-rx = 8000.0
+rx = [8000.0]
 resistor_width = 1.41
 ibias = 10e-6
 bias_branch = 10e-6

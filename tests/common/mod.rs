@@ -30,7 +30,8 @@ pub fn sized() -> (Sizing, Tables) {
 /// Runs a bench deck of the block as signoff does, with the behavioural
 /// stand-in `tests/cases/{standin}.sp` in place of the cell: the deck's
 /// title line first, then the supply, the bench parameters and the stand-in.
-/// `figures` are the stand-in's parameters for this run.
+/// `figures` are the stand-in's parameters for this run, and one that it
+/// does not declare is an error.
 pub fn run_bench(
     bench: &str,
     standin: &str,
@@ -44,7 +45,12 @@ pub fn run_bench(
     for (name, value) in parameters {
         setup.push_str(&format!(".param {name}={value}\n"));
     }
-    setup.push_str(&std::fs::read_to_string(Path::new(ROOT).join(format!("tests/cases/{standin}.sp"))).unwrap());
+    let cell = std::fs::read_to_string(Path::new(ROOT).join(format!("tests/cases/{standin}.sp"))).unwrap();
+    let declared = declared_parameters(&cell, "dpccii");
+    if let Some((name, _)) = figures.iter().find(|(name, _)| !declared.iter().any(|d| d == name)) {
+        return Err(Error::Design(format!("{standin} declares no parameter {name}")));
+    }
+    setup.push_str(&cell);
     let overrides: Vec<String> = figures.iter().map(|(name, value)| format!("{name}={value}")).collect();
     let instance = " vdd 0 dpccii\n";
     assert!(deck.contains(instance), "{bench}: no dpccii instance on vdd and 0");
@@ -53,6 +59,28 @@ pub fn run_bench(
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("benches").join(run);
     let output = ngspice::run(&folder, bench, &text)?;
     ngspice::all_values(&output)
+}
+
+/// Parameters that the subcircuit `cell` declares on its `.subckt` line
+/// and the continuation lines after it. ngspice passes over an instance
+/// parameter that the subcircuit does not declare, so a misspelt figure
+/// would leave the stand-in at its default.
+fn declared_parameters(text: &str, cell: &str) -> Vec<String> {
+    let mut names = Vec::new();
+    let mut header = false;
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        match words.next() {
+            Some(".subckt") => header = words.next() == Some(cell),
+            Some("+") if header => {}
+            _ => header = false,
+        }
+        if header {
+            let pairs = line.split_whitespace().filter_map(|word| word.split_once('='));
+            names.extend(pairs.map(|(name, _)| name.to_string()));
+        }
+    }
+    names
 }
 
 /// Runs a bench deck on a netlist of the block as signoff runs it, in

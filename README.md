@@ -4,7 +4,7 @@ captune_sizer is our generator for a tunable channel filter on sky130A. Its cent
 
 ## The DPCCII block
 
-The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. Every cell is drawn, and so is the block (see The block layout).
+The block `dpccii` is two CCIIs around two ladders, one ladder for each signal polarity. `ccii_in` copies the differential Y voltage to X, where the X resistor `rx` turns it into a current, and its Z copy of that current enters each ladder through a series resistor `rs`. Each half of `rx` is a ladder unit at the X end in series with a res_high_po segment, and each `rs` is one segment of the same size. Z then sees `rs` and the ladder input, one unit at every code, as X sees its half of `rx`, so the two loads track over process, supply and temperature and the Z copy is left with mismatch alone. Each ladder sends alpha = code/8 of it to `o1`, which the X of `ccii_out` holds at `vcm`, and the Z outputs of `ccii_out` are the block's outputs. A bias block, a common-mode loop at Z and three code inverters complete it. The tool writes a netlist file for each cell, which holds the cell and every subcircuit below it: `netlist/dpccii.spice` for the block, `netlist/ccii_in.spice` and `netlist/ccii_out.spice` for the CCIIs, and one for each drawn cell. Every cell is drawn, and so is the block (see The block layout).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -18,15 +18,17 @@ The block `dpccii` is two CCIIs around two ladders, one ladder for each signal p
 
 Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The pair's X input is a port of its own, `xsp` or `xsn`, which the block ties to X and the loop bench breaks. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink of 2 uA at each Z, against a standing source. Its sinks, and the diode and mirror that drive them, are 8 um long, since their mismatch current enters Z directly.
 
-`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, our sign-off configuration `signoff/dpccii.toml` with the locked limits that it includes, and the gm/ID and passive tables. It takes every model and budget at the eight corners of that configuration, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rs` at every corner, the common-mode window, the follower model, the search for the output devices of `ccii_in`, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
+`captune_sizer size` sizes all of it from the design file `designs/dpccii.toml`, our sign-off configuration `signoff/dpccii.toml` with the locked limits that it includes, and the gm/ID and passive tables. It takes every model and budget at the nine corners of that configuration, and `make sizing-report` writes `reports/dpccii_sizing.md`. That note lists every device with its predicted operating point, the ladder unit and `rx` at every corner, the choice of `rx`, the common-mode window, the follower model, the search for the output devices of `ccii_in`, `ccii_out` at every code, the alpha, Z offset and current budgets, each figure that misses its target, and the bench comparisons and design attempts recorded in `designs/dpccii_runs.md`.
 
-The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and the design file's phase margin in its model, and aims at 48 MHz at every corner. The model takes Cc, the coupling capacitor and the nulling resistor at each corner's passives, and the pole of the mirror load in the feedback path. It also holds half of each alpha bound, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
+`rx` spreads with R_u and the poly, from 7.4 kOhm at ff_cold to 14.3 kOhm at ss_hot for 10 kOhm at tt. The design file lists candidates for `rx` at tt, and the sizer takes the least one whose hd3 stays 3 dB inside its row at every corner and for which a sizing of `ccii_in` meets the follower aim and the current row. A smaller `rx` carries more signal current and refers less Z offset to Y. hd3 is predicted from the design file's hd3 run at each corner by 40 dB per decade of the peak X current, which `rx` at the corner sets. Held against runs of the hd3 bench at 8 kOhm, the prediction from the runs at 10 kOhm lay 0.5 dB below the bench at ff_cold, the binding corner, and up to 2.0 dB above it at the hot corners, where it errs on the safe side. 9 kOhm is predicted at -47.9 dBc at ff_cold, so the sizer takes 10 kOhm.
 
-Two tests hold the sizer to ngspice, both in `tests/sizing.rs`. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.6%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-23 on the design of Z offset attempt 4. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 65.9, 50.4 and 89.5 MHz against 59.6, 46.9 and 78.8 MHz from AC, and 0.36, 0.10 and 1.09 dB of peaking against 0.70, 0.35 and 1.70 dB. A third test holds each term of the Z offset budget within 25% of the z_offset_terms run that the design file records. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
+The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and the design file's phase margin in its model, and aims at 48 MHz at every corner. The model takes Cc, the coupling capacitor and the nulling resistor at each corner's passives, the pole of the mirror load in the feedback path, and `rx`/2 as R_u at the corner plus one segment. It also holds half of each alpha bound at every corner, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs and taken with the gm/ID of the output devices at each corner, which rises at cold. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
+
+Tests in `tests/sizing.rs` hold the sizer to ngspice. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-24 on the design with the replica in `rx`. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 68.4, 53.2 and 93.6 MHz against 62.5, 50.1 and 82.3 MHz from AC, and 0.06, 0.00 and 0.44 dB of peaking against 0.38, 0.20 and 1.07 dB. The same test at fs_hot and ss_hot_passives_low, where the fourth review found the most peaking, is a listed miss: the bandwidth agreed within +2.5 and +9.8%, but the model read 0.45 and 0.71 dB of peaking against 1.63 and 1.66 dB. The model reads about 1 dB less peaking than AC, so the design file asks 54 degrees of the model's phase margin for the Cc of `ccii_in`, which keeps AC within 2 dB at every corner. Each term of the Z offset budget is held within 25% of the z_offset_terms run that the design file records, and the common-mode loop's term, at 0.78 times the bench, is a listed miss. The written netlist is held to the replica: each `rs` has the width and length of each segment of `rx`, both units of `rx` equal the ladder unit with gate on `vdd` and bulk on `vss`, and the chain runs `xp`, unit, segment, segment, unit, `xn`. An ngspice operating point of `rx` alone gave 9935 Ohm against the sizer's 10000 Ohm at tt. Further cases hold the hd3 prediction against a hand calculation and the choice of `rx` just inside and just past its margin. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
 
 ### Benches
 
-Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and `bias`, both extracted with wire resistance) at the seven locked corners and our own corner ss_hot_passives_low, and on 40 mismatch samples where the row asks for them. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
+Each row of the specification has a plain ngspice deck in `benches/`, which `signoff` runs on the block (the loop bench on `ccii_out` and `bias`, both extracted with wire resistance) at the seven locked corners and our own corners ss_hot_passives_low and sf_cold_high, and on 40 mismatch samples where the row asks for them. sf_cold_high (sf, 1.98 V, -40 C, high resistors and capacitors) holds the point of the operating range where alpha over mismatch missed its bound before the replica in `rx`. Every deck has a calibration test that runs it on a behavioural stand-in of controlled sources (`tests/cases/dpccii_standin.sp` and its variants) and holds the printed figure to a hand calculation (`tests/benches_alpha.rs`, `tests/benches_static.rs`, `tests/benches_dynamic.rs`, `tests/benches_loop.rs`). The decks hold no limits.
 
 On some mismatch samples the first Newton step of an operating point overflows in the body model of a res_xhigh_po segment of the 2 MOhm bias. ngspice then reports an error and goes on with gmin stepping, and signoff voids the run. The alpha_mc, offset and z_offset decks therefore start every operating point with gmin stepping (`.option noopiter`), as the loop deck does. The cdn_deviation deck needs no such start, since the ladder holds no poly resistor. We ran every sample of the four mismatch rows at tt, where they run, with `signoff sim --schematic` on 2026-12-24, 480 runs in all. Before the change one run reported an error (alpha_mc, code 111, sample 25), and after it none did. Every figure of the 480 runs agreed within 1e-8 of itself between the two decks, that of the voided run included.
 
@@ -49,30 +51,33 @@ On some mismatch samples the first Newton step of an operating point overflows i
 | z_offset_terms | vos_y and its five terms from the drain currents at X and Z | none, the sizing note |
 | follower_ccii_in | bw_hz and peaking_db of `ccii_in` alone with `rx` and the Z loads as ideal elements | none, see The CCIIs |
 
-CI leaves the block's layout out of the whole `signoff` run, so there `signoff` holds the block's schematic to each row (see The block layout for the reason). Each row of the block then fails on its missing layout, and `signoff/pending` lists each such row by name with that reason. No pending row covers a `/schematic` item that is met, so such an item fails CI when it errs or regresses. The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The `signoff run` of 2026-12-24 in CI's form (`-D dpccii_layout=`, 4 cores) on the design of commit 75f0c42, with the decks of this change, gave these worst figures over the eight corners of our configuration.
+CI leaves the block's layout out of the whole `signoff` run, so there `signoff` holds the block's schematic to each row (see The block layout for the reason). Each row of the block then fails on its missing layout, and `signoff/pending` lists each such row by name with that reason. No pending row covers a `/schematic` item that is met, so such an item fails CI when it errs or regresses. The loop row runs on the extracted `ccii_out` and `bias` (see The CCIIs). The `signoff run` of 2026-12-24 in CI's form (`-D dpccii_layout=`, 4 cores) on the design with the replica in `rx` gave these worst figures over the nine corners of our configuration. The column before gives the run of the same day on the design of commit 75f0c42, which had one `rx` of 8 kOhm and a centred `rs`, over its eight corners, and for alpha_mismatch_corners `signoff sim` of that design at the nine corners.
 
-| Row | Worst figure | Where | Bound |
-|---|---|---|---|
-| alpha_error | 0.0190 | ss_hot_passives_low, code 111 | 0.03 |
-| alpha_mismatch | -0.0138 to 0.0250 | tt, code 111 | +-0.03 |
-| leakage | 3.6e-9 | ss_hot_passives_low | 1e-3 |
-| follower_bw | 46.8 MHz | ff_hot_low | 40 MHz |
-| hd3 | -46.7 dBc | ss_cold, code 111 | -45 dBc |
-| hd3_off | -112 dBc | ss_hot | -45 dBc |
-| iq | 492 uA | fs_hot | 600 uA |
-| iq_spread | 0.0006 | ff_hot_low | 0.05 |
-| x_offset | -12.7 to 11.5 mV | tt | +-15 mV |
-| z_offset | -49.9 to 42.6 mV, missed, out of reach | tt, code 001 | +-15 mV |
-| settling | 4.0e-5 | fs_hot, code 001 | 0.01 |
-| loop, on the RC-extracted `ccii_out` | 48.3 degrees | fs_hot, code 000 | 45 degrees |
-| cmfb_settle | 0.60 mV | fs_hot | 1 mV |
-| x_resistance, stretch | 1.9 Ohm | ff_hot_low | 100 Ohm |
-| alpha_drift, stretch | 0.0160, missed | ss_cold | 0.01 |
-| hd3_lowf, stretch | -52.5 dBc | ss_hot_passives_low | -45 dBc |
+| Row | Worst figure | Where | Before | Bound |
+|---|---|---|---|---|
+| alpha_error | 0.00056 | ff_cold, code 111 | 0.0190 at ss_hot_passives_low | 0.03 |
+| alpha_mismatch | -0.0143 to 0.0140 | tt, code 111 | 0.0250 | +-0.03 |
+| alpha_mismatch_corners, ours | -0.0211 to 0.0203 | ff_cold, code 111 | 0.0383 at sf_cold_high, missed | +-0.03 |
+| leakage | 0 | tt | 3.6e-9 | 1e-3 |
+| follower_bw | 49.3 MHz | ff_hot_low | 46.8 MHz | 40 MHz |
+| hd3 | -50.0 dBc | ff_cold, code 111 | -46.7 dBc at ss_cold | -45 dBc |
+| hd3_off | -112 dBc | ss_hot | -112 dBc | -45 dBc |
+| iq | 525 uA | fs_hot | 492 uA | 600 uA |
+| iq_spread | 0.0006 | ff_hot_low | 0.0006 | 0.05 |
+| x_offset | -12.7 to 11.5 mV | tt | -12.7 to 11.5 mV | +-15 mV |
+| z_offset | -69.6 to 59.4 mV, missed, out of reach | tt, code 001 | -49.9 mV | +-15 mV |
+| settling | 7.4e-5 | ss_hot_passives_low, code 010 | 4.0e-5 | 0.01 |
+| loop, on the RC-extracted `ccii_out` | 48.3 degrees | fs_hot, code 000 | 48.3 degrees | 45 degrees |
+| cmfb_settle | 0.60 mV | fs_hot | 0.60 mV | 1 mV |
+| x_resistance, stretch | 1.5 Ohm | ff_hot_low | 1.9 Ohm | 100 Ohm |
+| alpha_drift, stretch | 0.00044 | ss_cold | 0.0160, missed | 0.01 |
+| hd3_lowf, stretch | -65.1 dBc | ss_cold | -52.5 dBc | -45 dBc |
 
-The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV, measured on the design of commit 29348c6. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget, and each term of the budget lies within 0.89 to 1.21 times the bench. The two terms of `ccii_in` alone make 15.0 mV, the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:z_offset/schematic` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. The alpha error at ss_hot_passives_low (0.0190) and alpha_mismatch (0.0250) stay above 0.015, the half of their bound that the plan keeps for layout, as follower_bw attempt 2 there explains.
+The follower bench also prints its peaking. It was at most 1.66 dB, at ss_hot_passives_low, and 1.63 dB at fs_hot, against 1.69 dB at ff_cold before (`signoff sim` of 2026-12-24 on both designs). Our row alpha_mismatch_corners runs the alpha_mc bench at code 111 on 40 samples at every corner of the configuration but tt, which the locked alpha_mismatch row already holds with the same samples. Over its eight corners it adds 320 runs, about 3.9 minutes of CPU time or 1.9 minutes on CI's two cores, by the `signoff sim` of 2026-12-24 that took 261 s of CPU for 360 such runs at nine corners. We aim at 0.02 there on the schematic, so that a third of the bound is left for layout. The aim is missed by 0.0011 at ff_cold and 0.0003 at ss_cold (`signoff sim` of alpha_mc of 2026-12-24), where the output devices of `ccii_in` copy with the higher gm/ID of the cold corners.
 
-The z_offset row now reads -49.9 mV, where attempt 4 measured -46.5 mV. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments. Each segment takes its own mismatch draw from a sample's seed, which changes the numbers that the other devices draw, while the segments themselves carry no DC current. On a copy of the netlist with the ten segments of each bias resistor joined back into one, the same run gave -46.5 mV again, with x_offset at 9.8 mV and alpha_mismatch at 0.0212, the figures of the run on 29348c6 (`signoff sim --schematic` of 2026-12-24). The move is therefore another draw of the 40 samples, not a change of the design. A sigma taken from 40 samples has a relative spread of its own of one over the square root of 78, near 11%. The same draw moved x_offset from 9.8 to -12.7 mV and alpha_mismatch from 0.0212 to 0.0250.
+The Z offset misses because the offsets of `ccii_out` drive currents through the ladder, 10.5 times their own at code 001, and because the output devices of `ccii_in` add a floor that is the same at every code. Four recorded attempts took the row from -110 to -46.5 mV, measured on the design of commit 29348c6. The last put the fold sinks of `ccii_out` at 8 um and its mirror loads at 2 um, and cut the common-mode loop's correction currents, whose mismatch had been a third of the offset. The z_offset_terms bench now splits the offset into the five terms of the sizer's budget. With the replica in `rx`, on 120 samples, four terms of the budget lie within 0.86 to 1.23 times the bench and the common-mode loop's term at 0.78 times. The two terms of `ccii_in` alone make 25.5 mV, more than the whole row, and the rest would need area where the follower, the loop and hd3 forbid it. The row is therefore marked `out_of_reach` in `signoff/dpccii.toml` with the four records in `designs/z_offset/`, and it stays printed as missed under `dpccii:spec:z_offset/schematic` in `signoff/pending`. `designs/dpccii_runs.md` gives the analysis. With the replica in `rx` the alpha error stays below 0.0006 at every corner and alpha_mismatch within 0.0143, inside 0.015, the half of their bound that the plan keeps for layout.
+
+The z_offset row now reads -69.6 mV at tt and -59.1 mV at ss_hot_passives_low, both at code 001, where it read -49.9 mV at tt before the replica in `rx` (`signoff run` and `signoff sim` of 2026-12-24). vos_y is referred to Y through `rx`, which rose from 8 to 10 kOhm at tt for hd3 at ff_cold and now spreads with R_u, and the four devices of the new `rx` draw mismatch of their own, which changes the numbers that the other devices draw. Attempt 4 measured -46.5 mV on commit 29348c6, and the split of the bias resistors in commit 13f2271 moved it to -49.9 mV by such a change of draws (`designs/z_offset/attempt_4.md`, Later runs). A sigma taken from 40 samples has a relative spread of its own of one over the square root of 78, near 11%.
 
 ### Characterisation
 
@@ -102,18 +107,18 @@ Over the grid only the z_offset row misses, at all 14 of its values, and the str
 
 ### Mutations of the schematic
 
-Random draws of single-device mutations of the schematic, run outside CI with fixed seeds on 2026-12-23 and 2026-12-24, left four mutations that no row caught at any corner. Each is now a case in `tests/mutations.rs`. A case applies its mutation to a copy of `netlist/dpccii.spice`, runs one bench on the copy and on the netlist at the point where the mutation moves a figure most, and prints both figures. We found those points with `signoff sim --schematic` of every bench that has a row, at all eight corners and on 40 samples where the row asks for them, on the netlist and on each mutated copy (runs of 2026-12-24). Most means the largest move towards the bound as a share of the row's margin at that point. The cases printed the same figures as those runs (`cargo test` of 2026-12-24).
+Random draws of single-device mutations of the schematic, run outside CI with fixed seeds on 2026-12-23 and 2026-12-24, left four mutations that no row caught at any corner. Each is now a case in `tests/mutations.rs`. A case applies its mutation to a copy of `netlist/dpccii.spice`, runs one bench on the copy and on the netlist at the point where the mutation moves a figure most, and prints both figures. We found those points with `signoff sim --schematic` of every bench that has a row, at all eight corners and on 40 samples where the row asks for them, on the netlist and on each mutated copy (runs of 2026-12-24). Most means the largest move towards the bound as a share of the row's margin at that point. The cases printed the same figures as those runs (`cargo test` of 2026-12-24). The table gives the figures that the cases printed on the design with the replica in `rx` (`cargo test` of 2026-12-24), at the points found on the design before it. The replica took the alpha_mismatch row at tt from 0.0250 to 0.0143, so the replica feed at half its width no longer leaves it there (0.0293). Our row alpha_mismatch_corners catches it at ss_cold, and the case now runs that point.
 
 | Mutation | Figure moved most | Netlist | Mutated | Bound | Case |
 |---|---|---|---|---|---|
-| `Xbias_p_4` of `ccii_out` at twice its L | hd3_lowf, ff_cold | -66.21 dBc | -66.19 dBc | -45 dBc | the row still holds |
-| `Xreplica_feed` of `ccii_in` at half its W | alpha_mismatch, tt, code 111 | 0.0250 | 0.0380 | +-0.03 | caught |
-| `Xnulling_p` of `ccii_in` at half its width | follower_bw, ff_hot_low | 46.8 MHz | 42.2 MHz | 40 MHz | listed miss |
+| `Xbias_p_4` of `ccii_out` at twice its L | hd3_lowf, ff_cold | -70.57 dBc | -70.61 dBc | -45 dBc | the row still holds |
+| `Xreplica_feed` of `ccii_in` at half its W | alpha_mismatch_corners, ss_cold, code 111 | -0.0203 | -0.0376 | +-0.03 | caught |
+| `Xnulling_p` of `ccii_in` at half its width | follower_bw, ff_hot_low | 49.3 MHz | 44.1 MHz | 40 MHz | listed miss |
 | `Xload_cascode_y_p` of `ccii_out` at twice its W | cmfb_settle, ss_cold | 0.08 mV | 0.94 mV | 1 mV | listed miss |
 
 - The bias resistor carries no DC current. A segment at twice its length turns 2.0 MOhm into 2.2 MOhm in the p half of `ccii_out`, which moves only the corner of that half's coupling capacitor, and by less than the resistor's own corners move it (res_xhigh_po sheet resistance +-15%). No figure of a met row moved by more than 0.12% of its margin, and the two missed rows did not move. No row should see it, and the case holds that hd3_lowf still meets its row.
-- alpha_mismatch catches the replica feed of `ccii_in` at half its width. The old alpha_mc deck gave the same 0.0380 on the mutated copy with no ngspice error, so our run does not reproduce the draw's finding. The draw's runs are not in the tree, and we do not know how it ran the mismatch rows. The same mutation cut the follower to 44.0 MHz at ss_hot.
-- Half of 0.69 um lies under the kit's least width of 0.35 um, so the nulling resistor case takes the kit's 0.35 um subcircuit at the same length. The follower lost 7 to 10% of its bandwidth over the corners and kept 2.2 MHz of margin on the schematic. Extraction costs the follower another 13 to 16% (see The block layout), so by our estimate the extracted block would miss the row with this mutation, but CI holds only the schematic.
+- Before the replica in `rx`, alpha_mismatch caught the replica feed of `ccii_in` at half its width at tt, with 0.0380. The old alpha_mc deck gave the same 0.0380 on the mutated copy with no ngspice error, so our run does not reproduce the draw's finding. The draw's runs are not in the tree, and we do not know how it ran the mismatch rows. The same mutation cut the follower to 44.0 MHz at ss_hot.
+- Half of 0.69 um lies under the kit's least width of 0.35 um, so the nulling resistor case takes the kit's 0.35 um subcircuit at the same length. The follower lost 7 to 10% of its bandwidth over the corners and kept 2.2 MHz of margin on the schematic before the replica, and 4.1 MHz with it. Extraction costs the follower another 13 to 16% (see The block layout), so by our estimate the extracted block would miss the row with this mutation, but CI holds only the schematic.
 - The load cascode at twice its width gives `ccii_out` an offset, which moved the mean of z_offset at code 001 from -3.7 to -0.7 mV over the 40 samples. z_offset is the only row that bounds an offset of `ccii_out`, and it is already missed. The figure moved most is cmfb_settle at ss_cold, which stays 0.06 mV inside its bound. We have not traced how the offset reaches the common mode of that bench.
 
 ## The ladder cell
@@ -219,23 +224,24 @@ The extraction costs the follower 13 to 16% of its bandwidth and adds 1.2 to 1.5
 `src/dpccii.rs` draws the block from the same circuit tree as `netlist/dpccii.spice`. It places each cell below it whole, as that cell's own module draws it, and keeps the cell's pins only as metal, so that the block's labels alone name nets.
 
 - The CCIIs stand in the upper row, `ccii_out` on the left.
-- The lower row holds the three resistors, `cmfb`, the two ladders one above the other, `bias` and the three inverters. The resistors stand at the left edge beside the ports' pins, so that the pins of `xp` and `xn` meet the tracks of `rx` where its current runs.
-- `rs_p`, `rx` and `rs_n` are res_high_po segments of 1.41 um, upright and side by side in that order under one RPM, so that they track.
+- The lower row holds the resistors with the units of `rx`, `cmfb`, the two ladders one above the other, `bias` and the three inverters. The resistors stand at the left edge beside the ports' pins, so that the pins of `xp` and `xn` meet the tracks of `rx` where its current runs.
+- `rs_p`, the two segments of `rx` and `rs_n` are res_high_po segments of 1.41 um by 11.82 um, upright and side by side in that order under one RPM, so that they track. The two segments of `rx` join on metal 1 at `rx_middle`.
+- The two units of `rx` stand in a row of their own below the resistors, with a dummy at each end, in a p-tap ring on `vss`. They are the ladder's own unit cell in the ladder's orientation, so that they match its units. A metal 1 jog joins each segment's free end to its unit's source and carries the label of `rx_p` or `rx_n`, which the benches probe and an extraction keeps.
 - A channel between the rows holds one metal 2 track for each net, 0.6 um wide and 3 um for `vdd` and `vss`. Every pin column of a cell reaches its net's track on metal 3, and each metal 2 rail of a ladder takes a metal 3 drop of its own.
 - A cell of the lower row moves right until none of its columns stands within 0.7 um of a drop from the upper row. The router fails when two drops of different nets meet, and its unit tests in `src/layout/channel.rs` hold that case from one side and from both.
 - Each port's track ends at the block's left edge in a labelled metal 2 pin.
 
 | Cell | Cells and devices | Transistors | Area (um2) |
 |---|---|---|---|
-| `dpccii` | 9 cells, 3 resistors | 267 in 59 rows, 4 common-centroid pairs | 97306 |
+| `dpccii` | 9 cells, 4 resistor segments and 2 units of `rx` | 267 in 58 rows, 4 common-centroid pairs | 95014 |
 
-In `signoff run signoff/dpccii.toml --only drc,lvs` of 2026-12-23 on the working tree of this change, the block passed the kit's DRC in KLayout and Magic with no error and matched its netlist in LVS with pins and sizes. The layout check reads the block through its cells and passes. The area is 2.4 times the 40000 um2 of the area stretch row. The channel takes about 36 um of the block's height, and the lower row leaves room beside the ladders and the inverters.
+In `signoff run signoff/dpccii.toml --only drc,lvs` of 2026-12-24 on the working tree with the replica in `rx`, the block passed the kit's DRC in KLayout and Magic with no error and matched its netlist in LVS with pins and sizes. The layout check reads the block through its cells and passes. The block is 329.0 um by 288.8 um, and the area is 2.4 times the 40000 um2 of the area stretch row. The channel takes about 36 um of the block's height, and the lower row leaves room beside the ladders and the inverters.
 
-Two planted layout faults are `[[fault]]` entries. `tests/faults/x_resistor_open.patch` leaves the `xn` head of `rx` without its track, and signoff's LVS of the block fails with "port xn lacks 1 res_high_po end". `tests/faults/res_high_po_spacing_cut.patch` puts neighbouring resistor segments 0.15 um apart, and signoff's DRC fails on poly.2 in the block (and in both CCIIs). Since CI leaves the block's layout out of the whole run, each entry runs `signoff run` with the layout and only the one check. Both failed so on patched copies of the tree on 2026-12-23.
+Two planted layout faults are `[[fault]]` entries. `tests/faults/x_resistor_open.patch` leaves the `xn` drain of the unit `rx_unit_n` without its track, and signoff's LVS of the block fails with "port xn lacks 1 nfet_01v8 source/drain". `tests/faults/res_high_po_spacing_cut.patch` puts neighbouring resistor segments 0.15 um apart, and signoff's DRC fails on poly.2 in the block (and in both CCIIs). Since CI leaves the block's layout out of the whole run, each entry runs `signoff run` with the layout and only the one check. Both failed so on patched copies of the tree on 2026-12-23.
 
 ### Benches on the extracted block
 
-The alpha, alpha_mc and drift benches used to read the current of `rx` from its body resistor inside the block, which has no name after extraction. They now take the X voltage at the ports and an `rx` measured in the same run. With the block unpowered, so that `ccii_in` lets go of X, the bench drives +12 and -12 uA between the X ports, about the 100 mV of the driven points, and fails when `rx` reads outside 100 Ohm to 1 MOhm. The stand-ins of the calibration tests let go of X when unpowered, and one that holds X unpowered makes the drift bench fail. On the schematic at tt (`signoff sim --schematic` of 2026-12-23) the move changed the differential alpha error as below, by 0.03 to 0.04% of the figure.
+The alpha, alpha_mc and drift benches read the X current across the poly of `rx`, between the nets `rx_p` and `rx_n` that the block labels, over the poly's resistance measured in the same run. With the block unpowered, so that `ccii_in` lets go of X and the units of `rx` turn off, a test source in the deck, connected to `xdut.rx_n` and `xdut.rx_p` by their hierarchical names, drives +12 and -12 uA through the two segments alone. The bench fails when the poly reads outside 100 Ohm to 1 MOhm, and when the poly moves by less than 10 mV between the two driven points, where a working `rx` takes about 120 mV. The units of `rx` are left out of the reading, since their resistance moves with the signal. Before the replica the benches read the X ports over all of `rx`, and before that the body resistor of `rx` inside the block, which has no name after extraction. The table gives the move of 2026-12-23 from the body resistor to the ports, on the schematic at tt.
 
 | Code | Before, rx current read inside | After, rx measured unpowered |
 |---|---|---|
@@ -329,7 +335,10 @@ A listed miss is a test case that fails and stays in. It is an ignored test, whi
 | `lookup_between_table_lengths_agrees` | lookup at L = 0.7 and 0.35 um, between the table's lengths, against ngspice | ID/W off by -3.6% (nfet) and +13.7% (pfet), since the kit's models are binned in L |
 | `drain_conductance_between_the_drain_grid_agrees` | gds/ID at Vds between the table's two drain voltages | off by +19.9% (nfet) and +9.8% (pfet) |
 | `ccii_out_takes_its_own_pair_fold_and_load` | `ccii_out` with the pair, fold sinks and mirror loads of Z offset attempt 3 (`tests/cases/ccii_out_overrides.toml`) | no Cc up to 5 pF gives the model's 54 degrees, run of 2026-12-23, where the loop bench measured 39.8 degrees on that design. The model's mirror pole reads the long loads too slow. The same overrides with loads at L = 1 um size and hold their fold current |
-| `nulling_resistor_of_ccii_in_at_half_its_width_is_caught` | `Xnulling_p` of `ccii_in` at the kit's 0.35 um width, follower bench at ff_hot_low (see Mutations of the schematic) | 42.2 MHz against the 40 MHz of follower_bw, run of 2026-12-24 |
+| `nulling_resistor_of_ccii_in_at_half_its_width_is_caught` | `Xnulling_p` of `ccii_in` at the kit's 0.35 um width, follower bench at ff_hot_low (see Mutations of the schematic) | 44.1 MHz against the 40 MHz of follower_bw, run of 2026-12-24 on the design with the replica in `rx` |
 | `load_cascode_of_ccii_out_at_twice_its_width_is_caught` | `Xload_cascode_y_p` of `ccii_out` at twice its W, cmfb bench at ss_cold | 0.94 mV against the 1 mV of cmfb_settle, run of 2026-12-24 |
+| `follower_model_agrees_with_ac_where_the_replica_peaks` | follower model against ngspice AC at fs_hot and ss_hot_passives_low | peaking 0.45 and 0.71 dB in the model against 1.63 and 1.66 dB in AC, run of 2026-12-24 |
+| `z_offset_budget_loop_term_agrees_with_the_bench_split` | the common-mode loop's term of the Z offset budget against z_offset_terms on 120 samples | 2.53 mV against 3.24 mV at code 001, 0.78 times, run of 2026-12-24 |
+| `drift_with_rx_units_on_unpowered_fails` | a stand-in whose units of `rx` stay on unpowered while X is held, so the poly reads 1.5 kOhm inside the bench's window | the drift bench passes with a drift of 2.8e-17, while every alpha reads a quarter of its value. The real units are off unpowered, which the netlist test holds through their gates on `vdd` |
 
 The sizer, not built yet, is therefore to take its lengths from the table and read gds at a table drain voltage.

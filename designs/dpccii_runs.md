@@ -144,3 +144,24 @@ The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, 
 - The first stage of `ccii_out` would need nine times its area, where a pair of four times the area already left no compensation, and longer loads cost hd3 at ss_cold.
 
 The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed. It reads -49.9 mV on the design of commit 75f0c42, since the split of the bias resistors in commit 13f2271 drew other mismatch samples (`designs/z_offset/attempt_4.md`, Later runs). A trim of `ccii_out` is a matter for release 3.
+
+### Alpha over corners and mismatch, the replica in rx
+
+The locked alpha_mismatch row runs at tt alone. On the design of commit 75f0c42, with one `rx` of 8 kOhm and `rs` centred over the corners, the alpha_mc bench at code 111 on 40 samples reached 0.0383 at our new corner sf_cold_high and missed the bound at four corners (the row figure is the larger magnitude of the mean plus and minus 3 sigma) (`signoff sim` of 2026-12-24). The generator now writes each half of `rx` as a ladder unit and a res_high_po segment, and each `rs` as one segment of the same size, so that X and Z of `ccii_in` see the same load at every corner. The sizer takes `rx` = 10 kOhm at tt from hd3 (see the choice of `rx` in the sizing note), and the search keeps the sinks of `ccii_in` at L = 1 um, shortens its sources from 1 to 0.5 um and raises their current from 39 to 45 uA. The runs below are `signoff sim --schematic` of 2026-12-24 on both designs, alpha at every code and alpha_mc at code 111.
+
+| Corner | alpha error at 111, before | after | alpha_mc, row figure, before | after |
+|---|---|---|---|---|
+| tt | 0.0062 | 0.0002 | 0.0250 | 0.0143 |
+| ss_hot | 0.0051 | 0.0003 | 0.0173 | 0.0181 |
+| ff_cold | 0.0080 | 0.0006 | 0.0337 | 0.0211 |
+| sf_cold | 0.0090 | 0.0004 | 0.0342 | 0.0196 |
+| fs_hot | 0.0033 | 0.0000 | 0.0164 | 0.0130 |
+| ss_cold | 0.0023 | 0.0004 | 0.0274 | 0.0203 |
+| ff_hot_low | 0.0010 | 0.0002 | 0.0140 | 0.0160 |
+| ss_hot_passives_low | 0.0190 | 0.0005 | 0.0310 | 0.0155 |
+| sf_cold_high | 0.0136 | 0.0005 | 0.0383 | 0.0191 |
+
+The systematic error falls below 0.0006 at every corner, within our aim of 0.005. Over mismatch the row figure stays within 0.0211, inside the bound of 0.03, but above our aim of 0.02 at ff_cold by 0.0011 and at ss_cold by 0.0003. It fell at every corner but ss_hot and ff_hot_low, where the systematic error of the other sign had hidden part of the copy mismatch. The sizer's mismatch line, fitted again to alpha_mc runs with the replica and taken at every corner with the gm/ID of the output devices there, reads 0.90 to 1.32 times the bench, and above it at every corner but ss_hot.
+
+The follower's X load now moves with R_u, from 3.6 kOhm at ff_cold to 6.6 kOhm at ss_hot per side in the model. With the 51 degrees of the earlier design file the follower peaked by 2.18 dB at ss_hot_passives_low and 2.07 dB at fs_hot in AC. At 54 degrees the peaking stays within 1.66 dB at every corner, with 49.3 MHz at ff_hot_low the least bandwidth, and at 57 degrees the search moves the sinks to 0.5 um. We keep 54 degrees.
+

@@ -33,3 +33,5 @@ The row fell from 110 to 46.5 mV and stays missed. The two terms of `ccii_in` al
 ## Later runs
 
 The row reads -49.9 mV on the design of commit 75f0c42. Commit 13f2271 split each 2 MOhm bias resistor of the CCIIs into ten segments, which carry no DC current but each take a mismatch draw of their own, and that changes the numbers that the other devices draw. With the segments of each bias resistor joined back into one on a copy of that netlist, `signoff sim --schematic` of 2026-12-24 gave -46.5 mV again. The move is therefore another draw of the 40 samples, and the design is the one of this attempt.
+
+The replica in `rx` of the alpha repair moved the row again. `rx` rose from 8 to 10 kOhm at tt, so that hd3 keeps 3 dB of its row at ff_cold, and it now spreads with the ladder unit, to 12.5 kOhm at ss_hot_passives_low. vos_y is referred to Y through `rx`, and the four devices of the new `rx` take mismatch draws of their own. The `signoff run` of 2026-12-24 in CI's form measured -69.6 mV at tt and code 001, and `signoff sim --schematic` of z_offset on 40 samples the same day measured -59.1 mV at ss_hot_passives_low and code 001 (sigma 18.2 mV), and -27.4 mV at code 111. On 120 samples at tt the z_offset_terms bench put the X offset of `ccii_out` at 39.3 mV at code 001, its quiescent copy at 24.4 mV, the common-mode loop at 3.2 mV, the Z copy of `ccii_in` at 23.0 mV and its X offset at 11.1 mV. The two terms of `ccii_in` now make 25.5 mV, more than the whole row at every code, so the row stays out of reach on the same analysis.
