@@ -1,6 +1,6 @@
 # DPCCII sizing
 
-We sized the DPCCII block from the design file and the locked limits. Every MOS takes its current density from the gm/ID tables at tt and 27 C, and the resistors and capacitors take their lengths and sides from the passive tables. The models and budgets below are taken at the corners of our sign-off configuration, the locked ones and our own, tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low and ss_hot_passives_low.
+We sized the DPCCII block from the design file and the locked limits. Every MOS takes its current density from the gm/ID tables at tt and 27 C, and the resistors and capacitors take their lengths and sides from the passive tables. The models and budgets below are taken at the corners of our sign-off configuration, the locked ones and our own, tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low, ss_hot_passives_low and sf_cold_high.
 
 ## Devices
 
@@ -21,15 +21,15 @@ Each table gives the drawn size of every MOS of one cell and its operating point
 | load_x_p | pfet_01v8 | 4.815 | 0.5 | 1 | 1 | 10.0 | 100 | 10.0 | 174 |
 | load_cascode_y_p | pfet_01v8 | 13.005 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
 | load_cascode_x_p | pfet_01v8 | 13.005 | 0.5 | 3 | 1 | 10.0 | 140 | 14.0 | 116 |
-| sink_x_p | nfet_01v8 | 11.355 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
-| sink_z_p | nfet_01v8 | 11.355 | 1 | 3 | 1 | 39.0 | 429 | 11.0 | 151 |
-| source_x_p | pfet_01v8 | 21.4 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
-| source_z_p | pfet_01v8 | 21.4 | 1 | 5 | 1 | 39.0 | 312 | 8.0 | 218 |
-| source_cascode_x_p | pfet_01v8 | 48.05 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
-| source_cascode_z_p | pfet_01v8 | 48.05 | 0.5 | 10 | 1 | 39.0 | 546 | 14.0 | 118 |
-| replica | pfet_01v8 | 5.35 | 1 | 2 | 1 | 9.75 | 78.0 | 8.0 | 218 |
-| replica_cascode | pfet_01v8 | 12.015 | 0.5 | 3 | 1 | 9.75 | 137 | 14.0 | 118 |
-| replica_feed | nfet_01v8 | 3.44 | 1 | 1 | 1 | 9.75 | 117 | 12.0 | 139 |
+| sink_x_p | nfet_01v8 | 13.095 | 1 | 3 | 1 | 45.0 | 495 | 11.0 | 151 |
+| sink_z_p | nfet_01v8 | 13.095 | 1 | 3 | 1 | 45.0 | 495 | 11.0 | 151 |
+| source_x_p | pfet_01v8 | 13.11 | 0.5 | 3 | 1 | 45.0 | 360 | 8.0 | 218 |
+| source_z_p | pfet_01v8 | 13.11 | 0.5 | 3 | 1 | 45.0 | 360 | 8.0 | 218 |
+| source_cascode_x_p | pfet_01v8 | 55.44 | 0.5 | 12 | 1 | 45.0 | 630 | 14.0 | 118 |
+| source_cascode_z_p | pfet_01v8 | 55.44 | 0.5 | 12 | 1 | 45.0 | 630 | 14.0 | 118 |
+| replica | pfet_01v8 | 3.28 | 0.5 | 1 | 1 | 11.2 | 90.0 | 8.0 | 217 |
+| replica_cascode | pfet_01v8 | 13.86 | 0.5 | 3 | 1 | 11.2 | 158 | 14.0 | 118 |
+| replica_feed | nfet_01v8 | 3.965 | 1 | 1 | 1 | 11.2 | 135 | 12.0 | 139 |
 
 ### ccii_out
 
@@ -111,37 +111,71 @@ Every ladder device is one unit. The units carry almost no DC current, so the op
 
 ### Passives
 
-The resistors and capacitors take their lengths and sides from the passive tables at tt. Each CCII half has its own coupling capacitor, bias resistor, Cc and nulling resistor, and each ladder its own rs.
+The resistors and capacitors take their lengths and sides from the passive tables at tt. Each CCII half has its own coupling capacitor, bias resistor, Cc and nulling resistor, and each ladder its own rs. rx holds two segments equal to rs.
 
 | Part | Cell | Device | W (um) | L (um) | Segments | Value at tt |
 |---|---|---|---|---|---|---|
-| rx | dpccii | res_high_po_1p41 | 1.41 | 33.53 | 1 | 8.00 kOhm |
-| rs | dpccii | res_high_po_1p41 | 1.41 | 4.835 | 1 | 1.39 kOhm |
+| rx segment | dpccii | res_high_po_1p41 | 1.41 | 11.82 | 1 | 3.00 kOhm |
+| rs | dpccii | res_high_po_1p41 | 1.41 | 11.82 | 1 | 3.00 kOhm |
 | coupling | ccii_in | cap_mim_m3_1 | 22.21 | 22.21 | 1 | 1.00 pF |
 | bias resistor | ccii_in | res_xhigh_po_0p35 | 0.35 | 27.145 | 10 | 2.00 MOhm |
-| Cc | ccii_in | cap_mim_m3_1 | 20.825 | 20.825 | 1 | 880 fF |
-| nulling resistor | ccii_in | res_high_po_0p69 | 0.69 | 1.995 | 1 | 1.47 kOhm |
+| Cc | ccii_in | cap_mim_m3_1 | 21.985 | 21.985 | 1 | 980 fF |
+| nulling resistor | ccii_in | res_high_po_0p69 | 0.69 | 1.445 | 1 | 1.21 kOhm |
 | coupling | ccii_out | cap_mim_m3_1 | 22.21 | 22.21 | 1 | 1.00 pF |
 | bias resistor | ccii_out | res_xhigh_po_0p35 | 0.35 | 27.145 | 10 | 2.00 MOhm |
 | Cc | ccii_out | cap_mim_m3_1 | 46.97 | 46.97 | 1 | 4.44 pF |
 | nulling resistor | ccii_out | res_high_po_0p69 | 0.69 | 4.785 | 1 | 2.78 kOhm |
 
-## Ladder unit and rs
+## Ladder unit and rx
 
-The ladder unit is an nfet_01v8 of W = 4.98 um and L = 2 um, which gives R_u(tt) = 2.00 kOhm. The table gives R_u at each corner, the factor of res_high_po against tt, and the residue rx/2 - rs - R_u in units of R_u(tt) that the Z copy of ccii_in sees.
+The ladder unit is an nfet_01v8 of W = 4.98 um and L = 2 um, which gives R_u(tt) = 2.00 kOhm. Each half of rx is one such unit at the X end, gate at vdd and bulk at vss, in series with a res_high_po segment of W = 1.41 um and L = 11.82 um (3.00 kOhm at tt). Each rs is one segment of the same size, so that Z sees rs and the ladder input, one unit at every code, as X sees its half of rx. rx is 10.0 kOhm at tt.
 
-| Corner | R_u (Ohm) | R_u / R_u(tt) | res_high_po factor | Residue (R_u(tt)) |
+rx spreads with R_u and the poly. The table gives R_u, the factor of the segment against tt and rx at each corner.
+
+| Corner | R_u (Ohm) | R_u / R_u(tt) | Segment factor | rx (Ohm) | rx / rx(tt) |
+|---|---|---|---|---|---|
+| tt | 2000 | 1.00 | 1.000 | 10000 | 1.00 |
+| ss_hot | 3563 | 1.78 | 1.202 | 14340 | 1.43 |
+| ff_cold | 1195 | 0.60 | 0.831 | 7380 | 0.74 |
+| sf_cold | 1682 | 0.84 | 1.107 | 10008 | 1.00 |
+| fs_hot | 2606 | 1.30 | 0.903 | 10627 | 1.06 |
+| ss_cold | 1837 | 0.92 | 0.831 | 8664 | 0.87 |
+| ff_hot_low | 3315 | 1.66 | 1.202 | 13843 | 1.38 |
+| ss_hot_passives_low | 3563 | 1.78 | 0.903 | 12541 | 1.25 |
+| sf_cold_high | 1195 | 0.60 | 1.107 | 9034 | 0.90 |
+
+### Choice of rx
+
+The sizer takes the least rx of the design file whose hd3 stays at or below -48 dBc, 3 dB inside the row, at every corner, and for which a sizing of ccii_in meets the follower aim and the current row. A smaller rx carries more signal current and refers less Z offset to Y. hd3 is predicted from the bench run at each corner by 40 dB per decade of the peak X current, which rx at the corner sets. The table gives each candidate up to the one taken, with the worst predicted hd3 and rx at its least and greatest.
+
+| rx at tt (Ohm) | Worst hd3 (dBc) | Least rx (Ohm) | Greatest rx (Ohm) | Outcome |
 |---|---|---|---|---|
-| tt | 2000 | 1.00 | 1.000 | 0.30 |
-| ss_hot | 3563 | 1.78 | 1.206 | -0.21 |
-| ff_cold | 1195 | 0.60 | 0.829 | 0.48 |
-| sf_cold | 1682 | 0.84 | 1.107 | 0.60 |
-| fs_hot | 2606 | 1.30 | 0.904 | -0.12 |
-| ss_cold | 1837 | 0.92 | 0.829 | 0.16 |
-| ff_hot_low | 3315 | 1.66 | 1.206 | -0.08 |
-| ss_hot_passives_low | 3563 | 1.78 | 0.904 | -0.60 |
+| 8000 | -45.6 (ff_cold) | 5724 (ff_cold) | 11924 (ss_hot) | hd3 -45.6 dBc at ff_cold, above -48 dBc |
+| 9000 | -47.9 (ff_cold) | 6552 (ff_cold) | 13132 (ss_hot) | hd3 -47.9 dBc at ff_cold, above -48 dBc |
+| 10000 | -50.0 (ff_cold) | 7380 (ff_cold) | 14340 (ss_hot) | taken |
 
-rs is 1.39 kOhm of res_high_po at W = 1.41 um and L = 4.835 um, against rx/2 = 4.00 kOhm at tt. The residue spans -0.60 R_u(tt) at ss_hot_passives_low to 0.60 R_u(tt) at sf_cold. rs is centred on the residue span over every corner of our configuration, ours included (finding A5).
+The prediction is held against every hd3 run of the design file. A run marked fit gives the prediction at its own rx back exactly.
+
+| Corner | rx at tt (Ohm) | Bench (dBc) | Predicted (dBc) | Predicted less bench (dB) | Use | Run |
+|---|---|---|---|---|---|---|
+| tt | 10000 | -55.15 | -55.15 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| ss_hot | 10000 | -54.61 | -54.61 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| ff_cold | 10000 | -49.97 | -49.97 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| sf_cold | 10000 | -55.10 | -55.10 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| fs_hot | 10000 | -53.24 | -53.24 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| ss_cold | 10000 | -51.53 | -51.53 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| ff_hot_low | 10000 | -55.51 | -55.51 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| ss_hot_passives_low | 10000 | -54.52 | -54.52 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| sf_cold_high | 10000 | -54.23 | -54.23 | 0.00 | fit | signoff sim of hd3 on 2026-12-24, schematic of the chosen sizing at rx = 10 kOhm |
+| tt | 8000 | -51.81 | -51.28 | 0.53 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| ss_hot | 8000 | -53.43 | -51.41 | 2.02 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| ff_cold | 8000 | -45.03 | -45.56 | -0.53 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| sf_cold | 8000 | -51.08 | -50.77 | 0.31 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| fs_hot | 8000 | -51.09 | -50.00 | 1.10 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| ss_cold | 8000 | -47.62 | -47.85 | -0.23 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| ff_hot_low | 8000 | -54.18 | -52.17 | 2.01 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| ss_hot_passives_low | 8000 | -53.13 | -51.81 | 1.32 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
+| sf_cold_high | 8000 | -49.37 | -49.36 | 0.01 | held | signoff sim of hd3 on 2026-12-24, schematic of the sizer's block with rx = [8000.0] alone |
 
 ## Common-mode window
 
@@ -157,6 +191,7 @@ The common mode must keep the tail of the input pair and the output sinks satura
 | ss_cold | ss | 1.62 | -40 | 1072 | 133 | 183 | 398 | 117.1 | 97.7 |
 | ff_hot_low | ff | 1.62 | 125 | 701 | 211 | 261 | 769 | 38.9 | 469.1 |
 | ss_hot_passives_low | ss | 1.62 | 125 | 738 | 214 | 264 | 732 | 36.0 | 432.2 |
+| sf_cold_high | sf | 1.98 | -40 | 1106 | 132 | 182 | 724 | 118.4 | 423.5 |
 | tt_1.62_-40 | tt | 1.62 | -40 | 1056 | 132 | 182 | 414 | 118.2 | 114.2 |
 | tt_1.62_125 | tt | 1.62 | 125 | 719 | 213 | 263 | 751 | 37.5 | 450.6 |
 | tt_1.98_-40 | tt | 1.98 | -40 | 1056 | 132 | 182 | 774 | 118.2 | 474.2 |
@@ -182,127 +217,128 @@ The least lower margin is 36.0 mV at ss_hot, and the least upper margin is 63.5 
 
 ## Follower of ccii_in
 
-Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. The two-pole model gives these figures at each corner with Cc = 880 fF and a nulling resistor of 1.46 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
+Each half of ccii_in follows Y at X into rx/2 and the bench's 1 pF from X to vss. rx/2 is a ladder unit and a segment at the corner, so the X load moves with R_u. The two-pole model gives these figures at each corner with Cc = 980 fF and a nulling resistor of 1.20 kOhm, against the aim of 48 MHz with at most 2 dB of peaking.
 
 | Corner | gm1 (uS) | gm_out (uS) | C1 (pF) | C_X (pF) | R_X (kOhm) | -3 dB (MHz) | Peaking (dB) | X resistance at 1 kHz (Ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 344 | 683 | 0.313 | 1.378 | 3.88 | 65.9 | 0.36 | 0.629 |
-| ss_hot | 292 | 571 | 0.310 | 1.351 | 4.60 | 50.4 | 0.10 | 1.16 |
-| ff_cold | 432 | 796 | 0.315 | 1.415 | 3.24 | 89.5 | 1.09 | 0.411 |
-| sf_cold | 432 | 800 | 0.324 | 1.416 | 4.29 | 75.6 | 0.21 | 0.377 |
-| fs_hot | 293 | 568 | 0.301 | 1.350 | 3.49 | 59.6 | 0.53 | 1.21 |
-| ss_cold | 432 | 781 | 0.316 | 1.418 | 3.24 | 88.8 | 1.17 | 0.361 |
-| ff_hot_low | 293 | 585 | 0.309 | 1.348 | 4.61 | 50.6 | 0.06 | 1.24 |
-| ss_hot_passives_low | 292 | 562 | 0.302 | 1.351 | 3.49 | 59.4 | 0.55 | 1.18 |
+| tt | 344 | 831 | 0.213 | 1.378 | 4.79 | 68.4 | 0.06 | 0.517 |
+| ss_hot | 292 | 699 | 0.208 | 1.351 | 6.62 | 53.2 | 0.00 | 0.948 |
+| ff_cold | 432 | 967 | 0.217 | 1.415 | 3.58 | 93.6 | 0.44 | 0.339 |
+| sf_cold | 432 | 962 | 0.219 | 1.416 | 4.81 | 73.8 | 0.00 | 0.314 |
+| fs_hot | 293 | 704 | 0.206 | 1.350 | 5.01 | 67.0 | 0.45 | 0.979 |
+| ss_cold | 432 | 946 | 0.218 | 1.418 | 4.19 | 95.8 | 0.73 | 0.298 |
+| ff_hot_low | 293 | 718 | 0.207 | 1.348 | 6.42 | 52.8 | 0.00 | 1.01 |
+| ss_hot_passives_low | 292 | 695 | 0.207 | 1.351 | 5.85 | 68.8 | 0.71 | 0.954 |
+| sf_cold_high | 432 | 962 | 0.219 | 1.416 | 4.36 | 72.0 | 0.00 | 0.314 |
 
 The follower reaches the 48 MHz aim at every corner. The peaking stays within 2 dB at every corner.
 
-Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.310 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 50.4 MHz with 0.10 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 10 uA per half in the model, against the 40 uA of the design.
+Finding A2 takes the first stage at ss_hot. There the first-stage load C1 is 0.208 pF, the pair runs at gm/ID of 14.6 with 20 uA per device, and the follower reaches 53.2 MHz with 0.00 dB of peaking. A 40 MHz follower at ss_hot needs a tail of 10 uA per half in the model, against the 40 uA of the design.
 
 ## Output devices of ccii_in
 
 The sinks and sources of ccii_in load its first-stage output, the sinks directly and the sources through the coupling capacitor, so their lengths and current set the follower's speed. The sizer sizes the whole block at every candidate below, each with the least Cc that holds its peaking and phase margin, and takes the figures of its models at every corner. It aims at 48 MHz with at most 2 dB of peaking, and holds half of each alpha bound (0.015 and 0.015), the code-independent Z offset terms of ccii_in at 10.6 mV and the 600 uA of the iq row. The sinks run at gm/ID of 11 and the sources at 8, at tt.
 
-No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 1 um, sources at L = 1 um and 39 uA, with Cc = 880 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015), alpha mismatch 0.0197, above half the row (0.015) and Z offset of ccii_in 17.1 mV, above the hold of 10.6 mV.
+No candidate meets the follower aim, both alpha halves and the Z offset hold together. The sizer took sinks at L = 1 um, sources at L = 0.5 um and 45 uA, with Cc = 980 fF, which has the most alpha margin of the candidates that meet the binding rows in the models. It misses alpha mismatch 0.0216 at ff_cold, above half the row (0.015) and Z offset of ccii_in 29.9 mV, above the hold of 10.6 mV.
 
 | Sink L (um) | Source L (um) | Current (uA) | Cc (pF) | Follower, worst (MHz) | Peaking, worst (dB) | Alpha error, worst | Alpha mismatch | Z offset of ccii_in (mV) | Current at tt (uA) | Outcome |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.5 | 30 | 0.76 | 56.1 (ss_hot) | 1.15 | 0.0230 (ss_hot_passives_low) | 0.0364 | 25.8 | 467 | dropped: alpha mismatch 0.0364, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 33 | 0.74 | 59.4 (ss_hot) | 1.19 | 0.0239 (ss_hot_passives_low) | 0.0355 | 26.9 | 480 | dropped: alpha mismatch 0.0355, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 26.9 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 36 | 0.72 | 62.6 (ss_hot) | 1.24 | 0.0248 (ss_hot_passives_low) | 0.0348 | 27.9 | 492 | dropped: alpha mismatch 0.0348, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 27.9 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 39 | 0.72 | 64.1 (ss_hot) | 1.18 | 0.0258 (ss_hot_passives_low) | 0.0343 | 28.9 | 505 | dropped: alpha mismatch 0.0343, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 28.9 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 42 | 0.70 | 67.3 (ss_hot) | 1.23 | 0.0268 (ss_hot_passives_low) | 0.0339 | 29.9 | 518 | dropped: alpha mismatch 0.0339, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 29.9 mV, above the hold of 10.6 mV |
-| 0.5 | 0.5 | 45 | 0.70 | 68.5 (ss_hot) | 1.17 | 0.0278 (ss_hot_passives_low) | 0.0336 | 30.8 | 531 | dropped: alpha mismatch 0.0336, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 30.8 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 30 | 0.84 | 49.3 (ss_hot) | 1.18 | 0.0230 (ss_hot_passives_low) | 0.0342 | 21.8 | 467 | dropped: alpha mismatch 0.0342, above the row's 0.03; alpha error 0.0230 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.8 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 33 | 0.84 | 50.8 (ss_hot) | 1.15 | 0.0239 (ss_hot_passives_low) | 0.0335 | 22.6 | 480 | dropped: alpha mismatch 0.0335, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.6 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 36 | 0.82 | 53.2 (ss_hot) | 1.20 | 0.0248 (ss_hot_passives_low) | 0.0330 | 23.5 | 492 | dropped: alpha mismatch 0.0330, above the row's 0.03; alpha error 0.0248 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.5 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 39 | 0.82 | 54.4 (ss_hot) | 1.16 | 0.0258 (ss_hot_passives_low) | 0.0326 | 24.3 | 505 | dropped: alpha mismatch 0.0326, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.3 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 42 | 0.80 | 56.7 (ss_hot) | 1.22 | 0.0268 (ss_hot_passives_low) | 0.0323 | 25.0 | 518 | dropped: alpha mismatch 0.0323, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.0 mV, above the hold of 10.6 mV |
-| 0.5 | 1 | 45 | 0.80 | 57.6 (ss_hot) | 1.18 | 0.0278 (ss_hot_passives_low) | 0.0321 | 25.8 | 531 | dropped: alpha mismatch 0.0321, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 25.8 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 30 | 1.02 | 37.0 (ss_hot) | 1.13 | 0.0231 (ss_hot_passives_low) | 0.0366 | 20.6 | 467 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0366, above the row's 0.03; alpha error 0.0231 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 33 | 1.00 | 38.7 (ss_hot) | 1.18 | 0.0239 (ss_hot_passives_low) | 0.0360 | 21.4 | 480 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0360, above the row's 0.03; alpha error 0.0239 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.4 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 36 | 1.00 | 39.5 (ss_hot) | 1.15 | 0.0249 (ss_hot_passives_low) | 0.0356 | 22.1 | 492 | dropped: follower 39.5 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0356, above the row's 0.03; alpha error 0.0249 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.1 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 39 | 1.00 | 40.4 (ss_hot) | 1.11 | 0.0258 (ss_hot_passives_low) | 0.0353 | 22.8 | 505 | dropped: follower 40.4 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0353, above the row's 0.03; alpha error 0.0258 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.8 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 42 | 0.98 | 41.8 (ss_hot) | 1.15 | 0.0268 (ss_hot_passives_low) | 0.0351 | 23.5 | 518 | dropped: follower 41.8 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0351, above the row's 0.03; alpha error 0.0268 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.5 mV, above the hold of 10.6 mV |
-| 0.5 | 2 | 45 | 0.96 | 43.2 (ss_hot) | 1.20 | 0.0278 (ss_hot_passives_low) | 0.0349 | 24.2 | 531 | dropped: follower 43.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0349, above the row's 0.03; alpha error 0.0278 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 24.2 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 30 | 1.10 | 29.0 (ss_hot) | 1.22 | 0.0232 (ss_hot_passives_low) | 0.0420 | 20.3 | 467 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0420, above the row's 0.03; alpha error 0.0232 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 20.3 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 33 | 1.12 | 29.6 (ss_hot) | 1.14 | 0.0240 (ss_hot_passives_low) | 0.0412 | 21.0 | 480 | dropped: follower 29.6 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0412, above the row's 0.03; alpha error 0.0240 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 36 | 1.10 | 30.9 (ss_hot) | 1.17 | 0.0250 (ss_hot_passives_low) | 0.0406 | 21.8 | 492 | dropped: follower 30.9 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0406, above the row's 0.03; alpha error 0.0250 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 21.8 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 39 | 1.08 | 32.2 (ss_hot) | 1.20 | 0.0259 (ss_hot_passives_low) | 0.0400 | 22.5 | 505 | dropped: follower 32.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0400, above the row's 0.03; alpha error 0.0259 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 42 | 1.08 | 33.0 (ss_hot) | 1.17 | 0.0269 (ss_hot_passives_low) | 0.0396 | 23.1 | 518 | dropped: follower 33.0 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0396, above the row's 0.03; alpha error 0.0269 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.1 mV, above the hold of 10.6 mV |
-| 0.5 | 4 | 45 | 1.06 | 34.2 (ss_hot) | 1.20 | 0.0279 (ss_hot_passives_low) | 0.0393 | 23.8 | 531 | dropped: follower 34.2 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0393, above the row's 0.03; alpha error 0.0279 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 23.8 mV, above the hold of 10.6 mV |
-| 1 | 0.5 | 30 | 0.82 | 51.9 (ss_hot) | 1.19 | 0.0174 (ss_hot_passives_low) | 0.0252 | 20.9 | 467 | dropped: alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0252, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV; alpha margin -0.0102 against the chosen -0.0047 |
-| 1 | 0.5 | 33 | 0.82 | 53.5 (ss_hot) | 1.15 | 0.0180 (ss_hot_passives_low) | 0.0246 | 21.7 | 480 | dropped: alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0246, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV; alpha margin -0.0096 against the chosen -0.0047 |
-| 1 | 0.5 | 36 | 0.82 | 54.9 (ss_hot) | 1.10 | 0.0186 (ss_hot_passives_low) | 0.0241 | 22.5 | 492 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0241, above half the row (0.015); Z offset of ccii_in 22.5 mV, above the hold of 10.6 mV; alpha margin -0.0091 against the chosen -0.0047 |
-| 1 | 0.5 | 39 | 0.80 | 57.5 (ss_hot) | 1.15 | 0.0192 (ss_hot_passives_low) | 0.0237 | 23.2 | 505 | dropped: alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0237, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV; alpha margin -0.0087 against the chosen -0.0047 |
-| 1 | 0.5 | 42 | 0.78 | 60.1 (ss_hot) | 1.21 | 0.0198 (ss_hot_passives_low) | 0.0233 | 24.0 | 518 | dropped: alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0233, above half the row (0.015); Z offset of ccii_in 24.0 mV, above the hold of 10.6 mV; alpha margin -0.0083 against the chosen -0.0047 |
-| 1 | 0.5 | 45 | 0.78 | 61.1 (ss_hot) | 1.17 | 0.0205 (ss_hot_passives_low) | 0.0231 | 24.7 | 531 | dropped: alpha error 0.0205 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0231, above half the row (0.015); Z offset of ccii_in 24.7 mV, above the hold of 10.6 mV; alpha margin -0.0081 against the chosen -0.0047 |
-| 1 | 1 | 30 | 0.90 | 45.9 (ss_hot) | 1.17 | 0.0174 (ss_hot_passives_low) | 0.0206 | 15.7 | 467 | dropped: follower 45.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0174 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0206, above half the row (0.015); Z offset of ccii_in 15.7 mV, above the hold of 10.6 mV |
-| 1 | 1 | 33 | 0.90 | 47.2 (ss_hot) | 1.14 | 0.0180 (ss_hot_passives_low) | 0.0202 | 16.2 | 480 | dropped: follower 47.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 16.2 mV, above the hold of 10.6 mV |
-| 1 | 1 | 36 | 0.88 | 49.3 (ss_hot) | 1.20 | 0.0186 (ss_hot_passives_low) | 0.0199 | 16.6 | 492 | dropped: alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0199, above half the row (0.015); Z offset of ccii_in 16.6 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
-| 1 | 1 | 39 | 0.88 | 50.4 (ss_hot) | 1.17 | 0.0192 (ss_hot_passives_low) | 0.0197 | 17.1 | 505 | chosen |
-| 1 | 1 | 42 | 0.88 | 51.3 (ss_hot) | 1.14 | 0.0199 (ss_hot_passives_low) | 0.0196 | 17.5 | 518 | dropped: alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0196, above half the row (0.015); Z offset of ccii_in 17.5 mV, above the hold of 10.6 mV; alpha margin -0.0049 against the chosen -0.0047 |
-| 1 | 1 | 45 | 0.86 | 53.2 (ss_hot) | 1.20 | 0.0206 (ss_hot_passives_low) | 0.0195 | 17.9 | 531 | dropped: alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0195, above half the row (0.015); Z offset of ccii_in 17.9 mV, above the hold of 10.6 mV; alpha margin -0.0056 against the chosen -0.0047 |
-| 1 | 2 | 30 | 1.06 | 35.5 (ss_hot) | 1.14 | 0.0175 (ss_hot_passives_low) | 0.0207 | 14.0 | 467 | dropped: follower 35.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0175 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0207, above half the row (0.015); Z offset of ccii_in 14.0 mV, above the hold of 10.6 mV |
-| 1 | 2 | 33 | 1.04 | 37.0 (ss_hot) | 1.19 | 0.0180 (ss_hot_passives_low) | 0.0204 | 14.3 | 480 | dropped: follower 37.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0180 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 14.3 mV, above the hold of 10.6 mV |
-| 1 | 2 | 36 | 1.04 | 37.9 (ss_hot) | 1.17 | 0.0186 (ss_hot_passives_low) | 0.0202 | 14.7 | 492 | dropped: follower 37.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0186 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0202, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
-| 1 | 2 | 39 | 1.02 | 39.2 (ss_hot) | 1.22 | 0.0192 (ss_hot_passives_low) | 0.0201 | 15.0 | 505 | dropped: follower 39.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0192 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
-| 1 | 2 | 42 | 1.02 | 39.9 (ss_hot) | 1.19 | 0.0199 (ss_hot_passives_low) | 0.0200 | 15.3 | 518 | dropped: follower 39.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
-| 1 | 2 | 45 | 1.02 | 40.5 (ss_hot) | 1.16 | 0.0206 (ss_hot_passives_low) | 0.0200 | 15.6 | 531 | dropped: follower 40.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0200, above half the row (0.015); Z offset of ccii_in 15.6 mV, above the hold of 10.6 mV |
-| 1 | 4 | 30 | 1.14 | 28.1 (ss_hot) | 1.20 | 0.0176 (ss_hot_passives_low) | 0.0232 | 13.5 | 467 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0176 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0232, above half the row (0.015); Z offset of ccii_in 13.5 mV, above the hold of 10.6 mV |
-| 1 | 4 | 33 | 1.14 | 29.0 (ss_hot) | 1.19 | 0.0181 (ss_hot_passives_low) | 0.0228 | 13.8 | 480 | dropped: follower 29.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0181 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0228, above half the row (0.015); Z offset of ccii_in 13.8 mV, above the hold of 10.6 mV |
-| 1 | 4 | 36 | 1.14 | 29.9 (ss_hot) | 1.17 | 0.0187 (ss_hot_passives_low) | 0.0226 | 14.1 | 492 | dropped: follower 29.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0187 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0226, above half the row (0.015); Z offset of ccii_in 14.1 mV, above the hold of 10.6 mV |
-| 1 | 4 | 39 | 1.14 | 30.6 (ss_hot) | 1.15 | 0.0193 (ss_hot_passives_low) | 0.0224 | 14.4 | 505 | dropped: follower 30.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0193 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0224, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
-| 1 | 4 | 42 | 1.12 | 31.8 (ss_hot) | 1.18 | 0.0200 (ss_hot_passives_low) | 0.0222 | 14.7 | 518 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0200 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0222, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
-| 1 | 4 | 45 | 1.10 | 32.9 (ss_hot) | 1.21 | 0.0206 (ss_hot_passives_low) | 0.0221 | 15.0 | 531 | dropped: follower 32.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0221, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 30 | 0.96 | 42.6 (ss_hot) | 1.21 | 0.0197 (ss_hot_passives_low) | 0.0218 | 19.5 | 467 | dropped: follower 42.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0218, above half the row (0.015); Z offset of ccii_in 19.5 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 33 | 0.98 | 42.9 (ss_hot) | 1.11 | 0.0202 (ss_hot_passives_low) | 0.0212 | 20.2 | 480 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0212, above half the row (0.015); Z offset of ccii_in 20.2 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 36 | 0.96 | 44.7 (ss_hot) | 1.17 | 0.0206 (ss_hot_passives_low) | 0.0208 | 20.9 | 492 | dropped: follower 44.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0206 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0208, above half the row (0.015); Z offset of ccii_in 20.9 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 39 | 0.96 | 45.5 (ss_hot) | 1.15 | 0.0212 (ss_hot_passives_low) | 0.0204 | 21.6 | 505 | dropped: follower 45.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0204, above half the row (0.015); Z offset of ccii_in 21.6 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 42 | 0.96 | 46.2 (ss_hot) | 1.12 | 0.0218 (ss_hot_passives_low) | 0.0201 | 22.2 | 518 | dropped: follower 46.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0201, above half the row (0.015); Z offset of ccii_in 22.2 mV, above the hold of 10.6 mV |
-| 2 | 0.5 | 45 | 0.94 | 47.7 (ss_hot) | 1.18 | 0.0224 (ss_hot_passives_low) | 0.0199 | 22.8 | 531 | dropped: follower 47.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0224 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0199, above half the row (0.015); Z offset of ccii_in 22.8 mV, above the hold of 10.6 mV |
-| 2 | 1 | 30 | 1.02 | 38.7 (ss_hot) | 1.17 | 0.0197 (ss_hot_passives_low) | 0.0155 | 13.7 | 467 | dropped: follower 38.7 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0197 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0155, above half the row (0.015); Z offset of ccii_in 13.7 mV, above the hold of 10.6 mV |
-| 2 | 1 | 33 | 1.02 | 39.6 (ss_hot) | 1.16 | 0.0202 (ss_hot_passives_low) | 0.0153 | 14.1 | 480 | dropped: follower 39.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0153, above half the row (0.015); Z offset of ccii_in 14.1 mV, above the hold of 10.6 mV |
-| 2 | 1 | 36 | 1.00 | 41.1 (ss_hot) | 1.22 | 0.0207 (ss_hot_passives_low) | 0.0151 | 14.4 | 492 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0151, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
-| 2 | 1 | 39 | 1.02 | 41.1 (ss_hot) | 1.13 | 0.0212 (ss_hot_passives_low) | 0.0150 | 14.7 | 505 | dropped: follower 41.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0212 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.7 mV, above the hold of 10.6 mV |
-| 2 | 1 | 42 | 1.00 | 42.4 (ss_hot) | 1.19 | 0.0218 (ss_hot_passives_low) | 0.0149 | 15.0 | 518 | dropped: follower 42.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0218 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
-| 2 | 1 | 45 | 1.00 | 42.9 (ss_hot) | 1.18 | 0.0225 (ss_hot_passives_low) | 0.0149 | 15.3 | 531 | dropped: follower 42.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 15.3 mV, above the hold of 10.6 mV |
-| 2 | 2 | 30 | 1.12 | 31.8 (ss_hot) | 1.19 | 0.0198 (ss_hot_passives_low) | 0.0139 | 11.7 | 467 | dropped: follower 31.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0198 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
-| 2 | 2 | 33 | 1.12 | 32.5 (ss_hot) | 1.19 | 0.0202 (ss_hot_passives_low) | 0.0138 | 11.9 | 480 | dropped: follower 32.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0202 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.9 mV, above the hold of 10.6 mV |
-| 2 | 2 | 36 | 1.12 | 33.1 (ss_hot) | 1.18 | 0.0207 (ss_hot_passives_low) | 0.0138 | 12.0 | 492 | dropped: follower 33.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0207 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.0 mV, above the hold of 10.6 mV |
-| 2 | 2 | 39 | 1.12 | 33.6 (ss_hot) | 1.17 | 0.0213 (ss_hot_passives_low) | 0.0138 | 12.2 | 505 | dropped: follower 33.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0213 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.2 mV, above the hold of 10.6 mV |
-| 2 | 2 | 42 | 1.12 | 34.1 (ss_hot) | 1.16 | 0.0219 (ss_hot_passives_low) | 0.0138 | 12.4 | 518 | dropped: follower 34.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.4 mV, above the hold of 10.6 mV |
-| 2 | 2 | 45 | 1.12 | 34.5 (ss_hot) | 1.15 | 0.0225 (ss_hot_passives_low) | 0.0139 | 12.5 | 531 | dropped: follower 34.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0225 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
-| 2 | 4 | 30 | 1.16 | 25.8 (ss_hot) | 1.25 | 0.0199 (ss_hot_passives_low) | 0.0149 | 11.1 | 467 | dropped: follower 25.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0199 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
-| 2 | 4 | 33 | 1.18 | 26.2 (ss_hot) | 1.20 | 0.0203 (ss_hot_passives_low) | 0.0148 | 11.3 | 480 | dropped: follower 26.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0203 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.3 mV, above the hold of 10.6 mV |
-| 2 | 4 | 36 | 1.18 | 26.9 (ss_hot) | 1.19 | 0.0208 (ss_hot_passives_low) | 0.0147 | 11.4 | 492 | dropped: follower 26.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0208 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.4 mV, above the hold of 10.6 mV |
-| 2 | 4 | 39 | 1.18 | 27.5 (ss_hot) | 1.18 | 0.0214 (ss_hot_passives_low) | 0.0147 | 11.5 | 505 | dropped: follower 27.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0214 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.5 mV, above the hold of 10.6 mV |
-| 2 | 4 | 42 | 1.18 | 28.1 (ss_hot) | 1.17 | 0.0219 (ss_hot_passives_low) | 0.0147 | 11.6 | 518 | dropped: follower 28.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0219 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.6 mV, above the hold of 10.6 mV |
-| 2 | 4 | 45 | 1.18 | 28.6 (ss_hot) | 1.16 | 0.0226 (ss_hot_passives_low) | 0.0148 | 11.7 | 531 | dropped: follower 28.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0226 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 30 | 1.22 | 27.7 (ss_hot) | 1.16 | 0.0148 (ss_hot_passives_low) | 0.0193 | 19.0 | 467 | dropped: follower 27.7 MHz at ss_hot, below the 48 MHz aim; alpha mismatch 0.0193, above half the row (0.015); Z offset of ccii_in 19.0 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 33 | 1.20 | 28.4 (ss_hot) | 1.21 | 0.0151 (ss_hot_passives_low) | 0.0188 | 19.7 | 480 | dropped: follower 28.4 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0188, above half the row (0.015); Z offset of ccii_in 19.7 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 36 | 1.20 | 28.8 (ss_hot) | 1.20 | 0.0154 (ss_hot_passives_low) | 0.0182 | 20.4 | 492 | dropped: follower 28.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0182, above half the row (0.015); Z offset of ccii_in 20.4 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 39 | 1.20 | 29.1 (ss_hot) | 1.20 | 0.0158 (ss_hot_passives_low) | 0.0178 | 21.0 | 505 | dropped: follower 29.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0178, above half the row (0.015); Z offset of ccii_in 21.0 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 42 | 1.20 | 29.3 (ss_hot) | 1.19 | 0.0162 (ss_hot_passives_low) | 0.0175 | 21.7 | 518 | dropped: follower 29.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0175, above half the row (0.015); Z offset of ccii_in 21.7 mV, above the hold of 10.6 mV |
-| 4 | 0.5 | 45 | 1.18 | 29.8 (ss_hot) | 1.22 | 0.0166 (ss_hot_passives_low) | 0.0172 | 22.3 | 531 | dropped: follower 29.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); alpha mismatch 0.0172, above half the row (0.015); Z offset of ccii_in 22.3 mV, above the hold of 10.6 mV |
-| 4 | 1 | 30 | 1.22 | 26.4 (ss_hot) | 1.18 | 0.0149 (ss_hot_passives_low) | 0.0122 | 13.1 | 467 | dropped: follower 26.4 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 13.1 mV, above the hold of 10.6 mV |
-| 4 | 1 | 33 | 1.22 | 26.8 (ss_hot) | 1.18 | 0.0151 (ss_hot_passives_low) | 0.0120 | 13.4 | 480 | dropped: follower 26.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0151 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.4 mV, above the hold of 10.6 mV |
-| 4 | 1 | 36 | 1.22 | 27.1 (ss_hot) | 1.17 | 0.0154 (ss_hot_passives_low) | 0.0118 | 13.7 | 492 | dropped: follower 27.1 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0154 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.7 mV, above the hold of 10.6 mV |
-| 4 | 1 | 39 | 1.22 | 27.3 (ss_hot) | 1.17 | 0.0158 (ss_hot_passives_low) | 0.0117 | 13.9 | 505 | dropped: follower 27.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0158 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 13.9 mV, above the hold of 10.6 mV |
-| 4 | 1 | 42 | 1.20 | 27.8 (ss_hot) | 1.21 | 0.0162 (ss_hot_passives_low) | 0.0116 | 14.2 | 518 | dropped: follower 27.8 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.2 mV, above the hold of 10.6 mV |
-| 4 | 1 | 45 | 1.20 | 28.0 (ss_hot) | 1.20 | 0.0166 (ss_hot_passives_low) | 0.0115 | 14.4 | 531 | dropped: follower 28.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0166 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 14.4 mV, above the hold of 10.6 mV |
-| 4 | 2 | 30 | 1.20 | 23.7 (ss_hot) | 1.22 | 0.0149 (ss_hot_passives_low) | 0.0094 | 10.9 | 467 | dropped: follower 23.7 MHz at ss_hot, below the 48 MHz aim; Z offset of ccii_in 10.9 mV, above the hold of 10.6 mV |
-| 4 | 2 | 33 | 1.20 | 24.0 (ss_hot) | 1.22 | 0.0152 (ss_hot_passives_low) | 0.0094 | 11.0 | 480 | dropped: follower 24.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.0 mV, above the hold of 10.6 mV |
-| 4 | 2 | 36 | 1.20 | 24.3 (ss_hot) | 1.21 | 0.0155 (ss_hot_passives_low) | 0.0093 | 11.1 | 492 | dropped: follower 24.3 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0155 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.1 mV, above the hold of 10.6 mV |
-| 4 | 2 | 39 | 1.20 | 24.5 (ss_hot) | 1.21 | 0.0159 (ss_hot_passives_low) | 0.0094 | 11.2 | 505 | dropped: follower 24.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.2 mV, above the hold of 10.6 mV |
-| 4 | 2 | 42 | 1.18 | 24.9 (ss_hot) | 1.23 | 0.0162 (ss_hot_passives_low) | 0.0094 | 11.3 | 518 | dropped: follower 24.9 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0162 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.3 mV, above the hold of 10.6 mV |
-| 4 | 2 | 45 | 1.18 | 25.0 (ss_hot) | 1.22 | 0.0167 (ss_hot_passives_low) | 0.0095 | 11.4 | 531 | dropped: follower 25.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015); Z offset of ccii_in 11.4 mV, above the hold of 10.6 mV |
-| 4 | 4 | 30 | 1.12 | 20.7 (ss_hot) | 1.32 | 0.0150 (ss_hot_passives_low) | 0.0093 | 10.3 | 467 | dropped: follower 20.7 MHz at ss_hot, below the 48 MHz aim |
-| 4 | 4 | 33 | 1.12 | 21.0 (ss_hot) | 1.35 | 0.0152 (ss_hot_passives_low) | 0.0093 | 10.4 | 480 | dropped: follower 21.0 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0152 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 36 | 1.14 | 21.2 (ss_hot) | 1.33 | 0.0156 (ss_hot_passives_low) | 0.0093 | 10.4 | 492 | dropped: follower 21.2 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0156 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 39 | 1.14 | 21.5 (ss_hot) | 1.35 | 0.0159 (ss_hot_passives_low) | 0.0094 | 10.5 | 505 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0159 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 42 | 1.16 | 21.5 (ss_hot) | 1.32 | 0.0163 (ss_hot_passives_low) | 0.0094 | 10.5 | 518 | dropped: follower 21.5 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0163 at ss_hot_passives_low, above half the row (0.015) |
-| 4 | 4 | 45 | 1.18 | 21.6 (ss_hot) | 1.29 | 0.0167 (ss_hot_passives_low) | 0.0095 | 10.6 | 531 | dropped: follower 21.6 MHz at ss_hot, below the 48 MHz aim; alpha error 0.0167 at ss_hot_passives_low, above half the row (0.015) |
+| 0.5 | 0.5 | 30 | 1.08 | 43.1 (ff_hot_low) | 0.72 | 0.0006 (fs_hot) | 0.0384 at ff_cold | 31.4 | 467 | dropped: follower 43.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0384 at ff_cold, above the row's 0.03; Z offset of ccii_in 31.4 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 33 | 1.02 | 46.9 (ff_hot_low) | 0.76 | 0.0006 (fs_hot) | 0.0366 at ff_cold | 32.8 | 480 | dropped: follower 46.9 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0366 at ff_cold, above the row's 0.03; Z offset of ccii_in 32.8 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 36 | 0.98 | 49.9 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0352 at ff_cold | 34.1 | 492 | dropped: alpha mismatch 0.0352 at ff_cold, above the row's 0.03; Z offset of ccii_in 34.1 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 39 | 0.94 | 53.1 (ff_hot_low) | 0.76 | 0.0005 (fs_hot) | 0.0338 at ff_cold | 35.4 | 505 | dropped: alpha mismatch 0.0338 at ff_cold, above the row's 0.03; Z offset of ccii_in 35.4 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 42 | 0.90 | 56.5 (ff_hot_low) | 0.79 | 0.0005 (fs_hot) | 0.0327 at ff_cold | 36.6 | 518 | dropped: alpha mismatch 0.0327 at ff_cold, above the row's 0.03; Z offset of ccii_in 36.6 mV, above the hold of 10.6 mV |
+| 0.5 | 0.5 | 45 | 0.88 | 58.6 (ff_hot_low) | 0.76 | 0.0005 (fs_hot) | 0.0316 at ff_cold | 37.8 | 531 | dropped: alpha mismatch 0.0316 at ff_cold, above the row's 0.03; Z offset of ccii_in 37.8 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 30 | 1.24 | 37.2 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0359 at ff_cold | 26.2 | 467 | dropped: follower 37.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0359 at ff_cold, above the row's 0.03; Z offset of ccii_in 26.2 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 33 | 1.18 | 40.1 (ff_hot_low) | 0.76 | 0.0006 (fs_hot) | 0.0344 at ff_cold | 27.3 | 480 | dropped: follower 40.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0344 at ff_cold, above the row's 0.03; Z offset of ccii_in 27.3 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 36 | 1.16 | 41.6 (ff_hot_low) | 0.70 | 0.0006 (fs_hot) | 0.0332 at ff_cold | 28.4 | 492 | dropped: follower 41.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0332 at ff_cold, above the row's 0.03; Z offset of ccii_in 28.4 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 39 | 1.12 | 43.8 (ff_hot_low) | 0.71 | 0.0006 (fs_hot) | 0.0321 at ff_cold | 29.4 | 505 | dropped: follower 43.8 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0321 at ff_cold, above the row's 0.03; Z offset of ccii_in 29.4 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 42 | 1.08 | 46.2 (ff_hot_low) | 0.73 | 0.0005 (fs_hot) | 0.0311 at ff_cold | 30.4 | 518 | dropped: follower 46.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0311 at ff_cold, above the row's 0.03; Z offset of ccii_in 30.4 mV, above the hold of 10.6 mV |
+| 0.5 | 1 | 45 | 1.04 | 48.6 (ff_hot_low) | 0.76 | 0.0005 (fs_hot) | 0.0302 at ff_cold | 31.4 | 531 | dropped: alpha mismatch 0.0302 at ff_cold, above the row's 0.03; Z offset of ccii_in 31.4 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 30 | 1.54 | 28.5 (ff_hot_low) | 0.74 | 0.0007 (fs_hot) | 0.0397 at ff_cold | 24.6 | 467 | dropped: follower 28.5 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0397 at ff_cold, above the row's 0.03; Z offset of ccii_in 24.6 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 33 | 1.48 | 30.4 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0384 at ff_cold | 25.6 | 480 | dropped: follower 30.4 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0384 at ff_cold, above the row's 0.03; Z offset of ccii_in 25.6 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 36 | 1.44 | 31.8 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0372 at ff_cold | 26.6 | 492 | dropped: follower 31.8 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0372 at ff_cold, above the row's 0.03; Z offset of ccii_in 26.6 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 39 | 1.40 | 33.2 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0361 at ff_cold | 27.6 | 505 | dropped: follower 33.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0361 at ff_cold, above the row's 0.03; Z offset of ccii_in 27.6 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 42 | 1.36 | 34.6 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0352 at ff_cold | 28.5 | 518 | dropped: follower 34.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0352 at ff_cold, above the row's 0.03; Z offset of ccii_in 28.5 mV, above the hold of 10.6 mV |
+| 0.5 | 2 | 45 | 1.32 | 36.1 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0343 at ff_cold | 29.4 | 531 | dropped: follower 36.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0343 at ff_cold, above the row's 0.03; Z offset of ccii_in 29.4 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 30 | 1.88 | 21.5 (ff_hot_low) | 0.74 | 0.0007 (fs_hot) | 0.0469 at ff_cold | 24.2 | 467 | dropped: follower 21.5 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0469 at ff_cold, above the row's 0.03; Z offset of ccii_in 24.2 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 33 | 1.80 | 23.0 (ff_hot_low) | 0.75 | 0.0007 (fs_hot) | 0.0452 at ff_cold | 25.2 | 480 | dropped: follower 23.0 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0452 at ff_cold, above the row's 0.03; Z offset of ccii_in 25.2 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 36 | 1.76 | 24.0 (ff_hot_low) | 0.71 | 0.0007 (fs_hot) | 0.0437 at ff_cold | 26.2 | 492 | dropped: follower 24.0 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0437 at ff_cold, above the row's 0.03; Z offset of ccii_in 26.2 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 39 | 1.68 | 25.6 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0423 at ff_cold | 27.1 | 505 | dropped: follower 25.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0423 at ff_cold, above the row's 0.03; Z offset of ccii_in 27.1 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 42 | 1.62 | 26.9 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0411 at ff_cold | 28.0 | 518 | dropped: follower 26.9 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0411 at ff_cold, above the row's 0.03; Z offset of ccii_in 28.0 mV, above the hold of 10.6 mV |
+| 0.5 | 4 | 45 | 1.56 | 28.3 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0400 at ff_cold | 28.8 | 531 | dropped: follower 28.3 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0400 at ff_cold, above the row's 0.03; Z offset of ccii_in 28.8 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 30 | 1.14 | 41.3 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0262 at ff_cold | 25.1 | 467 | dropped: follower 41.3 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0262 at ff_cold, above half the row (0.015); Z offset of ccii_in 25.1 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 33 | 1.10 | 43.9 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0250 at ff_cold | 26.1 | 480 | dropped: follower 43.9 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0250 at ff_cold, above half the row (0.015); Z offset of ccii_in 26.1 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 36 | 1.06 | 46.5 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0240 at ff_cold | 27.1 | 492 | dropped: follower 46.5 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0240 at ff_cold, above half the row (0.015); Z offset of ccii_in 27.1 mV, above the hold of 10.6 mV |
+| 1 | 0.5 | 39 | 1.04 | 48.2 (ff_hot_low) | 0.70 | 0.0005 (fs_hot) | 0.0231 at ff_cold | 28.1 | 505 | dropped: alpha mismatch 0.0231 at ff_cold, above half the row (0.015); Z offset of ccii_in 28.1 mV, above the hold of 10.6 mV; alpha margin -0.0081 against the chosen -0.0066 |
+| 1 | 0.5 | 42 | 1.00 | 51.0 (ff_hot_low) | 0.74 | 0.0005 (fs_hot) | 0.0223 at ff_cold | 29.0 | 518 | dropped: alpha mismatch 0.0223 at ff_cold, above half the row (0.015); Z offset of ccii_in 29.0 mV, above the hold of 10.6 mV; alpha margin -0.0073 against the chosen -0.0066 |
+| 1 | 0.5 | 45 | 0.98 | 52.8 (ff_hot_low) | 0.73 | 0.0005 (fs_hot) | 0.0216 at ff_cold | 29.9 | 531 | chosen |
+| 1 | 1 | 30 | 1.28 | 36.3 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0206 at ff_cold | 18.2 | 467 | dropped: follower 36.3 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0206 at ff_cold, above half the row (0.015); Z offset of ccii_in 18.2 mV, above the hold of 10.6 mV |
+| 1 | 1 | 33 | 1.26 | 37.7 (ff_hot_low) | 0.72 | 0.0006 (fs_hot) | 0.0197 at ff_cold | 18.8 | 480 | dropped: follower 37.7 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0197 at ff_cold, above half the row (0.015); Z offset of ccii_in 18.8 mV, above the hold of 10.6 mV |
+| 1 | 1 | 36 | 1.22 | 39.7 (ff_hot_low) | 0.72 | 0.0006 (fs_hot) | 0.0190 at ff_cold | 19.4 | 492 | dropped: follower 39.7 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0190 at ff_cold, above half the row (0.015); Z offset of ccii_in 19.4 mV, above the hold of 10.6 mV |
+| 1 | 1 | 39 | 1.16 | 42.6 (ff_hot_low) | 0.79 | 0.0006 (fs_hot) | 0.0184 at ff_cold | 20.0 | 505 | dropped: follower 42.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0184 at ff_cold, above half the row (0.015); Z offset of ccii_in 20.0 mV, above the hold of 10.6 mV |
+| 1 | 1 | 42 | 1.14 | 43.9 (ff_hot_low) | 0.76 | 0.0005 (fs_hot) | 0.0178 at ff_cold | 20.6 | 518 | dropped: follower 43.9 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0178 at ff_cold, above half the row (0.015); Z offset of ccii_in 20.6 mV, above the hold of 10.6 mV |
+| 1 | 1 | 45 | 1.12 | 45.2 (ff_hot_low) | 0.74 | 0.0005 (fs_hot) | 0.0174 at ff_cold | 21.2 | 531 | dropped: follower 45.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0174 at ff_cold, above half the row (0.015); Z offset of ccii_in 21.2 mV, above the hold of 10.6 mV |
+| 1 | 2 | 30 | 1.58 | 27.9 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0209 at ff_cold | 15.8 | 467 | dropped: follower 27.9 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0209 at ff_cold, above half the row (0.015); Z offset of ccii_in 15.8 mV, above the hold of 10.6 mV |
+| 1 | 2 | 33 | 1.52 | 29.7 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0202 at ff_cold | 16.3 | 480 | dropped: follower 29.7 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0202 at ff_cold, above half the row (0.015); Z offset of ccii_in 16.3 mV, above the hold of 10.6 mV |
+| 1 | 2 | 36 | 1.50 | 30.6 (ff_hot_low) | 0.72 | 0.0006 (fs_hot) | 0.0196 at ff_cold | 16.8 | 492 | dropped: follower 30.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0196 at ff_cold, above half the row (0.015); Z offset of ccii_in 16.8 mV, above the hold of 10.6 mV |
+| 1 | 2 | 39 | 1.44 | 32.4 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0191 at ff_cold | 17.2 | 505 | dropped: follower 32.4 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0191 at ff_cold, above half the row (0.015); Z offset of ccii_in 17.2 mV, above the hold of 10.6 mV |
+| 1 | 2 | 42 | 1.42 | 33.3 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0186 at ff_cold | 17.7 | 518 | dropped: follower 33.3 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0186 at ff_cold, above half the row (0.015); Z offset of ccii_in 17.7 mV, above the hold of 10.6 mV |
+| 1 | 2 | 45 | 1.38 | 34.6 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0182 at ff_cold | 18.1 | 531 | dropped: follower 34.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0182 at ff_cold, above half the row (0.015); Z offset of ccii_in 18.1 mV, above the hold of 10.6 mV |
+| 1 | 4 | 30 | 1.92 | 21.1 (ff_hot_low) | 0.72 | 0.0007 (fs_hot) | 0.0243 at ff_cold | 15.2 | 467 | dropped: follower 21.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0243 at ff_cold, above half the row (0.015); Z offset of ccii_in 15.2 mV, above the hold of 10.6 mV |
+| 1 | 4 | 33 | 1.84 | 22.6 (ff_hot_low) | 0.74 | 0.0007 (fs_hot) | 0.0234 at ff_cold | 15.6 | 480 | dropped: follower 22.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0234 at ff_cold, above half the row (0.015); Z offset of ccii_in 15.6 mV, above the hold of 10.6 mV |
+| 1 | 4 | 36 | 1.76 | 24.1 (ff_hot_low) | 0.77 | 0.0007 (fs_hot) | 0.0227 at ff_cold | 16.0 | 492 | dropped: follower 24.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0227 at ff_cold, above half the row (0.015); Z offset of ccii_in 16.0 mV, above the hold of 10.6 mV |
+| 1 | 4 | 39 | 1.72 | 25.1 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0220 at ff_cold | 16.4 | 505 | dropped: follower 25.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0220 at ff_cold, above half the row (0.015); Z offset of ccii_in 16.4 mV, above the hold of 10.6 mV |
+| 1 | 4 | 42 | 1.68 | 26.1 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0214 at ff_cold | 16.8 | 518 | dropped: follower 26.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0214 at ff_cold, above half the row (0.015); Z offset of ccii_in 16.8 mV, above the hold of 10.6 mV |
+| 1 | 4 | 45 | 1.62 | 27.4 (ff_hot_low) | 0.76 | 0.0006 (fs_hot) | 0.0209 at ff_cold | 17.2 | 531 | dropped: follower 27.4 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0209 at ff_cold, above half the row (0.015); Z offset of ccii_in 17.2 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 30 | 1.40 | 33.5 (ff_hot_low) | 0.72 | 0.0006 (fs_hot) | 0.0222 at ff_cold | 23.2 | 467 | dropped: follower 33.5 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0222 at ff_cold, above half the row (0.015); Z offset of ccii_in 23.2 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 33 | 1.36 | 35.2 (ff_hot_low) | 0.71 | 0.0006 (fs_hot) | 0.0212 at ff_cold | 24.2 | 480 | dropped: follower 35.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0212 at ff_cold, above half the row (0.015); Z offset of ccii_in 24.2 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 36 | 1.30 | 37.5 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0204 at ff_cold | 25.0 | 492 | dropped: follower 37.5 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0204 at ff_cold, above half the row (0.015); Z offset of ccii_in 25.0 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 39 | 1.28 | 38.6 (ff_hot_low) | 0.74 | 0.0005 (fs_hot) | 0.0196 at ff_cold | 25.9 | 505 | dropped: follower 38.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0196 at ff_cold, above half the row (0.015); Z offset of ccii_in 25.9 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 42 | 1.26 | 39.7 (ff_hot_low) | 0.72 | 0.0005 (fs_hot) | 0.0189 at ff_cold | 26.8 | 518 | dropped: follower 39.7 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0189 at ff_cold, above half the row (0.015); Z offset of ccii_in 26.8 mV, above the hold of 10.6 mV |
+| 2 | 0.5 | 45 | 1.22 | 41.5 (ff_hot_low) | 0.75 | 0.0005 (fs_hot) | 0.0183 at ff_cold | 27.6 | 531 | dropped: follower 41.5 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0183 at ff_cold, above half the row (0.015); Z offset of ccii_in 27.6 mV, above the hold of 10.6 mV |
+| 2 | 1 | 30 | 1.54 | 29.9 (ff_hot_low) | 0.71 | 0.0006 (fs_hot) | 0.0147 at ff_cold | 15.5 | 467 | dropped: follower 29.9 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 15.5 mV, above the hold of 10.6 mV |
+| 2 | 1 | 33 | 1.48 | 31.8 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0141 at ff_cold | 16.0 | 480 | dropped: follower 31.8 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 16.0 mV, above the hold of 10.6 mV |
+| 2 | 1 | 36 | 1.46 | 32.7 (ff_hot_low) | 0.71 | 0.0006 (fs_hot) | 0.0136 at ff_cold | 16.4 | 492 | dropped: follower 32.7 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 16.4 mV, above the hold of 10.6 mV |
+| 2 | 1 | 39 | 1.42 | 34.1 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0132 at ff_cold | 16.8 | 505 | dropped: follower 34.1 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 16.8 mV, above the hold of 10.6 mV |
+| 2 | 1 | 42 | 1.38 | 35.5 (ff_hot_low) | 0.75 | 0.0005 (fs_hot) | 0.0128 at ff_cold | 17.3 | 518 | dropped: follower 35.5 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 17.3 mV, above the hold of 10.6 mV |
+| 2 | 1 | 45 | 1.36 | 36.3 (ff_hot_low) | 0.74 | 0.0005 (fs_hot) | 0.0124 at ff_cold | 17.7 | 531 | dropped: follower 36.3 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 17.7 mV, above the hold of 10.6 mV |
+| 2 | 2 | 30 | 1.80 | 24.1 (ff_hot_low) | 0.73 | 0.0007 (fs_hot) | 0.0128 at ff_cold | 12.6 | 467 | dropped: follower 24.1 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.6 mV, above the hold of 10.6 mV |
+| 2 | 2 | 33 | 1.74 | 25.5 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0124 at ff_cold | 12.9 | 480 | dropped: follower 25.5 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.9 mV, above the hold of 10.6 mV |
+| 2 | 2 | 36 | 1.70 | 26.4 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0121 at ff_cold | 13.1 | 492 | dropped: follower 26.4 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 13.1 mV, above the hold of 10.6 mV |
+| 2 | 2 | 39 | 1.66 | 27.4 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0118 at ff_cold | 13.3 | 505 | dropped: follower 27.4 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 13.3 mV, above the hold of 10.6 mV |
+| 2 | 2 | 42 | 1.64 | 28.1 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0116 at ff_cold | 13.6 | 518 | dropped: follower 28.1 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 13.6 mV, above the hold of 10.6 mV |
+| 2 | 2 | 45 | 1.58 | 29.3 (ff_hot_low) | 0.78 | 0.0006 (fs_hot) | 0.0113 at ff_cold | 13.8 | 531 | dropped: follower 29.3 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 13.8 mV, above the hold of 10.6 mV |
+| 2 | 4 | 30 | 2.12 | 18.8 (ff_hot_low) | 0.75 | 0.0007 (fs_hot) | 0.0141 at ff_cold | 11.8 | 467 | dropped: follower 18.8 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 11.8 mV, above the hold of 10.6 mV |
+| 2 | 4 | 33 | 2.06 | 19.7 (ff_hot_low) | 0.73 | 0.0007 (fs_hot) | 0.0137 at ff_cold | 12.0 | 480 | dropped: follower 19.7 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.0 mV, above the hold of 10.6 mV |
+| 2 | 4 | 36 | 2.00 | 20.7 (ff_hot_low) | 0.73 | 0.0007 (fs_hot) | 0.0133 at ff_cold | 12.2 | 492 | dropped: follower 20.7 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.2 mV, above the hold of 10.6 mV |
+| 2 | 4 | 39 | 1.94 | 21.7 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0130 at ff_cold | 12.3 | 505 | dropped: follower 21.7 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.3 mV, above the hold of 10.6 mV |
+| 2 | 4 | 42 | 1.88 | 22.6 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0127 at ff_cold | 12.5 | 518 | dropped: follower 22.6 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.5 mV, above the hold of 10.6 mV |
+| 2 | 4 | 45 | 1.84 | 23.4 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0124 at ff_cold | 12.7 | 531 | dropped: follower 23.4 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.7 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 30 | 1.96 | 22.2 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0209 at ff_cold | 22.6 | 467 | dropped: follower 22.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0209 at ff_cold, above half the row (0.015); Z offset of ccii_in 22.6 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 33 | 1.90 | 23.1 (ff_hot_low) | 0.78 | 0.0006 (fs_hot) | 0.0199 at ff_cold | 23.5 | 480 | dropped: follower 23.1 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0199 at ff_cold, above half the row (0.015); Z offset of ccii_in 23.5 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 36 | 1.88 | 23.6 (ff_hot_low) | 0.76 | 0.0006 (fs_hot) | 0.0191 at ff_cold | 24.4 | 492 | dropped: follower 23.6 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0191 at ff_cold, above half the row (0.015); Z offset of ccii_in 24.4 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 39 | 1.84 | 24.2 (ff_hot_low) | 0.77 | 0.0005 (fs_hot) | 0.0184 at ff_cold | 25.2 | 505 | dropped: follower 24.2 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0184 at ff_cold, above half the row (0.015); Z offset of ccii_in 25.2 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 42 | 1.84 | 24.4 (ff_hot_low) | 0.73 | 0.0005 (fs_hot) | 0.0178 at ff_cold | 26.0 | 518 | dropped: follower 24.4 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0178 at ff_cold, above half the row (0.015); Z offset of ccii_in 26.0 mV, above the hold of 10.6 mV |
+| 4 | 0.5 | 45 | 1.82 | 24.8 (ff_hot_low) | 0.74 | 0.0005 (fs_hot) | 0.0172 at ff_cold | 26.8 | 531 | dropped: follower 24.8 MHz at ff_hot_low, below the 48 MHz aim; alpha mismatch 0.0172 at ff_cold, above half the row (0.015); Z offset of ccii_in 26.8 mV, above the hold of 10.6 mV |
+| 4 | 1 | 30 | 2.08 | 20.5 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0124 at ff_cold | 14.6 | 467 | dropped: follower 20.5 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 14.6 mV, above the hold of 10.6 mV |
+| 4 | 1 | 33 | 2.04 | 21.1 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0119 at ff_cold | 15.0 | 480 | dropped: follower 21.1 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 15.0 mV, above the hold of 10.6 mV |
+| 4 | 1 | 36 | 2.02 | 21.5 (ff_hot_low) | 0.73 | 0.0006 (fs_hot) | 0.0115 at ff_cold | 15.4 | 492 | dropped: follower 21.5 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 15.4 mV, above the hold of 10.6 mV |
+| 4 | 1 | 39 | 1.98 | 22.1 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0111 at ff_cold | 15.8 | 505 | dropped: follower 22.1 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 15.8 mV, above the hold of 10.6 mV |
+| 4 | 1 | 42 | 1.92 | 22.8 (ff_hot_low) | 0.78 | 0.0005 (fs_hot) | 0.0108 at ff_cold | 16.1 | 518 | dropped: follower 22.8 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 16.1 mV, above the hold of 10.6 mV |
+| 4 | 1 | 45 | 1.92 | 22.9 (ff_hot_low) | 0.75 | 0.0005 (fs_hot) | 0.0105 at ff_cold | 16.5 | 531 | dropped: follower 22.9 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 16.5 mV, above the hold of 10.6 mV |
+| 4 | 2 | 30 | 2.28 | 17.6 (ff_hot_low) | 0.77 | 0.0007 (fs_hot) | 0.0090 at ff_cold | 11.5 | 467 | dropped: follower 17.6 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 11.5 mV, above the hold of 10.6 mV |
+| 4 | 2 | 33 | 2.26 | 18.0 (ff_hot_low) | 0.74 | 0.0006 (fs_hot) | 0.0088 at ff_cold | 11.7 | 480 | dropped: follower 18.0 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 11.7 mV, above the hold of 10.6 mV |
+| 4 | 2 | 36 | 2.22 | 18.4 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0086 at ff_cold | 11.8 | 492 | dropped: follower 18.4 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 11.8 mV, above the hold of 10.6 mV |
+| 4 | 2 | 39 | 2.18 | 18.9 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0084 at ff_cold | 12.0 | 505 | dropped: follower 18.9 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.0 mV, above the hold of 10.6 mV |
+| 4 | 2 | 42 | 2.12 | 19.5 (ff_hot_low) | 0.78 | 0.0006 (fs_hot) | 0.0083 at ff_cold | 12.1 | 518 | dropped: follower 19.5 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.1 mV, above the hold of 10.6 mV |
+| 4 | 2 | 45 | 2.12 | 19.6 (ff_hot_low) | 0.75 | 0.0006 (fs_hot) | 0.0081 at ff_cold | 12.3 | 531 | dropped: follower 19.6 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 12.3 mV, above the hold of 10.6 mV |
+| 4 | 4 | 30 | 2.54 | 14.4 (ff_hot_low) | 0.78 | 0.0007 (fs_hot) | 0.0090 at ff_cold | 10.6 | 467 | dropped: follower 14.4 MHz at ff_hot_low, below the 48 MHz aim |
+| 4 | 4 | 33 | 2.48 | 15.0 (ff_hot_low) | 0.78 | 0.0007 (fs_hot) | 0.0088 at ff_cold | 10.7 | 480 | dropped: follower 15.0 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 10.7 mV, above the hold of 10.6 mV |
+| 4 | 4 | 36 | 2.42 | 15.5 (ff_hot_low) | 0.78 | 0.0007 (fs_hot) | 0.0086 at ff_cold | 10.7 | 492 | dropped: follower 15.5 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 10.7 mV, above the hold of 10.6 mV |
+| 4 | 4 | 39 | 2.38 | 15.9 (ff_hot_low) | 0.78 | 0.0006 (fs_hot) | 0.0085 at ff_cold | 10.8 | 505 | dropped: follower 15.9 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 10.8 mV, above the hold of 10.6 mV |
+| 4 | 4 | 42 | 2.34 | 16.3 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0084 at ff_cold | 10.9 | 518 | dropped: follower 16.3 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 10.9 mV, above the hold of 10.6 mV |
+| 4 | 4 | 45 | 2.30 | 16.7 (ff_hot_low) | 0.77 | 0.0006 (fs_hot) | 0.0083 at ff_cold | 10.9 | 531 | dropped: follower 16.7 MHz at ff_hot_low, below the 48 MHz aim; Z offset of ccii_in 10.9 mV, above the hold of 10.6 mV |
 
 ## ccii_out at every code
 
@@ -320,6 +356,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | ss_cold | open | 5.60 | 5.88 | 4.05 | 7.35 | 4.05 | 5.88 | 5.60 |
 | ff_hot_low | open | 10.10 | 10.61 | 7.32 | 13.26 | 7.32 | 10.61 | 10.10 |
 | ss_hot_passives_low | open | 10.86 | 11.40 | 7.86 | 14.25 | 7.86 | 11.40 | 10.86 |
+| sf_cold_high | open | 3.64 | 3.82 | 2.64 | 4.78 | 2.64 | 3.82 | 3.64 |
 
 ### Peaking (dB)
 
@@ -333,6 +370,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | ss_cold | 0.26 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | ff_hot_low | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | ss_hot_passives_low | 0.78 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| sf_cold_high | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 ### Phase margin of the model (degrees)
 
@@ -346,6 +384,7 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | ss_cold | 58.9 | 73.8 | 73.3 | 76.3 | 71.5 | 76.3 | 73.3 | 73.8 |
 | ff_hot_low | 67.8 | 76.2 | 76.0 | 78.1 | 74.8 | 78.1 | 76.0 | 76.2 |
 | ss_hot_passives_low | 54.6 | 68.2 | 67.9 | 71.2 | 66.1 | 71.2 | 67.9 | 68.2 |
+| sf_cold_high | 73.9 | 83.1 | 82.9 | 84.4 | 81.9 | 84.4 | 82.9 | 83.1 |
 
 ### X impedance at 1 MHz (Ohm)
 
@@ -359,8 +398,9 @@ The X of ccii_out holds the ladder's o1, whose resistance depends on the code an
 | ss_cold | 465 | 460 | 461 | 458 | 462 | 458 | 461 | 460 | 80.8 | no, at every code |
 | ff_hot_low | 1018 | 997 | 998 | 987 | 1003 | 987 | 998 | 997 | 146 | no, at every code |
 | ss_hot_passives_low | 906 | 895 | 896 | 890 | 898 | 890 | 896 | 895 | 157 | no, at every code |
+| sf_cold_high | 528 | 514 | 515 | 506 | 518 | 506 | 515 | 514 | 52.6 | no, at every code |
 
-The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low and ss_hot_passives_low. The peaking stays within its limit at every corner and code.
+The X impedance at 1 MHz exceeds its limit at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold, ff_hot_low, ss_hot_passives_low and sf_cold_high. The peaking stays within its limit at every corner and code.
 
 ### Against the x_impedance bench
 
@@ -379,39 +419,59 @@ The x_impedance bench drives a differential AC current into the X of ccii_out, w
 
 ## Alpha budget
 
-We plan for half of the bound of each alpha row, 0.015, and leave the rest to layout parasitics. The systematic lines are taken at code 111 with Y driven, at every corner. The Z copy line is signed and enters the total by its magnitude.
+We plan for half of the bound of each alpha row, 0.015, and leave the rest to layout parasitics. The systematic lines are taken at code 111 with Y driven, at every corner. X and Z of ccii_in see the same load at every corner, so the Z copy of ccii_in has no line of its own.
 
-| Corner | Residue (R_u(tt)) | Z copy after rs | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
-|---|---|---|---|---|---|---|
-| tt | 0.30 | 0.00607 | 0.000186 | 0.000138 | 0.00639 | yes |
-| ss_hot | -0.21 | -0.00562 | 0.000254 | 0.000210 | 0.00609 | yes |
-| ff_cold | 0.48 | 0.00880 | 0.000183 | 0.000109 | 0.00909 | yes |
-| sf_cold | 0.60 | 0.00999 | 0.000131 | 0.0000746 | 0.0102 | yes |
-| fs_hot | -0.12 | -0.00378 | 0.000357 | 0.000293 | 0.00443 | yes |
-| ss_cold | 0.16 | 0.00296 | 0.000111 | 0.0000952 | 0.00317 | yes |
-| ff_hot_low | -0.08 | -0.00219 | 0.000283 | 0.000224 | 0.00270 | yes |
-| ss_hot_passives_low | -0.60 | -0.0187 | 0.000257 | 0.000285 | 0.0192 | no |
+| Corner | rx (Ohm) | ccii_out X resistance | rx through ccii_in X | Total | Within 0.015 |
+|---|---|---|---|---|---|
+| tt | 10000 | 0.000186 | 0.0000904 | 0.000276 | yes |
+| ss_hot | 14340 | 0.000254 | 0.000116 | 0.000370 | yes |
+| ff_cold | 7380 | 0.000183 | 0.0000804 | 0.000264 | yes |
+| sf_cold | 10008 | 0.000131 | 0.0000549 | 0.000186 | yes |
+| fs_hot | 10627 | 0.000357 | 0.000161 | 0.000518 | yes |
+| ss_cold | 8664 | 0.000111 | 0.0000601 | 0.000171 | yes |
+| ff_hot_low | 13843 | 0.000283 | 0.000127 | 0.000410 | yes |
+| ss_hot_passives_low | 12541 | 0.000257 | 0.000133 | 0.000390 | yes |
+| sf_cold_high | 9034 | 0.000184 | 0.0000608 | 0.000245 | yes |
 
-The systematic total exceeds 0.015 at ss_hot_passives_low (0.0192).
+The systematic total stays within 0.015 at every corner.
 
-The mismatch lines are three sigma at code 111 and tt, and add in RSS.
+The mismatch lines are three sigma at code 111 at every corner, and add in RSS. The output devices copy with their gm/ID at the corner, which rises at cold.
 
-| Source | 3 sigma |
-|---|---|
-| Ladder units | 0.000255 |
-| X-to-Z copy in ccii_in | 0.0206 |
-| X-to-Z copy in ccii_out | 0.00814 |
-| RSS | 0.0221 |
+| Corner | Ladder units | X-to-Z copy in ccii_in | X-to-Z copy in ccii_out | RSS | Fitted, 3 sigma | With the systematic error | Within 0.015 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.000255 | 0.0251 | 0.00814 | 0.0264 | 0.0186 | 0.0189 | no |
+| ss_hot | 0.000286 | 0.0211 | 0.00655 | 0.0221 | 0.0160 | 0.0164 | no |
+| ff_cold | 0.000223 | 0.0291 | 0.00971 | 0.0307 | 0.0213 | 0.0216 | no |
+| sf_cold | 0.000341 | 0.0288 | 0.00947 | 0.0303 | 0.0211 | 0.0213 | no |
+| fs_hot | 0.000198 | 0.0215 | 0.00672 | 0.0225 | 0.0162 | 0.0167 | no |
+| ss_cold | 0.000366 | 0.0284 | 0.00960 | 0.0300 | 0.0208 | 0.0210 | no |
+| ff_hot_low | 0.000275 | 0.0218 | 0.00662 | 0.0228 | 0.0165 | 0.0169 | no |
+| ss_hot_passives_low | 0.000286 | 0.0211 | 0.00670 | 0.0221 | 0.0160 | 0.0164 | no |
+| sf_cold_high | 0.000220 | 0.0288 | 0.00947 | 0.0303 | 0.0211 | 0.0213 | no |
+
+The benches at code 111 and every corner hold both lines. The alpha bench gives the systematic error, and alpha_mc over 40 samples gives three sigma and the row's figure, the mean plus or minus three sigma.
+
+| Corner | Systematic, model | Systematic, bench | 3 sigma, model | 3 sigma, bench | Model over bench | Row figure, bench | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 0.000276 | 0.000218 | 0.0186 | 0.0141 | 1.32 | 0.0143 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| ss_hot | 0.000370 | 0.000348 | 0.0160 | 0.0179 | 0.90 | 0.0181 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| ff_cold | 0.000264 | 0.000564 | 0.0213 | 0.0207 | 1.03 | 0.0211 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| sf_cold | 0.000186 | 0.000373 | 0.0211 | 0.0193 | 1.09 | 0.0196 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| fs_hot | 0.000518 | 0.0000307 | 0.0162 | 0.0130 | 1.25 | 0.0130 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| ss_cold | 0.000171 | 0.000372 | 0.0208 | 0.0201 | 1.04 | 0.0203 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| ff_hot_low | 0.000410 | 0.000166 | 0.0165 | 0.0160 | 1.03 | 0.0160 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| ss_hot_passives_low | 0.000390 | 0.000451 | 0.0160 | 0.0151 | 1.06 | 0.0155 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
+| sf_cold_high | 0.000245 | 0.000500 | 0.0211 | 0.0187 | 1.13 | 0.0191 | signoff sim of alpha and of alpha_mc with 40 samples on 2026-12-24, schematic of the chosen sizing |
 
 The lines follow the area law, but their constants come from the kit's Vt mismatch alone. We fit them to two alpha_mc runs on the schematic at two output sizings of ccii_in, and hold the fitted line against any further run. Three sigma squared is taken as a fixed part for the ladder and ccii_out plus the copy line of ccii_in squared times a factor.
 
 | Sink L (um) | Source L (um) | Current (uA) | Copy line of ccii_in | RSS of the lines | Bench, 3 sigma | Fitted, 3 sigma | Use | Run |
 |---|---|---|---|---|---|---|---|---|
-| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00582 | 0.00582 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0134 | 0.0133 | fit | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 42 | 0.0199 | 0.0215 | 0.0126 | 0.0129 | held | signoff sim of alpha_mc on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
+| 4 | 2 | 30 | 0.00749 | 0.0111 | 0.00801 | 0.00801 | fit | signoff sim of alpha_mc on 2026-12-24, 40 samples at tt, netlist of size --output 4,2,30e-6 with the replica in rx at 10 kOhm |
+| 1 | 1 | 39 | 0.0206 | 0.0221 | 0.0157 | 0.0157 | fit | signoff sim of alpha_mc on 2026-12-24, 40 samples at tt, netlist of size --output 1,1,39e-6 with the replica in rx at 10 kOhm |
+| 1 | 1 | 42 | 0.0199 | 0.0215 | 0.0148 | 0.0152 | held | signoff sim of alpha_mc on 2026-12-24, 40 samples at tt, netlist of size --output 1,1,42e-6 with the replica in rx at 10 kOhm |
 
-The fit gives a fixed part of 0.00345 and a factor of 0.626 on the copy line of ccii_in, so the copy term of this sizing is 0.0129 against the line's 0.0206. With the systematic error of 0.00639 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0197, above 0.015.
+The fit gives a fixed part of 0.00605 and a factor of 0.701 on the copy line of ccii_in, so the copy term of this sizing is 0.0176 against the line's 0.0251. With the systematic error of 0.000276 at tt, which the alpha_mismatch row also carries, the fitted row figure is 0.0189, above 0.015.
 
 ## Z offset budget
 
@@ -419,15 +479,15 @@ The differential Z offset is referred to Y, three sigma at tt, at codes 001 to 1
 
 | Code | X offset of ccii_out (mV) | Quiescent copy of ccii_out (mV) | Z copy of ccii_in (mV) | X offset of ccii_in (mV) | Common-mode loop (mV) | RSS (mV) | Within 15 mV |
 |---|---|---|---|---|---|---|---|
-| 001 | 26.9 | 20.5 | 14.0 | 9.8 | 2.0 | 37.9 | no |
-| 010 | 12.8 | 10.2 | 14.0 | 9.8 | 1.0 | 23.7 | no |
-| 011 | 12.4 | 6.8 | 14.0 | 9.8 | 0.7 | 22.2 | no |
-| 100 | 5.1 | 5.1 | 14.0 | 9.8 | 0.5 | 18.6 | no |
-| 101 | 7.4 | 4.1 | 14.0 | 9.8 | 0.4 | 19.1 | no |
-| 110 | 4.3 | 3.4 | 14.0 | 9.8 | 0.3 | 17.9 | no |
-| 111 | 3.8 | 2.9 | 14.0 | 9.8 | 0.3 | 17.8 | no |
+| 001 | 33.6 | 25.6 | 28.3 | 9.8 | 2.5 | 51.9 | no |
+| 010 | 16.0 | 12.8 | 28.3 | 9.8 | 1.3 | 36.3 | no |
+| 011 | 15.5 | 8.5 | 28.3 | 9.8 | 0.8 | 34.8 | no |
+| 100 | 6.4 | 6.4 | 28.3 | 9.8 | 0.6 | 31.3 | no |
+| 101 | 9.3 | 5.1 | 28.3 | 9.8 | 0.5 | 31.8 | no |
+| 110 | 5.3 | 4.3 | 28.3 | 9.8 | 0.4 | 30.7 | no |
+| 111 | 4.8 | 3.7 | 28.3 | 9.8 | 0.4 | 30.5 | no |
 
-Code 001 is the worst, with 37.9 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
+Code 001 is the worst, with 51.9 mV (finding A1). The RSS exceeds 15 mV at code 001, 010, 011, 100, 101, 110 and 111.
 
 ### Against the bench
 
@@ -435,48 +495,48 @@ The z_offset bench ran on the schematic at these output sizings of ccii_in. We s
 
 | Sink L (um) | Source L (um) | Current (uA) | Code | Budget (mV) | Bench, 3 sigma (mV) | Run |
 |---|---|---|---|---|---|---|
-| 4 | 2 | 30 | 001 | 35.6 | 40.2 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
-| 4 | 2 | 30 | 111 | 12.0 | 12.5 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 4,2,30e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 39 | 001 | 37.9 | 42.9 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 39 | 111 | 17.8 | 17.4 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,39e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 42 | 001 | 38.1 | 42.9 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
-| 1 | 1 | 42 | 111 | 18.2 | 17.7 | signoff sim of z_offset on 2026-12-23, 40 samples at tt, netlist of size --output 1,1,42e-6 with ccii_out of Z offset attempt 4 |
+| 4 | 2 | 30 | 001 | 43.9 | 59.7 | signoff sim of z_offset on 2026-12-24, 40 samples at tt, netlist of size --output 4,2,30e-6 with the replica in rx at 10 kOhm |
+| 4 | 2 | 30 | 111 | 13.0 | 17.5 | signoff sim of z_offset on 2026-12-24, 40 samples at tt, netlist of size --output 4,2,30e-6 with the replica in rx at 10 kOhm |
+| 1 | 1 | 39 | 001 | 46.8 | 62.4 | signoff sim of z_offset on 2026-12-24, 40 samples at tt, netlist of size --output 1,1,39e-6 with the replica in rx at 10 kOhm |
+| 1 | 1 | 39 | 111 | 20.9 | 23.1 | signoff sim of z_offset on 2026-12-24, 40 samples at tt, netlist of size --output 1,1,39e-6 with the replica in rx at 10 kOhm |
+| 1 | 1 | 42 | 001 | 47.1 | 62.7 | signoff sim of z_offset on 2026-12-24, 40 samples at tt, netlist of size --output 1,1,42e-6 with the replica in rx at 10 kOhm |
+| 1 | 1 | 42 | 111 | 21.5 | 23.5 | signoff sim of z_offset on 2026-12-24, 40 samples at tt, netlist of size --output 1,1,42e-6 with the replica in rx at 10 kOhm |
 
-At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out and the common-mode loop at 1.14 times the budget and those of ccii_in at 1.03 times. The code-independent floor of ccii_in is then 11.2 mV against the budget's 10.9 mV.
+At sinks of 4 um, sources of 2 um and 30 uA the two codes put the terms of ccii_out and the common-mode loop at 1.36 times the budget and those of ccii_in at 1.34 times. The code-independent floor of ccii_in is then 15.4 mV against the budget's 11.5 mV.
 
-At sinks of 1 um, sources of 1 um and 39 uA the two codes put the terms of ccii_out and the common-mode loop at 1.17 times the budget and those of ccii_in at 0.96 times. The code-independent floor of ccii_in is then 16.4 mV against the budget's 17.1 mV.
+At sinks of 1 um, sources of 1 um and 39 uA the two codes put the terms of ccii_out and the common-mode loop at 1.38 times the budget and those of ccii_in at 1.08 times. The code-independent floor of ccii_in is then 21.6 mV against the budget's 20.0 mV.
 
-At sinks of 1 um, sources of 1 um and 42 uA the two codes put the terms of ccii_out and the common-mode loop at 1.17 times the budget and those of ccii_in at 0.96 times. The code-independent floor of ccii_in is then 16.8 mV against the budget's 17.5 mV.
+At sinks of 1 um, sources of 1 um and 42 uA the two codes put the terms of ccii_out and the common-mode loop at 1.39 times the budget and those of ccii_in at 1.07 times. The code-independent floor of ccii_in is then 22.0 mV against the budget's 20.6 mV.
 
 ### Terms against the bench at code 001
 
-The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the devices at X and Z (signoff sim of z_offset_terms on 2026-12-23, 40 samples at tt, netlist of the chosen sizing with Z offset attempt 4). Each figure is three sigma about the mean. The split of the X current of ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of the devices that set the term. The area to meet the row alone is the area that would bring that term by itself to 15.0 mV, at the same currents and gm/ID.
+The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the devices at X and Z (signoff sim of z_offset_terms on 2026-12-24, 120 samples at tt, netlist of the chosen sizing with the replica in rx at 10 kOhm). Each figure is three sigma about the mean. The split of the X current of ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of the devices that set the term. The area to meet the row alone is the area that would bring that term by itself to 15.0 mV, at the same currents and gm/ID.
 
 | Term | Bench (mV) | Budget (mV) | Budget over bench | Area (um2) | Area to meet the row alone (um2) |
 |---|---|---|---|---|---|
-| X offset of ccii_out | 30.3 | 26.9 | 0.89 | 1541 | 6286 |
-| Quiescent copy of ccii_out | 20.3 | 20.5 | 1.01 | 1970 | 3608 |
-| Common-mode loop | 2.0 | 2.0 | 1.02 | 1244 | 21.7 |
-| Z copy of ccii_in | 11.5 | 14.0 | 1.21 | 131 | 77.0 |
-| X offset of ccii_in | 9.6 | 9.8 | 1.03 | 453 | 185 |
-| All terms | 42.9 | 37.9 | 0.88 | 5338 | - |
+| X offset of ccii_out | 39.3 | 33.6 | 0.86 | 1541 | 10575 |
+| Quiescent copy of ccii_out | 24.4 | 25.6 | 1.05 | 1970 | 5213 |
+| Common-mode loop | 3.2 | 2.5 | 0.78 | 1244 | 58.0 |
+| Z copy of ccii_in | 23.0 | 28.3 | 1.23 | 78.6 | 185 |
+| X offset of ccii_in | 11.1 | 9.8 | 0.89 | 453 | 248 |
+| All terms | 56.4 | 51.9 | 0.92 | 5286 | - |
 
-Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 27688 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
+Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 44939 um2. The MIM capacitors take 9334 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 25.5 mV at every code (T3), 170% of the row's 15.0 mV.
 
 ### Terms against the bench at code 111
 
-The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the devices at X and Z (signoff sim of z_offset_terms on 2026-12-23, 40 samples at tt, netlist of the chosen sizing with Z offset attempt 4). Each figure is three sigma about the mean. The split of the X current of ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of the devices that set the term. The area to meet the row alone is the area that would bring that term by itself to 15.0 mV, at the same currents and gm/ID.
+The z_offset_terms bench splits vos_y of each sample into its terms by the drain currents of the devices at X and Z (signoff sim of z_offset_terms on 2026-12-24, 120 samples at tt, netlist of the chosen sizing with the replica in rx at 10 kOhm). Each figure is three sigma about the mean. The split of the X current of ccii_out takes code/8 of the current of ccii_in as the ladder's share. The area is the gate area of the devices that set the term. The area to meet the row alone is the area that would bring that term by itself to 15.0 mV, at the same currents and gm/ID.
 
 | Term | Bench (mV) | Budget (mV) | Budget over bench | Area (um2) | Area to meet the row alone (um2) |
 |---|---|---|---|---|---|
-| X offset of ccii_out | 4.3 | 3.8 | 0.89 | 1541 | 128 |
-| Quiescent copy of ccii_out | 2.9 | 2.9 | 1.01 | 1970 | 73.1 |
-| Common-mode loop | 0.3 | 0.3 | 1.02 | 1244 | 0.443 |
-| Z copy of ccii_in | 11.5 | 14.0 | 1.21 | 131 | 77.0 |
-| X offset of ccii_in | 9.6 | 9.8 | 1.03 | 453 | 185 |
-| All terms | 17.4 | 17.8 | 1.02 | 5338 | - |
+| X offset of ccii_out | 5.6 | 4.8 | 0.86 | 1541 | 213 |
+| Quiescent copy of ccii_out | 3.5 | 3.7 | 1.05 | 1970 | 106 |
+| Common-mode loop | 0.5 | 0.4 | 0.78 | 1244 | 1.20 |
+| Z copy of ccii_in | 23.0 | 28.3 | 1.23 | 78.6 | 185 |
+| X offset of ccii_in | 11.1 | 9.8 | 0.89 | 453 | 248 |
+| All terms | 26.3 | 30.5 | 1.16 | 5286 | - |
 
-Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 1841 um2. The MIM capacitors take 9234 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 15.0 mV at every code (T3), 100% of the row's 15.0 mV.
+Scaled together, the least gate area that brings the five terms to 15.0 mV in RSS is 3061 um2. The MIM capacitors take 9334 um2 more, against the 40000 um2 of the area row. The two terms of ccii_in do not depend on the code, so they set a floor of 25.5 mV at every code (T3), 170% of the row's 15.0 mV.
 
 ## Current budget
 
@@ -486,13 +546,13 @@ The current from vdd at tt, with ibias, is summed by part against the 600 uA of 
 |---|---|
 | ccii_in first stages | 120 |
 | ccii_out first stages | 80.0 |
-| ccii_in output stages and replica | 166 |
+| ccii_in output stages and replica | 191 |
 | ccii_out output stages and replica | 93.5 |
 | CMFB | 6.00 |
 | bias branches and ibias | 40.0 |
-| total | 505 |
+| total | 531 |
 
-The total of 505 uA leaves 94.7 uA of the 600 uA.
+The total of 531 uA leaves 69.2 uA of the 600 uA.
 
 ## Bench runs and attempts
 
@@ -643,4 +703,24 @@ The z_offset_terms bench put the X offset of `ccii_out` at 30.3 mV at code 001, 
 
 The row is therefore out of reach while the block has no offset trim. Its records are `designs/z_offset/attempt_1.md` to `attempt_4.md`, `signoff/dpccii.toml` names them in the row's `out_of_reach`, and the row stays printed as missed. It reads -49.9 mV on the design of commit 75f0c42, since the split of the bias resistors in commit 13f2271 drew other mismatch samples (`designs/z_offset/attempt_4.md`, Later runs). A trim of `ccii_out` is a matter for release 3.
 
-This note was generated by `captune_sizer size` in the run of commit 75f0c42 of 2026-12-23.
+### Alpha over corners and mismatch, the replica in rx
+
+The locked alpha_mismatch row runs at tt alone. On the design of commit 75f0c42, with one `rx` of 8 kOhm and `rs` centred over the corners, the alpha_mc bench at code 111 on 40 samples reached 0.0383 at our new corner sf_cold_high and missed the bound at four corners (the row figure is the larger magnitude of the mean plus and minus 3 sigma) (`signoff sim` of 2026-12-24). The generator now writes each half of `rx` as a ladder unit and a res_high_po segment, and each `rs` as one segment of the same size, so that X and Z of `ccii_in` see the same load at every corner. The sizer takes `rx` = 10 kOhm at tt from hd3 (see the choice of `rx` in the sizing note), and the search keeps the sinks of `ccii_in` at L = 1 um, shortens its sources from 1 to 0.5 um and raises their current from 39 to 45 uA. The runs below are `signoff sim --schematic` of 2026-12-24 on both designs, alpha at every code and alpha_mc at code 111.
+
+| Corner | alpha error at 111, before | after | alpha_mc, row figure, before | after |
+|---|---|---|---|---|
+| tt | 0.0062 | 0.0002 | 0.0250 | 0.0143 |
+| ss_hot | 0.0051 | 0.0003 | 0.0173 | 0.0181 |
+| ff_cold | 0.0080 | 0.0006 | 0.0337 | 0.0211 |
+| sf_cold | 0.0090 | 0.0004 | 0.0342 | 0.0196 |
+| fs_hot | 0.0033 | 0.0000 | 0.0164 | 0.0130 |
+| ss_cold | 0.0023 | 0.0004 | 0.0274 | 0.0203 |
+| ff_hot_low | 0.0010 | 0.0002 | 0.0140 | 0.0160 |
+| ss_hot_passives_low | 0.0190 | 0.0005 | 0.0310 | 0.0155 |
+| sf_cold_high | 0.0136 | 0.0005 | 0.0383 | 0.0191 |
+
+The systematic error falls below 0.0006 at every corner, within our aim of 0.005. Over mismatch the row figure stays within 0.0211, inside the bound of 0.03, but above our aim of 0.02 at ff_cold by 0.0011 and at ss_cold by 0.0003. It fell at every corner but ss_hot and ff_hot_low, where the systematic error of the other sign had hidden part of the copy mismatch. The sizer's mismatch line, fitted again to alpha_mc runs with the replica and taken at every corner with the gm/ID of the output devices there, reads 0.90 to 1.32 times the bench, and above it at every corner but ss_hot.
+
+The follower's X load now moves with R_u, from 3.6 kOhm at ff_cold to 6.6 kOhm at ss_hot per side in the model. With the 51 degrees of the earlier design file the follower peaked by 2.18 dB at ss_hot_passives_low and 2.07 dB at fs_hot in AC. At 54 degrees the peaking stays within 1.66 dB at every corner, with 49.3 MHz at ff_hot_low the least bandwidth, and at 57 degrees the search moves the sinks to 0.5 um. We keep 54 degrees.
+
+This note was generated by `captune_sizer size` in the run of commit 1cb1ae8 of 2026-12-24.
