@@ -177,38 +177,15 @@ fn poly_just_inside_its_window_passes_and_just_past_fails() {
 /// at 56 kOhm and 9.84 mV at 58 kOhm.
 #[test]
 fn alpha_with_too_little_x_current_fails() {
-    let open = run_bench(
-        "alpha",
-        "dpccii_standin",
-        "alpha_open_units",
-        &[("unit", 1e12)],
-        &[("code", 5.0)],
-    );
-    assert!(open.is_err(), "open units read as {open:?}");
-    let inside = run_bench(
-        "alpha",
-        "dpccii_standin",
-        "alpha_units_56k",
-        &[("unit", 56e3)],
-        &[("code", 5.0)],
-    );
-    assert!(inside.is_ok(), "{inside:?}");
-    let past = run_bench(
-        "alpha",
-        "dpccii_standin",
-        "alpha_units_58k",
-        &[("unit", 58e3)],
-        &[("code", 5.0)],
-    );
-    assert!(past.is_err(), "{past:?}");
-    let mismatch = run_bench(
-        "alpha_mc",
-        "dpccii_standin",
-        "alpha_mc_units_58k",
-        &[("unit", 58e3)],
-        &[("code", 5.0)],
-    );
-    assert!(mismatch.is_err(), "{mismatch:?}");
+    for (bench, run, unit, passes) in [
+        ("alpha", "alpha_open_units", 1e12, false),
+        ("alpha", "alpha_units_56k", 56e3, true),
+        ("alpha", "alpha_units_58k", 58e3, false),
+        ("alpha_mc", "alpha_mc_units_58k", 58e3, false),
+    ] {
+        let result = run_bench(bench, "dpccii_standin", run, &[("unit", unit)], &[("code", 5.0)]);
+        assert_eq!(result.is_ok(), passes, "{run}: {result:?}");
+    }
 }
 
 /// ngspice passes over an instance parameter that the subcircuit does not

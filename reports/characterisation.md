@@ -1,31 +1,32 @@
 # DPCCII characterisation
 
-We ran every bench of the block on its schematic at 59 corners: the five processes at 1.62, 1.80 and 1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, the locked corners, and the locked corners with their resistors and capacitors at the other extreme. The mismatch rows ran at tt. `signoff` judged the rows, and this note reads its `spec/values.csv`.
+We ran every bench of the block on its schematic at 60 corners: the five processes at 1.62, 1.80 and 1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, the locked corners, and the locked corners with their resistors and capacitors at the other extreme. The mismatch rows ran at tt. `signoff` judged the rows, and this note reads its `spec/values.csv`.
 
 ## Rows
 
 | Row | Bound | Worst | Where | Margin | Values outside |
 |---|---|---|---|---|---|
-| alpha_error | at most 0.03 | 1.8955e-2 | ss_hot_passives_low code=7 | 1.1045e-2 | 0 of 1239 |
-| alpha_mismatch | -0.03 to 0.03 | 2.1183e-2 | tt code=7, 3sigma of 40 samples | 8.8170e-3 | 0 of 4 |
-| leakage | at most 0.001 | 2.8589e-9 | ss_hot code=0 | 1.0000e-3 | 0 of 59 |
-| follower_bw | at least 4e7 | 4.6758e7 Hz | ff_hot_low | 6.7576e6 | 0 of 59 |
-| hd3 | at most -45 | -4.6712e1 dBc | ss_cold code=7 | 1.7121e0 | 0 of 413 |
-| hd3_off | at most -45 | -1.1158e2 dBc | sf_1.62_125 code=0 | 6.6577e1 | 0 of 59 |
-| iq | at most 6e-4 | 4.9195e-4 A | ss_1.98_125 | 1.0805e-4 | 0 of 59 |
-| iq_spread | at most 0.05 | 1.1451e-3 | ff_1.98_125 | 4.8855e-2 | 0 of 59 |
-| x_offset | -0.015 to 0.015 | 9.7627e-3 V | tt, 3sigma of 40 samples | 5.2373e-3 | 0 of 2 |
-| x_resistance (stretch) | at most 100 | 1.8642e0 Ohm | ff_hot_low | 9.8136e1 | 0 of 59 |
-| alpha_drift (stretch) | at most 0.01 | 1.5949e-2 | ss_cold | -5.9488e-3 | 14 of 59 |
-| hd3_lowf (stretch) | at most -45 | -5.2528e1 dBc | ss_hot_passives_low | 7.5280e0 | 0 of 59 |
-| area | at most 4e4 | not measured: the block has no layout yet | | | |
-| cdn_division | at most 0.005 | 5.0319e-4 | sf_1.98_-40 | 4.4968e-3 | 0 of 59 |
-| cdn_leakage | at most 1e-4 | 1.6625e-5 | fs_hot | 8.3375e-5 | 0 of 59 |
-| cdn_mismatch | -0.005 to 0.005 | -1.3749e-3 | tt code=4, 3sigma of 40 samples | 3.6251e-3 | 0 of 4 |
-| z_offset | -0.015 to 0.015 | -4.6482e-2 V | tt code=1, 3sigma of 40 samples | -3.1482e-2 | 14 of 14 |
-| settling | at most 0.01 | 6.9830e-5 | ff_1.98_125 code=1 | 9.9302e-3 | 0 of 413 |
-| loop | at least 45 | 5.1160e1 deg | fs_hot code=0 | 6.1596e0 | 0 of 472 |
-| cmfb_settle | at most 0.001 | 5.9507e-4 V | fs_hot | 4.0493e-4 | 0 of 59 |
+| alpha_error | at most 0.03 | 6.1165e-4 | ff_1.62_-40 code=5 | 2.9388e-2 | 0 of 420 |
+| alpha_mismatch | -0.03 to 0.03 | -1.4262e-2 | tt code=7, 3sigma of 40 samples | 1.5738e-2 | 0 of 4 |
+| leakage | at most 0.001 | 6.5778e-8 | tt_1.62_125 code=0 | 9.9993e-4 | 0 of 60 |
+| follower_bw | at least 4e7 | 4.9302e7 Hz | ff_hot_low | 9.3023e6 | 0 of 60 |
+| hd3 | at most -45 | -4.9970e1 dBc | ff_cold code=7 | 4.9701e0 | 0 of 420 |
+| hd3_off | at most -45 | -1.1180e2 dBc | sf_1.62_125 code=0 | 6.6802e1 | 0 of 60 |
+| iq | at most 6e-4 | 5.2921e-4 A | ss_1.98_125 | 7.0792e-5 | 0 of 60 |
+| iq_spread | at most 0.05 | 1.0694e-3 | ff_1.98_125 | 4.8931e-2 | 0 of 60 |
+| x_offset | -0.015 to 0.015 | -1.2749e-2 V | tt, 3sigma of 40 samples | 2.2511e-3 | 0 of 2 |
+| x_resistance (stretch) | at most 100 | 1.5340e0 Ohm | ff_hot_low | 9.8466e1 | 0 of 60 |
+| alpha_drift (stretch) | at most 0.01 | 4.3849e-4 | ss_cold | 9.5615e-3 | 0 of 60 |
+| hd3_lowf (stretch) | at most -45 | -6.5092e1 dBc | ss_cold | 2.0092e1 | 0 of 60 |
+| area | at most 4e4 | not measured: the grid runs on the schematic | | | |
+| cdn_division | at most 0.005 | 5.6990e-4 | sf_cold_high | 4.4301e-3 | 0 of 60 |
+| cdn_leakage | at most 1e-4 | 1.6625e-5 | fs_hot | 8.3375e-5 | 0 of 60 |
+| cdn_mismatch | -0.005 to 0.005 | -1.4155e-3 | tt code=4, 3sigma of 40 samples | 3.5845e-3 | 0 of 4 |
+| alpha_mismatch_corners | -0.03 to 0.03 | -2.1117e-2 | ff_cold code=7, 3sigma of 40 samples | 8.8829e-3 | 0 of 16 |
+| z_offset | -0.015 to 0.015 | -6.9647e-2 V | tt code=1, 3sigma of 40 samples | -5.4647e-2 | 14 of 14 |
+| settling | at most 0.01 | 1.0300e-4 | sf_1.62_125 code=2 | 9.8970e-3 | 0 of 420 |
+| loop | at least 45 | 4.8270e1 deg | fs_hot code=0 | 3.2699e0 | 0 of 480 |
+| cmfb_settle | at most 0.001 | 5.9592e-4 V | fs_hot | 4.0408e-4 | 0 of 60 |
 
 ## Spread over the grid
 
@@ -61,6 +62,8 @@ Each image counts the row's values over all corners, codes and statistics.
 
 ![cdn_mismatch](characterisation_cdn_mismatch.svg)
 
+![alpha_mismatch_corners](characterisation_alpha_mismatch_corners.svg)
+
 ![z_offset](characterisation_z_offset.svg)
 
 ![settling](characterisation_settling.svg)
@@ -81,34 +84,34 @@ The paper's Table 2 gives the alpha error of its 90 nm block at codes 001 to 111
 
 | Code | Paper | Our block | Our ladder alone |
 |---|---|---|---|
-| 001 | 0.004 | 0.00092 | 0.00012 |
-| 010 | 0.009 | 0.00182 | 0.00011 |
-| 011 | 0.024 | 0.00268 | 0.00020 |
-| 100 | 0.015 | 0.00354 | 0.00034 |
-| 101 | 0.044 | 0.00431 | 0.00025 |
-| 110 | 0.037 | 0.00531 | 0.00024 |
-| 111 | 0.049 | 0.00620 | 0.00014 |
+| 001 | 0.004 | 0.00000 | 0.00012 |
+| 010 | 0.009 | 0.00003 | 0.00009 |
+| 011 | 0.024 | 0.00009 | 0.00019 |
+| 100 | 0.015 | 0.00012 | 0.00038 |
+| 101 | 0.044 | 0.00027 | 0.00029 |
+| 110 | 0.037 | 0.00019 | 0.00029 |
+| 111 | 0.049 | 0.00022 | 0.00017 |
 
 ## Time
 
-The grid took 1403 s of wall time on 6 cores. Each bench's time is the sum over its runs of the time from its deck to its log.
+The grid took 4644 s of wall time on 6 cores. Each bench's time is the sum over its runs of the time from its deck to its log.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| alpha | 472 | 688 |
-| alpha_mc | 80 | 110 |
-| cdn_deviation | 80 | 38 |
-| cdn_division | 59 | 31 |
-| cmfb | 59 | 324 |
-| drift | 59 | 967 |
-| follower | 59 | 70 |
-| hd3 | 472 | 1658 |
-| hd3_lowf | 59 | 165 |
-| loop | 472 | 1333 |
-| offset | 40 | 43 |
-| quiescent | 59 | 205 |
-| step | 413 | 1989 |
-| xres | 59 | 64 |
-| z_offset | 280 | 592 |
+| alpha | 480 | 593 |
+| alpha_mc | 400 | 468 |
+| cdn_deviation | 80 | 20 |
+| cdn_division | 60 | 18 |
+| cmfb | 60 | 403 |
+| drift | 60 | 1054 |
+| follower | 60 | 58 |
+| hd3 | 480 | 1460 |
+| hd3_lowf | 60 | 122 |
+| loop | 480 | 20565 |
+| offset | 40 | 37 |
+| quiescent | 60 | 238 |
+| step | 420 | 2032 |
+| xres | 60 | 61 |
+| z_offset | 280 | 488 |
 
-This note was generated by `captune_sizer characterisation` from the signoff run of 2026-12-23 on the design of commit d36cd08.
+This note was generated by `captune_sizer characterisation` from the signoff run of 2026-12-24 on the design of commit 98ccb0e.
