@@ -283,6 +283,36 @@ fn alpha_curve(values: &[Value], corner: &str) -> Vec<(f64, f64)> {
     by_code.into_iter().map(|(code, error)| (code as f64, error)).collect()
 }
 
+/// One sentence for each set of corners at which rows ran over mismatch.
+fn mismatch_sentences(values: &[Value]) -> String {
+    let mut corners_of_row: BTreeMap<&str, Vec<&str>> = BTreeMap::new();
+    for value in values.iter().filter(|v| v.place.contains("sigma of")) {
+        let corners = corners_of_row.entry(&value.row).or_default();
+        if !corners.contains(&value.corner()) {
+            corners.push(value.corner());
+        }
+    }
+    let mut rows_of_corners: Vec<(Vec<&str>, Vec<&str>)> = Vec::new();
+    for (row, corners) in corners_of_row {
+        match rows_of_corners.iter_mut().find(|(set, _)| *set == corners) {
+            Some((_, rows)) => rows.push(row),
+            None => rows_of_corners.push((corners, vec![row])),
+        }
+    }
+    rows_of_corners
+        .iter()
+        .map(|(corners, rows)| format!("{} ran over mismatch at {}. ", and_list(rows), and_list(corners)))
+        .collect()
+}
+
+fn and_list(items: &[&str]) -> String {
+    match items {
+        [] => String::new(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
 pub fn write(inputs: &Inputs, out: &Path) -> Result<Vec<PathBuf>> {
     let mut text = String::from("# DPCCII characterisation\n\n");
     let corners: Vec<&str> = {
@@ -294,10 +324,11 @@ pub fn write(inputs: &Inputs, out: &Path) -> Result<Vec<PathBuf>> {
     writeln!(
         text,
         "We ran every bench of the block on its schematic at {} corners: the five processes at 1.62, 1.80 and \
-         1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, the locked corners, and the locked \
-         corners with their resistors and capacitors at the other extreme. The mismatch rows ran at tt. `signoff` \
-         judged the rows, and this note reads its `spec/values.csv`.\n",
-        corners.len()
+         1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, the locked corners and our own, \
+         and the locked corners with their resistors and capacitors at the other extreme. {}`signoff` judged the \
+         rows, and this note reads its `spec/values.csv`.\n",
+        corners.len(),
+        mismatch_sentences(inputs.values)
     )
     .unwrap();
 
@@ -451,6 +482,22 @@ mod tests {
         assert_eq!(values[2].place, "tt, 3sigma of 40 samples");
         assert_eq!(values[2].corner(), "tt");
         assert_eq!(values[0].corner(), "tt");
+    }
+
+    #[test]
+    fn names_the_corners_of_each_mismatch_row() {
+        let text = format!(
+            "{TEXT}alpha_mismatch_corners,\"ss_hot code=7, 3sigma of 40 samples\",0.018,,schematic\n\
+             alpha_mismatch_corners,\"ff_cold code=7, 3sigma of 40 samples\",0.021,,schematic\n\
+             z_offset,\"tt code=1, 3sigma of 40 samples\",-0.06,V,schematic\n"
+        );
+        let values = parse_values(&text, Path::new("values.csv")).unwrap();
+        assert_eq!(
+            mismatch_sentences(&values),
+            "alpha_mismatch_corners ran over mismatch at ss_hot and ff_cold. \
+             x_offset and z_offset ran over mismatch at tt. "
+        );
+        assert_eq!(mismatch_sentences(&values[..2]), "");
     }
 
     #[test]
