@@ -83,7 +83,7 @@ The z_offset row now reads -69.6 mV at tt and -59.1 mV at ss_hot_passives_low, b
 
 `make characterisation` runs every bench on the schematic at the 51 corners of `signoff/characterisation.toml` and the 9 of our configuration, 60 in all: the five processes at 1.62, 1.80 and 1.98 V and at -40, 27 and 125 C with nominal resistors and capacitors, the locked corners, our own two, and the locked corners with their passives at the other extreme. The loop row runs there on the RC-extracted `ccii_out` and `bias`, as in CI. `captune_sizer characterisation` then writes `reports/characterisation.md` from the run's `spec/values.csv`, with each row's worst figure, where it falls and its margin, a histogram of each row over the grid, alpha against code at tt, ss_hot and ff_cold, the comparison with the paper, and the time of each bench. The grid is not part of CI.
 
-The run of 2026-12-24 on the design of commit 98ccb0e, with the replica in `rx`, took 4644 s of wall time on 6 cores while a CI run held the other two. The loop bench took 20565 s of its benches' time, 43 s a run on the extracted `ccii_out`, and the step bench 2032 s. The report gives every bench's time.
+The run of 2026-12-24 at commit 8adbca1, whose design is that of 98ccb0e with the replica in `rx`, took 3964 s of wall time on 8 cores. The loop bench took 23867 s of its benches' time, 50 s a run on the extracted `ccii_out`, and the step bench 2257 s. The report gives every bench's time.
 
 Over the grid only the z_offset row misses, at all 14 of its values. The stretch row alpha_drift, which missed at 14 of 59 corners before the replica, now reads at most 0.00044. The follower's worst is 49.3 MHz at ff_hot_low. hd3's worst is -50.0 dBc at ff_cold, code 111, 5.0 dB inside its bound, where the design before had -46.7 dBc at ss_cold. The alpha error is worst at ff_1.62_-40, at 0.00061, where it was 0.0190 at ss_hot_passives_low before, and iq reaches 529 uA at ss_1.98_125. alpha_mismatch_corners reaches 0.0211 at ff_cold. Against the paper's Table 2, our block's alpha error at tt lies between 0.00000 and 0.00027 over the codes, where the paper gives 0.004 to 0.049.
 
