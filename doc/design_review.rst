@@ -376,8 +376,8 @@ sf_cold_high included.
        less peaking than AC, so the design file's phase margin for the
        Cc choice of ``ccii_in`` rose from 51 to 54 degrees. The follower
        bench prints the peaking beside the bandwidth.
-     - The follower bench gave at most 1.66 dB of peaking, at
-       ss_hot_passives_low, and 1.63 dB at fs_hot, with 49.3 MHz at
+     - The follower bench on the schematic gave at most 1.66 dB of
+       peaking, at ss_hot_passives_low, and 1.63 dB at fs_hot, with 49.3 MHz at
        ff_hot_low the least bandwidth. ``tests/sizing.rs`` holds the model
        against AC at tt, ss_hot and ff_cold, and at fs_hot and
        ss_hot_passives_low. The second is a listed miss: the model read
@@ -406,3 +406,23 @@ sf_cold_high included.
        chain runs ``xp``, unit, segment, segment, unit, ``xn``. An ngspice
        operating point of ``rx`` alone gave 9935 Ohm against the sizer's
        10000 Ohm at tt.
+
+Findings of our own runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Current into X outside ``rx``, or a code high below ``vdd``, misses
+       the alpha row.
+     - medium
+     - The port tables bound both uses. No circuit change.
+     - Probe copies of the alpha deck, ``signoff sim --schematic`` of
+       2026-12-25.

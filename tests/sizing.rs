@@ -145,9 +145,9 @@ fn follower_model_agrees_with_ac_at_tt_ss_hot_and_ff_cold() {
 /// found the most peaking at these two corners. Listed miss: in the test run
 /// of 2026-12-24 the model read 0.45 and 0.71 dB of peaking against 1.63 and
 /// 1.66 dB in AC, 1.18 dB apart at fs_hot against the 1 dB that the test
-/// allows. The bandwidths agreed within +2.5 and +9.8%. The sizer keeps
-/// peaking within 2 dB in AC through the phase margin of its Cc choice, 54
-/// degrees in the design file, not through the model's peaking.
+/// allows. The bandwidths agreed within +2.5 and +9.8%. The sizer keeps the
+/// schematic's peaking within 2 dB in AC through the phase margin of its Cc
+/// choice, 54 degrees in the design file, not through the model's peaking.
 #[test]
 #[ignore = "listed miss: the follower model reads 1.2 dB less peaking than AC at fs_hot"]
 fn follower_model_agrees_with_ac_where_the_replica_peaks() {

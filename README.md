@@ -9,12 +9,23 @@ The block `dpccii` is two CCIIs around two ladders, one ladder for each signal p
 | Port | Direction | Function |
 |---|---|---|
 | yp, yn | in | Y, differential voltage input at `vcm` |
-| xp, xn | inout | X of `ccii_in`, with `rx` between them |
+| xp, xn | inout | X of `ccii_in`, with `rx` between them. Alpha holds for the current of `rx` alone, with at most the follower row's 1 pF from each X to `vss` |
 | zp, zn | out | Z of `ccii_out`, differential current output |
-| c2, c1, c0 | in | code, CMOS levels, c2 is the MSB |
+| c2, c1, c0 | in | code at the block's own `vdd` and `vss`, c2 is the MSB |
 | vcm | in | signal common mode, 0.30 V, which also takes the ladders' o2 current |
 | ibias | in | 10 uA reference current sunk by the block |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The Z copy of `ccii_in` is an uncascoded NMOS sink, which copies exactly only while its drain swings with the X drain. The block arranges that through `rs` and the ladder input, so current driven into X or drawn from it outside `rx` reaches Z below code/8. Each ladder leg's `o1` switch takes the code on its gate, while the series, upper and termination units and, through the inverters, the `o2` switches sit at `vdd`, so a code high below `vdd` moves alpha. We ran three probe copies of the alpha deck, which are not in the tree, on the schematic at our nine corners (`signoff sim --schematic` of 2026-12-25 on commit a25db16).
+
+| Case | Code | Alpha error at tt | At ss_hot | Corners past 0.03 |
+|---|---|---|---|---|
+| Y at `vcm`, +-10 uA driven differentially into the X pins | 111 | 0.044 | 0.091 | 8 of 9 |
+| the same | 100 | 0.025 | 0.052 | 4 of 9 |
+| Y driven, 10 kOhm added between the X pins, Z over the whole X current | 111 | 0.038 | 0.091 | 5 of 9 |
+| Y driven, code high at 1.62 V | 100 | 0.026 | 0.0002 | 3 of 9, 0.050 at ff_cold |
+
+With the code at 1.62 V the three corners past the bound are those at 1.98 V (ff_cold, fs_hot and sf_cold_high), and at code 111 the error there was 0.033 to 0.034.
 
 Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded into NMOS cascodes with a cascoded PMOS mirror load. The first stage drives the NMOS sinks of X and Z directly and their cascoded PMOS sources through a 1 pF MIM coupling capacitor, whose DC bias comes through 2 MOhm of res_xhigh_po from a replica. A Miller capacitor with a nulling resistor compensates each half. The pair's X input is a port of its own, `xsp` or `xsn`, which the block ties to X and the loop bench breaks. The bias block makes every bias line from `ibias` with one diode and one current source per branch. The common-mode loop compares zp and zn with `vcm` in two PMOS pairs and sets an equal correction sink of 2 uA at each Z, against a standing source. Its sinks, and the diode and mirror that drive them, are 8 um long, since their mismatch current enters Z directly.
 
@@ -24,7 +35,7 @@ Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded
 
 The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and the design file's phase margin in its model, and aims at 48 MHz at every corner. The model takes Cc, the coupling capacitor and the nulling resistor at each corner's passives, the pole of the mirror load in the feedback path, and `rx`/2 as R_u at the corner plus one segment. It also holds half of each alpha bound at every corner, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs and taken with the gm/ID of the output devices at each corner, which rises at cold. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
 
-Tests in `tests/sizing.rs` hold the sizer to ngspice. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-24 on the design with the replica in `rx`. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 68.4, 53.2 and 93.6 MHz against 62.5, 50.1 and 82.3 MHz from AC, and 0.06, 0.00 and 0.44 dB of peaking against 0.38, 0.20 and 1.07 dB. The same test at fs_hot and ss_hot_passives_low, where the fourth review found the most peaking, is a listed miss: the bandwidth agreed within +2.5 and +9.8%, but the model read 0.45 and 0.71 dB of peaking against 1.63 and 1.66 dB. The model reads about 1 dB less peaking than AC, so the design file asks 54 degrees of the model's phase margin for the Cc of `ccii_in`, which keeps AC within 2 dB at every corner. Each term of the Z offset budget is held within 25% of the z_offset_terms run that the design file records, and the common-mode loop's term, at 0.78 times the bench, is a listed miss. The written netlist is held to the replica: each `rs` has the width and length of each segment of `rx`, both units of `rx` equal the ladder unit with gate on `vdd` and bulk on `vss`, and the chain runs `xp`, unit, segment, segment, unit, `xn`. An ngspice operating point of `rx` alone gave 9935 Ohm against the sizer's 10000 Ohm at tt. Further cases hold the hd3 prediction against a hand calculation and the choice of `rx` just inside and just past its margin. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
+Tests in `tests/sizing.rs` hold the sizer to ngspice. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-24 on the design with the replica in `rx`. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 68.4, 53.2 and 93.6 MHz against 62.5, 50.1 and 82.3 MHz from AC, and 0.06, 0.00 and 0.44 dB of peaking against 0.38, 0.20 and 1.07 dB. The same test at fs_hot and ss_hot_passives_low, where the fourth review found the most peaking, is a listed miss: the bandwidth agreed within +2.5 and +9.8%, but the model read 0.45 and 0.71 dB of peaking against 1.63 and 1.66 dB. The model reads about 1 dB less peaking than AC, so the design file asks 54 degrees of the model's phase margin for the Cc of `ccii_in`, which keeps the schematic's AC peaking within 2 dB at every corner. It does not hold the RC-extracted block within 2 dB, which peaks by 3.89 dB at fs_hot (see Benches on the extracted block). Each term of the Z offset budget is held within 25% of the z_offset_terms run that the design file records, and the common-mode loop's term, at 0.78 times the bench, is a listed miss. The written netlist is held to the replica: each `rs` has the width and length of each segment of `rx`, both units of `rx` equal the ladder unit with gate on `vdd` and bulk on `vss`, and the chain runs `xp`, unit, segment, segment, unit, `xn`. An ngspice operating point of `rx` alone gave 9935 Ohm against the sizer's 10000 Ohm at tt. Further cases hold the hd3 prediction against a hand calculation and the choice of `rx` just inside and just past its margin. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
 
 ### Benches
 
@@ -122,8 +133,8 @@ Every device is one unit nfet_01v8 of W = 4.98 um in one finger and L = 2 um, wi
 | in | inout | ladder input, node of bit 2 |
 | o1 | inout | output that takes alpha of the input current |
 | o2 | inout | output that takes the rest |
-| c2, c1, c0 | in | code, CMOS levels, c2 is the MSB |
-| cb2, cb1, cb0 | in | complements of the code |
+| c2, c1, c0 | in | code at the cell's own `vdd` and `vss`, c2 is the MSB |
+| cb2, cb1, cb0 | in | complements of the code, at the same levels |
 | vdd | supply | gate level of the series, upper and termination units |
 | vss | supply | body of every unit and the guard ring |
 
@@ -199,7 +210,7 @@ The extracted `ccii_out` holds about 32000 resistors, mostly on `vdd`, `vss` and
 | tt | 52.7 MHz | 2.79 dB | 62.9 MHz | 1.28 dB |
 | ss_hot | 41.6 MHz | 1.61 dB | 47.7 MHz | 0.43 dB |
 
-The extraction costs the follower 13 to 16% of its bandwidth and adds 1.2 to 1.5 dB of peaking. The follower row of the block (40 MHz) is met by 1.6 MHz at ss_hot in this bench, and the block adds `rs` and the ladder to the Z load. The row is likely to be tight or lost once the block is extracted.
+The extraction costs the follower 13 to 16% of its bandwidth and adds 1.2 to 1.5 dB of peaking. The follower row of the block (40 MHz) is met by 1.6 MHz at ss_hot in this bench, and the block adds `rs` and the ladder to the Z load. The extracted block holds the row (see Benches on the extracted block).
 
 ## The block layout
 
@@ -251,7 +262,19 @@ The n side misses the alpha_error row at ss_hot_passives_low, 0.0309 against 0.0
 
 The operating point of the extracted block is not always the same one. On the first floorplan, a probe deck at tt, code 111, with Y 100 mV apart, found the n half of `ccii_out` with its first-stage output at 0.12 V and `o1n` at 0.265 V, 35 mV below `vcm`, while the same deck with fewer probes found 0.62 V and 0.300 V, as on the schematic. The two decks differ only in what they print. We take it that signoff's netlist then differs in the order of its nets and that ngspice's gmin stepping ends at one point or the other, but we have not checked that. A supply ramp of 20 us from zero in a transient run of the same extraction ended with `o1n` at 0.298 V and that output at 0.26 V, still settling through the 2 MOhm bias of the coupling capacitors, and not in the low state. On the left-edge floorplan the deck that had found the low state found the normal one. A bench on the extraction can therefore land in the low state, and none of ours checks for it yet.
 
-The extraction costs the block's follower 15% of its bandwidth at tt and 13% at ss_hot, where 0.9 MHz of margin is left against the 40 MHz row on the left-edge floorplan. Its other corners have not been run on the extraction.
+We ran the follower bench on the RC-extracted block and on its schematic at our nine corners (`signoff sim signoff/dpccii.toml follower`, with and without `--schematic`, of 2026-12-25 on commit a25db16). The extracted run took 12 minutes on 8 cores. The row holds after extraction, with 3.4 MHz of margin at ff_hot_low. The extraction costs 12 to 20% of the bandwidth and adds 0.5 to 2.3 dB of peaking, which passes 2 dB at four corners. No row bounds the peaking.
+
+| Corner | Extracted, bandwidth | Extracted, peaking | Schematic, bandwidth | Schematic, peaking |
+|---|---|---|---|---|
+| tt | 52.8 MHz | 1.72 dB | 62.5 MHz | 0.38 dB |
+| ss_hot | 43.4 MHz | 1.46 dB | 50.1 MHz | 0.20 dB |
+| ff_cold | 66.5 MHz | 2.71 dB | 82.3 MHz | 1.07 dB |
+| sf_cold | 50.2 MHz | 0.50 dB | 57.3 MHz | 0.00 dB |
+| fs_hot | 52.2 MHz | 3.89 dB | 65.4 MHz | 1.63 dB |
+| ss_cold | 61.2 MHz | 2.53 dB | 75.8 MHz | 1.02 dB |
+| ff_hot_low | 43.4 MHz | 1.13 dB | 49.3 MHz | 0.09 dB |
+| ss_hot_passives_low | 50.1 MHz | 3.68 dB | 62.7 MHz | 1.66 dB |
+| sf_cold_high | 56.7 MHz | 0.84 dB | 64.9 MHz | 0.01 dB |
 
 The extracted block holds 62838 resistors and 3983 capacitors over 10342 equations. Each operating point from the start needs dynamic gmin stepping after a first Newton step that overflows in a resistor body model, 1149 iterations and about 41 s of analysis on one core at tt. The options gminfactor, gminsteps, noopiter and rshunt left the count near 1100. A whole sign-off on the extraction would take many CPU hours, more than CI's hour on two cores, and signoff runs every locked row at every locked corner. CI therefore runs the block's rows on its schematic (`-D dpccii_layout=`) and the DRC, LVS, extraction and LEF of the block in a second run, and `make signoff-extracted` runs the whole sign-off on the extraction. That run has not been made.
 
