@@ -35,7 +35,7 @@ Each CCII is two matched halves. A half has a PMOS pair in its own n-well folded
 
 The sinks and sources of `ccii_in` load its first-stage output, so the sizer chooses their lengths and current from the follower. It sizes the whole block at each length of the table and each current of the design file's list, gives each point the least Cc that holds 2 dB of peaking and the design file's phase margin in its model, and aims at 48 MHz at every corner. The model takes Cc, the coupling capacitor and the nulling resistor at each corner's passives, the pole of the mirror load in the feedback path, and `rx`/2 as R_u at the corner plus one segment. It also holds half of each alpha bound at every corner, the code-independent Z offset terms of `ccii_in` and the current row, with its alpha mismatch line fitted to two alpha_mc runs and taken with the gm/ID of the output devices at each corner, which rises at cold. Where no point meets the aim and all the holds, it takes the point with the most alpha margin that meets the binding rows in its models, and the note says so. `captune_sizer size --output SINK_L,SOURCE_L,QUIESCENT` sizes one point instead, for a study.
 
-Tests in `tests/sizing.rs` hold the sizer to ngspice. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-24 on the design with the replica in `rx`. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 68.4, 53.2 and 93.6 MHz against 62.5, 50.1 and 82.3 MHz from AC, and 0.06, 0.00 and 0.44 dB of peaking against 0.38, 0.20 and 1.07 dB. The same test at fs_hot and ss_hot_passives_low, where the fourth review found the most peaking, is a listed miss: the bandwidth agreed within +2.5 and +9.8%, but the model read 0.45 and 0.71 dB of peaking against 1.63 and 1.66 dB. The model reads about 1 dB less peaking than AC, so the design file asks 54 degrees of the model's phase margin for the Cc of `ccii_in`, which keeps the schematic's AC peaking within 2 dB at every corner. It does not hold the RC-extracted block within 2 dB, which peaks by 3.89 dB at fs_hot (see Benches on the extracted block). Each term of the Z offset budget is held within 25% of the z_offset_terms run that the design file records, and the common-mode loop's term, at 0.78 times the bench, is a listed miss. The written netlist is held to the replica: each `rs` has the width and length of each segment of `rx`, both units of `rx` equal the ladder unit with gate on `vdd` and bulk on `vss`, and the chain runs `xp`, unit, segment, segment, unit, `xn`. An ngspice operating point of `rx` alone gave 9935 Ohm against the sizer's 10000 Ohm at tt. Further cases hold the hd3 prediction against a hand calculation and the choice of `rx` just inside and just past its margin. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
+Tests in `tests/sizing.rs` hold the sizer to ngspice. An operating point of the whole block at tt agrees with every predicted gm and ID above 1 uA, and every conducting ladder unit's on-resistance with R_u, within 25%. The largest error was -7.5%, on the ID of a Z sink of `ccii_out`, in the test run of 2026-12-24 on the design with the replica in `rx`. The planted patch `tests/faults/predicted_gm_doubled.patch` doubles one predicted gm, and the check fails on a patched copy of the tree. The follower model's -3 dB frequency is held against an ngspice AC run of the block within 20%, and its peaking within 1 dB, at tt, ss_hot and ff_cold. In the same test run the model read 68.4, 53.2 and 93.6 MHz against 62.5, 50.1 and 82.3 MHz from AC, and 0.06, 0.00 and 0.44 dB of peaking against 0.38, 0.20 and 1.07 dB. The same test at fs_hot and ss_hot_passives_low, where the fourth review found the most peaking, is a listed miss: the bandwidth agreed within +2.5 and +9.8%, but the model read 0.45 and 0.71 dB of peaking against 1.63 and 1.66 dB. The model reads about 1 dB less peaking than AC, so the design file asks 54 degrees of the model's phase margin for the Cc of `ccii_in`, which keeps the schematic's AC peaking within 2 dB at every corner. It does not hold the RC-extracted block within 2 dB at four corners (see Benches on the extracted block). Each term of the Z offset budget is held within 25% of the z_offset_terms run that the design file records, and the common-mode loop's term, at 0.78 times the bench, is a listed miss. The written netlist is held to the replica: each `rs` has the width and length of each segment of `rx`, both units of `rx` equal the ladder unit with gate on `vdd` and bulk on `vss`, and the chain runs `xp`, unit, segment, segment, unit, `xn`. An ngspice operating point of `rx` alone gave 9935 Ohm against the sizer's 10000 Ohm at tt. Further cases hold the hd3 prediction against a hand calculation and the choice of `rx` just inside and just past its margin. Our ngspice runs use the kit's HSPICE compatibility, as signoff does, since the kit bins a device by its width per finger only in that mode.
 
 ### Benches
 
